@@ -1,0 +1,46 @@
+PYTHON ?= python3
+CORNER ?= tt
+export PDK_ROOT ?= /opt/pdk
+
+CELLS := $(wildcard cells/*.sp)
+BLOCKS := $(wildcard blocks/*.sp)
+
+.PHONY: all build lane bench channel pytest signoff test plots clean
+
+all: build
+
+build: build/thrisk_tx.sp build/channel/channel.sp
+
+build/thrisk_tx.sp: $(CELLS) $(BLOCKS) model/deckparts.py
+	@mkdir -p build
+	$(PYTHON) -m model.netlist $@
+
+build/channel/channel.sp: model/channel.py
+	@mkdir -p build/channel
+	$(PYTHON) -c "from model import channel; channel.write_ladder('$@')"
+
+lane: build
+	$(PYTHON) -m model.lane --corner $(CORNER) --out build/lane/$(CORNER)
+
+bench: build
+	$(PYTHON) -m model.deck benches/$(B).sp --corner $(CORNER)
+
+channel: build
+	$(PYTHON) -m model.channel_bench
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run signoff/thrisk.toml
+
+test: pytest signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+plots: build
+	$(PYTHON) -m model.lane --corner tt --out build/lane/plot --plot doc/eye_tt.png
+	$(PYTHON) -c "from model import channel; channel.plot_loss('doc/channel_loss.png')"
+
+clean:
+	rm -rf build

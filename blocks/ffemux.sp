@@ -1,0 +1,113 @@
+* ffe retiming and the three quarter-rate muxes
+.subckt ffemux lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main pre post ck0_local vdd_mux vdd_clk vss
+
+* local phases
+xcb0 ck0 c0 vdd_clk vss clkbuf
+xcb90 ck90 c90 vdd_clk vss clkbuf
+xcb180 ck180 c180 vdd_clk vss clkbuf
+xcb270 ck270 c270 vdd_clk vss clkbuf
+
+* serialiser clock
+* ck0_local has its own buffer, because the divider load on c0 would skew it against the other phases.
+xcbser ck0 ck0_local vdd_clk vss clkbuf
+
+* bank a, lanes sampled on c270 rising
+xam0 lane0 c90 c270 m0 vdd_mux vss latch
+xam1 lane1 c90 c270 m1 vdd_mux vss latch
+xam2 lane2 c90 c270 m2 vdd_mux vss latch
+xam3 lane3 c90 c270 m3 vdd_mux vss latch
+xas0 m0 c270 c90 a0 vdd_mux vss latch
+xas1 m1 c270 c90 a1 vdd_mux vss latch
+xas2 m2 c270 c90 a2 vdd_mux vss latch
+xas3 m3 c270 c90 a3 vdd_mux vss latch
+
+* bank b, a2 and a3 sampled on c90 rising
+xbm2 a2 c270 c90 bm2 vdd_mux vss latch
+xbm3 a3 c270 c90 bm3 vdd_mux vss latch
+xbs2 bm2 c90 c270 b2 vdd_mux vss latch
+xbs3 bm3 c90 c270 b3 vdd_mux vss latch
+
+* load matching
+* twelve idle latches repeat the bank a and b clock load on c0 and c180. Without them c90 and c270
+* arrive 1.4 ps late at tt and slots 1 and 3 narrow to 38 ps.
+xdum0 vss c0 c180 idle0 vdd_mux vss latch
+xdum1 vss c180 c0 idle1 vdd_mux vss latch
+xdum2 vss c0 c180 idle2 vdd_mux vss latch
+xdum3 vss c180 c0 idle3 vdd_mux vss latch
+xdum4 vss c0 c180 idle4 vdd_mux vss latch
+xdum5 vss c180 c0 idle5 vdd_mux vss latch
+xdum6 vss c0 c180 idle6 vdd_mux vss latch
+xdum7 vss c180 c0 idle7 vdd_mux vss latch
+xdum8 vss c0 c180 idle8 vdd_mux vss latch
+xdum9 vss c180 c0 idle9 vdd_mux vss latch
+xdum10 vss c0 c180 idle10 vdd_mux vss latch
+xdum11 vss c180 c0 idle11 vdd_mux vss latch
+
+* slot 0 retiming, closes on c180 falling
+* main0, pre0 and pre3 take the bank a masters instead of the lanes, so their hold time does not
+* depend on the serialiser delay.
+xrm0 m0 c180 c0 main0 vdd_mux vss latch
+xrp0 m1 c180 c0 pre0 vdd_mux vss latch
+xrq0 b3 c180 c0 post0 vdd_mux vss latch
+
+* slot 1 retiming, closes on c270 falling
+xrm1 a1 c270 c90 main1 vdd_mux vss latch
+xrp1 a2 c270 c90 pre1 vdd_mux vss latch
+xrq1 a0 c270 c90 post1 vdd_mux vss latch
+
+* slot 2 retiming, closes on c0 falling
+xrm2 a2 c0 c180 main2 vdd_mux vss latch
+xrp2 a3 c0 c180 pre2 vdd_mux vss latch
+xrq2 a1 c0 c180 post2 vdd_mux vss latch
+
+* slot 3 retiming, closes on c90 falling
+xrm3 b3 c90 c270 main3 vdd_mux vss latch
+xrp3 m0 c90 c270 pre3 vdd_mux vss latch
+xrq3 b2 c90 c270 post3 vdd_mux vss latch
+
+* streams
+xmain main0 main1 main2 main3 c0 c90 c180 c270 main vdd_mux vss mux4
+xpre pre0 pre1 pre2 pre3 c0 c90 c180 c270 pre vdd_mux vss mux4
+xpost post0 post1 post2 post3 c0 c90 c180 c270 post vdd_mux vss mux4
+
+* bank nets
+Cm0 m0 vss {cwire}
+Cm1 m1 vss {cwire}
+Cm2 m2 vss {cwire}
+Cm3 m3 vss {cwire}
+Ca0 a0 vss {cwire}
+Ca1 a1 vss {cwire}
+Ca2 a2 vss {cwire}
+Ca3 a3 vss {cwire}
+Cbm2 bm2 vss {cwire}
+Cbm3 bm3 vss {cwire}
+Cb2 b2 vss {cwire}
+Cb3 b3 vss {cwire}
+
+Cidle0 idle0 vss {cwire}
+Cidle1 idle1 vss {cwire}
+Cidle2 idle2 vss {cwire}
+Cidle3 idle3 vss {cwire}
+Cidle4 idle4 vss {cwire}
+Cidle5 idle5 vss {cwire}
+Cidle6 idle6 vss {cwire}
+Cidle7 idle7 vss {cwire}
+Cidle8 idle8 vss {cwire}
+Cidle9 idle9 vss {cwire}
+Cidle10 idle10 vss {cwire}
+Cidle11 idle11 vss {cwire}
+
+* mux inputs
+Cmain0 main0 vss {cwire*wireload}
+Cmain1 main1 vss {cwire*wireload}
+Cmain2 main2 vss {cwire*wireload}
+Cmain3 main3 vss {cwire*wireload}
+Cpre0 pre0 vss {cwire*wireload}
+Cpre1 pre1 vss {cwire*wireload}
+Cpre2 pre2 vss {cwire*wireload}
+Cpre3 pre3 vss {cwire*wireload}
+Cpost0 post0 vss {cwire*wireload}
+Cpost1 post1 vss {cwire*wireload}
+Cpost2 post2 vss {cwire*wireload}
+Cpost3 post3 vss {cwire*wireload}
+.ends ffemux

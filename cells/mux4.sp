@@ -1,0 +1,98 @@
+* quarter-rate 4:1 mux with slot pulses and transmission gates
+.subckt mux4 d0 d1 d2 d3 c0 c90 c180 c270 y vdd vss
+
+* slot k is open while c(k*90) and c(k*90-90) are high. Its pulse pair turns on late through the
+* series devices and off early through the parallel ones, so neighbouring gates never overlap on x.
+
+* slot 0 pulse
+Nps0a s0 c180 ps0 vdd pmos_rvt l=21n nfin=6 delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, 6 fins match the nand fall
+Nps0b ps0 c90 vdd vdd pmos_rvt l=21n nfin=6 delvtrand={agauss(0, vthsigma, 1)}
+Nns0a s0 c180 vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ ends the slot ahead of the next start
+Nns0b s0 c90 vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
+Nnb0a sb0 c0 nb0 vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start
+Nnb0b nb0 c270 vss vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
+Npb0a sb0 c0 vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ ends the slot
+Npb0b sb0 c270 vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
+
+* slot 1 pulse, sized as slot 0
+Nps1a s1 c270 ps1 vdd pmos_rvt l=21n nfin=6 delvtrand={agauss(0, vthsigma, 1)}
+Nps1b ps1 c180 vdd vdd pmos_rvt l=21n nfin=6 delvtrand={agauss(0, vthsigma, 1)}
+Nns1a s1 c270 vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
+Nns1b s1 c180 vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
+Nnb1a sb1 c90 nb1 vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
+Nnb1b nb1 c0 vss vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
+Npb1a sb1 c90 vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
+Npb1b sb1 c0 vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
+
+* slot 2 pulse, sized as slot 0
+Nps2a s2 c0 ps2 vdd pmos_rvt l=21n nfin=6 delvtrand={agauss(0, vthsigma, 1)}
+Nps2b ps2 c270 vdd vdd pmos_rvt l=21n nfin=6 delvtrand={agauss(0, vthsigma, 1)}
+Nns2a s2 c0 vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
+Nns2b s2 c270 vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
+Nnb2a sb2 c180 nb2 vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
+Nnb2b nb2 c90 vss vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
+Npb2a sb2 c180 vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
+Npb2b sb2 c90 vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
+
+* slot 3 pulse, sized as slot 0
+Nps3a s3 c90 ps3 vdd pmos_rvt l=21n nfin=6 delvtrand={agauss(0, vthsigma, 1)}
+Nps3b ps3 c0 vdd vdd pmos_rvt l=21n nfin=6 delvtrand={agauss(0, vthsigma, 1)}
+Nns3a s3 c90 vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
+Nns3b s3 c0 vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
+Nnb3a sb3 c270 nb3 vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
+Nnb3b nb3 c180 vss vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
+Npb3a sb3 c270 vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
+Npb3b sb3 c180 vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
+
+* data inverters and gates onto x
+* each gate is fed from a static inverter, so no floating stack node shares charge with x
+Npi0 db0 d0 vdd vdd pmos_rvt l=21n nfin=4 delvtrand={agauss(0, vthsigma, 1)} $ charges x and the closed gates through one gate
+Nni0 db0 d0 vss vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
+Nnt0 db0 s0 x vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ x edges near 7 ps at tt
+Npt0 db0 sb0 x vdd pmos_rvt l=21n nfin=4 delvtrand={agauss(0, vthsigma, 1)}
+Npi1 db1 d1 vdd vdd pmos_rvt l=21n nfin=4 delvtrand={agauss(0, vthsigma, 1)}
+Nni1 db1 d1 vss vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
+Nnt1 db1 s1 x vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
+Npt1 db1 sb1 x vdd pmos_rvt l=21n nfin=4 delvtrand={agauss(0, vthsigma, 1)}
+Npi2 db2 d2 vdd vdd pmos_rvt l=21n nfin=4 delvtrand={agauss(0, vthsigma, 1)}
+Nni2 db2 d2 vss vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
+Nnt2 db2 s2 x vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
+Npt2 db2 sb2 x vdd pmos_rvt l=21n nfin=4 delvtrand={agauss(0, vthsigma, 1)}
+Npi3 db3 d3 vdd vdd pmos_rvt l=21n nfin=4 delvtrand={agauss(0, vthsigma, 1)}
+Nni3 db3 d3 vss vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
+Nnt3 db3 s3 x vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
+Npt3 db3 sb3 x vdd pmos_rvt l=21n nfin=4 delvtrand={agauss(0, vthsigma, 1)}
+
+* output chain
+Npo1 x1 x vdd vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ 3 and 3 fins balance the rising and falling bit edges at every corner
+Nno1 x1 x vss vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
+Npo2 x2 x1 vdd vdd pmos_rvt l=21n nfin=5 delvtrand={agauss(0, vthsigma, 1)} $ fan-out 3
+Nno2 x2 x1 vss vss nmos_rvt l=21n nfin=4 delvtrand={agauss(0, vthsigma, 1)}
+Npo3 y x2 vdd vdd pmos_rvt l=21n nfin=14 delvtrand={agauss(0, vthsigma, 1)} $ 16 tap selectors and the stream wire, edges under 15 ps at ss
+Nno3 y x2 vss vss nmos_rvt l=21n nfin=10 delvtrand={agauss(0, vthsigma, 1)}
+
+* mux nets
+Cx x vss {cwire*wireload}
+Cx1 x1 vss {cwire*wireload}
+Cx2 x2 vss {cwire*wireload}
+Cs0 s0 vss {cwire*wireload}
+Csb0 sb0 vss {cwire*wireload}
+Cps0 ps0 vss {cwire*wireload}
+Cnb0 nb0 vss {cwire*wireload}
+Cdb0 db0 vss {cwire*wireload}
+Cs1 s1 vss {cwire*wireload}
+Csb1 sb1 vss {cwire*wireload}
+Cps1 ps1 vss {cwire*wireload}
+Cnb1 nb1 vss {cwire*wireload}
+Cdb1 db1 vss {cwire*wireload}
+Cs2 s2 vss {cwire*wireload}
+Csb2 sb2 vss {cwire*wireload}
+Cps2 ps2 vss {cwire*wireload}
+Cnb2 nb2 vss {cwire*wireload}
+Cdb2 db2 vss {cwire*wireload}
+Cs3 s3 vss {cwire*wireload}
+Csb3 sb3 vss {cwire*wireload}
+Cps3 ps3 vss {cwire*wireload}
+Cnb3 nb3 vss {cwire*wireload}
+Cdb3 db3 vss {cwire*wireload}
+.ends mux4

@@ -1,0 +1,4 @@
+* pad and esd load
+.subckt pad pad vss
+Cpad pad vss 150f
+.ends pad

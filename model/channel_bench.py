@@ -1,0 +1,100 @@
+"""Channel bench that compares the ngspice ladder with the scikit-rf network."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import channel, spice
+
+STEP_HZ = 10e6
+TOP_HZ = 200e9
+PULSE = {"width": 40e-12, "edge": 10e-12, "start": 100e-12, "amplitude": 1.0}
+STOP = 5e-9
+
+DECK = """channel ladder, AC and pulse
+{header}
+.include "{ladder}"
+Vp sp 0 dc 0 ac 0.5 pulse(0 {half} {start} {edge} {edge} {flat} 100n)
+Vn sn 0 dc 0 ac 0.5 180 pulse(0 -{half} {start} {edge} {edge} {flat} 100n)
+Rsp sp inp 50
+Rsn sn inn 50
+Xchannel inp inn outp outn channel
+Rtp outp 0 50
+Rtn outn 0 50
+.control
+ac lin 300 0.1g 30g
+wrdata ac.txt v(outp)-v(outn)
+tran 0.5p {stop} 0 1p
+wrdata tran.txt v(outp)-v(outn)
+.endc
+.end
+"""
+
+
+def _columns(path, count):
+    if not path.is_file():
+        raise RuntimeError(f"ngspice wrote no {path.name}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] < count or not np.all(np.isfinite(data)):
+        raise RuntimeError(f"{path.name} is empty or garbled")
+    return data
+
+
+def run(folder, plot=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    freqs = np.arange(0, TOP_HZ + STEP_HZ / 2, STEP_HZ)
+    net = channel.network(freqs)
+    loss = channel.sdd21_db(net, channel.NYQUIST_HZ)
+
+    ladder = channel.write_ladder(folder / "channel.sp")
+    header = spice.signoff_header() or spice.header(spice.corner("tt"))
+    text = DECK.format(header=header, ladder=ladder.resolve(), half=PULSE["amplitude"] / 2, start=PULSE["start"],
+                       edge=PULSE["edge"], flat=PULSE["width"] - PULSE["edge"], stop=STOP)
+    for name in ("ac.txt", "tran.txt"):
+        (folder / name).unlink(missing_ok=True)
+    spice.run(text, folder, "channel_bench")
+
+    ac = _columns(folder / "ac.txt", 3)
+    ladder_transmission = 2 * (ac[:, 1] + 1j * ac[:, 2])
+    ladder_loss = channel.loss_db(ac[:, 0], ladder_transmission, channel.NYQUIST_HZ)
+
+    tran = _columns(folder / "tran.txt", 2)
+    time, volts = channel.network_pulse(net, **PULSE)
+    window = (time >= 0.05e-9) & (time <= STOP - 0.05e-9)
+    shift = channel.alignment(time[window], volts[window], tran[:, 0], tran[:, 1])
+    error = channel.pulse_error_pct(time[window], volts[window], tran[:, 0] + shift, tran[:, 1])
+
+    figures = {"loss_db": loss, "ladder_loss_db": ladder_loss, "pulse_error_pct": error}
+    if not all(np.isfinite(value) for value in figures.values()):
+        raise RuntimeError(f"non-finite figure in {figures}")
+    print(f"ladder of {channel.ladder_elements()} elements, pulse peak {1e3 * volts.max():.1f} mV "
+          f"at {1e9 * time[np.argmax(volts)]:.3f} ns, ladder pulse shifted by {1e12 * shift:.1f} ps")
+
+    band = freqs <= 30e9
+    title = "Channel SDD21, run by python3 -m model.channel_bench (schematic)"
+    network_loss = -20 * np.log10(np.abs(channel.sdd21(net.s[band])))
+    for path in [folder / "channel_loss.png"] + ([plot] if plot else []):
+        channel.draw_loss(path, freqs[band], network_loss, ac[:, 0], -20 * np.log10(np.abs(ladder_transmission)), title)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", type=Path, default=None, help="also write the loss plot here")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "channel")
+    try:
+        figures = run(folder, args.plot)
+    except (spice.SpiceError, RuntimeError, ValueError, OSError) as error:
+        print(f"channel bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,42 @@
+"""Run a plain bench deck at one corner: python3 -m model.deck benches/NAME.sp [--corner tt] [--set wireload=2]."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import spice
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
+    parser.add_argument("--out", default=None)
+    args = parser.parse_args(argv)
+    changes = {}
+    for item in args.set:
+        key, _, value = item.partition("=")
+        if not value:
+            parser.error(f"--set takes NAME=VALUE, not {item!r}")
+        changes[key] = float(value)
+    path = Path(args.deck).resolve()
+    if not path.is_file():
+        parser.error(f"no deck {args.deck}")
+    lines = path.read_text().split("\n")
+    body = spice.absolute_includes("\n".join(lines[1:]), path.parent)
+    entry = spice.corner(args.corner, **changes)
+    text = f"{lines[0]}\n{spice.header(entry)}{body}"
+    folder = Path(args.out or spice.ROOT / "build" / "bench" / f"{path.stem}.{args.corner}")
+    try:
+        log = spice.run(text, folder, path.stem)
+    except spice.SpiceError as error:
+        print(error, file=sys.stderr)
+        return 1
+    for name, value in spice.measures(log).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,258 @@
+"""The lane: calibration, tap choice and a PRBS7 run of thrisk_tx through the channel into the bench receiver.
+
+python3 -m model.lane [--corner tt] [--set wireload=2] [--out DIR] [--plot doc/eye_tt.png]
+Under signoff the corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import calibrate, channel, deckparts, measure, spice
+
+UI = 40e-12
+CK_PERIOD = 160e-12
+WORD_BITS = 16
+WORDS = 11
+SKIP_BITS = 16
+COMPARED = 144
+WINDOW_BITS = 8192
+# ck0 rising edges from the first one that sees rst_n high to the one that launches clk_ser
+START_CYCLES = 9
+CLK_SER_DELAY = 100e-12
+CK0_DELAY = 50e-12
+RESET_RELEASE = 130e-12
+LAUNCH_AFTER_CLK = 100e-12
+RAMP = 100e-12
+# klu is several times faster than the default solver on a few thousand devices
+OPTIONS = ".options klu rshunt=1e9"
+MAX_STEP = "2p"
+SUPPLIES = ("drv", "pre", "mux", "clk", "ser", "cal")
+
+
+def rx_load():
+    return ("rrx rxp rxn 100\n"
+            "crxp rxp 0 150f\n"
+            "crxn rxn 0 150f\n")
+
+
+def clocks():
+    lines = []
+    for index, phase in enumerate((0, 90, 180, 270)):
+        delay = CK0_DELAY + index * CK_PERIOD / 4
+        lines.append(f"vck{phase} ck{phase}_src 0 pulse(0 {{vdd}} {delay:.4e} 15p 15p 65p 160p)")
+        lines.append(f"rck{phase} ck{phase}_src ck{phase} 100")
+    return "\n".join(lines) + "\n"
+
+
+def supplies():
+    # the supplies ramp up from zero, so the operating point is the trivial one and the latch loops settle in transient
+    return "".join(f"vdd_{name} vdd_{name} 0 pwl(0 0 {RAMP:.3e} {{vdd}})\n" for name in SUPPLIES)
+
+
+def read_columns(path, count):
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] < count or data.shape[0] < 10:
+        raise spice.SpiceError(f"{path} holds no usable waveform")
+    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
+    return data[keep]
+
+
+def pulse_response(header, netlist, folder, codes):
+    """Far-end differential response of the transistor driver to one main bit, all slices on main."""
+    start = 200e-12
+    stop = start + 2.2e-9
+    pulse = deckparts.pwl([(0, 0), (start, 1), (start + UI, 0)], 12e-12)
+    text = "\n".join([
+        "* driver pulse response through the channel",
+        header, netlist, deckparts.blocks("driver"),
+        f'.include "{folder / "channel.sp"}"',
+        "vdd_drv vdd_drv 0 {vdd}", "vdd_pre vdd_pre 0 {vdd}",
+        f"vmain main_src 0 {pulse}", "rmain main_src main 200",
+        "vpre pre_src 0 0", "rpre pre_src pre 200",
+        "vpost post_src 0 0", "rpost post_src post 200",
+        deckparts.static_sources(deckparts.slice_select(0, 0) + deckparts.bits("pu", codes["pu_code"], 4) + deckparts.bits("pd", codes["pd_code"], 4)),
+        "xdrv main pre post " + " ".join(f"sel{index}" for index in range(31, -1, -1))
+        + " pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0 driver",
+        "xch txp txn rxp rxn channel", rx_load(),
+        OPTIONS, f".tran 1p {stop:.4e} 0 {MAX_STEP}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        "wrdata pulse.txt v(rxp) v(rxn)", ".endc", ".end"])
+    spice.run(text, folder, "pulse")
+    data = read_columns(folder / "pulse.txt", 3)
+    times, volts = data[:, 0], data[:, 1] - data[:, 2]
+    phase, cursors = measure.pulse_cursors(times, volts, start, UI, before=2, after=10)
+    return phase, cursors, (times, volts)
+
+
+def launch_times(first_clock):
+    return [first_clock + LAUNCH_AFTER_CLK + word * WORD_BITS * UI for word in range(WORDS)]
+
+
+def first_clock_edge():
+    """Expected first clk_ser rising edge: START_CYCLES ck0 edges after the first one past the reset release."""
+    first = CK0_DELAY + CK_PERIOD * np.ceil((RESET_RELEASE + 40e-12 - CK0_DELAY) / CK_PERIOD)
+    return first + START_CYCLES * CK_PERIOD + CLK_SER_DELAY
+
+
+def lane_deck(header, netlist, folder, codes, pre, post, sent, stop):
+    first = first_clock_edge()
+    lines = ["* thrisk_tx lane through the channel", header, netlist, deckparts.blocks("thrisk_tx"),
+             f'.include "{folder / "channel.sp"}"', supplies(), clocks(),
+             f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})", "rrst rst_src rst_n 1k"]
+    for lane in range(WORD_BITS):
+        steps = [(0, 0)] + [(time, int(sent[word * WORD_BITS + lane])) for word, time in enumerate(launch_times(first))]
+        lines.append(f"vser{lane} ser{lane}_src 0 {deckparts.pwl(steps, 20e-12)}")
+        lines.append(f"rser{lane} ser{lane}_src ser_d{lane} 500")
+    levels = (deckparts.bits("pu", codes["pu_code"], 4) + deckparts.bits("pd", codes["pd_code"], 4)
+              + deckparts.slice_select(pre, post) + deckparts.bits("cmp_trim", codes["cmp_trim"], 6)
+              + [("cal_sel1", 0), ("cal_sel0", 1), ("rep_en", 0)])
+    lines.append(deckparts.static_sources(levels))
+    lines += ["vcmp cmp_src 0 pulse(0 {vdd} 1n 20p 20p 5.1n 10.24n)", "rcmp cmp_src cmp_clk 1k", "rrext rext 0 200"]
+    ports = (" ".join(f"ser_d{index}" for index in range(15, -1, -1)) + " ck0 ck90 ck180 ck270 rst_n clk_ser "
+             + "pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 " + " ".join(f"sel{index}" for index in range(31, -1, -1))
+             + " cmp_trim5 cmp_trim4 cmp_trim3 cmp_trim2 cmp_trim1 cmp_trim0 cmp_clk cal_sel1 cal_sel0 rep_en cmp_out txp txn rext "
+             + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0")
+    lines += [f"xtx {ports} thrisk_tx", "cclk clk_ser 0 10f", "ccmp cmp_out 0 1f",
+              "xch txp txn rxp rxn channel", rx_load(),
+              OPTIONS, f".tran 1p {stop:.4e} 0 {MAX_STEP}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata lane.txt v(rxp) v(rxn) v(txp) v(txn) v(clk_ser) " + " ".join(f"i(vdd_{name})" for name in SUPPLIES),
+              ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def find_bits(times, volts, start, sent, lags):
+    """(lag, phase) of the sent bits in a waveform: the lag with fewest errors at each phase, then the widest eye."""
+    count = len(sent)
+    best = None
+    for step in range(20):
+        phase = UI * step / 20
+        span = int((times[-1] - start - phase) / UI) - 1
+        if span < count:
+            continue
+        received = (measure.sample(times, volts, start, UI, span, phase) > 0).astype(np.int8)
+        lag, errors = measure.align(received, sent, [lag for lag in lags if lag + count <= span])
+        if best is None or errors < best[0]:
+            best = (errors, lag, phase)
+    if best is None:
+        raise spice.SpiceError("the run is too short to hold the compared bits")
+    return best[1], best[2]
+
+
+def run(corner_name, changes, folder, plot=None, given=None):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = spice.signoff_header() or spice.header(spice.corner(corner_name, **changes))
+    netlist = spice.cell_netlist()
+    channel.write_ladder(folder / "channel.sp")
+
+    if given:
+        codes = dict(zip(("cmp_trim", "pu_code", "pd_code"), given))
+        print("codes given, not searched")
+    else:
+        codes = calibrate.calibrate(header, netlist, folder / "calibrate")
+    print(f"cmp_trim = {codes['cmp_trim']}")
+    print(f"pu_code = {codes['pu_code']}")
+    print(f"pd_code = {codes['pd_code']}")
+
+    phase, cursors, _ = pulse_response(header, netlist, folder, codes)
+    pre, post, predicted = measure.choose_taps(cursors, 2)
+    print(f"pre_taps = {pre}")
+    print(f"post_taps = {post}")
+    print(f"pulse_main_mv = {cursors[2] * 1e3:.4g}")
+    print(f"predicted_eye_mv = {predicted * 1e3:.4g}")
+
+    sent = measure.prbs(7, WORDS * WORD_BITS)
+    first = first_clock_edge()
+    stop = launch_times(first)[-1] + WORD_BITS * UI + 2.5e-9
+    spice.run(lane_deck(header, netlist, folder, codes, pre, post, sent, stop), folder, "lane")
+    data = read_columns(folder / "lane.txt", 6 + len(SUPPLIES))
+    times = data[:, 0]
+    far, near, clock = data[:, 1] - data[:, 2], data[:, 3] - data[:, 4], data[:, 5]
+
+    rises = times[1:][(clock[:-1] < 0.5 * clock.max()) & (clock[1:] >= 0.5 * clock.max())]
+    if rises.size == 0 or abs(rises[0] - first) > 150e-12:
+        raise spice.SpiceError(f"clk_ser started at {rises[0] * 1e12 if rises.size else float('nan'):.0f} ps, "
+                               f"not near {first * 1e12:.0f} ps where the bench launches ser_d")
+
+    window = sent[SKIP_BITS:SKIP_BITS + COMPARED]
+    start = launch_times(first)[0]
+    lags = range(0, 120)
+    lag, _ = find_bits(times, far, start, window, lags)
+    found = measure.eye(times, far, start + lag * UI, UI, window)
+    received = (measure.sample(times, far, start + lag * UI, UI, COMPARED, found["phase"]) > 0).astype(np.int8)
+    print(f"bit_errors = {measure.compare(received, window)}")
+    print(f"bits_compared = {COMPARED}")
+    print(f"prbs_order = {measure.prbs_order(received)}")
+    print(f"eye_height_mv = {found['height'] * 1e3:.4g}")
+    print(f"eye_width_ui = {found['width']:.4g}")
+    print(f"latency_ui = {lag}")
+
+    near_lag, _ = find_bits(times, near, start, window, lags)
+    begin = start + near_lag * UI
+    volts = float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner_name, **changes)["vdd"])
+    total = 0.0
+    for index, name in enumerate(SUPPLIES):
+        joules = measure.energy(times, -data[:, 6 + index], volts, begin, begin + COMPARED * UI)
+        print(f"energy_{name}_pj_per_bit = {joules / COMPARED * 1e12:.4g}")
+        total += joules / COMPARED
+    window_pj = calibrate.window_energy(header, netlist, folder / "window")
+    print(f"energy_zcal_window_pj = {window_pj:.4g}")
+    total_pj = total * 1e12 + window_pj / WINDOW_BITS
+    print(f"energy_pj_per_bit = {total_pj:.4g}")
+
+    if plot:
+        plot_eye(times, far, start + lag * UI, window, found, plot, corner_name)
+    return found
+
+
+def plot_eye(times, volts, first, window, found, path, corner_name):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    grid = np.linspace(0, 2 * UI, 161)
+    centre = found["phase"] - UI
+    for index in range(1, len(window) - 2):
+        at = first + centre + index * UI + grid
+        axes.plot((grid) * 1e12, np.interp(at, times, volts) * 1e3, color="tab:blue", alpha=0.25, linewidth=0.8)
+    axes.set_xlabel("time (ps)")
+    axes.set_ylabel("far-end differential (mV)")
+    axes.set_title(f"lane at {corner_name}, schematic, {len(window)} PRBS7 bits: "
+                   f"{found['height'] * 1e3:.0f} mV, {found['width']:.2f} UI", fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
+    parser.add_argument("--out")
+    parser.add_argument("--plot")
+    parser.add_argument("--codes", help="TRIM,PU,PD to rerun the lane without the calibration search")
+    args = parser.parse_args(argv)
+    changes = {}
+    for item in args.set:
+        key, _, value = item.partition("=")
+        changes[key] = float(value)
+    folder = args.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "lane" / args.corner
+    try:
+        given = [int(word) for word in args.codes.split(",")] if args.codes else None
+        if given and len(given) != 3:
+            parser.error("--codes takes TRIM,PU,PD")
+        run(args.corner, changes, folder, args.plot, given)
+    except (spice.SpiceError, measure.MeasureError, ValueError) as error:
+        print(f"lane failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,112 @@
+"""ngspice runs at the corners of the locked limits, with the same header that signoff writes."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "thrisk.limits.toml"
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|Timestep too small|"
+                   r"Unable to open input file|^Undefined parameter|Too (few|many) parameters", re.M)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def corners():
+    table = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def corner(name, **changes):
+    known = corners()
+    if name not in known:
+        raise SpiceError(f"no corner {name!r}; the corners are {', '.join(known)}")
+    entry = dict(known[name])
+    params = dict(entry.get("params", {}))
+    for key, value in changes.items():
+        if key in ("vdd", "temp"):
+            entry[key] = value
+        else:
+            params[key] = value
+    entry["params"] = params
+    return entry
+
+
+def header(entry, seed=1):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = [f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
+             f".option seed={seed}", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
+    lines.append(f'.include "{ROOT / "benches" / "globals.sp"}"')
+    return "\n".join(lines) + "\n"
+
+
+def signoff_header():
+    """The corner header that signoff gives a command bench, or None outside signoff."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if not path:
+        return None
+    text = Path(path).read_text()
+    if "globals.sp" not in text:
+        text += f'.include "{ROOT / "benches" / "globals.sp"}"\n'
+    return text
+
+
+def cell_netlist():
+    """Leaf cells: the netlist that signoff gives, or the project's own files."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    return "\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.sp")))
+
+
+def absolute_includes(text, base):
+    def fix(match):
+        name = match[2].strip("\"'")
+        path = Path(name) if Path(name).is_absolute() else (Path(base) / name).resolve()
+        return f'{match[1]} "{path}"'
+    return re.sub(r"(?im)^(\.include)\s+(\S+)", fix, text)
+
+
+def environment(folder):
+    env = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in env:
+        pdk = env.get("PDK_ROOT", "/opt/pdk")
+        (Path(folder) / ".spiceinit").write_text(
+            f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+        env["SPICE_USERINIT_DIR"] = str(folder)
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def run(text, folder, name="run", timeout=3600):
+    """Run one deck in its folder. Returns the log; any error of ngspice raises SpiceError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text if text.rstrip().lower().endswith(".end") else text + "\n.end\n")
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(folder),
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice timed out after {timeout} s on {deck}") from None
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    found = ERROR.search(output)
+    if found or done.returncode:
+        where = found.group(0) if found else f"exit code {done.returncode}"
+        raise SpiceError(f"ngspice failed on {deck}: {where}; see {log}")
+    return output
+
+
+def measures(log):
+    """{name: value} of the lines 'name = number' in a log."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", log):
+        found[name.lower()] = float(value)
+    return found
