@@ -21,8 +21,8 @@ xsstd gpd4 gpd3 gpd2 gpd1 gpd0 gnd4 gnd3 gnd2 gnd1 gnd0 outd vdd 0 sstslice
 Vou outu 0 {0.75*vdd}
 Vod outd 0 {0.25*vdd}
 
-* 1 Tohm from every node to ground, because the operating point at ff fails on some codes without it
-.option rshunt=1e12
+* 10 Gohm from every node to ground, because the operating point at ff fails on some codes without it
+.option rshunt=1e10
 
 .control
 * printed resistances are one slice leg divided by 16, the leg of a whole driver side

@@ -34,7 +34,7 @@ Npio postb post vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
 Nnio postb post vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
 
 * tristate mux, u is the complement of y
-* every stream reaches y through two stages on one side and three on the other, and the output latch pulls the pair to the middle
+* each stream reaches one output through two stages and the other through three, and the cross-coupled pair on y and yb pulls the two edges together
 Npumd hum main vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ 2 p fins and 3 n enable fins balance the rise and fall of u
 Npume u enmainb hum vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
 Nnume u enmain lum vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}

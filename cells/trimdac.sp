@@ -1,4 +1,4 @@
-* offset trim reference, resistor ladder with a tgate selector
+* offset trim reference, resistor ladder with a tgate selector, written by cells/trimdac.py
 .subckt trimdac ref trim5 trim4 trim3 trim2 trim1 trim0 out vdd vss
 * bit complements
 Xinv0 trim0 trim0b vdd vss inv

@@ -60,7 +60,7 @@ The plan was reviewed before any circuit was drawn, and reviewed again later aga
    * - S1
      - With one retiming latch per mux input, pre slot 3 needs lane 0 of the next nibble while main slot 3 still needs the current one, and post slot 0 needs lane 3 of the previous nibble. No latch phase serves both, and the 40 ps left has no room for setup, edges or divider delay.
      - high
-     - Bank A registers the four lanes on ck270 and bank B holds lanes 2 and 3 of the previous nibble from ck90. Each retiming latch takes the lane, A or B that has held its bit longest about its closing edge.
+     - Bank A registers the four lanes on ck270 and bank B holds lanes 2 and 3 of the previous nibble from ck90. Each retiming latch takes the bank A master, bank A or bank B output that has held its bit longest about its closing edge, which leaves at least 54 ps of setup and 53 ps of hold at every corner (benches/ffemux.sp).
      - benches/ffemux.sp at ss and ff, and the lane bench at every corner.
    * - S2
      - With the 200 ohm resistor open, the pull-up code walks to 0 and rests there. A code at a rail moves less than a dithering one, so it can count as settled, tap search starts before the rail flag, and link_ready rises with the legs at about 63 ohm.

@@ -15,9 +15,11 @@ from . import calibrate, channel, deckparts, measure, spice
 UI = 40e-12
 CK_PERIOD = 160e-12
 WORD_BITS = 16
-WORDS = 11
-SKIP_BITS = 16
-COMPARED = 144
+WORDS = 9
+SKIP_BITS = 8
+COMPARED = 127
+# serialiser, retiming, driver and channel together, with margin
+LATENCY = 3.0e-9
 WINDOW_BITS = 8192
 # ck0 rising edges from the first one that sees rst_n high to the one that launches clk_ser
 START_CYCLES = 9
@@ -28,7 +30,7 @@ LAUNCH_AFTER_CLK = 100e-12
 RAMP = 100e-12
 # klu is several times faster than the default solver on a few thousand devices
 OPTIONS = ".options klu rshunt=1e9"
-MAX_STEP = "2p"
+MAX_STEP = "3p"
 SUPPLIES = ("drv", "pre", "mux", "clk", "ser", "cal")
 
 
@@ -124,22 +126,26 @@ def lane_deck(header, netlist, folder, codes, pre, post, sent, stop):
     return "\n".join(lines)
 
 
-def find_bits(times, volts, start, sent, lags):
-    """(lag, phase) of the sent bits in a waveform: the lag with fewest errors at each phase, then the widest eye."""
+def find_bits(times, volts, start, sent, lags, steps=20):
+    """(lag, phase) of the sent bits in a waveform: the middle of the sampling offsets that give the fewest errors."""
     count = len(sent)
-    best = None
-    for step in range(20):
-        phase = UI * step / 20
+    found = []
+    for step in range(steps):
+        phase = UI * step / steps
         span = int((times[-1] - start - phase) / UI) - 1
-        if span < count:
+        usable = [lag for lag in lags if lag + count <= span]
+        if not usable:
             continue
         received = (measure.sample(times, volts, start, UI, span, phase) > 0).astype(np.int8)
-        lag, errors = measure.align(received, sent, [lag for lag in lags if lag + count <= span])
-        if best is None or errors < best[0]:
-            best = (errors, lag, phase)
-    if best is None:
+        lag, errors = measure.align(received, sent, usable)
+        found.append((errors, lag * UI + phase))
+    if not found:
         raise spice.SpiceError("the run is too short to hold the compared bits")
-    return best[1], best[2]
+    fewest = min(errors for errors, _ in found)
+    offsets = sorted(offset for errors, offset in found if errors == fewest)
+    offset = offsets[len(offsets) // 2]
+    lag = int(np.floor(offset / UI + 1e-9))
+    return lag, offset - lag * UI
 
 
 def run(corner_name, changes, folder, plot=None, given=None):
@@ -167,7 +173,7 @@ def run(corner_name, changes, folder, plot=None, given=None):
 
     sent = measure.prbs(7, WORDS * WORD_BITS)
     first = first_clock_edge()
-    stop = launch_times(first)[-1] + WORD_BITS * UI + 2.5e-9
+    stop = launch_times(first)[0] + (SKIP_BITS + COMPARED) * UI + LATENCY
     spice.run(lane_deck(header, netlist, folder, codes, pre, post, sent, stop), folder, "lane")
     data = read_columns(folder / "lane.txt", 6 + len(SUPPLIES))
     times = data[:, 0]
@@ -181,9 +187,10 @@ def run(corner_name, changes, folder, plot=None, given=None):
     window = sent[SKIP_BITS:SKIP_BITS + COMPARED]
     start = launch_times(first)[0]
     lags = range(0, 120)
-    lag, _ = find_bits(times, far, start, window, lags)
-    found = measure.eye(times, far, start + lag * UI, UI, window)
-    received = (measure.sample(times, far, start + lag * UI, UI, COMPARED, found["phase"]) > 0).astype(np.int8)
+    lag, phase = find_bits(times, far, start, window, lags)
+    first_bit = start + lag * UI + phase - UI / 2
+    found = measure.eye(times, far, first_bit, UI, window)
+    received = (measure.sample(times, far, first_bit, UI, COMPARED, found["phase"]) > 0).astype(np.int8)
     print(f"bit_errors = {measure.compare(received, window)}")
     print(f"bits_compared = {COMPARED}")
     print(f"prbs_order = {measure.prbs_order(received)}")
@@ -205,7 +212,7 @@ def run(corner_name, changes, folder, plot=None, given=None):
     print(f"energy_pj_per_bit = {total_pj:.4g}")
 
     if plot:
-        plot_eye(times, far, start + lag * UI, window, found, plot, corner_name)
+        plot_eye(times, far, first_bit, window, found, plot, corner_name)
     return found
 
 

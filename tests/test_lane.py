@@ -1,0 +1,55 @@
+import numpy as np
+import pytest
+
+from model import deckparts, lane, measure
+from tests.test_measure import nrz
+
+
+def test_find_bits_recovers_the_latency():
+    sent = measure.prbs(7, 200)
+    window = sent[8:8 + 127]
+    delay = 23
+    times, volts = nrz(np.concatenate((np.zeros(delay, dtype=np.int8), sent)), amplitude=0.05)
+    lag, phase = lane.find_bits(times, volts, 0.0, window, range(0, 60))
+    assert lag == delay + 8
+    assert 0 <= phase < lane.UI
+
+
+def test_find_bits_ignores_a_lone_error_and_rejects_a_short_run():
+    sent = measure.prbs(7, 200)
+    window = sent[8:8 + 127]
+    bits = sent.copy()
+    bits[50] ^= 1
+    times, volts = nrz(bits, amplitude=0.05)
+    assert lane.find_bits(times, volts, 0.0, window, range(0, 20))[0] == 8
+    with pytest.raises(Exception):
+        lane.find_bits(times[:400], volts[:400], 0.0, window, range(0, 20))
+
+
+def test_slice_select_maps_pre_up_and_post_down():
+    levels = dict(deckparts.slice_select(2, 3))
+    code = {index: levels[f"sel{2 * index + 1}"] * 2 + levels[f"sel{2 * index}"] for index in range(16)}
+    assert [code[index] for index in range(16)] == [1, 1] + [0] * 11 + [2, 2, 2]
+
+
+def test_slice_select_rejects_no_main_slice():
+    with pytest.raises(ValueError):
+        deckparts.slice_select(8, 8)
+
+
+def test_bits_are_most_significant_first():
+    assert deckparts.bits("pu", 6, 4) == [("pu3", 0), ("pu2", 1), ("pu1", 1), ("pu0", 0)]
+    with pytest.raises(ValueError):
+        deckparts.bits("pu", 16, 4)
+
+
+def test_pwl_steps_only_on_change():
+    text = deckparts.pwl([(0, 0), (1e-10, 1), (2e-10, 1), (3e-10, 0)], 1e-11)
+    assert text == "pwl(0 0 1.0000e-10 0 1.1000e-10 {vdd} 3.0000e-10 {vdd} 3.1000e-10 0)"
+
+
+def test_ser_d_launch_follows_clk_ser():
+    first = lane.first_clock_edge()
+    launches = lane.launch_times(first)
+    assert launches[0] == pytest.approx(first + lane.LAUNCH_AFTER_CLK)
+    assert launches[1] - launches[0] == pytest.approx(16 * lane.UI)

@@ -1,0 +1,67 @@
+# Thrisk
+
+Thrisk is a 25 Gb/s NRZ transmitter slice for the host link of an accelerator chip, designed at transistor level on the ASAP7 predictive FinFET models (0.7 V ±5%, 0 to 100 °C). It takes 16 lanes at 1.5625 Gb/s from the word-rate logic, serialises them with a CMOS latch-mux tree and three quarter-rate 4:1 muxes, and drives a differential signal through a 16-slice source-series-terminated (SST) driver with a three-tap FFE in sixteenths of swing. A replica of four driver slices, an off-chip 200 Ω precision resistor and a StrongARM comparator with a resistor-ladder offset trim hold every leg of the driver at 50 Ω.
+
+```
+ ser_d[15:0] 1.5625 Gb/s
+      │        rst_n ─► rstsync (ck0) ─► div2 ─► div2 ─► clk_ser ─► logic
+      ▼
+ ser16to4: latch-mux 16 → 8 (clk_ser) → 4 (ck_div2), lanes at 6.25 Gb/s
+      ▼
+ ffemux: bank A (ck270), bank B (ck90), 12 retiming latches, mux4 ×3 ◄── clkbuf ×5 ◄── ck0 ck90 ck180 ck270
+      │ main x[n], pre x[n+1], post x[n-1] at 25 Gb/s
+      ▼
+ driver: 16 × (tapsel → predrv p/n → sstslice p/n), pads 150 fF ─► txp, txn ─► channel ─► bench receiver
+ zcal: replica PU ×4 against rext (200 Ω off chip), replica PU ×4 over PD ×4,
+       refdiv, trimdac, tgate select, strongarm ─► cmp_out
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine of this project's kind (Debian with ngspice 45, the ASAP7 models under `$PDK_ROOT` and signoff on the PATH):
+
+```
+bash .ci/run          # installs the Python packages, then runs the tests and signoff (make test)
+make lane CORNER=tt   # the whole lane at the typical corner, about LANE_MINUTES CPU minutes
+```
+
+`make test` runs the project's pytest, then `signoff run signoff/thrisk.toml` whole, and prints `signoff/pending`. `make bench B=ffemux CORNER=ss` runs one block deck at one corner, and `make plots` remakes the PNG plots in doc/.
+
+signoff is a tool that the project needs. It is installed on the machine, not in this repository, and it judges the benches against the locked limits in `signoff/thrisk.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which holds every row and part of the specification that is not met or not built yet, with its reason.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | leaf cells, one SPICE subcircuit a file, with the reason for each size beside the device |
+| blocks/ | hierarchy levels: ser16to4, ffemux, slice, driver, zcal, thrisk_tx |
+| benches/ | plain ngspice decks, one or more for each block |
+| model/ | channel, calibration search, lane bench and its measurements |
+| signoff/ | signoff configuration, the copy of the locked limits, the pending list |
+| doc/ | design review table, design notes, plots |
+| tests/ | pytest for the measurement code |
+
+## Interface of thrisk_tx
+
+| Port | Direction | Meaning |
+|---|---|---|
+| ser_d15 … ser_d0 | in | lanes from the logic, ser_d0 the earliest bit of a 16-bit group, launched on clk_ser rising |
+| ck0, ck90, ck180, ck270 | in | 6.25 GHz quarter-rate phases |
+| rst_n | in | chip reset, asynchronous; the dividers start 9 ck0 edges after the first ck0 edge that sees it high |
+| clk_ser | out | 1.5625 GHz to the logic |
+| pu3 … pu0, pd3 … pd0 | in | pull-up and pull-down leg codes, shared by all slices and the replicas |
+| sel31 … sel0 | in | two bits a slice: 00 main, 01 pre inverted, 10 post inverted |
+| cmp_trim5 … cmp_trim0 | in | comparator reference trim, 2.5 mV a step at 0.7 V, offset binary |
+| cmp_clk, cal_sel1, cal_sel0, rep_en | in | comparator clock, its input (00 offset, 01 pull-up, 1x pull-down), replica enable |
+| cmp_out | out | comparator decision |
+| txp, txn | out | driver pads |
+| rext | inout | pad to the off-chip 200 Ω resistor to ground |
+| vdd_drv, vdd_pre, vdd_mux, vdd_clk, vdd_ser, vdd_cal, vss | supply | one 0.7 V supply, brought out on six pins so that each branch's energy can be read |
+
+## Packages
+
+The model and benches use Python 3.11 with NumPy, SciPy, Matplotlib, scikit-rf and pytest from PyPI, pinned in requirements.txt.
