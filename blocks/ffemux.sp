@@ -1,4 +1,5 @@
 * ffe retiming and the three quarter-rate muxes
+.include ../cells/inv.sp
 .subckt ffemux lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main pre post ck0_local vdd_mux vdd_clk vss
 
 * local phases
@@ -28,20 +29,29 @@ xbs2 bm2 c90 c270 b2 vdd_mux vss latch
 xbs3 bm3 c90 c270 b3 vdd_mux vss latch
 
 * load matching
-* twelve idle latches repeat the bank a and b clock load on c0 and c180. Without them c90 and c270
-* arrive 1.4 ps late at tt and slots 1 and 3 narrow to 38 ps.
-xdum0 vss c0 c180 idle0 vdd_mux vss latch
-xdum1 vss c180 c0 idle1 vdd_mux vss latch
-xdum2 vss c0 c180 idle2 vdd_mux vss latch
-xdum3 vss c180 c0 idle3 vdd_mux vss latch
-xdum4 vss c0 c180 idle4 vdd_mux vss latch
-xdum5 vss c180 c0 idle5 vdd_mux vss latch
-xdum6 vss c0 c180 idle6 vdd_mux vss latch
-xdum7 vss c180 c0 idle7 vdd_mux vss latch
-xdum8 vss c0 c180 idle8 vdd_mux vss latch
-xdum9 vss c180 c0 idle9 vdd_mux vss latch
-xdum10 vss c0 c180 idle10 vdd_mux vss latch
-xdum11 vss c180 c0 idle11 vdd_mux vss latch
+* ten inverters on each of c0 and c180 repeat the bank a and b clock load. Without them c90 and c270
+* arrive 1.4 ps late at tt and slots 1 and 3 narrow to 38 ps. Only the gate load matters, so the outputs
+* of each group are joined and left unloaded.
+xload_c0_0 c0 load_c0 vdd_mux vss inv
+xload_c0_1 c0 load_c0 vdd_mux vss inv
+xload_c0_2 c0 load_c0 vdd_mux vss inv
+xload_c0_3 c0 load_c0 vdd_mux vss inv
+xload_c0_4 c0 load_c0 vdd_mux vss inv
+xload_c0_5 c0 load_c0 vdd_mux vss inv
+xload_c0_6 c0 load_c0 vdd_mux vss inv
+xload_c0_7 c0 load_c0 vdd_mux vss inv
+xload_c0_8 c0 load_c0 vdd_mux vss inv
+xload_c0_9 c0 load_c0 vdd_mux vss inv
+xload_c180_0 c180 load_c180 vdd_mux vss inv
+xload_c180_1 c180 load_c180 vdd_mux vss inv
+xload_c180_2 c180 load_c180 vdd_mux vss inv
+xload_c180_3 c180 load_c180 vdd_mux vss inv
+xload_c180_4 c180 load_c180 vdd_mux vss inv
+xload_c180_5 c180 load_c180 vdd_mux vss inv
+xload_c180_6 c180 load_c180 vdd_mux vss inv
+xload_c180_7 c180 load_c180 vdd_mux vss inv
+xload_c180_8 c180 load_c180 vdd_mux vss inv
+xload_c180_9 c180 load_c180 vdd_mux vss inv
 
 * slot 0 retiming, closes on c180 falling
 * main0, pre0 and pre3 take the bank a masters instead of the lanes, so their hold time does not
@@ -84,18 +94,8 @@ Cbm3 bm3 vss {cwire}
 Cb2 b2 vss {cwire}
 Cb3 b3 vss {cwire}
 
-Cidle0 idle0 vss {cwire}
-Cidle1 idle1 vss {cwire}
-Cidle2 idle2 vss {cwire}
-Cidle3 idle3 vss {cwire}
-Cidle4 idle4 vss {cwire}
-Cidle5 idle5 vss {cwire}
-Cidle6 idle6 vss {cwire}
-Cidle7 idle7 vss {cwire}
-Cidle8 idle8 vss {cwire}
-Cidle9 idle9 vss {cwire}
-Cidle10 idle10 vss {cwire}
-Cidle11 idle11 vss {cwire}
+Cload_c0 load_c0 vss {cwire}
+Cload_c180 load_c180 vss {cwire}
 
 * mux inputs
 Cmain0 main0 vss {cwire*wireload}

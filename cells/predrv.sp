@@ -1,117 +1,80 @@
 * pre-driver with trim gating for one side of a slice
 .subckt predrv d pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 gp4 gp3 gp2 gp1 gp0 gn4 gn3 gn2 gn1 gn0 vdd vss
 
-* input inverter
-Npin db d vdd vdd pmos_rvt l=21n nfin=4 delvtrand={agauss(0, vthsigma, 1)} $ drives ten gate inputs, about 35 fins
-Nnin db d vss vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
+* base switch drivers
+* gp4 rises fast and falls slowly, gn4 the other way, so a leg turns off before the other turns on
+Npg4 gp4 d vdd vdd pmos_rvt l=21n nfin=12 delvtrand={agauss(0, vthsigma, 1)} $ 55-fin switch, about 2.5 fF, fast turn-off
+Nng4 gp4 d vss vss nmos_rvt l=21n nfin=5 delvtrand={agauss(0, vthsigma, 1)} $ slow turn-on, still a 12 ps edge
+Nph4 gn4 d vdd vdd pmos_rvt l=21n nfin=5 delvtrand={agauss(0, vthsigma, 1)} $ 40-fin switch, about 1.7 fF, slow turn-on
+Nnh4 gn4 d vss vss nmos_rvt l=21n nfin=8 delvtrand={agauss(0, vthsigma, 1)} $ fast turn-off
 
-* pull-up enables
-Npe0 pub0 pu0 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nne0 pub0 pu0 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npe1 pub1 pu1 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nne1 pub1 pu1 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npe2 pub2 pu2 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nne2 pub2 pu2 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npe3 pub3 pu3 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nne3 pub3 pu3 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
+* pull-up trim gates, gp = not (d and pu)
+* the static pu device sits at the rail so that the d device switches only the output node
+Npd3 gp3 d vdd vdd pmos_rvt l=21n nfin=4 delvtrand={agauss(0, vthsigma, 1)} $ 16-fin switch, turns off ahead of gn3
+Nps3 gp3 pu3 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ holds a disabled branch off
+Nnd3 gp3 d xp3 vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ stack of two, slow turn-on like gp4
+Nns3 xp3 pu3 vss vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ same as its stack partner
+Npd2 gp2 d vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ 8-fin switch, turns off ahead of gn2
+Nps2 gp2 pu2 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnd2 gp2 d xp2 vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ stack of two, 2 fins for a 10 ps edge
+Nns2 xp2 pu2 vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ same as its stack partner
+Npd1 gp1 d vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ 4-fin switch, turns off ahead of gn1
+Nps1 gp1 pu1 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnd1 gp1 d xp1 vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ minimum, the static partner is wider
+Nns1 xp1 pu1 vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ static, 2 fins speed the stack without loading d
+Npd0 gp0 d vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ 3-fin switch, minimum
+Nps0 gp0 pu0 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnd0 gp0 d xp0 vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ minimum
+Nns0 xp0 pu0 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ minimum
 
-* pull-up gating, a = d and pu
-* the static enable sits at the rail so that the db device switches only the output node
-Npa3s xa3 pub3 vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Npa3d a3 db xa3 vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Nna3d a3 db vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nna3s a3 pub3 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npa2s xa2 pub2 vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Npa2d a2 db xa2 vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Nna2d a2 db vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nna2s a2 pub2 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npa1s xa1 pub1 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npa1d a1 db xa1 vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nna1d a1 db vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nna1s a1 pub1 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npa0s xa0 pub0 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npa0d a0 db xa0 vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nna0d a0 db vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nna0s a0 pub0 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npa4 a4 db vdd vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ drives the 15-fin base driver
-Nna4 a4 db vss vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
+* pull-down enable complements
+Npe3 pdb3 pd3 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nne3 pdb3 pd3 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npe2 pdb2 pd2 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nne2 pdb2 pd2 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npe1 pdb1 pd1 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nne1 pdb1 pd1 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npe0 pdb0 pd0 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nne0 pdb0 pd0 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
 
-* pull-up switch drivers
-* each gate falls slower than it rises, and each gn the other way, so a leg turns off before the other turns on
-Npg4 gp4 a4 vdd vdd pmos_rvt l=21n nfin=10 delvtrand={agauss(0, vthsigma, 1)} $ 55-fin switch, about 2.5 fF
-Nng4 gp4 a4 vss vss nmos_rvt l=21n nfin=5 delvtrand={agauss(0, vthsigma, 1)}
-Npg3 gp3 a3 vdd vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ 16-fin switch
-Nng3 gp3 a3 vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Npg2 gp2 a2 vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Nng2 gp2 a2 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npg1 gp1 a1 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nng1 gp1 a1 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npg0 gp0 a0 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nng0 gp0 a0 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
+* pull-down trim gates, gn = not (d or pdb)
+Nps3n xn3 pdb3 vdd vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ 12-fin switch, stack of two, slow turn-on like gn4
+Npd3n gn3 d xn3 vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ same as its stack partner
+Nnd3n gn3 d vss vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ fast turn-off
+Nns3n gn3 pdb3 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ holds a disabled branch off
+Nps2n xn2 pdb2 vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ 6-fin switch, stack of two, 2 fins for a 12 ps edge
+Npd2n gn2 d xn2 vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ same as its stack partner
+Nnd2n gn2 d vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ turns off ahead of gp2
+Nns2n gn2 pdb2 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nps1n xn1 pdb1 vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ 3-fin switch, stack of two, 2 fins for an 8 ps edge
+Npd1n gn1 d xn1 vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ same as its stack partner
+Nnd1n gn1 d vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ minimum, turns off ahead of gp1
+Nns1n gn1 pdb1 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nps0n xn0 pdb0 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ 2-fin switch, minimum
+Npd0n gn0 d xn0 vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ minimum
+Nnd0n gn0 d vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ minimum
+Nns0n gn0 pdb0 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
 
-* pull-down gating, b = not (db and pd)
-Npb3d b3 db vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Npb3s b3 pd3 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nnb3d b3 db xb3 vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Nnb3s xb3 pd3 vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Npb2d b2 db vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Npb2s b2 pd2 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nnb2d b2 db xb2 vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Nnb2s xb2 pd2 vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Npb1d b1 db vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Npb1s b1 pd1 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nnb1d b1 db xb1 vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nnb1s xb1 pd1 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npb0d b0 db vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Npb0s b0 pd0 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nnb0d b0 db xb0 vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nnb0s xb0 pd0 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npb4 b4 db vdd vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
-Nnb4 b4 db vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-
-* pull-down switch drivers
-Nph4 gn4 b4 vdd vdd pmos_rvt l=21n nfin=5 delvtrand={agauss(0, vthsigma, 1)} $ 40-fin switch, about 1.7 fF
-Nnh4 gn4 b4 vss vss nmos_rvt l=21n nfin=6 delvtrand={agauss(0, vthsigma, 1)}
-Nph3 gn3 b3 vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ 12-fin switch
-Nnh3 gn3 b3 vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Nph2 gn2 b2 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nnh2 gn2 b2 vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Nph1 gn1 b1 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nnh1 gn1 b1 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nph0 gn0 b0 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nnh0 gn0 b0 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-
-Cdb db vss {cwire*wireload}
-Cpub0 pub0 vss {cwire*wireload}
-Cpub1 pub1 vss {cwire*wireload}
-Cpub2 pub2 vss {cwire*wireload}
-Cpub3 pub3 vss {cwire*wireload}
-Cxa0 xa0 vss {cwire*wireload}
-Cxa1 xa1 vss {cwire*wireload}
-Cxa2 xa2 vss {cwire*wireload}
-Cxa3 xa3 vss {cwire*wireload}
-Cxb0 xb0 vss {cwire*wireload}
-Cxb1 xb1 vss {cwire*wireload}
-Cxb2 xb2 vss {cwire*wireload}
-Cxb3 xb3 vss {cwire*wireload}
-Ca0 a0 vss {cwire*wireload}
-Ca1 a1 vss {cwire*wireload}
-Ca2 a2 vss {cwire*wireload}
-Ca3 a3 vss {cwire*wireload}
-Ca4 a4 vss {cwire*wireload}
-Cb0 b0 vss {cwire*wireload}
-Cb1 b1 vss {cwire*wireload}
-Cb2 b2 vss {cwire*wireload}
-Cb3 b3 vss {cwire*wireload}
-Cb4 b4 vss {cwire*wireload}
-Cgp0 gp0 vss {cwire*wireload}
-Cgp1 gp1 vss {cwire*wireload}
-Cgp2 gp2 vss {cwire*wireload}
-Cgp3 gp3 vss {cwire*wireload}
+Cxp3 xp3 vss {cwire*wireload}
+Cxp2 xp2 vss {cwire*wireload}
+Cxp1 xp1 vss {cwire*wireload}
+Cxp0 xp0 vss {cwire*wireload}
+Cxn3 xn3 vss {cwire*wireload}
+Cxn2 xn2 vss {cwire*wireload}
+Cxn1 xn1 vss {cwire*wireload}
+Cxn0 xn0 vss {cwire*wireload}
+Cpdb3 pdb3 vss {cwire*wireload}
+Cpdb2 pdb2 vss {cwire*wireload}
+Cpdb1 pdb1 vss {cwire*wireload}
+Cpdb0 pdb0 vss {cwire*wireload}
 Cgp4 gp4 vss {cwire*wireload}
-Cgn0 gn0 vss {cwire*wireload}
-Cgn1 gn1 vss {cwire*wireload}
-Cgn2 gn2 vss {cwire*wireload}
-Cgn3 gn3 vss {cwire*wireload}
+Cgp3 gp3 vss {cwire*wireload}
+Cgp2 gp2 vss {cwire*wireload}
+Cgp1 gp1 vss {cwire*wireload}
+Cgp0 gp0 vss {cwire*wireload}
 Cgn4 gn4 vss {cwire*wireload}
+Cgn3 gn3 vss {cwire*wireload}
+Cgn2 gn2 vss {cwire*wireload}
+Cgn1 gn1 vss {cwire*wireload}
+Cgn0 gn0 vss {cwire*wireload}
 .ends predrv

@@ -1,103 +1,73 @@
 * ffe tap selector with complementary outputs
 .subckt tapsel main pre post sel1 sel0 y yb vdd vss
 
-* select decode
-Nps1 sel1b sel1 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nns1 sel1b sel1 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nps0 sel0b sel0 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nns0 sel0b sel0 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npeprea xepre sel1 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npepreb enpre sel0b xepre vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nneprea enpre sel1 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nnepreb enpre sel0b vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npeposta xepost sel1b vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npepostb enpost sel0 xepost vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nneposta enpost sel1b vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nnepostb enpost sel0 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npemaina xemain enpre vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npemainb enmain enpost xemain vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nnemaina enmain enpre vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nnemainb enmain enpost vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npbpre enpreb enpre vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nnbpre enpreb enpre vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npbpost enpostb enpost vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nnbpost enpostb enpost vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npbmain enmainb enmain vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nnbmain enmainb enmain vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
+* select decode, x is high for the pre and post taps
+Nps0 sel0b sel0 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nns0 sel0b sel0 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nps1 sel1b sel1 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nns1 sel1b sel1 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnxa x sel1b sel0 vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npxa x sel1 sel0 vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnxb x sel1 sel0b vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npxb x sel1b sel0b vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npx xb x vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnx xb x vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
 
-* input inverters
-Npim mainb main vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ with the tristate data devices, 5 fins on each stream
-Nnim mainb main vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npir preb pre vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nnir preb pre vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npio postb post vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Nnio postb post vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
+* main stream, both polarities
+Npm mainb main vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ 4 fins on the main stream
+Nnm mainb main vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ same as the p side
+Npmm mainbb mainb vdd vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ same as the tap inverter
+Nnmm mainbb mainb vss vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ same as the tap inverter
 
-* tristate mux, u is the complement of y
-* each stream reaches one output through two stages and the other through three, and the cross-coupled pair on y and yb pulls the two edges together
-Npumd hum main vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ 2 p fins and 3 n enable fins balance the rise and fall of u
-Npume u enmainb hum vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Nnume u enmain lum vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
-Nnumd lum main vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npurd hur preb vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Npure u enpreb hur vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Nnure u enpre lur vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
-Nnurd lur preb vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npuod huo postb vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Npuoe u enpostb huo vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Nnuoe u enpost luo vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
-Nnuod luo postb vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npvmd hvm mainb vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Npvme ub enmainb hvm vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Nnvme ub enmain lvm vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
-Nnvmd lvm mainb vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npvrd hvr pre vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Npvre ub enpreb hvr vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Nnvre ub enpre lvr vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
-Nnvrd lvr pre vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
-Npvod hvo post vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Npvoe ub enpostb hvo vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Nnvoe ub enpost lvo vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
-Nnvod lvo post vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)}
+* pre or post stream, both polarities
+* the static select device sits at the rail so that the stream device switches only the output node
+Nprs xr sel0b vdd vdd pmos_rvt l=21n nfin=16 delvtrand={agauss(0, vthsigma, 1)} $ wide, so the stack keeps pace with the main inverter at ss
+Nprd tb pre xr vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ 6 fins on each tap stream
+Nnrd tb pre yr vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ same as the p side
+Nnrs yr sel0 vss vss nmos_rvt l=21n nfin=8 delvtrand={agauss(0, vthsigma, 1)} $ wide, so the stack keeps pace with the main inverter
+Npos xo sel0 vdd vdd pmos_rvt l=21n nfin=16 delvtrand={agauss(0, vthsigma, 1)} $ as for pre
+Npod tb post xo vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ as for pre
+Nnod tb post yo vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ as for pre
+Nnos yo sel0b vss vss nmos_rvt l=21n nfin=8 delvtrand={agauss(0, vthsigma, 1)} $ as for pre
+Nptt tbb tb vdd vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ same as the main inverter mainbb
+Nntt tbb tb vss vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ same as the p side
+
+* polarity select, a is the complement of y
+* every stream reaches one output through two inverters and the other through three
+* the gate on the shorter path is the small one, so that both outputs switch within 1 ps and the cross-coupled pair only trims the rest
+Nnam a xb mainb vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ short path, small
+Npam a x mainb vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ short path, 2 fins for the rising a
+Nnat a x tbb vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ long path
+Npat a xb tbb vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ long path
+Nnbm b xb mainbb vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ long path
+Npbm b x mainbb vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ long path
+Nnbt b x tb vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ short path, small
+Npbt b xb tb vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ short path, 2 fins for the rising b
 
 * output drivers and cross-coupled pair
-Npoy y u vdd vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ drives a pre-driver input, 7 fins
-Nnoy y u vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Npoyb yb ub vdd vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)}
-Nnoyb yb ub vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Npky yb y vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ strong enough to pull y and yb together, still weaker than the driver
-Nnky yb y vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Npkyb y yb vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
-Nnkyb y yb vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)}
+Npy y a vdd vdd pmos_rvt l=21n nfin=8 delvtrand={agauss(0, vthsigma, 1)} $ drives a pre-driver input, about 60 fins
+Nny y a vss vss nmos_rvt l=21n nfin=6 delvtrand={agauss(0, vthsigma, 1)} $ 6 fins against 8 p fins
+Npyb yb b vdd vdd pmos_rvt l=21n nfin=8 delvtrand={agauss(0, vthsigma, 1)} $ as for y
+Nnyb yb b vss vss nmos_rvt l=21n nfin=6 delvtrand={agauss(0, vthsigma, 1)} $ as for y
+Npky yb y vdd vdd pmos_rvt l=21n nfin=6 delvtrand={agauss(0, vthsigma, 1)} $ pulls y and yb together, weaker than the driver
+Nnky yb y vss vss nmos_rvt l=21n nfin=5 delvtrand={agauss(0, vthsigma, 1)} $ weaker than the driver
+Npkyb y yb vdd vdd pmos_rvt l=21n nfin=6 delvtrand={agauss(0, vthsigma, 1)} $ as for yb
+Nnkyb y yb vss vss nmos_rvt l=21n nfin=5 delvtrand={agauss(0, vthsigma, 1)} $ as for yb
 
-Csel1b sel1b vss {cwire*wireload}
 Csel0b sel0b vss {cwire*wireload}
-Cxepre xepre vss {cwire*wireload}
-Cxepost xepost vss {cwire*wireload}
-Cxemain xemain vss {cwire*wireload}
-Cenpre enpre vss {cwire*wireload}
-Cenpost enpost vss {cwire*wireload}
-Cenmain enmain vss {cwire*wireload}
-Cenpreb enpreb vss {cwire*wireload}
-Cenpostb enpostb vss {cwire*wireload}
-Cenmainb enmainb vss {cwire*wireload}
+Csel1b sel1b vss {cwire*wireload}
+Cx x vss {cwire*wireload}
+Cxb xb vss {cwire*wireload}
 Cmainb mainb vss {cwire*wireload}
-Cpreb preb vss {cwire*wireload}
-Cpostb postb vss {cwire*wireload}
-Cu u vss {cwire*wireload}
-Cub ub vss {cwire*wireload}
-Chum hum vss {cwire*wireload}
-Clum lum vss {cwire*wireload}
-Chur hur vss {cwire*wireload}
-Clur lur vss {cwire*wireload}
-Chuo huo vss {cwire*wireload}
-Cluo luo vss {cwire*wireload}
-Chvm hvm vss {cwire*wireload}
-Clvm lvm vss {cwire*wireload}
-Chvr hvr vss {cwire*wireload}
-Clvr lvr vss {cwire*wireload}
-Chvo hvo vss {cwire*wireload}
-Clvo lvo vss {cwire*wireload}
+Cmainbb mainbb vss {cwire*wireload}
+Cxr xr vss {cwire*wireload}
+Cyr yr vss {cwire*wireload}
+Cxo xo vss {cwire*wireload}
+Cyo yo vss {cwire*wireload}
+Ctb tb vss {cwire*wireload}
+Ctbb tbb vss {cwire*wireload}
+Ca a vss {cwire*wireload}
+Cb b vss {cwire*wireload}
 Cy y vss {cwire*wireload}
 Cyb yb vss {cwire*wireload}
 .ends tapsel

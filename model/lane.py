@@ -206,7 +206,7 @@ def run(corner_name, changes, folder, plot=None, given=None):
         joules = measure.energy(times, -data[:, 6 + index], volts, begin, begin + COMPARED * UI)
         print(f"energy_{name}_pj_per_bit = {joules / COMPARED * 1e12:.4g}")
         total += joules / COMPARED
-    window_pj = calibrate.window_energy(header, netlist, folder / "window")
+    window_pj = calibrate.window_energy(header, netlist, folder / "window", codes["pu_code"], codes["pd_code"])
     print(f"energy_zcal_window_pj = {window_pj:.4g}")
     total_pj = total * 1e12 + window_pj / WINDOW_BITS
     print(f"energy_pj_per_bit = {total_pj:.4g}")
