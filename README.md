@@ -20,6 +20,20 @@ Thrisk is a 25 Gb/s NRZ transmitter slice for the host link of an accelerator ch
 
 RESULTS_TABLE
 
+## Calibration
+
+The replica of four pull-up legs sits against the 200 Ω resistor on rext, and a second replica pull-up sits over four pull-down legs at pdmid. Both replicas are switched by their own pre-drivers from rep_en, so no switch carries replica current. The comparator compares the selected node (cal_sel) with the trimmed reference. The trim moves the reference by a resistor ladder (trimdac) in 2.5 mV steps about VS/2, so it does not drift with the comparator's currents.
+
+| Decision | q = 1 means | Action |
+|---|---|---|
+| offset (cal_sel 00) | the reference input wins | cmp_trim up |
+| pull-up (cal_sel 01) | rext is above VS/2, the pull-up is too strong | pu_code down |
+| pull-down (cal_sel 1x) | pdmid is above VS/2, the pull-down is too weak | pd_code up |
+
+Until the logic exists, the lane bench runs these searches itself on the transistor comparator and replicas (model/calibrate.py): a 6-bit successive approximation of the trim, then a one-step walk of each code from 7 until the decision flips. The lower code of the dither pair is used.
+
+The sequencer that the logic will hold must obey two rules that the design review added. A code held at a rail never counts as settled, so an open or shorted resistor ends in the calibration time-out, and link_ready stays low on any calibration error flag as well as on a closed eye.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this project's kind (Debian with ngspice 45, the ASAP7 models under `$PDK_ROOT` and signoff on the PATH):
