@@ -1,73 +1,97 @@
 * ffe tap selector with complementary outputs
 .subckt tapsel main pre post sel1 sel0 y yb vdd vss
 
-* select decode, x is high for the pre and post taps
+* select decode, one enable per stream
+* 00 and 11 select main, 01 pre, 10 post
 Nps0 sel0b sel0 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
 Nns0 sel0b sel0 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
 Nps1 sel1b sel1 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
 Nns1 sel1b sel1 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Nnxa x sel1b sel0 vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Npxa x sel1 sel0 vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Nnxb x sel1 sel0b vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Npxb x sel1b sel0b vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Npx xb x vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Nnx xb x vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npra pre_stack sel1 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nprb enpre sel0b pre_stack vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnra enpre sel1 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnrb enpre sel0b vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npre enpreb enpre vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnre enpreb enpre vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npoa post_stack sel0 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npob enpost sel1b post_stack vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnoa enpost sel0 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnob enpost sel1b vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npoe enpostb enpost vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnoe enpostb enpost vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npma main_stack enpre vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npmb enmain enpost main_stack vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnma enmain enpre vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnmb enmain enpost vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npme enmainb enmain vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnme enmainb enmain vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
 
-* main stream, both polarities
-Npm mainb main vdd vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ 4 fins on the main stream
-Nnm mainb main vss vss nmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ same as the p side
-Npmm mainbb mainb vdd vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ same as the tap inverter
-Nnmm mainbb mainb vss vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ same as the tap inverter
+* stream inverters
+* the data path is slvt, because an rvt stage at ss left up to 2.5 ps of intersymbol interference in a 40 ps bit
+Npm mainb main vdd vdd pmos_slvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ 5 fins on each stream, 16 selectors hang on it
+Nnm mainb main vss vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ 2 fins against 3 p fins
+Npmm mainbb mainb vdd vdd pmos_slvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ same as the first inverter
+Nnmm mainbb mainb vss vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ same as the first inverter
+Npr preb pre vdd vdd pmos_slvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Nnr preb pre vss vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Nprr prebb preb vdd vdd pmos_slvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Nnrr prebb preb vss vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Npo postb post vdd vdd pmos_slvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Nno postb post vss vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Npoo postbb postb vdd vdd pmos_slvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Nnoo postbb postb vss vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ as for main
 
-* pre or post stream, both polarities
-* the static select device sits at the rail so that the stream device switches only the output node
-Nprs xr sel0b vdd vdd pmos_rvt l=21n nfin=16 delvtrand={agauss(0, vthsigma, 1)} $ wide, so the stack keeps pace with the main inverter at ss
-Nprd tb pre xr vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ 6 fins on each tap stream
-Nnrd tb pre yr vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ same as the p side
-Nnrs yr sel0 vss vss nmos_rvt l=21n nfin=8 delvtrand={agauss(0, vthsigma, 1)} $ wide, so the stack keeps pace with the main inverter
-Npos xo sel0 vdd vdd pmos_rvt l=21n nfin=16 delvtrand={agauss(0, vthsigma, 1)} $ as for pre
-Npod tb post xo vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ as for pre
-Nnod tb post yo vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ as for pre
-Nnos yo sel0b vss vss nmos_rvt l=21n nfin=8 delvtrand={agauss(0, vthsigma, 1)} $ as for pre
-Nptt tbb tb vdd vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ same as the main inverter mainbb
-Nntt tbb tb vss vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ same as the p side
+* polarity select, main is passed true and the taps inverted
+* every stream reaches one output through one inverter less than the other, and the gate on that shorter path
+* is the slow one (1 fin, rvt p side) so that it matches the extra inverter
+Nnsm ybsel enmain mainb vss nmos_slvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ short path, minimum
+Npsm ybsel enmainb mainb vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ short path, rvt to delay the rising edge
+Nnlr ybsel enpre prebb vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ long path, 2 fins into the 5-fin buffer
+Nplr ybsel enpreb prebb vdd pmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ long path, same as the n side
+Nnlo ybsel enpost postbb vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ long path, as for pre
+Nplo ybsel enpostb postbb vdd pmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ long path, as for pre
+Nnlm ysel enmain mainbb vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ long path, as for pre
+Nplm ysel enmainb mainbb vdd pmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ long path, as for pre
+Nnsr ysel enpre preb vss nmos_slvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ short path, as for main
+Npsr ysel enpreb preb vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ short path, as for main
+Nnso ysel enpost postb vss nmos_slvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ short path, as for main
+Npso ysel enpostb postb vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ short path, as for main
 
-* polarity select, a is the complement of y
-* every stream reaches one output through two inverters and the other through three
-* the gate on the shorter path is the small one, so that both outputs switch within 1 ps and the cross-coupled pair only trims the rest
-Nnam a xb mainb vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ short path, small
-Npam a x mainb vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ short path, 2 fins for the rising a
-Nnat a x tbb vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ long path
-Npat a xb tbb vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ long path
-Nnbm b xb mainbb vss nmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ long path
-Npbm b x mainbb vdd pmos_rvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ long path
-Nnbt b x tb vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ short path, small
-Npbt b xb tb vdd pmos_rvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ short path, 2 fins for the rising b
-
-* output drivers and cross-coupled pair
-Npy y a vdd vdd pmos_rvt l=21n nfin=8 delvtrand={agauss(0, vthsigma, 1)} $ drives a pre-driver input, about 60 fins
-Nny y a vss vss nmos_rvt l=21n nfin=6 delvtrand={agauss(0, vthsigma, 1)} $ 6 fins against 8 p fins
-Npyb yb b vdd vdd pmos_rvt l=21n nfin=8 delvtrand={agauss(0, vthsigma, 1)} $ as for y
-Nnyb yb b vss vss nmos_rvt l=21n nfin=6 delvtrand={agauss(0, vthsigma, 1)} $ as for y
-Npky yb y vdd vdd pmos_rvt l=21n nfin=6 delvtrand={agauss(0, vthsigma, 1)} $ pulls y and yb together, weaker than the driver
-Nnky yb y vss vss nmos_rvt l=21n nfin=5 delvtrand={agauss(0, vthsigma, 1)} $ weaker than the driver
-Npkyb y yb vdd vdd pmos_rvt l=21n nfin=6 delvtrand={agauss(0, vthsigma, 1)} $ as for yb
-Nnkyb y yb vss vss nmos_rvt l=21n nfin=5 delvtrand={agauss(0, vthsigma, 1)} $ as for yb
+* output buffers and cross-coupled pair
+Npyi ymid ysel vdd vdd pmos_slvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ light, so the polarity gates and the stream inverters settle within the bit
+Nnyi ymid ysel vss vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ same ratio as the stream inverters
+Npybi ybmid ybsel vdd vdd pmos_slvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ as for y
+Nnybi ybmid ybsel vss vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ as for y
+Npky ymid ybmid vdd vdd pmos_slvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ minimum, trims the y to yb skew without slowing the edges
+Nnky ymid ybmid vss vss nmos_slvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ minimum
+Npkyb ybmid ymid vdd vdd pmos_slvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ minimum
+Nnkyb ybmid ymid vss vss nmos_slvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ minimum
+Npy y ymid vdd vdd pmos_slvt l=21n nfin=10 delvtrand={agauss(0, vthsigma, 1)} $ fan-out 3 into the pre-driver input, about 56 fins, from a 5-fin buffer
+Nny y ymid vss vss nmos_slvt l=21n nfin=7 delvtrand={agauss(0, vthsigma, 1)} $ 7 fins against 10 p fins
+Npyb yb ybmid vdd vdd pmos_slvt l=21n nfin=10 delvtrand={agauss(0, vthsigma, 1)} $ as for y
+Nnyb yb ybmid vss vss nmos_slvt l=21n nfin=7 delvtrand={agauss(0, vthsigma, 1)} $ as for y
 
 Csel0b sel0b vss {cwire*wireload}
 Csel1b sel1b vss {cwire*wireload}
-Cx x vss {cwire*wireload}
-Cxb xb vss {cwire*wireload}
+Cpre_stack pre_stack vss {cwire*wireload}
+Cenpre enpre vss {cwire*wireload}
+Cenpreb enpreb vss {cwire*wireload}
+Cpost_stack post_stack vss {cwire*wireload}
+Cenpost enpost vss {cwire*wireload}
+Cenpostb enpostb vss {cwire*wireload}
+Cmain_stack main_stack vss {cwire*wireload}
+Cenmain enmain vss {cwire*wireload}
+Cenmainb enmainb vss {cwire*wireload}
 Cmainb mainb vss {cwire*wireload}
 Cmainbb mainbb vss {cwire*wireload}
-Cxr xr vss {cwire*wireload}
-Cyr yr vss {cwire*wireload}
-Cxo xo vss {cwire*wireload}
-Cyo yo vss {cwire*wireload}
-Ctb tb vss {cwire*wireload}
-Ctbb tbb vss {cwire*wireload}
-Ca a vss {cwire*wireload}
-Cb b vss {cwire*wireload}
+Cpreb preb vss {cwire*wireload}
+Cprebb prebb vss {cwire*wireload}
+Cpostb postb vss {cwire*wireload}
+Cpostbb postbb vss {cwire*wireload}
+Cysel ysel vss {cwire*wireload}
+Cybsel ybsel vss {cwire*wireload}
+Cymid ymid vss {cwire*wireload}
+Cybmid ybmid vss {cwire*wireload}
 Cy y vss {cwire*wireload}
 Cyb yb vss {cwire*wireload}
 .ends tapsel

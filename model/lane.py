@@ -28,6 +28,9 @@ CK0_DELAY = 50e-12
 RESET_RELEASE = 130e-12
 LAUNCH_AFTER_CLK = 100e-12
 RAMP = 100e-12
+# routes from the phase generator and the logic; without them the inputs are stiff nodes that stall ngspice at ff
+CLOCK_WIRE = "5f"
+DATA_WIRE = "2f"
 # klu is several times faster than the default solver on a few thousand devices
 OPTIONS = ".options klu rshunt=1e9"
 MAX_STEP = "3p"
@@ -46,6 +49,7 @@ def clocks():
         delay = CK0_DELAY + index * CK_PERIOD / 4
         lines.append(f"vck{phase} ck{phase}_src 0 pulse(0 {{vdd}} {delay:.4e} 15p 15p 65p 160p)")
         lines.append(f"rck{phase} ck{phase}_src ck{phase} 100")
+        lines.append(f"cck{phase} ck{phase} 0 {CLOCK_WIRE}")
     return "\n".join(lines) + "\n"
 
 
@@ -103,11 +107,13 @@ def lane_deck(header, netlist, folder, codes, pre, post, sent, stop):
     first = first_clock_edge()
     lines = ["* thrisk_tx lane through the channel", header, netlist, deckparts.blocks("thrisk_tx"),
              f'.include "{folder / "channel.sp"}"', supplies(), clocks(),
-             f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})", "rrst rst_src rst_n 1k"]
+             f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})", "rrst rst_src rst_n 1k",
+             f"crst rst_n 0 {DATA_WIRE}"]
     for lane in range(WORD_BITS):
         steps = [(0, 0)] + [(time, int(sent[word * WORD_BITS + lane])) for word, time in enumerate(launch_times(first))]
         lines.append(f"vser{lane} ser{lane}_src 0 {deckparts.pwl(steps, 20e-12)}")
         lines.append(f"rser{lane} ser{lane}_src ser_d{lane} 500")
+        lines.append(f"cser{lane} ser_d{lane} 0 {DATA_WIRE}")
     levels = (deckparts.bits("pu", codes["pu_code"], 4) + deckparts.bits("pd", codes["pd_code"], 4)
               + deckparts.slice_select(pre, post) + deckparts.bits("cmp_trim", codes["cmp_trim"], 6)
               + [("cal_sel1", 0), ("cal_sel0", 1), ("rep_en", 0)])
