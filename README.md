@@ -24,11 +24,11 @@ Every figure below is from ngspice on the transistor schematic (no layout is dra
 |---|---|---|---|---|---|
 | Bit errors in 127 compared bits | 0 | 0 | 0 | 0 | lane |
 | PRBS order carried | 7 | 7 | 7 | 7 | lane |
-| Far-end eye height, no added noise | ≥ 30 mV at ss | 120.9 mV | 113.2 mV | FF_EYE_H | lane |
-| Far-end eye width | ≥ 0.5 UI at ss | 0.80 UI | 0.825 UI | FF_EYE_W | lane |
-| Energy per bit, trained taps, clock buffers and comparator | ≤ 0.5 pJ/bit at tt | 0.257 pJ/bit | 0.229 pJ/bit | FF_ENERGY | lane |
-| Comparator trim, pull-up code, pull-down code | | 32, 6, 6 | 32, 13, 12 | FF_CODES | lane, search on the zcal transistors |
-| Taps (pre, post slices) | | 2, 4 | 1, 4 | FF_TAPS | lane, from the transistor pulse response |
+| Far-end eye height, no added noise | ≥ 30 mV at ss | 120.9 mV | 113.2 mV | 137.9 mV | lane |
+| Far-end eye width | ≥ 0.5 UI at ss | 0.80 UI | 0.825 UI | 0.85 UI | lane |
+| Energy per bit, trained taps, clock buffers and comparator | ≤ 0.5 pJ/bit at tt | 0.257 pJ/bit | 0.229 pJ/bit | 0.287 pJ/bit | lane |
+| Comparator trim, pull-up code, pull-down code | | 32, 6, 6 | 32, 13, 12 | 32, 1, 1 | lane, search on the zcal transistors |
+| Taps (pre, post slices) | | 2, 4 | 1, 4 | 1, 4 | lane, from the transistor pulse response |
 | Channel loss at 12.5 GHz, scikit-rf network | 14 to 14.5 dB | 14.25 dB | | | channel (passive) |
 | Channel loss at 12.5 GHz, ngspice ladder | 14 to 14.5 dB | 14.24 dB | | | channel |
 | Ladder pulse against the network's FFT | ≤ 5% | 1.26% | | | channel |
@@ -63,7 +63,7 @@ Two commands do all the set-up on a fresh machine of this project's kind (Debian
 
 ```
 bash .ci/run          # installs the Python packages, then runs the tests and signoff (make test)
-make lane CORNER=tt   # the whole lane at the typical corner, about LANE_MINUTES CPU minutes
+make lane CORNER=tt   # the whole lane at the typical corner, about 11 CPU minutes
 ```
 
 `make test` runs the project's pytest, then `signoff run signoff/thrisk.toml` whole, and prints `signoff/pending`. `make bench B=ffemux CORNER=ss` runs one block deck at one corner, and `make plots` remakes the PNG plots in doc/.
