@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, and reviewed again later aga
      - A 4-bit code with 2.7% steps and a 25% transistor share cannot span the pull-up leg from ff 0 C to ss 100 C.
      - high
      - The switch is about 15% of each branch at typical, a step is about 3% of the leg, and typical sits near code 7.
-     - The lane bench prints both codes at each corner. The zout bench and the cocotb ramp case are pending (zout bench, logic).
+     - The lane bench prints both codes at each corner (pull-up 6, 13 and 1, pull-down 6, 12 and 1 at tt, ss and ff, each the lower code of its dither pair), so every dither pair keeps at least one step to its rail. The zout bench and the cocotb ramp case are pending (zout bench, logic).
    * - R5
      - One code bus for both legs left pd_code without effect.
      - medium

@@ -34,6 +34,7 @@ DATA_WIRE = "2f"
 # klu is several times faster than the default solver on a few thousand devices
 OPTIONS = ".options klu rshunt=1e9"
 MAX_STEP = "3p"
+LAGS = range(0, 120)
 SUPPLIES = ("drv", "pre", "mux", "clk", "ser", "cal")
 
 
@@ -183,19 +184,14 @@ def run(corner_name, changes, folder, plot=None, given=None):
     spice.run(lane_deck(header, netlist, folder, codes, pre, post, sent, stop), folder, "lane")
     data = read_columns(folder / "lane.txt", 6 + len(SUPPLIES))
     times = data[:, 0]
-    far, near, clock = data[:, 1] - data[:, 2], data[:, 3] - data[:, 4], data[:, 5]
+    near, clock = data[:, 3] - data[:, 4], data[:, 5]
 
     rises = times[1:][(clock[:-1] < 0.5 * clock.max()) & (clock[1:] >= 0.5 * clock.max())]
     if rises.size == 0 or abs(rises[0] - first) > 150e-12:
         raise spice.SpiceError(f"clk_ser started at {rises[0] * 1e12 if rises.size else float('nan'):.0f} ps, "
                                f"not near {first * 1e12:.0f} ps where the bench launches ser_d")
 
-    window = sent[SKIP_BITS:SKIP_BITS + COMPARED]
-    start = launch_times(first)[0]
-    lags = range(0, 120)
-    lag, phase = find_bits(times, far, start, window, lags)
-    first_bit = start + lag * UI + phase - UI / 2
-    found = measure.eye(times, far, first_bit, UI, window)
+    times, far, first_bit, window, found, lag = far_eye(data)
     received = (measure.sample(times, far, first_bit, UI, COMPARED, found["phase"]) > 0).astype(np.int8)
     print(f"bit_errors = {measure.compare(received, window)}")
     print(f"bits_compared = {COMPARED}")
@@ -204,7 +200,8 @@ def run(corner_name, changes, folder, plot=None, given=None):
     print(f"eye_width_ui = {found['width']:.4g}")
     print(f"latency_ui = {lag}")
 
-    near_lag, _ = find_bits(times, near, start, window, lags)
+    start = launch_times(first)[0]
+    near_lag, _ = find_bits(times, near, start, window, LAGS)
     begin = start + near_lag * UI
     volts = float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner_name, **changes)["vdd"])
     total = 0.0
@@ -220,6 +217,16 @@ def run(corner_name, changes, folder, plot=None, given=None):
     if plot:
         plot_eye(times, far, first_bit, window, found, plot, corner_name)
     return found
+
+
+def far_eye(data):
+    """(times, far-end volts, time of the first compared bit, compared bits, eye, latency in bits) of a lane waveform."""
+    times, far = data[:, 0], data[:, 1] - data[:, 2]
+    window = measure.prbs(7, WORDS * WORD_BITS)[SKIP_BITS:SKIP_BITS + COMPARED]
+    start = launch_times(first_clock_edge())[0]
+    lag, phase = find_bits(times, far, start, window, LAGS)
+    first_bit = start + lag * UI + phase - UI / 2
+    return times, far, first_bit, window, measure.eye(times, far, first_bit, UI, window), lag
 
 
 def plot_eye(times, volts, first, window, found, path, corner_name):
@@ -250,12 +257,19 @@ def main(argv=None):
     parser.add_argument("--out")
     parser.add_argument("--plot")
     parser.add_argument("--codes", help="TRIM,PU,PD to rerun the lane without the calibration search")
+    parser.add_argument("--replot", metavar="DIR", help="plot the eye of the lane run in DIR (its lane.txt) and simulate nothing")
     args = parser.parse_args(argv)
     changes = {}
     for item in args.set:
         key, _, value = item.partition("=")
         changes[key] = float(value)
     folder = args.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "lane" / args.corner
+    if args.replot:
+        if not args.plot:
+            parser.error("--replot needs --plot PATH")
+        times, far, first_bit, window, found, _ = far_eye(read_columns(Path(args.replot) / "lane.txt", 6 + len(SUPPLIES)))
+        plot_eye(times, far, first_bit, window, found, args.plot, args.corner)
+        return 0
     try:
         given = [int(word) for word in args.codes.split(",")] if args.codes else None
         if given and len(given) != 3:

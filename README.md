@@ -18,17 +18,17 @@ Thrisk is a 25 Gb/s NRZ transmitter slice for the host link of an accelerator ch
 
 ## Results
 
-Every figure below is from ngspice on the transistor schematic (no layout is drawn on ASAP7), unless it says otherwise. The lane runs carried 9 words of PRBS7 from rst_n through thrisk_tx, the channel and the bench receiver, and compared 127 bits after 8 bits of fill. 127 bits prove no low error rate.
+Every figure below is from ngspice on the transistor schematic (no layout is drawn on ASAP7). The lane and channel figures are those of `signoff run signoff/thrisk.toml` in CI on this revision. The lane runs carried 9 words of PRBS7 from rst_n through thrisk_tx, the channel and the bench receiver, and compared 127 bits after 8 bits of fill. 127 bits prove no low error rate.
 
 | Figure | Limit | tt (0.70 V, 25 °C) | ss (0.665 V, 100 °C) | ff (0.735 V, 0 °C) | Run |
 |---|---|---|---|---|---|
 | Bit errors in 127 compared bits | 0 | 0 | 0 | 0 | lane |
 | PRBS order carried | 7 | 7 | 7 | 7 | lane |
-| Far-end eye height, no added noise | ≥ 30 mV at ss | 120.9 mV | 113.2 mV | 137.9 mV | lane |
-| Far-end eye width | ≥ 0.5 UI at ss | 0.80 UI | 0.825 UI | 0.85 UI | lane |
+| Far-end eye height, no added noise | ≥ 30 mV at ss | 120.9 mV | 113.0 mV | 137.9 mV | lane |
+| Far-end eye width | ≥ 0.5 UI at ss | 0.825 UI | 0.825 UI | 0.85 UI | lane |
 | Energy per bit, trained taps, clock buffers and comparator | ≤ 0.5 pJ/bit at tt | 0.257 pJ/bit | 0.229 pJ/bit | 0.287 pJ/bit | lane |
 | Comparator trim, pull-up code, pull-down code | | 32, 6, 6 | 32, 13, 12 | 32, 1, 1 | lane, search on the zcal transistors |
-| Taps (pre, post slices) | | 2, 4 | 1, 4 | 1, 4 | lane, from the transistor pulse response |
+| Taps (pre, post slices) | | 2, 4 | 2, 4 | 1, 4 | lane, from the transistor pulse response |
 | Channel loss at 12.5 GHz, scikit-rf network | 14 to 14.5 dB | 14.25 dB | | | channel (passive) |
 | Channel loss at 12.5 GHz, ngspice ladder | 14 to 14.5 dB | 14.24 dB | | | channel |
 | Ladder pulse against the network's FFT | ≤ 5% | 1.26% | | | channel |
@@ -39,7 +39,7 @@ Every figure below is from ngspice on the transistor schematic (no layout is dra
 | Replica against four driver slices at code 7 | within 1% | 1.000 | | | benches/replica.sp |
 | Pull-up change with pd_code stepped 0 to 15 | 0 | 0% (pull-down 37%) | | | benches/pdstep.sp |
 
-The energy at tt splits into the driver (0.166 pJ/bit), pre-drivers and tap selectors (0.063), retiming and muxes (0.008), clock buffers (0.004), serialiser with dividers and reset (0.002) and the calibration window (109.5 pJ over 8,192 bits, 0.013 pJ/bit). The logic's power is not included. Every block bench figure was taken with the cells as committed here.
+The energy at tt splits into the driver (0.166 pJ/bit), pre-drivers and tap selectors (0.063), retiming and muxes (0.008), clock buffers (0.004), serialiser with dividers and reset (0.002) and the calibration window (109.5 pJ over 8,192 bits, 0.013 pJ/bit). The logic's power is not included. With the mux and pre-driver wire loads doubled, the lane at ss still carried 127 bits without error, with a far-end eye of 95.2 mV and 0.70 UI. The far-end eye at tt is plotted in doc/eye_tt.png, and the channel's loss in doc/channel_loss.png. Every block bench figure was taken with the cells as committed here.
 
 The rows of the specification that are not met yet, mostly because their part is not built, are listed with their reasons in `signoff/pending`. The statistical model, the logic with its cocotb benches, the OpenROAD flow, the mismatch impedance bench and the swing and FFE rows are among them.
 
