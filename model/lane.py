@@ -246,7 +246,7 @@ def plot_eye(times, volts, first, window, found, path, corner_name):
                    f"{found['height'] * 1e3:.0f} mV, {found['width']:.2f} UI", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, dpi=80, pil_kwargs={"optimize": True})
     plt.close(figure)
 
 
