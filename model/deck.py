@@ -14,12 +14,10 @@ def main(argv=None):
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
     parser.add_argument("--out", default=None)
     args = parser.parse_args(argv)
-    changes = {}
-    for item in args.set:
-        key, _, value = item.partition("=")
-        if not value:
-            parser.error(f"--set takes NAME=VALUE, not {item!r}")
-        changes[key] = float(value)
+    try:
+        changes = spice.parse_changes(args.set)
+    except spice.SpiceError as error:
+        parser.error(str(error))
     path = Path(args.deck).resolve()
     if not path.is_file():
         parser.error(f"no deck {args.deck}")

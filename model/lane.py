@@ -259,10 +259,10 @@ def main(argv=None):
     parser.add_argument("--codes", help="TRIM,PU,PD to rerun the lane without the calibration search")
     parser.add_argument("--replot", metavar="DIR", help="plot the eye of the lane run in DIR (its lane.txt) and simulate nothing")
     args = parser.parse_args(argv)
-    changes = {}
-    for item in args.set:
-        key, _, value = item.partition("=")
-        changes[key] = float(value)
+    try:
+        changes = spice.parse_changes(args.set)
+    except spice.SpiceError as error:
+        parser.error(str(error))
     folder = args.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "lane" / args.corner
     if args.replot:
         if not args.plot:

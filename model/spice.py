@@ -36,6 +36,20 @@ def corner(name, **changes):
     return entry
 
 
+def parse_changes(items):
+    """{name: number} from command-line items NAME=VALUE; a malformed item raises SpiceError."""
+    changes = {}
+    for item in items:
+        key, _, value = item.partition("=")
+        try:
+            changes[key] = float(value)
+        except ValueError:
+            raise SpiceError(f"--set takes NAME=VALUE with a number, not {item!r}") from None
+        if not key:
+            raise SpiceError(f"--set takes NAME=VALUE with a number, not {item!r}")
+    return changes
+
+
 def header(entry, seed=1):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     lines = [f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",

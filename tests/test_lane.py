@@ -53,3 +53,11 @@ def test_ser_d_launch_follows_clk_ser():
     launches = lane.launch_times(first)
     assert launches[0] == pytest.approx(first + lane.LAUNCH_AFTER_CLK)
     assert launches[1] - launches[0] == pytest.approx(16 * lane.UI)
+
+
+def test_parse_changes_reads_numbers_and_rejects_garbage():
+    from model import spice
+    assert spice.parse_changes(["wireload=2", "temp=100"]) == {"wireload": 2.0, "temp": 100.0}
+    for bad in (["wireload"], ["wireload=two"], ["=2"]):
+        with pytest.raises(spice.SpiceError):
+            spice.parse_changes(bad)
