@@ -11,22 +11,22 @@ all: build
 
 build: build/thrisk_tx.sp build/channel/channel.sp
 
-build/thrisk_tx.sp: $(CELLS) $(BLOCKS) model/deckparts.py
+build/thrisk_tx.sp: $(CELLS) $(BLOCKS) benches/deckparts.py
 	@mkdir -p build
-	$(PYTHON) -m model.netlist $@
+	$(PYTHON) -m benches.netlist $@
 
 build/channel/channel.sp: model/channel.py
 	@mkdir -p build/channel
 	$(PYTHON) -c "from model import channel; channel.write_ladder('$@')"
 
 lane: build
-	$(PYTHON) -m model.lane --corner $(CORNER) --out build/lane/$(CORNER)
+	$(PYTHON) -m benches.lane --corner $(CORNER) --out build/lane/$(CORNER)
 
 bench: build
-	$(PYTHON) -m model.deck benches/$(B).sp --corner $(CORNER)
+	$(PYTHON) -m benches.deck benches/$(B).sp --corner $(CORNER)
 
 channel: build
-	$(PYTHON) -m model.channel_bench
+	$(PYTHON) -m benches.channel_bench
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -39,7 +39,7 @@ test: pytest signoff
 	@cat signoff/pending
 
 plots: build
-	$(PYTHON) -m model.lane --corner tt --out build/lane/plot --plot doc/eye_tt.png
+	$(PYTHON) -m benches.lane --corner tt --out build/lane/plot --plot doc/eye_tt.png
 	$(PYTHON) -c "from model import channel; channel.plot_loss('doc/channel_loss.png')"
 
 clean:

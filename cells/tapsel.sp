@@ -3,73 +3,73 @@
 
 * select decode, one enable per stream
 * 00 and 11 select main, 01 pre, 10 post
-Nps0 sel0b sel0 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Nns0 sel0b sel0 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Nps1 sel1b sel1 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Nns1 sel1b sel1 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Npra pre_stack sel1 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Nprb enpre sel0b pre_stack vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Nnra enpre sel1 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Nnrb enpre sel0b vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Npre enpreb enpre vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Nnre enpreb enpre vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Npoa post_stack sel0 vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Npob enpost sel1b post_stack vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Nnoa enpost sel0 vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Nnob enpost sel1b vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Npoe enpostb enpost vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Nnoe enpostb enpost vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Npma main_stack enpre vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Npmb enmain enpost main_stack vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Nnma enmain enpre vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Nnmb enmain enpost vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Npme enmainb enmain vdd vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Nnme enmainb enmain vss vss nmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nps0 sel0b sel0 vdd vdd pmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nns0 sel0b sel0 vss vss nmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nps1 sel1b sel1 vdd vdd pmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nns1 sel1b sel1 vss vss nmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npra pre_stack sel1 vdd vdd pmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nprb enpre sel0b pre_stack vdd pmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnra enpre sel1 vss vss nmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnrb enpre sel0b vss vss nmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npre enpreb enpre vdd vdd pmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnre enpreb enpre vss vss nmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npoa post_stack sel0 vdd vdd pmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npob enpost sel1b post_stack vdd pmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnoa enpost sel0 vss vss nmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnob enpost sel1b vss vss nmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npoe enpostb enpost vdd vdd pmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnoe enpostb enpost vss vss nmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npma main_stack enpre vdd vdd pmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npmb enmain enpost main_stack vdd pmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnma enmain enpre vss vss nmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnmb enmain enpost vss vss nmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Npme enmainb enmain vdd vdd pmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
+Nnme enmainb enmain vss vss nmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
 
 * stream inverters
 * the data path is slvt, because an rvt stage at ss left up to 2.5 ps of intersymbol interference in a 40 ps bit
-Npm mainb main vdd vdd pmos_slvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ 5 fins on each stream, 16 selectors hang on it
-Nnm mainb main vss vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ 2 fins against 3 p fins
-Npmm mainbb mainb vdd vdd pmos_slvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ same as the first inverter
-Nnmm mainbb mainb vss vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ same as the first inverter
-Npr preb pre vdd vdd pmos_slvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Nnr preb pre vss vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Nprr prebb preb vdd vdd pmos_slvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Nnrr prebb preb vss vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Npo postb post vdd vdd pmos_slvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Nno postb post vss vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Npoo postbb postb vdd vdd pmos_slvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Nnoo postbb postb vss vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Npm mainb main vdd vdd pmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ 5 fins on each stream, 16 selectors hang on it
+Nnm mainb main vss vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ 2 fins against 3 p fins
+Npmm mainbb mainb vdd vdd pmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ same as the first inverter
+Nnmm mainbb mainb vss vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ same as the first inverter
+Npr preb pre vdd vdd pmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Nnr preb pre vss vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Nprr prebb preb vdd vdd pmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Nnrr prebb preb vss vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Npo postb post vdd vdd pmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Nno postb post vss vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Npoo postbb postb vdd vdd pmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Nnoo postbb postb vss vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
 
 * polarity select, main is passed true and the taps inverted
 * every stream reaches one output through one inverter less than the other, and the gate on that shorter path
 * is the slow one (1 fin, rvt p side) so that it matches the extra inverter
-Nnsm ybsel enmain mainb vss nmos_slvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ short path, minimum
-Npsm ybsel enmainb mainb vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ short path, rvt to delay the rising edge
-Nnlr ybsel enpre prebb vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ long path, 2 fins into the 5-fin buffer
-Nplr ybsel enpreb prebb vdd pmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ long path, same as the n side
-Nnlo ybsel enpost postbb vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ long path, as for pre
-Nplo ybsel enpostb postbb vdd pmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ long path, as for pre
-Nnlm ysel enmain mainbb vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ long path, as for pre
-Nplm ysel enmainb mainbb vdd pmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ long path, as for pre
-Nnsr ysel enpre preb vss nmos_slvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ short path, as for main
-Npsr ysel enpreb preb vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ short path, as for main
-Nnso ysel enpost postb vss nmos_slvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ short path, as for main
-Npso ysel enpostb postb vdd pmos_rvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ short path, as for main
+Nnsm ybsel enmain mainb vss nmos_slvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ short path, minimum
+Npsm ybsel enmainb mainb vdd pmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ short path, rvt to delay the rising edge
+Nnlr ybsel enpre prebb vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ long path, 2 fins into the 5-fin buffer
+Nplr ybsel enpreb prebb vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ long path, same as the n side
+Nnlo ybsel enpost postbb vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ long path, as for pre
+Nplo ybsel enpostb postbb vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ long path, as for pre
+Nnlm ysel enmain mainbb vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ long path, as for pre
+Nplm ysel enmainb mainbb vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ long path, as for pre
+Nnsr ysel enpre preb vss nmos_slvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ short path, as for main
+Npsr ysel enpreb preb vdd pmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ short path, as for main
+Nnso ysel enpost postb vss nmos_slvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ short path, as for main
+Npso ysel enpostb postb vdd pmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ short path, as for main
 
 * output buffers and cross-coupled pair
-Npyi ymid ysel vdd vdd pmos_slvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ light, so the polarity gates and the stream inverters settle within the bit
-Nnyi ymid ysel vss vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ same ratio as the stream inverters
-Npybi ybmid ybsel vdd vdd pmos_slvt l=21n nfin=3 delvtrand={agauss(0, vthsigma, 1)} $ as for y
-Nnybi ybmid ybsel vss vss nmos_slvt l=21n nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ as for y
-Npky ymid ybmid vdd vdd pmos_slvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ minimum, trims the y to yb skew without slowing the edges
-Nnky ymid ybmid vss vss nmos_slvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ minimum
-Npkyb ybmid ymid vdd vdd pmos_slvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ minimum
-Nnkyb ybmid ymid vss vss nmos_slvt l=21n nfin=1 delvtrand={agauss(0, vthsigma, 1)} $ minimum
-Npy y ymid vdd vdd pmos_slvt l=21n nfin=10 delvtrand={agauss(0, vthsigma, 1)} $ fan-out 3 into the pre-driver input, about 56 fins, from a 5-fin buffer
-Nny y ymid vss vss nmos_slvt l=21n nfin=7 delvtrand={agauss(0, vthsigma, 1)} $ 7 fins against 10 p fins
-Npyb yb ybmid vdd vdd pmos_slvt l=21n nfin=10 delvtrand={agauss(0, vthsigma, 1)} $ as for y
-Nnyb yb ybmid vss vss nmos_slvt l=21n nfin=7 delvtrand={agauss(0, vthsigma, 1)} $ as for y
+Npyi ymid ysel vdd vdd pmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ light, so the polarity gates and the stream inverters settle within the bit
+Nnyi ymid ysel vss vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ same ratio as the stream inverters
+Npybi ybmid ybsel vdd vdd pmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ as for y
+Nnybi ybmid ybsel vss vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for y
+Npky ymid ybmid vdd vdd pmos_slvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ minimum, trims the y to yb skew without slowing the edges
+Nnky ymid ybmid vss vss nmos_slvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ minimum
+Npkyb ybmid ymid vdd vdd pmos_slvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ minimum
+Nnkyb ybmid ymid vss vss nmos_slvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ minimum
+Npy y ymid vdd vdd pmos_slvt l=21n nfin=10 asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)} delvtrand={agauss(0, vthsigma, 1)} $ fan-out 3 into the pre-driver input, about 56 fins, from a 5-fin buffer
+Nny y ymid vss vss nmos_slvt l=21n nfin=7 asej={jarea(7)} adej={jarea(7)} psej={jperim(7)} pdej={jperim(7)} delvtrand={agauss(0, vthsigma, 1)} $ 7 fins against 10 p fins
+Npyb yb ybmid vdd vdd pmos_slvt l=21n nfin=10 asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)} delvtrand={agauss(0, vthsigma, 1)} $ as for y
+Nnyb yb ybmid vss vss nmos_slvt l=21n nfin=7 asej={jarea(7)} adej={jarea(7)} psej={jperim(7)} pdej={jperim(7)} delvtrand={agauss(0, vthsigma, 1)} $ as for y
 
 Csel0b sel0b vss {cwire*wireload}
 Csel1b sel1b vss {cwire*wireload}

@@ -1,6 +1,6 @@
 import pytest
 
-from model.calibrate import CalibrationError, majority, sar, walk
+from benches.calibrate import CalibrationError, majority, sar, walk
 
 
 def threshold(flip):

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from model import deckparts, lane, measure
+from benches import deckparts, lane
+from model import measure
 from tests.test_measure import nrz
 
 
@@ -56,7 +57,7 @@ def test_ser_d_launch_follows_clk_ser():
 
 
 def test_parse_changes_reads_numbers_and_rejects_garbage():
-    from model import spice
+    from benches import spice
     assert spice.parse_changes(["wireload=2", "temp=100"]) == {"wireload": 2.0, "temp": 100.0}
     for bad in (["wireload"], ["wireload=two"], ["=2"]):
         with pytest.raises(spice.SpiceError):

@@ -1,5 +1,3 @@
-"""Run a plain bench deck at one corner: python3 -m model.deck benches/NAME.sp [--corner tt] [--set wireload=2]."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -8,7 +6,7 @@ from . import spice
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="one bench deck at one corner")
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")

@@ -7,7 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import channel, spice
+from model import channel
+
+from . import spice
 
 STEP_HZ = 10e6
 TOP_HZ = 200e9
@@ -74,7 +76,7 @@ def run(folder, plot=None):
           f"at {1e9 * time[np.argmax(volts)]:.3f} ns, ladder pulse shifted by {1e12 * shift:.1f} ps")
 
     band = freqs <= 30e9
-    title = "Channel SDD21, run by python3 -m model.channel_bench (schematic)"
+    title = "Channel SDD21, run by python3 -m benches.channel_bench (schematic)"
     network_loss = -20 * np.log10(np.abs(channel.sdd21(net.s[band])))
     for path in [folder / "channel_loss.png"] + ([plot] if plot else []):
         channel.draw_loss(path, freqs[band], network_loss, ac[:, 0], -20 * np.log10(np.abs(ladder_transmission)), title)

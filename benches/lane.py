@@ -1,8 +1,3 @@
-"""The lane: calibration, tap choice and a PRBS7 run of thrisk_tx through the channel into the bench receiver.
-
-python3 -m model.lane [--corner tt] [--set wireload=2] [--out DIR] [--plot doc/eye_tt.png]
-Under signoff the corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST."""
-
 import argparse
 import os
 import sys
@@ -10,7 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calibrate, channel, deckparts, measure, spice
+from model import channel, measure
+
+from . import calibrate, deckparts, spice
 
 UI = 40e-12
 CK_PERIOD = 160e-12
@@ -251,7 +248,7 @@ def plot_eye(times, volts, first, window, found, path, corner_name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = argparse.ArgumentParser(description="lane of thrisk_tx through the channel")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
     parser.add_argument("--out")

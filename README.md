@@ -53,7 +53,7 @@ The replica of four pull-up legs sits against the 200 Ω resistor on rext, and a
 | pull-up (cal_sel 01) | rext is above VS/2, the pull-up is too strong | pu_code down |
 | pull-down (cal_sel 1x) | pdmid is above VS/2, the pull-down is too weak | pd_code up |
 
-Until the logic exists, the lane bench runs these searches itself on the transistor comparator and replicas (model/calibrate.py): a 6-bit successive approximation of the trim, then a one-step walk of each code from 7 until the decision flips. The lower code of the dither pair is used.
+Until the logic exists, the lane bench runs these searches itself on the transistor comparator and replicas (benches/calibrate.py): a 6-bit successive approximation of the trim, then a one-step walk of each code from 7 until the decision flips. The lower code of the dither pair is used.
 
 The sequencer that the logic will hold must obey two rules that the design review added. A code held at a rail never counts as settled, so an open or shorted resistor ends in the calibration time-out, and link_ready stays low on any calibration error flag as well as on a closed eye.
 
