@@ -29,6 +29,9 @@ def prbs(order, count, seed=None):
 def prbs_order(bits):
     """The order of the shortest PRBS (7 or 31) that the bits follow, or 0."""
     bits = np.asarray(bits, dtype=np.int8)
+    # a constant stream satisfies the all-zeros recurrence
+    if bits.size == 0 or bits.min() == bits.max():
+        return 0
     for order, (first, second) in ((7, (7, 6)), (31, (31, 28))):
         if len(bits) > 2 * order and np.array_equal(bits[first:], bits[first - first:-first] ^ bits[first - second:len(bits) - second]):
             return order

@@ -35,6 +35,14 @@ def test_prbs_order_of_garbage_is_zero():
     assert measure.prbs_order(np.tile([1, 0], 100)) == 0
 
 
+def test_prbs_order_needs_both_values_and_every_bit():
+    assert measure.prbs_order(np.zeros(127, dtype=np.int8)) == 0
+    assert measure.prbs_order(np.ones(127, dtype=np.int8)) == 0
+    bits = measure.prbs(7, 127)
+    bits[60] ^= 1
+    assert measure.prbs_order(bits) == 0
+
+
 def test_prbs_rejects_unknown_order_and_seed():
     with pytest.raises(measure.MeasureError):
         measure.prbs(9, 10)
