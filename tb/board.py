@@ -1,0 +1,344 @@
+import json
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
+
+from model.plant import Plant
+from model.stateye import Receiver
+from tb import figures
+
+SER_PS = 640
+WORD_PS = 2 * SER_PS
+CK0_PS = 160
+START_EDGES = 9
+COMPARATOR_PS = 100
+COMPARATOR_INPUTS = ("cal_sel", "cmp_trim", "pu_code", "pd_code", "rep_en")
+SCAN_WORDS = 64
+UPDATE_WORDS = 256
+MAX_ERRORS = 0xFFFF
+
+
+class BoardError(RuntimeError):
+    pass
+
+
+def load_model(path=None):
+    path = path or os.environ.get("THRISK_MODEL")
+    if not path:
+        raise BoardError("THRISK_MODEL names no model file")
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise BoardError(f"cannot read the model file {path}: {error}") from None
+    missing = [part for part in ("corner", "plant", "pulses") if part not in data]
+    if missing:
+        raise BoardError(f"model file {path} has no part {', '.join(missing)}")
+    return Plant.from_dict(data["plant"]), Receiver.from_dict(data["pulses"]), data["corner"]
+
+
+def now():
+    return int(get_sim_time("ps"))
+
+
+def value(signal):
+    """The signal as an unsigned integer, or None while any bit is X or Z."""
+    current = signal.value
+    return int(current) if current.is_resolvable else None
+
+
+class Conditions:
+    """Die temperature, supply and the resistor on rext against time."""
+
+    def __init__(self, temp_c, vdd, rext_ohm=200.0):
+        self.temp_c = temp_c
+        self.supply = [(0, vdd)]
+        self.rext_ohm = rext_ohm
+        self.ramp = None
+
+    def start_ramp(self, start, duration, first, last):
+        self.ramp = (start, duration, first, last)
+
+    def step_supply(self, time, vdd):
+        self.supply.append((time, vdd))
+
+    def temp_at(self, time):
+        if self.ramp is None:
+            return self.temp_c
+        start, duration, first, last = self.ramp
+        share = min(max((time - start) / duration, 0.0), 1.0)
+        return first + (last - first) * share
+
+    def vdd_at(self, time):
+        held = self.supply[0][1]
+        for start, vdd in self.supply:
+            if start <= time:
+                held = vdd
+        return held
+
+    def supply_steps(self):
+        return [time for time, _ in self.supply[1:]]
+
+
+class Board:
+    """thrisk_digital closed around the plant and the bench receiver of a model."""
+
+    def __init__(self, dut, model=None, temp_c=None, vdd=None, rext_ohm=200.0):
+        self.dut = dut
+        self.plant, self.receiver, self.corner = model or load_model()
+        self.conditions = Conditions(self.plant.nominal_temp if temp_c is None else temp_c,
+                                     self.plant.nominal_vdd if vdd is None else vdd, rext_ohm)
+        self.stuck = None
+        self.receiver_mode = "normal"
+        self.clock = None
+        self.released = None
+        self.previous = None
+        self.problems = []
+        self.decisions = []
+        self.scans = []
+        self.requests = 0
+        self.trajectory = figures.Trajectory()
+        self.updates = []
+        self.edges = {name: [] for name in (*COMPARATOR_INPUTS, "link_ready", "err")}
+
+        dut.rst_n.value = 0
+        dut.clk_ser.value = 0
+        self.idle_inputs()
+        for task in (self.comparator(), self.bench_receiver(), self.codes(), self.update_starts()):
+            cocotb.start_soon(task)
+        for name in self.edges:
+            cocotb.start_soon(self.watch(name))
+
+    def idle_inputs(self):
+        dut = self.dut
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.reg_we.value = 0
+        dut.reg_re.value = 0
+        dut.tx_word.value = 0
+        dut.cmp_out.value = 0
+        dut.scan_done.value = 0
+        dut.scan_errors.value = 0
+
+    def problem(self, text):
+        self.problems.append(f"{now()} ps: {text}")
+
+    # clock and reset as the analog top gives them
+    def stop_clock(self):
+        if self.clock is not None:
+            self.clock.stop()
+            self.clock = None
+        self.dut.clk_ser.value = 0
+
+    async def reset(self, hold_ps=4 * WORD_PS):
+        if self.clock is not None:
+            await FallingEdge(self.dut.clk_ser)
+        self.dut.rst_n.value = 0
+        self.stop_clock()
+        self.idle_inputs()
+        self.previous = None
+        await Timer(hold_ps, "ps")
+        await self.release()
+
+    async def release(self):
+        self.dut.rst_n.value = 1
+        self.released = now()
+
+        # the dividers start 9 ck0 periods after the release, so clk_ser has no edge before then
+        await Timer(START_EDGES * CK0_PS, "ps")
+        self.clock = Clock(self.dut.clk_ser, SER_PS, unit="ps", impl="gpi")
+        self.clock.start(start_high=True)
+
+    async def assert_reset(self):
+        await FallingEdge(self.dut.clk_ser)
+        self.dut.rst_n.value = 0
+        self.stop_clock()
+        self.previous = None
+
+    # register port
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.clk_ser)
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        dut.reg_we.value = 1
+        await FallingEdge(dut.clk_ser)
+        dut.reg_we.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.clk_ser)
+        dut.reg_addr.value = address
+        dut.reg_re.value = 1
+        await FallingEdge(dut.clk_ser)
+        dut.reg_re.value = 0
+        data = value(dut.reg_rdata)
+        if data is None:
+            raise BoardError(f"reg_rdata has an unknown bit after a read of address {address:#x}")
+        return data
+
+    # waiting
+    async def wait_for(self, signal, predicate, limit_ps):
+        """Time at which predicate(signal) holds, or None after limit_ps.
+
+        After a wait it returns in the read-only phase, so that every other output of the same edge has settled."""
+        deadline = now() + limit_ps
+        waited = False
+        while True:
+            current = value(signal)
+            if current is not None and predicate(current):
+                if waited:
+                    await ReadOnly()
+                return now()
+            if now() >= deadline:
+                return None
+            await First(signal.value_change, Timer(deadline - now(), "ps"))
+            waited = True
+
+    async def wait_ready(self, limit_us=150):
+        """Time at which link_ready rises, or None once an err bit is set or after limit_us."""
+        dut = self.dut
+        deadline = now() + limit_us * 1_000_000
+        while now() < deadline:
+            await First(dut.link_ready.value_change, dut.err.value_change, Timer(deadline - now(), "ps"))
+            await ReadOnly()
+            if value(dut.link_ready) == 1:
+                return now()
+            if value(dut.err):
+                return None
+        return None
+
+    async def wait_updates(self, count, limit_us=50):
+        target = len(self.updates) + count
+        deadline = now() + limit_us * 1_000_000
+        while len(self.updates) < target and now() < deadline:
+            await First(RisingEdge(self.dut.rep_en), Timer(deadline - now(), "ps"))
+        return len(self.updates) >= target
+
+    # comparator of the plant
+    async def comparator(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.cmp_clk)
+            await ReadOnly()
+            time = now()
+            inputs = {name: value(getattr(dut, name)) for name in COMPARATOR_INPUTS}
+            if None in inputs.values():
+                self.problem("cmp_clk rose with an unknown input of the comparator: "
+                             + ", ".join(name for name, level in inputs.items() if level is None))
+                continue
+
+            # an input that moves on the clock edge itself has not settled at the comparator
+            moved = [name for name in COMPARATOR_INPUTS if self.edges[name] and self.edges[name][-1][0] == time]
+            if moved:
+                self.problem(f"{', '.join(moved)} changed on the cmp_clk edge")
+            if self.stuck is not None:
+                answer = bool(self.stuck)
+            else:
+                answer = self.plant.decision(inputs["cal_sel"], inputs["cmp_trim"], inputs["pu_code"], inputs["pd_code"],
+                                             self.conditions.temp_at(time), self.conditions.vdd_at(time),
+                                             rext_ohm=self.conditions.rext_ohm, previous=self.previous,
+                                             rep_en=bool(inputs["rep_en"]))
+            self.previous = answer
+            self.decisions.append((time, inputs["cal_sel"], inputs["rep_en"], answer))
+            await Timer(COMPARATOR_PS, "ps")
+            dut.cmp_out.value = int(answer)
+
+    # bench receiver
+    def scan_result(self, pre, post, step):
+        if self.receiver_mode == "swapped":
+            return self.receiver.scan_errors(pre, post, step, swapped=True)
+        count = self.receiver.scan_errors(pre, post, step)
+        if self.receiver_mode == "closed":
+            return max(count, 1)
+        return count
+
+    async def bench_receiver(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.scan_req)
+            await ReadOnly()
+            self.requests += 1
+            step, select = value(dut.scan_thr), value(dut.slice_sel)
+            if step is None or select is None or step > 31:
+                self.problem(f"scan request with scan_thr {step} and slice_sel {select}")
+                continue
+            try:
+                pre, post = figures.decode_taps(select)
+            except figures.FigureError as error:
+                self.problem(str(error))
+                continue
+            if self.receiver_mode == "silent":
+                continue
+            count = min(int(self.scan_result(pre, post, step)), MAX_ERRORS)
+            self.scans.append((now(), pre, post, step, count))
+
+            # the count is ready 64 word clocks after the request, handed over on a falling edge
+            await Timer(SCAN_WORDS * WORD_PS, "ps")
+            await FallingEdge(dut.clk_ser)
+            dut.scan_errors.value = count
+            dut.scan_done.value = 1
+            await FallingEdge(dut.clk_ser)
+            dut.scan_done.value = 0
+
+    # monitors
+    async def codes(self):
+        dut = self.dut
+        while True:
+            pu, pd = value(dut.pu_code), value(dut.pd_code)
+            if pu is not None and pd is not None and (not self.trajectory.codes or self.trajectory.codes[-1] != (pu, pd)):
+                self.trajectory.add(now(), pu, pd)
+            await First(dut.pu_code.value_change, dut.pd_code.value_change)
+            await ReadOnly()
+
+    async def update_starts(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.rep_en)
+            await ReadOnly()
+            self.updates.append((now(), value(dut.pu_code), value(dut.pd_code)))
+
+    async def watch(self, name):
+        signal = getattr(self.dut, name)
+        while True:
+            self.edges[name].append((now(), value(signal)))
+            await signal.value_change
+
+    def fell(self, name, start, stop=None):
+        """True if the signal left a high level between start and stop."""
+        return any(start < time and (stop is None or time <= stop) and level != 1 for time, level in self.edges[name])
+
+    def set_since(self, name, start):
+        """Every value the signal took after start, or-ed."""
+        total = 0
+        for time, level in self.edges[name]:
+            if time > start:
+                total |= level if level is not None else 0
+        return total
+
+    # model answers
+    def settled(self, trim, pu, temp_c=None, vdd=None):
+        """Dither pairs of the plant's own trim, pull-up and pull-down codes."""
+        plant = self.plant
+        temp_c = self.conditions.temp_c if temp_c is None else temp_c
+        vdd = self.conditions.vdd_at(now()) if vdd is None else vdd
+        rext = self.conditions.rext_ohm
+        return {
+            "trim": figures.dither_pair([plant.decision(0, code, 7, 7, temp_c, vdd) for code in range(64)]),
+            "pu": figures.dither_pair([not plant.decision(1, trim, code, 7, temp_c, vdd, rext_ohm=rext) for code in range(16)]),
+            "pd": figures.dither_pair([plant.decision(2, trim, pu, code, temp_c, vdd, rext_ohm=rext) for code in range(16)]),
+        }
+
+    def best_taps(self):
+        return figures.best_setting(self.receiver.scan_errors)
+
+
+def write_figures(name, values):
+    folder = os.environ.get("THRISK_FIGURES")
+    if not folder:
+        raise BoardError("THRISK_FIGURES names no folder for the figures")
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    Path(folder, f"{name}.json").write_text(json.dumps(values, indent=1) + "\n")
