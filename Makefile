@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 CELLS := $(wildcard cells/*.sp)
 BLOCKS := $(wildcard blocks/*.sp)
 
-.PHONY: all build lane bench channel pytest signoff test plots clean
+.PHONY: all build lane bench channel crossed pytest signoff test plots clean
 
 all: build
 
@@ -27,6 +27,9 @@ bench: build
 
 channel: build
 	$(PYTHON) -m benches.channel_bench
+
+crossed: build
+	$(PYTHON) -m benches.crossed
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -74,7 +74,7 @@ echo power_mux_uw = $&power_mux_uw
 echo power_clk_uw = $&power_clk_uw
 
 * clock buffer delay and output edges
-meas tran dclk trig v(ck0) val=$&vhalf rise=10 targ v(xdut.c0) val=$&vhalf rise=10
+meas tran dclk trig v(ck0) val=$&vhalf rise=1 td=1n targ v(xdut.c0) val=$&vhalf rise=1 td=1n
 meas tran trise trig v(main) val=$&vlow rise=10 targ v(main) val=$&vhigh rise=10
 meas tran tfall trig v(main) val=$&vhigh fall=10 targ v(main) val=$&vlow fall=10
 let clock_delay_ps = dclk*1e12

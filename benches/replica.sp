@@ -59,7 +59,9 @@ Rtxn1 txn1 0 200
 Rtxn2 txn2 0 200
 Rtxn3 txn3 0 200
 
-.options klu
+* a 10 Gohm shunt on every node lets the operating point converge at ss 0 C and ff, where a node
+* between two stacked devices that are both off is held by leakage alone
+.options klu rshunt=1e10
 .control
 op
 let replica_ohm = (v(vdd_drv) - v(rext)) / (v(rext) / 200)

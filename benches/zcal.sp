@@ -76,7 +76,9 @@ Rcmp cmp_src cmp 500
 xlone cmp cmn cmp_clk lone_q vdd_bench 0 strongarm
 xloneload lone_q lone_load vdd_bench 0 inv
 
-.options klu
+* a 10 Gohm shunt on every node lets the operating point converge at ss 0 C and ff, where a node
+* between two stacked devices that are both off is held by leakage alone
+.options klu rshunt=1e10
 .control
 * ladder taps, mid-scale code and replica nodes at codes 7
 op
@@ -126,7 +128,7 @@ meas tran lone_up1 find v(lone_q) at=0.95n
 meas tran lone_down1 find v(lone_q) at=1.95n
 meas tran lone_up2 find v(lone_q) at=2.95n
 meas tran lone_down2 find v(lone_q) at=3.95n
-meas tran clk_to_q trig v(cmp_clk) val=$&half rise=2 targ v(cmp_out) val=$&half fall=1
+meas tran clk_to_q trig v(cmp_clk) val=$&half rise=2 targ v(cmp_out) val=$&half fall=1 td=1.5n
 meas tran idrv avg i(vdrv) from=1n to=4n
 meas tran ical avg i(vcal) from=1n to=4n
 let cmp_decisions_ok = (q_trim31 gt half) + (q_trim33 lt half) + (q_trim31b gt half) + (q_trim33b lt half)
