@@ -163,9 +163,10 @@ def ffe_eye(cursors, main_index, pre, post, slices=16):
     cursors = _checked(cursors, "cursors")
     if not 0 <= pre and 0 <= post and pre + post < slices:
         raise MeasureError("tap settings leave no main slice")
-    padded = np.concatenate(([0.0], cursors, [0.0]))
+    # the taps reach one bit beyond each end of the list
+    padded = np.concatenate(([0.0, 0.0], cursors, [0.0, 0.0]))
     shaped = ((slices - pre - post) * padded[1:-1] - pre * padded[2:] - post * padded[:-2]) / slices
-    return float(shaped[main_index] - np.sum(np.abs(np.delete(shaped, main_index))))
+    return float(shaped[main_index + 1] - np.sum(np.abs(np.delete(shaped, main_index + 1))))
 
 
 def choose_taps(cursors, main_index, pre_range=range(0, 3), post_range=range(0, 5)):

@@ -161,6 +161,17 @@ def test_ffe_eye_by_hand():
     # two post slices: main 14/16, post cursor reduced
     shaped = [(14 * 0.01) / 16, (14 * 0.2 - 2 * 0.01) / 16, (14 * 0.08 - 2 * 0.2) / 16, (14 * 0.03 - 2 * 0.08) / 16, -2 * 0.03 / 16]
     assert measure.ffe_eye(np.append(cursors, 0.0), 1, 0, 2) == pytest.approx(shaped[1] - abs(shaped[0]) - sum(map(abs, shaped[2:])))
+    assert measure.ffe_eye(cursors, 1, 0, 2) == pytest.approx(shaped[1] - abs(shaped[0]) - sum(map(abs, shaped[2:])))
+
+
+def test_ffe_eye_counts_the_taps_beyond_the_list():
+    # a pre tap on the first cursor and a post tap on the last land outside the list
+    cursors = np.array([0.02, 0.2, 0.05])
+    padded = np.concatenate(([0.0], cursors, [0.0]))
+    for pre, post in ((1, 0), (0, 3), (2, 4)):
+        assert measure.ffe_eye(cursors, 1, pre, post) == pytest.approx(measure.ffe_eye(padded, 2, pre, post))
+    # cursors -2 to +1 with one pre slice: -0.02, 15*0.02 - 0.2, 15*0.2 - 0.05 and 15*0.05, in sixteenths
+    assert measure.ffe_eye(cursors, 1, 1, 0) == pytest.approx((2.95 - 0.02 - 0.1 - 0.75) / 16)
 
 
 def test_choose_taps_prefers_post_for_a_long_tail_and_pre_for_a_lead():

@@ -88,8 +88,7 @@ def test_taps_give_the_peak_distortion_eye():
     for pre, post in ((0, 0), (1, 2), (2, 4), (0, 3)):
         found = pulses.statistical_eye(pre, post, rj_ps=0)["eye_height_mv"]
         assert found == pytest.approx(exact_height(shaped(cursors, pre, post), 2, 1e-3) * 1e3, abs=0.02), (pre, post)
-        # padded, because ffe_eye drops the tap terms that fall one bit beyond the list
-        peak_distortion = measure.ffe_eye([0] + cursors + [0], 2, pre, post) * 1e3
+        peak_distortion = measure.ffe_eye(cursors, 1, pre, post) * 1e3
         assert peak_distortion - 2 * Q12 < found < peak_distortion - 2 * 6
 
 
