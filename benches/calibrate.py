@@ -20,6 +20,12 @@ WORD_NS = 1.28
 WINDOW_WORDS = 256
 REPLICA_WORDS = 32
 DECISIONS = 15
+SETTLE_WORDS = 2
+# words simulated after rep_en falls, the last of them compared with the idle operating point
+TAIL_WORDS = 2
+# share of the window that the idle words may move between the last word's power and the operating point
+IDLE_TOLERANCE = 0.02
+WINDOW_STEP = "10p"
 
 
 class CalibrationError(RuntimeError):
@@ -90,11 +96,12 @@ def supply(header):
     return float(found[1]) if found else 0.7
 
 
-def block_text(header, netlist, sources, control):
+def block_text(header, netlist, sources, control, solver="klu"):
     # a 1 Gohm shunt on every node lets the operating point converge at ff, where a node between
     # two stacked devices that are both off is left with leakage alone
     block = spice.absolute_includes(f".include {BLOCK}", BLOCK.parent)
-    return f"* zcal search\n{header}\n{netlist}\n{block}\n{sources}\n.options klu rshunt=1e9\n{control}\n"
+    options = "rshunt=1e9" if solver is None else f"{solver} rshunt=1e9"
+    return f"* zcal search\n{header}\n{netlist}\n{block}\n{sources}\n.options {options}\n{control}\n"
 
 
 def sources(vdd, trim, pu, pd, select, rep_en, clock):
@@ -169,36 +176,88 @@ def calibrate(header, netlist, folder, votes=1):
             "pd_dither": pd_pair, "votes": votes, "runs": comparator.runs, "decisions": decisions}
 
 
-def window_energy(header, netlist, folder, pu_code=WALK_START, pd_code=WALK_START):
-    """Energy in pJ of one update window of 256 word clocks, summed from pieces on transistors.
+def schedule(vdd, start_ns=0.1, edge_ns=0.015):
+    """PWL bodies of rep_en, cal_sel1, cal_sel0 and cmp_clk for the busy words of one update window."""
+    def pwl(changes):
+        points, level = ["0 0"], 0
+        for time_ns, new in changes:
+            points += [f"{time_ns:.4f}n {level * vdd}", f"{time_ns + edge_ns:.4f}n {new * vdd}"]
+            level = new
+        return "pwl(" + " ".join(points) + ")"
 
-    The replica power comes from the operating point with the replicas on, the energy of one
-    decision from a transient of one 1 GHz comparator cycle less the static part, and the idle
-    power from the operating point with the replicas off. The window holds the replicas on for 32
-    words, 15 pull-up and 15 pull-down decisions, and the idle power for the rest.
+    def word(index):
+        return start_ns + index * WORD_NS
+
+    busy = 2 * REPLICA_WORDS
+    clock = []
+    for half in range(2):
+        for decision in range(DECISIONS):
+            rise = word(half * REPLICA_WORDS + SETTLE_WORDS + 2 * decision)
+            clock += [(rise, 1), (rise + WORD_NS, 0)]
+    return {"rep_en": pwl([(word(0), 1), (word(busy), 0)]),
+            "cal_sel1": pwl([(word(REPLICA_WORDS), 1), (word(busy), 0)]),
+            "cal_sel0": pwl([(word(0), 1), (word(REPLICA_WORDS), 0)]),
+            "clk": pwl(clock)}
+
+
+def window_energy(header, netlist, folder, trim, pu_code, pd_code):
+    """Energy in pJ of one update window of 256 word clocks of the zcal block on transistors.
+
+    The busy words (replicas on, 15 pull-up and 15 pull-down decisions at word/2) are a transient
+    with the logic's schedule and the calibrated trim and codes. The idle words take the power of
+    the operating point with the replicas off and the clock low. The reference ladder and refdiv
+    are part of every piece's supply current and are counted once, for the time of that piece.
     """
     vdd = supply(header)
-    clock = f"pulse(0 {vdd} 50p 15p 15p 485p 1n)"
+    waves = schedule(vdd)
+    busy = 2 * REPLICA_WORDS
+    start = 0.1
+    end = start + (busy + TAIL_WORDS) * WORD_NS
+    last = end - WORD_NS
+    lines = sources(vdd, trim, pu_code, pd_code, 0, 0, "0").split("\n")
+    for pin in ("rep_en", "cal_sel1", "cal_sel0"):
+        lines = [f"v{pin} {pin}_src 0 {waves[pin]}" if line.startswith(f"v{pin} ") else line for line in lines]
+    lines = [f"vclk clk_src 0 {waves['clk']}" if line.startswith("vclk ") else line for line in lines]
     control = "\n".join([
         ".control",
         "op",
-        "let p_on = -(i(vdrv) + i(vcal)) * v(vdd_cal)",
-        "echo p_on_w = $&p_on",
-        "tran 1p 1.05n 0 2p",
-        "let power = -(i(vdrv) + i(vcal)) * v(vdd_cal)",
-        "meas tran e_cycle_j integ power from=0.05n to=1.05n",
-        "alter vrep_en dc = 0",
-        "op",
         "let p_idle = -(i(vdrv) + i(vcal)) * v(vdd_cal)",
         "echo p_idle_w = $&p_idle",
+        f"tran 1p {end:.4f}n 0 {WINDOW_STEP}",
+        "let power = -(i(vdrv) + i(vcal)) * v(vdd_cal)",
+        f"meas tran e_busy_j integ power from=0 to={start + busy * WORD_NS:.4f}n",
+        f"meas tran p_on_w avg power from={start + (SETTLE_WORDS - 0.5) * WORD_NS:.4f}n to={start + SETTLE_WORDS * WORD_NS - 0.05:.4f}n",
+        f"meas tran e_tail_j integ power from={start + busy * WORD_NS:.4f}n to={last:.4f}n",
+        f"meas tran p_last_w avg power from={last:.4f}n to={end:.4f}n",
         ".endc",
     ])
-    text = block_text(header, netlist, sources(vdd, 32, pu_code, pd_code, 1, 1, clock), control)
+    # the default solver, because klu stopped on a time step too small at a clock edge with a 10 ps step
+    text = block_text(header, netlist, "\n".join(lines), control, solver=None)
     found = spice.measures(spice.run(text, folder, "window"))
-    on_time = REPLICA_WORDS * WORD_NS * 1e-9
-    idle_time = (WINDOW_WORDS - REPLICA_WORDS) * WORD_NS * 1e-9
-    decision = found["e_cycle_j"] - found["p_on_w"] * 1e-9
-    energy = found["p_on_w"] * on_time + 2 * DECISIONS * decision + found["p_idle_w"] * idle_time
+    for name in ("p_idle_w", "e_busy_j", "p_on_w", "e_tail_j", "p_last_w"):
+        if name not in found:
+            raise CalibrationError(f"the window run printed no {name}")
+
+    # pdmid floats once the replicas are off and its leakage drifts back to the operating point over
+    # the idle words, so the idle words are bounded by the last simulated word and the operating point
+    idle = found["p_idle_w"]
+    idle_ns = (WINDOW_WORDS - busy - TAIL_WORDS + 1) * WORD_NS
+    energy = found["e_busy_j"] + found["e_tail_j"] + idle * idle_ns * 1e-9
+    spread = abs(found["p_last_w"] - idle) * idle_ns * 1e-9
+    if spread > IDLE_TOLERANCE * energy:
+        raise CalibrationError(f"idle power is not flat: {found['p_last_w'] * 1e6:.2f} uW in the last word against "
+                               f"{idle * 1e6:.2f} uW at the operating point, {spread * 1e12:.2f} pJ over the idle words")
+    pieces = {
+        "window_busy_pj": found["e_busy_j"] * 1e12,
+        "window_tail_pj": found["e_tail_j"] * 1e12,
+        "window_idle_pj": idle * idle_ns * 1e-9 * 1e12,
+        "window_replicas_on_uw": found["p_on_w"] * 1e6,
+        "window_idle_uw": idle * 1e6,
+        "window_last_word_uw": found["p_last_w"] * 1e6,
+        "window_idle_spread_pj": spread * 1e12,
+    }
+    for name, value in pieces.items():
+        print(f"{name} = {value:.4g}")
     return energy * 1e12
 
 

@@ -60,3 +60,49 @@ def test_majority_votes():
     assert not majority(lambda count: [0, 0, 1][:count], 3)
     with pytest.raises(ValueError):
         majority(lambda count: [1, 1], 2)
+
+
+def edges(body, vdd):
+    values = [float(token.rstrip("n")) for token in body[4:-1].split()]
+    points = list(zip(values[0::2], values[1::2]))
+    rises = [time for (time, level), (_, following) in zip(points, points[1:]) if level < vdd / 2 <= following]
+    falls = [time for (time, level), (_, following) in zip(points, points[1:]) if level >= vdd / 2 > following]
+    return rises, falls
+
+
+def test_window_schedule_follows_the_logic():
+    from benches.calibrate import REPLICA_WORDS, WORD_NS, schedule
+
+    vdd, start = 0.7, 0.1
+    waves = schedule(vdd, start_ns=start)
+    clock_rises, clock_falls = edges(waves["clk"], vdd)
+    assert len(clock_rises) == 30 and len(clock_falls) == 30
+    words = [round((time - start) / WORD_NS, 6) for time in clock_rises]
+    assert words[:15] == [2 + 2 * index for index in range(15)]
+    assert words[15:] == [34 + 2 * index for index in range(15)]
+    # high for one word of a two-word period
+    assert all(abs(fall - rise - WORD_NS) < 1e-9 for rise, fall in zip(clock_rises, clock_falls))
+
+    # rep_en covers every decision, two words before the first
+    (enable,), (disable,) = edges(waves["rep_en"], vdd)
+    assert clock_rises[0] - enable == pytest.approx(2 * WORD_NS)
+    assert disable == pytest.approx(start + 2 * REPLICA_WORDS * WORD_NS)
+    assert clock_falls[-1] < disable
+
+    # cal_sel 01 for the first 32 words, 10 for the next 32
+    (select0_on,), (select0_off,) = edges(waves["cal_sel0"], vdd)
+    (select1_on,), (select1_off,) = edges(waves["cal_sel1"], vdd)
+    assert select0_on == pytest.approx(enable) and select0_off == pytest.approx(select1_on)
+    assert select1_on == pytest.approx(start + REPLICA_WORDS * WORD_NS)
+    assert all(time < select0_off for time in clock_rises[:15])
+    assert all(select1_on < time < select1_off for time in clock_rises[15:])
+
+
+def test_window_energy_needs_the_trim():
+    import inspect
+
+    from benches.calibrate import window_energy
+
+    parameters = list(inspect.signature(window_energy).parameters)
+    assert parameters == ["header", "netlist", "folder", "trim", "pu_code", "pd_code"]
+    assert all(inspect.signature(window_energy).parameters[name].default is inspect.Parameter.empty for name in parameters)
