@@ -326,10 +326,17 @@ class Board:
         temp_c = self.conditions.temp_c if temp_c is None else temp_c
         vdd = self.conditions.vdd_at(now()) if vdd is None else vdd
         rext = self.conditions.rext_ohm
+        def pd_pair(pull_up):
+            return figures.dither_pair([plant.decision(2, trim, pull_up, code, temp_c, vdd, rext_ohm=rext) for code in range(16)])
+
+        pu_pair = figures.dither_pair([not plant.decision(1, trim, code, 7, temp_c, vdd, rext_ohm=rext) for code in range(16)])
+        # the pull-down follows a pull-up replica that dithers, so either pull-up code of its pair sets a target
+        pull_ups = sorted({pu} | set(pu_pair or ()))
         return {
             "trim": figures.dither_pair([plant.decision(0, code, 7, 7, temp_c, vdd) for code in range(64)]),
-            "pu": figures.dither_pair([not plant.decision(1, trim, code, 7, temp_c, vdd, rext_ohm=rext) for code in range(16)]),
-            "pd": figures.dither_pair([plant.decision(2, trim, pu, code, temp_c, vdd, rext_ohm=rext) for code in range(16)]),
+            "pu": pu_pair,
+            "pd": pd_pair(pu),
+            "pd_any": [pd_pair(code) for code in pull_ups],
         }
 
     def best_taps(self):

@@ -83,6 +83,14 @@ def steps_from_pair(code, pair):
     return min(abs(code - pair[0]), abs(code - pair[1]))
 
 
+def steps_from_pairs(code, pairs):
+    """Steps to the nearest of several pairs, for a code whose target follows another dithering code."""
+    found = [steps_from_pair(code, pair) for pair in pairs if pair is not None]
+    if not found:
+        raise FigureError("the plant holds this code at a rail")
+    return min(found)
+
+
 def leg_error_pct(ohm):
     if not np.isfinite(ohm) or ohm <= 0:
         raise FigureError(f"a leg impedance of {ohm} ohm")

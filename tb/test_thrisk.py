@@ -40,9 +40,9 @@ def check_ready_state(board, failures):
     check(failures, err == 0, f"err is {err} at link_ready")
     trim, pu, pd = value(dut.cmp_trim), value(dut.pu_code), value(dut.pd_code)
     pairs = board.settled(trim, pu)
-    for name, code, pair in (("cmp_trim", trim, pairs["trim"]), ("pu_code", pu, pairs["pu"]), ("pd_code", pd, pairs["pd"])):
+    for name, code, pair in (("cmp_trim", trim, [pairs["trim"]]), ("pu_code", pu, [pairs["pu"]]), ("pd_code", pd, pairs["pd_any"])):
         try:
-            steps = figures.steps_from_pair(code, pair)
+            steps = figures.steps_from_pairs(code, pair)
         except figures.FigureError as error:
             failures.append(f"{name}: {error}")
             continue
@@ -62,13 +62,13 @@ def check_tracking(board, failures, when, temp_c=None, vdd=None):
     dut = board.dut
     pu, pd = value(dut.pu_code), value(dut.pd_code)
     pairs = board.settled(value(dut.cmp_trim), pu, temp_c=temp_c, vdd=vdd)
-    for name, code in (("pu", pu), ("pd", pd)):
+    for name, code, found in (("pu", pu, [pairs["pu"]]), ("pd", pd, pairs["pd_any"])):
         try:
-            steps = figures.steps_from_pair(code, pairs[name])
+            steps = figures.steps_from_pairs(code, found)
         except figures.FigureError as error:
             failures.append(f"{name}_code {when}: {error}")
             continue
-        check(failures, steps <= 1, f"{name}_code is {code} {when}, {steps} steps from the plant's pair {pairs[name]}")
+        check(failures, steps <= 1, f"{name}_code is {code} {when}, {steps} steps from the plant's pairs {found}")
 
 
 async def expect_flags(board, failures, flags, limit_us, name, every=True):

@@ -202,3 +202,11 @@ def test_halves_in_order():
         figures.halves_in_order([0, 0x1234, 0x5678, 0x9ABC, 0xDEF0], words)
     with pytest.raises(FigureError):
         figures.halves_in_order([0x5678, 0x1234, 0x9ABC, 0xDEF0], words)
+
+
+def test_steps_from_pairs_takes_the_nearest_and_fails_at_a_rail():
+    assert figures.steps_from_pairs(6, [(8, 9), (7, 8)]) == 1
+    assert figures.steps_from_pairs(6, [(7, 8), (8, 9)]) == 1
+    assert figures.steps_from_pairs(6, [None, (8, 9)]) == 2
+    with pytest.raises(figures.FigureError):
+        figures.steps_from_pairs(6, [None, None])
