@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
@@ -6,6 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from model import channel, measure
+
+from model.stateye import Receiver
 
 from . import calibrate, deckparts, spice
 
@@ -32,6 +35,10 @@ DATA_WIRE = "2f"
 OPTIONS = ".options klu rshunt=1e9"
 MAX_STEP = "3p"
 LAGS = range(0, 120)
+# bit 0 of a word reaches main this long after the clk_ser edge that launched it: the latch-mux stages,
+# retiming and mux4 with their clock buffers, read off the lane at tt with the driver and channel delay taken out
+PIPELINE_UI = 14.65
+PULSE_START = 200e-12
 SUPPLIES = ("drv", "pre", "mux", "clk", "ser", "cal")
 
 
@@ -66,7 +73,7 @@ def read_columns(path, count):
 
 def pulse_response(header, netlist, folder, codes):
     """Far-end differential response of the transistor driver to one main bit, all slices on main."""
-    start = 200e-12
+    start = PULSE_START
     stop = start + 2.2e-9
     pulse = deckparts.pwl([(0, 0), (start, 1), (start + UI, 0)], 12e-12)
     text = "\n".join([
@@ -89,6 +96,25 @@ def pulse_response(header, netlist, folder, codes):
     times, volts = data[:, 0], data[:, 1] - data[:, 2]
     phase, cursors = measure.pulse_cursors(times, volts, start, UI, before=2, after=10)
     return phase, cursors, (times, volts)
+
+
+def predicted_sample(clock_edge, drive_delay):
+    """Far-end sampling instant of the first compared bit that the pipeline predicts."""
+    return clock_edge + (PIPELINE_UI + SKIP_BITS) * UI + drive_delay
+
+
+def check_latency(measured, expected):
+    # a stream shifted by a bit still gives 0 errors at the wrong lag, so the lag is held to the prediction
+    error = (measured - expected) / UI
+    if abs(error) > 1:
+        raise measure.MeasureError(f"the compared bits arrive {error:+.2f} UI from the predicted latency")
+    return error
+
+
+def agreement_pct(model_mv, transistor_mv):
+    if not transistor_mv > 0:
+        raise measure.MeasureError(f"the transistor eye of {transistor_mv} mV is closed, so no agreement can be taken")
+    return abs(model_mv - transistor_mv) / transistor_mv * 100
 
 
 def launch_times(first_clock):
@@ -153,25 +179,38 @@ def find_bits(times, volts, start, sent, lags, steps=20):
 
 
 def run(corner_name, changes, folder, plot=None, given=None):
+    # train imports the pulse bench, which builds on this module
+    from . import train
+
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    header = spice.signoff_header() or spice.header(spice.corner(corner_name, **changes))
+    entry = train.corner_entry(corner_name, changes)
+    header = spice.signoff_header() or spice.header(entry)
     netlist = spice.cell_netlist()
     channel.write_ladder(folder / "channel.sp")
 
+    # trim, codes and taps from the logic on the corner's model
+    receiver = None
     if given:
-        codes = dict(zip(("cmp_trim", "pu_code", "pd_code"), given))
-        print("codes given, not searched")
+        codes = dict(zip(("cmp_trim", "pu_code", "pd_code", "pre", "post"), given))
+        print("codes and taps given, not trained")
     else:
-        codes = calibrate.calibrate(header, netlist, folder / "calibrate")
-    print(f"cmp_trim = {codes['cmp_trim']}")
-    print(f"pu_code = {codes['pu_code']}")
-    print(f"pd_code = {codes['pd_code']}")
-
-    phase, cursors, _ = pulse_response(header, netlist, folder, codes)
-    pre, post, predicted = measure.choose_taps(cursors, 2)
+        codes = train.train(header, netlist, folder / "train", entry)
+        receiver = Receiver.from_dict(json.loads(Path(codes["model_path"]).read_text())["pulses"])
+    pre, post = codes["pre"], codes["post"]
+    for name in ("cmp_trim", "pu_code", "pd_code"):
+        print(f"{name} = {codes[name]}")
     print(f"pre_taps = {pre}")
     print(f"post_taps = {post}")
+
+    # the bench's own searches on the transistors, as a cross-check
+    search = calibrate.calibrate(header, netlist, folder / "calibrate")
+    for name in ("cmp_trim", "pu_code", "pd_code"):
+        print(f"bench_{name} = {search[name]}")
+    phase, cursors, _ = pulse_response(header, netlist, folder, codes)
+    bench_pre, bench_post, predicted = measure.choose_taps(cursors, 2)
+    print(f"bench_pre_taps = {bench_pre}")
+    print(f"bench_post_taps = {bench_post}")
     print(f"pulse_main_mv = {cursors[2] * 1e3:.4g}")
     print(f"predicted_eye_mv = {predicted * 1e3:.4g}")
 
@@ -195,18 +234,30 @@ def run(corner_name, changes, folder, plot=None, given=None):
     print(f"prbs_order = {measure.prbs_order(received)}")
     print(f"eye_height_mv = {found['height'] * 1e3:.4g}")
     print(f"eye_width_ui = {found['width']:.4g}")
-    print(f"latency_ui = {lag}")
+
+    # latency against the pipeline, the clk_ser edge and the driver and channel delay
+    measured = first_bit + found["phase"]
+    expected = predicted_sample(rises[0], phase - PULSE_START)
+    print(f"latency_ui = {(measured - rises[0]) / UI:.4g}")
+    print(f"latency_predicted_ui = {(expected - rises[0]) / UI:.4g}")
+    check_latency(measured, expected)
+
+    if receiver is not None:
+        model = receiver.lane_eye(sent, SKIP_BITS, COMPARED, pre, post)
+        print(f"model_eye_height_mv = {model['height_mv']:.4g}")
+        print(f"model_eye_width_ui = {model['width_ui']:.4g}")
+        print(f"agreement_pct = {agreement_pct(model['height_mv'], found['height'] * 1e3):.4g}")
 
     start = launch_times(first)[0]
     near_lag, _ = find_bits(times, near, start, window, LAGS)
     begin = start + near_lag * UI
-    volts = float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner_name, **changes)["vdd"])
+    volts = float(entry["vdd"])
     total = 0.0
     for index, name in enumerate(SUPPLIES):
         joules = measure.energy(times, -data[:, 6 + index], volts, begin, begin + COMPARED * UI)
         print(f"energy_{name}_pj_per_bit = {joules / COMPARED * 1e12:.4g}")
         total += joules / COMPARED
-    window_pj = calibrate.window_energy(header, netlist, folder / "window", codes["pu_code"], codes["pd_code"])
+    window_pj = calibrate.window_energy(header, netlist, folder / "window", codes["cmp_trim"], codes["pu_code"], codes["pd_code"])
     print(f"energy_zcal_window_pj = {window_pj:.4g}")
     total_pj = total * 1e12 + window_pj / WINDOW_BITS
     print(f"energy_pj_per_bit = {total_pj:.4g}")
@@ -253,7 +304,7 @@ def main(argv=None):
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
     parser.add_argument("--out")
     parser.add_argument("--plot")
-    parser.add_argument("--codes", help="TRIM,PU,PD to rerun the lane without the calibration search")
+    parser.add_argument("--codes", help="TRIM,PU,PD,PRE,POST to rerun the lane without training")
     parser.add_argument("--replot", metavar="DIR", help="plot the eye of the lane run in DIR (its lane.txt) and simulate nothing")
     args = parser.parse_args(argv)
     try:
@@ -269,8 +320,8 @@ def main(argv=None):
         return 0
     try:
         given = [int(word) for word in args.codes.split(",")] if args.codes else None
-        if given and len(given) != 3:
-            parser.error("--codes takes TRIM,PU,PD")
+        if given and len(given) != 5:
+            parser.error("--codes takes TRIM,PU,PD,PRE,POST")
         run(args.corner, changes, folder, args.plot, given)
     except (spice.SpiceError, measure.MeasureError, ValueError) as error:
         print(f"lane failed: {error}", file=sys.stderr)

@@ -62,3 +62,37 @@ def test_parse_changes_reads_numbers_and_rejects_garbage():
     for bad in (["wireload"], ["wireload=two"], ["=2"]):
         with pytest.raises(spice.SpiceError):
             spice.parse_changes(bad)
+
+
+def test_latency_holds_the_lag_to_the_prediction():
+    edge, delay = 2.0e-9, 0.3e-9
+    expected = lane.predicted_sample(edge, delay)
+    assert expected == pytest.approx(edge + (lane.PIPELINE_UI + lane.SKIP_BITS) * lane.UI + delay)
+    assert lane.check_latency(expected + 0.4 * lane.UI, expected) == pytest.approx(0.4)
+    assert lane.check_latency(expected - 0.9 * lane.UI, expected) == pytest.approx(-0.9)
+    for shift in (1.2, -1.2, 2.0):
+        with pytest.raises(measure.MeasureError):
+            lane.check_latency(expected + shift * lane.UI, expected)
+
+
+def test_a_stream_one_bit_late_is_found_one_bit_late():
+    # prbs7 shifted by one bit still aligns with no error, so only the latency bound catches it
+    sent = measure.prbs(7, 200)
+    window = sent[8:8 + 127]
+    times, volts = nrz(np.concatenate(([0], sent)), amplitude=0.05)
+    lag, phase = lane.find_bits(times, volts, 0.0, window, range(0, 60))
+    late = lag * lane.UI + phase
+    on_time = lane.find_bits(*nrz(sent, amplitude=0.05), 0.0, window, range(0, 60))
+    assert late - (on_time[0] * lane.UI + on_time[1]) == pytest.approx(lane.UI, abs=lane.UI / 10)
+    with pytest.raises(measure.MeasureError):
+        lane.check_latency(late + 0.5 * lane.UI, on_time[0] * lane.UI + on_time[1])
+
+
+def test_agreement_is_the_model_error_against_the_transistors():
+    assert lane.agreement_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert lane.agreement_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert lane.agreement_pct(100.0, 50.0) == pytest.approx(100.0)
+    assert lane.agreement_pct(50.0, 100.0) == pytest.approx(50.0)
+    for closed in (0.0, -3.0):
+        with pytest.raises(measure.MeasureError):
+            lane.agreement_pct(40.0, closed)
