@@ -67,3 +67,83 @@ The plan was reviewed before any circuit was drawn, and reviewed again later aga
      - high
      - A code held at a rail never counts as settled, so the calibration time-out fires, and link_ready stays low on any calibration error.
      - Pending: the sequencer and its cocotb case with rext open (logic).
+   * - L1
+     - At ss 100 C the unquantised pull-up code is 14.0 of 15 and at ff 0 C about 1.3, and the one-sided trim residue, its drift and the supply ratio can hold a mismatch seed at a rail.
+     - high
+     - A step of about 3.4% of the leg, so that the unquantised codes keep 1.5 steps to each rail at every corner, crossed corner and temperature end.
+     - Pending: the code-range bench and the zout rows with 16 seeds (impedance bench).
+   * - L2
+     - rstsync's master latches are dynamic, so with rst_n released and ck0 held high stage 1 sets without a clock edge after 142 ns at ff and the fixed start count is lost.
+     - medium
+     - Static masters, as in div2.
+     - Pending: benches/startup.sp with ck0 held high and held low for 1 us (impedance bench stage).
+   * - L3
+     - The trim input settles through 20 to 50 kohm into 20 fF, so a decision at 1 GHz depends on the one before it, and the searches started every decision from an operating point.
+     - medium
+     - The trim decides at word/8 and the loop, with the trim held, at word/2. The plant characterises the comparator's memory with a train of decisions at both rates.
+     - benches/plant.py (memory at word/8 and word/2 at each temperature end), the cocotb case rep_en_schedule (decision rates), and the model bench.
+   * - L4
+     - benches/ffemux.sp drives the lanes about 22 ps after c0 at ss, where the serialiser moves them 52 to 66 ps after ck0_local, so pre3's setup is 34 ps and not 54 ps.
+     - low
+     - Drive the retiming bench with the serialiser's own timing.
+     - Pending: benches/ffemux.sp at tt, ss and ff (impedance bench stage).
+   * - L5
+     - The replica bench compared identical slices at the same point, so its ratio of 1.000 held by construction.
+     - low
+     - Compare the replica leg at VS/2 with the driver's leg at its operating point in the bench load.
+     - Pending: the replica bench at each corner with a row of its own (impedance bench stage).
+   * - L6
+     - No transistor carried junction areas although the kit's cards take them (bulkmod 1).
+     - medium
+     - Every transistor takes asej, adej, psej and pdej from its fin count by the rule in benches/globals.sp.
+     - tests/test_cells.py checks every transistor line, and every bench runs with them.
+   * - L7
+     - The channel was two uncoupled lines at the odd-mode impedance, so Scc21 equalled Sdd21, and the BGA was a plain trace.
+     - medium
+     - A coupled RLGC pair with ball and via sections. The ladder carries the coupling with two lines to ground at Ze and one between the conductors.
+     - The channel bench prints even_ohm, odd_ohm and scc21_db, and tests/test_channel.py shows the coupling.
+   * - L8
+     - The lane picked the lag with the fewest errors over 0 to 120 bits, so a stream shifted by a bit passed with 0 errors.
+     - medium
+     - The lag is held within 1 UI of the latency that the pipeline, the first clk_ser edge and the driver and channel delay predict.
+     - The lane prints latency_ui and latency_predicted_ui and fails outside the bound. tests/test_lane.py shifts a stream by one bit.
+   * - L9
+     - prbs_order returned 7 for an all-zero lane, because the recurrence holds for zeros.
+     - low
+     - A constant stream has no order.
+     - tests/test_measure.py with zeros, ones and one flipped bit.
+   * - L10
+     - The zcal window energy was built from an operating point and one comparator cycle with an assumed schedule and trim, and counted the reference ladder twice. The swing in the README was at code 7.
+     - low
+     - The window is simulated with the logic's schedule and the calibrated trim, the ladder counted once, and the swing is taken at the codes that the logic found.
+     - The lane's energy breakdown (benches/calibrate.py window_energy) and the swing bench.
+   * - L11
+     - The tap choice and the predicted eye saw cursors -2 to +10 only, and a 127-bit PRBS7 eye reads about 19% above the full-tail worst case.
+     - medium
+     - The statistical eye uses the whole tail until the pulse stays under 0.1% of its peak, and the agreement row compares the model's eye of the same 127 bits with the transistor eye.
+     - The model bench's statistical eye and the lane's agreement_pct.
+   * - P1
+     - With every decision at word/8 the 15 + 15 loop decisions take 240 of the 256 word clocks while the replicas are on for 32.
+     - high
+     - The trim decides at word/8. The loop holds the trim and decides at word/2, each replica path on for its own 32 word clocks.
+     - The cocotb case rep_en_schedule, and the zcal window energy simulated with that schedule.
+   * - P2
+     - A 3.5% step reaches a pull-down sum of 15.1 to 15.4% at ff 100 C once the supply-step term is added.
+     - high
+     - The supply-step term belongs to the supply row, and a step of about 3.4% keeps a static pull-down sum of 13.1%.
+     - The supply row in cocotb (supply_recovery_us). Pending: the zout pull-down rows at both ff temperature ends (impedance bench).
+   * - P3
+     - Trains of decisions for every trim of the zout bench would cost about 2,000 CPU minutes.
+     - high
+     - The simulation is noise-free, so a bench takes one settled decision a trim step from a DC start, and the memory is characterised once a corner.
+     - The CI time of every landing. Pending: the zout bench.
+   * - P4
+     - A half step at the end of the trim needs a 1.25 mV level that the ladder does not have.
+     - medium
+     - No half step. The one-sided residue (up to 2.5 mV, 1.4% of the leg) is in the budget.
+     - Pending: the zout rows.
+   * - P5
+     - The comparator schedule and the junction areas change what the logic and the model are built on, but were planned after them.
+     - medium
+     - Junction areas and the comparator schedule come first, and the model characterises the cells afresh in every run.
+     - tests/test_cells.py, and the model and lane benches, which characterise the corner's transistors in each run.
