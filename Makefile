@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 CELLS := $(wildcard cells/*.sp)
 BLOCKS := $(wildcard blocks/*.sp)
 
-.PHONY: all build lane bench channel crossed pytest signoff test plots clean
+.PHONY: all build lane model swing ffe logic bench channel crossed pytest signoff test plots clean
 
 all: build
 
@@ -21,6 +21,15 @@ build/channel/channel.sp: model/channel.py
 
 lane: build
 	$(PYTHON) -m benches.lane --corner $(CORNER) --out build/lane/$(CORNER)
+
+model: build
+	$(PYTHON) -m benches.model_bench --corner $(CORNER) --out build/model/$(CORNER)
+
+swing ffe: build
+	$(PYTHON) -m benches.$@ --corner $(CORNER) --out build/$@/$(CORNER)
+
+logic:
+	$(PYTHON) -m benches.logic --out build/logic
 
 bench: build
 	$(PYTHON) -m benches.deck benches/$(B).sp --corner $(CORNER)
@@ -44,6 +53,7 @@ test: pytest signoff
 plots: build
 	$(PYTHON) -m benches.lane --corner tt --out build/lane/plot --plot doc/eye_tt.png
 	$(PYTHON) -c "from model import channel; channel.plot_loss('doc/channel_loss.png')"
+	$(PYTHON) -m benches.model_bench --corner ss --out build/model/plot --plot doc/bathtub_ss.png
 
 clean:
 	rm -rf build

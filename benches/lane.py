@@ -112,9 +112,10 @@ def check_latency(measured, expected):
 
 
 def agreement_pct(model_mv, transistor_mv):
-    if not transistor_mv > 0:
-        raise measure.MeasureError(f"the transistor eye of {transistor_mv} mV is closed, so no agreement can be taken")
-    return abs(model_mv - transistor_mv) / transistor_mv * 100
+    # a closed transistor eye gives a large figure against an open model eye, which fails the row as it should
+    if not np.isfinite(model_mv) or not np.isfinite(transistor_mv) or transistor_mv == 0:
+        raise measure.MeasureError(f"no agreement can be taken between {model_mv} mV and {transistor_mv} mV")
+    return abs(model_mv - transistor_mv) / abs(transistor_mv) * 100
 
 
 def launch_times(first_clock):

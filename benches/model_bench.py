@@ -38,7 +38,8 @@ def run(folder, entry, plot=None):
     # statistical eye at the taps that the logic chose
     receiver = Receiver.from_dict(json.loads(path.read_text())["pulses"])
     pre, post = int(figures["pre"]), int(figures["post"])
-    title = f"{entry['name']}, model from transistor pulses, pre {pre} post {post}"
+    title = (f"{entry['name']}: estimate from transistor pulses (benches.model_bench), pre {pre} post {post}, "
+             f"1 mV and 0.6 ps rms")
     eye = receiver.statistical_eye(pre, post, plot=plot or folder / "bathtub.png", title=title)
 
     print(f"pu_code = {figures['pu_code']}")

@@ -93,6 +93,7 @@ def test_agreement_is_the_model_error_against_the_transistors():
     assert lane.agreement_pct(110.0, 100.0) == pytest.approx(10.0)
     assert lane.agreement_pct(100.0, 50.0) == pytest.approx(100.0)
     assert lane.agreement_pct(50.0, 100.0) == pytest.approx(50.0)
-    for closed in (0.0, -3.0):
+    assert lane.agreement_pct(103.0, -60.0) == pytest.approx(271.67, abs=0.01)
+    for model_mv, transistor_mv in ((40.0, 0.0), (float("nan"), 50.0), (40.0, float("inf"))):
         with pytest.raises(measure.MeasureError):
-            lane.agreement_pct(40.0, closed)
+            lane.agreement_pct(model_mv, transistor_mv)
