@@ -54,7 +54,7 @@ xload_c180_8 c180 load_c180 vdd_mux vss inv
 xload_c180_9 c180 load_c180 vdd_mux vss inv
 
 * slot 0 retiming, closes on c180 falling
-* main0, pre0 and pre3 take the bank a masters instead of the lanes, so their hold time does not
+* main0 and pre0 take the bank a masters instead of the lanes, so their hold time does not
 * depend on the serialiser delay.
 xrm0 m0 c180 c0 main0 vdd_mux vss latch
 xrp0 m1 c180 c0 pre0 vdd_mux vss latch
@@ -71,8 +71,10 @@ xrp2 a3 c0 c180 pre2 vdd_mux vss latch
 xrq2 a1 c0 c180 post2 vdd_mux vss latch
 
 * slot 3 retiming, closes on c90 falling
+* pre3 takes lane0 itself. Through m0, which is transparent on the same phase, it needed two latch
+* delays between the lane edge and c90 falling and failed at ss. Its hold is 40 ps plus the serialiser delay.
 xrm3 b3 c90 c270 main3 vdd_mux vss latch
-xrp3 m0 c90 c270 pre3 vdd_mux vss latch
+xrp3 lane0 c90 c270 pre3 vdd_mux vss latch
 xrq3 b2 c90 c270 post3 vdd_mux vss latch
 
 * streams
