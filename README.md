@@ -1,10 +1,11 @@
 # Thrisk
 
-Thrisk is a 25 Gb/s NRZ transmitter slice for the host link of an accelerator chip, designed at transistor level on the ASAP7 predictive FinFET models (0.7 V ±5%, 0 to 100 °C). It takes 16 lanes at 1.5625 Gb/s from the word-rate logic, serialises them with a CMOS latch-mux tree and three quarter-rate 4:1 muxes, and drives a differential signal through a 16-slice source-series-terminated (SST) driver with a three-tap FFE in sixteenths of swing. A replica of four driver slices, an off-chip 200 Ω precision resistor and a StrongARM comparator with a resistor-ladder offset trim hold every leg of the driver at 50 Ω.
+Thrisk is a 25 Gb/s NRZ transmitter slice for the host link of an accelerator chip, designed at transistor level on the ASAP7 predictive FinFET models (0.7 V ±5%, 0 to 100 °C). It takes 32-bit words at 781.25 MHz into its logic (thrisk_digital), which hands 16 lanes at 1.5625 Gb/s to the analog top. The analog top serialises them with a CMOS latch-mux tree and three quarter-rate 4:1 muxes, and drives a differential signal through a 16-slice source-series-terminated (SST) driver with a three-tap FFE in sixteenths of swing. A replica of four driver slices, an off-chip 200 Ω precision resistor and a StrongARM comparator with a resistor-ladder offset trim hold every leg of the driver at 50 Ω.
 
 ```
- ser_d[15:0] 1.5625 Gb/s
-      │        rst_n ─► rstsync (ck0) ─► div2 ─► div2 ─► clk_ser ─► logic
+ tx_word[31:0] ─► thrisk_digital (clk_ser): registers, PRBS7/31, 32:16, sequencer, offset trim, zcal loop, tap search
+      │ ser_d[15:0] 1.5625 Gb/s        ▲ cmp_out     │ pu/pd codes, slice_sel, cmp_trim, cmp_clk, cal_sel, rep_en
+      │        rst_n ─► rstsync (ck0) ─► div2 ─► div2 ─► clk_ser ─► thrisk_digital
       ▼
  ser16to4: latch-mux 16 → 8 (clk_ser) → 4 (ck_div2), lanes at 6.25 Gb/s
       ▼
@@ -43,30 +44,40 @@ The energy at tt splits into the driver (0.166 pJ/bit), pre-drivers and tap sele
 
 The rows of the specification that are not met yet, mostly because their part is not built, are listed with their reasons in `signoff/pending`. The statistical model, the logic with its cocotb benches, the OpenROAD flow, the mismatch impedance bench and the swing and FFE rows are among them.
 
-## Calibration
+## Calibration and bring-up
 
 The replica of four pull-up legs sits against the 200 Ω resistor on rext, and a second replica pull-up sits over four pull-down legs at pdmid. Both replicas are switched by their own pre-drivers from rep_en, so no switch carries replica current. The comparator compares the selected node (cal_sel) with the trimmed reference. The trim moves the reference by a resistor ladder (trimdac) in 2.5 mV steps about VS/2, so it does not drift with the comparator's currents.
 
-| Decision | q = 1 means | Action |
+| Decision | cmp_out = 1 means | Action |
 |---|---|---|
 | offset (cal_sel 00) | the reference input wins | cmp_trim up |
 | pull-up (cal_sel 01) | rext is above VS/2, the pull-up is too strong | pu_code down |
 | pull-down (cal_sel 1x) | pdmid is above VS/2, the pull-down is too weak | pd_code up |
 
-Until the logic exists, the lane bench runs these searches itself on the transistor comparator and replicas (benches/calibrate.py): a 6-bit successive approximation of the trim, then a one-step walk of each code from 7 until the decision flips. The lower code of the dither pair is used.
+thrisk_digital (rtl/) runs the bring-up after reset: the offset trim, the calibration, the tap search, and then link_ready. The offset trim is a 6-bit successive approximation from 32, each bit decided by a majority of 15 comparisons at word/8. The calibration loop then runs for ever, in traffic. Each update window of 256 word clocks holds the trim, enables the replicas for words 0 to 63 (cal_sel 01 for words 0 to 31 and 10 for words 32 to 63), takes 15 decisions a leg at word/2 after 2 words of settling, and moves each code one step toward its majority. Both codes start at 7. A code is settled once its direction has reversed at one of the last two updates and it is not at 0 or 15, so a code held at a rail never counts as settled. The tap search tries post 0 to 4 and pre 0 to 2, asks the bench receiver for 32 threshold steps at each setting (64 word clocks a step), and keeps the setting with the longest run of zero-error steps, which must be at least 2. Pre slices are taken from slice 0 upward and post slices from slice 15 downward.
 
-The sequencer that the logic will hold must obey two rules that the design review added. A code held at a rail never counts as settled, so an open or shorted resistor ends in the calibration time-out, and link_ready stays low on any calibration error flag as well as on a closed eye.
+| err bit | Set when | link_ready |
+|---|---|---|
+| 0 | every comparison of the offset trim gave the same answer (comparator stuck) | low |
+| 1 | calibration not done after 32 updates | low |
+| 2 | a code has been at 0 or 15 for 16 consecutive updates | low |
+| 3 | no scan_done within 256 words of a scan_req (receiver silent) | low |
+| 4 | no tap setting reached a span of 2 (closed eye, swapped pads) | low |
+
+The error bits are sticky until reset, a write of 1 to the bit, or a start command. An open or shorted rext ends in err[2] at about update 23, before the time-out of err[1] would fire.
+
+The lane, swing and FFE benches take the trim, codes and taps that the logic finds in cocotb on the model of their own corner (benches/train.py). The model is characterised afresh from the corner's transistors in every run: the replica and leg resistances against code at 0 and 100 °C and at 0.95, 1 and 1.05 times the corner's supply, the trimmed reference, the comparator's threshold and its memory at word/8 and word/2 (benches/plant.py, model/plant.py), and the far-end pulse of each mux slot (benches/pulses.py, model/stateye.py). The lane also runs the bench's own searches on the transistor comparator and replicas (benches/calibrate.py) and the tap choice from the transistor pulse response, and prints them beside the logic's as bench_cmp_trim, bench_pu_code, bench_pd_code, bench_pre_taps and bench_post_taps. The bench search reports the lower code of a dither pair, and the logic reports the code it holds when link_ready rises, which may be the upper one.
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine of this project's kind (Debian with ngspice 45, the ASAP7 models under `$PDK_ROOT` and signoff on the PATH):
+Two commands do all the set-up on a fresh machine of this project's kind (Debian with ngspice 45, Icarus Verilog 13, Yosys with read_slang, the ASAP7 models under `$PDK_ROOT` and signoff on the PATH):
 
 ```
 bash .ci/run          # installs the Python packages, then runs the tests and signoff (make test)
-make lane CORNER=tt   # the whole lane at the typical corner, about 11 CPU minutes
+make lane CORNER=tt   # the whole lane at the typical corner, trained by the logic on the model, about 18 CPU minutes
 ```
 
-`make test` runs the project's pytest, then `signoff run signoff/thrisk.toml` whole, and prints `signoff/pending`. `make bench B=ffemux CORNER=ss` runs one block deck at one corner, and `make plots` remakes the PNG plots in doc/.
+`make test` runs the project's pytest, then `signoff run signoff/thrisk.toml` whole, and prints `signoff/pending`. `make bench B=ffemux CORNER=ss` runs one block deck at one corner, `make model`, `make swing` and `make ffe` (with CORNER) and `make logic` run the command benches one at a time, `make crossed` runs every block deck at the crossed corners (doc/crossed_corners.md), and `make plots` remakes the PNG plots in doc/.
 
 signoff is a tool that the project needs. It is installed on the machine, not in this repository, and it judges the benches against the locked limits in `signoff/thrisk.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which holds every row and part of the specification that is not met or not built yet, with its reason.
 
@@ -76,11 +87,13 @@ signoff is a tool that the project needs. It is installed on the machine, not in
 |---|---|
 | cells/ | leaf cells, one SPICE subcircuit a file, with the reason for each size beside the device |
 | blocks/ | hierarchy levels: ser16to4, ffemux, slice, driver, zcal, thrisk_tx |
-| benches/ | plain ngspice decks, one or more for each block |
-| model/ | channel, calibration search, lane bench and its measurements |
+| benches/ | plain ngspice decks for each block, and the command benches (lane, model, swing, ffe, logic, channel) with their ngspice plumbing and characterisation |
+| model/ | the model: channel, calibration plant, statistical eye and bench receiver, measurements |
+| rtl/ | thrisk_digital in SystemVerilog, one module a file |
+| tb/ | the cocotb testbench closed around the model, and the Icarus reset test |
 | signoff/ | signoff configuration, the copy of the locked limits, the pending list |
-| doc/ | design review table, design notes, plots |
-| tests/ | pytest for the measurement code |
+| doc/ | design review table, crossed corners, design notes, plots |
+| tests/ | pytest for the measurement and model code; cases/ holds the typical model file and recorded comparator decisions, faults/ the planted faults |
 
 ## Interface of thrisk_tx
 
@@ -99,6 +112,67 @@ signoff is a tool that the project needs. It is installed on the machine, not in
 | rext | inout | pad to the off-chip 200 Ω resistor to ground |
 | vdd_drv, vdd_pre, vdd_mux, vdd_clk, vdd_ser, vdd_cal, vss | supply | one 0.7 V supply, brought out on six pins so that each branch's energy can be read |
 
+## Interface of thrisk_digital
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk_ser, rst_n | in | the only clock (1.5625 GHz), and reset, asserted asynchronously and released through a two-flop synchroniser on the second clk_ser edge |
+| reg_addr[5:0], reg_wdata[31:0], reg_we, reg_re | in | register port, synchronous to clk_ser |
+| reg_rdata[31:0] | out | read data, valid the cycle after reg_re |
+| tx_word[31:0] | in | host word, sampled at the clk_ser edge where word_clk rises; tx_word[0] leaves first |
+| word_clk | out | clk_ser divided by two; the word phase is the clk_ser cycle in which it is low |
+| ser_d[15:0] | out | to ser16to4, launched on clk_ser rising; word[15:0] in the word phase after sampling, word[31:16] in the cycle after it |
+| pu_code[3:0], pd_code[3:0], cmp_trim[5:0] | out | leg codes (reset 7) and comparator trim (reset 32) |
+| slice_sel[31:0] | out | two bits a slice: 00 main, 01 pre, 10 post |
+| cmp_clk, cal_sel[1:0], rep_en | out | comparator clock (16 clk_ser cycles a period in the trim, 4 in the loop), input select, replica enable |
+| cmp_out | in | through a two-flop synchroniser, read late in its cmp_clk period |
+| scan_req, scan_thr[5:0] | out | one-cycle request for one threshold step of the bench receiver |
+| scan_done, scan_errors[15:0] | in | the step's error count, valid while scan_done is high |
+| link_ready, err[4:0] | out | ready, and the error flags of the table above |
+
+A write takes effect on the clk_ser edge at which reg_we is high. Unmapped addresses and unused bits read 0. An overridden code counts as settled and never as held at a rail, and an override should be set before bring-up starts.
+
+| Address | Name | Access | Reset |
+|---|---|---|---|
+| 0x00 | CONTROL | read, write | 0x0000_0001 |
+| 0x01 | COMMAND | write, reads 0 | |
+| 0x02 | STATUS | read, write 1 to clear the error bits | 0x0000_0000 |
+| 0x03 | CODES | read | 0x0000_2077 |
+| 0x04 | OVERRIDE | read, write | 0x0000_2077 |
+| 0x05 | SEARCH | read | 0x0000_0000 |
+| 0x06 | LOOP | read | 0x0000_0000 |
+
+| Register | Bits | Field | Meaning |
+|---|---|---|---|
+| CONTROL | 0 | auto | bring-up starts from idle without a command (reset 1) |
+| CONTROL | 1 | step | the sequencer stops after the trim, the calibration and the tap search until a step command |
+| CONTROL | 3:2 | prbs | ser_d source: 0 tx_word, 1 PRBS7 (x^7 + x^6 + 1), 2 PRBS31 (x^31 + x^28 + 1), 3 tx_word |
+| CONTROL | 4 | hold | no further update windows start, so the codes hold (a window in progress finishes) |
+| CONTROL | 5 | pu override | pu_code follows OVERRIDE and the loop leaves it alone |
+| CONTROL | 6 | pd override | pd_code follows OVERRIDE and the loop leaves it alone |
+| CONTROL | 7 | trim override | cmp_trim follows OVERRIDE and the offset trim is skipped |
+| CONTROL | 8 | taps override | the taps follow OVERRIDE and the tap search is skipped |
+| COMMAND | 0 | start | clears the error flags and restarts bring-up from the offset trim, one clk_ser cycle after the write |
+| COMMAND | 1 | step | lets a sequencer that waits in step mode go on to its next stage |
+| STATUS | 0 | link_ready | the link_ready output |
+| STATUS | 1 | waiting | a stage has finished and the sequencer waits for a step command |
+| STATUS | 6:4 | state | 0 idle, 1 offset trim, 2 calibration, 3 tap search, 4 ready, 5 failed |
+| STATUS | 12:8 | err | the err output, sticky; a 1 written to a bit clears it |
+| STATUS | 16 | pu settled | the pull-up code met the settling rule at the last update |
+| STATUS | 17 | pd settled | the pull-down code met the settling rule at the last update |
+| STATUS | 18 | loop running | the calibration loop runs (from calibration on) |
+| CODES | 3:0 | pu_code | |
+| CODES | 7:4 | pd_code | |
+| CODES | 13:8 | cmp_trim | |
+| CODES | 17:16 | pre | pre-cursor slices |
+| CODES | 22:20 | post | post-cursor slices |
+| OVERRIDE | 3:0, 7:4, 13:8, 17:16, 22:20 | | values for the overrides, laid out as in CODES |
+| SEARCH | 1:0 | best pre | pre-cursor slices of the widest setting |
+| SEARCH | 6:4 | best post | post-cursor slices of the widest setting |
+| SEARCH | 13:8 | best span | its run of zero-error threshold steps, 0 when no setting counted |
+| LOOP | 15:0 | updates | updates since the loop started, wrapping |
+| LOOP | 21:16 | calibration updates | updates that the calibration took, or the count so far |
+
 ## Packages
 
-The model and benches use Python 3.11 with NumPy, SciPy, Matplotlib, scikit-rf and pytest from PyPI, pinned in requirements.txt.
+The model and benches use Python 3.11 with NumPy, SciPy, Matplotlib, scikit-rf, cocotb and pytest from PyPI, pinned in requirements.txt. The logic is simulated with Icarus Verilog 13 through cocotb and checked with Yosys (read_slang, then synth).
