@@ -81,4 +81,4 @@ The first operating point of zcal.sp failed at tt, ff and ss_cold, and that of r
 
 ## Observations
 
-The single bits at the main output of ffemux.sp spread from 35.3 ps to 43.0 ps at the locked ss corner and at ss_rlow, against the 40 ± 2 ps that the retiming design aims for. A run of the same deck at ss with the main stream and the four buffered phases written out (build/crossed/diag_ffemux.ss, schematic) put the phases within 0.4 ps of quadrature, so the spread comes from the mux4 output, whose edges take 14 ps (20% to 80%) at 100 °C. An edge that follows a single bit crosses mid-supply 2 to 3 ps earlier than one that follows a longer run, and falling edges lag rising ones by 1.2 to 2.1 ps. The streams carry no error and every retiming latch keeps more than 46 ps of margin, so the block passes its bench. The crossings do not widen the spread (ss_cold gives 37.7 ps to 41.3 ps).
+The single bits at the main output of ffemux.sp spread from 35.3 ps to 43.0 ps at the locked ss corner and at ss_rlow, against the 40 ± 2 ps that the retiming design aims for. A run of the same deck at ss with the main stream and the four buffered phases written out (a diagnostic run, not committed, schematic) put the phases within 0.4 ps of quadrature, so the spread comes from the mux4 output, whose edges take 14 ps (20% to 80%) at 100 °C. An edge that follows a single bit crosses mid-supply 2 to 3 ps earlier than one that follows a longer run, and falling edges lag rising ones by 1.2 to 2.1 ps. The streams carry no error and every retiming latch keeps more than 46 ps of margin, so the block passes its bench. The crossings do not widen the spread (ss_cold gives 37.7 ps to 41.3 ps).

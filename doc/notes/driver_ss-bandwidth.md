@@ -1,6 +1,6 @@
 # Tap selector too slow for 40 ps bits at ss
 
-In the lane at ss the tap selector output y lagged main by about 50 ps, an isolated bit on main reached only 0.43 V on y, and the crossings of y spread over about 12 ps. The single-edge checks had not shown this, because every node settled between two isolated edges. The selector had a 4-fin input inverter driving its polarity gates and 14-fin output drivers, and a 6p/5n cross-coupled pair on y and yb that the drivers had to overpower on every edge. In a PRBS7 check at ss with sixteen selectors on each stream (build/speed/chk.py, schematic), y made only 47 of 63 crossings.
+In the lane at ss the tap selector output y lagged main by about 50 ps, an isolated bit on main reached only 0.43 V on y, and the crossings of y spread over about 12 ps. The single-edge checks had not shown this, because every node settled between two isolated edges. The selector had a 4-fin input inverter driving its polarity gates and 14-fin output drivers, and a 6p/5n cross-coupled pair on y and yb that the drivers had to overpower on every edge. In a PRBS7 check at ss with sixteen selectors on each stream (a diagnostic deck, not committed, schematic), y made only 47 of 63 crossings.
 
 Resizing the rvt selector for a fan-out of about 3 per stage and moving the pair to the light mid nodes made every crossing, but y still spread over 7.8 ps on main and 10.8 ps on pre. Each rvt stage at ss left 1 to 2.5 ps of intersymbol interference, because its edges were too slow to settle within the bit, and the stacked pre/post inverter left 4 to 5 ps. Widening the static devices of that stack made it worse, because their drain capacitance sits on the shared output node.
 

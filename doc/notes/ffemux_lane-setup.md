@@ -8,7 +8,7 @@ With junction areas on every device, the lane edges at ss came 72.6 ps to 93.1 p
 
 pre3 had the worse path. It takes m0 on the same c90 phase, so it needed two latch delays between the lane edge and c90 falling, and m0 crossed at best 1.9 ps before that edge. The pre stream carried 14 errors in 100 bits, which a single pre slice does not show at the pad.
 
-These figures come from the CI lane deck at ss rerun with the internal nodes written (build/lanefix/diag_ss, and build/lanefix/diag_tt at tt), and from a shorter deck with the serialiser, ffemux and sixteen tap selectors driven by the lane's own sources (build/lanefix/short.py, run build/lanefix/short_ss_base). The shorter deck gave the same timing as the lane to 0.1 ps and costs about a third of it. All are from the schematic.
+These figures come from the deck of benches/lane.py at ss (and at tt for comparison) rerun with the internal nodes written, and from a shorter deck of the serialiser, ffemux and sixteen tap selectors driven by the lane's own sources. The shorter deck gave the same timing as the lane to 0.1 ps at about a third of its cost. Neither diagnostic deck is committed. The retiming bench with the serialiser's own timing (design review L4) is still to be built. All are from the schematic.
 
 ## Fix
 
@@ -22,16 +22,16 @@ The slvt divider and mux move the lane edges about 30 ps earlier at ss. pre3 now
 
 | Run | Change | Lane edges after ck0_local | Lane to c90 falling, least | Errors on main, pre, post in 100 bits |
 |---|---|---|---|---|
-| short_ss_base | none | 72.6 ps to 93.1 ps | 32.4 ps | 1, 14, 0 |
-| e3_ss | pre3 from lane0 | 72.6 ps to 95.2 ps | 30.3 ps | 2, 1, 2 |
-| e1_ss | slvt div2 and mux2 | 44.8 ps to 57.9 ps | 67.2 ps | 0, 1, 0 |
-| e4_ss | both | 44.8 ps to 59.4 ps | 65.7 ps | 0, 0, 0 |
+| base | none | 72.6 ps to 93.1 ps | 32.4 ps | 1, 14, 0 |
+| pre3 | pre3 from lane0 | 72.6 ps to 95.2 ps | 30.3 ps | 2, 1, 2 |
+| slvt | slvt div2 and mux2 | 44.8 ps to 57.9 ps | 67.2 ps | 0, 1, 0 |
+| both | both | 44.8 ps to 59.4 ps | 65.7 ps | 0, 0, 0 |
 
 With the slvt cells alone m0 was clean, but pre3 through m0 still crossed only 30.7 ps before c90 fell, which is less than a latch delay.
 
 ## Lane results
 
-The lane bench was run with the codes and taps fixed (trim 32, pre 1, post 4) and 127 PRBS7 bits compared. The runs are build/lanefix/ss, tt, ff and ss_wl2.
+The lane bench was run as `python3 -m benches.lane --corner CORNER --codes 32,PU,PD,1,4`, with the codes and taps fixed (trim 32, pre 1, post 4) and 127 PRBS7 bits compared.
 
 | Corner | pu_code, pd_code | Bit errors | Eye height | Eye width | Latency, measured and predicted |
 |---|---|---|---|---|---|
@@ -42,11 +42,13 @@ The lane bench was run with the codes and taps fixed (trim 32, pre 1, post 4) an
 
 The energy at tt is 0.2886 pJ/bit, of which the serialiser takes 0.0034 pJ/bit. The faster second divider moves clk_ser about 0.5 UI earlier against the retiming clocks, so the measured latency now sits 0.24 UI to 0.58 UI above the pipeline's prediction.
 
-The eye at ss is limited by intersymbol interference after a run of equal bits, as at tt, but it is about half the tt eye. In the shorter deck at ss (e4_ss) the crossings of each stream spread over 5.9 ps and those of a tap selector output over 9.9 ps, so the mux and tap selector edges are the next place to look for eye width at ss.
+The eye at ss is limited by intersymbol interference after a run of equal bits, as at tt, but it is about half the tt eye. In the shorter deck at ss with both changes the crossings of each stream spread over 5.9 ps and those of a tap selector output over 9.9 ps, so the mux and tap selector edges are the next place to look for eye width at ss.
+
+With the mux and pre-driver wire loads doubled (`--set wireload=2`) the lane still fails, with 38 errors. In the shorter deck with the same loads main, pre and post carry no error and the retiming margins do not move, but the output of a tap selector misses an isolated bit after a run of equal bits at the same 14 bits where the pad does. That failure is in the tap selector, not in the retiming.
 
 ## Block benches
 
-The serialiser bench (benches/ser16to4.sp, schematic, runs in build/lanefix/bench) before and after the slvt cells:
+The serialiser bench (benches/ser16to4.sp, schematic) before and after the slvt cells:
 
 | Corner | Lane errors | Lane edges after ck0, before | Lane edges after ck0, after | Power, before and after |
 |---|---|---|---|---|
