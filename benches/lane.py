@@ -37,7 +37,7 @@ MAX_STEP = "3p"
 LAGS = range(0, 120)
 # bit 0 of a word reaches main this long after the clk_ser edge that launched it: the latch-mux stages,
 # retiming and mux4 with their clock buffers, read off the lane at tt with the driver and channel delay taken out
-PIPELINE_UI = 14.65
+PIPELINE_UI = 15.2
 PULSE_START = 200e-12
 SUPPLIES = ("drv", "pre", "mux", "clk", "ser", "cal")
 

@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, and reviewed again later aga
      - A 4-bit code with 2.7% steps and a 25% transistor share cannot span the pull-up leg from ff 0 C to ss 100 C.
      - high
      - The switch is about 15% of each branch at typical, a step is about 3% of the leg, and typical sits near code 7.
-     - The lane bench prints both codes at each corner (pull-up 6, 13 and 1, pull-down 6, 12 and 1 at tt, ss and ff, each the lower code of its dither pair), so every dither pair keeps at least one step to its rail. The zout bench and the cocotb ramp case are pending (zout bench, logic).
+     - The lane bench prints the logic's codes and its own search's at each corner (pull-up 7, 14 and 1, pull-down 7, 12 and 3 from the logic at tt, ss and ff). The cocotb ramp case fails if a code reaches a rail, and passes at every corner. The ss pull-up dithers one step from its top rail, which the code-range repair (L1) addresses. Pending: the zout bench.
    * - R5
      - One code bus for both legs left pd_code without effect.
      - medium
@@ -41,17 +41,17 @@ The plan was reviewed before any circuit was drawn, and reviewed again later aga
      - An offset trim through the comparator's internal currents drifts by half between 0 and 100 C.
      - high
      - trimdac moves the comparator's reference by 2.5 mV steps of a resistor ladder.
-     - Pending: the zout bench, which trims at one temperature end and measures at the other.
+     - The model bench's ramp case runs the loop with the comparator's threshold characterised at 0 and 100 C and the trim held from bring-up at 0 C. Pending: the zout bench, which trims at one temperature end and measures at the other.
    * - R7
      - The pull-down is matched to a dithering pull-up replica and can sit two steps from 50 ohm.
      - medium
      - The impedance budget carries a pull-down column of 12.8%.
-     - Pending: the zout rows with the worse dither code, and the model's ramp.
+     - The cocotb ramp case takes the worse dither code of each leg (ramp_z_error_pct at every corner), and its tracking check accepts a pull-down within a step of the target of either pull-up code of its pair. Pending: the zout rows.
    * - R8
      - A tap search with no zero-error threshold (closed eye, swapped pads) still ended in link_ready.
      - medium
      - A setting counts only with two or more zero-error threshold steps, otherwise the no-open-eye flag is set.
-     - Pending: the cocotb case of the tap search (logic).
+     - The cocotb cases closed_eye and swapped_pads expect err[4] and link_ready never high.
    * - R9
      - The driver's energy was booked without the current that disagreeing slices pass through each other, and a short lane run cannot average the calibration window.
      - low
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was drawn, and reviewed again later aga
      - With the 200 ohm resistor open, the pull-up code walks to 0 and rests there. A code at a rail moves less than a dithering one, so it can count as settled, tap search starts before the rail flag, and link_ready rises with the legs at about 63 ohm.
      - high
      - A code held at a rail never counts as settled, so the calibration time-out fires, and link_ready stays low on any calibration error.
-     - Pending: the sequencer and its cocotb case with rext open (logic).
+     - The cocotb cases rext_open and rext_short expect a calibration flag (err[1] or err[2]) and link_ready never high.
    * - L1
      - At ss 100 C the unquantised pull-up code is 14.0 of 15 and at ff 0 C about 1.3, and the one-sided trim residue, its drift and the supply ratio can hold a mismatch seed at a rail.
      - high

@@ -19,30 +19,44 @@ Thrisk is a 25 Gb/s NRZ transmitter slice for the host link of an accelerator ch
 
 ## Results
 
-Every figure below is from ngspice on the transistor schematic (no layout is drawn on ASAP7). The lane and channel figures are those of `signoff run signoff/thrisk.toml` in CI on this revision. The lane runs carried 9 words of PRBS7 from rst_n through thrisk_tx, the channel and the bench receiver, and compared 127 bits after 8 bits of fill. 127 bits prove no low error rate.
+The lane, driver, model and logic figures below are those of `signoff run signoff/thrisk.toml` in .ci/run on a clean clone of this revision's circuits. Lane, swing and FFE figures are from ngspice on the transistor schematic (no layout is drawn on ASAP7). The lane runs carried 9 words of PRBS7 from rst_n through thrisk_tx, the channel and the bench receiver, and compared 127 bits after 8 bits of fill, so they prove no low error rate. Model figures are estimates from the model of each corner, characterised in the same run from that corner's transistors.
 
 | Figure | Limit | tt (0.70 V, 25 °C) | ss (0.665 V, 100 °C) | ff (0.735 V, 0 °C) | Run |
 |---|---|---|---|---|---|
 | Bit errors in 127 compared bits | 0 | 0 | 0 | 0 | lane |
 | PRBS order carried | 7 | 7 | 7 | 7 | lane |
-| Far-end eye height, no added noise | ≥ 30 mV at ss | 120.9 mV | 113.0 mV | 137.9 mV | lane |
-| Far-end eye width | ≥ 0.5 UI at ss | 0.825 UI | 0.825 UI | 0.85 UI | lane |
-| Energy per bit, trained taps, clock buffers and comparator | ≤ 0.5 pJ/bit at tt | 0.257 pJ/bit | 0.229 pJ/bit | 0.287 pJ/bit | lane |
-| Comparator trim, pull-up code, pull-down code | | 32, 6, 6 | 32, 13, 12 | 32, 1, 1 | lane, search on the zcal transistors |
-| Taps (pre, post slices) | | 2, 4 | 2, 4 | 1, 4 | lane, from the transistor pulse response |
-| Channel loss at 12.5 GHz, scikit-rf network | 14 to 14.5 dB | 14.25 dB | | | channel (passive) |
-| Channel loss at 12.5 GHz, ngspice ladder | 14 to 14.5 dB | 14.24 dB | | | channel |
-| Ladder pulse against the network's FFT | ≤ 5% | 1.26% | | | channel |
-| Swing, FFE off, 100 Ω load, code 7 | ≥ 0.36 Vppd at ss | 703 mVppd | 607 mVppd | 804 mVppd | benches/driver.sp |
-| Leg impedance at code 7, pull-up and pull-down | | 49.6, 49.6 Ω | 60.2, 59.1 Ω | 41.2, 41.6 Ω | benches/driver.sp |
-| ck0 edges from reset release to clk_ser | fixed | 9 | 9 | 9 | benches/startup.sp |
-| Retiming setup and hold, worst latch input | | 61, 57 ps | 54, 62 ps | 65, 53 ps | benches/ffemux.sp |
-| Replica against four driver slices at code 7 | within 1% | 1.000 | | | benches/replica.sp |
-| Pull-up change with pd_code stepped 0 to 15 | 0 | 0% (pull-down 37%) | | | benches/pdstep.sp |
+| Far-end eye height, no added noise | ≥ 30 mV at ss | 120.3 mV | 63.4 mV | 131.0 mV | lane |
+| Far-end eye width | ≥ 0.5 UI at ss | 0.825 UI | 0.55 UI | 0.825 UI | lane |
+| Model eye of the same 127 bits, and agreement | ≤ 20% | 114.2 mV, 5.1% | 103.0 mV, 62.4% (not met) | 121.6 mV, 7.2% | lane |
+| Latency, measured and predicted by the pipeline | within 1 UI | 59.09, 58.56 UI | 59.10, 58.86 UI | 58.99, 58.41 UI | lane |
+| Energy per bit, trained taps, clock buffers and comparator | ≤ 0.5 pJ/bit at tt | 0.289 pJ/bit | 0.251 pJ/bit | 0.325 pJ/bit | lane |
+| Trim, pull-up and pull-down code found by the logic | | 32, 7, 7 | 32, 14, 12 | 32, 1, 3 | lane (cocotb on the model) |
+| Taps found by the logic (pre, post slices) | | 1, 4 | 1, 4 | 1, 4 | lane (cocotb on the model) |
+| Trim and codes of the bench's own search, taps from the transistor pulse | | 32, 6, 6; 1, 4 | 32, 13, 12; 1, 4 | 32, 1, 1; 2, 4 | lane (transistors) |
+| Swing, FFE off, bench load, the logic's codes | ≥ 0.36 Vppd at ss | | 0.662 Vppd | | swing |
+| FFE settings measured (post, pre) | 5, 3 | 5, 3 | 5, 3 | 5, 3 | ffe |
+| Worst FFE step against one sixteenth | ≤ 20% | 0.50% | 0.93% | 0.23% | ffe |
+| Statistical eye at 1e-12, 1 mV rms noise, 0.6 ps rms jitter | ≥ 15 mV, 0.25 UI at ss | 85.7 mV, 0.569 UI | 76.4 mV, 0.575 UI | 91.5 mV, 0.569 UI | model |
+| Reset to link_ready | < 100 µs | 42.3 µs | 44.6 µs | 44.3 µs | model (cocotb) |
+| Worst leg error through the 0 to 100 °C ramp in 200 µs | ≤ 15% | 6.5% | 4.2% | 5.0% | model (cocotb) |
+| Largest code step in one update during the ramp | ≤ 1 | 1 | 1 | 1 | model (cocotb) |
+| Recovery after a 5% supply step, down and up | ≤ 2 µs | 0 µs | 0 µs | 0 µs | model (cocotb) |
+| Channel loss at 12.5 GHz, network and ngspice ladder | 14 to 14.5 dB | 14.25, 14.25 dB | | | channel (passive) |
+| Ladder pulse against the network's FFT | ≤ 5% | 1.35% | | | channel |
+| Even- and odd-mode impedance of the board pair, Scc21 at 12.5 GHz | | 55.6, 50.1 Ω, −13.6 dB | | | channel |
+| Logic cases failed, of cases run | 0 | 0 of 18 | | | logic (Icarus, on the typical model) |
 
-The energy at tt splits into the driver (0.166 pJ/bit), pre-drivers and tap selectors (0.063), retiming and muxes (0.008), clock buffers (0.004), serialiser with dividers and reset (0.002) and the calibration window (109.5 pJ over 8,192 bits, 0.013 pJ/bit). The logic's power is not included. With the mux and pre-driver wire loads doubled, the lane at ss still carried 127 bits without error, with a far-end eye of 95.2 mV and 0.70 UI. The far-end eye at tt is plotted in doc/eye_tt.png, and the channel's loss in doc/channel_loss.png. Every block bench figure was taken with the cells as committed here.
+A recovery of 0 µs means that no leg left ±15% after the step (the worst was under 7%). The supply and ramp cases run the logic in cocotb on each corner's model with the die and supply moving, so the codes follow the plant from its own transistor characterisation at 0 and 100 °C and at 0.95, 1 and 1.05 times the supply.
 
-The rows of the specification that are not met yet, mostly because their part is not built, are listed with their reasons in `signoff/pending`. The statistical model, the logic with its cocotb benches, the OpenROAD flow, the mismatch impedance bench and the swing and FFE rows are among them.
+The energy at tt splits into the driver (0.163 pJ/bit), pre-drivers and tap selectors (0.080), retiming and muxes (0.011), clock buffers (0.005), serialiser with dividers and reset (0.003) and one zcal update window of 212.3 pJ over its 8,192 bits (0.026 pJ/bit), simulated on the zcal transistors with the logic's schedule and the calibrated trim. The logic's power is not included. With the mux and pre-driver wire loads doubled (ss, wireload 2) the lane carried 38 errors in 127 bits: the output of a tap selector misses an isolated bit after a run of equal bits there (doc/notes/ffemux_lane-setup.md). The routing rows are stretch rows and are recorded, not met. The far-end eye at tt is plotted in doc/eye_tt.png, the statistical eye's bathtub at ss in doc/bathtub_ss.png, and the channel's loss in doc/channel_loss.png.
+
+The slow-corner eye is about half the typical eye, and the model reads it high (doc/notes/lane_ss-agreement.md). The rows of the specification that are not met yet, and the parts that are not built yet (the mismatch impedance bench, the OpenROAD flow, the circuit repairs of the first lane's review, the circuit and layout faults and the datasheet), are listed with their reasons in `signoff/pending`.
+
+| Block bench (schematic) | tt | ss | ff |
+|---|---|---|---|
+| ck0 edges from reset release to clk_ser (benches/startup.sp) | 9 | 9 | 9 |
+| ser16to4 lane edges after ck0 (benches/ser16to4.sp) | 33 to 41 ps | 43 to 55 ps | 28 to 34 ps |
+| Crossed corners (benches/crossed.py, doc/crossed_corners.md) | every block passes at ss 0 °C, ff 100 °C at 0.665 V and with the resistor spread against the transistors | | |
 
 ## Calibration and bring-up
 
