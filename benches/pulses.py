@@ -10,17 +10,10 @@ import numpy as np
 from model import channel, stateye
 
 from . import deckparts, spice
+from .lane import CK0_DELAY, CK_PERIOD, DATA_WIRE, OPTIONS, RAMP, UI, clocks
 
-UI = 40e-12
-CK_PERIOD = 160e-12
-CK0_DELAY = 50e-12
-CK_EDGE = 15e-12
-RAMP = 100e-12
-# routes from the phase generator and the serialiser, as in the lane
-CLOCK_WIRE = "5f"
-DATA_WIRE = "2f"
-OPTIONS = ".options klu rshunt=1e9"
-# the serialiser moves its lanes 52 to 66 ps after ck0_local, which trails ck0 by about 15 ps
+# lanes change 75 ps after ck0, inside the retiming window at every corner (the serialiser moves them
+# 28 to 55 ps after ck0_local, which trails ck0 by about 15 ps)
 LANE_DELAY = 75e-12
 LANE_EDGE = 20e-12
 LANE_OHM = 500
@@ -57,17 +50,6 @@ def slot_bits(spacing=SPACING):
 def nominal_time(bit):
     """Nominal launch of a bit: the ck0 edge of its nibble plus its slot."""
     return CK0_DELAY + (bit // 4) * CK_PERIOD + (bit % 4) * UI
-
-
-def clocks():
-    lines = []
-    for index, phase in enumerate((0, 90, 180, 270)):
-        delay = CK0_DELAY + index * CK_PERIOD / 4
-        high = CK_PERIOD / 2 - CK_EDGE
-        lines.append(f"vck{phase} ck{phase}_src 0 pulse(0 {{vdd}} {delay:.4e} {CK_EDGE:.3e} {CK_EDGE:.3e} {high:.3e} {CK_PERIOD:.4e})")
-        lines.append(f"rck{phase} ck{phase}_src ck{phase} 100")
-        lines.append(f"cck{phase} ck{phase} 0 {CLOCK_WIRE}")
-    return "\n".join(lines) + "\n"
 
 
 def lane_sources(bits, send=True):
