@@ -28,7 +28,7 @@ The lane, driver, model and logic figures below are those of `signoff run signof
 | Far-end eye height, no added noise | ≥ 30 mV at ss | 120.3 mV | 63.4 mV | 131.0 mV | lane |
 | Far-end eye width | ≥ 0.5 UI at ss | 0.825 UI | 0.55 UI | 0.825 UI | lane |
 | Model eye of the same 127 bits, and agreement | ≤ 20% | 114.2 mV, 5.1% | 103.0 mV, 62.4% (not met) | 121.6 mV, 7.2% | lane |
-| Latency, measured and predicted by the pipeline | within 1 UI | 59.09, 58.56 UI | 59.10, 58.86 UI | 58.99, 58.41 UI | lane |
+| Latency, measured and predicted by the pipeline | within 1 UI | 59.09, 59.11 UI | 59.10, 59.41 UI | 58.99, 58.96 UI | lane |
 | Energy per bit, trained taps, clock buffers and comparator | ≤ 0.5 pJ/bit at tt | 0.289 pJ/bit | 0.251 pJ/bit | 0.325 pJ/bit | lane |
 | Trim, pull-up and pull-down code found by the logic | | 32, 7, 7 | 32, 14, 12 | 32, 1, 3 | lane (cocotb on the model) |
 | Taps found by the logic (pre, post slices) | | 1, 4 | 1, 4 | 1, 4 | lane (cocotb on the model) |
