@@ -1,11 +1,12 @@
 PYTHON ?= python3
 CORNER ?= tt
+TEMP ?= 100
 export PDK_ROOT ?= /opt/pdk
 
 CELLS := $(wildcard cells/*.sp)
 BLOCKS := $(wildcard blocks/*.sp)
 
-.PHONY: all build lane model swing ffe logic bench channel crossed pytest signoff test plots clean
+.PHONY: all build lane model swing ffe replica replica-crossed zout logic bench channel crossed mismatch-lane pytest signoff test plots clean
 
 all: build
 
@@ -28,6 +29,15 @@ model: build
 swing ffe: build
 	$(PYTHON) -m benches.$@ --corner $(CORNER) --out build/$@/$(CORNER)
 
+replica: build
+	$(PYTHON) -m benches.replica --corner $(CORNER) --out build/replica/$(CORNER)
+
+replica-crossed: build
+	$(PYTHON) -m benches.replica --crossed --out build/replica/crossed
+
+zout: build
+	$(PYTHON) -m benches.zout --corner $(CORNER) --temp $(TEMP) --out build/zout/$(CORNER)_$(TEMP)
+
 logic:
 	$(PYTHON) -m benches.logic --out build/logic
 
@@ -39,6 +49,10 @@ channel: build
 
 crossed: build
 	$(PYTHON) -m benches.crossed
+
+# outside CI: the slow corner with 10 mV threshold mismatch on every transistor, seed 1
+mismatch-lane: build
+	$(PYTHON) -m benches.lane --corner ss --set vthsigma=0.01 --out build/lane/ss_mismatch
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -133,10 +133,11 @@ class Comparator:
         self.runs = 0
 
     def compare(self, trim, pu, pd, select, count):
-        # clock rises 50 ps after the operating point, 1 GHz, q read 400 ps after each rising edge
-        clock = f"pulse(0 {self.vdd} 50p 15p 15p 485p 1n)"
-        stop = 0.5 + (count - 1)
-        meas = "\n".join(f"meas tran vote{index} find v(cmp_out) at={0.45 + index}n" for index in range(count))
+        # clock rises 50 ps after the operating point, at the loop's word/2, q read 400 ps after each rising edge
+        period = 2 * WORD_NS
+        clock = f"pulse(0 {self.vdd} 50p 15p 15p {period / 2 - 0.015:.4f}n {period:.4f}n)"
+        stop = 0.5 + (count - 1) * period
+        meas = "\n".join(f"meas tran vote{index} find v(cmp_out) at={0.45 + index * period:.4f}n" for index in range(count))
         control = f".control\ntran 1p {stop}n 0 2p\n{meas}\n.endc"
         text = block_text(self.header, self.netlist, sources(self.vdd, trim, pu, pd, select, 1, clock), control)
         self.runs += 1
@@ -150,9 +151,9 @@ class Comparator:
 def calibrate(header, netlist, folder, votes=1):
     """Offset trim, then pull-up and pull-down codes, on the block at one corner.
 
-    Each decision is the majority of votes comparisons at 1 GHz. The simulation has no noise, so
+    Each decision is the majority of votes comparisons at word/2. The simulation has no noise, so
     repeated comparisons at one code agree and the default takes one. The 15 votes of the loop can
-    be asked for and cost one more nanosecond of transient each.
+    be asked for and cost 2.56 ns more transient each.
     """
     comparator = Comparator(header, netlist, folder)
     decisions = {"offset": [], "pull_up": [], "pull_down": []}

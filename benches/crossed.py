@@ -20,7 +20,6 @@ START_CYCLES = 9
 MIN_BITS = 90
 MIN_SWING_MV = 360
 MAX_EDGE_PS = 15
-RATIO_TOLERANCE = 0.01
 TRIM_REACH_MV = 70
 LEG_OHM = 50.0
 REPLICA_OHM = 200.0
@@ -81,10 +80,12 @@ def rail_margin(code):
 
 
 def judge_startup(found):
-    start, restart, delay = need(found, "start_cycles", "restart_cycles", "start_delay_ps")
-    failures = [f"{name} {value:g}, not {START_CYCLES}"
-                for name, value in (("start", start), ("restart", restart)) if value != START_CYCLES]
-    return Result({"start, restart cycles": f"{start:g}, {restart:g}", "delay": f"{delay:.0f} ps"}, failures)
+    start, restart, high, low, delay = need(found, "start_cycles", "restart_cycles", "held_high_cycles",
+                                            "held_low_cycles", "start_delay_ps")
+    counts = (("start", start), ("restart", restart), ("held high", high), ("held low", low))
+    failures = [f"{name} {value:g}, not {START_CYCLES}" for name, value in counts if value != START_CYCLES]
+    return Result({"start, restart, held high, held low cycles": f"{start:g}, {restart:g}, {high:g}, {low:g}",
+                   "delay": f"{delay:.0f} ps"}, failures)
 
 
 def judge_ser16to4(found):
@@ -126,12 +127,6 @@ def judge_driver(found):
     figures = {"swing": f"{swing:.0f} mVppd", "edge": f"{edge:.1f} ps",
                "legs at code 7": f"{pull_up:.1f}, {pull_down:.1f} ohm"}
     return Result(figures, failures)
-
-
-def judge_replica(found):
-    replica, slices, ratio = need(found, "replica_ohm", "slices_ohm", "replica_ratio")
-    failures = [f"ratio {ratio:.4f}"] if abs(ratio - 1) > RATIO_TOLERANCE else []
-    return Result({"replica, slices": f"{replica:.1f}, {slices:.1f} ohm", "ratio": f"{ratio:.4f}"}, failures)
 
 
 def judge_pdstep(found):
@@ -183,7 +178,6 @@ BENCHES = {
     "ser16to4": ("ser16to4.sp", judge_ser16to4),
     "ffemux": ("ffemux.sp", judge_ffemux),
     "driver": ("driver.sp", judge_driver),
-    "replica": ("replica.sp", judge_replica),
     "pdstep": ("pdstep.sp", judge_pdstep),
     "zcal": ("zcal.sp", judge_zcal),
 }

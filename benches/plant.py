@@ -241,17 +241,19 @@ def clock_source(period_ns):
     return f"pulse(0 1 50p 15p 15p {period_ns / 2 - 0.015:.4f}n {period_ns}n)"
 
 
-def train(header, netlist, folder, vdd, period_ns, name, inputs=TRAIN_INPUTS):
+def train(header, netlist, folder, vdd, period_ns, name, inputs=TRAIN_INPUTS, centres=(0.0, 0.0)):
     """Threshold shift toward the previous decision at one decision rate, for each temperature.
 
-    The inputs force each decision far from the threshold. The memory is the part of the input
-    difference at the comparator, just before a clock edge, that follows the sign of the
-    decision before it, at equal source levels.
+    The inputs force each decision far from the threshold, about the centre (the comparator's
+    threshold at that temperature, which mismatch can move by more than FORCE_V). The memory is the
+    part of the input difference at the comparator, just before a clock edge, that follows the sign
+    of the decision before it, at equal source levels.
     """
     stop = 0.05 + (len(inputs) - 1) * period_ns + 0.45
     control = []
     for temp_index, temp in enumerate(TEMPS):
-        control += [f"option temp={temp}", "op", "let trim_dc = v(trimref)", "alter vin dc = $&trim_dc",
+        control += [f"option temp={temp}", "op", f"let trim_dc = v(trimref) + {centres[temp_index]}",
+                    "alter vin dc = $&trim_dc",
                     f"tran 1p {stop:.4f}n 0 {MAX_STEP}", "let difference = v(cmp_in) - v(trimref)"]
         for index in range(len(inputs)):
             edge = 0.05 + index * period_ns
@@ -284,7 +286,7 @@ def characterise(header, netlist, folder, vdd):
     reference = ladder(header, netlist, folder, vdds)
     nominal = list(SUPPLY_RATIOS).index(1.0)
     offset = threshold(header, netlist, folder, vdd, reference["trimref_v"][:, nominal, 32])
-    memory_trim = train(header, netlist, folder, vdd, 8 * WORD_NS, "train_trim", TRAIN_INPUTS[:3])
+    memory_trim = train(header, netlist, folder, vdd, 8 * WORD_NS, "train_trim", TRAIN_INPUTS[:3], offset)
     loop = train_thresholds(header, netlist, folder, vdd, 2 * WORD_NS, offset, "train_loop")
     data = {
         "corner": process(header),
@@ -496,7 +498,9 @@ def main(argv=None):
             print(json.dumps(checks, indent=1))
         if args.cases:
             rows = recorded_decisions(header, spice.cell_netlist(), folder / "cases", plant)
-            Path(args.cases).write_text(json.dumps({"plant": data, "decisions": rows}) + "\n")
+            command = " ".join(["python3 -m benches.plant", "--corner", args.corner] + [f"--set {item}" for item in args.set]
+                               + ["--cases", args.cases])
+            Path(args.cases).write_text(json.dumps({"written_by": command, "plant": data, "decisions": rows}) + "\n")
             for row in rows:
                 print(row)
     except (spice.SpiceError, PlantBenchError) as error:

@@ -8,8 +8,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "thrisk.limits.toml"
+# a transient that stops inside a .control loop may print no error, only its failed measures
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|Timestep too small|"
-                   r"Unable to open input file|^Undefined parameter|Too (few|many) parameters", re.M)
+                   r"Unable to open input file|^Undefined parameter|Too (few|many) parameters|"
+                   r"^\s*meas\w*\s.*\bfailed!|^No\. of Data Rows : 0\s*$", re.M)
 
 
 class SpiceError(RuntimeError):
@@ -52,10 +54,11 @@ def parse_changes(items):
 
 def header(entry, seed=1):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    # the corner's params come after globals.sp, because ngspice keeps the last .param of a name
     lines = [f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
-             f".option seed={seed}", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+             f".option seed={seed}", f".temp {entry['temp']}", f".param vdd={entry['vdd']}",
+             f'.include "{ROOT / "benches" / "globals.sp"}"']
     lines += [f".param {key}={value}" for key, value in entry["params"].items()]
-    lines.append(f'.include "{ROOT / "benches" / "globals.sp"}"')
     return "\n".join(lines) + "\n"
 
 
@@ -97,18 +100,15 @@ def environment(folder):
     return env
 
 
-def run(text, folder, name="run", timeout=3600):
+def run(text, folder, name="run"):
     """Run one deck in its folder. Returns the log; any error of ngspice raises SpiceError."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text if text.rstrip().lower().endswith(".end") else text + "\n.end\n")
     log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(folder),
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice timed out after {timeout} s on {deck}") from None
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(folder),
+                          capture_output=True, text=True)
     output = done.stdout + done.stderr
     log.write_text(output)
     found = ERROR.search(output)

@@ -1,7 +1,7 @@
 * strongarm comparator with sr output latch
 .subckt strongarm inp inn clk q vdd vss
 * input pair and tail
-Ntail tail clk vss vss nmos_rvt l=21n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} delvtrand={agauss(0, vthsigma, 1)} $ twice the input pair's fins, tail stays in triode
+Ntail tail clk vss vss nmos_rvt l=21n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} delvtrand={agauss(0, vthsigma, 1)} $ 8 fins as each input device, in triode once clk is high, so the tail node stays under 50 mV
 Ninp xl inp tail vss nmos_lvt l=21n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} delvtrand={agauss(0, vthsigma, 1)} $ lvt, inputs sit only 0.33 v above the tail at ss
 Ninn xr inn tail vss nmos_lvt l=21n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} delvtrand={agauss(0, vthsigma, 1)} $ 4 times the latch fins so the latch offset is divided down
 

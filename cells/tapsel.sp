@@ -66,7 +66,7 @@ Npky ymid ybmid vdd vdd pmos_slvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} p
 Nnky ymid ybmid vss vss nmos_slvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ minimum
 Npkyb ybmid ymid vdd vdd pmos_slvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ minimum
 Nnkyb ybmid ymid vss vss nmos_slvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ minimum
-Npy y ymid vdd vdd pmos_slvt l=21n nfin=10 asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)} delvtrand={agauss(0, vthsigma, 1)} $ fan-out 3 into the pre-driver input, about 56 fins, from a 5-fin buffer
+Npy y ymid vdd vdd pmos_slvt l=21n nfin=10 asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)} delvtrand={agauss(0, vthsigma, 1)} $ fan-out 4 into the 72-fin pre-driver input, no larger because a heavier load on the 5-fin buffer cost eye at ss
 Nny y ymid vss vss nmos_slvt l=21n nfin=7 asej={jarea(7)} adej={jarea(7)} psej={jperim(7)} pdej={jperim(7)} delvtrand={agauss(0, vthsigma, 1)} $ 7 fins against 10 p fins
 Npyb yb ybmid vdd vdd pmos_slvt l=21n nfin=10 asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)} delvtrand={agauss(0, vthsigma, 1)} $ as for y
 Nnyb yb ybmid vss vss nmos_slvt l=21n nfin=7 asej={jarea(7)} adej={jarea(7)} psej={jperim(7)} pdej={jperim(7)} delvtrand={agauss(0, vthsigma, 1)} $ as for y

@@ -26,11 +26,11 @@ The plan was reviewed before any circuit was drawn, and reviewed again later aga
      - A transmission gate in the replica's current path adds 10 to 22 kohm against a 200 ohm replica, so the code runs to its rail.
      - high
      - The replicas are switched by their own pre-drivers, whose data input is rep_en. Transmission gates sit only where no DC current flows.
-     - benches/replica.sp prints the ratio of the replica to four driver slices at the calibrated code.
+     - benches/replica.py compares the zcal replica legs, as they are compared, with the driver's legs in the bench load (row replica_match).
    * - R4
      - A 4-bit code with 2.7% steps and a 25% transistor share cannot span the pull-up leg from ff 0 C to ss 100 C.
      - high
-     - The switch is about 15% of each branch at typical, a step is about 3% of the leg, and typical sits near code 7.
+     - The switch is about 10% of each branch at typical, a step is 3.4% of the leg, and typical sits near code 7 (see L1).
      - The lane bench prints the logic's codes and its own search's at each corner (pull-up 7, 14 and 1, pull-down 7, 12 and 3 from the logic at tt, ss and ff). The cocotb ramp case fails if a code reaches a rail, and passes at every corner. The ss pull-up dithers one step from its top rail, which the code-range repair (L1) addresses. Pending: the zout bench.
    * - R5
      - One code bus for both legs left pd_code without effect.
@@ -60,7 +60,7 @@ The plan was reviewed before any circuit was drawn, and reviewed again later aga
    * - S1
      - With one retiming latch per mux input, pre slot 3 needs lane 0 of the next nibble while main slot 3 still needs the current one, and post slot 0 needs lane 3 of the previous nibble. No latch phase serves both, and the 40 ps left has no room for setup, edges or divider delay.
      - high
-     - Bank A registers the four lanes on ck270 and bank B holds lanes 2 and 3 of the previous nibble from ck90. Each retiming latch takes the bank A master, bank A or bank B output that has held its bit longest about its closing edge, which leaves at least 54 ps of setup and 53 ps of hold at every corner (benches/ffemux.sp).
+     - Bank A registers the four lanes on ck270 and bank B holds lanes 2 and 3 of the previous nibble from ck90. Each retiming latch takes the bank A master, bank A or bank B output that has held its bit longest about its closing edge, which leaves at least 46.3 ps of setup (pre1, ss) and 57.4 ps of hold (post0, ff) at tt, ss and ff with the serialiser in front (benches/ffemux.sp).
      - benches/ffemux.sp at ss and ff, and the lane bench at every corner.
    * - S2
      - With the 200 ohm resistor open, the pull-up code walks to 0 and rests there. A code at a rail moves less than a dithering one, so it can count as settled, tap search starts before the rail flag, and link_ready rises with the legs at about 63 ohm.
@@ -70,28 +70,28 @@ The plan was reviewed before any circuit was drawn, and reviewed again later aga
    * - L1
      - At ss 100 C the unquantised pull-up code is 14.0 of 15 and at ff 0 C about 1.3, and the one-sided trim residue, its drift and the supply ratio can hold a mismatch seed at a rail.
      - high
-     - A step of about 3.4% of the leg, so that the unquantised codes keep 1.5 steps to each rail at every corner, crossed corner and temperature end.
-     - Pending: the code-range bench and the zout rows with 16 seeds (impedance bench).
+     - A step of 3.4% of the leg and a switch share of about 10% instead of 15%, so that the unquantised codes keep 1.5 steps to each rail at every corner, crossed corner and temperature end (doc/notes/legs_code-range.md).
+     - benches/replica.py (row code_margin) at tt, ss and ff, and with --crossed at the four crossed corners: at least 1.92 steps to a rail everywhere, against 1.10 at ss and 0.56 at ff with the first legs. The zout rows with 16 seeds at both temperature ends.
    * - L2
      - rstsync's master latches are dynamic, so with rst_n released and ck0 held high stage 1 sets without a clock edge after 142 ns at ff and the fixed start count is lost.
      - medium
-     - Static masters, as in div2.
-     - Pending: benches/startup.sp with ck0 held high and held low for 1 us (impedance bench stage).
+     - Static masters and slaves, as in div2 (doc/notes/rstsync_static-masters.md).
+     - benches/startup.sp holds ck0 high and low for 1 us after rst_n rises and prints start_edge_error (row of its own), 0 at tt, ss, ff, ff 0.665 V 100 C and ss 0 C. The first cell counted 0 instead of 9 with ck0 held high at ff 0.665 V 100 C.
    * - L3
      - The trim input settles through 20 to 50 kohm into 20 fF, so a decision at 1 GHz depends on the one before it, and the searches started every decision from an operating point.
      - medium
      - The trim decides at word/8 and the loop, with the trim held, at word/2. The plant characterises the comparator's memory with a train of decisions at both rates.
-     - benches/plant.py (memory at word/8 and word/2 at each temperature end), the cocotb case rep_en_schedule (decision rates), and the model bench.
+     - benches/plant.py (memory at word/8 and word/2 at each temperature end), the cocotb case rep_en_schedule (decision rates), the model bench, and benches/zcal.sp, which decides at word/8 for the trim and at word/2 for the lone comparator.
    * - L4
      - benches/ffemux.sp drives the lanes about 22 ps after c0 at ss, where the serialiser moves them 52 to 66 ps after ck0_local, so pre3's setup is 34 ps and not 54 ps.
      - low
      - Drive the retiming bench with the serialiser's own timing.
-     - Pending: benches/ffemux.sp at tt, ss and ff (impedance bench stage).
+     - benches/ffemux.sp runs ser16to4 from rst_n in front of ffemux and places bit 0 at the latency that the lane predicts. At tt, ss and ff there is no error in 126 bits on main, pre and post. The least setup is 55.4, 46.3 and 61.0 ps (pre1) and the least hold 62.8, 71.4 and 57.4 ps. pre3 keeps 64.5 ps of setup at ss with its input from lane0.
    * - L5
      - The replica bench compared identical slices at the same point, so its ratio of 1.000 held by construction.
      - low
      - Compare the replica leg at VS/2 with the driver's leg at its operating point in the bench load.
-     - Pending: the replica bench at each corner with a row of its own (impedance bench stage).
+     - benches/replica.py (row replica_match, at most 1.4%) at tt, ss and ff: 0.21, 0.34 and 0.15%, and 0.08 to 0.60% at the crossed corners (1.52% at ss_rlow with the first legs). The fault tests/faults/sstslice_base_fins.patch reads 1.62% at ss and is caught by this row.
    * - L6
      - No transistor carried junction areas although the kit's cards take them (bulkmod 1).
      - medium

@@ -101,11 +101,15 @@ def test_missing_figure_fails_loudly():
         crossed.judge_driver({"vppd_mv": 600.0})
 
 
-def test_startup_needs_nine_cycles_on_both_releases():
-    good = {"start_cycles": 9, "restart_cycles": 9, "start_delay_ps": 1500}
+def test_startup_needs_nine_cycles_on_every_release():
+    good = {"start_cycles": 9, "restart_cycles": 9, "held_high_cycles": 9, "held_low_cycles": 9, "start_delay_ps": 1500}
     assert crossed.judge_startup(good).passed
     assert not crossed.judge_startup({**good, "restart_cycles": 10}).passed
     assert not crossed.judge_startup({**good, "start_cycles": 8}).passed
+    assert not crossed.judge_startup({**good, "held_high_cycles": 0}).passed
+    assert not crossed.judge_startup({**good, "held_low_cycles": 18}).passed
+    with pytest.raises(spice.SpiceError):
+        crossed.judge_startup({key: value for key, value in good.items() if key != "held_low_cycles"})
 
 
 def test_driver_swing_limit():

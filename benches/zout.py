@@ -1,0 +1,545 @@
+"""Output impedance of every driver leg after calibration on the transistor zcal block, over mismatch seeds."""
+
+import argparse
+import os
+import re
+import resource
+import statistics
+import sys
+from pathlib import Path
+
+from . import calibrate, deckparts, plant, spice
+
+SEEDS = (101, 102, 103, 104, 105, 106, 107, 108, 109, 110, 111, 112, 113, 114, 115, 116)
+VTH_SIGMA_V = 0.01
+TEMP_ENDS = (0.0, 100.0)
+CODE_TOP = 15
+TRIM_TOP = 63
+# one trim step of the reference ladder, as a share of the supply
+TRIM_STEP_SHARE = 1 / 280
+TARGET_OHM = 50.0
+LOAD_OHM = 100.0
+STEP_A = 100e-6
+SLICES = 16
+OPTIONS = ".options klu rshunt=1e10"
+# the zcal block and the slice reach their operating points fastest by source stepping alone; under klu
+# the stepping blew up on a few seeds, and the sparse solver costs about the same on these small circuits
+STEPPING_OPTIONS = ".options rshunt=1e10 noopiter gminsteps=0"
+# a run that still fails is repeated once with klu and ngspice's whole homotopy
+FALLBACK_OPTIONS = ".options klu rshunt=1e10"
+# a failed transient leaves its measure empty but may print no error
+FAILED = re.compile(r"(?im)^\s*meas\w*\s.*\bfailed!|^No\. of Data Rows : 0\s*$")
+# clock rises 50 ps after the operating point and the decision is read 400 ps after the edge
+CLOCK = "pulse(0 {vdd} 50p 15p 15p 485p 1n)"
+# a 10 ps limit stopped on a time step too small at the clock edge at ff 0 C
+DECISION = "tran 1p 0.5n 0 3p"
+READ_NS = 0.45
+# a decision counts only when cmp_out sits this close to a rail
+SETTLED_SHARE = 0.2
+# a draw farther out than this is taken for a unit or parameter error
+DRAW_LIMIT = 6
+# pooled draws must give a sigma within this ratio of the stated one
+DRAW_SPREAD = (0.7, 1.3)
+LEGS = ("pu_txp", "pd_txp", "pu_txn", "pd_txn")
+ZCAL_PROBES = ("xzcal.xcmp.ntail", "xzcal.xcmp.ninp", "xzcal.xcmp.ninn", "xzcal.xcmp.nnl", "xzcal.xcmp.nnr",
+               "xzcal.xcmp.npl", "xzcal.xcmp.npr", "xzcal.xrep1a.np4", "xzcal.xrep1b.np4", "xzcal.xrep1c.np4",
+               "xzcal.xrep1d.np4", "xzcal.xrep2a.np4", "xzcal.xrep2e.nn4", "xzcal.xrep2f.nn4")
+DRIVER_PROBES = ("xdrv.xs0.xsstp.np4", "xdrv.xs0.xsstp.nn4", "xdrv.xs7.xsstn.np4", "xdrv.xs15.xsstn.nn4")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class ZoutError(RuntimeError):
+    pass
+
+
+# deck pieces
+def mismatch_header(header, seed, sigma_v=VTH_SIGMA_V):
+    """The corner header with its own seed and sigma.
+
+    ngspice keeps the first seed option that it reads, so the header's seed is replaced rather than
+    followed by another. globals.sp is written in place with the sigma, so that vthsigma is defined once.
+    """
+    text, count = re.subn(r"(?im)^(\.options?\b[^\n]*?\bseed\s*=\s*)\S+", rf"\g<1>{seed}", header)
+    if count == 0:
+        text += f".option seed={seed}\n"
+
+    def inline(match):
+        path = Path(match[1].strip("\"'"))
+        if not path.is_file():
+            raise ZoutError(f"the header includes {path}, which is not there")
+        return re.sub(r"(?im)^\.param\s+vthsigma\s*=\s*\S+", f".param vthsigma={sigma_v}", path.read_text())
+
+    text = re.sub(r"(?im)^\.include\s+(\S*globals\.sp\S*)\s*$", inline, text)
+    if not re.search(rf"(?im)^\.param\s+vthsigma\s*=\s*{re.escape(str(sigma_v))}\s*$", text):
+        raise ZoutError("the header defines no vthsigma to set")
+    return text
+
+
+def other_end(temp):
+    """The temperature end away from the bench's, where the comparator was trimmed."""
+    return TEMP_ENDS[1] if temp <= sum(TEMP_ENDS) / 2 else TEMP_ENDS[0]
+
+
+def set_bus(prefix, width, variable, vdd):
+    lines = [f"let rest = ${variable}"]
+    for bit in reversed(range(width)):
+        weight = 1 << bit
+        lines += [f"if rest > {weight - 0.5}", f"alter v{prefix}{bit} dc = {vdd}", f"let rest = rest - {weight}",
+                  "else", f"alter v{prefix}{bit} dc = 0", "end"]
+    return lines
+
+
+def decide(label, variable, rise_when_high, vdd):
+    """One decision from a DC start; sets $rise and echoes the code, the rise flag and cmp_out."""
+    high, low = (1, 0) if rise_when_high else (0, 1)
+    return [DECISION, f"meas tran q find v(cmp_out) at={READ_NS}n",
+            f"if q > {vdd / 2}", f"set rise = {high}", "else", f"set rise = {low}", "end",
+            f"echo {label} = ${variable} $rise $&q", "destroy all"]
+
+
+def trim_search(vdd):
+    # successive approximation on cmp_trim with both inputs on VS/2, q = 1 asks for a higher trim
+    lines = ["alter vcal_sel1 dc = 0", "alter vcal_sel0 dc = 0", "set trim = 0"]
+    for bit in reversed(range(6)):
+        lines += [f"let trial = $trim + {1 << bit}", "set trial = $&trial", f"alter vtrim{bit} dc = {vdd}"]
+        lines += decide("trim_step", "trial", True, vdd)
+        lines += ["if $rise = 1", "set trim = $trial", "else", f"alter vtrim{bit} dc = 0", "end"]
+    lines += ["if $trim = 0"] + decide("trim_step", "trim", True, vdd)
+    lines += ["if $rise = 0", "echo trim_rail = 0", "quit", "end", "end"]
+    lines += [f"if $trim = {TRIM_TOP}", f"echo trim_rail = {TRIM_TOP}", "quit", "end"]
+    return lines
+
+
+def predict(label, bus, node, rise_below, vdd):
+    """Bisection on DC points for the first code that asks to fall; $start is the code below it, inside the walk's range.
+
+    The trimmed comparator flips about half a trim step below VS/2, because the trim keeps the highest
+    code that still asks to rise, so the prediction compares the node with that level.
+    """
+    level = f"v(xzcal.ref) - {vdd * TRIM_STEP_SHARE / 2}"
+    lines = ["set lower = 0", f"set upper = {CODE_TOP + 1}", "repeat 5", "if $lower < $upper",
+             "let middle = floor(($lower + $upper) / 2)", "set code = $&middle"]
+    lines += set_bus(bus, 4, "code", vdd)
+    lines += ["op", f"echo {label} = $code $&v({node}) $&v(xzcal.ref) $&v(xzcal.trimref)",
+              f"if v({node}) {'<' if rise_below else '>'} {level}", "let lower = $code + 1", "set lower = $&lower",
+              "else", "set upper = $code", "end", "destroy all", "end", "end"]
+    lines += ["let start = $lower - 1", "if start < 0", "let start = 0", "end",
+              f"if start > {CODE_TOP - 1}", f"let start = {CODE_TOP - 1}", "end", "set start = $&start"]
+    return lines
+
+
+def walk_search(label, bus, rise_when_high, vdd):
+    """One-step walk from $start until the decision flips; sets $low and $high, or quits at a rail."""
+    lines = ["set code = $start", f"echo {label}_start = $start"] + set_bus(bus, 4, "code", vdd)
+    lines += decide(f"{label}_step", "code", rise_when_high, vdd)
+    lines += ["set first = $rise", "if $first = 1", "set step = 1", "else", "set step = -1", "end",
+              "set railed = 1", f"repeat {CODE_TOP}", "let next = $code + $step",
+              f"if next < 0 or next > {CODE_TOP}", "break", "end", "set code = $&next"]
+    lines += set_bus(bus, 4, "code", vdd) + decide(f"{label}_step", "code", rise_when_high, vdd)
+    lines += ["if $rise <> $first", "set railed = 0", "break", "end", "end",
+              f"if $railed = 1", f"echo {label}_rail = $code", "quit", "end",
+              "if $step = 1", "let low = $code - 1", "else", "let low = $code", "end",
+              "let high = low + 1", "set low = $&low", "set high = $&high"]
+    return lines
+
+
+def zcal_control(vdd, temp, trim_temp):
+    lines = [f"echo draw_{index} = $&@n.{path}[delvtrand]" for index, path in enumerate(ZCAL_PROBES)]
+    lines += [f"option temp={trim_temp}"] + trim_search(vdd)
+
+    # pull-up against rext, cmp_out 1 means too strong
+    lines += [f"option temp={temp}", "alter vcal_sel1 dc = 0", f"alter vcal_sel0 dc = {vdd}"]
+    lines += predict("pu_dc", "pu", "rext", True, vdd) + walk_search("pu", "pu", False, vdd)
+    lines += ["set pu_low = $low", "set pu_high = $high"]
+
+    # pull-down under the replica pull-up at each code of its pair, cmp_out 1 means too weak
+    lines += [f"alter vcal_sel1 dc = {vdd}", "alter vcal_sel0 dc = 0"]
+    for index, pu in enumerate(("pu_low", "pu_high")):
+        lines += [f"set pucode = ${pu}"] + set_bus("pu", 4, "pucode", vdd)
+        lines += predict(f"pd{index}_dc", "pd", "xzcal.pdmid", False, vdd) + walk_search(f"pd{index}", "pd", True, vdd)
+    return ".control\n" + "\n".join(lines) + "\n.endc"
+
+
+def zcal_deck(header, netlist, vdd, temp, trim_temp):
+    sources = calibrate.sources(vdd, 0, calibrate.WALK_START, calibrate.WALK_START, 0, 1, CLOCK.format(vdd=vdd))
+    block = spice.absolute_includes(f".include {calibrate.BLOCK}", calibrate.BLOCK.parent)
+    return (f"* zout calibration\n{header}\n{netlist}\n{block}\n{sources}\n{STEPPING_OPTIONS}\n"
+            f"{zcal_control(vdd, temp, trim_temp)}\n")
+
+
+def control_levels(pu, pd, data):
+    levels = deckparts.bits("pu", pu, 4) + deckparts.bits("pd", pd, 4) + deckparts.slice_select(0, 0)
+    return levels + [("main", data), ("pre", 0), ("post", 0)]
+
+
+def guess_deck(header, netlist, vdd, states):
+    """One slice into a sixteenth of the bench load, whose nodes start the driver's operating point at each state."""
+    levels = control_levels(0, 0, 1)
+    body = "\n".join([f"vdrv vdd_drv 0 {vdd}", f"vpre vdd_pre 0 {vdd}", deckparts.static_sources(levels, 200),
+                      deckparts.blocks("slice"),
+                      "xs0 main pre post sel1 sel0 pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0 slice",
+                      f"rload txp txn {LOAD_OHM * SLICES:g}"]).replace("{vdd}", str(vdd))
+    control = []
+    for index, (pu, pd, data) in enumerate(states):
+        control += [f"alter v_{name} dc = {level * vdd}" for name, level in control_levels(pu, pd, data)[:8]]
+        control += [f"alter v_main dc = {data * vdd}", "op", f"echo guess_{index} = 1", "print all", "destroy all"]
+    return (f"* zout driver start\n{header}\n{netlist}\n{body}\n{STEPPING_OPTIONS}\n"
+            ".control\n" + "\n".join(control) + "\n.endc\n")
+
+
+def guesses(log, count):
+    """{node: volts} of the slice at each state, from the print after each marker."""
+    parts = re.split(r"(?m)^guess_(\d+) = 1\s*$", log)
+    found = {}
+    for index, text in zip(parts[1::2], parts[2::2]):
+        nodes = {name: float(value) for name, value in re.findall(rf"(?m)^(xs0\.[\w.]+|txp|txn) = ({NUMBER})\s*$", text)}
+        if "txp" not in nodes or "txn" not in nodes or len(nodes) < 10:
+            raise ZoutError(f"the slice at state {index} printed {len(nodes)} nodes")
+        found[int(index)] = nodes
+    if sorted(found) != list(range(count)):
+        raise ZoutError(f"the slice printed states {sorted(found)}, not 0 to {count - 1}")
+    return [found[index] for index in range(count)]
+
+
+def nodesets(nodes):
+    lines = []
+    for name, volts in nodes.items():
+        if name in ("txp", "txn"):
+            lines.append(f".nodeset v({name})={volts}")
+        else:
+            inner = name.split(".", 1)[1]
+            lines += [f".nodeset v(xdrv.xs{index}.{inner})={volts}" for index in range(SLICES)]
+    return "\n".join(lines)
+
+
+def driver_deck(header, netlist, vdd, state, nodes):
+    """The 16-slice driver at one state (pu, pd, data) with a current step into txp."""
+    ports = " ".join(f"sel{index}" for index in range(31, -1, -1))
+    body = "\n".join([f"vdrv vdd_drv 0 {vdd}", f"vpre vdd_pre 0 {vdd}", deckparts.static_sources(control_levels(*state), 200),
+                      deckparts.blocks("driver"), f"xdrv main pre post {ports}",
+                      "+ pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0 driver",
+                      f"rload txp txn {LOAD_OHM:g}", "iprobe 0 txp dc 0"]).replace("{vdd}", str(vdd))
+    control = [f"echo drvdraw_{index} = $&@n.{path}[delvtrand]" for index, path in enumerate(DRIVER_PROBES)]
+    control += [f"dc iprobe 0 {STEP_A} {STEP_A}",
+                "let txp_0 = v(txp)[0]", "let txn_0 = v(txn)[0]", "let txp_1 = v(txp)[1]", "let txn_1 = v(txn)[1]",
+                "echo step = $&txp_0 $&txn_0 $&txp_1 $&txn_1"]
+    return (f"* zout driver legs\n{header}\n{netlist}\n{body}\n{nodesets(nodes)}\n{OPTIONS}\n"
+            ".control\n" + "\n".join(control) + "\n.endc\n")
+
+
+# reading the logs
+def numbers(log, label, count):
+    """Rows of numbers printed as 'label = a b ...', in order; a garbled row raises ZoutError."""
+    rows = []
+    for line in re.findall(rf"(?m)^{re.escape(label)} = (.*)$", log):
+        words = line.split()
+        if len(words) != count or not all(re.fullmatch(NUMBER, word) for word in words):
+            raise ZoutError(f"garbled line '{label} = {line.strip()}'")
+        rows.append([float(word) for word in words])
+    return rows
+
+
+def one(log, label):
+    rows = numbers(log, label, 1)
+    if len(rows) != 1:
+        raise ZoutError(f"ngspice printed {len(rows)} values of {label}, not one")
+    return rows[0][0]
+
+
+def decisions(log, label, vdd):
+    """[(code, asks to rise)] of a search; an unsettled cmp_out raises ZoutError."""
+    trace = []
+    for code, rise, level in numbers(log, label, 3):
+        if SETTLED_SHARE * vdd < level < (1 - SETTLED_SHARE) * vdd:
+            raise ZoutError(f"{label} at code {code:g} left cmp_out at {level:.3f} V, not at a rail")
+        if rise not in (0, 1) or code != int(code):
+            raise ZoutError(f"{label} printed code {code} and decision {rise}")
+        trace.append((int(code), bool(rise)))
+    return trace
+
+
+def replay(trace, label):
+    """A decision function that gives back a recorded trace, checking that it is asked for the same codes."""
+    pending = list(trace)
+
+    def must_rise(code):
+        if not pending:
+            raise ZoutError(f"{label}: the search asked for code {code} beyond the {len(trace)} decisions that ngspice made")
+        recorded, rise = pending.pop(0)
+        if recorded != code:
+            raise ZoutError(f"{label}: the search asked for code {code} where ngspice decided at {recorded}")
+        return rise
+
+    must_rise.pending = pending
+    return must_rise
+
+
+def rerun_search(search, trace, label, **options):
+    decide_again = replay(trace, label)
+    try:
+        found, _ = search(decide_again, **options)
+    except calibrate.CalibrationError as error:
+        raise ZoutError(f"{label}: {error}") from None
+    if decide_again.pending:
+        raise ZoutError(f"{label}: ngspice made {len(decide_again.pending)} decisions more than the search")
+    return found
+
+
+def calibration(log, vdd):
+    """Trim, pull-up pair and pull-down pairs from the log of one seed's zcal session."""
+    trim = rerun_search(calibrate.sar, decisions(log, "trim_step", vdd), "offset trim")
+    pu = rerun_search(calibrate.walk, decisions(log, "pu_step", vdd), "pull-up code", start=int(one(log, "pu_start")))
+    pd = []
+    for index in range(2):
+        label = f"pd{index}"
+        pd.append(rerun_search(calibrate.walk, decisions(log, f"{label}_step", vdd), f"pull-down code at pu {pu[index]}",
+                               start=int(one(log, f"{label}_start"))))
+    predicted = [one(log, "pu_start") == pu[0]] + [one(log, f"pd{index}_start") == pd[index][0] for index in range(2)]
+    return {"trim": trim, "pu": pu, "pd": pd, "predicted": sum(predicted), "searches": len(predicted)}
+
+
+def draws(log, prefix, count):
+    values = [one(log, f"{prefix}_{index}") for index in range(count)]
+    if any(value == 0 for value in values):
+        raise ZoutError(f"a device drew no threshold offset ({prefix}: {values}); vthsigma did not reach the deck")
+    if any(abs(value) > DRAW_LIMIT * VTH_SIGMA_V for value in values):
+        raise ZoutError(f"a threshold draw lies beyond {DRAW_LIMIT} sigma ({prefix}: {values})")
+    return values
+
+
+def check_draws(per_seed):
+    """Every seed must draw other offsets, and all of them together the stated sigma."""
+    seen = {}
+    for seed, values in per_seed.items():
+        key = tuple(values)
+        if key in seen:
+            raise ZoutError(f"seeds {seen[key]} and {seed} drew the same offsets; the seed did not reach the deck")
+        seen[key] = seed
+    pooled = [value for values in per_seed.values() for value in values]
+    sigma = statistics.pstdev(pooled)
+    if not DRAW_SPREAD[0] * VTH_SIGMA_V <= sigma <= DRAW_SPREAD[1] * VTH_SIGMA_V:
+        raise ZoutError(f"the draws give a sigma of {sigma * 1e3:.2f} mV against {VTH_SIGMA_V * 1e3:g} mV stated")
+    return sigma
+
+
+# impedance
+def leg_impedances(step_a, delta_p, delta_n, load_ohm=LOAD_OHM):
+    """Small-signal impedance of the txp leg and the txn leg from a current step into txp.
+
+    The load carries (delta_p - delta_n) / load_ohm from txp to txn; the txp leg takes the rest of the step.
+    """
+    load = (delta_p - delta_n) / load_ohm
+    if not 0 < load < step_a or delta_p <= 0 or delta_n <= 0:
+        raise ZoutError(f"a {step_a * 1e6:g} uA step into txp moved txp by {delta_p * 1e3:.4f} mV and txn by "
+                        f"{delta_n * 1e3:.4f} mV, which no pair of legs and load gives")
+    return delta_p / (step_a - load), delta_n / load
+
+
+def worse(values, target=TARGET_OHM):
+    """The (ohm, code) furthest from the target; of two equally far, the lower code."""
+    if not values:
+        raise ZoutError("no impedance to choose from")
+    return max(values, key=lambda item: (abs(item[0] - target), -item[1]))
+
+
+def driver_step(log, state, vdd):
+    """Impedances of the two conducting legs at one state, keyed by leg, each with its own code."""
+    pu, pd, data = state
+    rows = numbers(log, "step", 4)
+    if len(rows) != 1:
+        raise ZoutError(f"ngspice printed {len(rows)} driver steps at codes {pu}, {pd} and data {data}")
+    txp, txn, txp_step, txn_step = rows[0]
+    high, low = (txp, txn) if data else (txn, txp)
+    if not vdd / 2 < high < vdd or not 0 < low < vdd / 2:
+        raise ZoutError(f"the driver at codes {pu}, {pd} and data {data} sits at txp {txp:.4f} V and txn {txn:.4f} V")
+    z_txp, z_txn = leg_impedances(STEP_A, txp_step - txp, txn_step - txn)
+    if data:
+        return {"pu_txp": (z_txp, pu), "pd_txn": (z_txn, pd)}
+    return {"pd_txp": (z_txp, pd), "pu_txn": (z_txn, pu)}
+
+
+def states(found):
+    """(pu, pd, data) to measure: each pull-up code with each code of its own pull-down pair, data high and low."""
+    pairs = dict.fromkeys((pu, pd) for pu, pair in zip(found["pu"], found["pd"]) for pd in pair)
+    return [(pu, pd, data) for data in (1, 0) for pu, pd in pairs]
+
+
+def extremes(results):
+    """The lowest and highest worse-code impedance over seeds and legs, as (ohm, seed, leg, code)."""
+    rows = [(ohm, seed, leg, code) for seed, result in results.items() for leg, (ohm, code) in result["worse"].items()]
+    if not rows:
+        raise ZoutError("no seed gave an impedance")
+    lowest = min(rows, key=lambda row: (row[0], row[1]))
+    highest = max(rows, key=lambda row: (row[0], -row[1]))
+    return lowest, highest
+
+
+def worst_seed(results, target=TARGET_OHM):
+    return max(sorted(results), key=lambda seed: max(abs(ohm - target) for ohm, _ in results[seed]["worse"].values()))
+
+
+# one seed
+def run_session(text, folder, name):
+    """Log of a run that printed no error, trying FALLBACK_OPTIONS after a failure; returns (log, retried)."""
+    attempts = [(text, name)]
+    if STEPPING_OPTIONS in text:
+        attempts.append((text.replace(STEPPING_OPTIONS, FALLBACK_OPTIONS), f"{name}_fallback"))
+    errors = []
+    for deck, label in attempts:
+        try:
+            log = spice.run(deck, folder, label)
+        except spice.SpiceError as error:
+            errors.append(str(error).replace("\n", " "))
+            continue
+        failed = FAILED.search(log)
+        if failed:
+            errors.append(f"ngspice printed '{failed[0].strip()}' in {Path(folder) / label}.log")
+            continue
+        return log, len(errors) > 0
+    raise ZoutError("; then ".join(errors))
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def run_seed(header, netlist, folder, seed, vdd, temp, starts):
+    """Calibration and leg impedances of one seed; starts caches the slice's nodes by state across seeds."""
+    folder = Path(folder) / f"seed{seed}"
+    start = cpu_seconds()
+    sampled = mismatch_header(header, seed)
+    log, retried = run_session(zcal_deck(sampled, netlist, vdd, temp, other_end(temp)), folder, "zcal")
+    retries = int(retried)
+    zcal_draws = draws(log, "draw", len(ZCAL_PROBES))
+    found = calibration(log, vdd)
+
+    # operating points of the whole driver converge only from a start near the answer, so each state
+    # starts from the nodes of one mismatch-free slice into a sixteenth of the load at the same state
+    wanted = states(found)
+    missing = [state for state in wanted if state not in starts]
+    if missing:
+        log, retried = run_session(guess_deck(header, netlist, vdd, missing), folder, "start")
+        retries += retried
+        starts.update(zip(missing, guesses(log, len(missing))))
+
+    # the driver's devices are other devices than the replicas', so its own run with the same seed is an
+    # independent draw, as on one die; every state's run draws the same values
+    legs = {leg: [] for leg in LEGS}
+    driver_draws = None
+    for index, state in enumerate(wanted):
+        log, _ = run_session(driver_deck(sampled, netlist, vdd, state, starts[state]), folder, f"driver{index}")
+        drawn = draws(log, "drvdraw", len(DRIVER_PROBES))
+        if driver_draws is not None and drawn != driver_draws:
+            raise ZoutError(f"the driver runs of one seed drew different offsets: {driver_draws} and {drawn}")
+        driver_draws = drawn
+        for leg, value in driver_step(log, state, vdd).items():
+            legs[leg].append(value)
+    found["legs"] = legs
+    found["worse"] = {leg: worse(values) for leg, values in legs.items()}
+    found["draws"] = zcal_draws + driver_draws
+    found["retries"] = retries
+    found["cpu_s"] = cpu_seconds() - start
+    return found
+
+
+def describe(seed, result, trim_temp):
+    pd = " and ".join(f"({low}, {high}) at pu {pu}" for pu, (low, high) in zip(result["pu"], result["pd"]))
+    legs = ", ".join(f"{leg} {ohm:.2f} ohm at code {code}" for leg, (ohm, code) in result["worse"].items())
+    return (f"seed {seed}: trim {result['trim']} at {trim_temp:g} C, pu pair {result['pu']}, pd pairs {pd}; "
+            f"worse codes {legs}; {result['cpu_s']:.1f} CPU s" + ("; repeated with klu" if result["retries"] else ""))
+
+
+def report(results, sigma, temp, trim_temp, cpu_s):
+    lowest, highest = extremes(results)
+    worst = worst_seed(results)
+    print(f"leg_min_ohm = {lowest[0]:.3f}")
+    print(f"leg_max_ohm = {highest[0]:.3f}")
+    print(f"samples = {len(results)}")
+    print(f"vth_sigma_mv = {VTH_SIGMA_V * 1e3:g}")
+    print(f"the lowest is {lowest[2]} at code {lowest[3]} of seed {lowest[1]}, "
+          f"the highest {highest[2]} at code {highest[3]} of seed {highest[1]}")
+    print(f"min_seed = {lowest[1]}")
+    print(f"min_code = {lowest[3]}")
+    print(f"max_seed = {highest[1]}")
+    print(f"max_code = {highest[3]}")
+    result = results[worst]
+    print(f"worst_seed = {worst}")
+    print(f"worst_trim = {result['trim']}")
+    print(f"worst_pu_low = {result['pu'][0]}")
+    print(f"worst_pu_high = {result['pu'][1]}")
+    for index in range(2):
+        print(f"worst_pd{index}_low = {result['pd'][index][0]}")
+        print(f"worst_pd{index}_high = {result['pd'][index][1]}")
+    for leg in LEGS:
+        values = [result["worse"][leg][0] for result in results.values()]
+        print(f"{leg}_min_ohm = {min(values):.3f}")
+        print(f"{leg}_max_ohm = {max(values):.3f}")
+    print(f"pu_rail_steps = {min(min(r['pu'][0], CODE_TOP - r['pu'][1]) for r in results.values())}")
+    print(f"pd_rail_steps = {min(min(p[0], CODE_TOP - p[1]) for r in results.values() for p in r['pd'])}")
+    print(f"pu_code_min = {min(r['pu'][0] for r in results.values())}")
+    print(f"pu_code_max = {max(r['pu'][1] for r in results.values())}")
+    print(f"pd_code_min = {min(p[0] for r in results.values() for p in r['pd'])}")
+    print(f"pd_code_max = {max(p[1] for r in results.values() for p in r['pd'])}")
+    print(f"trim_min = {min(r['trim'] for r in results.values())}")
+    print(f"trim_max = {max(r['trim'] for r in results.values())}")
+    print(f"predicted_pairs = {sum(r['predicted'] for r in results.values())}")
+    print(f"searched_pairs = {sum(r['searches'] for r in results.values())}")
+    print(f"fallback_runs = {sum(r['retries'] for r in results.values())}")
+    print(f"draw_sigma_mv = {sigma * 1e3:.3f}")
+    print(f"bench_temp_c = {temp:g}")
+    print(f"trim_temp_c = {trim_temp:g}")
+    print(f"cpu_per_seed_s = {cpu_s / len(results):.1f}")
+    print(f"cpu_s = {cpu_s:.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="leg impedance after calibration over mismatch seeds")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--temp", type=float, help="bench temperature in C (default the corner's)")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="run only the first N seeds")
+    parser.add_argument("--out")
+    args = parser.parse_args(argv)
+    if not 1 <= args.seeds <= len(SEEDS):
+        parser.error(f"--seeds takes 1 to {len(SEEDS)}")
+    try:
+        changes = spice.parse_changes(args.set)
+        if args.temp is not None:
+            changes["temp"] = args.temp
+        header = spice.signoff_header() or spice.header(spice.corner(args.corner, **changes))
+        vdd = plant.supply(header)
+        temp = plant.temperature(header)
+    except (spice.SpiceError, plant.PlantBenchError) as error:
+        parser.error(str(error))
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "zout" / f"{args.corner}_{temp:g}").resolve()
+    netlist = spice.cell_netlist()
+    trim_temp = other_end(temp)
+
+    start = cpu_seconds()
+    results, failures, starts = {}, [], {}
+    for seed in SEEDS[:args.seeds]:
+        try:
+            results[seed] = run_seed(header, netlist, folder, seed, vdd, temp, starts)
+        except (spice.SpiceError, ZoutError) as error:
+            failures.append(f"seed {seed}: {error}")
+            print(f"zout: {failures[-1]}", file=sys.stderr, flush=True)
+            continue
+        print(describe(seed, results[seed], trim_temp), flush=True)
+    cpu_s = cpu_seconds() - start
+    if failures:
+        print(f"zout failed on {len(failures)} of {args.seeds} seeds at {temp:g} C after {cpu_s:.1f} CPU s:", file=sys.stderr)
+        for line in failures:
+            print(f"  {line}", file=sys.stderr)
+        return 1
+    try:
+        sigma = check_draws({seed: result["draws"] for seed, result in results.items()})
+    except ZoutError as error:
+        print(f"zout failed: {error}", file=sys.stderr)
+        return 1
+    report(results, sigma, temp, trim_temp, cpu_s)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,289 @@
+import numpy as np
+import pytest
+
+from benches import calibrate, spice
+from benches import zout
+from benches.zout import ZoutError
+
+VDD = 0.7
+STEP = 100e-6
+
+
+def stepped(z_txp, z_txn, load=100.0, step=STEP):
+    """Node moves of txp and txn for a current step into txp, from the nodal equations of two legs and the load."""
+    conductance = np.array([[1 / z_txp + 1 / load, -1 / load], [-1 / load, 1 / z_txn + 1 / load]])
+    delta_p, delta_n = np.linalg.solve(conductance, [step, 0.0])
+    return delta_p, delta_n
+
+
+def step_log(z_txp, z_txn, data=1, high=0.505, low=0.195):
+    txp, txn = (high, low) if data else (low, high)
+    delta_p, delta_n = stepped(z_txp, z_txn)
+    return f"step = {txp} {txn} {txp + delta_p} {txn + delta_n}\n"
+
+
+# impedance arithmetic
+def test_leg_impedances_from_a_known_network():
+    z_txp, z_txn = zout.leg_impedances(STEP, *stepped(50.0, 45.0))
+    assert z_txp == pytest.approx(50.0, rel=1e-9)
+    assert z_txn == pytest.approx(45.0, rel=1e-9)
+
+
+def test_leg_impedances_see_a_factor_of_two_and_the_load():
+    z_txp, _ = zout.leg_impedances(STEP, *stepped(100.0, 50.0))
+    assert z_txp == pytest.approx(100.0, rel=1e-9)
+    z_txp, _ = zout.leg_impedances(STEP, *stepped(50.0, 50.0, load=200.0), load_ohm=200.0)
+    assert z_txp == pytest.approx(50.0, rel=1e-9)
+    # the wrong load reads a different leg
+    z_txp, _ = zout.leg_impedances(STEP, *stepped(50.0, 50.0, load=200.0), load_ohm=100.0)
+    assert abs(z_txp - 50.0) > 5
+
+
+@pytest.mark.parametrize("moves", [(-2.5e-3, -1e-3), (1e-3, 2.5e-3), (2.5e-3, -1e-3), (0.0, 0.0)])
+def test_leg_impedances_reject_moves_that_no_network_gives(moves):
+    with pytest.raises(ZoutError):
+        zout.leg_impedances(STEP, *moves)
+
+
+def test_driver_step_assigns_the_legs_by_data():
+    high = zout.driver_step(step_log(48.0, 53.0, data=1), (6, 9, 1), VDD)
+    assert high["pu_txp"] == (pytest.approx(48.0), 6)
+    assert high["pd_txn"] == (pytest.approx(53.0), 9)
+    low = zout.driver_step(step_log(53.0, 48.0, data=0), (6, 9, 0), VDD)
+    assert low["pd_txp"] == (pytest.approx(53.0), 9)
+    assert low["pu_txn"] == (pytest.approx(48.0), 6)
+
+
+def test_driver_step_rejects_the_wrong_levels_and_a_bad_log():
+    with pytest.raises(ZoutError, match="sits at"):
+        zout.driver_step(step_log(50.0, 50.0, data=1), (7, 7, 0), VDD)
+    with pytest.raises(ZoutError, match="printed 0 driver steps"):
+        zout.driver_step("txp = 0.5\n", (7, 7, 1), VDD)
+    with pytest.raises(ZoutError, match="garbled"):
+        zout.driver_step("step = 0.505 0.195 0.5095 nan\n", (7, 7, 1), VDD)
+
+
+# choosing the worst
+@pytest.mark.parametrize("values, expected", [
+    ([(52.3, 6), (48.8, 7)], (52.3, 6)),
+    ([(48.8, 7), (52.3, 6)], (52.3, 6)),
+    ([(51.0, 7), (47.0, 8)], (47.0, 8)),
+    ([(47.0, 8), (51.0, 7)], (47.0, 8)),
+])
+def test_worse_takes_the_code_furthest_from_fifty(values, expected):
+    assert zout.worse(values) == expected
+
+
+def test_worse_needs_values():
+    with pytest.raises(ZoutError):
+        zout.worse([])
+
+
+def seeds_with(first, second):
+    legs = ("pu_txp", "pd_txp", "pu_txn", "pd_txn")
+    return {11: {"worse": dict(zip(legs, first))}, 12: {"worse": dict(zip(legs, second))}}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_extremes_and_worst_seed_in_both_orders(swap):
+    low_seed = [(50.5, 7), (49.0, 7), (51.0, 7), (43.0, 9)]
+    high_seed = [(56.0, 5), (50.2, 7), (49.5, 8), (48.0, 8)]
+    results = seeds_with(high_seed, low_seed) if swap else seeds_with(low_seed, high_seed)
+    lowest, highest = zout.extremes(results)
+    low_id, high_id = (12, 11) if swap else (11, 12)
+    assert lowest == (43.0, low_id, "pd_txn", 9)
+    assert highest == (56.0, high_id, "pu_txp", 5)
+    assert zout.worst_seed(results) == low_id
+    results[high_id]["worse"]["pu_txp"] = (57.5, 5)
+    assert zout.worst_seed(results) == high_id
+
+
+# searches replayed from the decisions that ngspice printed
+def threshold(flip):
+    return lambda code: code < flip
+
+
+def trace_of(search, must_rise, **options):
+    calls = []
+
+    def record(code):
+        calls.append((code, must_rise(code)))
+        return calls[-1][1]
+
+    try:
+        search(record, **options)
+    except calibrate.CalibrationError:
+        pass
+    return calls
+
+
+@pytest.mark.parametrize("flip", [1, 9, 33, 63])
+def test_trim_replay_matches_the_search(flip):
+    trace = trace_of(calibrate.sar, threshold(flip))
+    assert zout.rerun_search(calibrate.sar, trace, "trim") == flip - 1
+
+
+@pytest.mark.parametrize("flip, start", [(8, 7), (5, 7), (12, 3), (1, 0)])
+def test_walk_replay_finds_the_pair(flip, start):
+    trace = trace_of(calibrate.walk, threshold(flip), start=start)
+    assert zout.rerun_search(calibrate.walk, trace, "walk", start=start) == (flip - 1, flip)
+
+
+@pytest.mark.parametrize("stuck", [True, False])
+def test_walk_and_trim_at_a_rail_raise(stuck):
+    walked = [(code, stuck) for code in (range(7, 16) if stuck else range(7, -1, -1))]
+    with pytest.raises(ZoutError, match="railed"):
+        zout.rerun_search(calibrate.walk, walked, "pull-up code", start=7)
+    trimmed = [(32, stuck), (48 if stuck else 16, stuck), (56 if stuck else 8, stuck), (60 if stuck else 4, stuck),
+               (62 if stuck else 2, stuck), (63 if stuck else 1, stuck)] + ([] if stuck else [(0, False)])
+    with pytest.raises(ZoutError, match="railed"):
+        zout.rerun_search(calibrate.sar, trimmed, "offset trim")
+
+
+def test_replay_rejects_a_trace_that_the_search_did_not_make():
+    with pytest.raises(ZoutError, match="decided at"):
+        zout.rerun_search(calibrate.walk, [(7, True), (9, False)], "walk", start=7)
+    with pytest.raises(ZoutError, match="more than the search"):
+        zout.rerun_search(calibrate.walk, [(7, True), (8, False), (9, False)], "walk", start=7)
+    with pytest.raises(ZoutError, match="beyond"):
+        zout.rerun_search(calibrate.walk, [(7, True)], "walk", start=7)
+
+
+def decision_lines(label, trace, rise_when_high=True):
+    lines = []
+    for code, rise in trace:
+        high = rise if rise_when_high else not rise
+        lines.append(f"{label} = {code} {int(rise)} {VDD if high else 1.2e-06}")
+    return lines
+
+
+def session_log(trim_flip=27, pu_flip=8, pd_flips=(7, 8), pu_start=7, pd_starts=(6, 7)):
+    lines = decision_lines("trim_step", trace_of(calibrate.sar, threshold(trim_flip)))
+    lines.append(f"pu_start = {pu_start}")
+    lines += decision_lines("pu_step", trace_of(calibrate.walk, threshold(pu_flip), start=pu_start), False)
+    for index, (flip, start) in enumerate(zip(pd_flips, pd_starts)):
+        lines.append(f"pd{index}_start = {start}")
+        lines += decision_lines(f"pd{index}_step", trace_of(calibrate.walk, threshold(flip), start=start))
+    return "\n".join(lines) + "\n"
+
+
+def test_calibration_reads_a_whole_session():
+    found = zout.calibration(session_log(), VDD)
+    assert found["trim"] == 26
+    assert found["pu"] == (7, 8)
+    assert found["pd"] == [(6, 7), (7, 8)]
+    assert found["predicted"] == 3
+    assert zout.states(found) == [(7, 6, 1), (7, 7, 1), (8, 7, 1), (8, 8, 1), (7, 6, 0), (7, 7, 0), (8, 7, 0), (8, 8, 0)]
+
+
+def test_calibration_rejects_missing_and_garbled_decisions():
+    log = session_log()
+    with pytest.raises(ZoutError, match="pd1_start"):
+        zout.calibration(log.replace("pd1_start = 7\n", ""), VDD)
+    with pytest.raises(ZoutError, match="garbled"):
+        zout.calibration(log.replace("pu_step = 7 1", "pu_step = 7 x", 1), VDD)
+    with pytest.raises(ZoutError, match="not at a rail"):
+        zout.calibration(log.replace(f"trim_step = 32 0 1.2e-06", "trim_step = 32 0 0.33"), VDD)
+    # a walk that ngspice stopped at a rail
+    railed = session_log(pu_flip=16, pu_start=14)
+    with pytest.raises(ZoutError, match="pull-up code.*railed high"):
+        zout.calibration(railed, VDD)
+
+
+# the mismatch header
+def test_mismatch_header_sets_its_own_seed_and_sigma():
+    for header in (spice.header(spice.corner("tt", temp=0), seed=3),
+                   f".option seed=5 reltol=1e-4\n.temp 0\n.param vdd=0.7\n.include \"{spice.ROOT / 'benches' / 'globals.sp'}\"\n"):
+        text = zout.mismatch_header(header, 107)
+        assert "seed=107" in text and "seed=3" not in text and "seed=5" not in text
+        assert "reltol=1e-4" in text or "reltol" not in header
+        assert ".param vthsigma=0.01" in text and "vthsigma=0\n" not in text
+        assert "globals.sp" not in text and ".func jarea" in text
+
+
+def test_mismatch_header_needs_the_globals():
+    with pytest.raises(ZoutError, match="vthsigma"):
+        zout.mismatch_header(".option seed=1\n.temp 0\n", 101)
+    with pytest.raises(ZoutError, match="not there"):
+        zout.mismatch_header('.option seed=1\n.include "/nowhere/globals.sp"\n', 101)
+
+
+def test_other_end():
+    assert zout.other_end(0) == 100
+    assert zout.other_end(100) == 0
+    assert zout.other_end(25) == 100
+
+
+# draws
+def test_draws_must_be_there_and_sane():
+    log = "draw_0 = 0.004\ndraw_1 = -0.012\n"
+    assert zout.draws(log, "draw", 2) == [0.004, -0.012]
+    with pytest.raises(ZoutError, match="printed 0 values"):
+        zout.draws(log, "draw", 3)
+    with pytest.raises(ZoutError, match="no threshold offset"):
+        zout.draws("draw_0 = 0\ndraw_1 = 0.01\n", "draw", 2)
+    with pytest.raises(ZoutError, match="beyond"):
+        zout.draws("draw_0 = 10\n", "draw", 1)
+
+
+def test_check_draws_needs_new_values_each_seed_and_the_stated_sigma():
+    rng = np.random.default_rng(1)
+    seeds = {seed: list(rng.normal(0, 0.01, 20)) for seed in range(16)}
+    assert zout.check_draws(seeds) == pytest.approx(0.01, rel=0.2)
+    repeated = dict(seeds)
+    repeated[99] = seeds[3]
+    with pytest.raises(ZoutError, match="same offsets"):
+        zout.check_draws(repeated)
+    with pytest.raises(ZoutError, match="sigma"):
+        zout.check_draws({seed: [value / 2 for value in values] for seed, values in seeds.items()})
+
+
+# starting points of the driver
+def test_guesses_map_each_state_and_need_every_one():
+    block = "".join(f"xs0.net{index} = {index / 100}\n" for index in range(12))
+    log = f"guess_0 = 1\n{block}txp = 0.5\ntxn = 0.2\nguess_1 = 1\n{block}txp = 0.2\ntxn = 0.5\n"
+    found = zout.guesses(log, 2)
+    assert found[1]["txp"] == 0.2 and found[0]["xs0.net3"] == 0.03
+    sets = zout.nodesets(found[0]).split("\n")
+    assert ".nodeset v(xdrv.xs15.net3)=0.03" in sets and ".nodeset v(txp)=0.5" in sets
+    with pytest.raises(ZoutError, match="not 0 to 2"):
+        zout.guesses(log, 3)
+    with pytest.raises(ZoutError, match="printed"):
+        zout.guesses("guess_0 = 1\ntxp = 0.5\n", 1)
+
+
+# runs and their fallback
+def test_run_session_repeats_a_failed_run_with_the_fallback(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(text, folder, name):
+        decks.append((name, text))
+        if zout.STEPPING_OPTIONS in text:
+            raise spice.SpiceError("ngspice failed: Timestep too small")
+        return "step = 1 2 3 4\n"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    log, retried = zout.run_session(f"* deck\n{zout.STEPPING_OPTIONS}\n", tmp_path, "zcal")
+    assert retried and log.startswith("step")
+    assert [name for name, _ in decks] == ["zcal", "zcal_fallback"]
+    assert zout.FALLBACK_OPTIONS in decks[1][1] and zout.STEPPING_OPTIONS not in decks[1][1]
+
+
+@pytest.mark.parametrize("log", [" meas tran q find v(cmp_out) at=0.45n failed!\n", "No. of Data Rows : 0\n"])
+def test_run_session_fails_on_an_empty_measure_in_both_runs(monkeypatch, tmp_path, log):
+    monkeypatch.setattr(spice, "run", lambda text, folder, name: log)
+    with pytest.raises(ZoutError, match="then"):
+        zout.run_session(f"* deck\n{zout.STEPPING_OPTIONS}\n", tmp_path, "zcal")
+
+
+def test_run_session_has_no_fallback_for_the_driver(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(text, folder, name):
+        calls.append(name)
+        raise spice.SpiceError("ngspice failed: exit code 1")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(ZoutError, match="exit code 1"):
+        zout.run_session(f"* deck\n{zout.OPTIONS}\n", tmp_path, "driver0")
+    assert calls == ["driver0"]

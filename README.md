@@ -54,7 +54,8 @@ The slow-corner eye is about half the typical eye, and the model reads it high (
 
 | Block bench (schematic) | tt | ss | ff |
 |---|---|---|---|
-| ck0 edges from reset release to clk_ser (benches/startup.sp) | 9 | 9 | 9 |
+| ck0 edges from reset release to clk_ser, ck0 running, and held high or low for 1 µs after rst_n rises (benches/startup.sp) | 9 | 9 | 9 |
+| Retiming behind the serialiser: errors in 126 bits, least setup and hold (benches/ffemux.sp) | 0; 55.4 ps (pre1), 62.8 ps (post0) | 0; 46.3 ps (pre1), 71.4 ps (post2) | 0; 61.0 ps (pre1), 57.4 ps (post0) |
 | ser16to4 lane edges after ck0 (benches/ser16to4.sp) | 33 to 41 ps | 43 to 55 ps | 28 to 34 ps |
 | Crossed corners (benches/crossed.py, doc/crossed_corners.md) | every block passes at ss 0 °C, ff 100 °C at 0.665 V and with the resistor spread against the transistors | | |
 
@@ -91,7 +92,7 @@ bash .ci/run          # installs the Python packages, then runs the tests and si
 make lane CORNER=tt   # the whole lane at the typical corner, trained by the logic on the model, about 18 CPU minutes
 ```
 
-`make test` runs the project's pytest, then `signoff run signoff/thrisk.toml` whole, and prints `signoff/pending`. `make bench B=ffemux CORNER=ss` runs one block deck at one corner, `make model`, `make swing` and `make ffe` (with CORNER) and `make logic` run the command benches one at a time, `make crossed` runs every block deck at the crossed corners (doc/crossed_corners.md), and `make plots` remakes the PNG plots in doc/.
+`make test` runs the project's pytest, then `signoff run signoff/thrisk.toml` whole, and prints `signoff/pending`. `make bench B=ffemux CORNER=ss` runs one block deck at one corner, `make model`, `make swing`, `make ffe` and `make replica` (with CORNER), `make zout` (with CORNER and TEMP) and `make logic` run the command benches one at a time, `make crossed` and `make replica-crossed` run the block decks and the code range at the crossed corners (doc/crossed_corners.md), `make mismatch-lane` runs the lane at ss with 10 mV threshold mismatch (outside CI), and `make plots` remakes the PNG plots in doc/.
 
 signoff is a tool that the project needs. It is installed on the machine, not in this repository, and it judges the benches against the locked limits in `signoff/thrisk.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which holds every row and part of the specification that is not met or not built yet, with its reason.
 
@@ -101,12 +102,12 @@ signoff is a tool that the project needs. It is installed on the machine, not in
 |---|---|
 | cells/ | leaf cells, one SPICE subcircuit a file, with the reason for each size beside the device |
 | blocks/ | hierarchy levels: ser16to4, ffemux, slice, driver, zcal, thrisk_tx |
-| benches/ | plain ngspice decks for each block, and the command benches (lane, model, swing, ffe, logic, channel) with their ngspice plumbing and characterisation |
+| benches/ | plain ngspice decks for each block, and the command benches (lane, model, swing, ffe, replica, zout, logic, channel) with their ngspice plumbing and characterisation |
 | model/ | the model: channel, calibration plant, statistical eye and bench receiver, measurements |
 | rtl/ | thrisk_digital in SystemVerilog, one module a file |
 | tb/ | the cocotb testbench closed around the model, and the Icarus reset test |
 | signoff/ | signoff configuration, the copy of the locked limits, the pending list |
-| doc/ | design review table, crossed corners, design notes, plots |
+| doc/ | datasheet (started: impedance and routing), design review table, crossed corners, design notes, plots |
 | tests/ | pytest for the measurement and model code; cases/ holds the typical model file and recorded comparator decisions, faults/ the planted faults |
 
 ## Interface of thrisk_tx

@@ -15,69 +15,60 @@ The serialiser, reset and retiming benches contain no resistor that rspread scal
 
 | Bench | Block | A run passes when |
 |---|---|---|
-| startup.sp | rstsync and dividers of ser16to4 | clk_ser starts on the 9th ck0 edge after rst_n is seen high, at both releases |
+| startup.sp | rstsync and dividers of ser16to4 | clk_ser starts on the 9th ck0 edge after rst_n is seen high, at both releases and with ck0 held high and held low for 1 µs |
 | ser16to4.sp | ser16to4 | no lane error in 48 compared bits |
-| ffemux.sp | ffemux | no error on main, pre and post over at least 90 bits, and positive setup and hold at all twelve retiming latches |
+| ffemux.sp | ser16to4 and ffemux | no error on main, pre and post over at least 90 bits, and positive setup and hold at all twelve retiming latches |
 | driver.sp | driver | at least 360 mVppd into 100 Ω at code 7 with the FFE off, and a 20% to 80% pad edge under 15 ps |
-| replica.sp | zcal replica | the replica within 1% of four driver slices |
 | pdstep.sp | predrv and sstslice | the pull-up moves by less than 0.1% while pd_code steps from 0 to 15, and the pull-down reaches 50 Ω at a code within 0 to 15 |
 | zcal.sp | zcal | 4 of 4 trimmed decisions and 4 of 4 decisions at ±1 mV right, a trim reaching ±70 mV, and a replica pull-up that reaches 200 Ω at a code within 0 to 15 |
+| benches/replica.py | zcal and driver | at least 1.5 steps from each rail for the unquantised codes, and the replica within 1.4% of the driver's leg |
 
-The unquantised pull-up code is taken from rext at codes 7 and 8, where the replica of four pull-up legs meets the 200 Ω resistor at VS/2 as the loop compares it, with the conductance taken as linear in the code. The unquantised pull-down code is interpolated in conductance between the two of the sixteen pdstep resistances that bracket 50 Ω, with the leg at a quarter of the supply as in the driver's load. The impedance bench re-centres both legs later, so these codes show where the range stands at each case rather than the codes that the loop settles on.
+The zcal.sp code is taken from rext at codes 7 and 8 with the conductance taken as linear in the code, without trim. benches/replica.py gives the code range as the loop sees it: the comparator trimmed at the other temperature end, a residue from zero to one full 2.5 mV trim step on the side where it acts, and the pull-down taken against both codes of the pull-up's dither pair.
 
 ## Results
 
-All 28 runs passed. They took 20.9 CPU minutes of ngspice, two at a time.
+The startup, ser16to4, ffemux and zcal runs (16) passed, in 41.0 CPU minutes of ngspice, four at a time.
 
-| Case | Start, restart cycles | ck0 to clk_ser | Lane errors | Lane edges after ck0 | Result |
+| Case | Start, restart, held high, held low cycles | ck0 to clk_ser | Lane errors | Lane edges after ck0 | Result |
 |---|---|---|---|---|---|
-| ss_cold | 9, 9 | 1570 ps | 0 | 66 to 81 ps | pass |
-| ff_hot | 9, 9 | 1538 ps | 0 | 50 to 61 ps | pass |
-| ss_rlow | 9, 9 | 1579 ps | 0 | 70 to 89 ps | pass |
-| ff_rhigh | 9, 9 | 1519 ps | 0 | 40 to 48 ps | pass |
+| ss_cold | 9, 9, 9, 9 | 1537 ps | 0 | 40 to 50 ps | pass |
+| ff_hot | 9, 9, 9, 9 | 1518 ps | 0 | 33 to 40 ps | pass |
+| ss_rlow | 9, 9, 9, 9 | 1546 ps | 0 | 44 to 56 ps | pass |
+| ff_rhigh | 9, 9, 9, 9 | 1505 ps | 0 | 27 to 33 ps | pass |
 
 | Case | Errors (main, pre, post) | Bits | Worst setup | Worst hold | Single bits at main | Result |
 |---|---|---|---|---|---|---|
-| ss_cold | 0, 0, 0 | 97 | 48.5 ps (pre3) | 69.5 ps (post0) | 37.7 to 41.3 ps | pass |
-| ff_hot | 0, 0, 0 | 98 | 56.1 ps (pre3) | 61.9 ps (post0) | 39.2 to 40.6 ps | pass |
-| ss_rlow | 0, 0, 0 | 97 | 46.3 ps (pre3) | 71.1 ps (post2) | 35.3 to 43.0 ps | pass |
-| ff_rhigh | 0, 0, 0 | 98 | 60.8 ps (pre3) | 57.5 ps (post0) | 39.3 to 40.7 ps | pass |
+| ss_cold | 0, 0, 0 | 126 | 48.5 ps (pre1) | 69.5 ps (post0) | 37.6 to 41.2 ps | pass |
+| ff_hot | 0, 0, 0 | 126 | 56.2 ps (pre1) | 61.9 ps (post0) | 39.2 to 40.5 ps | pass |
+| ss_rlow | 0, 0, 0 | 126 | 46.3 ps (pre1) | 71.4 ps (post2) | 35.3 to 42.9 ps | pass |
+| ff_rhigh | 0, 0, 0 | 126 | 61.0 ps (pre1) | 57.4 ps (post0) | 39.3 to 40.7 ps | pass |
 
-| Case | Swing, code 7 | Pad edge | Pull-up, pull-down leg at code 7 | Result |
+| Case | Decisions (trim, 1 mV) | Trim step, range | Pull-up code at 200 Ω, untrimmed | Result |
 |---|---|---|---|---|
-| ss_cold | 617 mVppd | 11.5 ps | 58.0, 57.6 Ω | pass |
-| ff_hot | 716 mVppd | 9.6 ps | 42.9, 43.0 Ω | pass |
-| ss_rlow | 685 mVppd | 11.8 ps | 47.6, 46.5 Ω | pass |
-| ff_rhigh | 707 mVppd | 9.8 ps | 53.8, 54.2 Ω | pass |
+| ss_cold | 4/4, 4/4 | 2.375 mV, −76 to 74 mV | 12.3 | pass |
+| ff_hot | 4/4, 4/4 | 2.375 mV, −76 to 74 mV | 3.3 | pass |
+| ss_rlow | 4/4, 4/4 | 2.375 mV, −76 to 74 mV | 5.2 | pass |
+| ff_rhigh | 4/4, 4/4 | 2.625 mV, −84 to 81 mV | 10.6 | pass |
 
-| Case | Replica ratio | Pull-up change | Pull-down change | Decisions (trim, 1 mV) | Trim range | Pull-up code | Pull-down code | Result |
-|---|---|---|---|---|---|---|---|---|
-| ss_cold | 1.0000 | 0.00% | 37.0% | 4/4, 4/4 | −76 to 74 mV | 12.6 | 11.9 | pass |
-| ff_hot | 1.0000 | 0.00% | 37.0% | 4/4, 4/4 | −76 to 74 mV | 2.4 | 2.4 | pass |
-| ss_rlow | 1.0000 | 0.00% | 36.9% | 4/4, 4/4 | −76 to 74 mV | 5.8 | 4.7 | pass |
-| ff_rhigh | 1.0000 | 0.00% | 37.0% | 4/4, 4/4 | −84 to 81 mV | 9.5 | 9.7 | pass |
+## Code range
 
-The replica ratio is one by construction, because replica.sp compares identical slices at the same operating point.
+`python3 -m benches.replica --case tt --case ss --case ff --crossed` (make target replica-crossed, schematic, no mismatch) takes both temperature ends at every case, so ss_cold gives the same figures as ss. It took 7.3 CPU minutes.
 
-## Code range against the locked corners
+| Case | Trims at 0, 100 °C | Pull-up code, 0 °C | Pull-down code, 0 °C | Pull-up code, 100 °C | Pull-down code, 100 °C | Steps to a rail | Replica against driver |
+|---|---|---|---|---|---|---|---|
+| tt | 32, 32 | 6.77 to 7.18 | 6.09 to 8.11 | 7.33 to 7.76 | 6.80 to 8.23 | 6.09 | 0.21% |
+| ss | 32, 32 | 11.60 to 12.09 | 10.86 to 12.87 | 12.44 to 12.93 | 11.52 to 13.02 | 1.98 | 0.34% |
+| ff | 32, 31 | 2.08 to 2.42 | 2.15 to 3.53 | 2.74 to 3.10 | 1.92 to 3.94 | 1.92 | 0.15% |
+| ss_cold | 32, 32 | 11.60 to 12.09 | 10.86 to 12.87 | 12.44 to 12.93 | 11.52 to 13.02 | 1.98 | 0.34% |
+| ff_hot | 32, 32 | 2.46 to 2.81 | 1.93 to 3.29 | 2.89 to 3.25 | 2.12 to 4.15 | 1.93 | 0.20% |
+| ss_rlow | 32, 32 | 3.91 to 4.28 | 2.98 to 5.00 | 4.76 to 5.14 | 3.58 to 5.57 | 2.98 | 0.60% |
+| ff_rhigh | 32, 32 | 9.96 to 10.42 | 9.48 to 11.53 | 10.33 to 10.79 | 10.06 to 11.55 | 3.45 | 0.08% |
 
-The same pdstep and zcal benches were run at the locked corners (`python3 -m benches.crossed --bench pdstep --bench replica --bench zcal --case tt --case ss --case ff`, schematic).
-
-| Corner | Pull-up code | Pull-down code | Steps to the nearer rail |
-|---|---|---|---|
-| tt | 6.9 | 6.7 | 6.7 |
-| ss | 14.3 | 12.9 | 0.7 |
-| ff | 1.3 | 1.5 | 1.3 |
-| ss_cold | 12.6 | 11.9 | 2.4 |
-| ff_hot | 2.4 | 2.4 | 2.4 |
-| ss_rlow | 5.8 | 4.7 | 4.7 |
-| ff_rhigh | 9.5 | 9.7 | 5.3 |
-
-Every crossing lies inside the range of the locked corners, so the crossings set no new end of the code range. Note that the locked ss and ff corners leave less than the 1.5 steps to a rail that the design asks for. That is the known code-range repair of the leg step, which the impedance bench covers, and no crossing adds to it.
+Every crossing lies inside the range of the locked corners, so no crossing sets a new end of the code range. The locked ss and ff corners set both ends, each about 1.9 steps from its rail.
 
 ## Bench settings
 
-The first operating point of zcal.sp failed at tt, ff and ss_cold, and that of replica.sp at ss_cold, because gmin and source stepping fail on nodes between two off fins. zcal.sp then printed a trim step of 1000 mV and no rext at code 7 after 2.5 to 5.5 CPU minutes. Both decks now carry `.options klu rshunt=1e10`, the shunt that pdstep.sp already had. Where the runs without it converged, the shunt moved the trim range by 0.02 mV at most and the replica at ss by 0.004 Ω. Two measures of the decks read the wrong edge after the `uic` start and were moved past the first nanosecond: zcal.sp's clk_to_q_ps (about −1364 ps at the ss cases) and ffemux.sp's clock_delay_ps (−135.6 ps at ss_cold).
+The first operating point of zcal.sp failed at tt, ff and ss_cold, and that of the replica deck (since replaced by benches/replica.py) at ss_cold, because gmin and source stepping fail on nodes between two off fins. zcal.sp then printed a trim step of 1000 mV and no rext at code 7 after 2.5 to 5.5 CPU minutes. Both decks now carry `.options klu rshunt=1e10`, the shunt that pdstep.sp already had. Where the runs without it converged, the shunt moved the trim range by 0.02 mV at most and the replica at ss by 0.004 Ω. Two measures of the decks read the wrong edge after the `uic` start: zcal.sp's clk_to_q_ps (about −1364 ps at the ss cases), which now pairs the clock edge and the output edge of one decision, and ffemux.sp's clock_delay_ps (−135.6 ps at ss_cold).
 
 ## Observations
 

@@ -8,7 +8,7 @@ With junction areas on every device, the lane edges at ss came 72.6 ps to 93.1 p
 
 pre3 had the worse path. It takes m0 on the same c90 phase, so it needed two latch delays between the lane edge and c90 falling, and m0 crossed at best 1.9 ps before that edge. The pre stream carried 14 errors in 100 bits, which a single pre slice does not show at the pad.
 
-These figures come from the deck of benches/lane.py at ss (and at tt for comparison) rerun with the internal nodes written, and from a shorter deck of the serialiser, ffemux and sixteen tap selectors driven by the lane's own sources. The shorter deck gave the same timing as the lane to 0.1 ps at about a third of its cost. Neither diagnostic deck is committed. The retiming bench with the serialiser's own timing (design review L4) is still to be built. All are from the schematic.
+These figures come from the deck of benches/lane.py at ss (and at tt for comparison) rerun with the internal nodes written, and from a shorter deck of the serialiser, ffemux and sixteen tap selectors driven by the lane's own sources. The shorter deck gave the same timing as the lane to 0.1 ps at about a third of its cost. Neither diagnostic deck is committed. The retiming bench with the serialiser's own timing (design review L4) came later and is described at the end. All are from the schematic.
 
 ## Fix
 
@@ -56,4 +56,18 @@ The serialiser bench (benches/ser16to4.sp, schematic) before and after the slvt 
 | tt | 0 | 51 ps to 62 ps | 33 ps to 41 ps | 91.1 uW, 99.5 uW |
 | ff | 0 | 40 ps to 48 ps | 28 ps to 34 ps | 108.2 uW, 118.8 uW |
 
-The start-up bench still starts clk_ser on the 9th ck0 edge at tt, ss and ff, after 1520 ps, 1545 ps and 1505 ps. The ffemux bench gives no error on main, pre and post at any of the three corners. It drives ideal lanes, so its figures do not move, and its pre3 setup and hold are still taken against m0.
+The start-up bench still starts clk_ser on the 9th ck0 edge at tt, ss and ff, after 1520 ps, 1545 ps and 1505 ps. The ffemux bench then drove ideal lanes and took pre3's setup and hold against m0, so its figures did not move. It now runs behind the serialiser (below).
+
+## Retiming bench with the serialiser's timing
+
+benches/ffemux.sp places ser16to4, with its reset synchroniser and dividers, in front of ffemux, connected as in thrisk_tx. The clocks, rst_n and ser_d are driven as in the lane bench (100 ohm clock sources with 15 ps edges, rst_n released at 130 ps through 1 kohm, ser_d through 500 ohm with 20 ps edges), and eight PRBS7 words are launched 100 ps after the expected clk_ser edge. The streams are read in the middle of each slot. Bit 0 is placed at the pipeline latency that the lane predicts (15.2 UI after the first clk_ser edge) instead of at the lag with the fewest errors, so a stream shifted by a bit fails. main is compared with x[n], pre with x[n+1] and post with x[n−1] in the same slot, and each retiming latch's setup and hold are taken at its own input against its closing edge, pre3 at lane0.
+
+The runs were `python3 -m benches.deck benches/ffemux.sp --corner CORNER` (the deck that `make bench B=ffemux` runs), on the schematic, with 126 bits compared at each corner.
+
+| Corner | Lane edges after ck0_local | Worst setup | Worst hold | pre3 setup, hold | Errors (main, pre, post) | Latency | Single bits at main | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 34.8 ps to 44.7 ps | 55.4 ps (pre1) | 62.8 ps (post0) | 78.1 ps, 72.9 ps | 0, 0, 0 | 15.25 UI | 39.3 ps to 40.4 ps | 202 s |
+| ss | 45.2 ps to 60.1 ps | 46.3 ps (pre1) | 71.4 ps (post2) | 64.5 ps, 81.7 ps | 0, 0, 0 | 15.07 UI | 35.3 ps to 42.9 ps | 169 s |
+| ff | 28.7 ps to 36.1 ps | 61.0 ps (pre1) | 57.4 ps (post0) | 86.0 ps, 67.4 ps | 0, 0, 0 | 15.33 UI | 39.3 ps to 40.7 ps | 211 s |
+
+The first lane's review expected 34 ps of setup at pre3 at ss. That figure belongs to pre3 fed from m0, with the lanes 52 ps to 66 ps after ck0_local behind the rvt divider and mux2. With lane0 at its input and the slvt cells, pre3 keeps 64.5 ps at ss. The least setup at every corner is at the slot 1 latches (main1, pre1, post1), whose inputs come from bank a slaves that open on the same c270 rise on which these latches open, so their setup is the 80 ps of c270 high less the slave's delay. The least hold is at the slot 0 and slot 2 latches, and it is least at ff, where the banks are fastest. The spread of single bits at ss comes from the mux4 output, as in the crossed-corner runs.
