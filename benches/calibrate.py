@@ -26,6 +26,9 @@ TAIL_WORDS = 2
 # share of the window that the idle words may move between the last word's power and the operating point
 IDLE_TOLERANCE = 0.02
 WINDOW_STEP = "10p"
+# a comparator decision with the pre-drivers on slvt stopped on a time step too small at rext at ff
+# with the 10 ps limit, which a finer limit gets through
+WINDOW_RETRY_STEP = "3p"
 
 
 class CalibrationError(RuntimeError):
@@ -234,7 +237,12 @@ def window_energy(header, netlist, folder, trim, pu_code, pd_code):
     ])
     # the default solver, because klu stopped on a time step too small at a clock edge with a 10 ps step
     text = block_text(header, netlist, "\n".join(lines), control, solver=None)
-    found = spice.measures(spice.run(text, folder, "window"))
+    try:
+        log = spice.run(text, folder, "window")
+    except spice.SpiceError:
+        finer = text.replace(f" 0 {WINDOW_STEP}\n", f" 0 {WINDOW_RETRY_STEP}\n")
+        log = spice.run(finer, folder, "window_fine")
+    found = spice.measures(log)
     for name in ("p_idle_w", "e_busy_j", "p_on_w", "e_tail_j", "p_last_w"):
         if name not in found:
             raise CalibrationError(f"the window run printed no {name}")

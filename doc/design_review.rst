@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, and reviewed again later aga
      - A 4-bit code with 2.7% steps and a 25% transistor share cannot span the pull-up leg from ff 0 C to ss 100 C.
      - high
      - The switch is about 10% of each branch at typical, a step is 3.4% of the leg, and typical sits near code 7 (see L1).
-     - The lane bench prints the logic's codes and its own search's at each corner (pull-up 7, 14 and 1, pull-down 7, 12 and 3 from the logic at tt, ss and ff). The cocotb ramp case fails if a code reaches a rail, and passes at every corner. The ss pull-up dithers one step from its top rail, which the code-range repair (L1) addresses. Pending: the zout bench.
+     - The lane bench prints the logic's codes and its own search's at each corner (pull-up 7, 14 and 1, pull-down 7, 12 and 3 from the logic at tt, ss and ff). The cocotb ramp case fails if a code reaches a rail, and passes at every corner. The zout bench prints both dither pairs of every seed at each corner and temperature end: with 10 mV mismatch a seed's pull-up pair reaches 13 and 14 at ss 100 C and a pull-down pair 1 and 2 at ff, and no code is held at a rail.
    * - R5
      - One code bus for both legs left pd_code without effect.
      - medium
@@ -41,12 +41,12 @@ The plan was reviewed before any circuit was drawn, and reviewed again later aga
      - An offset trim through the comparator's internal currents drifts by half between 0 and 100 C.
      - high
      - trimdac moves the comparator's reference by 2.5 mV steps of a resistor ladder.
-     - The model bench's ramp case runs the loop with the comparator's threshold characterised at 0 and 100 C and the trim held from bring-up at 0 C. Pending: the zout bench, which trims at one temperature end and measures at the other.
+     - The model bench's ramp case runs the loop with the comparator's threshold characterised at 0 and 100 C and the trim held from bring-up at 0 C. The zout bench trims the comparator at one temperature end and measures the legs at the other, for 16 seeds.
    * - R7
      - The pull-down is matched to a dithering pull-up replica and can sit two steps from 50 ohm.
      - medium
      - The impedance budget carries a pull-down column of 12.8%.
-     - The cocotb ramp case takes the worse dither code of each leg (ramp_z_error_pct at every corner), and its tracking check accepts a pull-down within a step of the target of either pull-up code of its pair. Pending: the zout rows.
+     - The cocotb ramp case takes the worse dither code of each leg (ramp_z_error_pct at every corner), and its tracking check accepts a pull-down within a step of the target of either pull-up code of its pair. The zout rows take each leg at the worse code of its dither pairs, the pull-down's pair found at each code of the pull-up's.
    * - R8
      - A tap search with no zero-error threshold (closed eye, swapped pads) still ended in link_ready.
      - medium
@@ -131,17 +131,17 @@ The plan was reviewed before any circuit was drawn, and reviewed again later aga
      - A 3.5% step reaches a pull-down sum of 15.1 to 15.4% at ff 100 C once the supply-step term is added.
      - high
      - The supply-step term belongs to the supply row, and a step of about 3.4% keeps a static pull-down sum of 13.1%.
-     - The supply row in cocotb (supply_recovery_us). Pending: the zout pull-down rows at both ff temperature ends (impedance bench).
+     - The supply row in cocotb (supply_recovery_us), and the zout rows at both ff temperature ends, where the pull-down sets the highest leg.
    * - P3
      - Trains of decisions for every trim of the zout bench would cost about 2,000 CPU minutes.
      - high
      - The simulation is noise-free, so a bench takes one settled decision a trim step from a DC start, and the memory is characterised once a corner.
-     - The CI time of every landing. Pending: the zout bench.
+     - The CI time of every landing. The zout bench takes one decision a step from a DC start and the codes from DC operating points, and costs 11 to 13 CPU minutes a temperature end in CI.
    * - P4
      - A half step at the end of the trim needs a 1.25 mV level that the ladder does not have.
      - medium
      - No half step. The one-sided residue (up to 2.5 mV, 1.4% of the leg) is in the budget.
-     - Pending: the zout rows.
+     - The zout rows, whose trim keeps the one-sided residue, and the code_margin row, which counts a full step of it.
    * - P5
      - The comparator schedule and the junction areas change what the logic and the model are built on, but were planned after them.
      - medium

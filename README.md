@@ -25,20 +25,22 @@ The lane, driver, model and logic figures below are those of `signoff run signof
 |---|---|---|---|---|---|
 | Bit errors in 127 compared bits | 0 | 0 | 0 | 0 | lane |
 | PRBS order carried | 7 | 7 | 7 | 7 | lane |
-| Far-end eye height, no added noise | ≥ 30 mV at ss | 120.3 mV | 63.4 mV | 131.0 mV | lane |
-| Far-end eye width | ≥ 0.5 UI at ss | 0.825 UI | 0.55 UI | 0.825 UI | lane |
-| Model eye of the same 127 bits, and agreement | ≤ 20% | 114.2 mV, 5.1% | 103.0 mV, 62.4% (not met) | 121.6 mV, 7.2% | lane |
-| Latency, measured and predicted by the pipeline | within 1 UI | 59.09, 59.11 UI | 59.10, 59.41 UI | 58.99, 58.96 UI | lane |
-| Energy per bit, trained taps, clock buffers and comparator | ≤ 0.5 pJ/bit at tt | 0.289 pJ/bit | 0.251 pJ/bit | 0.325 pJ/bit | lane |
-| Trim, pull-up and pull-down code found by the logic | | 32, 7, 7 | 32, 14, 12 | 32, 1, 3 | lane (cocotb on the model) |
+| Far-end eye height, no added noise | ≥ 30 mV at ss | 109.4 mV | 61.2 mV | 116.6 mV | lane |
+| Far-end eye width | ≥ 0.5 UI at ss | 0.775 UI | 0.55 UI | 0.775 UI | lane |
+| Model eye of the same 127 bits, and agreement | ≤ 20% | 109.5 mV, 0.1% | 100.7 mV, 64.6% (not met) | 114.2 mV, 2.1% | lane |
+| Latency, measured and predicted by the pipeline | within 1 UI | 58.94, 59.11 UI | 59.05, 59.41 UI | 58.86, 58.96 UI | lane |
+| Energy per bit, trained taps, clock buffers and comparator | ≤ 0.5 pJ/bit at tt | 0.316 pJ/bit | 0.285 pJ/bit | see below | lane |
+| Trim, pull-up and pull-down code found by the logic | | 32, 7, 7 | 32, 14, 12 | 32, 2, 2 | lane (cocotb on the model) |
 | Taps found by the logic (pre, post slices) | | 1, 4 | 1, 4 | 1, 4 | lane (cocotb on the model) |
-| Trim and codes of the bench's own search, taps from the transistor pulse | | 32, 6, 6; 1, 4 | 32, 13, 12; 1, 4 | 32, 1, 1; 2, 4 | lane (transistors) |
-| Swing, FFE off, bench load, the logic's codes | ≥ 0.36 Vppd at ss | | 0.662 Vppd | | swing |
+| Trim and codes of the bench's own search, taps from the transistor pulse | | 32, 7, 6; 1, 4 | 32, 12, 11; 2, 4 | 32, 2, 2; 2, 4 | lane (transistors) |
+| Swing, FFE off, bench load, the logic's codes | ≥ 0.36 Vppd at ss | | 0.668 Vppd | | swing |
 | FFE settings measured (post, pre) | 5, 3 | 5, 3 | 5, 3 | 5, 3 | ffe |
-| Worst FFE step against one sixteenth | ≤ 20% | 0.50% | 0.93% | 0.23% | ffe |
-| Statistical eye at 1e-12, 1 mV rms noise, 0.6 ps rms jitter | ≥ 15 mV, 0.25 UI at ss | 85.7 mV, 0.569 UI | 76.4 mV, 0.575 UI | 91.5 mV, 0.569 UI | model |
-| Reset to link_ready | < 100 µs | 42.3 µs | 44.6 µs | 44.3 µs | model (cocotb) |
-| Worst leg error through the 0 to 100 °C ramp in 200 µs | ≤ 15% | 6.5% | 4.2% | 5.0% | model (cocotb) |
+| Worst FFE step against one sixteenth | ≤ 20% | 0.18% | 0.35% | 0.11% | ffe |
+| Statistical eye at 1e-12, 1 mV rms noise, 0.6 ps rms jitter | ≥ 15 mV, 0.25 UI at ss | 80.8 mV, 0.563 UI | 74.3 mV, 0.569 UI | 84.6 mV, 0.556 UI | model |
+| Reset to link_ready | < 100 µs | 42.3 µs | 44.6 µs | 44.6 µs | model (cocotb) |
+| Worst leg error through the 0 to 100 °C ramp in 200 µs | ≤ 15% | 5.5% | 4.3% | 8.3% | model (cocotb) |
+| Leg impedance after calibration, 16 mismatch seeds at 10 mV, 0 and 100 °C | 42.5 to 57.5 Ω | 46.9 to 52.8 Ω | 47.8 to 52.9 Ω | 47.2 to 54.2 Ω | zout |
+| Unquantised codes from a rail; replica against the driver's leg | ≥ 1.5 steps; ≤ 1.4% | 6.09; 0.22% | 1.99; 0.34% | 1.93; 0.15% | replica |
 | Largest code step in one update during the ramp | ≤ 1 | 1 | 1 | 1 | model (cocotb) |
 | Recovery after a 5% supply step, down and up | ≤ 2 µs | 0 µs | 0 µs | 0 µs | model (cocotb) |
 | Channel loss at 12.5 GHz, network and ngspice ladder | 14 to 14.5 dB | 14.25, 14.25 dB | | | channel (passive) |
@@ -48,9 +50,9 @@ The lane, driver, model and logic figures below are those of `signoff run signof
 
 A recovery of 0 µs means that no leg left ±15% after the step (the worst was under 7%). The supply and ramp cases run the logic in cocotb on each corner's model with the die and supply moving, so the codes follow the plant from its own transistor characterisation at 0 and 100 °C and at 0.95, 1 and 1.05 times the supply.
 
-The energy at tt splits into the driver (0.163 pJ/bit), pre-drivers and tap selectors (0.080), retiming and muxes (0.011), clock buffers (0.005), serialiser with dividers and reset (0.003) and one zcal update window of 212.3 pJ over its 8,192 bits (0.026 pJ/bit), simulated on the zcal transistors with the logic's schedule and the calibrated trim. The logic's power is not included. With the mux and pre-driver wire loads doubled (ss, wireload 2) the lane carried 38 errors in 127 bits: the output of a tap selector misses an isolated bit after a run of equal bits there (doc/notes/ffemux_lane-setup.md). The routing rows are stretch rows and are recorded, not met. The far-end eye at tt is plotted in doc/eye_tt.png, the statistical eye's bathtub at ss in doc/bathtub_ss.png, and the channel's loss in doc/channel_loss.png.
+The energy at tt splits into the driver (0.170 pJ/bit), pre-drivers and tap selectors (0.101), retiming and muxes (0.011), clock buffers (0.005), serialiser with dividers and reset (0.003) and one zcal update window of 209.8 pJ over its 8,192 bits (0.026 pJ/bit), simulated on the zcal transistors with the logic's schedule and the calibrated trim. The logic's power is not included. The legs were re-centred (doc/notes/legs_code-range.md) and the pre-drivers scaled to them (doc/notes/driver_predrv-scaling.md), which costs about 0.03 pJ/bit and 11 mV of the tt eye against the first legs. With the mux and pre-driver wire loads doubled (ss, wireload 2) the lane carried 38 errors in 127 bits, while the impedance did not move; the routing section of doc/datasheet.rst gives both columns. The far-end eye at tt is plotted in doc/eye_tt.png, the statistical eye's bathtub at ss in doc/bathtub_ss.png, and the channel's loss in doc/channel_loss.png (those three plots were made before the legs were re-centred).
 
-The slow-corner eye is about half the typical eye, and the model reads it high (doc/notes/lane_ss-agreement.md). The rows of the specification that are not met yet, and the parts that are not built yet (the mismatch impedance bench, the OpenROAD flow, the circuit repairs of the first lane's review, the circuit and layout faults and the datasheet), are listed with their reasons in `signoff/pending`.
+The last .ci/run on a clean clone (of commit fc6387f) ended in SIGNOFF FAIL after 39.2 minutes, for two reasons that have been mended since and not yet run in CI again. At ff the lane's zcal window stopped on a time step too small at rext (the window now retries with a 3 ps limit, which gave 231.7 pJ at ff in a run of the window alone), so the ff lane printed its eye and errors (0 in 127) but no energy and exited with an error. The planted tap-selector fault closed the eye so far that the logic found no open eye and the model bench stopped without a figure, which signoff rightly counts as no catch. Every other row above was met in that run except agreement at ss. The slow-corner eye is about half the typical eye, and the model reads it high (doc/notes/lane_ss-agreement.md). The rows of the specification that are not met yet, and the parts that are not built yet, are listed with their reasons in `signoff/pending`.
 
 | Block bench (schematic) | tt | ss | ff |
 |---|---|---|---|

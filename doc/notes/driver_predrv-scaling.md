@@ -1,6 +1,6 @@
 # Pre-driver scaled to the re-centred legs
 
-The re-centred legs (see the note on the leg code range) have switches about 1.42 times as wide as before, while the pre-drivers kept their sizes. At ss the slow turn-on edges of the base gates (gp4 falling, gn4 rising) then took 22 ps from 20% to 80%, against 16.6 ps on the first legs, and the pad edge grew from 12.2 ps to 14.0 ps. The lane at ss still had no bit errors, but its far-end eye fell from 63.4 mV and 0.55 UI to 47.0 mV and 0.50 UI.
+The re-centred legs (see the note Leg code range) have switches about 1.42 times as wide as before, while the pre-drivers kept their sizes. At ss the slow turn-on edges of the base gates (gp4 falling, gn4 rising) then took 22 ps from 20% to 80%, against 16.6 ps on the first legs, and the pad edge grew from 12.2 ps to 14.0 ps. The lane at ss still had no bit errors, but its far-end eye fell from 63.4 mV and 0.55 UI to 47.0 mV and 0.50 UI.
 
 ## Cause
 
@@ -27,7 +27,7 @@ Every device that switches with d is now slvt, so the switches get their edges b
 
 The static device of each trim stack is wider than its partner on d, so the stack turns on nearly as fast as a single device of the d width while d sees only the narrow one. The load on d is 72 fins. The tap selector's output stage keeps its 10p/7n size, because 12p/8n cost 2.4 mV of eye at ss (below).
 
-The trial runs below are from the schematic. The pad edge is from benches/driver.sp at code 7 and ss. The lane eyes come from the deck of benches/lane.py at ss with the codes fixed at 32,14,12,1,4, rerun with internal nodes written (a diagnostic script, not committed). That script gave the same 63.4 mV as the lane bench for the first legs and 61.2 mV for the committed pre-driver. Its trial with slvt holding devices in the trim gates is listed, and the committed rvt holders gave the same eye in the lane bench.
+The trial runs below are from the schematic. The pad edge is from benches/driver.sp at code 7 and ss. The lane eyes come from the deck of benches/lane.py at ss with the codes fixed at 32,14,12,1,4, rerun with internal nodes written (a diagnostic script, not committed). That script gave the same 63.4 mV as the lane bench for the first legs. Its run of the committed sizes had slvt holding devices in the trim gates, and the lane bench with the committed rvt holders gave the same 61.2 mV.
 
 | Pre-driver | Tap selector output | Load on d | Pad edge at ss | Lane eye at ss |
 |---|---|---|---|---|
@@ -69,9 +69,11 @@ The lane bench was run with the codes and taps fixed (`python3 -m benches.lane -
 |---|---|---|---|---|---|
 | ss, before | 14, 12 | 0 | 47.0 mV | 0.50 UI | 0.267 pJ/bit |
 | ss, after | 14, 12 | 0 | 61.2 mV | 0.55 UI | 0.285 pJ/bit |
-| tt, after | 7, 7 | TT_ERRORS | TT_HEIGHT | TT_WIDTH | TT_ENERGY |
+| tt, after | 7, 7 | 0 | 109.4 mV | 0.775 UI | 0.316 pJ/bit |
 
-The pre-driver share of the lane's energy at ss rose from 0.078 pJ/bit to 0.092 pJ/bit.
+The pre-driver share of the lane's energy at ss rose from 0.078 pJ/bit to 0.092 pJ/bit. At tt the pre-drivers take 0.101 pJ/bit and the driver 0.170 pJ/bit of the 0.316 pJ/bit.
+
+The tt eye was 120.3 mV and 0.825 UI on the first legs (Lane edges against the bank a masters at ss, Lane results, not rerun here). The lane deck with its nodes written gave 107.5 mV and 0.75 UI at tt for the re-centred legs with the old pre-driver, so the loss at tt comes with the legs, and the new pre-driver recovers 1.9 mV of it.
 
 ## What limits the eye at ss
 
