@@ -52,7 +52,7 @@ A recovery of 0 µs means that no leg left ±15% after the step (the worst was u
 
 The energy at tt splits into the driver (0.170 pJ/bit), pre-drivers and tap selectors (0.101), retiming and muxes (0.011), clock buffers (0.005), serialiser with dividers and reset (0.003) and one zcal update window of 209.8 pJ over its 8,192 bits (0.026 pJ/bit), simulated on the zcal transistors with the logic's schedule and the calibrated trim. The logic's power is not included. The legs were re-centred (doc/notes/legs_code-range.md) and the pre-drivers scaled to them (doc/notes/driver_predrv-scaling.md), which costs about 0.03 pJ/bit and 11 mV of the tt eye against the first legs. With the mux and pre-driver wire loads doubled (ss, wireload 2) the lane carried 38 errors in 127 bits, while the impedance did not move; the routing section of doc/datasheet.rst gives both columns. The far-end eye at tt is plotted in doc/eye_tt.png, the statistical eye's bathtub at ss in doc/bathtub_ss.png, and the channel's loss in doc/channel_loss.png (those three plots were made before the legs were re-centred).
 
-The last .ci/run on a clean clone (of commit fc6387f) ended in SIGNOFF FAIL after 39.2 minutes, for two reasons that have been mended since and not yet run in CI again. At ff the lane's zcal window stopped on a time step too small at rext (the window now retries with a 3 ps limit, which gave 231.7 pJ at ff in a run of the window alone), so the ff lane printed its eye and errors (0 in 127) but no energy and exited with an error. The planted tap-selector fault closed the eye so far that the logic found no open eye and the model bench stopped without a figure, which signoff rightly counts as no catch. Every other row above was met in that run except agreement at ss. The slow-corner eye is about half the typical eye, and the model reads it high (doc/notes/lane_ss-agreement.md). The rows of the specification that are not met yet, and the parts that are not built yet, are listed with their reasons in `signoff/pending`.
+The last .ci/run on a clean clone (of commit fc6387f) ended in SIGNOFF FAIL after 39.2 minutes, for two reasons. At ff the lane's zcal window stopped on a time step too small at rext (the window now retries with a 3 ps limit, which gave 231.7 pJ at ff in a run of the window alone), so the ff lane printed its eye and errors (0 in 127) but no energy and exited with an error. The planted tap-selector fault closed the eye so far that the logic found no open eye and the model bench stopped without a figure, which signoff rightly counts as no catch; it is listed in `signoff/pending` with the milder slips tried, and the window retry has not been run in CI yet. Every other row above was met in that run except agreement at ss. The slow-corner eye is about half the typical eye, and the model reads it high (doc/notes/lane_ss-agreement.md). The rows of the specification that are not met yet, and the parts that are not built yet, are listed with their reasons in `signoff/pending`.
 
 | Block bench (schematic) | tt | ss | ff |
 |---|---|---|---|
