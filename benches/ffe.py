@@ -1,6 +1,6 @@
 import sys
 
-from . import driverbench
+from . import driverbench, spice
 
 POST_CHAIN = [(0, 0), (0, 1), (0, 2), (0, 3), (0, 4)]
 PRE_CHAIN = [(0, 0), (1, 0), (2, 0)]
@@ -58,4 +58,4 @@ def measure(header, netlist, folder, codes):
 
 
 if __name__ == "__main__":
-    sys.exit(driverbench.main("ffe", "FFE tap steps of the driver against a sixteenth of its swing", measure))
+    sys.exit(spice.with_cpu(driverbench.main("ffe", "FFE tap steps of the driver against a sixteenth of its swing", measure)))

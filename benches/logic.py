@@ -7,6 +7,8 @@ from pathlib import Path
 
 from tb import runner
 
+from . import spice
+
 ROOT = runner.ROOT
 MODEL = ROOT / "tests" / "cases" / "model_tt.json"
 SYNTHESIS = ("read_slang rtl/*.sv --top thrisk_digital; synth -top thrisk_digital; check -assert; "
@@ -95,4 +97,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spice.with_cpu(main()))

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import threading
 import tomllib
@@ -175,3 +176,16 @@ def measures(log):
     for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", log):
         found[name.lower()] = float(value)
     return found
+
+
+def cpu_seconds():
+    """CPU seconds of this process and of every child that it has waited for (ngspice, Icarus, Yosys)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def with_cpu(status):
+    """Print the bench's CPU seconds, pass or fail, and hand back its exit status."""
+    print(f"bench_cpu_s = {cpu_seconds():.1f}")
+    return status

@@ -1,6 +1,6 @@
 import sys
 
-from . import driverbench
+from . import driverbench, spice
 
 FFE_OFF = [(0, 0)]
 
@@ -19,4 +19,4 @@ def measure(header, netlist, folder, codes):
 
 
 if __name__ == "__main__":
-    sys.exit(driverbench.main("swing", "differential swing of the driver, FFE off, into the bench load", measure))
+    sys.exit(spice.with_cpu(driverbench.main("swing", "differential swing of the driver, FFE off, into the bench load", measure)))

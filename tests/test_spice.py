@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import pytest
 
 from benches import spice
@@ -78,3 +81,17 @@ def test_cells_of_fails_on_a_cell_that_is_not_defined():
         spice.cells_of(NETLIST, ["nand"])
     with pytest.raises(spice.SpiceError, match="no subcircuit inv"):
         spice.cells_of(NETLIST.replace(".subckt inv", ".subckt nor"), ["buf"])
+
+
+def test_cpu_seconds_count_a_finished_child():
+    before = spice.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass"], check=True)
+    spent = spice.cpu_seconds() - before
+    assert 0.35 < spent < 2.0
+
+
+@pytest.mark.parametrize("status", [0, 1])
+def test_with_cpu_prints_and_keeps_the_status(capsys, status):
+    assert spice.with_cpu(status) == status
+    found = spice.measures(capsys.readouterr().out)
+    assert set(found) == {"bench_cpu_s"} and found["bench_cpu_s"] > 0

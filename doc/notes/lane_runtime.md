@@ -26,3 +26,11 @@ The whole lane at ss then took 850 CPU s (`python3 -m benches.lane --corner ss`,
 ## Solver options
 
 With the limited sine and the 5 ps limit the lane takes a time point about every 4.7 ps, close to the limit, and each point costs the evaluation of every device three or four times. On the same 4 ns deck at tt, run side by side with the 5 ps deck as it stands (171 s, 860 points, on a shared machine), `abstol=1e-10` took 174 s and 860 points, `abstol=1e-10 vntol=1e-5` 173 s and 860 points, and `reltol=2e-3` 166 s and 849 points. None is worth its loss of accuracy, so the lane keeps the default tolerances. What remains is the device count, 4,331 BSIM-CMG transistors, of which the sixteen slices hold about 2,660.
+
+## Where the transient's time goes
+
+ngspice's own accounting (`rusage all` after the run) was read on the first 3 ns of the tt lane deck of a `python3 -m benches.lane --corner tt` run, run by hand beside three other ngspice runs. It took 650 time points (8 rejected) and 2,840 Newton iterations, 4.4 a point. Of 210 s of analysis, 193 s went to loading the matrix (evaluating the devices), 7 s to factoring it and 2 s to solving it, over 11,677 equations (the same deck took 133 CPU s when fewer runs shared the machine). The cost is therefore the device count times the iterations, and the step is at its limit. Saving only the eleven written vectors (`.save`) changed nothing (135.9 s against 132.7 s for the same deck without it, run side by side).
+
+Identical slices cannot be collapsed into one instance with a multiplier. A subcircuit's m multiplies the resistors and capacitors inside it, but not the OSDI BSIM-CMG devices, which take m only on their own lines: an inverter subcircuit with m=4 into 4 fF gave a falling delay of 34.9 ps against 27.1 ps for one instance and 11.5 ps for four instances or for m=4 on each device line. A lane with grouped slices would need m on every device of the slice cells, so the sixteen slices stay.
+
+The whole lane bench at tt in that run took 1,203 CPU s (20 minutes, with the characterisation and training, under that load), with 0 errors in 127 bits, 106.4 mV, 0.775 UI and 0.317 pJ/bit, as in CI. The transient alone costs more than the 5 minutes aimed at for the whole bench. What remains is fewer devices, mainly in the static trim and select gating, which holds 70 of each slice's 166 devices (1,120 of the lane's 4,331).
