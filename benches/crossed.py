@@ -1,5 +1,4 @@
 import argparse
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -249,8 +248,7 @@ def main(argv=None):
         for done in pool.map(lambda job: run_one(*job, args.out), jobs):
             print(row(*done), flush=True)
             failed += not done[4].passed
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"{len(jobs)} runs, {failed} failed, {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} CPU minutes in ngspice")
+    print(f"{len(jobs)} runs, {failed} failed, {spice.child_cpu_seconds() / 60:.1f} CPU minutes in ngspice")
     return 1 if failed else 0
 
 

@@ -1,6 +1,5 @@
 import argparse
 import os
-import resource
 import sys
 import warnings
 from pathlib import Path
@@ -250,12 +249,11 @@ def main(bench, description, measure, argv=None):
             codes = trained_codes(header, netlist, folder, args.corner, changes)
         print(f"pu_code = {codes[0]}")
         print(f"pd_code = {codes[1]}")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        before = spice.child_cpu_seconds()
         measure(header, netlist, folder, codes)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        used = spice.child_cpu_seconds() - before
     except RuntimeError as error:
         print(f"{bench} failed: {error}", file=sys.stderr)
         return 1
-    used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"ngspice_cpu_s = {used:.1f}")
     return 0

@@ -1,7 +1,6 @@
 import argparse
 import json
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -493,8 +492,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "plant.json").write_text(json.dumps(data) + "\n")
     plant = Plant.from_dict(data)
-    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"characterisation_cpu_s = {spent.ru_utime + spent.ru_stime:.1f}")
+    print(f"characterisation_cpu_s = {spice.child_cpu_seconds():.1f}")
     print(summary(plant), flush=True)
     try:
         if args.check:
@@ -516,8 +514,7 @@ def main(argv=None):
     except (spice.SpiceError, PlantBenchError) as error:
         print(error, file=sys.stderr)
         return 1
-    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"total_cpu_s = {spent.ru_utime + spent.ru_stime:.1f}")
+    print(f"total_cpu_s = {spice.child_cpu_seconds():.1f}")
     print(f"written {folder / 'plant.json'}")
     return 0
 

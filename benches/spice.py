@@ -178,11 +178,16 @@ def measures(log):
     return found
 
 
-def cpu_seconds():
-    """CPU seconds of this process and of every child that it has waited for (ngspice, Icarus, Yosys)."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
+def child_cpu_seconds():
+    """CPU seconds of every child that this process has waited for (ngspice, Icarus, Yosys)."""
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return children.ru_utime + children.ru_stime
+
+
+def cpu_seconds():
+    """CPU seconds of this process and of its waited-for children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + child_cpu_seconds()
 
 
 def with_cpu(status):
