@@ -9,7 +9,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import calibrate, deckparts, plant, spice
+from . import calibrate, deckparts, offsets, plant, spice
 
 # two seeds at a time, each its own ngspice run of one thread and its own folder: in CI the last zout runs
 # are alone on the machine once the lanes have ended
@@ -48,6 +48,9 @@ LEGS = ("pu_txp", "pd_txp", "pu_txn", "pd_txn")
 ZCAL_PROBES = ("xzcal.xcmp.ntail", "xzcal.xcmp.ninp", "xzcal.xcmp.ninn", "xzcal.xcmp.nnl", "xzcal.xcmp.nnr",
                "xzcal.xcmp.npl", "xzcal.xcmp.npr", "xzcal.xrep1a.np4", "xzcal.xrep1b.np4", "xzcal.xrep1c.np4",
                "xzcal.xrep1d.np4", "xzcal.xrep2a.np4", "xzcal.xrep2e.nn4", "xzcal.xrep2f.nn4")
+# the zcal instances that the offset trim goes through, and the cells that they use
+TRIM_PATH = ("xinvsel0", "xinvsel1", "xref", "xtrim", "xsel0a", "xsel0b", "xsel1a", "xsel1b", "xcmp", "xpad")
+TRIM_CELLS = ("inv", "refdiv", "trimdac", "tgate", "strongarm", "pad")
 DRIVER_PROBES = ("xdrv.xs0.xsstp.np4", "xdrv.xs0.xsstp.nn4", "xdrv.xs7.xsstn.np4", "xdrv.xs15.xsstn.nn4")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -147,28 +150,182 @@ def walk_search(label, bus, rise_when_high, vdd):
     return lines
 
 
-def zcal_control(vdd, temp, trim_temp):
-    lines = [f"echo draw_{index} = $&@n.{path}[delvtrand]" for index, path in enumerate(ZCAL_PROBES)]
-    lines += [f"option temp={trim_temp}"] + trim_search(vdd)
+def start_at(label, bus, node, rise_below, vdd, starts):
+    if starts is None:
+        return predict(f"{label}_dc", bus, node, rise_below, vdd)
+    return [f"set start = {starts[label]}"]
+
+
+def zcal_control(vdd, temp, trim_temp, die, search_trim=False, starts=None):
+    lines = offsets.alters(die)
+    lines += [f"echo draw_{index} = $&@n.{path}[delvtrand]" for index, path in enumerate(ZCAL_PROBES)]
+    if search_trim:
+        lines += [f"option temp={trim_temp}"] + trim_search(vdd)
 
     # pull-up against rext, cmp_out 1 means too strong
     lines += [f"option temp={temp}", "alter vcal_sel1 dc = 0", f"alter vcal_sel0 dc = {vdd}"]
-    lines += predict("pu_dc", "pu", "rext", True, vdd) + walk_search("pu", "pu", False, vdd)
+    lines += start_at("pu", "pu", "rext", True, vdd, starts) + walk_search("pu", "pu", False, vdd)
     lines += ["set pu_low = $low", "set pu_high = $high"]
 
     # pull-down under the replica pull-up at each code of its pair, cmp_out 1 means too weak
     lines += [f"alter vcal_sel1 dc = {vdd}", "alter vcal_sel0 dc = 0"]
     for index, pu in enumerate(("pu_low", "pu_high")):
         lines += [f"set pucode = ${pu}"] + set_bus("pu", 4, "pucode", vdd)
-        lines += predict(f"pd{index}_dc", "pd", "xzcal.pdmid", False, vdd) + walk_search(f"pd{index}", "pd", True, vdd)
+        lines += start_at(f"pd{index}", "pd", "xzcal.pdmid", False, vdd, starts)
+        lines += walk_search(f"pd{index}", "pd", True, vdd)
     return ".control\n" + "\n".join(lines) + "\n.endc"
 
 
-def zcal_deck(header, netlist, vdd, temp, trim_temp):
-    sources = calibrate.sources(vdd, 0, calibrate.WALK_START, calibrate.WALK_START, 0, 1, CLOCK.format(vdd=vdd))
+def zcal_deck(header, netlist, vdd, temp, trim_temp, die, trim=None, starts=None):
+    """The zcal session of one seed with its trim path on the offsets of die.
+
+    A trim of None is searched in the session, and starts of None are predicted on the seed's own block.
+    """
+    sources = calibrate.sources(vdd, trim or 0, calibrate.WALK_START, calibrate.WALK_START, 0, 1, CLOCK.format(vdd=vdd))
     block = spice.absolute_includes(f".include {calibrate.BLOCK}", calibrate.BLOCK.parent)
-    return (f"* zout calibration\n{header}\n{netlist}\n{block}\n{sources}\n{STEPPING_OPTIONS}\n"
-            f"{zcal_control(vdd, temp, trim_temp)}\n")
+    control = zcal_control(vdd, temp, trim_temp, die, trim is None, starts)
+    return f"* zout calibration\n{header}\n{netlist}\n{block}\n{sources}\n{STEPPING_OPTIONS}\n{control}\n"
+
+
+def nominal_deck(header, netlist, vdd, temp):
+    """Walk starts predicted on the zcal block without mismatch at trim 32, the pull-downs at the pull-up start and one above."""
+    lines = [f"option temp={temp}", "alter vcal_sel1 dc = 0", f"alter vcal_sel0 dc = {vdd}"]
+    lines += predict("pu_dc", "pu", "rext", True, vdd) + ["echo pu_guess = $start", "set pu_low = $start",
+                                                          "let above = $start + 1", "set pu_high = $&above"]
+    lines += [f"alter vcal_sel1 dc = {vdd}", "alter vcal_sel0 dc = 0"]
+    for index, pu in enumerate(("pu_low", "pu_high")):
+        lines += [f"set pucode = ${pu}"] + set_bus("pu", 4, "pucode", vdd)
+        lines += predict(f"pd{index}_dc", "pd", "xzcal.pdmid", False, vdd) + [f"echo pd{index}_guess = $start"]
+    sources = calibrate.sources(vdd, 32, calibrate.WALK_START, calibrate.WALK_START, 0, 1, "0")
+    block = spice.absolute_includes(f".include {calibrate.BLOCK}", calibrate.BLOCK.parent)
+    return (f"* zout walk starts\n{header}\n{netlist}\n{block}\n{sources}\n{STEPPING_OPTIONS}\n"
+            ".control\n" + "\n".join(lines) + "\n.endc\n")
+
+
+def walk_starts(log):
+    """{walk: start code} from the nominal deck; a code outside the walk's range raises ZoutError."""
+    starts = {}
+    for label in ("pu", "pd0", "pd1"):
+        code = one(log, f"{label}_guess")
+        if code != int(code) or not 0 <= code <= CODE_TOP - 1:
+            raise ZoutError(f"the nominal block predicted {label} start {code:g}")
+        starts[label] = int(code)
+    return starts
+
+
+# the trim path on its own
+def trim_path():
+    """Lines of the zcal block that the trim goes through, and the capacitors of their nets, as the block has them."""
+    lines = offsets.statements(calibrate.BLOCK.read_text())
+    body = lines[1:-1]
+    kept = [line for line in body if line.split()[0].lower() in TRIM_PATH]
+    found = {line.split()[0].lower() for line in kept}
+    if found != set(TRIM_PATH):
+        raise ZoutError(f"the zcal block has no {sorted(set(TRIM_PATH) - found)}")
+    nets = {net.lower() for line in kept for net in line.split()[1:-1]}
+    kept += [line for line in body if line[0].lower() == "c" and line.split()[1].lower() in nets]
+    return kept
+
+
+def trim_devices(netlist):
+    """zcal-session paths of every transistor on the trim path and in the comparator's load."""
+    paths = []
+    for line in trim_path():
+        name = line.split()[0].lower()
+        if name.startswith("x"):
+            paths += offsets.transistors(netlist, offsets.cell_of(line), f"xzcal.{name}.")
+    return paths + offsets.transistors(netlist, "inv", "xload.")
+
+
+def draw_die(seed, paths):
+    return offsets.draw(seed, paths, VTH_SIGMA_V)
+
+
+def in_trim_deck(seed):
+    return lambda path: f"xtp{seed}." + path.removeprefix("xzcal.")
+
+
+def trim_deck(header, netlist, vdd, trim_temp, dies):
+    """The trim path of each seed in one deck, each on its own die, all deciding in the same transients.
+
+    Replicas 1 and 2 are left out, so rext and pdmid, which reach the comparator only through the
+    select gates that are off during the trim, are held near VS/2 by resistors of about a replica's size.
+    """
+    ports = " ".join(f"trim{bit}" for bit in reversed(range(6)))
+    wrapper = [f".subckt trimpath {ports} cmp_clk cal_sel1 cal_sel0 cmp_out rext pdmid vdd_drv vdd_cal vss"]
+    wrapper += trim_path() + ["xload cmp_out cmp_load vdd_cal vss inv", ".ends trimpath"]
+    lines = [f"vdrv vdd_drv 0 {vdd}", f"vcal vdd_cal 0 {vdd}", f"vclk clk_src 0 {CLOCK.format(vdd=vdd)}",
+             "vcal_sel1 cal_sel1_src 0 0", "vcal_sel0 cal_sel0_src 0 0"]
+    for seed in dies:
+        pins = [f"trim{bit}_{seed}" for bit in reversed(range(6))]
+        for pin in pins:
+            lines += [f"v{pin} {pin}_src 0 0", f"r{pin} {pin}_src {pin} 200"]
+        lines += [f"rclk_{seed} clk_src cmp_clk_{seed} 200", f"rcal_sel1_{seed} cal_sel1_src cal_sel1_{seed} 200",
+                  f"rcal_sel0_{seed} cal_sel0_src cal_sel0_{seed} 200",
+                  f"rext_{seed} rext_{seed} 0 {calibrate.REXT:g}", f"rrep1_{seed} vdd_drv rext_{seed} {calibrate.REXT:g}",
+                  f"rrep2u_{seed} vdd_drv pdmid_{seed} {calibrate.REXT:g}", f"rrep2d_{seed} pdmid_{seed} 0 {calibrate.REXT:g}",
+                  f"xtp{seed} {' '.join(pins)} cmp_clk_{seed} cal_sel1_{seed} cal_sel0_{seed} cmp_out_{seed} "
+                  f"rext_{seed} pdmid_{seed} vdd_drv vdd_cal 0 trimpath"]
+    control = [f"option temp={trim_temp}"]
+    for seed, die in dies.items():
+        control += offsets.alters(die, in_trim_deck(seed))
+        control += [f"echo tdraw_{seed}_{index} = $&{offsets.reference(in_trim_deck(seed)(path))}"
+                    for index, path in enumerate(ZCAL_PROBES) if path in die]
+        control.append(f"set trim_{seed} = 0")
+    control += shared_sar(list(dies), vdd)
+    cells = spice.cells_of(netlist, TRIM_CELLS)
+    return (f"* zout offset trim\n{header}\n{cells}\n" + "\n".join(wrapper) + "\n" + "\n".join(lines) +
+            f"\n{STEPPING_OPTIONS}\n.control\n" + "\n".join(control) + "\n.endc\n")
+
+
+def shared_decision(seeds, variable, vdd, only_zero=False):
+    """One transient for every comparator; each seed's decision is echoed as in decide(), $rise_<seed> set."""
+    lines = [DECISION]
+    for seed in seeds:
+        decision = [f"meas tran q_{seed} find v(cmp_out_{seed}) at={READ_NS}n",
+                    f"if q_{seed} > {vdd / 2}", f"set rise_{seed} = 1", "else", f"set rise_{seed} = 0", "end",
+                    f"echo trim_step_{seed} = ${variable}_{seed} $rise_{seed} $&q_{seed}"]
+        lines += ([f"if $trim_{seed} = 0"] + decision + ["end"]) if only_zero else decision
+    return lines + ["destroy all"]
+
+
+def shared_sar(seeds, vdd):
+    # successive approximation of every seed at once, q = 1 asks for a higher trim
+    lines = []
+    for bit in reversed(range(6)):
+        for seed in seeds:
+            lines += [f"let trial = $trim_{seed} + {1 << bit}", f"set trial_{seed} = $&trial",
+                      f"alter vtrim{bit}_{seed} dc = {vdd}"]
+        lines += shared_decision(seeds, "trial", vdd)
+        for seed in seeds:
+            lines += [f"if $rise_{seed} = 1", f"set trim_{seed} = $trial_{seed}", "else",
+                      f"alter vtrim{bit}_{seed} dc = 0", "end"]
+
+    # a seed left at code 0 decides there once more, to tell a rail from a trim of 0
+    lines.append("let zeros = 0")
+    for seed in seeds:
+        lines += [f"if $trim_{seed} = 0", "let zeros = zeros + 1", "end"]
+    lines += ["if zeros > 0"] + shared_decision(seeds, "trim", vdd, only_zero=True) + ["end"]
+    return lines
+
+
+def trims(log, dies, vdd):
+    """{seed: trim} from the shared deck's decisions; a seed with a missing, garbled or railed search raises ZoutError."""
+    labels = set(re.findall(r"(?m)^trim_step_(\w+) = ", log))
+    strays = labels - {str(seed) for seed in dies}
+    if strays:
+        raise ZoutError(f"the trim deck printed decisions of seeds {sorted(strays)} that it does not hold")
+    found = {}
+    for seed, die in dies.items():
+        printed = {path: one(log, f"tdraw_{seed}_{index}") for index, path in enumerate(ZCAL_PROBES) if path in die}
+        try:
+            offsets.check_readback({path: die[path] for path in printed}, printed, f"the trim deck at seed {seed}")
+        except offsets.OffsetError as error:
+            raise ZoutError(str(error)) from None
+        if not printed:
+            raise ZoutError(f"the trim deck printed no offsets of seed {seed}")
+        found[seed] = rerun_search(calibrate.sar, decisions(log, f"trim_step_{seed}", vdd), f"offset trim of seed {seed}")
+    return found
 
 
 def control_levels(pu, pd, data):
@@ -289,9 +446,10 @@ def rerun_search(search, trace, label, **options):
     return found
 
 
-def calibration(log, vdd):
-    """Trim, pull-up pair and pull-down pairs from the log of one seed's zcal session."""
-    trim = rerun_search(calibrate.sar, decisions(log, "trim_step", vdd), "offset trim")
+def calibration(log, vdd, trim=None):
+    """Trim, pull-up pair and pull-down pairs from the log of one seed's zcal session; a trim found elsewhere is given."""
+    if trim is None:
+        trim = rerun_search(calibrate.sar, decisions(log, "trim_step", vdd), "offset trim")
     pu = rerun_search(calibrate.walk, decisions(log, "pu_step", vdd), "pull-up code", start=int(one(log, "pu_start")))
     pd = []
     for index in range(2):
@@ -403,15 +561,25 @@ def cpu_seconds():
     return used.ru_utime + used.ru_stime
 
 
-def run_seed(header, netlist, folder, seed, vdd, temp, starts):
-    """Calibration and leg impedances of one seed; starts caches the slice's nodes by state across seeds."""
+def run_seed(header, netlist, folder, seed, vdd, temp, starts, die, trim=None, walks=None):
+    """Calibration and leg impedances of one seed on its die; starts caches the slice's nodes by state across seeds.
+
+    trim is the seed's trim from a trim deck and walks the starts of its code walks, or None to search
+    the trim and predict the starts in its own zcal session.
+    """
     folder = Path(folder) / f"seed{seed}"
     start = cpu_seconds()
     sampled = mismatch_header(header, seed)
-    log, retried = run_session(zcal_deck(sampled, netlist, vdd, temp, other_end(temp)), folder, "zcal")
+    deck = zcal_deck(sampled, netlist, vdd, temp, other_end(temp), die, trim, walks)
+    log, retried = run_session(deck, folder, "zcal")
     retries = int(retried)
     zcal_draws = draws(log, "draw", len(ZCAL_PROBES))
-    found = calibration(log, vdd)
+    printed = {path: value for path, value in zip(ZCAL_PROBES, zcal_draws) if path in die}
+    try:
+        offsets.check_readback({path: die[path] for path in printed}, printed, f"the zcal session of seed {seed}")
+    except offsets.OffsetError as error:
+        raise ZoutError(str(error)) from None
+    found = calibration(log, vdd, trim)
 
     # operating points of the whole driver converge only from a start near the answer, so each state
     # starts from the nodes of one mismatch-free slice into a sixteenth of the load at the same state
@@ -496,8 +664,21 @@ def report(results, sigma, temp, trim_temp, cpu_s):
 _starts = {}
 
 
-def seed_task(header, netlist, folder, seed, vdd, temp):
-    return run_seed(header, netlist, folder, seed, vdd, temp, _starts)
+def seed_task(header, netlist, folder, seed, vdd, temp, die, trim, walks):
+    return run_seed(header, netlist, folder, seed, vdd, temp, _starts, die, trim, walks)
+
+
+def nominal_task(header, netlist, folder, vdd, temp):
+    start = cpu_seconds()
+    log, _ = run_session(nominal_deck(header, netlist, vdd, temp), folder, "nominal")
+    return walk_starts(log), cpu_seconds() - start
+
+
+def trim_task(header, netlist, folder, vdd, trim_temp, dies):
+    """{seed: trim} of a group of seeds from one shared deck, and the deck's CPU seconds."""
+    start = cpu_seconds()
+    log, _ = run_session(trim_deck(header, netlist, vdd, trim_temp, dies), folder, "trim")
+    return trims(log, dies, vdd), cpu_seconds() - start
 
 
 def main(argv=None):
@@ -507,6 +688,8 @@ def main(argv=None):
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="run only the first N seeds")
     parser.add_argument("--out")
+    parser.add_argument("--whole-block", action="store_true",
+                        help="search each seed's trim and predict its walk starts in its own zcal session")
     args = parser.parse_args(argv)
     if not 1 <= args.seeds <= len(SEEDS):
         parser.error(f"--seeds takes 1 to {len(SEEDS)}")
@@ -526,8 +709,30 @@ def main(argv=None):
     start = cpu_seconds()
     results, failures = {}, []
     seeds = SEEDS[:args.seeds]
+    try:
+        paths = trim_devices(netlist)
+        dies = {seed: draw_die(seed, paths) for seed in seeds}
+    except (ZoutError, offsets.OffsetError, spice.SpiceError) as error:
+        print(f"zout failed: {error}", file=sys.stderr)
+        return 1
+    found_trims, walks, trim_cpu_s, nominal_cpu_s = dict.fromkeys(seeds), None, 0.0, 0.0
     with ProcessPoolExecutor(max_workers=min(WORKERS, len(seeds))) as pool:
-        futures = [pool.submit(seed_task, header, netlist, folder, seed, vdd, temp) for seed in seeds]
+        if not args.whole_block:
+            groups = [seeds[index::WORKERS] for index in range(min(WORKERS, len(seeds)))]
+            futures = [pool.submit(trim_task, header, netlist, folder / f"trim{index}", vdd, trim_temp,
+                                   {seed: dies[seed] for seed in group}) for index, group in enumerate(groups)]
+            nominal = pool.submit(nominal_task, header, netlist, folder / "nominal", vdd, temp)
+            try:
+                for future in futures:
+                    group_trims, group_cpu_s = future.result()
+                    found_trims.update(group_trims)
+                    trim_cpu_s += group_cpu_s
+                walks, nominal_cpu_s = nominal.result()
+            except (spice.SpiceError, ZoutError) as error:
+                print(f"zout failed before the seed sessions: {error}", file=sys.stderr)
+                return 1
+        futures = [pool.submit(seed_task, header, netlist, folder, seed, vdd, temp, dies[seed], found_trims[seed], walks)
+                   for seed in seeds]
         for seed, future in zip(seeds, futures):
             try:
                 results[seed] = future.result()
@@ -549,6 +754,8 @@ def main(argv=None):
         print(f"zout failed: {error}", file=sys.stderr)
         return 1
     report(results, sigma, temp, trim_temp, cpu_s)
+    print(f"trim_deck_cpu_s = {trim_cpu_s:.1f}")
+    print(f"nominal_deck_cpu_s = {nominal_cpu_s:.1f}")
     return 0
 
 
