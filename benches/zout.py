@@ -51,6 +51,9 @@ ZCAL_PROBES = ("xzcal.xcmp.ntail", "xzcal.xcmp.ninp", "xzcal.xcmp.ninn", "xzcal.
 # the zcal instances that the offset trim goes through, and the cells that they use
 TRIM_PATH = ("xinvsel0", "xinvsel1", "xref", "xtrim", "xsel0a", "xsel0b", "xsel1a", "xsel1b", "xcmp", "xpad")
 TRIM_CELLS = ("inv", "refdiv", "trimdac", "tgate", "strongarm", "pad")
+# seeds a trim deck holds; eight in one deck cost half as much again a decision as eight decks, and
+# source stepping failed on one such group at ss 100 C
+TRIM_SEEDS = 1
 DRIVER_PROBES = ("xdrv.xs0.xsstp.np4", "xdrv.xs0.xsstp.nn4", "xdrv.xs7.xsstn.np4", "xdrv.xs15.xsstn.nn4")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -718,10 +721,10 @@ def main(argv=None):
     found_trims, walks, trim_cpu_s, nominal_cpu_s = dict.fromkeys(seeds), None, 0.0, 0.0
     with ProcessPoolExecutor(max_workers=min(WORKERS, len(seeds))) as pool:
         if not args.whole_block:
-            groups = [seeds[index::WORKERS] for index in range(min(WORKERS, len(seeds)))]
-            futures = [pool.submit(trim_task, header, netlist, folder / f"trim{index}", vdd, trim_temp,
-                                   {seed: dies[seed] for seed in group}) for index, group in enumerate(groups)]
             nominal = pool.submit(nominal_task, header, netlist, folder / "nominal", vdd, temp)
+            groups = [seeds[index:index + TRIM_SEEDS] for index in range(0, len(seeds), TRIM_SEEDS)]
+            futures = [pool.submit(trim_task, header, netlist, folder / f"trim{group[0]}", vdd, trim_temp,
+                                   {seed: dies[seed] for seed in group}) for group in groups]
             try:
                 for future in futures:
                     group_trims, group_cpu_s = future.result()

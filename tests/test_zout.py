@@ -1,7 +1,9 @@
+import re
+
 import numpy as np
 import pytest
 
-from benches import calibrate, spice
+from benches import calibrate, offsets, spice
 from benches import zout
 from benches.zout import ZoutError
 
@@ -290,3 +292,151 @@ def test_run_session_has_no_fallback_for_the_driver(monkeypatch, tmp_path):
     with pytest.raises(ZoutError, match="exit code 1"):
         zout.run_session(f"* deck\n{zout.OPTIONS}\n", tmp_path, "driver0")
     assert calls == ["driver0"]
+
+
+# offsets drawn in Python
+CELLS = """.subckt pair a b vss
+Nleft a b vss vss nmos_rvt nfin=2 delvtrand={agauss(0, vthsigma, 1)} $ left
+Nright b a vss vss nmos_rvt nfin=2
++ delvtrand={agauss(0, vthsigma, 1)}
+.ends pair
+.subckt top a b vss
+* two pairs
+xone a b vss pair
+xtwo b a vss pair
+Cab a b 1f
+.ends top
+"""
+
+
+def test_transistors_walk_the_hierarchy_in_order():
+    assert offsets.transistors(CELLS, "top", "xblock.") == [
+        "xblock.xone.nleft", "xblock.xone.nright", "xblock.xtwo.nleft", "xblock.xtwo.nright"]
+    with pytest.raises(offsets.OffsetError, match="no subcircuit"):
+        offsets.transistors(CELLS.replace(".subckt pair", ".subckt other"), "top")
+
+
+def test_draws_repeat_for_a_seed_and_differ_between_seeds():
+    paths = [f"x.n{index}" for index in range(400)]
+    first = offsets.draw(101, paths, 0.01)
+    assert offsets.draw(101, paths, 0.01) == first
+    second = offsets.draw(102, paths, 0.01)
+    assert all(first[path] != second[path] for path in paths)
+    assert np.std(list(first.values())) == pytest.approx(0.01, rel=0.15)
+    assert np.std(list(offsets.draw(101, paths, 0.02).values())) == pytest.approx(0.02, rel=0.15)
+    with pytest.raises(offsets.OffsetError, match="twice"):
+        offsets.draw(101, paths + paths[:1], 0.01)
+
+
+def test_alter_lines_name_the_flattened_device():
+    assert offsets.reference("xzcal.xcmp.ninp") == "@n.xzcal.xcmp.ninp[delvtrand]"
+    assert offsets.alters({"xzcal.xcmp.ninp": -0.0125}, lambda path: path.replace("xzcal", "xtp7")) == [
+        "alter @n.xtp7.xcmp.ninp[delvtrand] = -0.0125"]
+    with pytest.raises(offsets.OffsetError):
+        offsets.reference("nalone")
+
+
+def test_readback_must_hold_the_drawn_values():
+    drawn = {"a.n1": 0.0123456789, "a.n2": -0.004}
+    offsets.check_readback(drawn, {"a.n1": 0.0123457, "a.n2": -0.004}, "deck")
+    with pytest.raises(offsets.OffsetError, match="not the drawn"):
+        offsets.check_readback(drawn, {"a.n1": 0.0124, "a.n2": -0.004}, "deck")
+    with pytest.raises(offsets.OffsetError, match="not the drawn"):
+        offsets.check_readback(drawn, {"a.n1": -0.0123456789, "a.n2": -0.004}, "deck")
+    with pytest.raises(offsets.OffsetError, match="printed no"):
+        offsets.check_readback(drawn, {"a.n1": 0.0123456789}, "deck")
+
+
+# the trim deck
+def test_trim_path_is_the_comparator_path_of_the_block():
+    names = [line.split()[0].lower() for line in zout.trim_path()]
+    assert {"xcmp", "xtrim", "xref", "xsel0a", "xsel1a", "xsel0b", "xsel1b"} <= set(names)
+    assert not any(name.startswith(("xrep", "xpre")) for name in names)
+    assert "ccmpin" in names and "crepenb" not in names
+
+
+def altered(deck):
+    return {name: float(value) for name, value in re.findall(r"(?m)^alter @n\.(\S+)\[delvtrand\] = (\S+)$", deck)}
+
+
+def test_each_seed_gives_its_die_to_both_decks():
+    netlist = spice.cell_netlist()
+    paths = zout.trim_devices(netlist)
+    assert len(paths) > 250 and set(zout.ZCAL_PROBES[:7]) <= set(paths) and "xload.nn" in paths
+    dies = {seed: zout.draw_die(seed, paths) for seed in (101, 102)}
+    header = spice.header(spice.corner("tt", temp=0))
+    trim_side = altered(zout.trim_deck(header, netlist, VDD, 100.0, dies))
+    for seed, die in dies.items():
+        zcal_side = altered(zout.zcal_deck(header, netlist, VDD, 0.0, 100.0, die, trim=30))
+        assert zcal_side == pytest.approx(die, abs=1e-12)
+        mapped = {path: trim_side[zout.in_trim_deck(seed)(path)] for path in die}
+        assert mapped == pytest.approx(die, abs=1e-12)
+    assert dies[101] != dies[102]
+    assert len(trim_side) == 2 * len(paths)
+
+
+def test_the_zcal_session_skips_the_trim_only_when_given_one():
+    netlist = spice.cell_netlist()
+    die = zout.draw_die(101, zout.trim_devices(netlist))
+    header = spice.header(spice.corner("tt", temp=0))
+    given = zout.zcal_deck(header, netlist, VDD, 0.0, 100.0, die, trim=0, starts={"pu": 9, "pd0": 8, "pd1": 9})
+    assert "trim_step" not in given and "pu_dc" not in given and "set start = 9" in given
+    searched = zout.zcal_deck(header, netlist, VDD, 0.0, 100.0, die)
+    assert "trim_step" in searched and "pu_dc" in searched
+
+
+def trim_log(flips, draws_of=None):
+    lines = []
+    for seed, flip in flips.items():
+        for index, value in enumerate((draws_of or {}).get(seed, [])):
+            lines.append(f"tdraw_{seed}_{index} = {value}")
+    traces = {seed: trace_of(calibrate.sar, threshold(flip)) for seed, flip in flips.items()}
+    # the shared deck prints its seeds' decisions step by step, interleaved
+    for step in range(max(len(trace) for trace in traces.values())):
+        for seed, trace in traces.items():
+            if step < len(trace):
+                lines += decision_lines(f"trim_step_{seed}", [trace[step]])
+    return "\n".join(lines) + "\n"
+
+
+def dies_for(seeds):
+    probes = zout.ZCAL_PROBES[:7]
+    return {seed: zout.draw_die(seed, list(probes) + ["xzcal.xtrim.xinv0.np"]) for seed in seeds}
+
+
+@pytest.mark.parametrize("order", [(101, 102), (102, 101)])
+def test_trims_read_each_seed_of_the_shared_deck(order):
+    dies = {seed: dies_for(order)[seed] for seed in order}
+    flips = {101: 27, 102: 1}
+    log = trim_log({seed: flips[seed] for seed in order}, {seed: list(dies[seed].values())[:7] for seed in order})
+    assert zout.trims(log, dies, VDD) == {101: 26, 102: 0}
+
+
+def test_trims_fail_on_a_garbled_missing_or_foreign_line():
+    dies = dies_for((101, 102))
+    draws_of = {seed: list(die.values())[:7] for seed, die in dies.items()}
+    log = trim_log({101: 27, 102: 40}, draws_of)
+    assert zout.trims(log, dies, VDD) == {101: 26, 102: 39}
+    with pytest.raises(ZoutError, match="garbled"):
+        zout.trims(log.replace("trim_step_102 = 32 1", "trim_step_102 = 32 l", 1), dies, VDD)
+    with pytest.raises(ZoutError, match="seed 102"):
+        zout.trims("\n".join(line for line in log.split("\n") if not line.startswith("trim_step_102 = 36")), dies, VDD)
+    with pytest.raises(ZoutError, match="does not hold"):
+        zout.trims(log + "trim_step_103 = 32 1 0.7\n", dies, VDD)
+    with pytest.raises(ZoutError, match="not the drawn"):
+        zout.trims(log.replace(f"tdraw_101_1 = {draws_of[101][1]}", f"tdraw_101_1 = {draws_of[101][1] + 0.01}"), dies, VDD)
+    with pytest.raises(ZoutError, match="tdraw_102_0"):
+        zout.trims(log.replace("tdraw_102_0", "other"), dies, VDD)
+    with pytest.raises(ZoutError, match="not at a rail"):
+        zout.trims(log.replace("trim_step_101 = 32 0 1.2e-06", "trim_step_101 = 32 0 0.35"), dies, VDD)
+    with pytest.raises(ZoutError, match="railed"):
+        zout.trims(trim_log({101: 64, 102: 40}, draws_of), dies, VDD)
+
+
+def test_walk_starts_need_every_walk_inside_the_range():
+    log = "pu_guess = 12\npd0_guess = 11\npd1_guess = 12\n"
+    assert zout.walk_starts(log) == {"pu": 12, "pd0": 11, "pd1": 12}
+    with pytest.raises(ZoutError, match="pd1_guess"):
+        zout.walk_starts(log.replace("pd1_guess = 12\n", ""))
+    with pytest.raises(ZoutError, match="predicted"):
+        zout.walk_starts(log.replace("pu_guess = 12", "pu_guess = 15"))
