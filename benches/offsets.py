@@ -1,7 +1,5 @@
 """Threshold offsets of a die drawn once per seed in Python and written into every deck of that die."""
 
-import re
-
 import numpy as np
 
 from . import spice
@@ -77,12 +75,3 @@ def check_readback(expected, printed, where):
         if not abs(printed[path] - value) <= 1e-8 + 1e-5 * abs(value):
             raise OffsetError(f"{where} holds {printed[path]:.6g} V at {path}, not the drawn {value:.6g} V")
 
-
-_NAME = re.compile(r"^[a-z][\w.]*$")
-
-
-def valid(paths):
-    bad = [path for path in paths if not _NAME.match(path)]
-    if bad:
-        raise OffsetError(f"paths that ngspice cannot alter: {bad[:3]}")
-    return paths
