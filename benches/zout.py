@@ -184,7 +184,7 @@ def zcal_deck(header, netlist, vdd, temp, trim_temp, die, trim=None, starts=None
 
     A trim of None is searched in the session, and starts of None are predicted on the seed's own block.
     """
-    sources = calibrate.sources(vdd, trim or 0, calibrate.WALK_START, calibrate.WALK_START, 0, 1, CLOCK.format(vdd=vdd))
+    sources = calibrate.sources(vdd, 0 if trim is None else trim, calibrate.WALK_START, calibrate.WALK_START, 0, 1, CLOCK.format(vdd=vdd))
     block = spice.absolute_includes(f".include {calibrate.BLOCK}", calibrate.BLOCK.parent)
     control = zcal_control(vdd, temp, trim_temp, die, trim is None, starts)
     return f"* zout calibration\n{header}\n{netlist}\n{block}\n{sources}\n{STEPPING_OPTIONS}\n{control}\n"
@@ -249,7 +249,7 @@ def in_trim_deck(seed):
 
 
 def trim_deck(header, netlist, vdd, trim_temp, dies):
-    """The trim path of each seed in one deck, each on its own die, all deciding in the same transients.
+    """The trim path of each seed of dies in one deck, each on its own offsets, all deciding in the same transients.
 
     Replicas 1 and 2 are left out, so rext and pdmid, which reach the comparator only through the
     select gates that are off during the trim, are held near VS/2 by resistors of about a replica's size.

@@ -821,9 +821,9 @@ Output impedance
 
 The legs are calibrated by the logic's loop, which steps the pull-up code against rext and the pull-down code against the pull-up replica, one step an update, and then dithers between two adjacent codes. The impedance of each leg is taken at the worse code of its dither pair.
 
-The zout bench (``python3 -m benches.zout``, run by signoff at each corner and temperature end) takes 16 fixed mismatch seeds with 10 mV one-sigma threshold offset on every transistor. For each seed one ngspice session on the zcal block trims the comparator at the other temperature end, as the die may have heated or cooled since bring-up. The trim is the 6-bit successive approximation of the logic with both comparator inputs on VS/2, one settled decision a step from a DC start, which stands for the majority of 15 because the simulation is noise-free. At the bench temperature the session finds the pull-up dither pair against rext and the pull-down pair at each of the two pull-up codes. DC operating points predict each flip and comparator decisions confirm it. The 16-slice driver is then solved in the bench load (100 Ω differential, 150 fF pads) with the same seed at every code of the pairs, with data high and low, and a 100 µA step into txp separates each leg's small-signal impedance from the load.
+The zout bench (``python3 -m benches.zout``, run by signoff at each corner and temperature end) takes 16 fixed mismatch seeds with 10 mV one-sigma threshold offset on every transistor. For each seed a deck of the zcal block's trim path alone (comparator, trim ladder, reference and select gates) trims the comparator at the other temperature end, as the die may have heated or cooled since bring-up. The trim is the 6-bit successive approximation of the logic with both comparator inputs on VS/2, one settled decision a step from a DC start, which stands for the majority of 15 because the simulation is noise-free. The offsets of the trim path's transistors are drawn once a seed and set in both the trim deck and the zcal session, so the trimmed comparator is the one that decides the codes. At the bench temperature one ngspice session on the zcal block finds the pull-up dither pair against rext and the pull-down pair at each of the two pull-up codes. DC operating points of the block without mismatch predict each flip and comparator decisions confirm it. The 16-slice driver is then solved in the bench load (100 Ω differential, 150 fF pads) with the same seed at every code of the pairs, with data high and low, and a 100 µA step into txp separates each leg's small-signal impedance from the load.
 
-The figures below are from the transistor schematic, printed by the zout bench in the signoff run in .ci/run on a clean clone of d86bf0b. The run of fc6387f, before the decisions were shortened, gave the same figures. The limit is 50 Ω ±15% (42.5 to 57.5 Ω) for every leg. Codes are the range of the dither pairs over the 16 seeds.
+The figures below are from the transistor schematic, printed by the zout bench in the signoff run in .ci/run on a clean clone of d86bf0b. The run of fc6387f, before the decisions were shortened, gave the same figures. Both runs trimmed in the zcal session and took every offset from ngspice's own draw, so the next run's seeds are other dies. The limit is 50 Ω ±15% (42.5 to 57.5 Ω) for every leg. Codes are the range of the dither pairs over the 16 seeds.
 
 .. list-table::
    :header-rows: 1
