@@ -71,8 +71,9 @@ rd15 sd15 d15 500
 
 xdut d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ck0_local rst_n clk_ser lane3 lane2 lane1 lane0 vdd_ser vss ser16to4
 
-* logic clock tree and the ffemux bank a latches
-cser clk_ser vss 10f
+* the ffemux bank a latches, and the logic's clock tree as the flow routes it: clk_ser's wire
+* and the root buffer pin at the slow Liberty corner (clk_ser_wire_ff and clk_ser_pin_ff of the flow bench)
+cser clk_ser vss 4.48f
 xload0 lane0 c90 c270 bank0 vdd_load vss latch
 xload1 lane1 c90 c270 bank1 vdd_load vss latch
 xload2 lane2 c90 c270 bank2 vdd_load vss latch

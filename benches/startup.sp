@@ -44,7 +44,8 @@ rtick tick vss 1k
 
 * data held low, the serialiser stages idle
 xdut vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss ck0_local rst_n clk_ser lane3 lane2 lane1 lane0 vdd_ser vss ser16to4
-cser clk_ser vss 10f
+* the logic's clock tree, clk_ser_wire_ff and clk_ser_pin_ff of the flow bench at the slow Liberty corner
+cser clk_ser vss 4.48f
 clane0 lane0 vss 0.3f
 clane1 lane1 vss 0.3f
 clane2 lane2 vss 0.3f

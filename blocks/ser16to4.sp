@@ -6,39 +6,44 @@ Xdiv1 ck0 div_rst ck_div2 ck_div2b vdd vss div2
 Xdiv2 ck_div2 div_rst ck_ser ck_serb vdd vss div2
 Xclk ck_ser clk_ser vdd vss clkbuf
 
-* 16 to 8 on ck_ser, d(m) while ck_ser is low, d(m+8) while it is high
-Xs1a0 d0 ck_ser ck_serb s1a0 vdd vss latch
-Xs1b0 d8 ck_ser ck_serb s1b0 vdd vss latch
-Xs1c0 s1b0 ck_serb ck_ser s1c0 vdd vss latch
-Xs1m0 s1a0 s1c0 ck_serb ck_ser x8_0 vdd vss mux2
-Xs1a1 d1 ck_ser ck_serb s1a1 vdd vss latch
-Xs1b1 d9 ck_ser ck_serb s1b1 vdd vss latch
-Xs1c1 s1b1 ck_serb ck_ser s1c1 vdd vss latch
-Xs1m1 s1a1 s1c1 ck_serb ck_ser x8_1 vdd vss mux2
-Xs1a2 d2 ck_ser ck_serb s1a2 vdd vss latch
-Xs1b2 d10 ck_ser ck_serb s1b2 vdd vss latch
-Xs1c2 s1b2 ck_serb ck_ser s1c2 vdd vss latch
-Xs1m2 s1a2 s1c2 ck_serb ck_ser x8_2 vdd vss mux2
-Xs1a3 d3 ck_ser ck_serb s1a3 vdd vss latch
-Xs1b3 d11 ck_ser ck_serb s1b3 vdd vss latch
-Xs1c3 s1b3 ck_serb ck_ser s1c3 vdd vss latch
-Xs1m3 s1a3 s1c3 ck_serb ck_ser x8_3 vdd vss mux2
-Xs1a4 d4 ck_ser ck_serb s1a4 vdd vss latch
-Xs1b4 d12 ck_ser ck_serb s1b4 vdd vss latch
-Xs1c4 s1b4 ck_serb ck_ser s1c4 vdd vss latch
-Xs1m4 s1a4 s1c4 ck_serb ck_ser x8_4 vdd vss mux2
-Xs1a5 d5 ck_ser ck_serb s1a5 vdd vss latch
-Xs1b5 d13 ck_ser ck_serb s1b5 vdd vss latch
-Xs1c5 s1b5 ck_serb ck_ser s1c5 vdd vss latch
-Xs1m5 s1a5 s1c5 ck_serb ck_ser x8_5 vdd vss mux2
-Xs1a6 d6 ck_ser ck_serb s1a6 vdd vss latch
-Xs1b6 d14 ck_ser ck_serb s1b6 vdd vss latch
-Xs1c6 s1b6 ck_serb ck_ser s1c6 vdd vss latch
-Xs1m6 s1a6 s1c6 ck_serb ck_ser x8_6 vdd vss mux2
-Xs1a7 d7 ck_ser ck_serb s1a7 vdd vss latch
-Xs1b7 d15 ck_ser ck_serb s1b7 vdd vss latch
-Xs1c7 s1b7 ck_serb ck_ser s1c7 vdd vss latch
-Xs1m7 s1a7 s1c7 ck_serb ck_ser x8_7 vdd vss mux2
+* capture clocks of the 16 to 8 stage, each the same cell as Xclk under the same load, so the
+* capture edge follows the clk_ser edge that the logic's timing starts from
+Xcap ck_ser ck_cap vdd vss clkbuf
+Xcapb ck_serb ck_capb vdd vss clkbuf
+
+* 16 to 8 on ck_cap, d(m) while ck_cap is low, d(m+8) while it is high
+Xs1a0 d0 ck_cap ck_capb s1a0 vdd vss latch
+Xs1b0 d8 ck_cap ck_capb s1b0 vdd vss latch
+Xs1c0 s1b0 ck_capb ck_cap s1c0 vdd vss latch
+Xs1m0 s1a0 s1c0 ck_capb ck_cap x8_0 vdd vss mux2
+Xs1a1 d1 ck_cap ck_capb s1a1 vdd vss latch
+Xs1b1 d9 ck_cap ck_capb s1b1 vdd vss latch
+Xs1c1 s1b1 ck_capb ck_cap s1c1 vdd vss latch
+Xs1m1 s1a1 s1c1 ck_capb ck_cap x8_1 vdd vss mux2
+Xs1a2 d2 ck_cap ck_capb s1a2 vdd vss latch
+Xs1b2 d10 ck_cap ck_capb s1b2 vdd vss latch
+Xs1c2 s1b2 ck_capb ck_cap s1c2 vdd vss latch
+Xs1m2 s1a2 s1c2 ck_capb ck_cap x8_2 vdd vss mux2
+Xs1a3 d3 ck_cap ck_capb s1a3 vdd vss latch
+Xs1b3 d11 ck_cap ck_capb s1b3 vdd vss latch
+Xs1c3 s1b3 ck_capb ck_cap s1c3 vdd vss latch
+Xs1m3 s1a3 s1c3 ck_capb ck_cap x8_3 vdd vss mux2
+Xs1a4 d4 ck_cap ck_capb s1a4 vdd vss latch
+Xs1b4 d12 ck_cap ck_capb s1b4 vdd vss latch
+Xs1c4 s1b4 ck_capb ck_cap s1c4 vdd vss latch
+Xs1m4 s1a4 s1c4 ck_capb ck_cap x8_4 vdd vss mux2
+Xs1a5 d5 ck_cap ck_capb s1a5 vdd vss latch
+Xs1b5 d13 ck_cap ck_capb s1b5 vdd vss latch
+Xs1c5 s1b5 ck_capb ck_cap s1c5 vdd vss latch
+Xs1m5 s1a5 s1c5 ck_capb ck_cap x8_5 vdd vss mux2
+Xs1a6 d6 ck_cap ck_capb s1a6 vdd vss latch
+Xs1b6 d14 ck_cap ck_capb s1b6 vdd vss latch
+Xs1c6 s1b6 ck_capb ck_cap s1c6 vdd vss latch
+Xs1m6 s1a6 s1c6 ck_capb ck_cap x8_6 vdd vss mux2
+Xs1a7 d7 ck_cap ck_capb s1a7 vdd vss latch
+Xs1b7 d15 ck_cap ck_capb s1b7 vdd vss latch
+Xs1c7 s1b7 ck_capb ck_cap s1c7 vdd vss latch
+Xs1m7 s1a7 s1c7 ck_capb ck_cap x8_7 vdd vss mux2
 
 * 8 to 4 on ck_div2, x8(k) while ck_div2 is low, x8(k+4) while it is high
 Xs2a0 x8_0 ck_div2 ck_div2b s2a0 vdd vss latch
@@ -63,6 +68,8 @@ Cckdiv2 ck_div2 vss {cwire}
 Cckdiv2b ck_div2b vss {cwire}
 Cckser ck_ser vss {cwire}
 Cckserb ck_serb vss {cwire}
+Cckcap ck_cap vss {cwire}
+Cckcapb ck_capb vss {cwire}
 Cs1a0 s1a0 vss {cwire}
 Cs1b0 s1b0 vss {cwire}
 Cs1c0 s1c0 vss {cwire}

@@ -24,6 +24,11 @@ CELL_MODELS = "platforms/asap7/verilog/stdcell"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# run as a script, the project's root is not on the path
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from benches.handoff import launch_delay  # noqa: E402
+
 
 class FlowError(RuntimeError):
     pass
@@ -72,6 +77,27 @@ def parse_timing(text, corner):
         raise FlowError(f"the {corner} timing report gives a {CLOCK} period of {period}")
     return {"corner": corner, "period_ps": period, "early": early, "late": late,
             "setup_ps": setup, "hold_ps": hold}
+
+
+def parse_ser_d(text, corner, kind):
+    """The latest or earliest ser_d arrival (ps) from the clk_ser port edge, and the port it reaches."""
+    found = re.findall(rf"^ser_d {kind} ({NUMBER}) (ser_d\[\d+\])\s*$", text, re.M)
+    if len(found) != 1:
+        raise FlowError(f"the {corner} timing report has {len(found)} lines of the {kind} ser_d arrival, not one")
+    return float(found[0][0]), found[0][1]
+
+
+def parse_clock_load(text, corner):
+    """Pin and wire capacitance (fF) of the clk_ser net, the larger end of each range that report_net gives."""
+    load = {}
+    for part in ("Pin", "Wire"):
+        found = re.findall(rf"^\s*{part} capacitance:\s*({NUMBER})(?:-({NUMBER}))?\s*$", text, re.M)
+        if len(found) != 1:
+            raise FlowError(f"the {corner} timing report gives {len(found)} {part.lower()} capacitances of {CLOCK}, not one")
+        load[part.lower()] = max(float(value) for value in found[0] if value)
+    if load["pin"] <= 0 or load["wire"] < 0:
+        raise FlowError(f"the {corner} timing report gives {CLOCK} a load of {load}")
+    return load
 
 
 def parse_checks(text, corner):
@@ -145,12 +171,14 @@ def parse_annotation(text):
 # tools
 
 class Run:
-    def __init__(self, work):
+    def __init__(self, work, threads=THREADS):
         self.work = Path(work).resolve()
+        self.threads = threads
         self.design = self.work / "design"
         self.orfs = self.work / "orfs"
         self.config = self.design / "config.mk"
         self.cpu = {}
+        self.reports = {}
 
     def prepare(self):
         sources = sorted((ROOT / "rtl").glob("*.sv"))
@@ -180,7 +208,7 @@ class Run:
 
     def make(self, targets, log):
         args = [tool("make"), f"--file={FLOW_HOME / 'Makefile'}", f"DESIGN_CONFIG={self.config}",
-                f"WORK_HOME={self.orfs}", f"NUM_CORES={THREADS}", *targets]
+                f"WORK_HOME={self.orfs}", f"NUM_CORES={self.threads}", *targets]
         env = dict(os.environ, FLOW_HOME=str(FLOW_HOME))
         self.command("orfs", args, log, env=env)
 
@@ -202,7 +230,7 @@ class Run:
                    THRISK_ODB=str(self.routed), THRISK_SDC=str(self.design / "constraint.sdc"),
                    THRISK_SPEF=str(self.work / "sta" / f"{corner}.spef"),
                    PLATFORM_DIR=self.platform, RCX_RULES=self.rcx_rules, **extra)
-        args = [tool("openroad"), "-no_init", "-no_splash", "-threads", str(THREADS), "-exit",
+        args = [tool("openroad"), "-no_init", "-no_splash", "-threads", str(self.threads), "-exit",
                 str(FLOW / "sta.tcl")]
         self.command(step, args, log, env=env)
 
@@ -233,7 +261,8 @@ class Run:
                 extra["THRISK_NETLIST"] = str(self.work / "power" / "routed.v")
             self.openroad("timing", "timing", corner, self.vars[variable], folder / f"{corner}.log", **extra)
             parse_checks(read(checks, f"{corner} check_setup report"), corner)
-            results.append(parse_timing(read(report, f"{corner} timing report"), corner))
+            self.reports[corner] = read(report, f"{corner} timing report")
+            results.append(parse_timing(self.reports[corner], corner))
         return results
 
     def power(self):
@@ -266,19 +295,32 @@ class Run:
         return parse_power(text), annotated, pins
 
 
-def run(work, power=True):
+def handoff(reports):
+    """ser_d's arrivals at the serialiser from the clk_ser port, the port's load, and the margin that the
+    benches' launch keeps over the latest arrival."""
+    latest, _ = parse_ser_d(reports["slow"], "slow", "latest")
+    earliest, _ = parse_ser_d(reports["fast"], "fast", "earliest")
+    load = parse_clock_load(reports["slow"], "slow")
+    return {"ser_d_latest_ps": latest, "ser_d_earliest_ps": earliest,
+            "ser_d_launch_margin_ps": round(launch_delay("ss") * 1e12 - latest, 6),
+            "clk_ser_pin_ff": load["pin"], "clk_ser_wire_ff": load["wire"]}
+
+
+def run(work, power=True, threads=THREADS):
     started = time.monotonic()
-    flow = Run(work)
+    flow = Run(work, threads)
     flow.work.mkdir(parents=True, exist_ok=True)
     flow.prepare()
     flow.flow()
     corners = flow.timing()
     figures = combine(corners)
     figures["route_violations"] = flow.violations()
+    figures.update(handoff(flow.reports))
     if power:
         figures["logic_power_uw"], annotated, pins = flow.power()
     for name in ("setup_slack_ps", "hold_slack_ps", "route_violations", "derate_pct", "ser_period_ps",
-                 "logic_power_uw"):
+                 "ser_d_latest_ps", "ser_d_earliest_ps", "ser_d_launch_margin_ps", "clk_ser_pin_ff",
+                 "clk_ser_wire_ff", "logic_power_uw"):
         if name in figures:
             value = figures[name]
             print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
@@ -287,7 +329,7 @@ def run(work, power=True):
               f"hold slack {result['hold_ps']:g} ps", file=sys.stderr)
     spent = ", ".join(f"{step} {seconds:.0f} s" for step, seconds in flow.cpu.items())
     print(f"flow: CPU {sum(flow.cpu.values()):.0f} s ({spent}), wall {time.monotonic() - started:.0f} s, "
-          f"{THREADS} threads, in {flow.work}", file=sys.stderr)
+          f"{flow.threads} threads, in {flow.work}", file=sys.stderr)
     if power:
         print(f"flow: logic_power_uw at typical from {pins} pins, {annotated} annotated from the VCD",
               file=sys.stderr)
@@ -298,10 +340,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="ORFS flow of thrisk_digital on asap7, timed at slow and fast")
     parser.add_argument("--out", help="work folder (default $SIGNOFF_DIR, else build/flow)")
     parser.add_argument("--no-power", action="store_true", help="leave out the typical power from PRBS7 traffic")
+    parser.add_argument("--threads", type=int, default=THREADS, help=f"threads of ORFS and OpenROAD (default {THREADS})")
     args = parser.parse_args(argv)
     work = args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow"
     try:
-        run(work, power=not args.no_power)
+        run(work, power=not args.no_power, threads=args.threads)
     except (FlowError, OSError) as error:
         print(f"flow failed: {error}", file=sys.stderr)
         return 1

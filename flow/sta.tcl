@@ -43,6 +43,16 @@ if {$::env(THRISK_MODE) eq "timing"} {
     report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 2 >> $out
     report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 2 >> $out
 
+    # ser_d arrivals from the clk_ser port, which the serialiser's capture window is measured against
+    set report [open $out a]
+    foreach {kind delay} {latest max earliest min} {
+        set ends [find_timing_paths -to [get_ports {ser_d[*]}] -path_delay $delay -group_path_count 1]
+        set point [lindex [get_property [lindex $ends 0] points] end]
+        puts $report "ser_d $kind [get_property $point arrival] [get_full_name [get_property $point pin]]"
+    }
+    close $report
+    report_net -digits 3 clk_ser >> $out
+
     if {[info exists ::env(THRISK_NETLIST)]} {
         write_verilog $::env(THRISK_NETLIST)
     }

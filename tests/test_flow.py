@@ -97,6 +97,55 @@ def test_missing_or_garbled_timing_report_fails(broken):
         timing(broken, "slow")
 
 
+SER_SLOW = """ser_d latest 279.059937 ser_d[7]
+ser_d earliest 198.440826 ser_d[6]
+Net clk_ser
+ Pin capacitance: 1.528-2.176
+ Wire capacitance: 2.304-2.304
+ Total capacitance: 3.832-4.480
+ Number of drivers: 1
+"""
+
+SER_FAST = """ser_d latest 142.212494 ser_d[7]
+ser_d earliest 106.459038 ser_d[6]
+Net clk_ser
+ Pin capacitance: 2.598-1.932
+ Wire capacitance: 2.304
+"""
+
+
+def test_ser_d_arrivals_and_clock_load():
+    assert flow.parse_ser_d(SLOW + SER_SLOW, "slow", "latest") == (279.059937, "ser_d[7]")
+    assert flow.parse_ser_d(SER_FAST, "fast", "earliest") == (106.459038, "ser_d[6]")
+    assert flow.parse_clock_load(SER_SLOW, "slow") == {"pin": 2.176, "wire": 2.304}
+    assert flow.parse_clock_load(SER_FAST, "fast") == {"pin": 2.598, "wire": 2.304}
+
+
+def test_handoff_takes_the_latest_at_slow_and_the_earliest_at_fast():
+    figures = flow.handoff({"slow": SER_SLOW, "fast": SER_FAST})
+    assert figures["ser_d_latest_ps"] == 279.059937
+    assert figures["ser_d_earliest_ps"] == 106.459038
+    assert figures["ser_d_launch_margin_ps"] == pytest.approx(flow.launch_delay("ss") * 1e12 - 279.059937)
+    assert (figures["clk_ser_pin_ff"], figures["clk_ser_wire_ff"]) == (2.176, 2.304)
+
+    # a route that arrives later than the benches launch leaves a negative margin
+    later = SER_SLOW.replace("279.059937", "301.5")
+    assert flow.handoff({"slow": later, "fast": SER_FAST})["ser_d_launch_margin_ps"] < 0
+
+
+@pytest.mark.parametrize("broken", [
+    SER_SLOW.replace("ser_d latest 279.059937 ser_d[7]\n", ""),
+    SER_SLOW + "ser_d latest 280.0 ser_d[1]\n",
+    SER_SLOW.replace("279.059937", "INF"),
+    SER_SLOW.replace(" Wire capacitance: 2.304-2.304\n", ""),
+    SER_SLOW.replace("Pin capacitance: 1.528-2.176", "Pin capacitance: 0.000"),
+    "",
+])
+def test_missing_or_garbled_ser_d_report_fails(broken):
+    with pytest.raises(flow.FlowError):
+        flow.handoff({"slow": broken, "fast": SER_FAST})
+
+
 def test_check_setup_warnings_fail():
     flow.parse_checks("\n\n", "slow")
     with pytest.raises(flow.FlowError, match="unconstrained"):

@@ -1,0 +1,318 @@
+import argparse
+import os
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import deckparts, spice
+
+# figures of the flow run (python3 flow/flow.py) on the routed and extracted logic, 5% derate
+# latest ser_d at the slow Liberty corner (279.06 ps, ser_d[7]), rounded up
+SER_D_LATEST = 279.1e-12
+# earliest ser_d at the fast Liberty corner (106.46 ps, ser_d[6]), rounded down
+SER_D_EARLIEST = 106.4e-12
+# clk_ser's routed wire (2.30 fF) and the tree's root buffer pin (2.18 fF) at the slow Liberty corner
+CLK_SER_LOAD = "4.48f"
+
+LAUNCH = {"tt": SER_D_LATEST, "ss": SER_D_LATEST, "ff": SER_D_EARLIEST}
+
+CK_PERIOD = 160e-12
+WORD_PERIOD = 4 * CK_PERIOD
+WORD = 0xB52B
+WORD_BITS = 16
+# ck0 source edges every 160 ps from 160 ps, the second sees rst_n, and clk_ser starts nine edges later
+RESET_RELEASE = 250e-12
+START_EDGE = 11
+# lane k holds bit 4q+k of word w from ck0 edge 3+4w+q after the one that starts clk_ser
+LANE_LATENCY = 3
+# clk_ser's buffering after its ck0 edge, about 80 ps at tt and 100 ps at ss
+CLK_SER_AFTER_CK0 = (20e-12, 160e-12)
+# the logic's port inverter through its wire, as the lane bench drives ser_d
+DATA_RESISTANCE = 500
+DATA_WIRE = "2f"
+DATA_EDGE = 20e-12
+LAUNCH_WORDS = 4
+# Each word of a search run is launched at its own delay, as a late word spoils only itself and an
+# early one only the word before it. The first run of a side spans these launches, whose first must
+# capture and last must not, and the second fills the interval around the edge.
+LATE_SPAN = (200e-12, 380e-12)
+EARLY_SPAN = (-200e-12, -420e-12)
+COARSE_PROBES = 9
+FINE_PROBES = 7
+# 5 ps moved the clk_ser and ser_d crossings by 0.7 ps at most against 2 ps, in two thirds of the time,
+# and 2 ps is kept for the corners where 5 ps stops with a timestep error
+MAX_STEPS = ("5p", "2p")
+
+
+class HandoffError(RuntimeError):
+    pass
+
+
+def launch_delay(corner_name):
+    """ser_d launch after the clk_ser port's rising edge that the benches apply at a corner, in seconds."""
+    if corner_name not in LAUNCH:
+        raise ValueError(f"no ser_d launch for corner {corner_name!r}; the corners are {', '.join(LAUNCH)}")
+    return LAUNCH[corner_name]
+
+
+def words(count):
+    """Bits d0 to d15 of each word, the word and its complement alternating."""
+    first = [(WORD >> bit) & 1 for bit in range(WORD_BITS)]
+    return [[bit ^ (index & 1) for bit in first] for index in range(count)]
+
+
+def first_clk_ser_ck0():
+    return START_EDGE * CK_PERIOD
+
+
+# measurement
+
+def crossings(times, volts, level, rising):
+    """Interpolated times at which a waveform crosses a level in one direction."""
+    times, volts = np.asarray(times, float), np.asarray(volts, float)
+    if times.size < 2 or times.shape != volts.shape:
+        raise HandoffError("a waveform has no points or its columns differ in length")
+    below = volts < level
+    if rising:
+        found = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        found = np.nonzero(~below[:-1] & below[1:])[0]
+    start, end = volts[found], volts[found + 1]
+    return times[found] + (level - start) / (end - start) * (times[found + 1] - times[found])
+
+
+def clk_ser_edges(times, clock, level, count, expected):
+    """The first count rising edges of clk_ser, checked against the ck0 edge that starts it.
+
+    clk_ser may follow the supply ramp, so edges before the cycle ahead of its start are left out."""
+    edges = crossings(times, clock, level, True)
+    edges = edges[edges > expected - CK_PERIOD]
+    if edges.size < count:
+        raise HandoffError(f"clk_ser rose {edges.size} times, fewer than the {count} words")
+    low, high = CLK_SER_AFTER_CK0
+    if not low <= edges[0] - expected <= high:
+        raise HandoffError(f"clk_ser started {(edges[0] - expected) * 1e12:.1f} ps after its ck0 edge, "
+                           f"outside {low * 1e12:.0f} to {high * 1e12:.0f} ps")
+    steps = np.diff(edges[:count])
+    if steps.size and np.max(np.abs(steps - WORD_PERIOD)) > 5e-12:
+        raise HandoffError("clk_ser does not rise once a word")
+    return edges[:count]
+
+
+def arrivals(times, data, level, edges):
+    """Each bit's crossing of each word after its clk_ser edge: an array of words by bits.
+
+    Every bit toggles once a word, so crossing k of a bit belongs to word k."""
+    found = np.empty((len(edges), len(data)))
+    for bit, volts in enumerate(data):
+        both = np.sort(np.concatenate([crossings(times, volts, level, True), crossings(times, volts, level, False)]))
+        if both.size != len(edges):
+            raise HandoffError(f"d{bit} crossed mid-supply {both.size} times for {len(edges)} words")
+        found[:, bit] = both - edges
+    return found
+
+
+def sample_times(times, clock, level, start, count):
+    """Capture edges of the ck270 load latches: the first rising edge of the buffered ck270 after each ck0 edge."""
+    edges = crossings(times, clock, level, True)
+    chosen = []
+    for interval in range(count):
+        after = start + (LANE_LATENCY + interval) * CK_PERIOD
+        later = edges[(edges > after) & (edges < after + CK_PERIOD)]
+        if later.size != 1:
+            raise HandoffError(f"ck270 rose {later.size} times in the ck0 cycle from {after * 1e12:.0f} ps")
+        chosen.append(later[0])
+    return np.array(chosen)
+
+
+def word_errors(times, banks, level, samples, sent):
+    """Wrong bits of each word in the load latches, read 40 ps after each ck270 edge that captures them."""
+    errors = [0] * (len(samples) // 4)
+    for interval, moment in enumerate(samples):
+        word, quarter = divmod(interval, 4)
+        for lane, volts in enumerate(banks):
+            seen = int(np.interp(moment + 40e-12, times, volts) > level)
+            errors[word] += seen != sent[word][4 * quarter + lane]
+    return errors
+
+
+def window_edge(probes):
+    """(last captured, first lost) of probes [(arrival, captured)] ordered from inside the window outwards."""
+    if not probes or not probes[0][1]:
+        raise HandoffError("the innermost launch of a search is not captured")
+    lost = [index for index, (_, captured) in enumerate(probes) if not captured]
+    if not lost:
+        raise HandoffError("the outermost launch of a search is still captured")
+    return probes[lost[0] - 1][0], probes[lost[0]][0]
+
+
+# decks
+
+def deck(header, netlist, sent, launches, checked, step):
+    """ser16to4 with the words' bits launched at the given source times, the lanes into the ck270 latches."""
+    stop = first_clk_ser_ck0() + (LANE_LATENCY + 4 * checked + 1) * CK_PERIOD
+    lines = ["* ser16to4 capture of ser_d launched after clk_ser", header, netlist, deckparts.blocks("ser16to4"),
+             "vser vdd_ser 0 pwl(0 0 100p {vdd})", "vclk vdd_clk 0 pwl(0 0 100p {vdd})",
+             "vload vdd_load 0 pwl(0 0 100p {vdd})", "vgnd vss 0 0"]
+
+    # phases at 6.25 GHz, buffered as in ffemux
+    for name, phase in (("ck0", 0), ("ck90", 0.25), ("ck270", 0.75)):
+        begin = (phase * CK_PERIOD - 7.5e-12) % CK_PERIOD
+        lines += [f"v{name} s{name} vss pulse(0 {{vdd}} {begin:.4e} 15p 15p 65p {CK_PERIOD:.4e})",
+                  f"r{name} s{name} {name} 100"]
+    lines += ["xcb0 ck0 ck0_local vdd_clk vss clkbuf", "xcb90 ck90 c90 vdd_clk vss clkbuf",
+              "xcb270 ck270 c270 vdd_clk vss clkbuf",
+              f"vrst srst vss pwl(0 0 {RESET_RELEASE - 10e-12:.4e} 0 {RESET_RELEASE + 10e-12:.4e} {{vdd}})",
+              "rrst srst rst_n 500"]
+
+    # every bit starts at the complement of the first word, so it toggles into each word
+    for bit in range(WORD_BITS):
+        steps = [(0, 1 - sent[0][bit])] + [(time, word[bit]) for time, word in zip(launches, sent)]
+        lines += [f"vd{bit} sd{bit} vss {deckparts.pwl(steps, DATA_EDGE)}",
+                  f"rd{bit} sd{bit} d{bit} {DATA_RESISTANCE}", f"cd{bit} d{bit} vss {DATA_WIRE}"]
+
+    ports = " ".join(f"d{bit}" for bit in range(WORD_BITS - 1, -1, -1))
+    lines += [f"xdut {ports} ck0_local rst_n clk_ser lane3 lane2 lane1 lane0 vdd_ser vss ser16to4",
+              f"cser clk_ser vss {CLK_SER_LOAD}"]
+    lines += [f"xload{lane} lane{lane} c90 c270 bank{lane} vdd_load vss latch" for lane in range(4)]
+    probes = " ".join(["v(clk_ser)", "v(c270)", *(f"v(bank{lane})" for lane in range(4)),
+                       *(f"v(d{bit})" for bit in range(WORD_BITS))])
+    lines += [f".tran 1p {stop:.4e} 0 {step}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata handoff.txt {probes}", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def read_waves(path):
+    path = Path(path)
+    if not path.is_file():
+        raise HandoffError(f"the run wrote no {path}")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    columns = 1 + 2 + 4 + WORD_BITS
+    if data.shape[1] != columns or data.shape[0] < 100:
+        raise HandoffError(f"{path} holds {data.shape[1]} columns of {data.shape[0]} points, not {columns}")
+    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
+    return data[keep]
+
+
+class Bench:
+    def __init__(self, header, netlist, folder, vdd):
+        self.header, self.netlist, self.folder, self.level = header, netlist, Path(folder), vdd / 2
+        self.lock = threading.Lock()
+        self.runs = 0
+        # clk_ser's edges and the source-to-pin delay of ser_d, from the longest run so far
+        self.edges = first_clk_ser_ck0() + 0.5 * sum(CLK_SER_AFTER_CK0) + WORD_PERIOD * np.arange(1)
+        self.delay = 0.5 * DATA_EDGE
+
+    def clock(self, count):
+        """clk_ser's first count edges as the runs so far found them, a word apart beyond the last one."""
+        extra = np.arange(1, max(count - len(self.edges), 0) + 1)
+        return np.concatenate([self.edges, self.edges[-1] + WORD_PERIOD * extra])[:count]
+
+    def simulate(self, name, launches, checked):
+        """Errors of the first checked words, and each word's earliest and latest ser_d arrival after clk_ser."""
+        sent = words(len(launches))
+        first = first_clk_ser_ck0()
+        with self.lock:
+            edges, delay = self.clock(len(launches)), self.delay
+        sources = edges + np.array(launches) - delay
+        folder = self.folder / name
+        attempts = [(deck(self.header, self.netlist, sent, sources, checked, step), "handoff") for step in MAX_STEPS]
+        spice.run_retried(attempts, folder)
+
+        data = read_waves(folder / "handoff.txt")
+        times = data[:, 0]
+        edges = clk_ser_edges(times, data[:, 1], self.level, len(launches), first)
+        found = arrivals(times, data[:, 7:].T, self.level, edges)
+        samples = sample_times(times, data[:, 2], self.level, first, 4 * checked)
+        errors = word_errors(times, data[:, 3:7].T, self.level, samples, sent)
+        with self.lock:
+            self.runs += 1
+            if len(edges) >= len(self.edges):
+                self.edges = edges
+            pins = found + edges[:, None] - (sources + 0.5 * DATA_EDGE)[:, None]
+            self.delay = float(np.mean(pins)) + 0.5 * DATA_EDGE
+        return errors, found.min(axis=1), found.max(axis=1)
+
+    def side(self, name, span, extra=()):
+        """The window's late or early edge: (last captured, first lost) ser_d arrival after clk_ser.
+
+        A late word is checked in itself, and an early one in the word before it. extra launches words
+        ahead of the second run's probes and gives back their errors and arrivals."""
+        late = span[1] > span[0]
+        probes, kept = [], None
+        grid = list(np.linspace(*span, COARSE_PROBES))
+        for round in ("coarse", "fine"):
+            lead = list(extra) if round == "fine" else []
+            if late:
+                launches = lead + grid
+                errors, earliest, latest = self.simulate(f"{name}_{round}", launches, len(launches))
+                outcome = [(latest[index], errors[index] == 0) for index in range(len(lead), len(launches))]
+            else:
+                # the first word only carries the word after the lead
+                launches = lead + [grid[0]] + grid
+                errors, earliest, latest = self.simulate(f"{name}_{round}", launches, len(launches) - 1)
+                outcome = [(earliest[index + 1], errors[index] == 0) for index in range(len(lead), len(launches) - 1)]
+            if lead:
+                kept = errors[:len(lead)], earliest[:len(lead)], latest[:len(lead)]
+            for arrival, captured in outcome:
+                print(f"handoff: {name} {round}, ser_d {arrival * 1e12:.1f} ps after clk_ser, "
+                      f"{'captured' if captured else 'lost'}", file=sys.stderr)
+            probes += outcome
+            probes.sort(key=lambda probe: probe[0], reverse=not late)
+            inside, outside = window_edge(probes)
+            grid = list(np.linspace(inside, outside, FINE_PROBES + 2)[1:-1])
+        return window_edge(probes), kept
+
+
+def run(corner_name, changes, folder, launch=None):
+    applied = launch_delay(corner_name) if launch is None else launch
+    entry = spice.corner(corner_name, **changes)
+    header = spice.signoff_header() or spice.header(entry)
+    bench = Bench(header, spice.cell_netlist(), folder, entry["vdd"])
+
+    # the two sides side by side, one ngspice each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        late = pool.submit(bench.side, "late", LATE_SPAN, [applied] * LAUNCH_WORDS)
+        early = pool.submit(bench.side, "early", EARLY_SPAN)
+        (late, (errors, earliest, latest)), (early, _) = late.result(), early.result()
+
+    print(f"capture_latest_ps = {late[0] * 1e12:.1f}")
+    print(f"capture_late_lost_ps = {late[1] * 1e12:.1f}")
+    print(f"capture_earliest_ps = {early[0] * 1e12:.1f}")
+    print(f"capture_early_lost_ps = {early[1] * 1e12:.1f}")
+    print(f"launch_applied_ps = {applied * 1e12:.1f}")
+    print(f"launch_latest_ps = {max(latest) * 1e12:.1f}")
+    print(f"launch_earliest_ps = {min(earliest) * 1e12:.1f}")
+    print(f"launch_errors = {sum(errors)}")
+    print(f"launch_bits = {LAUNCH_WORDS * WORD_BITS}")
+    print(f"handoff_runs = {bench.runs}")
+    return sum(errors)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="ser16to4 capture window of ser_d after the clk_ser port's edge")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
+    parser.add_argument("--launch-ps", type=float, help="ser_d launch after clk_ser for the error count "
+                        "(default: the flow's arrival for the corner)")
+    parser.add_argument("--out")
+    args = parser.parse_args(argv)
+    try:
+        changes = spice.parse_changes(args.set)
+    except spice.SpiceError as error:
+        parser.error(str(error))
+    folder = args.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "handoff" / args.corner
+    try:
+        launch = None if args.launch_ps is None else args.launch_ps * 1e-12
+        run(args.corner, changes, folder, launch)
+    except (spice.SpiceError, HandoffError, ValueError, OSError) as error:
+        print(f"handoff failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(spice.with_cpu(main()))

@@ -1,0 +1,147 @@
+import numpy as np
+import pytest
+
+from benches import handoff
+
+LEVEL = 0.35
+STEP = 0.5e-12
+FIRST = handoff.first_clk_ser_ck0()
+
+
+def ramp(times, edges, levels, width=10e-12):
+    """0 or 0.7 V with linear edges of the given width centred on each edge time."""
+    volts = np.full(times.shape, 0.7 * levels[0])
+    for edge, before, after in zip(edges, levels, levels[1:]):
+        fraction = np.clip((times - edge) / width + 0.5, 0, 1)
+        volts = np.where(times >= edge - width / 2, 0.7 * (before + (after - before) * fraction), volts)
+    return volts
+
+
+def clock(times, rises, high=320e-12):
+    edges = sorted([*rises, *(rise + high for rise in rises)])
+    return ramp(times, edges, [0] + [1, 0] * len(rises))
+
+
+def test_launch_delay_by_corner():
+    assert handoff.launch_delay("ss") == handoff.SER_D_LATEST
+    assert handoff.launch_delay("tt") == handoff.SER_D_LATEST
+    assert handoff.launch_delay("ff") == handoff.SER_D_EARLIEST
+    assert 50e-12 < handoff.SER_D_EARLIEST < handoff.SER_D_LATEST < 320e-12
+
+
+@pytest.mark.parametrize("name", ["SS", "fs", "", "ss2"])
+def test_launch_delay_of_an_unknown_corner_fails(name):
+    with pytest.raises(ValueError, match="corner"):
+        handoff.launch_delay(name)
+
+
+def test_words_alternate_with_their_complement():
+    first, second, third = handoff.words(3)
+    assert sum(bit << index for index, bit in enumerate(first)) == 0xB52B
+    assert [1 - bit for bit in first] == second and first == third
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_crossings_interpolate_in_one_direction(rising):
+    times = np.arange(0, 400e-12, 3e-12)
+    volts = ramp(times, [100e-12, 250e-12], [0, 1, 0])
+    found = handoff.crossings(times, volts, LEVEL, rising)
+    assert found == pytest.approx([100e-12 if rising else 250e-12], abs=0.1e-12)
+
+
+def test_crossings_of_a_garbled_waveform_fail():
+    with pytest.raises(handoff.HandoffError):
+        handoff.crossings([0.0], [0.0], LEVEL, True)
+    with pytest.raises(handoff.HandoffError):
+        handoff.crossings([0.0, 1.0, 2.0], [0.0, 1.0], LEVEL, True)
+
+
+def test_clk_ser_edges_are_checked_against_their_ck0_edge():
+    times = np.arange(0, FIRST + 2e-9, STEP)
+    rises = [FIRST + 60e-12 + 640e-12 * word for word in range(3)]
+    found = handoff.clk_ser_edges(times, clock(times, rises), LEVEL, 2, FIRST)
+    assert found == pytest.approx(rises[:2], abs=0.1e-12)
+
+    # a start out of place, too few edges, or an edge missing in between
+    with pytest.raises(handoff.HandoffError, match="started"):
+        handoff.clk_ser_edges(times, clock(times, [rise + 200e-12 for rise in rises]), LEVEL, 2, FIRST)
+    with pytest.raises(handoff.HandoffError, match="fewer"):
+        handoff.clk_ser_edges(times, clock(times, rises), LEVEL, 4, FIRST)
+    with pytest.raises(handoff.HandoffError, match="once a word"):
+        handoff.clk_ser_edges(times, clock(times, [rises[0], rises[2]]), LEVEL, 2, FIRST)
+
+
+def test_arrivals_are_taken_from_each_word_edge():
+    times = np.arange(0, 2.4e-9, STEP)
+    edges = np.array([400e-12, 1040e-12, 1680e-12])
+    late = ramp(times, edges + 279e-12, [1, 0, 1, 0])
+    early = ramp(times, edges - 300e-12, [0, 1, 0, 1])
+    found = handoff.arrivals(times, [late, early], LEVEL, edges)
+    assert found[:, 0] == pytest.approx([279e-12] * 3, abs=0.1e-12)
+    assert found[:, 1] == pytest.approx([-300e-12] * 3, abs=0.1e-12)
+    assert found.max() == pytest.approx(279e-12, abs=0.1e-12)
+
+    # a bit that misses a toggle, or toggles twice in a word, cannot be read
+    with pytest.raises(handoff.HandoffError, match="d1"):
+        handoff.arrivals(times, [late, ramp(times, edges[:2] - 300e-12, [0, 1, 0])], LEVEL, edges)
+    with pytest.raises(handoff.HandoffError, match="d0"):
+        handoff.arrivals(times, [ramp(times, [500e-12, 600e-12, 1200e-12, 1800e-12], [1, 0, 1, 0, 1])], LEVEL, edges)
+
+
+def test_sample_times_take_the_ck270_edge_of_each_interval():
+    times = np.arange(0, FIRST + 2e-9, STEP)
+    rises = FIRST + 130e-12 + 160e-12 * np.arange(12)
+    found = handoff.sample_times(times, clock(times, rises, 80e-12), LEVEL, FIRST, 8)
+    assert found == pytest.approx(rises[3:11], abs=0.1e-12)
+    with pytest.raises(handoff.HandoffError, match="ck270"):
+        handoff.sample_times(times, clock(times, rises[:6], 80e-12), LEVEL, FIRST, 8)
+
+
+def lanes_of(sent, samples, times, flips=()):
+    """Four bank waveforms that hold bit 4q+k of word w around the sample of interval 4w+q."""
+    banks = []
+    for lane in range(4):
+        levels, edges = [0], []
+        for interval, moment in enumerate(samples):
+            word, quarter = divmod(interval, 4)
+            bit = sent[word][4 * quarter + lane] ^ ((lane, interval) in flips)
+            edges.append(moment)
+            levels.append(bit)
+        banks.append(ramp(times, edges, levels))
+    return banks
+
+
+def test_word_errors_count_the_wrong_bits_of_each_word():
+    sent = handoff.words(2)
+    times = np.arange(0, 2e-9, STEP)
+    samples = 100e-12 + 160e-12 * np.arange(8)
+    assert handoff.word_errors(times, lanes_of(sent, samples, times), LEVEL, samples, sent) == [0, 0]
+    flipped = lanes_of(sent, samples, times, flips={(0, 0), (3, 7), (2, 7)})
+    assert handoff.word_errors(times, flipped, LEVEL, samples, sent) == [1, 2]
+
+    # a word captured one word late reads as its complement in every bit
+    late = lanes_of([[1 - bit for bit in sent[0]], sent[0]], samples, times)
+    assert handoff.word_errors(times, late, LEVEL, samples, sent) == [16, 16]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_edge_is_the_first_loss_from_inside(order):
+    # late side ascending, early side descending, and a capture again past the first loss
+    probes = [(order * value, captured) for value, captured in
+              [(200, True), (250, True), (283, True), (286, False), (300, True), (380, False)]]
+    assert handoff.window_edge(probes) == (order * 283, order * 286)
+
+
+@pytest.mark.parametrize("probes", [[], [(200, False), (380, False)], [(200, True), (380, True)]])
+def test_window_without_both_ends_fails(probes):
+    with pytest.raises(handoff.HandoffError):
+        handoff.window_edge(probes)
+
+
+def test_waves_of_a_missing_or_garbled_run_fail(tmp_path):
+    with pytest.raises(handoff.HandoffError, match="no"):
+        handoff.read_waves(tmp_path / "handoff.txt")
+    short = tmp_path / "short.txt"
+    short.write_text("time v(clk_ser)\n" + "".join(f"{index}e-12 0.1\n" for index in range(200)))
+    with pytest.raises(handoff.HandoffError, match="columns"):
+        handoff.read_waves(short)
