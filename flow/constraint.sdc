@@ -18,11 +18,15 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $inputs
 # about 20 um of wire and one gate beyond each output
 set_load 4 [all_outputs]
 
-# The 32:16 stage launches on the rising edge, and the first ser16to4 stage captures on the falling
-# edge 320 ps later. The logic's clock latency, clock-to-output and wire must fit in 280 ps, so
-# these delays count from the clk_ser port and leave 40 ps outside the block.
-set_output_delay -clock clk_ser -clock_fall -max [expr {$clk_period / 2 - 280}] $ser_outputs
-set_output_delay -clock clk_ser -clock_fall -min 0 $ser_outputs
+# The 32:16 stage launches ser_d on the rising edge of clk_ser, and the first ser16to4 stage
+# captures it on the falling edge 320 ps later, clocked through buffers matched to the one that
+# drives clk_ser. Its window is measured on the transistors from the clk_ser port's rising edge, with
+# the routed tree's load on clk_ser (handoff bench). A word is captured whole when ser_d arrives
+# up to 285.2 ps after that edge at ss, and no earlier than 335.1 ps before it at ff.
+set capture_latest 285.2
+set capture_earliest -335.1
+set_output_delay -clock clk_ser -clock_fall -max [expr {$clk_period / 2 - $capture_latest}] $ser_outputs
+set_output_delay -clock clk_ser -clock_fall -min [expr {-$clk_period / 2 - $capture_earliest}] $ser_outputs
 
 # The host, the register port and the bench receiver sit on clk_ser trees balanced to this one,
 # so the other ports count from the mean clock arrival at the registers. A neighbour's flop at

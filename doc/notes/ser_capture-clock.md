@@ -1,0 +1,15 @@
+# Serialiser: 16:8 capture ahead of clk_ser
+
+The first ser16to4 stage captured ser_d on ck_ser, straight from the second div2, while the logic receives clk_ser from the same div2 through a clkbuf of 39 to 41 ps at ss. The capture edge therefore came about 40 ps ahead of the clk_ser edge from which the flow times ser_d. On the transistors at ss, ser_d arriving 240 ps after the rising edge at the clk_ser port was captured, 250 ps lost 41 of 48 bits and 260 ps the whole word, while the constraints allowed 280 ps and the routed logic arrived at 279 ps. The serialiser bench launched ser_d about 100 ps after clk_ser, so it did not show the fault. Moving the 40 ps lead into the constraints instead would have left the flow's setup slack about 39 ps negative.
+
+The 16:8 stage now runs on ck_cap and ck_capb, each from its own clkbuf on ck_ser and ck_serb, the same cell as the one that drives clk_ser. The stage's 24 latches and 8 muxes load each buffer about as much as the routed tree loads clk_ser (4.48 fF), so no trim capacitor is needed. At ss ck_cap rises 1.1 ps ahead of clk_ser and falls 1.3 ps ahead of it, and ck_capb leads by up to 6 ps, because ck_serb leads ck_ser by 4.5 ps out of the div2. The 8:4 stage stays on ck_div2.
+
+The handoff bench measures the window from the clk_ser port with the routed load on clk_ser. The table gives its figures from the transistor schematic, `python3 -m benches.handoff --corner C`.
+
+| Corner | Latest arrival captured (ps) | Earliest arrival captured (ps) | Errors at the flow's arrival | CPU (s) |
+|---|---|---|---|---|
+| tt | 293.0 | −340.1 | 0 of 64 at 279.1 ps | 497 |
+| ss | 285.2 | −342.8 | 0 of 64 at 279.1 ps | 432 |
+| ff | 299.7 | −335.1 | 0 of 64 at 106.4 ps | 461 |
+
+A word is lost on the late side when the latches that close on the falling edge miss it, and on the early side when the next word overwrites them before they close. The resolution of the search is 2 to 4 ps, and the figures are the last launch that was captured whole.
