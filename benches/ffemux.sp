@@ -104,12 +104,13 @@ xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main pre post ck0_local vdd_mu
 
 * loads
 * each stream drives 16 tap selector inputs (3 fF) and the stream wire, clk_ser the logic's clock tree
+* (clk_ser_wire_ff and clk_ser_pin_ff of the flow bench at the slow Liberty corner)
 clane0 lane0 vss {cwire}
 clane1 lane1 vss {cwire}
 clane2 lane2 vss {cwire}
 clane3 lane3 vss {cwire}
 cck0local ck0_local vss {cwire}
-cser clk_ser vss 10f
+cser clk_ser vss 4.48f
 cmain main vss {3f+16*cwire*wireload}
 cpre pre vss {3f+16*cwire*wireload}
 cpost post vss {3f+16*cwire*wireload}

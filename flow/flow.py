@@ -298,9 +298,10 @@ class Run:
 def handoff(reports):
     """ser_d's arrivals at the serialiser from the clk_ser port, the port's load, and the margin that the
     benches' launch keeps over the latest arrival."""
-    latest, _ = parse_ser_d(reports["slow"], "slow", "latest")
-    earliest, _ = parse_ser_d(reports["fast"], "fast", "earliest")
+    latest, late_port = parse_ser_d(reports["slow"], "slow", "latest")
+    earliest, early_port = parse_ser_d(reports["fast"], "fast", "earliest")
     load = parse_clock_load(reports["slow"], "slow")
+    print(f"flow: latest ser_d at {late_port} (slow corner), earliest at {early_port} (fast corner)", file=sys.stderr)
     return {"ser_d_latest_ps": latest, "ser_d_earliest_ps": earliest,
             "ser_d_launch_margin_ps": round(launch_delay("ss") * 1e12 - latest, 6),
             "clk_ser_pin_ff": load["pin"], "clk_ser_wire_ff": load["wire"]}

@@ -145,3 +145,46 @@ def test_waves_of_a_missing_or_garbled_run_fail(tmp_path):
     short.write_text("time v(clk_ser)\n" + "".join(f"{index}e-12 0.1\n" for index in range(200)))
     with pytest.raises(handoff.HandoffError, match="columns"):
         handoff.read_waves(short)
+
+
+class FakeBench(handoff.Bench):
+    """Words whose arrival is their launch: a late word is lost after 290 ps, and an early word
+    overwrites the word before it when it arrives earlier than 330 ps ahead of its edge."""
+
+    def __init__(self):
+        super().__init__("", "", "/tmp", 0.7)
+        self.checked = []
+
+    def simulate(self, name, launches, checked):
+        launches = np.array(launches)
+        errors = [0] * checked
+        for word in range(checked):
+            if launches[word] > 290e-12:
+                errors[word] += 16
+            if word + 1 < len(launches) and launches[word + 1] < -330e-12:
+                errors[word] += 16
+        self.checked.append(checked)
+        return errors, launches - 1e-12, launches + 1e-12
+
+
+def test_both_sides_of_the_window_are_found_and_the_lead_words_given_back():
+    bench = FakeBench()
+    (latest, lost), (errors, earliest, last) = bench.side("late", handoff.LATE_SPAN, [279.1e-12] * 4)
+    assert latest <= 291e-12 < lost and lost - latest < 4e-12
+    assert list(errors) == [0] * 4 and max(last) == pytest.approx(280.1e-12)
+
+    (earliest, lost), kept = bench.side("early", handoff.EARLY_SPAN)
+    assert lost < -331e-12 <= earliest and earliest - lost < 4e-12
+    assert kept is None
+
+    # every launch of the late side is checked, the last early word only carries the one before it
+    assert bench.checked == [handoff.COARSE_PROBES, 4 + handoff.FINE_PROBES,
+                             handoff.COARSE_PROBES, handoff.FINE_PROBES]
+
+
+def test_a_window_past_the_span_fails():
+    bench = FakeBench()
+    with pytest.raises(handoff.HandoffError, match="still captured"):
+        bench.side("late", (200e-12, 280e-12))
+    with pytest.raises(handoff.HandoffError, match="not captured"):
+        bench.side("late", (300e-12, 380e-12))
