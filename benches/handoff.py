@@ -9,12 +9,13 @@ import numpy as np
 
 from . import deckparts, spice
 
-# figures of the flow run (python3 flow/flow.py) on the routed and extracted logic, 5% derate
-# latest ser_d at the slow Liberty corner (279.06 ps, ser_d[7]), rounded up
+# figures of the flow run on 452012c (python3 flow/flow.py), routed and extracted, 5% derate
+# latest ser_d at the slow Liberty corner (ser_d_latest_ps 279.05, ser_d[7]), rounded up
 SER_D_LATEST = 279.1e-12
-# earliest ser_d at the fast Liberty corner (106.46 ps, ser_d[6]), rounded down
-SER_D_EARLIEST = 106.4e-12
-# clk_ser's routed wire (2.30 fF) and the tree's root buffer pin (2.18 fF) at the slow Liberty corner
+# earliest ser_d at the fast Liberty corner (ser_d_earliest_ps 107.78, ser_d[1]), rounded down
+SER_D_EARLIEST = 107.7e-12
+# clk_ser's routed wire and the root buffer's pin at the slow Liberty corner (clk_ser_wire_ff 2.304
+# and clk_ser_pin_ff 2.176)
 CLK_SER_LOAD = "4.48f"
 
 LAUNCH = {"tt": SER_D_LATEST, "ss": SER_D_LATEST, "ff": SER_D_EARLIEST}

@@ -6,11 +6,12 @@ Xdiv1 ck0 div_rst ck_div2 ck_div2b vdd vss div2
 Xdiv2 ck_div2 div_rst ck_ser ck_serb vdd vss div2
 Xclk ck_ser clk_ser vdd vss clkbuf
 
-* The 16 to 8 stage captures on its own clkbufs, the same cell as Xclk, so that its edges follow
-* the clk_ser edge from which the logic's timing counts. The stage's clock pins load each of them
-* about as much as the routed tree loads clk_ser (4.48 fF), so no trim capacitor is added. ck_cap
-* rises within 1.1 ps of clk_ser at ss, and ck_capb leads by up to 6 ps, as ck_serb leads ck_ser.
+* The 16 to 8 stage captures on its own clkbufs, so that its edges follow the clk_ser edge from
+* which the logic's timing counts. No trim capacitor is added, because the stage's clock pins load
+* each buffer about as much as the routed tree loads clk_ser (4.48 fF).
+* same cell as Xclk, ck_cap rises 1.1 ps ahead of clk_ser at ss
 Xcap ck_ser ck_cap vdd vss clkbuf
+* same cell, ck_capb leads clk_ser's fall by up to 6 ps at ss, as ck_serb leads ck_ser out of the div2
 Xcapb ck_serb ck_capb vdd vss clkbuf
 
 * 16 to 8 on ck_cap, d(m) while ck_cap is low, d(m+8) while it is high

@@ -19,14 +19,17 @@ The tree is now built from BUFx16f with clusters of up to 40 sinks (CTS_BUF_LIST
 
 Against the 280 ps guess, ser_d had 0.9 ps left, and a further buffer level in the tree, or a port buffer, broke it. Pins for ser_d and clk_ser placed together on one edge, with the host's ports on the opposite edge, were tried and gave 0.7 ps, so no pin plan was kept.
 
-With the measured window the routed logic meets the budget as follows (`python3 flow/flow.py --threads 2`, routed layout with extracted parasitics, 5% derate):
+With the measured window the routed logic meets its timing as follows (`python3 flow/flow.py --threads 2` on 452012c, routed layout with extracted parasitics, 5% derate, 1,080 CPU s and 683 s of wall time):
 
 | Figure | Value |
 |---|---|
-| latest ser_d arrival, slow corner | LATEST ps (LATEST_PORT) |
-| earliest ser_d arrival, fast corner | EARLIEST ps (EARLIEST_PORT) |
-| worst setup slack, slow and fast | SETUP ps |
-| worst hold slack, slow and fast | HOLD ps |
-| clk_ser load, slow corner | WIRE fF of wire and PIN fF of the root buffer's pin |
+| latest ser_d arrival, slow corner | 279.05 ps (ser_d[7]) |
+| latest arrival to the window's late edge (285.2 ps), slow corner | 6.15 ps |
+| launch that the benches apply less the latest arrival (ser_d_launch_margin_ps) | 0.05 ps |
+| earliest ser_d arrival, fast corner | 107.78 ps (ser_d[1]) |
+| worst setup slack, slow and fast | 4.23 ps (sequencer state to loop_run, slow) |
+| worst hold slack, slow and fast | 7.09 ps (fast) |
+| routing violations | 0 |
+| clk_ser load, slow corner | 2.304 fF of wire and 2.176 fF of the root buffer's pin |
 
-The benches launch ser_d 279.1 ps after clk_ser at ss and tt and 106.4 ps after it at ff, and load clk_ser with 4.48 fF. The flow bench prints the launch that the benches apply less its own latest arrival (ser_d_launch_margin_ps), which must not be negative, so a route that arrives later than the benches launch fails.
+The benches launch ser_d 279.1 ps after clk_ser at ss and tt and 107.7 ps after it at ff, and load clk_ser with 4.48 fF. The flow bench prints the launch that the benches apply less its own latest arrival (ser_d_launch_margin_ps), which must not be negative, so a route that arrives later than the benches launch fails.

@@ -10,6 +10,6 @@ The handoff bench measures the window from the clk_ser port with the routed load
 |---|---|---|---|---|
 | tt | 293.0 | −340.1 | 0 of 64 at 279.1 ps | 497 |
 | ss | 285.2 | −342.8 | 0 of 64 at 279.1 ps | 432 |
-| ff | 299.7 | −335.1 | 0 of 64 at 106.4 ps | 461 |
+| ff | 299.9 | −335.1 | 0 of 64 at 107.7 ps | 385 |
 
 A word is lost on the late side when the latches that close on the falling edge miss it, and on the early side when the next word overwrites them before they close. The resolution of the search is 2 to 4 ps, and the figures are the last launch that was captured whole.
