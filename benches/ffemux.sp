@@ -9,8 +9,8 @@ ffemux bench, prbs7 words from rst_n through ser16to4 and the retiming banks int
 .include ../blocks/ffemux.sp
 
 * timing of the lane bench
-* ck0 rises 50 ps in, rst_n is released at 130 ps, and word w is launched 100 ps after the
-* expected clk_ser edge (1750 ps) plus w words
+* ck0 rises 50 ps in, rst_n is released at 130 ps, and word w is launched at 1850 ps plus w words,
+* about 120 ps after the clk_ser edge at ss and 135 ps at tt
 .param ck0_delay=50p
 .param release=130p
 .param launch=1850p
@@ -18,8 +18,10 @@ ffemux bench, prbs7 words from rst_n through ser16to4 and the retiming banks int
 .param words=8
 .param stop=7800p
 
-* bit 0 of a word reaches main this long after the clk_ser edge that launched it, as the lane predicts
-.param pipeline_ui=15.2
+* Bit 0 of a word reaches main this long after the clk_ser edge that launched it, 15.77 UI at tt
+* and ss in this deck. clk_ser has left the dividers earlier since the 16 to 8 stage got clock
+* buffers of its own, so the lane's 15.2 UI now predicts the slot before.
+.param pipeline_ui=15.8
 
 * supplies ramped from zero, because the operating point of the latch loops does not converge
 vser vdd_ser 0 pwl(0 0 100p {vdd})

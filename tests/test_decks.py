@@ -145,9 +145,9 @@ def prbs7(count):
 CK0 = 57.5
 E0 = CK0 + 10 * PERIOD
 
-# bit 0 opens its slot 15.2 UI after the first clk_ser edge at 1750 ps, and 20 ps after a ck0 source edge
-CLK_SER = 1750
-BIT0 = CLK_SER + 15.2 * UI
+# bit 0 opens its slot 15.8 UI after the first clk_ser edge at 1726 ps, and 20 ps after a ck0 source edge
+CLK_SER = 1726
+BIT0 = CLK_SER + 15.8 * UI
 
 # crossing of each stub net after the ck0 source edges
 PHASES = {"m0": 60, "m1": 60, "a0": 145, "a1": 145, "a2": 145, "a3": 125, "b2": 80, "b3": 65,
@@ -251,7 +251,7 @@ def test_ffemux_passes_streams_replayed_at_the_predicted_latency(replayed):
     assert found["fall_ps"] == pytest.approx(12, abs=1)
     assert found["clk_ser_after_c0_ps"] == pytest.approx(CLK_SER - E0, abs=2)
     assert found["crossing_spread_ps"] < 2
-    assert found["latency_ui"] == pytest.approx(15.2, abs=0.05)
+    assert found["latency_ui"] == pytest.approx(15.8, abs=0.05)
     assert found["mux_delay_ps"] == pytest.approx(BIT0 - E0 - 16 * UI, abs=2)
     assert found["slot_min_ps"] == pytest.approx(UI, abs=1)
     assert found["slot_max_ps"] == pytest.approx(UI, abs=1)
