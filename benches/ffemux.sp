@@ -18,7 +18,7 @@ ffemux bench, prbs7 words from rst_n through ser16to4 and the retiming banks int
 .param words=8
 .param stop=7800p
 
-* bit 0 of a word reaches main this long after the clk_ser edge that launched it, as the lane predicts
+* bit 0 of a word reaches main this long after the clk_ser edge that launched it, as read off the lane at tt
 .param pipeline_ui=15.2
 
 * supplies ramped from zero, because the operating point of the latch loops does not converge

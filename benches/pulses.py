@@ -32,6 +32,8 @@ AFTER = SPACING - BEFORE
 SETTLED = 20e-12
 # a few divider gates
 CK0_LOCAL_LOAD = "3f"
+# the streams carry the top level's wires across the sixteen slices
+STREAMS = ("main", "pre", "post")
 MAX_STEP = "2p"
 LOAD_OHM = 100.0
 
@@ -78,6 +80,7 @@ def deck(header, netlist, pu_code, pd_code, bits, stop, far=None, send=True):
              "xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main pre post ck0_local vdd_mux vdd_clk 0 ffemux",
              f"xdrv main pre post {selects} pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0 driver",
              f"cck0_local ck0_local 0 {CK0_LOCAL_LOAD}"]
+    lines += [f"c{net} {net} 0 {{16*cwire*wireload}}" for net in STREAMS]
     probes = "v(txp) v(txn)"
     if far:
         lines += [f'.include "{far}"', "xch txp txn rxp rxn channel", f"rrx rxp rxn {stateye.RX_OHM:g}",

@@ -736,7 +736,7 @@ The lane and model benches also print the figures below, which belong to no row.
      - 58.84, 58.99 UI
      - schematic
 
-The lane bench fails if the measured latency is more than 1 UI from the prediction.
+The prediction counts whole bits from the stages (four ck0 periods from the ck0 edge behind the launching clk_ser edge to the c0 edge that opens the slot of bit 0, and the 8 bits of fill) and adds the measured clock path, mux4 delay, and driver and channel delay. The lane bench fails if the measured latency is more than 0.5 UI from the prediction.
 
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~

@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, and reviewed again later aga
      - A divider reset released by the logic, which runs on the clock that those dividers make, holds the part in reset for ever once asserted.
      - high
      - rst_n is retimed on ck0 by rstsync, and the dividers start a fixed count of ck0 cycles after its release. Nothing on clk_ser takes part in starting clk_ser.
-     - benches/startup.sp prints start_cycles at each corner. The lane bench starts from rst_n and fails if clk_ser does not start where expected.
+     - benches/startup.sp prints start_cycles at each corner. The lane bench starts from rst_n, predicts the clk_ser edges from a deck of the serialiser and retiming, and fails if a ser_d edge lands more than 2 ps from where that prediction put it.
    * - R2
      - Pre and post streams taken from the main lanes on shared nets must hold a lane for 140 ps of its 160 ps period, and the wrap latch gave pre slot 3 the bit x[n-3].
      - high
@@ -105,8 +105,8 @@ The plan was reviewed before any circuit was drawn, and reviewed again later aga
    * - L8
      - The lane picked the lag with the fewest errors over 0 to 120 bits, so a stream shifted by a bit passed with 0 errors.
      - medium
-     - The lag is held within 1 UI of the latency that the pipeline, the first clk_ser edge and the driver and channel delay predict.
-     - The lane prints latency_ui and latency_predicted_ui and fails outside the bound. tests/test_lane.py shifts a stream by one bit.
+     - The lag is held within 0.5 UI of the latency that the stages predict. Whole bits are counted from the structure of the serialiser, retiming and mux4 (the c0 edge that opens the slot of bit 0 comes four ck0 periods after the ck0 edge behind the launching clk_ser edge). The clock path to that edge and the mux4 delay are measured on the lane's own waveforms, and the driver and channel delay on the pulse response.
+     - The lane prints latency_ui, latency_predicted_ui and latency_error_ui and fails outside the bound. tests/test_lane.py fails a stream one bit late with a 0.3 UI bias towards the prediction.
    * - L9
      - prbs_order returned 7 for an all-zero lane, because the recurrence holds for zeros.
      - low

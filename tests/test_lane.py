@@ -49,13 +49,6 @@ def test_pwl_steps_only_on_change():
     assert text == "pwl(0 0 1.0000e-10 0 1.1000e-10 {vdd} 3.0000e-10 {vdd} 3.1000e-10 0)"
 
 
-def test_ser_d_launch_follows_clk_ser():
-    first = lane.first_clock_edge()
-    launches = lane.launch_times(first)
-    assert launches[0] == pytest.approx(first + lane.LAUNCH_AFTER_CLK)
-    assert launches[1] - launches[0] == pytest.approx(16 * lane.UI)
-
-
 def test_parse_changes_reads_numbers_and_rejects_garbage():
     from benches import spice
     assert spice.parse_changes(["wireload=2", "temp=100"]) == {"wireload": 2.0, "temp": 100.0}
@@ -65,17 +58,21 @@ def test_parse_changes_reads_numbers_and_rejects_garbage():
 
 
 def test_latency_holds_the_lag_to_the_prediction():
-    edge, delay = 2.0e-9, 0.3e-9
-    expected = lane.predicted_sample(edge, delay)
-    assert expected == pytest.approx(edge + (lane.PIPELINE_UI + lane.SKIP_BITS) * lane.UI + delay)
+    expected = lane.predicted_sample(2.0e-9, 20e-12, 0.3e-9)
+    assert expected == pytest.approx(2.0e-9 + 20e-12 + 8.5 * lane.UI + 0.3e-9)
     assert lane.check_latency(expected + 0.4 * lane.UI, expected) == pytest.approx(0.4)
-    assert lane.check_latency(expected - 0.9 * lane.UI, expected) == pytest.approx(-0.9)
-    for shift in (1.2, -1.2, 2.0):
+    assert lane.check_latency(expected - 0.45 * lane.UI, expected) == pytest.approx(-0.45)
+    for shift in (0.6, -0.6, 1.0 - 0.3, 16.0):
         with pytest.raises(measure.MeasureError):
             lane.check_latency(expected + shift * lane.UI, expected)
+    for garbled in (float("nan"), float("inf")):
+        with pytest.raises(measure.MeasureError):
+            lane.check_latency(garbled, expected)
+        with pytest.raises(measure.MeasureError):
+            lane.check_latency(expected, garbled)
 
 
-def test_a_stream_one_bit_late_is_found_one_bit_late():
+def test_a_stream_one_bit_late_fails_even_with_a_bias_towards_the_prediction():
     # prbs7 shifted by one bit still aligns with no error, so only the latency bound catches it
     sent = measure.prbs(7, 200)
     window = sent[8:8 + 127]
@@ -83,9 +80,11 @@ def test_a_stream_one_bit_late_is_found_one_bit_late():
     lag, phase = lane.find_bits(times, volts, 0.0, window, range(0, 60))
     late = lag * lane.UI + phase
     on_time = lane.find_bits(*nrz(sent, amplitude=0.05), 0.0, window, range(0, 60))
-    assert late - (on_time[0] * lane.UI + on_time[1]) == pytest.approx(lane.UI, abs=lane.UI / 10)
+    on_time = on_time[0] * lane.UI + on_time[1]
+    assert late - on_time == pytest.approx(lane.UI, abs=lane.UI / 10)
+    assert abs(lane.check_latency(on_time + 0.3 * lane.UI, on_time)) < 0.5
     with pytest.raises(measure.MeasureError):
-        lane.check_latency(late + 0.5 * lane.UI, on_time[0] * lane.UI + on_time[1])
+        lane.check_latency(late - 0.3 * lane.UI, on_time)
 
 
 def test_agreement_is_the_model_error_against_the_transistors():
@@ -126,3 +125,183 @@ def test_clock_phases_cross_where_the_trapezoid_did_with_its_edge_rate(index):
     # held at zero until its first trough, where it joins the sine with no step
     assert np.all(volts[times < delay - 40e-12] == 0)
     assert np.abs(np.diff(volts)).max() < 0.01
+
+
+# edges and delays of the clock path, ser_d and the codes
+STEP = 0.5e-12
+
+
+def ramp(times, edges, rise=10e-12, start=0, vdd=0.7):
+    """A waveform from start that toggles at each edge with a linear rise, crossing mid-supply at the edge."""
+    level = np.full(times.size, float(start))
+    for index, edge in enumerate(edges):
+        old = (start + index) % 2
+        share = np.clip((times - edge) / rise + 0.5, 0, 1)
+        level = np.where(times >= edge - rise / 2, old + (1 - 2 * old) * share, level)
+    return level * vdd
+
+
+def test_crossings_find_each_edge_in_its_own_direction():
+    times = np.arange(0, 1e-9, STEP)
+    volts = ramp(times, [100.3e-12, 300e-12, 512.7e-12])
+    assert lane.crossings(times, volts, 0.35) == pytest.approx([100.3e-12, 512.7e-12], abs=0.01e-12)
+    assert lane.crossings(times, volts, 0.35, rising=False) == pytest.approx([300e-12], abs=0.01e-12)
+    for bad in (volts * np.nan, volts[:-1]):
+        with pytest.raises(measure.MeasureError):
+            lane.crossings(times, bad, 0.35)
+
+
+def test_launching_edge_follows_each_stage_back():
+    ck0 = np.arange(57.5e-12, 3e-9, lane.CK_PERIOD)
+    local = ck0 + 15e-12
+    divided = local[::2] + 25e-12
+    ser = divided[1::2] + 28e-12
+    clock = ser[3] + 30e-12
+    assert lane.launching_edge([ck0, local, divided, ser], clock) == pytest.approx(ser[3] - 68e-12)
+    # a chain longer than a period, each stage within its own period, still lands on the edge behind it
+    local = ck0 + 60e-12
+    divided = local[::2] + 70e-12
+    ser = divided[1::2] + 60e-12
+    assert lane.launching_edge([ck0, local, divided, ser], ser[3] + 50e-12) == pytest.approx(ck0[14])
+    with pytest.raises(measure.MeasureError):
+        lane.launching_edge([ck0[ck0 > clock], local, divided, ser], clock)
+
+
+def test_slot_edge_is_four_periods_on():
+    c0 = np.arange(57.5e-12, 4e-9, lane.CK_PERIOD) + 14e-12
+    found = lane.slot_edge(57.5e-12 + 5 * lane.CK_PERIOD, c0)
+    assert found == pytest.approx(57.5e-12 + 9 * lane.CK_PERIOD + 14e-12)
+    assert found - (57.5e-12 + 5 * lane.CK_PERIOD) == pytest.approx(16 * lane.UI + 14e-12)
+    with pytest.raises(measure.MeasureError):
+        lane.slot_edge(57.5e-12 + 5 * lane.CK_PERIOD, c0[c0 < 1.5e-9])
+
+
+def slot_stream(bits, delay, opens_at=100e-12):
+    """mux4 inputs main0 and main3 and the stream, one bit a slot from opens_at, and the c0 edges."""
+    times = np.arange(0, opens_at + (len(bits) + 4) * lane.UI, STEP)
+    starts = opens_at + lane.UI * np.arange(len(bits))
+    stream = ramp(times, [start + delay for index, start in enumerate(starts[1:], 1) if bits[index] != bits[index - 1]],
+                  start=bits[0])
+    slot0 = [index for index in range(0, len(bits), 4)]
+    # each retiming latch holds its slot's bit from half a period before its slot to half a period after
+    main0 = ramp(times, [starts[index] - 2 * lane.UI for index in slot0[1:] if bits[index] != bits[index - 4]], start=bits[0])
+    slot3 = list(range(3, len(bits), 4))
+    main3 = ramp(times, [starts[index] - 2 * lane.UI for index in slot3[1:] if bits[index] != bits[index - 4]], start=bits[3])
+    return times, stream, main0, main3, starts[slot0]
+
+
+@pytest.mark.parametrize("delay", [12e-12, 31e-12, 55e-12])
+def test_slot_delay_pairs_each_slot_with_its_own_crossing(delay):
+    bits = measure.prbs(7, 80)
+    times, stream, main0, main3, opens = slot_stream(bits, delay)
+    assert lane.slot_delay(times, stream, main0, main3, opens, 0.35) == pytest.approx(delay, abs=0.05e-12)
+
+
+def test_slot_delay_fails_on_a_stream_that_never_moves_or_a_swapped_input():
+    bits = measure.prbs(7, 80)
+    times, stream, main0, main3, opens = slot_stream(bits, 20e-12)
+    with pytest.raises(measure.MeasureError):
+        lane.slot_delay(times, np.zeros_like(stream), main0, main3, opens, 0.35)
+    with pytest.raises(measure.MeasureError):
+        lane.slot_delay(times, 0.7 - stream, main0, main3, opens, 0.35)
+
+
+def test_pulse_delay_from_the_middle_of_the_driven_bit():
+    times = np.arange(0, 3e-9, STEP)
+    drive = ramp(times, [206e-12, 246e-12], rise=12e-12)
+    far = 0.2 * np.exp(-0.5 * ((times - (226e-12 + 700e-12)) / 30e-12) ** 2)
+    phase, cursors, delay = lane.pulse_delay(times, drive, far, 200e-12, 0.35)
+    assert delay == pytest.approx(700e-12, abs=lane.UI / 40 + 0.1e-12)
+    assert cursors[2] == pytest.approx(0.2, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        lane.pulse_delay(times, ramp(times, [206e-12, 246e-12, 400e-12, 440e-12]), far, 200e-12, 0.35)
+    with pytest.raises(measure.MeasureError):
+        lane.pulse_delay(times, 0.7 - drive, far, 200e-12, 0.35)
+
+
+def test_clock_timing_gives_the_edges_and_the_drive():
+    times = np.arange(0, 2.6e-9, STEP)
+    clock = ramp(times, [1755e-12, 2075e-12, 2395e-12, 2715e-12])
+    drive = ramp(times, [lane.PROBE_TIME + 11e-12, lane.PROBE_TIME + lane.PROBE_WIDTH + 12e-12])
+    edges, offset = lane.clock_timing(times, clock, drive, 0.35)
+    assert edges == pytest.approx([1755e-12, 2395e-12], abs=0.01e-12)
+    assert offset == pytest.approx(11.5e-12, abs=0.01e-12)
+    with pytest.raises(measure.MeasureError):
+        lane.clock_timing(times, ramp(times, [1755e-12, 2075e-12]), drive, 0.35)
+    with pytest.raises(measure.MeasureError):
+        lane.clock_timing(times, clock, ramp(times, [lane.PROBE_TIME + 11e-12]), 0.35)
+
+
+def test_launch_times_put_each_word_on_its_edge():
+    edges = lane.predicted_edges(np.array([1755.1e-12, 2396.5e-12]))
+    assert edges[:3] == pytest.approx([1755.1e-12, 2396.5e-12, 3036.5e-12])
+    launches = lane.launch_times(edges, 279.1e-12, 11e-12)
+    assert len(launches) == lane.WORDS
+    assert launches[0] == pytest.approx(1755.1e-12 + 268.1e-12)
+    assert launches[4] - launches[3] == pytest.approx(16 * lane.UI)
+    with pytest.raises(measure.MeasureError):
+        lane.launch_times(edges[:3], 279.1e-12, 11e-12)
+
+
+def lane_ser_d(sent, edges, delays):
+    times = np.arange(0, edges[-1] + 700e-12, STEP)
+    lanes = []
+    for index in range(16):
+        levels = np.concatenate(([0], sent[index::16]))
+        changes = np.flatnonzero(np.diff(levels))
+        lanes.append(ramp(times, [edges[word] + delays(index, word) for word in changes], rise=20e-12))
+    return times, lanes
+
+
+def test_launch_offsets_hold_every_word_to_its_edge():
+    sent = measure.prbs(7, lane.WORDS * 16)
+    edges = 1755e-12 + 640e-12 * np.arange(lane.WORDS)
+    times, lanes = lane_ser_d(sent, edges, lambda index, word: 279.1e-12)
+    offsets = lane.launch_offsets(times, lanes, edges, sent, 0.35)
+    assert offsets.size == sum(np.count_nonzero(np.diff(np.concatenate(([0], sent[index::16])))) for index in range(16))
+    assert lane.check_launch(offsets, 279.1e-12) == pytest.approx(279.1e-12, abs=0.01e-12)
+    with pytest.raises(measure.MeasureError):
+        lane.check_launch(offsets, 2 * 279.1e-12)
+
+
+def test_launch_offsets_catch_a_late_edge_a_wrong_word_and_a_missing_lane():
+    sent = measure.prbs(7, lane.WORDS * 16)
+    edges = 1755e-12 + 640e-12 * np.arange(lane.WORDS)
+    late = np.flatnonzero(np.diff(np.concatenate(([0], sent[5::16]))))[2]
+    times, lanes = lane_ser_d(sent, edges, lambda index, word: 279.1e-12 + (2.5e-12 if (index, word) == (5, late) else 0))
+    with pytest.raises(measure.MeasureError):
+        lane.check_launch(lane.launch_offsets(times, lanes, edges, sent, 0.35), 279.1e-12)
+    times, lanes = lane_ser_d(sent, edges, lambda index, word: 279.1e-12 + 640e-12)
+    with pytest.raises(measure.MeasureError):
+        lane.launch_offsets(times, lanes, edges, sent, 0.35)
+    times, lanes = lane_ser_d(sent, edges, lambda index, word: 279.1e-12)
+    lanes[7] = np.zeros_like(lanes[7])
+    with pytest.raises(measure.MeasureError):
+        lane.launch_offsets(times, lanes, edges, sent, 0.35)
+
+
+def test_code_sources_step_every_changed_line_once():
+    text = lane.code_sources((7, 6), (8, 6), 5e-9)
+    assert "vpu3 pu3_src 0 pwl(0 0 5.0000e-09 0 5.0200e-09 {vdd})" in text
+    assert "vpu0 pu0_src 0 pwl(0 {vdd} 5.0000e-09 {vdd} 5.0200e-09 0)" in text
+    assert "vpd0 pd0_src 0 pwl(0 0)" in text and "vpd1 pd1_src 0 pwl(0 {vdd})" in text
+    assert f"rpu3 pu3_src pu3 {lane.CODE_OHM}" in text
+
+
+def test_code_step_is_the_mean_crossing_of_the_changed_lines():
+    times = np.arange(0, 1e-9, STEP)
+    before, after = (7, 6), (8, 6)
+    lines = []
+    for index, ((_, old), (_, new)) in enumerate(zip(lane.code_levels(before), lane.code_levels(after))):
+        lines.append(ramp(times, [500e-12 + index * 1e-12] if old != new else [], start=old))
+    assert lane.code_step(times, lines, before, after, 0.35) == pytest.approx(501.5e-12, abs=0.01e-12)
+    # a line that should hold moves, a line that should move holds, and no step at all
+    moved = list(lines)
+    moved[5] = ramp(times, [600e-12], start=1)
+    held = list(lines)
+    held[0] = np.zeros_like(lines[0])
+    for bad in (moved, held):
+        with pytest.raises(measure.MeasureError):
+            lane.code_step(times, bad, before, after, 0.35)
+    with pytest.raises(measure.MeasureError):
+        lane.code_step(times, [ramp(times, [], start=level) for _, level in lane.code_levels(before)], before, before, 0.35)

@@ -54,7 +54,7 @@ def lane_run(folder, amplitude=0.05, delay_bits=20):
     sent = measure.prbs(7, lane.WORDS * lane.WORD_BITS)
     bits = np.concatenate((np.zeros(delay_bits, dtype=np.int8), sent, np.zeros(4, dtype=np.int8)))
     times, volts = nrz(bits, amplitude=amplitude)
-    times = times + lane.launch_times(lane.first_clock_edge())[0]
+    times = times + lane.first_clock_edge()
     columns = np.zeros((times.size, 6 + len(lane.SUPPLIES)))
     columns[:, 0], columns[:, 1], columns[:, 2] = times, volts / 2, -volts / 2
     folder.mkdir(parents=True, exist_ok=True)

@@ -122,3 +122,11 @@ def test_command_rejects_bad_codes(capsys):
     for codes in ("6", "6,16", "a,b"):
         with pytest.raises(SystemExit):
             pulses.main(["--corner", "tt", "--codes", codes])
+
+
+def test_deck_loads_the_streams_as_the_top_level_does():
+    top = (pulses.spice.ROOT / "blocks" / "thrisk_tx.sp").read_text()
+    text = pulses.deck("* header", "* cells", 6, 6, pulses.slot_bits(), 2e-9)
+    for net in ("main", "pre", "post"):
+        load = re.search(rf"(?m)^c{net} {net} vss (\S+)$", top)[1]
+        assert re.search(rf"(?m)^c{net} {net} 0 {re.escape(load)}$", text)
