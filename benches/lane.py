@@ -20,7 +20,7 @@ WORDS = 9
 SKIP_BITS = 8
 COMPARED = 127
 # serialiser, retiming, driver and channel together (the first compared bit is read about 59 UI after
-# clk_ser, of which the channel takes about 1.3 ns), with about 10 UI of margin for the lag search
+# clk_ser, of which the channel takes about 1.3 ns), with over 10 UI of margin for the lag search
 LATENCY = 2.4e-9
 WINDOW_BITS = 8192
 # ck0 rising edges from the first one that sees rst_n high to the one that launches clk_ser
@@ -29,7 +29,7 @@ CLK_SER_DELAY = 100e-12
 CK0_DELAY = 50e-12
 RESET_RELEASE = 130e-12
 RAMP = 100e-12
-# the ser_d launch and the code step must land within this of the flow's arrival after their clk_ser edge
+# every ser_d edge must land within this of the flow's arrival after its clk_ser edge
 LAUNCH_TOLERANCE = 2e-12
 # the ser_d pulse of the clock deck, after the supply ramp and over before the serialiser starts
 PROBE_TIME = 1.0e-9
@@ -255,16 +255,24 @@ def data_source(net, steps, ohms=DATA_OHM):
             f"r{net} {net}_src {net} {ohms}\nc{net} {net} 0 {DATA_WIRE}\n")
 
 
-def clock_deck(header, netlist, stop):
-    """ser16to4 and ffemux from the lane's clocks and reset, with a ser_d pulse from PROBE_TIME.
+def probe_steps():
+    """A ser_d pulse from PROBE_TIME, back at zero well before clk_ser starts, as in the lane."""
+    return [(0, 0), (PROBE_TIME, 1), (PROBE_TIME + PROBE_WIDTH, 0)]
 
-    The driver is left out, as it loads no clock. ser_d is back at zero well before clk_ser starts,
-    as in the lane."""
+
+def word_steps(sent, launches, lane):
+    return [(0, 0)] + [(time, int(sent[word * WORD_BITS + lane])) for word, time in enumerate(launches)]
+
+
+def clock_deck(header, netlist, stop, steps):
+    """ser16to4 and ffemux from the lane's clocks and reset, every ser_d stepping as steps(lane) gives.
+
+    The driver is left out, as it loads no clock."""
     supplies = "".join(f"vdd_{name} vdd_{name} 0 pwl(0 0 {RAMP:.3e} {{vdd}})\n" for name in ("ser", "mux", "clk"))
     lines = ["* serialiser and retiming clocks of the lane", header, netlist, deckparts.blocks("ser16to4", "ffemux"),
              supplies, clocks(), reset_source()]
     for lane in range(WORD_BITS):
-        lines.append(data_source(f"ser_d{lane}", [(0, 0), (PROBE_TIME, 1), (PROBE_TIME + PROBE_WIDTH, 0)]))
+        lines.append(data_source(f"ser_d{lane}", steps(lane)))
     lines += ["xser " + " ".join(f"ser_d{index}" for index in range(15, -1, -1))
               + " ck0_local rst_n clk_ser lane3 lane2 lane1 lane0 vdd_ser 0 ser16to4",
               "xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main pre post ck0_local vdd_mux vdd_clk 0 ffemux",
@@ -298,6 +306,18 @@ def clock_timing(times, clock, lane, level):
 def predicted_edges(edges):
     """clk_ser edges of the words: the first as measured, the later ones a word period after the second."""
     return [edges[0]] + [edges[1] + word * WORD_BITS * UI for word in range(WORDS)]
+
+
+def word_edges(times, clock, level, grid):
+    """clk_ser rising edges of the clock deck that carries the words, one a word, each near its place on grid."""
+    edges = crossings(times, clock, level)
+    edges = edges[edges > RESET_RELEASE]
+    if edges.size < WORDS:
+        raise measure.MeasureError(f"the clock deck shows {edges.size} clk_ser edges for {WORDS} words")
+    edges = edges[:WORDS]
+    if np.max(np.abs(edges - np.asarray(grid[:WORDS]))) > UI / 4:
+        raise measure.MeasureError("the clk_ser edges of the words leave the word grid")
+    return edges
 
 
 def launch_offsets(times, lanes, clock_edges, sent, level):
@@ -360,8 +380,7 @@ def lane_deck(header, netlist, folder, codes, pre, post, sent, launches, step, s
     lines = ["* thrisk_tx lane through the channel", header, netlist, deckparts.blocks("thrisk_tx"),
              f'.include "{folder / "channel.sp"}"', supplies(), clocks(), reset_source()]
     for lane in range(WORD_BITS):
-        steps = [(0, 0)] + [(time, int(sent[word * WORD_BITS + lane])) for word, time in enumerate(launches)]
-        lines.append(data_source(f"ser_d{lane}", steps))
+        lines.append(data_source(f"ser_d{lane}", word_steps(sent, launches, lane)))
     lines.append(code_sources((codes["pu_code"], codes["pd_code"]), (codes["pu_dither"], codes["pd_dither"]), step))
     levels = (deckparts.slice_select(pre, post) + deckparts.bits("cmp_trim", codes["cmp_trim"], 6)
               + [("cal_sel1", 0), ("cal_sel0", 1), ("rep_en", 0)])
@@ -444,14 +463,25 @@ def run(corner_name, changes, folder, plot=None, given=None, cross_check=False):
     print(f"predicted_eye_mv = {predicted * 1e3:.4g}")
     print(f"drive_delay_ps = {drive_delay * 1e12:.4g}")
 
-    # clk_ser edges and the ser_d drive from the serialiser and retiming alone
-    spice.run(clock_deck(header, netlist, first_clock_edge() + WORD_BITS * UI + 200e-12), folder / "clock", "clock")
+    # clk_ser edges and the ser_d drive from the serialiser and retiming alone, first with a ser_d pulse,
+    # then with the lane's words on that grid. The edges move by a few ps with the words that the
+    # serialiser carries, so each word is launched on the edge that the second run gives it.
+    sent = measure.prbs(7, WORDS * WORD_BITS)
+    spice.run(clock_deck(header, netlist, first_clock_edge() + WORD_BITS * UI + 200e-12, lambda lane: probe_steps()),
+              folder / "clock", "clock")
     data = read_columns(folder / "clock" / "clock.txt", 3)
     edges, drive_offset = clock_timing(data[:, 0], data[:, 1], data[:, 2], level)
-    clock_edges = predicted_edges(edges)
-    print(f"clk_ser_first_ps = {edges[0] * 1e12:.5g}")
+    grid = predicted_edges(edges)
+    launches = launch_times(grid, delay, drive_offset)
+    spice.run(clock_deck(header, netlist, grid[WORDS - 1] + 100e-12, lambda lane: word_steps(sent, launches, lane)),
+              folder / "words", "clock")
+    data = read_columns(folder / "words" / "clock.txt", 3)
+    clock_edges = word_edges(data[:, 0], data[:, 1], level, grid)
+    print(f"clk_ser_first_ps = {clock_edges[0] * 1e12:.5g}")
+    print(f"clk_ser_pattern_ps = {np.ptp(clock_edges - np.asarray(grid[:WORDS])) * 1e12:.3g}")
+    print(f"ser_drive_ps = {drive_offset * 1e12:.4g}")
 
-    sent = measure.prbs(7, WORDS * WORD_BITS)
+    # the code lines leave flops on the same tree as ser_d, so they step at ser_d's launch
     launches = launch_times(clock_edges, delay, drive_offset)
     step = clock_edges[STEP_WORD] + delay - drive_offset
     stop = launches[0] + (SKIP_BITS + COMPARED) * UI + LATENCY
