@@ -929,7 +929,7 @@ The figures are from the signoff run in .ci/run on a clean clone of d86bf0b (tra
 Open items
 ----------
 
-One row of the specification that gates signoff is not met. The model's far-end eye of the lane's 127 bits at ss reads 100.5 mV against 58.1 mV on the transistors, a disagreement of 72.9% against the 20% allowed, while tt and ff agree within 3.3%. The model adds up isolated pulses of each mux slot, and at ss the edges of the tap selectors, pre-drivers and mux4 move with the data pattern, which a sum of isolated pulses cannot carry (design note "Model and transistor eyes at the slow corner"). Three attempts are recorded in that note. A model with pattern terms, each bit given its own pulse for each pair of bits before it, fitted on a de Bruijn run of the pulse deck with the top level's stream wires (which the committed deck lacks), agreed within 1.8, 3.4 and 3.1% at tt, ss and ff on diagnostic runs. It is not in the committed model yet, because its characterisation passes no isolated bit to the pads at the routing corner and its pulse run adds 40 to 56 CPU s a corner to CI. The statistical eye at ss is built from the same isolated pulses, so its 74.3 mV may read high for the same reason.
+One row of the specification that gates signoff is not met. The model's far-end eye of the lane's 127 bits at ss reads 100.5 mV against 58.1 mV on the transistors, a disagreement of 72.9% against the 20% allowed, while tt and ff agree within 3.3%. The model adds up isolated pulses of each mux slot, and at ss the edges of the tap selectors, pre-drivers and mux4 move with the data pattern, which a sum of isolated pulses cannot carry (design note "Model and transistor eyes at the slow corner"). Three attempts are recorded in that note. A model with pattern terms, each bit given its own pulse for each pair of bits before it, fitted on a de Bruijn run of the pulse deck with the top level's stream wires, agreed within 1.8, 3.4 and 3.1% at tt, ss and ff on diagnostic runs. It is not in the committed model yet, because its characterisation passes no isolated bit to the pads at the routing corner and its pulse run adds 40 to 56 CPU s a corner to CI. The statistical eye at ss is built from the same isolated pulses, so its 74.3 mV may read high for the same reason.
 
 The release run (`signoff run signoff/thrisk.toml --release`, on a clean clone of 5d29071, outside CI) ended in SIGNOFF FAIL for this row alone, with 41 of 42 spec items met and the four faults caught.
 

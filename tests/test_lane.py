@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -305,3 +308,41 @@ def test_code_step_is_the_mean_crossing_of_the_changed_lines():
             lane.code_step(times, bad, before, after, 0.35)
     with pytest.raises(measure.MeasureError):
         lane.code_step(times, [ramp(times, [], start=level) for _, level in lane.code_levels(before)], before, before, 0.35)
+
+
+def test_word_edges_take_one_edge_a_word_near_the_grid():
+    times = np.arange(0, 8e-9, STEP)
+    grid = lane.predicted_edges(np.array([1756.5e-12, 2399.1e-12]))
+    moved = np.array(grid[:lane.WORDS]) + 1e-12 * np.array([0.1, 0.2, -0.4, -1.0, -1.6, -3.3, -0.9, -3.3, -2.7])
+    clock = ramp(times, np.ravel([[edge, edge + 320e-12] for edge in moved]))
+    assert lane.word_edges(times, clock, 0.35, grid) == pytest.approx(moved, abs=0.01e-12)
+    with pytest.raises(measure.MeasureError):
+        lane.word_edges(times, clock, 0.35, [edge + lane.UI / 2 for edge in grid])
+    with pytest.raises(measure.MeasureError):
+        lane.word_edges(times, ramp(times, np.ravel([[edge, edge + 320e-12] for edge in moved[:5]])), 0.35, grid)
+
+
+def test_clock_deck_carries_the_serialiser_and_retiming_with_the_lane_drive():
+    sent = measure.prbs(7, lane.WORDS * 16)
+    launches = [2e-9 + word * 640e-12 for word in range(lane.WORDS)]
+    text = lane.clock_deck("* header", "* cells", 8e-9, lambda index: lane.word_steps(sent, launches, index))
+    assert re.search(r"(?m)^xser( ser_d\d+){16} ck0_local rst_n clk_ser lane3 lane2 lane1 lane0 vdd_ser 0 ser16to4$", text)
+    assert "xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main pre post ck0_local vdd_mux vdd_clk 0 ffemux" in text
+    assert f"cclk clk_ser 0 {lane.CLK_SER_LOAD}" in text
+    assert f"rser_d3 ser_d3_src ser_d3 {lane.DATA_OHM}" in text
+    # ser_d0 carries bit 0 of each word from its launch
+    body = re.search(r"(?m)^vser_d0 ser_d0_src 0 (pwl\(.*\))$", text)[1]
+    assert body == deckparts.pwl([(0, 0)] + [(time, int(sent[16 * word])) for word, time in enumerate(launches)], lane.DATA_EDGE)
+    probe = lane.clock_deck("* header", "* cells", 2e-9, lambda index: lane.probe_steps())
+    assert probe.count(deckparts.pwl(lane.probe_steps(), lane.DATA_EDGE)) == 16
+
+
+def test_lane_deck_loads_clk_ser_and_steps_the_codes_at_their_edge():
+    sent = measure.prbs(7, lane.WORDS * 16)
+    launches = [2e-9 + word * 640e-12 for word in range(lane.WORDS)]
+    codes = {"cmp_trim": 32, "pu_code": 7, "pd_code": 7, "pu_dither": 8, "pd_dither": 6}
+    text = lane.lane_deck("* header", "* cells", Path("/tmp"), codes, 1, 4, sent, launches, 5.2e-9, 9e-9)
+    assert f"cclk clk_ser 0 {lane.CLK_SER_LOAD}" in text
+    assert lane.code_sources((7, 7), (8, 6), 5.2e-9) in text
+    assert "v_pu3" not in text and "v_pd0" not in text
+    assert all(f"v({net})" in text for net in lane.PROBES)

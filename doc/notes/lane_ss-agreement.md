@@ -41,7 +41,7 @@ The runs of attempts 2 and 3 were diagnostic decks (not committed), on the schem
 
 ## Pattern terms in the model
 
-The committed model still takes the isolated pulses, from the deck without the stream wires, so the lane's agreement at ss reads as in attempt 1. The change below is kept on the branch pattern-terms and has not been through .ci/run, for two reasons given at the end of this note: the characterisation of the routing corner stops, and CI, at 29 of its 30 minutes, has no room yet for the extra pulse run.
+The committed model takes the isolated pulses alone. Its pulse deck now carries the top level's stream wires, as in attempt 3, but without the pattern terms the lane's agreement at ss stays near that of attempt 1. The change below is kept on the branch pattern-terms and has not been through .ci/run, for two reasons given at the end of this note: the characterisation of the routing corner stops, and CI, at 29 of its 30 minutes, has no room yet for the extra pulse run.
 
 On that branch attempt 3 is in the model with a shorter pattern. The pulse deck carries the stream wires, the isolated bits are 5 bits apart instead of 7 (the near-end pulse has settled to 0.1 mV 2 bits after its peak), and the same run continues with a de Bruijn sequence of order 5 without its leading zeros (27 bits). With the zeros before it, the pattern holds every run of 5 bits. The isolated pulses are cut before the pattern reaches the pads, and the terms are fitted on the whole run after the settled level ahead of the first pulse. Fits on stretches of 30 to 40 bits of the PRBS31 run of attempt 3 gave eyes from −204 to 68 mV at ss, depending on the stretch, because some stretches miss a pattern that one of the terms needs.
 
