@@ -924,7 +924,7 @@ ASAP7 draws no analog layout, so the cost of routing is estimated by doubling th
      - 47.805, 52.211 Ω, met
      - zout
 
-The figures are from the signoff run in .ci/run on a clean clone of d86bf0b (transistor schematic, where the lane compares 127 bits, which prove no low error rate). With the wire loads doubled the lane fails. An isolated bit after a run of equal bits no longer reaches the far end, so the eye closes and 38 bits are wrong. The lane at ss sits close to this edge already at wireload 1, where the tap selector and pre-driver chain at 100 °C sets the eye (design notes "Lane edges against the bank a masters at ss" and "Pre-driver scaled to the re-centred legs"). The impedance does not move with the wire load, because the calibration settles from DC operating points and the wire loads are capacitances. The energy reads lower at wireload 2, mostly in the pre-drivers (0.059 against 0.093 pJ/bit), which fits the missing bits leaving fewer transitions there. That reading was not examined further.
+The figures are from the signoff run in .ci/run on a clean clone of d86bf0b (transistor schematic, where the lane compares 127 bits, which prove no low error rate). With the wire loads doubled the lane fails. An isolated bit after a run of equal bits no longer reaches the far end, so the eye closes and 38 bits are wrong. The lane at ss sits close to this edge already at wireload 1, where the tap selector and pre-driver chain at 100 °C sets the eye (design notes "Lane edges against the bank a masters at ss" and "Pre-driver scaled to the re-centred legs"). The impedance does not move with the wire load, because the calibration settles from DC operating points and the wire loads are capacitances. The energy reads lower at wireload 2, mostly in the pre-drivers (0.059 against 0.093 pJ/bit), which fits the missing bits leaving fewer transitions there. That reading was not examined further. Since the model's pulse deck carries the stream wires of the top level, its characterisation at wireload 2 passes no isolated bit to the pads and stops, so the lane bench at this corner now fails in training and gives no eye (design note "Model and transistor eyes at the slow corner").
 
 Open items
 ----------

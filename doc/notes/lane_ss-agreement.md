@@ -55,4 +55,4 @@ The pulse run takes these extra CPU seconds, measured with the run before and af
 
 The wires lower the isolated far-end pulses at ss by 6% (214 to 219 mV against 229 to 233 mV), and the statistical eye at ss with pre 1 and post 4 from 74.3 mV and 0.569 UI to 71.0 mV and 0.575 UI. At tt and ff both change by less than 1%. The tap choice of the logic (stateye.best_taps on the new pulses) stays at pre 1 and post 4 at all three corners. The fit residual of the pattern terms is 2.2 mV rms at tt, 11.9 mV at ss and 2.2 mV at ff. The model's lane eye at ss is 0.525 UI wide against the lane's 0.575 UI. The statistical eye and the tap search still take the isolated pulses, which carry no pattern dependence, so at ss the statistical eye still reads above the lane.
 
-At ss with the mux and pre-driver wire loads doubled (the routing rows), the deck with the stream wires passes no isolated bit to the pads. The near end stays within 0.1 mV of its settled level through the four isolated ones and the first one of the pattern, while runs of ones in the pattern get through. The lane at that corner lost 38 of its 127 bits. The characterisation on the branch stops there with that message, so the lane bench of the routing rows would fail in training and give no transistor eye. The deck without the wires passed the isolated bits, and its model read 86.4 mV against the lane's −211.5 mV.
+At ss with the mux and pre-driver wire loads doubled (the routing rows), the deck with the stream wires passes no isolated bit to the pads. The near end stays within 0.1 mV of its settled level through the four isolated ones and the first one of the pattern, while runs of ones in the pattern get through. The lane at that corner lost 38 of its 127 bits. The characterisation on the branch stops there with that message, so the lane bench of the routing rows would fail in training and give no transistor eye. The deck without the wires passed the isolated bits, and its model read 86.4 mV against the lane's −211.5 mV. The committed pulse deck now carries the wires and stops the same way at that corner (`python3 -m benches.pulses --corner ss --set wireload=2 --codes 12,11`, schematic). Its near end stays within 0.1 mV of −326.6 mV through the four isolated bits, and the cut fails on six ripples that it takes for pulses. The lane of the routing rows therefore fails in training until the data path passes an isolated bit at that corner.
