@@ -10,4 +10,10 @@ With the words launched on a grid of one word period from the second edge, the f
 
 The first ser16to4 stage captures on the falling edge of ck_ser, which comes 289 to 294 ps after the clk_ser edge at tt because ck_ser leads clk_ser by the clock buffer. A diagnostic sweep on the first deck, one ser_d bit every 3 ps from 255 ps after the edge, was captured up to 261 ps, half-way at 264 ps (the latch at 0.47 V) and lost from 267 ps. At 279.1 ps every word is taken at the next capture. In the lane run at tt (`python3 -m benches.lane --corner tt`) main carried the stream 16 bits late with no error, and the far end held the compared bits beyond the end of the run, so the bench failed with 60 bit errors and a latency 0.99 UI from the prediction. This is the hand-off fault of the design review (V4), which the serialiser fixes by capturing on clock buffers matched to the one that drives clk_ser.
 
-The same lane with that serialiser (the 16:8 stage of commit f172f8d) and its clk_ser load of 4.48 fF gave 0 errors in 127 bits, a 103.9 mV and 0.775 UI eye, the latency 59.58 UI against 59.56 UI predicted, and ser_d at 279.4 ps with a spread of 0.52 ps. The words moved its clk_ser edges by 1.16 ps.
+The same lane with that serialiser (the 16:8 stage of commit f172f8d) and its clk_ser load of 4.48 fF gave 0 errors in 127 bits, a 103.9 mV and 0.775 UI eye, the latency 59.58 UI against 59.56 UI predicted, and ser_d at 279.4 ps with a spread of 0.52 ps. The words moved its clk_ser edges by 1.16 ps. The same state at the other corners gave these figures, with ser_d at the flow's arrival for the corner (the fast Liberty's earliest, 106.4 ps, at ff).
+
+| Corner | Bit errors | Eye | Latency, measured and predicted | ser_d after clk_ser, spread | CPU |
+|---|---|---|---|---|---|
+| tt | 0 | 103.9 mV, 0.775 UI | 59.58, 59.56 UI | 279.4 ps, 0.52 ps | 1,200 s |
+| ss | 0 | 55.9 mV, 0.575 UI | 59.76, 59.84 UI | 279.1 ps, 0.24 ps | 1,251 s |
+| ff | 0 | 110.2 mV, 0.8 UI | 59.33, 59.38 UI | 107.0 ps, 1.11 ps | 1,748 s |
