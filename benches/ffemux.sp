@@ -18,7 +18,7 @@ ffemux bench, prbs7 words from rst_n through ser16to4 and the retiming banks int
 .param words=8
 .param stop=7800p
 
-* Bit 0 of a word reaches main this long after the clk_ser edge that launched it, 15.77 UI at tt
+* bit 0 of a word reaches main this long after the clk_ser edge that launched it, 15.77 UI at tt
 * and ss in this deck. clk_ser has left the dividers earlier since the 16 to 8 stage got clock
 * buffers of its own, so the lane's 15.2 UI now predicts the slot before.
 .param pipeline_ui=15.8

@@ -736,7 +736,7 @@ The lane and model benches also print the figures below, which belong to no row.
      - 58.84, 58.99 UI
      - schematic
 
-The lane bench fails if the measured latency is more than 1 UI from the prediction.
+The prediction counts whole bits from the stages (four ck0 periods from the ck0 edge behind the launching clk_ser edge to the c0 edge that opens the slot of bit 0, and the 8 bits of fill) and adds the measured clock path, mux4 delay, and driver and channel delay. The lane bench fails if the measured latency is more than 0.5 UI from the prediction.
 
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~
@@ -924,12 +924,12 @@ ASAP7 draws no analog layout, so the cost of routing is estimated by doubling th
      - 47.805, 52.211 Ω, met
      - zout
 
-The figures are from the signoff run in .ci/run on a clean clone of d86bf0b (transistor schematic, where the lane compares 127 bits, which prove no low error rate). With the wire loads doubled the lane fails. An isolated bit after a run of equal bits no longer reaches the far end, so the eye closes and 38 bits are wrong. The lane at ss sits close to this edge already at wireload 1, where the tap selector and pre-driver chain at 100 °C sets the eye (design notes "Lane edges against the bank a masters at ss" and "Pre-driver scaled to the re-centred legs"). The impedance does not move with the wire load, because the calibration settles from DC operating points and the wire loads are capacitances. The energy reads lower at wireload 2, mostly in the pre-drivers (0.059 against 0.093 pJ/bit), which fits the missing bits leaving fewer transitions there. That reading was not examined further.
+The figures are from the signoff run in .ci/run on a clean clone of d86bf0b (transistor schematic, where the lane compares 127 bits, which prove no low error rate). With the wire loads doubled the lane fails. An isolated bit after a run of equal bits no longer reaches the far end, so the eye closes and 38 bits are wrong. The lane at ss sits close to this edge already at wireload 1, where the tap selector and pre-driver chain at 100 °C sets the eye (design notes "Lane edges against the bank a masters at ss" and "Pre-driver scaled to the re-centred legs"). The impedance does not move with the wire load, because the calibration settles from DC operating points and the wire loads are capacitances. The energy reads lower at wireload 2, mostly in the pre-drivers (0.059 against 0.093 pJ/bit), which fits the missing bits leaving fewer transitions there. That reading was not examined further. Since the model's pulse deck carries the stream wires of the top level, its characterisation at wireload 2 passes no isolated bit to the pads and stops, so the lane bench at this corner now fails in training and gives no eye (design note "Model and transistor eyes at the slow corner").
 
 Open items
 ----------
 
-One row of the specification that gates signoff is not met. The model's far-end eye of the lane's 127 bits at ss reads 100.5 mV against 58.1 mV on the transistors, a disagreement of 72.9% against the 20% allowed, while tt and ff agree within 3.3%. The model adds up isolated pulses of each mux slot, and at ss the edges of the tap selectors, pre-drivers and mux4 move with the data pattern, which a sum of isolated pulses cannot carry (design note "Model and transistor eyes at the slow corner"). Three attempts are recorded in that note. A model with pattern terms, each bit given its own pulse for each pair of bits before it, fitted on a de Bruijn run of the pulse deck with the top level's stream wires (which the committed deck lacks), agreed within 1.8, 3.4 and 3.1% at tt, ss and ff on diagnostic runs. It is not in the committed model yet, because its characterisation passes no isolated bit to the pads at the routing corner and its pulse run adds 40 to 56 CPU s a corner to CI. The statistical eye at ss is built from the same isolated pulses, so its 74.3 mV may read high for the same reason.
+One row of the specification that gates signoff is not met. The model's far-end eye of the lane's 127 bits at ss reads 100.5 mV against 58.1 mV on the transistors, a disagreement of 72.9% against the 20% allowed, while tt and ff agree within 3.3%. The model adds up isolated pulses of each mux slot, and at ss the edges of the tap selectors, pre-drivers and mux4 move with the data pattern, which a sum of isolated pulses cannot carry (design note "Model and transistor eyes at the slow corner"). Three attempts are recorded in that note. A model with pattern terms, each bit given its own pulse for each pair of bits before it, fitted on a de Bruijn run of the pulse deck with the top level's stream wires, agreed within 1.8, 3.4 and 3.1% at tt, ss and ff on diagnostic runs. It is not in the committed model yet, because its characterisation passes no isolated bit to the pads at the routing corner and its pulse run adds 40 to 56 CPU s a corner to CI. The statistical eye at ss is built from the same isolated pulses, so its 74.3 mV may read high for the same reason.
 
 The release run (`signoff run signoff/thrisk.toml --release`, on a clean clone of 5d29071, outside CI) ended in SIGNOFF FAIL for this row alone, with 41 of 42 spec items met and the four faults caught.
 

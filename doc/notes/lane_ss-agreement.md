@@ -41,7 +41,7 @@ The runs of attempts 2 and 3 were diagnostic decks (not committed), on the schem
 
 ## Pattern terms in the model
 
-The committed model still takes the isolated pulses, from the deck without the stream wires, so the lane's agreement at ss reads as in attempt 1. The change below is kept on the branch pattern-terms and has not been through .ci/run, for two reasons given at the end of this note: the characterisation of the routing corner stops, and CI, at 29 of its 30 minutes, has no room yet for the extra pulse run.
+The committed model takes the isolated pulses alone. Its pulse deck now carries the top level's stream wires, as in attempt 3, but without the pattern terms the lane's agreement at ss stays near that of attempt 1. The change below is kept on the branch pattern-terms and has not been through .ci/run, for two reasons given at the end of this note: the characterisation of the routing corner stops, and CI, at 29 of its 30 minutes, has no room yet for the extra pulse run.
 
 On that branch attempt 3 is in the model with a shorter pattern. The pulse deck carries the stream wires, the isolated bits are 5 bits apart instead of 7 (the near-end pulse has settled to 0.1 mV 2 bits after its peak), and the same run continues with a de Bruijn sequence of order 5 without its leading zeros (27 bits). With the zeros before it, the pattern holds every run of 5 bits. The isolated pulses are cut before the pattern reaches the pads, and the terms are fitted on the whole run after the settled level ahead of the first pulse. Fits on stretches of 30 to 40 bits of the PRBS31 run of attempt 3 gave eyes from −204 to 68 mV at ss, depending on the stretch, because some stretches miss a pattern that one of the terms needs.
 
@@ -55,4 +55,4 @@ The pulse run takes these extra CPU seconds, measured with the run before and af
 
 The wires lower the isolated far-end pulses at ss by 6% (214 to 219 mV against 229 to 233 mV), and the statistical eye at ss with pre 1 and post 4 from 74.3 mV and 0.569 UI to 71.0 mV and 0.575 UI. At tt and ff both change by less than 1%. The tap choice of the logic (stateye.best_taps on the new pulses) stays at pre 1 and post 4 at all three corners. The fit residual of the pattern terms is 2.2 mV rms at tt, 11.9 mV at ss and 2.2 mV at ff. The model's lane eye at ss is 0.525 UI wide against the lane's 0.575 UI. The statistical eye and the tap search still take the isolated pulses, which carry no pattern dependence, so at ss the statistical eye still reads above the lane.
 
-At ss with the mux and pre-driver wire loads doubled (the routing rows), the deck with the stream wires passes no isolated bit to the pads. The near end stays within 0.1 mV of its settled level through the four isolated ones and the first one of the pattern, while runs of ones in the pattern get through. The lane at that corner lost 38 of its 127 bits. The characterisation on the branch stops there with that message, so the lane bench of the routing rows would fail in training and give no transistor eye. The deck without the wires passed the isolated bits, and its model read 86.4 mV against the lane's −211.5 mV.
+At ss with the mux and pre-driver wire loads doubled (the routing rows), the deck with the stream wires passes no isolated bit to the pads. The near end stays within 0.1 mV of its settled level through the four isolated ones and the first one of the pattern, while runs of ones in the pattern get through. The lane at that corner lost 38 of its 127 bits. The characterisation on the branch stops there with that message, so the lane bench of the routing rows would fail in training and give no transistor eye. The deck without the wires passed the isolated bits, and its model read 86.4 mV against the lane's −211.5 mV. The committed pulse deck now carries the wires and stops the same way at that corner (`python3 -m benches.pulses --corner ss --set wireload=2 --codes 12,11`, schematic). Its near end stays within 0.1 mV of −326.6 mV through the four isolated bits, and the cut fails on six ripples that it takes for pulses. The lane of the routing rows therefore fails in training until the data path passes an isolated bit at that corner.
