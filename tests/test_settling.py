@@ -1,0 +1,156 @@
+import numpy as np
+import pytest
+
+from benches import datapath, pulses, settling
+
+UI = 40e-12
+VDD = 0.7
+
+
+def edge_wave(bits, first, lag, edge=10e-12, step=0.5e-12, vdd=VDD, sign=1):
+    """The bits at a node that trails them by lag, with linear edges of the given length centred on the bit boundaries."""
+    times = np.arange(0, first + (len(bits) + 4) * UI + lag, step)
+    ideal = settling.reference(bits, first, UI, times - lag)
+    ideal[ideal == 0] = -1
+    kernel = np.ones(int(round(edge / step)))
+    smooth = np.convolve(np.concatenate((np.full(kernel.size, ideal[0]), ideal, np.full(kernel.size, ideal[-1]))),
+                         kernel / kernel.size, mode="same")[kernel.size:-kernel.size]
+    return times, vdd / 2 * (1 + sign * smooth)
+
+
+def test_reference_follows_the_bits():
+    times = np.array([5e-12, 45e-12, 85e-12, 125e-12, -1e-12])
+    assert list(settling.reference([1, 0, 1], 0.0, UI, times)) == [1, -1, 1, 0, 0]
+
+
+def test_delay_finds_lag_and_polarity():
+    bits, _, _ = datapath.pattern()
+    times, volts = edge_wave(bits, 50e-12, 123e-12, sign=-1)
+    window = (50e-12 + 8 * UI, 50e-12 + len(bits) * UI)
+    lag, sign = settling.delay(times, volts, bits, 50e-12, UI, np.arange(0, 300e-12, 0.5e-12), window)
+    assert lag == pytest.approx(123e-12, abs=1e-12)
+    assert sign == -1
+
+
+def test_delay_fails_on_a_flat_node():
+    bits, _, _ = datapath.pattern()
+    times = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(settling.SettlingError):
+        settling.delay(times, np.full(times.size, 0.3), bits, 50e-12, UI, [0.0, 10e-12], (400e-12, 3e-9))
+
+
+def pulse(times, start, height, edge):
+    """A pulse from zero that ramps over edge to height, holds for a UI less the edge and ramps back."""
+    rise = np.clip((times - start) / edge, 0, 1)
+    fall = np.clip((times - start - UI) / edge, 0, 1)
+    return height * (rise - fall)
+
+
+def test_isolated_swing_of_a_known_pulse():
+    times = np.arange(0, 400e-12, 0.5e-12)
+    volts = pulse(times, 200e-12, 0.9 * VDD, 10e-12)
+    assert settling.isolated_swing(times, volts, 200e-12, 1, UI, VDD) == pytest.approx(0.9, abs=1e-3)
+    # the same pulse read for the wrong direction moves away from the rail
+    assert settling.isolated_swing(times, volts, 200e-12, -1, UI, VDD) < 0.05
+    low = VDD - volts
+    assert settling.isolated_swing(times, low, 200e-12, -1, UI, VDD) == pytest.approx(0.9, abs=1e-3)
+
+
+def test_isolated_swing_counts_half_a_ui_after_the_middle():
+    times = np.arange(0, 500e-12, 0.5e-12)
+    # a slow ramp crosses the middle at 150 ps and reaches the rail 75 ps after it, past half a UI
+    volts = VDD * np.clip((times - 200e-12 + 50e-12) / 100e-12, 0, 1) * (times < 320e-12)
+    share = settling.isolated_swing(times, volts, 200e-12, 1, UI, VDD)
+    assert share == pytest.approx(0.5 + 20 / 100, abs=0.01)
+
+
+def test_isolated_swing_of_a_pulse_short_of_the_middle():
+    times = np.arange(0, 400e-12, 0.5e-12)
+    volts = pulse(times, 200e-12, 0.35 * VDD, 10e-12)
+    assert settling.isolated_swing(times, volts, 200e-12, 1, UI, VDD) == pytest.approx(0.35, abs=1e-3)
+
+
+@pytest.mark.parametrize("times, volts", [
+    (np.arange(20) * 1e-12, np.full(19, 0.1)),
+    (np.arange(20) * 1e-12, np.where(np.arange(20) == 5, np.nan, 0.1)),
+    (np.arange(20)[::-1] * 1e-12, np.zeros(20)),
+    (np.arange(3) * 1e-12, np.zeros(3)),
+])
+def test_garbled_waveforms_fail(times, volts):
+    with pytest.raises(settling.SettlingError):
+        settling.crossings(times, volts, 0.35)
+
+
+def test_isolated_swing_outside_the_waveform_fails():
+    times = np.arange(0, 100e-12, 0.5e-12)
+    with pytest.raises(settling.SettlingError):
+        settling.isolated_swing(times, np.zeros(times.size), 90e-12, 1, UI, VDD)
+
+
+def test_crossings_of_a_known_ramp():
+    times = np.arange(0, 100e-12, 1e-12)
+    volts = np.interp(times, [0, 20e-12, 40e-12, 60e-12, 80e-12], [0, 0.7, 0.7, 0, 0])
+    found = settling.crossings(times, volts, 0.35)
+    assert [direction for _, direction in found] == [1, -1]
+    assert found[0][0] == pytest.approx(10e-12, abs=1e-15)
+    assert found[1][0] == pytest.approx(50e-12, abs=1e-15)
+
+
+def test_crossing_offsets_and_spread():
+    found = [(101e-12, 1), (138e-12, -1), (203e-12, 1), (300e-12, 1)]
+    expected = [(100e-12, 1), (140e-12, -1), (200e-12, 1), (240e-12, -1)]
+    offsets, missing = settling.crossing_offsets(found, expected, UI)
+    assert offsets == pytest.approx([1e-12, -2e-12, 3e-12])
+    assert missing == 1
+    assert settling.spread(offsets) == pytest.approx(5e-12)
+    # an edge of the wrong direction is no match
+    assert settling.crossing_offsets([(100e-12, -1)], [(100e-12, 1)], UI) == ([], 1)
+    with pytest.raises(settling.SettlingError):
+        settling.spread([1e-12])
+
+
+def square(times, period, start, width):
+    return np.where(((times - start) % period) < width, VDD, 0.0)
+
+
+def test_slot_pulses_overlap_and_gap():
+    times = np.arange(0, 800e-12, 0.25e-12)
+    first = settling.pulses(times, square(times, 160e-12, 10e-12, 43e-12), VDD / 2, 5e-12)
+    second = settling.pulses(times, square(times, 160e-12, 50e-12, 37e-12), VDD / 2, 5e-12)
+    assert [fall - rise for rise, fall in first] == pytest.approx([43e-12] * len(first), abs=0.3e-12)
+    pairs = settling.neighbours(first, second, 160e-12)
+    assert all(overlap == pytest.approx(3e-12, abs=0.3e-12) and gap == 0 for overlap, gap in pairs)
+    # a narrower first pulse leaves a 3 ps gap each cycle
+    first = settling.pulses(times, square(times, 160e-12, 10e-12, 37e-12), VDD / 2, 5e-12)
+    pairs = settling.neighbours(first, second, 160e-12)
+    assert all(gap == pytest.approx(3e-12, abs=0.3e-12) and overlap == 0 for overlap, gap in pairs)
+    with pytest.raises(settling.SettlingError):
+        settling.neighbours([], second, 160e-12)
+
+
+def test_worst_picks_the_smallest_in_either_order():
+    assert settling.worst({"x": 0.95, "y": 0.62}) == ("y", 0.62)
+    assert settling.worst({"y": 0.62, "x": 0.95}) == ("y", 0.62)
+    with pytest.raises(settling.SettlingError):
+        settling.worst({})
+
+
+def test_pattern_has_isolated_ones_and_zeros_in_every_slot():
+    bits, ones, zeros = datapath.pattern()
+    assert sorted(bit % 4 for bit in ones) == [0, 1, 2, 3]
+    assert sorted(bit % 4 for bit in zeros) == [0, 1, 2, 3]
+    for bit in ones:
+        assert bits[bit - 1:bit + 2] == [0, 1, 0]
+    for bit in zeros:
+        assert bits[bit - 1:bit + 2] == [1, 0, 1]
+    assert "1" * datapath.RUN_BITS in "".join(map(str, bits))
+    assert "0" * datapath.RUN_BITS in "".join(map(str, bits[datapath.LEAD_BITS:]))
+
+
+def test_bench_fails_on_a_missing_or_garbled_waveform(tmp_path):
+    with pytest.raises(pulses.PulseError):
+        pulses.read_columns(tmp_path / "datapath.txt", 3)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(x)\n1 2\nthree 4\n")
+    with pytest.raises(ValueError):
+        pulses.read_columns(garbled, 2)
