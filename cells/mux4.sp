@@ -49,30 +49,30 @@ Npb3b sb3 c180 vdd vdd pmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} pse
 * data inverters and gates onto x
 * each gate is fed from a static inverter, so no floating stack node shares charge with x
 * the data path from here to y is slvt, because in rvt an isolated bit reached only 0.73 of the rail on x at ss
-Npi0 db0 d0 vdd vdd pmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ charges x and the closed gates through one gate
-Nni0 db0 d0 vss vss nmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ 3 fins against the 4 p fins for equal edges
-Nnt0 db0 s0 x vss nmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ x edges near 7 ps at tt
-Npt0 db0 sb0 x vdd pmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ 4 p fins pass about what the 3 n fins do
-Npi1 db1 d1 vdd vdd pmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ charges x and the closed gates through one gate, as input 0
-Nni1 db1 d1 vss vss nmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ 3 fins against the 4 p fins for equal edges
-Nnt1 db1 s1 x vss nmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ x edges near 7 ps at tt, as input 0
-Npt1 db1 sb1 x vdd pmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ 4 p fins pass about what the 3 n fins do
-Npi2 db2 d2 vdd vdd pmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ charges x and the closed gates through one gate, as input 0
-Nni2 db2 d2 vss vss nmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ 3 fins against the 4 p fins for equal edges
-Nnt2 db2 s2 x vss nmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ x edges near 7 ps at tt, as input 0
-Npt2 db2 sb2 x vdd pmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ 4 p fins pass about what the 3 n fins do
-Npi3 db3 d3 vdd vdd pmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ charges x and the closed gates through one gate, as input 0
-Nni3 db3 d3 vss vss nmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ 3 fins against the 4 p fins for equal edges
-Nnt3 db3 s3 x vss nmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ x edges near 7 ps at tt, as input 0
-Npt3 db3 sb3 x vdd pmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ 4 p fins pass about what the 3 n fins do
+Npi0 db0 d0 vdd vdd pmos_slvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ charges x and the closed gates through one gate
+Nni0 db0 d0 vss vss nmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ 4 fins against the 5 p fins for equal edges
+Nnt0 db0 s0 x vss nmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ x reaches 0.9 of the rail within half a UI at ss with doubled wire loads
+Npt0 db0 sb0 x vdd pmos_slvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ 5 p fins pass about what the 4 n fins do
+Npi1 db1 d1 vdd vdd pmos_slvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ as input 0
+Nni1 db1 d1 vss vss nmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as input 0
+Nnt1 db1 s1 x vss nmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as input 0
+Npt1 db1 sb1 x vdd pmos_slvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ as input 0
+Npi2 db2 d2 vdd vdd pmos_slvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ as input 0
+Nni2 db2 d2 vss vss nmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as input 0
+Nnt2 db2 s2 x vss nmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as input 0
+Npt2 db2 sb2 x vdd pmos_slvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ as input 0
+Npi3 db3 d3 vdd vdd pmos_slvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ as input 0
+Nni3 db3 d3 vss vss nmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as input 0
+Nnt3 db3 s3 x vss nmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as input 0
+Npt3 db3 sb3 x vdd pmos_slvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ as input 0
 
 * output chain
 Npo1 x1 x vdd vdd pmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ 3 and 3 fins balance the rising and falling bit edges at every corner
 Nno1 x1 x vss vss nmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ 3 fins, the balance set on the p side
-Npo2 x2 x1 vdd vdd pmos_slvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ fan-out 3
-Nno2 x2 x1 vss vss nmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ 4 fins against 5 p fins, fan-out 3
-Npo3 y x2 vdd vdd pmos_slvt l=21n nfin=14 asej={jarea(14)} adej={jarea(14)} psej={jperim(14)} pdej={jperim(14)} delvtrand={agauss(0, vthsigma, 1)} $ 16 tap selectors and the stream wire, edges under 15 ps at ss
-Nno3 y x2 vss vss nmos_slvt l=21n nfin=10 asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)} delvtrand={agauss(0, vthsigma, 1)} $ 10 fins against 14 p fins on the same load
+Npo2 x2 x1 vdd vdd pmos_slvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ fan-out 5 into the output stage
+Nno2 x2 x1 vss vss nmos_slvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ 5 fins against 6 p fins
+Npo3 y x2 vdd vdd pmos_slvt l=21n nfin=18 asej={jarea(18)} adej={jarea(18)} psej={jperim(18)} pdej={jperim(18)} delvtrand={agauss(0, vthsigma, 1)} $ 16 tap selectors and the stream wire, sharp edges so the tap selectors add little intersymbol interference
+Nno3 y x2 vss vss nmos_slvt l=21n nfin=13 asej={jarea(13)} adej={jarea(13)} psej={jperim(13)} pdej={jperim(13)} delvtrand={agauss(0, vthsigma, 1)} $ 13 fins against 18 p fins on the same load
 
 * mux nets
 Cx x vss {cwire*wireload}
