@@ -181,6 +181,16 @@ def measure(header, netlist, folder, codes, taps):
     if missing == 0:
         print(f"tap_spread_ps = {-settling.worst(spreads)[1] * 1e12:.2f}")
 
+    margins = []
+    for index in slices(taps):
+        for side in ("p", "n"):
+            for bit in [4] + [bit for bit in range(4) if codes[0] >> bit & 1 and codes[1] >> bit & 1]:
+                gates = [columns[f"xdrv.xs{index}.g{leg}{side}{bit}"] for leg in ("p", "n")]
+                start = times > bit_time(MATCH_FIRST)
+                up, down = (settling.crossings(times[start], gate[start], vdd / 2) for gate in gates)
+                margins += settling.leg_order(up, down, UI)
+    print(f"leg_order_min_ps = {min(margins) * 1e12:.2f}")
+
     widths, overlaps, gaps = slot_pulses(times, {label: columns[node] for label, node in slot_nodes().items()}, vdd)
     print(f"slot_width_min_ps = {min(widths) * 1e12:.2f}")
     print(f"slot_width_max_ps = {max(widths) * 1e12:.2f}")

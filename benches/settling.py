@@ -104,6 +104,21 @@ def crossing_offsets(found, expected, ui):
     return offsets, missing
 
 
+def leg_order(pull_up, pull_down, ui):
+    """Margins by which each pull-down gate crossing leads its pull-up gate's on a fall and trails it on a rise.
+
+    Both gates follow d inverted; a positive margin means that one leg turns off before the other turns on."""
+    margins = []
+    for when, direction in pull_up:
+        near = [time for time, sign in pull_down if sign == direction and abs(time - when) < ui / 2]
+        if not near:
+            raise SettlingError(f"the pull-down gate has no edge near the pull-up gate's at {when * 1e12:.1f} ps")
+        margins.append(when - near[0] if direction < 0 else near[0] - when)
+    if not margins:
+        raise SettlingError("the pull-up gate never switches")
+    return margins
+
+
 def spread(offsets):
     if len(offsets) < 2:
         raise SettlingError("fewer than two crossings to spread")

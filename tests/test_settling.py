@@ -154,3 +154,15 @@ def test_bench_fails_on_a_missing_or_garbled_waveform(tmp_path):
     garbled.write_text("time v(x)\n1 2\nthree 4\n")
     with pytest.raises(ValueError):
         pulses.read_columns(garbled, 2)
+
+
+def test_leg_order_margins_and_a_swapped_gate():
+    pull_up = [(100e-12, -1), (140e-12, 1)]
+    pull_down = [(98e-12, -1), (141.5e-12, 1)]
+    assert settling.leg_order(pull_up, pull_down, UI) == pytest.approx([2e-12, 1.5e-12])
+    # swapped gates turn a leg on before the other is off
+    assert min(settling.leg_order(pull_down, pull_up, UI)) < 0
+    with pytest.raises(settling.SettlingError):
+        settling.leg_order(pull_up, [(98e-12, 1)], UI)
+    with pytest.raises(settling.SettlingError):
+        settling.leg_order([], pull_down, UI)
