@@ -11,40 +11,40 @@ Nps0a s0 c180 ps0 vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej
 Nps0b ps0 c90 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 6 fins
 Nns0a s0 c180 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ holds the pulse low after the slot
 Nns0b s0 c90 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, 4 fins for a 41 ps pulse at ss
-Nnb0a sb0 c0 nb0 vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, 4 fins against the 5-fin p
-Nnb0b nb0 c270 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 4 fins
+Nnb0a sb0 c0 nb0 vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, 5 fins against the 6-fin p
+Nnb0b nb0 c270 vss vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 5 fins
 Npb0a sb0 c0 vdd vdd pmos_rvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ holds the pulse high after the slot, small to keep the clock load down
-Npb0b sb0 c270 vdd vdd pmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, 5 fins for a 40 ps pulse at ss
+Npb0b sb0 c270 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, 6 fins for a 40.6 ps pulse at ss
 
 * slot 1 pulse
 Nps1a s1 c270 ps1 vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, as slot 0
 Nps1b ps1 c180 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 6 fins
 Nns1a s1 c270 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ holds the pulse low after the slot, as slot 0
 Nns1b s1 c180 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, as slot 0
-Nnb1a sb1 c90 nb1 vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, as slot 0
-Nnb1b nb1 c0 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 4 fins
+Nnb1a sb1 c90 nb1 vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, as slot 0
+Nnb1b nb1 c0 vss vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 5 fins
 Npb1a sb1 c90 vdd vdd pmos_rvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ holds the pulse high after the slot, as slot 0
-Npb1b sb1 c0 vdd vdd pmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, as slot 0
+Npb1b sb1 c0 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, as slot 0
 
 * slot 2 pulse
 Nps2a s2 c0 ps2 vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, as slot 0
 Nps2b ps2 c270 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 6 fins
 Nns2a s2 c0 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ holds the pulse low after the slot, as slot 0
 Nns2b s2 c270 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, as slot 0
-Nnb2a sb2 c180 nb2 vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, as slot 0
-Nnb2b nb2 c90 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 4 fins
+Nnb2a sb2 c180 nb2 vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, as slot 0
+Nnb2b nb2 c90 vss vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 5 fins
 Npb2a sb2 c180 vdd vdd pmos_rvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ holds the pulse high after the slot, as slot 0
-Npb2b sb2 c90 vdd vdd pmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, as slot 0
+Npb2b sb2 c90 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, as slot 0
 
 * slot 3 pulse
 Nps3a s3 c90 ps3 vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, as slot 0
 Nps3b ps3 c0 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 6 fins
 Nns3a s3 c90 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ holds the pulse low after the slot, as slot 0
 Nns3b s3 c0 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, as slot 0
-Nnb3a sb3 c270 nb3 vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, as slot 0
-Nnb3b nb3 c180 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 4 fins
+Nnb3a sb3 c270 nb3 vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, as slot 0
+Nnb3b nb3 c180 vss vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 5 fins
 Npb3a sb3 c270 vdd vdd pmos_rvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ holds the pulse high after the slot, as slot 0
-Npb3b sb3 c180 vdd vdd pmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, as slot 0
+Npb3b sb3 c180 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, as slot 0
 
 * data inverters and gates onto x
 * each gate is fed from a static inverter, so no floating stack node shares charge with x
