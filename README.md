@@ -109,7 +109,7 @@ signoff is a tool that the project needs. It is installed on the machine, not in
 |---|---|
 | cells/ | leaf cells, one SPICE subcircuit a file, with the reason for each size beside the device |
 | blocks/ | hierarchy levels: ser16to4, ffemux, slice, driver, zcal, thrisk_tx |
-| benches/ | plain ngspice decks for each block, and the command benches (lane, model, swing, ffe, replica, zout, logic, channel) with their ngspice plumbing and characterisation |
+| benches/ | plain ngspice decks for each block, and the command benches (lane, model, swing, ffe, replica, zout, datapath, logic, channel) with their ngspice plumbing and characterisation |
 | model/ | the model: channel, calibration plant, statistical eye and bench receiver, measurements |
 | rtl/ | thrisk_digital in SystemVerilog, one module a file |
 | flow/ | the OpenROAD-flow-scripts configuration and SDC of thrisk_digital on asap7, and flow.py, which runs the stock flow to a routed design and times it at the slow and fast corners |

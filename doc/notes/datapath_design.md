@@ -1,0 +1,41 @@
+# Data path from the mux to the switch gates
+
+An isolated bit must settle on every node from mux4's shared node x to the switch gates of the pre-drivers within half a UI (20 ps), and the tap selector's outputs must cross on a common grid, whether the bit follows a run or a single bit. The datapath bench (benches/datapath.py) drives ffemux and the driver with the top level's stream wires, clocks through their source impedance and lanes through 500 Ω. Its pattern holds an isolated one and an isolated zero in every slot and runs of eight. For each node it finds the delay and polarity by matching the node to the sent bits, and then reads the swing of each isolated bit from the level ahead of it up to half a UI after the node crosses mid-rail, as a share of the rail. The tap spread is the range of the y and yb crossings of the first pre slice, a main slice and the last post slice against the sent edges. The slot pulses are read on the main mux at half supply.
+
+## Sizes
+
+| Cell | Devices | Size | Reason |
+|---|---|---|---|
+| mux4 | slot pulse, n gate | 6-fin series p, 4-fin parallel n | 41 to 42 ps at every corner |
+| mux4 | slot pulse, p gate | 5-fin series n, 6-fin ending p, 2-fin holding p | 40.5 to 41 ps at every corner |
+| mux4 | data inverters | 5 p, 4 n fins, slvt | drive x through one gate |
+| mux4 | transmission gates | 4 n, 5 p fins, slvt | x at 0.9 of the rail at ss, wireload 2 |
+| mux4 | output chain | 3p/3n, 6p/5n, 18p/13n, slvt | sharp stream edges into 16 selectors |
+| tapsel | stream inverters | 4 p, 3 n fins | less intersymbol interference than 3p/2n |
+| tapsel | polarity gates | 2 n, 2 p fins, slvt, on both paths | no slow node |
+| tapsel | cross-coupled pair | 2 p, 2 n fins | aligns ymid and ybmid |
+| predrv | gn trim stacks | d device 2, 2, 3, 4 fins (gn0 to gn3) | settle at ss, wireload 2 |
+| predrv | gp fast turn-off | 2, 3, 4 fins (gp0 to gp2) | keep the leg order |
+
+## Figures
+
+From `python3 -m benches.datapath --corner C` on commit 39e64d7, schematic, with the leg codes near where the logic settles them (7 and 7 at tt, 13 and 12 at ss, 3 and 2 at ff), pre 1 and post 4.
+
+| Figure | tt | ss | ff | ss, wireload 2 |
+|---|---|---|---|---|
+| Smallest isolated-bit swing, of the rail | 0.963 | 0.919 | 0.972 | 0.906 |
+| Node with it | ysel, post slice | x, post mux | ysel, pre slice | x, main mux |
+| Tap selector crossing spread | 1.87 ps | 4.24 ps | 1.62 ps | 6.52 ps |
+| Slot pulse width at half supply | 40.2 to 41.8 ps | 40.0 to 42.0 ps | 40.1 to 41.8 ps | 40.0 to 42.1 ps |
+| Neighbour overlap of the slot pulses | 1.66 ps | 1.98 ps | 1.57 ps | 1.92 ps |
+| Gap between the slot pulses | 0 | 0 | 0 | 0 |
+| Leg order, smallest lead | 0.00 ps | 0.56 ps | -0.25 ps | 0.91 ps |
+| Bench CPU time | 324 s | 299 s | 270 s | 283 s |
+
+The leg order is smallest on the base leg at tt and ff, whose devices did not change. The transient runs 4.1 ns at a 2 ps step limit, and nearly all of the CPU time is ngspice.
+
+The mux and pre-driver supplies drew 76.7 fJ a bit over the bench's pattern at tt, against 67.3 fJ with the cells as they were (the same bench on the earlier cells, schematic), so the lane's 0.317 pJ/bit at tt should grow by about 9 fJ (3%) fJ.
+
+## Routing corner
+
+At ss with doubled wire loads every node settles, but the tap selector's outputs spread by 6.5 ps against the 5 ps aimed at. The spread is mostly intersymbol interference. At y and yb an edge that follows a single bit crosses 3.5 to 4 ps earlier than one that follows a run, and 1.1 ps of that is already on the stream. The rest grows by 0.4 to 0.6 ps in each of the five stages from the stream to y (stream inverter, second inverter, polarity gate, mid inverter, output driver), and yb runs 1.5 ps ahead of y. Larger mid inverters or output drivers load the select nodes, and larger stream inverters load the stream, and each of those trials spread the crossings further (7.0 to 9.4 ps). A shorter selector needs the complementary stream from mux4, so that y and yb each see a polarity gate and two inverters with no stream inverter ahead of them.
