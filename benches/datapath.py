@@ -14,13 +14,14 @@ CODES = {"tt": (7, 7), "ss": (13, 12), "ff": (3, 2)}
 TAPS = (1, 4)
 MAX_STEP = "2p"
 LEAD_BITS = 12
+# a spacing of 5 bits visits slots 0, 1, 2 and 3
 SPACING = 5
 RUN_BITS = 8
-# a spacing of 5 bits visits slots 0, 1, 2 and 3
+# the match to the sent bits leaves out the first two nibbles, where the latches start up
 MATCH_FIRST = 8
 COARSE_LAGS = np.arange(0, 800e-12, 5e-12)
 FINE_STEP = 0.5e-12
-# the latest node, a switch gate at ss wireload 2, trails its launch by about 450 ps
+# the switch gates trail their bit's launch by about 310 ps at ss with doubled wire loads
 TAIL = 700e-12
 STREAMS = ("main", "pre", "post")
 MUX_NODES = ("x", "x1", "x2")
@@ -165,21 +166,22 @@ def measure(header, netlist, folder, codes, taps):
     vdd = vdd_of(header)
 
     found = swings(times, {label: columns[node] for label, node in data_nodes.items()}, vdd)
-    for label, (share, lag) in found.items():
+    for label, (share, _) in found.items():
         print(f"swing_{label} = {share:.3f}")
     name, share = settling.worst({label: share for label, (share, _) in found.items()})
     print(f"worst swing node: {name}")
     print(f"swing_worst = {share:.3f}")
 
-    spreads, missing = {}, 0
+    spreads, missing = [], 0
     for index, stream in slices(taps).items():
         value, gone = tap_spread(times, columns[f"xdrv.xs{index}.y"], columns[f"xdrv.xs{index}.yb"], vdd)
         print(f"tap_spread_s{index}_{stream}_ps = {value * 1e12:.2f}")
-        spreads[f"s{index}"] = -value
+        spreads.append(value)
         missing += gone
+    # a lost edge leaves no spread to judge, so the row fails on the missing figure
     print(f"tap_missing_crossings = {missing}")
     if missing == 0:
-        print(f"tap_spread_ps = {-settling.worst(spreads)[1] * 1e12:.2f}")
+        print(f"tap_spread_ps = {max(spreads) * 1e12:.2f}")
 
     margins = []
     for index in slices(taps):
