@@ -34,8 +34,22 @@ From `python3 -m benches.datapath --corner C` on commit 39e64d7, schematic, with
 
 The leg order is smallest on the base leg at tt and ff, whose devices did not change. The transient runs 4.1 ns at a 2 ps step limit, and nearly all of the CPU time is ngspice.
 
-The mux and pre-driver supplies drew 76.7 fJ a bit over the bench's pattern at tt, against 67.3 fJ with the cells as they were (the same bench on the earlier cells, schematic), so the lane's 0.317 pJ/bit at tt should grow by about 9 fJ (3%) fJ.
+The mux and pre-driver supplies drew 76.7 fJ a bit over the bench's pattern at tt, against 67.3 fJ with the cells as they were (the same bench on the earlier cells, schematic). In the lane at tt (below) the energy rose from 0.317 to 0.333 pJ/bit, of which the pre-drivers and tap selectors take 0.115 pJ/bit (0.102 before) and the retiming and muxes 0.014 pJ/bit (0.011 before).
 
 ## Routing corner
 
 At ss with doubled wire loads every node settles, but the tap selector's outputs spread by 6.5 ps against the 5 ps aimed at. The spread is mostly intersymbol interference. At y and yb an edge that follows a single bit crosses 3.5 to 4 ps earlier than one that follows a run, and 1.1 ps of that is already on the stream. The rest grows by 0.4 to 0.6 ps in each of the five stages from the stream to y (stream inverter, second inverter, polarity gate, mid inverter, output driver), and yb runs 1.5 ps ahead of y. Larger mid inverters or output drivers load the select nodes, and larger stream inverters load the stream, and each of those trials spread the crossings further (7.0 to 9.4 ps). A shorter selector needs the complementary stream from mux4, so that y and yb each see a polarity gate and two inverters with no stream inverter ahead of them.
+
+## Lane
+
+The whole lane on these cells (`python3 -m benches.lane --corner C`, commit 3f14efc, schematic, trained codes and taps) gave the figures below. At ss the lane had read a far-end eye of 58.1 mV against 100.5 mV from its model, and at ss with doubled wire loads it had lost 38 of its 127 bits.
+
+| Lane | tt | ss | ff | ss, wireload 2 |
+|---|---|---|---|---|
+| Errors in 127 bits | 0 | 0 | 0 | 0 |
+| Far-end eye height | 111.5 mV | 102.0 mV | 112.1 mV | 87.4 mV |
+| Far-end eye width | 0.80 UI | 0.775 UI | 0.775 UI | 0.70 UI |
+| Model eye height | 110.1 mV | 101.9 mV | 115.2 mV | 99.9 mV |
+| Agreement | 1.2% | 0.05% | 2.8% | 14.4% |
+| Energy | 0.333 pJ/bit | 0.298 pJ/bit | 0.367 pJ/bit | 0.307 pJ/bit |
+| Bench CPU time | 836 s | 948 s | 1211 s | 909 s |
