@@ -39,9 +39,9 @@ LAUNCH_WORDS = 4
 # Each word of a search run is launched at its own delay, as a late word spoils only itself and an
 # early one only the word before it. The first run of a side spans these launches, whose first must
 # capture and last must not, and the second fills the interval around the edge.
-LATE_SPAN = (200e-12, 380e-12)
-EARLY_SPAN = (-200e-12, -420e-12)
-COARSE_PROBES = 9
+LATE_SPAN = (240e-12, 340e-12)
+EARLY_SPAN = (-300e-12, -380e-12)
+COARSE_PROBES = 5
 FINE_PROBES = 7
 # 5 ps moved the clk_ser and ser_d crossings by 0.7 ps at most against 2 ps, in two thirds of the time,
 # and 2 ps is kept for the corners where 5 ps stops with a timestep error
