@@ -21,8 +21,9 @@ SLICES = 16
 SETTLED_SHARE = 0.05
 CODE_TOP = 15
 OPTIONS = ".options klu"
-# the levels need no fine step, but a 20 ps limit stopped the walk at tt with a time step too small
-MAX_STEP = "10p"
+# the levels need no fine step, but a 20 ps limit stopped the walk at tt with a time step too small,
+# and 10 ps stopped the FFE walk at ff on the settled data path, so a failed run is repeated at 5 ps
+MAX_STEPS = ("10p", "5p")
 
 
 class BenchError(RuntimeError):
@@ -84,7 +85,7 @@ def select_schedule(settings, firsts):
     return schedule
 
 
-def deck(header, netlist, codes, settings, name="walk"):
+def deck(header, netlist, codes, settings, name="walk", step=MAX_STEPS[0]):
     main, firsts = walk(settings)
     stop = START + len(main) * UI
     controls = select_schedule(settings, firsts)
@@ -100,7 +101,7 @@ def deck(header, netlist, codes, settings, name="walk"):
               "rload txp txn 100", "cloadp txp 0 150f", "cloadn txn 0 150f",
               OPTIONS,
               # the full driver needs gmin stepping and minutes for an operating point, so it starts from zero
-              f".tran 1p {stop:.4e} 0 {MAX_STEP} uic",
+              f".tran 1p {stop:.4e} 0 {step} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {name}.txt v(txp) v(txn)", ".endc", ".end"]
     return "\n".join(lines), main, firsts
@@ -216,11 +217,12 @@ def trained_codes(header, netlist, folder, corner, changes):
 
 def simulate(header, netlist, folder, codes, settings, name):
     """({setting: (high, low)}, {setting: (lead, lag)}) of one run that walks the settings."""
-    text, _, firsts = deck(header, netlist, codes, settings, name)
+    attempts = [(deck(header, netlist, codes, settings, name, step)[0], name) for step in MAX_STEPS]
+    _, _, firsts = deck(header, netlist, codes, settings, name)
     # remove the last run's waveform, so a run that writes none can never be read from an old file
     waveform = Path(folder) / f"{name}.txt"
     waveform.unlink(missing_ok=True)
-    spice.run(text, folder, name)
+    spice.run_retried(attempts, folder)
     times, volts = read_waveform(waveform)
     levels = swings(times, volts, settings, firsts)
     return levels, excursions(times, volts, settings, firsts, levels)
