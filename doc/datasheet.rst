@@ -322,7 +322,7 @@ The registers of thrisk_digital sit on its register port. A write takes effect o
 Results
 -------
 
-Every figure in this section and in the plots is taken from the signoff run in .ci/run on a clean clone of d86bf0b (``signoff run signoff/thrisk.toml``, SIGNOFF OPEN after 29.2 minutes), unless its caption names another run. A figure marked schematic comes from ngspice on the transistor schematic. A figure marked model comes from the model of its corner, which the same run characterised from that corner's transistors (replica and leg resistances against code, the trimmed reference, the comparator's threshold and memory, and the far-end pulse of each mux slot), with the logic in cocotb closed around it. The lane compares 127 PRBS7 bits after 8 bits of fill, which proves no low error rate. A model error rate is an estimate under the noise and jitter that it assumes (1 mV and 0.6 ps rms, Gaussian).
+Every figure in this section and in the plots is taken from the signoff run in .ci/run on a clean clone of ccae44a (``signoff run signoff/thrisk.toml``), which ended in SIGNOFF FAIL, unless its caption names another run. That run took 49.3 minutes of wall time. Besides the open row routing_tap_spread, it failed on the FFE bench at ff alone, which stopped in ngspice with a time step too small (design note "FFE: time step too small at ff"), so the FFE figures at ff are from ``python3 -m benches.ffe --corner ff`` on the commit that repeats a stopped walk at 5 ps, schematic. Its four planted faults were caught (tests/faults/): the tap selector's y pull-down by a statistical eye of −521.8 mV at ss, the fins of the SST slice's base pull-up switch by a replica mismatch of 1.62% at ss, the sign of the pull-down step by 7 failed logic cases, and the word period in the SDC by flow_period at 1,280 ps. A figure marked schematic comes from ngspice on the transistor schematic. A figure marked model comes from the model of its corner, which the same run characterised from that corner's transistors (replica and leg resistances against code, the trimmed reference, the comparator's threshold and memory, and the far-end pulse of each mux slot), with the logic in cocotb closed around it. The lane compares 127 PRBS7 bits after 8 bits of fill, which proves no low error rate. A model error rate is an estimate under the noise and jitter that it assumes (1 mV and 0.6 ps rms, Gaussian).
 
 .. list-table:: Corners
    :header-rows: 1
@@ -391,35 +391,35 @@ A row whose limit names one corner is judged there only, and the figures at the 
      - lane
    * - Far-end eye height, trained taps, no added noise
      - at least 30 mV at ss
-     - 106.4 mV
-     - 58.1 mV
-     - 110.5 mV
+     - 109.8 mV
+     - 99.1 mV
+     - 114.1 mV
      - schematic
      - lane
    * - Far-end eye width, trained taps, no added noise
      - at least 0.5 UI at ss
+     - 0.8 UI
      - 0.775 UI
-     - 0.575 UI
      - 0.8 UI
      - schematic
      - lane
    * - Far-end eye height, model against transistors
      - at most 20%
-     - 2.84%
-     - 72.9%, not met
-     - 3.27%
+     - 0.37%
+     - 2.96%
+     - 0.46%
      - schematic and model
      - lane
    * - Energy with trained taps, clock buffers and comparator
      - at most 0.5 pJ/bit at tt
-     - 0.317 pJ/bit
-     - 0.286 pJ/bit
-     - 0.350 pJ/bit
+     - 0.331 pJ/bit
+     - 0.299 pJ/bit
+     - 0.371 pJ/bit
      - schematic
      - lane
    * - Energy, stretch
      - at most 0.35 pJ/bit at tt
-     - 0.317 pJ/bit
+     - 0.331 pJ/bit
      -
      -
      - schematic
@@ -427,14 +427,14 @@ A row whose limit names one corner is judged there only, and the figures at the 
    * - Far-end eye height, mux and pre-driver wire loads doubled, stretch
      - at least 30 mV at ss
      -
-     - −211.5 mV, not met
+     - 87.9 mV
      -
      - schematic
      - lane
    * - Far-end eye width, mux and pre-driver wire loads doubled, stretch
      - at least 0.5 UI at ss
      -
-     - 0 UI, not met
+     - 0.725 UI
      -
      - schematic
      - lane
@@ -462,22 +462,22 @@ A row whose limit names one corner is judged there only, and the figures at the 
    * - Worst FFE step against one sixteenth of swing
      - at most 20%
      - 0.18%
-     - 0.35%
+     - 0.40%
      - 0.11%
      - schematic
      - ffe
    * - Lowest leg after calibration, trimmed comparator, mismatch
      - at least 42.5 Ω
-     - 46.93, 47.62 Ω
-     - 48.30, 47.81 Ω
-     - 47.23, 47.91 Ω
+     - 46.89, 47.63 Ω
+     - 48.32, 47.82 Ω
+     - 47.25, 47.89 Ω
      - schematic
      - zout
    * - Highest leg after calibration, trimmed comparator, mismatch
      - at most 57.5 Ω
-     - 52.36, 52.82 Ω
-     - 52.91, 52.21 Ω
-     - 53.42, 54.16 Ω
+     - 52.42, 52.78 Ω
+     - 52.91, 52.23 Ω
+     - 53.43, 54.17 Ω
      - schematic
      - zout
    * - Mismatch samples in the impedance bench
@@ -497,14 +497,14 @@ A row whose limit names one corner is judged there only, and the figures at the 
    * - Lowest leg, wire loads doubled, stretch
      - at least 42.5 Ω at ss
      -
-     - 48.30, 47.81 Ω
+     - 48.32, 47.82 Ω
      -
      - schematic
      - zout
    * - Highest leg, wire loads doubled, stretch
      - at most 57.5 Ω at ss
      -
-     - 52.91, 52.21 Ω
+     - 52.91, 52.23 Ω
      -
      - schematic
      - zout
@@ -536,24 +536,80 @@ A row whose limit names one corner is judged there only, and the figures at the 
      - 0
      - schematic
      - startup
+   * - Wrong bits of four ser_d words launched at the flow's arrival after the clk_ser port edge (latest at tt and ss, earliest at ff)
+     - 0
+     - 0 of 64
+     - 0 of 64
+     - 0 of 64
+     - schematic
+     - handoff
+   * - ser_d launch that the benches apply less the routed logic's latest arrival, slow corner, 5% derate
+     - at least 0 ps
+     - 0.05 ps
+     -
+     -
+     - routed layout, extracted
+     - flow
+   * - Smallest isolated-bit swing over the data-path nodes from the mux to the switch gates
+     - at least 0.9 of the rail
+     - 0.963
+     - 0.919
+     - 0.972
+     - schematic
+     - datapath
+   * - Spread of the tap selector's y and yb crossings, after runs and after single bits
+     - at most 5 ps
+     - 1.87 ps
+     - 4.24 ps
+     - 1.62 ps
+     - schematic
+     - datapath
+   * - Overlap of the slot pulses of neighbouring mux slots at half supply
+     - at most 2 ps
+     - 1.66 ps
+     - 1.98 ps
+     - 1.57 ps
+     - schematic
+     - datapath
+   * - Smallest isolated-bit swing of the data path, wire loads doubled
+     - at least 0.9 of the rail at ss
+     -
+     - 0.906
+     -
+     - schematic
+     - datapath
+   * - Tap selector crossing spread, wire loads doubled
+     - at most 5 ps at ss
+     -
+     - 6.52 ps, not met
+     -
+     - schematic
+     - datapath
+   * - Slot pulse overlap, wire loads doubled
+     - at most 2 ps at ss
+     -
+     - 1.92 ps
+     -
+     - schematic
+     - datapath
    * - Eye height at an estimated 1e-12 error rate
      - at least 15 mV at ss
-     - 80.8 mV
-     - 74.3 mV
-     - 84.6 mV
+     - 80.7 mV
+     - 75.3 mV
+     - 83.6 mV
      - model
      - model
    * - Eye width at an estimated 1e-12 error rate
      - at least 0.25 UI at ss
      - 0.556 UI
      - 0.569 UI
-     - 0.556 UI
+     - 0.55 UI
      - model
      - model
    * - Eye height at an estimated 1e-12 error rate, stretch
      - at least 25 mV at ss
      -
-     - 74.3 mV
+     - 75.3 mV
      -
      - model
      - model
@@ -664,14 +720,14 @@ A row whose limit names one corner is judged there only, and the figures at the 
      - logic
    * - Worst setup slack of the routed logic, slow and fast, 5% derate
      - at least 0 ps
-     - 0.94 ps at the slow corner (137.79 ps at fast)
+     - 4.23 ps at the slow corner (142.99 ps at fast)
      -
      -
      - routed layout, extracted
      - flow
    * - Worst hold slack of the routed logic, slow and fast, 5% derate
      - at least 0 ps
-     - 7.05 ps at the fast corner (20.83 ps at slow)
+     - 7.09 ps at the fast corner (20.87 ps at slow)
      -
      -
      - routed layout, extracted
@@ -726,22 +782,97 @@ The lane and model benches also print the figures below, which belong to no row.
      - 2, 4
      - schematic
    * - Model eye of the lane's 127 bits
-     - 109.4 mV
-     - 100.5 mV
-     - 114.1 mV
+     - 110.2 mV
+     - 102.0 mV
+     - 114.7 mV
      - model
-   * - Latency from the clk_ser edge to the far-end sample of the first compared bit, measured and predicted by the pipeline
-     - 59.01, 59.14 UI
-     - 59.09, 59.42 UI
-     - 58.84, 58.99 UI
+   * - Latency from the clk_ser edge to the far-end sample of the first compared bit, measured and predicted from the stages
+     - 59.28, 59.28 UI
+     - 59.44, 59.50 UI
+     - 59.16, 59.22 UI
      - schematic
 
 The prediction counts whole bits from the stages (four ck0 periods from the ck0 edge behind the launching clk_ser edge to the c0 edge that opens the slot of bit 0, and the 8 bits of fill) and adds the measured clock path, mux4 delay, and driver and channel delay. The lane bench fails if the measured latency is more than 0.5 UI from the prediction.
 
+Data path and hand-off
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every node from mux4's shared node x to the switch gates of the pre-drivers must settle within half a UI after an isolated bit, and the tap selector's outputs must cross on a common grid. The datapath bench (``python3 -m benches.datapath --corner C``) drives ffemux and the driver with the top level's stream wires, clocks through their source impedance and lanes through 500 Ω, at leg codes near those that the logic settles (7 and 7 at tt, 13 and 12 at ss, 3 and 2 at ff) with pre 1 and post 4. It reads the swing of each isolated bit half a UI after the node crosses mid-rail, the spread of the y and yb crossings of the first pre slice, a main slice and the last post slice against the sent edges, and the slot pulses of the main mux at half supply (design note "Data path from the mux to the switch gates").
+
+The hand-off bench (``python3 -m benches.handoff --corner C``) loads clk_ser with the routed tree's 4.48 fF and searches, from the rising edge at the clk_ser port, the latest and the earliest ser_d arrival at which the 16:8 stage still captures a whole word, to about 3 ps. It then launches four words at the flow's arrival for the corner and counts the wrong bits. The 16:8 stage captures on clock buffers matched to the one that drives clk_ser (design note "Serialiser: 16:8 capture ahead of clk_ser").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, wireload 2
+   * - Smallest isolated-bit swing, of the rail
+     - 0.963
+     - 0.919
+     - 0.972
+     - 0.906
+   * - Tap selector crossing spread
+     - 1.87 ps
+     - 4.24 ps
+     - 1.62 ps
+     - 6.52 ps
+   * - Slot pulse width at half supply
+     - 40.2 to 41.8 ps
+     - 40.0 to 42.0 ps
+     - 40.1 to 41.8 ps
+     - 40.0 to 42.1 ps
+   * - Neighbour overlap of the slot pulses, gap between them
+     - 1.66 ps, 0
+     - 1.98 ps, 0
+     - 1.57 ps, 0
+     - 1.92 ps, 0
+   * - Leg order, smallest lead
+     - 0.00 ps
+     - 0.56 ps
+     - −0.25 ps
+     - 0.91 ps
+   * - Mux and pre-driver energy over the bench's pattern
+     - 76.7 fJ/bit
+     - 69.0 fJ/bit
+     - 85.3 fJ/bit
+     - 74.4 fJ/bit
+   * - Datapath bench CPU time
+     - 313 s
+     - 309 s
+     - 326 s
+     - 298 s
+   * - Latest and earliest ser_d arrival captured after the clk_ser port edge
+     - 293.3, −339.4 ps
+     - 282.4, −344.3 ps
+     - 300.6, −333.7 ps
+     -
+   * - First arrival lost on the late and early side
+     - 296.8, −341.0 ps
+     - 285.9, −345.0 ps
+     - 304.0, −335.3 ps
+     -
+   * - Wrong bits of four words at the flow's arrival
+     - 0 of 64 at 279.1 ps
+     - 0 of 64 at 279.1 ps
+     - 0 of 64 at 107.7 ps
+     -
+   * - Handoff bench CPU time
+     - 386 s
+     - 371 s
+     - 398 s
+     -
+
+The figures are from the transistor schematic, in the signoff run in .ci/run on a clean clone of ccae44a, which runs the hand-off bench at tt, ss and ff only. The SDC's output delays of ser_d come from the window of an earlier hand-off run with a wider search (285.2 ps at ss and −335.1 ps at ff), and this run's search brackets both edges within its resolution (captured at 282.4 ps and lost at 285.9 ps at ss, captured at −333.7 ps and lost at −335.3 ps at ff).
+
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~
 
-thrisk_digital goes through the kit's stock OpenROAD-flow-scripts flow on asap7 to a routed design (flow/config.mk, flow/constraint.sdc), and `python3 flow/flow.py` times the routed design with its extracted parasitics at the slow and fast Liberty corners, one corner at a time, with a 5% derate. clk_ser runs at 640 ps. The ser_d outputs keep the 280 ps that the serialiser's falling-edge capture leaves them, counted from the clk_ser port, and the other ports count from the mean clock arrival at the registers with 30% of the period outside the block (design notes flow_ser-budget and flow_port-budgets). The routed block holds 2,382 cells (349 flip-flops) of 307.5 µm² on a 32.4 µm square, at 40% utilisation. The tightest path is ser_d[7] at the slow corner, 0.94 ps of setup slack; the next is inside the sequencer, 4.24 ps. One run costs about 540 to 610 CPU s, most of it in the detailed router, and about 4.5 minutes of wall time on four threads (design note flow_runtime). The logic's power at typical (0.70 V, typical Liberty) is 1,291 µW: 739 µW sequential, 208 µW combinational and 345 µW in the clock, from a gate-level simulation of the routed netlist with 512 clk_ser cycles of PRBS7 after link_ready (flow/power_tb.sv, zero delay, every pin annotated). The figures are from the flow bench in the signoff run of .ci/run on a clean clone of c86b232, and runs of `python3 flow/flow.py` on two and four threads gave the same figures.
+thrisk_digital goes through the kit's stock OpenROAD-flow-scripts flow on asap7 to a routed design (flow/config.mk, flow/constraint.sdc), and `python3 flow/flow.py` times the routed design with its extracted parasitics at the slow and fast Liberty corners, one corner at a time, with a 5% derate. clk_ser runs at 640 ps. The ser_d outputs are constrained by the capture window of the first ser16to4 stage, measured on the transistors from the rising edge at the clk_ser port with the routed tree's load: a word is captured whole when ser_d arrives no later than 285.2 ps after that edge at ss, which sets the maximum output delay, and the earliest arrival captured at ff, 335.1 ps before that edge, sets the minimum. The other ports count from the mean clock arrival at the registers with 30% of the period outside the block (design notes flow_ser-budget and flow_port-budgets).
+
+The latest ser_d arrival is 279.05 ps (ser_d[7], slow corner), 6.15 ps inside the window's late edge, and the earliest is 107.78 ps (ser_d[1], fast corner). The benches launch ser_d at those arrivals (279.1 ps after clk_ser at tt and ss, 107.7 ps at ff), and the flow prints the launch that they apply less its own latest arrival, 0.05 ps, which must not be negative (row handoff_margin). The worst setup slack is 4.23 ps at the slow corner, on a path from the reset synchroniser to a pu_code register (142.99 ps at the fast corner), and the worst hold slack is 7.09 ps at the fast corner (20.87 ps at the slow corner). clk_ser carries 2.304 fF of wire and 2.176 fF of the root buffer's pin at the slow corner. The routed block takes 315 µm² at 40% utilisation. The logic's power at typical (0.70 V, typical Liberty) is 1,290 µW: 738 µW sequential, 208 µW combinational and 345 µW in the clock, from a gate-level simulation of the routed netlist with 512 clk_ser cycles of PRBS7 after link_ready (flow/power_tb.sv, zero delay, all 7,968 pins annotated). The figures are from the flow bench in the signoff run in .ci/run on a clean clone of ccae44a, where the flow took 1,256 CPU s (1,226 s of it in the flow scripts) and 674 s of wall time on four threads while the other benches shared the machine (design note flow_runtime).
 
 Plots
 -----
@@ -750,7 +881,7 @@ The plots are drawn by ``make plots`` (``python3 -m benches.plots``) from the fo
 
 .. figure:: eye_tt.png
 
-   Far-end differential eye of the lane at tt, transistor schematic, 127 PRBS7 bits with the taps that the logic found (pre 1, post 4), from spec/lane/tt/lane.txt of the signoff run in .ci/run on a clean clone of d86bf0b. An eye of 127 bits proves no low error rate.
+   Far-end differential eye of the lane at tt, transistor schematic, 127 PRBS7 bits with the taps that the logic found (pre 1, post 4), from spec/lane/tt/lane.txt of the signoff run in .ci/run on a clean clone of ccae44a. An eye of 127 bits proves no low error rate.
 
 .. figure:: eye_ss.png
 
@@ -762,20 +893,20 @@ The plots are drawn by ``make plots`` (``python3 -m benches.plots``) from the fo
 
 .. figure:: bathtub_ss.png
 
-   Statistical eye at ss, model, at the logic's taps (pre 1, post 4). The curve is the estimated error rate of the worst mux slot at the best threshold against the sampling phase, with 1 mV rms noise and 0.6 ps rms jitter. Drawn from spec/model/ss/model/model.json of the signoff run in .ci/run on a clean clone of d86bf0b, which holds the far-end pulses of the ss transistors.
+   Statistical eye at ss, model, at the logic's taps (pre 1, post 4). The curve is the estimated error rate of the worst mux slot at the best threshold against the sampling phase, with 1 mV rms noise and 0.6 ps rms jitter. Drawn from spec/model/ss/model/model.json of the signoff run in .ci/run on a clean clone of ccae44a, which holds the far-end pulses of the ss transistors.
 
 .. figure:: trace_ss.png
 
-   Codes, trim and taps of thrisk_digital in cocotb, model. The left column is the bringup case at the corner's own 100 °C and 0.665 V. The offset trim settles at 32 after six steps within 1 µs. The pull-up then climbs one step an update from 7 to 14 within 3 µs, and the pull-down follows it to 12 after a first step down to 6. From there the pull-up dithers between 13 and 14 and the pull-down between 12 and 13, while the tap search tries its 15 settings and ends at pre 1 and post 4, and link_ready rises at 44.6 µs. The right column is the ramp case, which brings the link up at 0 °C (link_ready at 44.2 µs with pull-up 13 and pull-down 11) and then heats the die to 100 °C in 200 µs. Through the ramp the codes stay within 12 to 14 and 11 to 13, and the worst leg error is 4.28%. Run with ``python3 -m tb.runner MODEL --case bringup --case ramp`` on the ss model file that the signoff run in .ci/run on a clean clone of d86bf0b characterised (build/models/5b15c59b833c49250160.json of that clone), 65 CPU s. Its figures (44.58 µs, 4.28%, one step at most) equal those of that run's model bench at ss.
+   Codes, trim and taps of thrisk_digital in cocotb, model. The left column is the bringup case at the corner's own 100 °C and 0.665 V. The offset trim settles at 32 after six steps within 1 µs. The pull-up then climbs one step an update from 7 to 14 within 3 µs, and the pull-down follows it to 12 after a first step down to 6. From there the pull-up dithers between 13 and 14 and the pull-down between 12 and 13, while the tap search tries its 15 settings and ends at pre 1 and post 4, and link_ready rises at 44.6 µs. The right column is the ramp case, which brings the link up at 0 °C (link_ready at 44.2 µs with pull-up 13 and pull-down 11) and then heats the die to 100 °C in 200 µs. Through the ramp the codes stay within 12 to 14 and 11 to 13, and the worst leg error is 4.28%. Drawn from the trace files of the bringup and ramp cases that the model bench at ss left in the signoff run in .ci/run on a clean clone of ccae44a, on that run's ss model file.
 
 .. figure:: zout_margin.png
 
-   Lowest and highest leg over 16 mismatch seeds at each corner and temperature end against the limits of 42.5 and 57.5 Ω, transistor schematic, zout bench of the signoff run in .ci/run on a clean clone of d86bf0b. The least margin is 3.34 Ω, on the highest leg at ff 100 °C.
+   Lowest and highest leg over 16 mismatch seeds at each corner and temperature end against the limits of 42.5 and 57.5 Ω, transistor schematic, zout bench of the signoff run in .ci/run on a clean clone of ccae44a. The least margin is 3.33 Ω, on the highest leg at ff 100 °C.
 
 Energy
 ------
 
-The lane bench reads the energy of each supply pin over the 127 compared bits of the lane transient at tt, with the trained taps. The calibration runs one update window of 8,192 bits at a time, so its window is simulated on its own on the zcal transistors with the logic's schedule and the calibrated trim, and its energy is shared over those bits. The figures are from the transistor schematic, in the lane bench at tt of the signoff run in .ci/run on a clean clone of d86bf0b.
+The lane bench reads the energy of each supply pin over the 127 compared bits of the lane transient at tt, with the trained taps. The calibration runs one update window of 8,192 bits at a time, so its window is simulated on its own on the zcal transistors with the logic's schedule and the calibrated trim, and its energy is shared over those bits. The figures are from the transistor schematic, in the lane bench at tt of the signoff run in .ci/run on a clean clone of ccae44a, and the logic's power from the flow bench of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -788,13 +919,13 @@ The lane bench reads the energy of each supply pin over the 127 compared bits of
      - 0.170 pJ/bit
    * - Pre-drivers and tap selectors
      - vdd_pre
-     - 0.102 pJ/bit
+     - 0.112 pJ/bit
    * - Retiming and muxes
      - vdd_mux
-     - 0.011 pJ/bit
+     - 0.014 pJ/bit
    * - Clock buffers
      - vdd_clk
-     - 0.005 pJ/bit
+     - 0.006 pJ/bit
    * - Serialiser with dividers and reset
      - vdd_ser
      - 0.003 pJ/bit
@@ -806,15 +937,15 @@ The lane bench reads the energy of each supply pin over the 127 compared bits of
      - 0.026 pJ/bit
    * - thrisk_tx
      -
-     - 0.317 pJ/bit
-   * - thrisk_digital, 1,291 µW at typical with PRBS7
+     - 0.331 pJ/bit
+   * - thrisk_digital, 1,290 µW at typical with PRBS7
      -
      - 0.052 pJ/bit
    * - Thrisk
      -
-     - 0.369 pJ/bit
+     - 0.383 pJ/bit
 
-The window's 209.8 pJ splits into 201.2 pJ in the 64 words with the replicas on, 0.1 pJ in the simulated words after them, and 8.5 pJ for the idle rest of the window, taken at its operating point. At ss the transmitter takes 0.286 pJ/bit and at ff 0.350 pJ/bit, in the same runs.
+The window's 209.8 pJ splits into 201.2 pJ in the 64 words with the replicas on, 0.1 pJ in the simulated words after them, and 8.5 pJ for the idle rest of the window, taken at its operating point. At ss the transmitter takes 0.299 pJ/bit and at ff 0.371 pJ/bit, in the same run. The settled data path raised the pre-drivers and tap selectors from 0.102 to 0.112 pJ/bit and the retiming and muxes from 0.011 to 0.014 pJ/bit at tt against the signoff run in .ci/run on a clean clone of d86bf0b (design note "Data path from the mux to the switch gates").
 
 Output impedance
 ----------------
@@ -823,7 +954,7 @@ The legs are calibrated by the logic's loop, which steps the pull-up code agains
 
 The zout bench (``python3 -m benches.zout``, run by signoff at each corner and temperature end) takes 16 fixed mismatch seeds with 10 mV one-sigma threshold offset on every transistor. For each seed a deck of the zcal block's trim path alone (comparator, trim ladder, reference and select gates) trims the comparator at the other temperature end, as the die may have heated or cooled since bring-up. The trim is the 6-bit successive approximation of the logic with both comparator inputs on VS/2, one settled decision a step from a DC start, which stands for the majority of 15 because the simulation is noise-free. The offsets of the trim path's transistors are drawn once a seed and set in both the trim deck and the zcal session, so the trimmed comparator is the one that decides the codes. At the bench temperature one ngspice session on the zcal block finds the pull-up dither pair against rext and the pull-down pair at each of the two pull-up codes. DC operating points of the block without mismatch predict each flip and comparator decisions confirm it. The 16-slice driver is then solved in the bench load (100 Ω differential, 150 fF pads) with the same seed at every code of the pairs, with data high and low, and a 100 µA step into txp separates each leg's small-signal impedance from the load.
 
-The figures below are from the transistor schematic, printed by the zout bench in the signoff run in .ci/run on a clean clone of d86bf0b. The run of fc6387f, before the decisions were shortened, gave the same figures. Both runs trimmed in the zcal session and took every offset from ngspice's own draw, so the next run's seeds are other dies. The limit is 50 Ω ±15% (42.5 to 57.5 Ω) for every leg. Codes are the range of the dither pairs over the 16 seeds.
+The figures below are from the transistor schematic, printed by the zout bench in the signoff run in .ci/run on a clean clone of ccae44a. The offsets are drawn in Python from the fixed seeds (9.56 mV one-sigma pooled over the run's draws), while earlier runs took every offset from ngspice's own draw, so this run's seeds are other dies than those of earlier runs. The limit is 50 Ω ±15% (42.5 to 57.5 Ω) for every leg. Codes are the range of the dither pairs over the 16 seeds.
 
 .. list-table::
    :header-rows: 1
@@ -836,49 +967,49 @@ The figures below are from the transistor schematic, printed by the zout bench i
      - Trims
      - Result
    * - tt, 0 °C
-     - 46.929 Ω
-     - 52.362 Ω
+     - 46.894 Ω
+     - 52.420 Ω
      - 6 to 8
      - 6 to 9
-     - 23 to 34
+     - 20 to 43
      - met
    * - tt, 100 °C
-     - 47.623 Ω
-     - 52.815 Ω
+     - 47.628 Ω
+     - 52.784 Ω
      - 7 to 9
      - 6 to 9
-     - 23 to 34
+     - 20 to 43
      - met
    * - ss, 0 °C
-     - 48.304 Ω
+     - 48.323 Ω
      - 52.905 Ω
      - 11 to 13
      - 10 to 13
-     - 23 to 34
+     - 20 to 43
      - met
    * - ss, 100 °C
-     - 47.805 Ω
-     - 52.211 Ω
+     - 47.823 Ω
+     - 52.231 Ω
      - 12 to 14
      - 11 to 14
-     - 23 to 35
+     - 20 to 43
      - met
    * - ff, 0 °C
-     - 47.232 Ω
-     - 53.423 Ω
+     - 47.249 Ω
+     - 53.430 Ω
      - 2 to 3
      - 1 to 4
-     - 23 to 34
+     - 20 to 42
      - met
    * - ff, 100 °C
-     - 47.905 Ω
-     - 54.156 Ω
+     - 47.886 Ω
+     - 54.172 Ω
      - 2 to 4
      - 1 to 4
-     - 23 to 34
+     - 21 to 42
      - met
 
-The pull-down sets the lowest and highest leg at most corners, because it follows the pull-up replica's dither pair as well as its own. At ss 100 °C a seed's pull-up pair reaches codes 13 and 14 and at ff a pull-down pair reaches 1 and 2, one step from a rail, while the unquantised codes without mismatch keep at least 1.9 steps to each rail (benches/replica.py, row code_margin). The bench cost 8 to 10 CPU minutes a temperature end in that run (30 to 38 CPU s a seed), where it shared the machine with the other benches.
+The pull-down sets the lowest and highest leg at most corners, because it follows the pull-up replica's dither pair as well as its own. At ss 100 °C seeds reach the pull-up and pull-down pair 13 and 14, and at ff seeds reach the pull-down pair 1 and 2, one step from a rail, while the unquantised codes without mismatch keep at least 1.9 steps to each rail (benches/replica.py, row code_margin). The bench cost 620 to 701 CPU s a temperature end in that run (39 to 44 CPU s a seed), of which the shared trim decks took 92 to 107 CPU s, while it shared the machine with the other benches (design note "zout method").
 
 Routing
 -------
@@ -896,45 +1027,148 @@ ASAP7 draws no analog layout, so the cost of routing is estimated by doubling th
    * - Bit errors in 127 compared PRBS7 bits
      - 0
      - 0
-     - 38
+     - 0
      - lane
    * - Far-end eye height
      - at least 30 mV
-     - 58.1 mV, met
-     - closed (−211.5 mV), not met
+     - 99.1 mV, met
+     - 87.9 mV, met
      - lane
    * - Far-end eye width
      - at least 0.5 UI
-     - 0.575 UI, met
-     - 0 UI, not met
+     - 0.775 UI, met
+     - 0.725 UI, met
+     - lane
+   * - Model eye height, and agreement with the transistors
+     - at most 20% at tt, ss and ff
+     - 102.0 mV, 2.96%
+     - 99.7 mV, 13.5%
      - lane
    * - Energy per bit
      - at most 0.5 pJ/bit at tt
-     - 0.286 pJ/bit
-     - 0.263 pJ/bit
+     - 0.299 pJ/bit
+     - 0.307 pJ/bit
      - lane
+   * - Smallest isolated-bit swing of the data path
+     - at least 0.9 of the rail
+     - 0.919, met
+     - 0.906, met
+     - datapath
+   * - Tap selector crossing spread
+     - at most 5 ps
+     - 4.24 ps, met
+     - 6.52 ps, not met
+     - datapath
+   * - Overlap of neighbouring slot pulses
+     - at most 2 ps
+     - 1.98 ps, met
+     - 1.92 ps, met
+     - datapath
    * - Lowest and highest leg, 0 °C, 16 seeds
      - 42.5 to 57.5 Ω
-     - 48.304, 52.905 Ω, met
-     - 48.304, 52.905 Ω, met
+     - 48.323, 52.905 Ω, met
+     - 48.323, 52.905 Ω, met
      - zout
    * - Lowest and highest leg, 100 °C, 16 seeds
      - 42.5 to 57.5 Ω
-     - 47.805, 52.211 Ω, met
-     - 47.805, 52.211 Ω, met
+     - 47.823, 52.231 Ω, met
+     - 47.823, 52.231 Ω, met
      - zout
 
-The figures are from the signoff run in .ci/run on a clean clone of d86bf0b (transistor schematic, where the lane compares 127 bits, which prove no low error rate). With the wire loads doubled the lane fails. An isolated bit after a run of equal bits no longer reaches the far end, so the eye closes and 38 bits are wrong. The lane at ss sits close to this edge already at wireload 1, where the tap selector and pre-driver chain at 100 °C sets the eye (design notes "Lane edges against the bank a masters at ss" and "Pre-driver scaled to the re-centred legs"). The impedance does not move with the wire load, because the calibration settles from DC operating points and the wire loads are capacitances. The energy reads lower at wireload 2, mostly in the pre-drivers (0.059 against 0.093 pJ/bit), which fits the missing bits leaving fewer transitions there. That reading was not examined further. Since the model's pulse deck carries the stream wires of the top level, its characterisation at wireload 2 passes no isolated bit to the pads and stops, so the lane bench at this corner now fails in training and gives no eye (design note "Model and transistor eyes at the slow corner").
+The figures are from the signoff run in .ci/run on a clean clone of ccae44a (transistor schematic, where the lane compares 127 bits, which prove no low error rate). With the wire loads doubled the lane carries its 127 bits without error, and its eye loses 11.2 mV and 0.05 UI against the nominal wire load, where the earlier data path lost 38 bits in the signoff run in .ci/run on a clean clone of d86bf0b. Every data-path node settles to 0.906 of the rail or more, but the tap selector's y and yb crossings spread by 6.52 ps against 5 ps, which is open (signoff/pending). The spread is intersymbol interference that grows by about half a picosecond in each of the five stages from the stream to y (design note "Data path from the mux to the switch gates"). The model reads the eye 13.5% high at this corner, where no agreement row applies. The impedance does not move with the wire load, because the calibration settles from DC operating points and the wire loads are capacitances.
+
+Run time
+--------
+
+Each command bench prints its own CPU seconds (bench_cpu_s, its process and the ngspice, Icarus and Yosys runs that it started), and the flow prints its own. The table gives them for the signoff run in .ci/run on a clean clone of ccae44a, with the whole run's CPU time from the operating system. The benches of one corner share one characterisation of the corner's model, whose cost falls on the bench that made it (the lane at ff and at ss with wireload 2, the swing bench at ss and the FFE bench at tt). The startup decks print no CPU time of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU s a run
+     - CPU minutes
+   * - lane
+     - tt, ss, ff, ss wireload 2
+     - 876 to 1,903
+     - 84.3
+   * - zout
+     - 3 corners and ss wireload 2, each at 0 and 100 °C
+     - 620 to 701
+     - 85.9
+   * - datapath
+     - tt, ss, ff, ss wireload 2
+     - 298 to 326
+     - 20.8
+   * - flow
+     - one, on four threads
+     - 1,256
+     - 20.9
+   * - handoff
+     - tt, ss, ff
+     - 371 to 398
+     - 19.2
+   * - ffe
+     - tt, ss, ff (stopped at ff)
+     - 46 to 633
+     - 13.5
+   * - swing
+     - ss
+     - 515
+     - 8.6
+   * - model
+     - tt, ss, ff
+     - 165 to 170
+     - 8.4
+   * - replica
+     - tt, ss, ff
+     - 115 to 123
+     - 6.0
+   * - logic
+     - one
+     - 216
+     - 3.6
+   * - channel
+     - one
+     - 9
+     - 0.1
+   * - Benches of the specification
+     -
+     -
+     - 271.2
+   * - Fault flow_word_period, flow
+     - one
+     - 1,160
+     - 19.3
+   * - Fault logic_pd_step_sign, logic
+     - one
+     - 93
+     - 1.6
+   * - Fault sstslice_base_fins, replica
+     - tt, ss, ff
+     - 113 to 122
+     - 5.9
+   * - Fault tapsel_y_pulldown, model
+     - ss
+     - 210
+     - 3.5
+   * - Whole run (user and system time, with pytest and the startup decks)
+     -
+     -
+     - 314.1
+
+The run took 49.3 minutes of wall time on a machine that it shared with other work. The whole run is aimed at 150 CPU minutes, and this run stands 164.1 CPU minutes above it. The lane and zout benches take close to two thirds of the benches' time (design notes "Lane run time" and "Mismatch impedance bench: seeds, operating points and decision steps").
 
 Open items
 ----------
 
-One row of the specification that gates signoff is not met. The model's far-end eye of the lane's 127 bits at ss reads 100.5 mV against 58.1 mV on the transistors, a disagreement of 72.9% against the 20% allowed, while tt and ff agree within 3.3%. The model adds up isolated pulses of each mux slot, and at ss the edges of the tap selectors, pre-drivers and mux4 move with the data pattern, which a sum of isolated pulses cannot carry (design note "Model and transistor eyes at the slow corner"). Three attempts are recorded in that note. A model with pattern terms, each bit given its own pulse for each pair of bits before it, fitted on a de Bruijn run of the pulse deck with the top level's stream wires, agreed within 1.8, 3.4 and 3.1% at tt, ss and ff on diagnostic runs. It is not in the committed model yet, because its characterisation passes no isolated bit to the pads at the routing corner and its pulse run adds 40 to 56 CPU s a corner to CI. The statistical eye at ss is built from the same isolated pulses, so its 74.3 mV may read high for the same reason.
+The model's far-end eye of the lane's 127 bits now agrees with the transistor eye at every corner (0.37, 2.96 and 0.46% at tt, ss and ff against the 20% allowed), with the data path settled at the slow corner and the model's pulse deck carrying the top level's stream wires (design note "Model and transistor eyes at the slow corner").
 
-The release run (`signoff run signoff/thrisk.toml --release`, on a clean clone of 5d29071, outside CI) ended in SIGNOFF FAIL for this row alone, with 41 of 42 spec items met and the four faults caught.
+One row of the specification that gates signoff is not met. At ss with the mux and pre-driver wire loads doubled the tap selector's y and yb crossings spread by 6.52 ps against 5 ps (routing_tap_spread), while the spread is met at tt, ss and ff (1.87, 4.24 and 1.62 ps). Every data-path node still settles to 0.906 of the rail or more, and the lane at that corner carries its bits without error. The spread is intersymbol interference that grows in each of the five stages from the stream to y, and larger selector stages spread it further in every trial. A shorter selector needs the complementary stream from mux4 (design note "Data path from the mux to the switch gates").
 
-The two stretch rows of routing are missed, as the routing section describes, and they gate nothing.
+The release bars (``signoff run signoff/thrisk.toml --release``) have not been applied to these circuits. Their only run, on a clean clone of 5d29071 outside CI, ended in SIGNOFF FAIL for the agreement row at ss alone, with 41 of 42 spec items met and the four faults caught.
 
 Nothing analog is drawn on this kit, so the layout fault is planted in the logic's flow: a clock period of 1,280 ps in the SDC (tests/faults/flow_word_period.patch), which the flow_period row catches at 1,280 ps.
 
-The lane at ss costs about 6 CPU minutes in its transient alone, because of its 4,331 BSIM-CMG devices, against about 5 minutes aimed at for the whole bench. Evaluating the devices takes 92% of the transient's time (ngspice's accounting on the first 3 ns of the tt deck), and a subcircuit multiplier does not reach the OSDI devices, so the sixteen identical slices cannot be grouped into one instance (design note "Lane run time").
+The whole lane bench is aimed at about 5 CPU minutes. In the signoff run in .ci/run on a clean clone of ccae44a it took 937 CPU s at tt and 876 CPU s at ss, where it took the corner's model from another bench of the same corner, and 1,903 CPU s at ff and 1,340 CPU s at ss with doubled wire loads, where it characterised the corner itself. The transient costs most of it, because of the lane's 4,331 BSIM-CMG devices. Evaluating the devices takes 92% of the transient's time (ngspice's accounting on the first 3 ns of the tt deck), and a subcircuit multiplier does not reach the OSDI devices, so the sixteen identical slices cannot be grouped into one instance (design note "Lane run time").
