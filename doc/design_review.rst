@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and reviewed again later against the specification. Each finding below names the case that fails, its severity, the fix that the design carries and the test or run that covers it. A run marked pending belongs to a part that is not built yet, and the part is named.
+The plan was reviewed before any circuit was drawn, reviewed again later against the specification, and the complete lane was reviewed once it ran end to end (rows V and W). Each finding below names the case that fails, its severity, the fix that the design carries and the test or run that covers it. A run marked pending belongs to a part that is not built yet, and the part is named.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,43 @@ The plan was reviewed before any circuit was drawn, and reviewed again later aga
      - medium
      - Junction areas and the comparator schedule come first, and the model characterises the cells afresh in every run.
      - tests/test_cells.py, and the model and lane benches, which characterise the corner's transistors in each run.
+   * - V1
+     - At ss an isolated 40 ps bit did not settle on mux4's shared node x, where an rvt inverter drove through an rvt gate (0.73 of the rail), and the rvt output chain could not restore it, so the tap selector's y crossings spread by 10.8 ps. With the mux and pre-driver wire loads doubled y stayed under 0.1 of the rail, and the lane lost 38 of its 127 bits.
+     - high
+     - The mux4 data inverters, transmission gates and output chain are slvt, sized so that every node from x to the switch gates settles within half a UI at ss with the wire loads doubled.
+     - The datapath bench prints the smallest isolated-bit swing and the tap selector's crossing spread at every corner (rows datapath_swing, tap_spread, routing_datapath_swing and routing_tap_spread). In the signoff run in .ci/run on a clean clone of ccae44a the swing was 0.963, 0.919 and 0.972 of the rail at tt, ss and ff and 0.906 at ss with wireload 2, and the spread 1.87, 4.24 and 1.62 ps, and 6.52 ps at wireload 2, which is open against 5 ps. The lane in that run carried 127 bits without error at ss (99.1 mV) and at ss with wireload 2 (87.9 mV, 0.725 UI).
+   * - V2
+     - mux4's slot pulses were 48.5 to 50 ps wide at half supply at ss for a 40 ps slot, because 6-fin series p devices worked against 2-fin parallel n devices in the pulse gates. The n gates of neighbouring slots were both on for 8.2 ps a cycle, so two inverters fought on x at both ends of every bit.
+     - medium
+     - The pulse gates are resized (4-fin parallel n in the n-gate pulse, 5-fin series n and a 6-fin ending p in the p-gate pulse), for pulses of 40 to 42 ps at every corner with no gap between slots.
+     - The datapath bench reads the slot pulses of the main mux at half supply (rows slot_overlap and routing_slot_overlap, at most 2 ps). In the signoff run in .ci/run on a clean clone of ccae44a the overlap was 1.66, 1.98 and 1.57 ps at tt, ss and ff and 1.92 ps at ss with wireload 2, with no gap and widths of 40.0 to 42.1 ps.
+   * - V3
+     - The tap selector's short-path polarity gate had a deliberately slow 1-fin rvt p, which made ybsel the slowest selector node at ss (0.85 of the rail, 8 of 24 crossings never settled), and at wireload 2 the minimum cross-coupled pair on ymid could hold against a partly swung input.
+     - medium
+     - Both polarity paths take equal 2-fin slvt gates, with a 2-fin cross-coupled pair on the mid nodes and 4p/3n stream inverters.
+     - The datapath bench's swing rows cover every selector node. In the signoff run in .ci/run on a clean clone of ccae44a ybsel reached 0.936 to 0.938 of the rail and the mid nodes 0.962 or more at ss, and 0.918 to 0.923 and 0.910 or more at ss with wireload 2, against the 0.9 of datapath_swing and routing_datapath_swing.
+   * - V4
+     - The first ser16to4 stage captured ser_d on ck_ser, about 40 ps ahead of the clk_ser that the logic receives through a clock buffer. At ss ser_d arriving 250 ps after the clk_ser port's edge lost 41 of 48 bits, while the SDC allowed 280 ps and the routed logic arrived at 279 ps, and no bench launched ser_d later than 100 ps.
+     - high
+     - The 16:8 stage captures on clock buffers matched to the one that drives clk_ser. The SDC's ser_d output delays come from the capture window measured from the clk_ser port with the routed tree's 4.48 fF (285.2 ps at ss, −335.1 ps at ff), and the lane and handoff benches launch ser_d at the flow's arrival.
+     - The handoff bench and its handoff_errors row, and the flow's handoff_margin row. In the signoff run in .ci/run on a clean clone of ccae44a the window's late edge lay between 282.4 ps (captured) and 285.9 ps (lost) at ss, four words launched at the flow's arrival gave 0 wrong bits of 64 at tt, ss and ff, the benches' launch stood 0.05 ps after the routed logic's latest arrival (279.05 ps), and flow_setup and flow_hold were 4.23 and 7.09 ps. The lane launched ser_d at 279.4, 279.1 and 107.9 ps at tt, ss and ff with no bit error.
+   * - V7
+     - The pipeline latency was a value read off the lane at tt and held to ±1 UI, so a main stream one slot late passed.
+     - medium
+     - The latency is predicted from the stages and the measured clock, mux4, driver and channel delays, and the lane fails if it reads more than 0.5 UI from the prediction.
+     - tests/test_lane.py (test_a_stream_one_bit_late_fails_even_with_a_bias_towards_the_prediction) fails a stream one bit late with a 0.3 UI bias towards the prediction. In the signoff run in .ci/run on a clean clone of ccae44a latency_error_ui was −0.005, −0.065 and −0.057 UI at tt, ss and ff and 0.058 UI at ss with wireload 2.
+   * - V15
+     - A whole .ci/run on a clean clone took 274 CPU minutes and 55 minutes of wall time on 8 cores under other load, with zout 109 of them, which a machine with 2 cores could not finish within the 120 minutes that a landing has.
+     - medium
+     - The whole run is held to 150 CPU minutes, measured, by cheaper zout decisions and lane transients, never by fewer seeds, bits or corners.
+     - The CPU table of the CI run in the datasheet's run time section, from the run's own accounting. The signoff run in .ci/run on a clean clone of ccae44a took 314.1 CPU minutes and 49.3 minutes of wall time, with zout at 85.9 and the lane at 84.3 CPU minutes (bench_cpu_s), so the run stands above its 150 CPU minutes.
+   * - W1
+     - The lane transients are at their step limit, so holding CI to 150 CPU minutes would have needed zout at about 7 CPU s a seed and temperature end, below the cost of one trim on its deck, and the datapath bench and the fault reruns were not counted.
+     - high
+     - A table of measured CPU minutes of each bench and fault rerun comes with every CI run. zout trims each seed's comparator on a deck of the trim path alone, with its offsets drawn once in Python and set in both decks. 150 CPU minutes stays the aim, and the table says how far a run stands from it.
+     - The CPU table of the CI run in the datasheet's run time section. In the signoff run in .ci/run on a clean clone of ccae44a zout cost 39 to 44 CPU s a seed and temperature end (620 to 701 CPU s a bench), the datapath bench 298 to 326 CPU s a corner and the handoff bench 371 to 398 CPU s a corner.
+   * - W3
+     - Carrying the clock buffer's 40 ps lead in the SDC would have required ser_d by 240 ps, about 39 ps before the routed logic's 279 ps, and broken flow_setup.
+     - low
+     - The 16:8 stage takes a clock matched to the logic's, so the constraint keeps the measured window.
+     - The handoff bench and the lane at the flow's arrival, and flow_setup on the constraint from the window. In the signoff run in .ci/run on a clean clone of ccae44a flow_setup was 4.23 ps and handoff_margin 0.05 ps, and the latest ser_d arrival lay 6.15 ps inside the window's late edge of 285.2 ps.
