@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 CELLS := $(wildcard cells/*.sp)
 BLOCKS := $(wildcard blocks/*.sp)
 
-.PHONY: all build lane model swing ffe replica replica-crossed zout logic bench handoff channel crossed mismatch-lane pytest signoff test plots clean flow
+.PHONY: all build lane model swing ffe replica replica-crossed zout logic bench handoff datapath channel crossed mismatch-lane pytest signoff test plots clean flow
 
 all: build
 
@@ -43,6 +43,9 @@ logic:
 
 bench: build
 	$(PYTHON) -m benches.deck benches/$(B).sp --corner $(CORNER)
+
+datapath: build
+	$(PYTHON) -m benches.datapath --corner $(CORNER) --out build/datapath/$(CORNER)
 
 handoff: build
 	$(PYTHON) -m benches.handoff --corner $(CORNER) --out build/handoff/$(CORNER)

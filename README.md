@@ -103,11 +103,11 @@ bash .ci/run          # installs the Python packages, then runs the tests and si
 make lane CORNER=tt   # the whole lane at the typical corner, trained by the logic on the model, about 20 CPU minutes
 ```
 
-`make test` runs the project's pytest, then `signoff run signoff/thrisk.toml` whole, and prints `signoff/pending`. `make bench B=ffemux CORNER=ss` runs one block deck at one corner, `make model`, `make swing`, `make ffe`, `make replica` and `make handoff` (with CORNER), `make zout` (with CORNER and TEMP) and `make logic` run the command benches one at a time, `python3 -m benches.datapath --corner C` runs the data path bench of ffemux and the driver, `make flow` runs the logic's OpenROAD flow and its timing (1,256 CPU s and 11 minutes of wall time on four threads in the signoff run in .ci/run on a clean clone of ccae44a), `make crossed` and `make replica-crossed` run the block decks and the code range at the crossed corners (doc/crossed_corners.md), `make mismatch-lane` runs the lane at ss with 10 mV threshold mismatch (outside CI), and `make plots` redraws the PNG plots in doc/ from the signoff run that `make test` leaves in build/signoff/thrisk, without simulating. Each command bench ends by printing bench_cpu_s, the CPU seconds of its own process and of the ngspice, Icarus and Yosys runs that it started, pass or fail; the flow prints its own line.
+`make test` runs the project's pytest, then `signoff run signoff/thrisk.toml` whole, and prints `signoff/pending`. `make bench B=ffemux CORNER=ss` runs one block deck at one corner, `make model`, `make swing`, `make ffe`, `make replica`, `make handoff` and `make datapath` (with CORNER), `make zout` (with CORNER and TEMP) and `make logic` run the command benches one at a time, `make flow` runs the logic's OpenROAD flow and its timing (1,256 CPU s and 11 minutes of wall time on four threads in the signoff run in .ci/run on a clean clone of ccae44a), `make crossed` and `make replica-crossed` run the block decks and the code range at the crossed corners (doc/crossed_corners.md), `make mismatch-lane` runs the lane at ss with 10 mV threshold mismatch (outside CI), and `make plots` redraws the PNG plots in doc/ from the signoff run that `make test` leaves in build/signoff/thrisk, without simulating. Each command bench ends by printing bench_cpu_s, the CPU seconds of its own process and of the ngspice, Icarus and Yosys runs that it started, pass or fail; the flow prints its own line.
 
 signoff is a tool that the project needs. It is installed on the machine, not in this repository, and it judges the benches against the locked limits in `signoff/thrisk.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which holds every row and part of the specification that is not met or not built yet, with its reason.
 
-`signoff run signoff/thrisk.toml --release` applies the release bars, under which nothing may be open. It was run once on a clean clone of 5d29071, outside CI, and ended in SIGNOFF FAIL after 41.6 minutes: 41 of 42 spec items met, with agreement at ss (72.9%) the only failure, and the four faults caught. No release is cut while that row is open.
+`signoff run signoff/thrisk.toml --release` applies the release bars, under which nothing may be open. It was run once on a clean clone of 5d29071, outside CI, and ended in SIGNOFF FAIL after 41.6 minutes: 41 of 42 spec items met, with agreement at ss (72.9%) the only failure, and the four faults caught. Agreement at ss is met on the present circuits, and the release run has not been repeated on them.
 
 ## Repository
 

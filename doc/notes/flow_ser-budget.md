@@ -27,7 +27,7 @@ With the measured window the routed logic meets its timing as follows (`python3 
 | latest arrival to the window's late edge (285.2 ps), slow corner | 6.15 ps |
 | launch that the benches apply less the latest arrival (ser_d_launch_margin_ps) | 0.05 ps |
 | earliest ser_d arrival, fast corner | 107.78 ps (ser_d[1]) |
-| worst setup slack, slow and fast | 4.23 ps (sequencer state to loop_run, slow) |
+| worst setup slack, slow and fast | 4.23 ps (slow, inside the logic, not on ser_d) |
 | worst hold slack, slow and fast | 7.09 ps (fast) |
 | routing violations | 0 |
 | clk_ser load, slow corner | 2.304 fF of wire and 2.176 fF of the root buffer's pin |
