@@ -322,7 +322,7 @@ The registers of thrisk_digital sit on its register port. A write takes effect o
 Results
 -------
 
-Every figure in this section and in the plots is taken from the signoff run in .ci/run on a clean clone of ccae44a (``signoff run signoff/thrisk.toml``), which ended in SIGNOFF FAIL, unless its caption names another run. That run took 49.3 minutes of wall time. Besides the open row routing_tap_spread, it failed on the FFE bench at ff alone, which stopped in ngspice with a time step too small (design note "FFE: time step too small at ff"), so the FFE figures at ff are from ``python3 -m benches.ffe --corner ff`` on the commit that repeats a stopped walk at 5 ps, schematic. Its four planted faults were caught (tests/faults/): the tap selector's y pull-down by a statistical eye of −521.8 mV at ss, the fins of the SST slice's base pull-up switch by a replica mismatch of 1.62% at ss, the sign of the pull-down step by 7 failed logic cases, and the word period in the SDC by flow_period at 1,280 ps. A figure marked schematic comes from ngspice on the transistor schematic. A figure marked model comes from the model of its corner, which the same run characterised from that corner's transistors (replica and leg resistances against code, the trimmed reference, the comparator's threshold and memory, and the far-end pulse of each mux slot), with the logic in cocotb closed around it. The lane compares 127 PRBS7 bits after 8 bits of fill, which proves no low error rate. A model error rate is an estimate under the noise and jitter that it assumes (1 mV and 0.6 ps rms, Gaussian).
+Every figure in this section and in the plots is taken from the signoff run in .ci/run on a clean clone of ccae44a (``signoff run signoff/thrisk.toml``), which ended in SIGNOFF FAIL, unless its caption names another run. That run took 49.3 minutes of wall time. The last run, on a clean clone of 2aa11d7, which repeats a stopped driver walk at 5 ps, ended in SIGNOFF OPEN after 47.8 minutes with every figure the same and the FFE rows at ff met (5 post and 3 pre settings, worst step 0.11%), and only routing_tap_spread open. Besides the open row routing_tap_spread, it failed on the FFE bench at ff alone, which stopped in ngspice with a time step too small (design note "FFE: time step too small at ff"), so the FFE figures at ff are from ``python3 -m benches.ffe --corner ff`` on the commit that repeats a stopped walk at 5 ps, schematic. Its four planted faults were caught (tests/faults/): the tap selector's y pull-down by a statistical eye of −521.8 mV at ss, the fins of the SST slice's base pull-up switch by a replica mismatch of 1.62% at ss, the sign of the pull-down step by 7 failed logic cases, and the word period in the SDC by flow_period at 1,280 ps. A figure marked schematic comes from ngspice on the transistor schematic. A figure marked model comes from the model of its corner, which the same run characterised from that corner's transistors (replica and leg resistances against code, the trimmed reference, the comparator's threshold and memory, and the far-end pulse of each mux slot), with the logic in cocotb closed around it. The lane compares 127 PRBS7 bits after 8 bits of fill, which proves no low error rate. A model error rate is an estimate under the noise and jitter that it assumes (1 mV and 0.6 ps rms, Gaussian).
 
 .. list-table:: Corners
    :header-rows: 1
@@ -1080,7 +1080,7 @@ The figures are from the signoff run in .ci/run on a clean clone of ccae44a (tra
 Run time
 --------
 
-Each command bench prints its own CPU seconds (bench_cpu_s, its process and the ngspice, Icarus and Yosys runs that it started), and the flow prints its own. The table gives them for the signoff run in .ci/run on a clean clone of ccae44a, with the whole run's CPU time from the operating system. The benches of one corner share one characterisation of the corner's model, whose cost falls on the bench that made it (the lane at ff and at ss with wireload 2, the swing bench at ss and the FFE bench at tt). The startup decks print no CPU time of their own.
+Each command bench prints its own CPU seconds (bench_cpu_s, its process and the ngspice, Icarus and Yosys runs that it started), and the flow prints its own. The table gives them for the signoff run in .ci/run on a clean clone of 2aa11d7, with the whole run's CPU time from the operating system. The benches of one corner share one characterisation of the corner's model, whose cost falls on the bench that made it (in this run the FFE bench at tt, ss and ff and the lane at ss with wireload 2). The startup decks print no CPU time of their own.
 
 .. list-table::
    :header-rows: 1
@@ -1091,74 +1091,74 @@ Each command bench prints its own CPU seconds (bench_cpu_s, its process and the 
      - CPU minutes
    * - lane
      - tt, ss, ff, ss wireload 2
-     - 876 to 1,903
-     - 84.3
+     - 880 to 1,376
+     - 75.3
    * - zout
      - 3 corners and ss wireload 2, each at 0 and 100 °C
-     - 620 to 701
-     - 85.9
-   * - datapath
-     - tt, ss, ff, ss wireload 2
-     - 298 to 326
-     - 20.8
+     - 544 to 698
+     - 82.8
+   * - ffe
+     - tt, ss, ff
+     - 667 to 756
+     - 35.1
    * - flow
      - one, on four threads
-     - 1,256
-     - 20.9
+     - 1,137
+     - 18.9
+   * - datapath
+     - tt, ss, ff, ss wireload 2
+     - 252 to 284
+     - 18.2
    * - handoff
      - tt, ss, ff
-     - 371 to 398
-     - 19.2
-   * - ffe
-     - tt, ss, ff (stopped at ff)
-     - 46 to 633
-     - 13.5
-   * - swing
-     - ss
-     - 515
-     - 8.6
+     - 333 to 395
+     - 18.2
    * - model
      - tt, ss, ff
-     - 165 to 170
-     - 8.4
+     - 164 to 165
+     - 8.2
    * - replica
      - tt, ss, ff
-     - 115 to 123
-     - 6.0
+     - 86 to 95
+     - 4.5
    * - logic
      - one
-     - 216
-     - 3.6
+     - 179
+     - 3.0
+   * - swing
+     - ss
+     - 46
+     - 0.8
    * - channel
      - one
-     - 9
-     - 0.1
+     - 10
+     - 0.2
    * - Benches of the specification
      -
      -
-     - 271.2
+     - 265.2
    * - Fault flow_word_period, flow
      - one
-     - 1,160
-     - 19.3
+     - 1,063
+     - 17.7
    * - Fault logic_pd_step_sign, logic
      - one
-     - 93
-     - 1.6
+     - 104
+     - 1.7
    * - Fault sstslice_base_fins, replica
      - tt, ss, ff
-     - 113 to 122
-     - 5.9
+     - 102 to 135
+     - 5.7
    * - Fault tapsel_y_pulldown, model
      - ss
-     - 210
-     - 3.5
+     - 201
+     - 3.4
    * - Whole run (user and system time, with pytest and the startup decks)
      -
      -
-     - 314.1
+     - 305.0
 
-The run took 49.3 minutes of wall time on a machine that it shared with other work. The whole run is aimed at 150 CPU minutes, and this run stands 164.1 CPU minutes above it. The lane and zout benches take close to two thirds of the benches' time (design notes "Lane run time" and "Mismatch impedance bench: seeds, operating points and decision steps").
+The run took 47.8 minutes of wall time on 8 cores. The whole run is aimed at 150 CPU minutes, and this run stands 155 CPU minutes above it. The earlier run of ccae44a took 314.1 CPU minutes, and the run of 6cc4756, before the data path, hand-off and zout changes, 268.0. Against that run the datapath and handoff benches add 36.4 CPU minutes and zout saves 27.9. The lane and zout benches take close to three fifths of the benches' time (design notes "Lane run time" and "Mismatch impedance bench: seeds, operating points and decision steps").
 
 Open items
 ----------
@@ -1171,4 +1171,4 @@ The release bars (``signoff run signoff/thrisk.toml --release``) have not been a
 
 Nothing analog is drawn on this kit, so the layout fault is planted in the logic's flow: a clock period of 1,280 ps in the SDC (tests/faults/flow_word_period.patch), which the flow_period row catches at 1,280 ps.
 
-The whole lane bench is aimed at about 5 CPU minutes. In the signoff run in .ci/run on a clean clone of ccae44a it took 937 CPU s at tt and 876 CPU s at ss, where it took the corner's model from another bench of the same corner, and 1,903 CPU s at ff and 1,340 CPU s at ss with doubled wire loads, where it characterised the corner itself. The transient costs most of it, because of the lane's 4,331 BSIM-CMG devices. Evaluating the devices takes 92% of the transient's time (ngspice's accounting on the first 3 ns of the tt deck), and a subcircuit multiplier does not reach the OSDI devices, so the sixteen identical slices cannot be grouped into one instance (design note "Lane run time").
+The whole lane bench is aimed at about 5 CPU minutes. In the signoff run in .ci/run on a clean clone of 2aa11d7 it took 931, 880 and 1,332 CPU s at tt, ss and ff, where it took the corner's model from another bench of the same corner, and 1,376 CPU s at ss with doubled wire loads, where it characterised the corner itself. The transient costs most of it, because of the lane's 4,331 BSIM-CMG devices. Evaluating the devices takes 92% of the transient's time (ngspice's accounting on the first 3 ns of the tt deck), and a subcircuit multiplier does not reach the OSDI devices, so the sixteen identical slices cannot be grouped into one instance (design note "Lane run time").

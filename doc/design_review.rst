@@ -176,7 +176,7 @@ The plan was reviewed before any circuit was drawn, reviewed again later against
      - A whole .ci/run on a clean clone took 274 CPU minutes and 55 minutes of wall time on 8 cores under other load, with zout 109 of them, which a machine with 2 cores could not finish within the 120 minutes that a landing has.
      - medium
      - The whole run is held to 150 CPU minutes, measured, by cheaper zout decisions and lane transients, never by fewer seeds, bits or corners.
-     - The CPU table of the CI run in the datasheet's run time section, from the run's own accounting. The signoff run in .ci/run on a clean clone of ccae44a took 314.1 CPU minutes and 49.3 minutes of wall time, with zout at 85.9 and the lane at 84.3 CPU minutes (bench_cpu_s), so the run stands above its 150 CPU minutes.
+     - The CPU table of the CI run in the datasheet's run time section, from the run's own accounting. The signoff run in .ci/run on a clean clone of ccae44a took 314.1 CPU minutes and 49.3 minutes of wall time, with zout at 85.9 and the lane at 84.3 CPU minutes (bench_cpu_s), so the run stands above its 150 CPU minutes. The run of 2aa11d7 took 305.0 CPU minutes and 47.8 minutes of wall time, with zout at 82.8.
    * - W1
      - The lane transients are at their step limit, so holding CI to 150 CPU minutes would have needed zout at about 7 CPU s a seed and temperature end, below the cost of one trim on its deck, and the datapath bench and the fault reruns were not counted.
      - high

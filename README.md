@@ -61,7 +61,7 @@ A recovery of 0 µs means that no leg left ±15% after the step. The supply and 
 
 The energy at tt splits into the driver (0.170 pJ/bit), pre-drivers and tap selectors (0.112), retiming and muxes (0.014), clock buffers (0.006), serialiser with dividers and reset (0.003) and one zcal update window of 209.8 pJ over its 8,192 bits (0.026 pJ/bit), simulated on the zcal transistors with the logic's schedule and the calibrated trim. The routed logic adds 1,290 µW at typical, 0.052 pJ/bit, so Thrisk takes 0.383 pJ/bit at tt in all, and the energy row counts thrisk_tx alone. The settled data path (doc/notes/datapath_design.md) raised the energy at tt from the 0.317 pJ/bit of the signoff run in .ci/run on a clean clone of c89fc07, mostly in the pre-drivers and tap selectors (0.102 pJ/bit in that run). With the mux and pre-driver wire loads doubled (ss, wireload 2) the lane carried its 127 bits without error, with an eye of 87.9 mV and 0.725 UI, and the impedance did not move. The tap selector's crossings spread by 6.52 ps there against 5 ps, which is open. The routing section of doc/datasheet.rst gives both columns. The datasheet (doc/datasheet.rst) plots the far-end eyes at tt, ss and ff, the statistical eye's bathtub at ss, the logic's training trace on the ss model and the impedance margins, drawn from the signoff run in .ci/run on a clean clone of ccae44a. The channel's loss is in doc/channel_loss.png.
 
-The figures are those of the signoff run in .ci/run on a clean clone of ccae44a, which ended in SIGNOFF FAIL. It took 49.3 minutes of wall time and 314.1 CPU minutes, against the 150 CPU minutes aimed at for a whole run (the run time section of doc/datasheet.rst gives each bench). The FFE bench at ff stopped there in ngspice with a time step too small, so the three FFE rows had no value at ff, and that was the run's only failure outside `signoff/pending` (doc/notes/ffe_ff-timestep.md). A driver walk that stops is now repeated once at a 5 ps limit, and `python3 -m benches.ffe --corner ff` on the commit that repeats a stopped walk at 5 ps measured 5 post and 3 pre settings with a worst step of 0.11% in 608 CPU s (schematic). The four planted faults were caught: the tap-selector fault by a statistical eye of −521.8 mV at ss, the slice fault by a replica mismatch of 1.62% at ss, the logic fault by 7 failed cases and the layout fault by a clk_ser period of 1,280 ps. The lane's clocks are limited sines with a 5 ps step limit (doc/notes/lane_runtime.md). Every row at tt, ss and ff is met (the FFE rows at ff in that bench run), and the model's eye agrees with the transistor eye within 3% at each of them (doc/notes/lane_ss-agreement.md). The rows of the specification that are not met yet, and the parts that are not built yet, are listed with their reasons in `signoff/pending`.
+The last signoff run in .ci/run, on a clean clone of 2aa11d7, ended in SIGNOFF OPEN after 47.8 minutes of wall time and 305.0 CPU minutes, with routing_tap_spread the only open row and the four faults caught. It gave every figure of the run of ccae44a below, and the FFE rows at ff that that run lacked (5 post and 3 pre settings, worst step 0.11%). The figures are those of the signoff run in .ci/run on a clean clone of ccae44a, which ended in SIGNOFF FAIL. It took 49.3 minutes of wall time and 314.1 CPU minutes, against the 150 CPU minutes aimed at for a whole run (the run time section of doc/datasheet.rst gives each bench). The FFE bench at ff stopped there in ngspice with a time step too small, so the three FFE rows had no value at ff, and that was the run's only failure outside `signoff/pending` (doc/notes/ffe_ff-timestep.md). A driver walk that stops is now repeated once at a 5 ps limit, and `python3 -m benches.ffe --corner ff` on the commit that repeats a stopped walk at 5 ps measured 5 post and 3 pre settings with a worst step of 0.11% in 608 CPU s (schematic). The four planted faults were caught: the tap-selector fault by a statistical eye of −521.8 mV at ss, the slice fault by a replica mismatch of 1.62% at ss, the logic fault by 7 failed cases and the layout fault by a clk_ser period of 1,280 ps. The lane's clocks are limited sines with a 5 ps step limit (doc/notes/lane_runtime.md). Every row at tt, ss and ff is met (the FFE rows at ff in that bench run), and the model's eye agrees with the transistor eye within 3% at each of them (doc/notes/lane_ss-agreement.md). The rows of the specification that are not met yet, and the parts that are not built yet, are listed with their reasons in `signoff/pending`.
 
 | Block bench (schematic) | tt | ss | ff |
 |---|---|---|---|
