@@ -1158,7 +1158,7 @@ Each command bench prints its own CPU seconds (bench_cpu_s, its process and the 
      -
      - 305.0
 
-The run took 47.8 minutes of wall time on 8 cores. The whole run is aimed at 150 CPU minutes, and this run stands 155 CPU minutes above it. The earlier run of ccae44a took 314.1 CPU minutes, and the run of 6cc4756, before the data path, hand-off and zout changes, 268.0. Against that run the datapath and handoff benches add 36.4 CPU minutes and zout saves 27.9. The lane and zout benches take close to three fifths of the benches' time (design notes "Lane run time" and "Mismatch impedance bench: seeds, operating points and decision steps").
+The run took 47.8 minutes of wall time on 8 cores. The whole run is aimed at 150 CPU minutes, and this run stands 155 CPU minutes above it. The earlier run of ccae44a took 314.1 CPU minutes, and the run of 6cc4756, before the data path, hand-off and zout changes, 268.0. Against that run the datapath and handoff benches add 36.4 CPU minutes and zout saves 25.9. The lane and zout benches take close to three fifths of the benches' time (design notes "Lane run time" and "Mismatch impedance bench: seeds, operating points and decision steps").
 
 Open items
 ----------
