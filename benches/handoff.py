@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model import measure
+
 from . import deckparts, spice
 
 # figures of the flow run on 452012c (python3 flow/flow.py), routed and extracted, 5% derate
@@ -71,25 +73,11 @@ def first_clk_ser_ck0():
 
 # measurement
 
-def crossings(times, volts, level, rising):
-    """Interpolated times at which a waveform crosses a level in one direction."""
-    times, volts = np.asarray(times, float), np.asarray(volts, float)
-    if times.size < 2 or times.shape != volts.shape:
-        raise HandoffError("a waveform has no points or its columns differ in length")
-    below = volts < level
-    if rising:
-        found = np.nonzero(below[:-1] & ~below[1:])[0]
-    else:
-        found = np.nonzero(~below[:-1] & below[1:])[0]
-    start, end = volts[found], volts[found + 1]
-    return times[found] + (level - start) / (end - start) * (times[found + 1] - times[found])
-
-
 def clk_ser_edges(times, clock, level, count, expected):
     """The first count rising edges of clk_ser, checked against the ck0 edge that starts it.
 
     clk_ser may follow the supply ramp, so edges before the cycle ahead of its start are left out."""
-    edges = crossings(times, clock, level, True)
+    edges = measure.crossings(times, clock, level, True)
     edges = edges[edges > expected - CK_PERIOD]
     if edges.size < count:
         raise HandoffError(f"clk_ser rose {edges.size} times, fewer than the {count} words")
@@ -109,7 +97,7 @@ def arrivals(times, data, level, edges):
     Every bit toggles once a word, so crossing k of a bit belongs to word k."""
     found = np.empty((len(edges), len(data)))
     for bit, volts in enumerate(data):
-        both = np.sort(np.concatenate([crossings(times, volts, level, True), crossings(times, volts, level, False)]))
+        both = np.sort(np.concatenate([measure.crossings(times, volts, level, True), measure.crossings(times, volts, level, False)]))
         if both.size != len(edges):
             raise HandoffError(f"d{bit} crossed mid-supply {both.size} times for {len(edges)} words")
         found[:, bit] = both - edges
@@ -118,7 +106,7 @@ def arrivals(times, data, level, edges):
 
 def sample_times(times, clock, level, start, count):
     """Capture edges of the ck270 load latches: the first rising edge of the buffered ck270 after each ck0 edge."""
-    edges = crossings(times, clock, level, True)
+    edges = measure.crossings(times, clock, level, True)
     chosen = []
     for interval in range(count):
         after = start + (LANE_LATENCY + interval) * CK_PERIOD

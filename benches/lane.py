@@ -107,17 +107,6 @@ def read_columns(path, count):
     return data[keep]
 
 
-def crossings(times, volts, level, rising=True):
-    """Times at which a waveform crosses level upward (or downward), interpolated between samples."""
-    times, volts = np.asarray(times, dtype=float), np.asarray(volts, dtype=float)
-    if times.size < 2 or times.shape != volts.shape or not np.all(np.isfinite(volts)) or np.any(np.diff(times) <= 0):
-        raise measure.MeasureError("no usable waveform to find crossings on")
-    above = volts >= level
-    index = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])
-    fraction = (level - volts[index]) / (volts[index + 1] - volts[index])
-    return times[index] + fraction * (times[index + 1] - times[index])
-
-
 def latest_before(edges, time):
     earlier = np.asarray(edges)[np.asarray(edges) < time]
     if earlier.size == 0:
@@ -158,7 +147,7 @@ def slot_delay(times, stream, slot_input, previous_input, opens, level):
         old = np.interp(edge - UI / 2, times, previous_input) > level
         if new == old:
             continue
-        after = crossings(times, stream, level, rising=new)
+        after = measure.crossings(times, stream, level, rising=new)
         after = after[after > edge]
         if after.size == 0 or after[0] - edge > 2 * UI:
             raise measure.MeasureError(f"the stream does not follow the slot opened at {edge * 1e12:.1f} ps")
@@ -174,7 +163,7 @@ def slot_delay(times, stream, slot_input, previous_input, opens, level):
 def pulse_delay(times, drive, far, start, level):
     """(far-end phase, cursors, delay from the middle of the bit at the driver input to its far-end main cursor)."""
     phase, cursors = measure.pulse_cursors(times, far, start, UI, before=2, after=10)
-    rises, falls = crossings(times, drive, level), crossings(times, drive, level, rising=False)
+    rises, falls = measure.crossings(times, drive, level), measure.crossings(times, drive, level, rising=False)
     if rises.size != 1 or falls.size != 1 or not rises[0] < falls[0] < phase:
         raise measure.MeasureError("the driver input shows no single pulse ahead of the far-end peak")
     return phase, cursors, phase - (rises[0] + falls[0]) / 2
@@ -288,9 +277,9 @@ def clock_deck(header, netlist, stop, steps):
 def clock_timing(times, clock, lane, level):
     """(clk_ser rising edges after the reset release, delay from the start of a ser_d source edge to its
     mid-supply crossing, rising and falling averaged) of the clock deck."""
-    edges = crossings(times, clock, level)
+    edges = measure.crossings(times, clock, level)
     edges = edges[edges > RESET_RELEASE]
-    rises, falls = crossings(times, lane, level), crossings(times, lane, level, rising=False)
+    rises, falls = measure.crossings(times, lane, level), measure.crossings(times, lane, level, rising=False)
     if rises.size != 1 or falls.size != 1:
         raise measure.MeasureError("the clock deck's ser_d pulse does not cross mid-supply once each way")
     drive = [rises[0] - PROBE_TIME, falls[0] - PROBE_TIME - PROBE_WIDTH]
@@ -310,7 +299,7 @@ def predicted_edges(edges):
 
 def word_edges(times, clock, level, grid):
     """clk_ser rising edges of the clock deck that carries the words, one a word, each near its place on grid."""
-    edges = crossings(times, clock, level)
+    edges = measure.crossings(times, clock, level)
     edges = edges[edges > RESET_RELEASE]
     if edges.size < WORDS:
         raise measure.MeasureError(f"the clock deck shows {edges.size} clk_ser edges for {WORDS} words")
@@ -326,7 +315,7 @@ def launch_offsets(times, lanes, clock_edges, sent, level):
     for lane, volts in enumerate(lanes):
         levels = np.concatenate(([0], sent[lane::WORD_BITS]))
         changes = np.flatnonzero(np.diff(levels))
-        found = np.sort(np.concatenate((crossings(times, volts, level), crossings(times, volts, level, rising=False))))
+        found = np.sort(np.concatenate((measure.crossings(times, volts, level), measure.crossings(times, volts, level, rising=False))))
         if found.size != changes.size:
             raise measure.MeasureError(f"ser_d{lane} crosses mid-supply {found.size} times for {changes.size} changes")
         for word, time in zip(changes, found):
@@ -361,8 +350,8 @@ def code_step(times, lines, before, after, level):
     """Mean mid-supply crossing of the code lines that change; each must change exactly once."""
     found = []
     for (net, old), (_, new), volts in zip(code_levels(before), code_levels(after), lines):
-        rising = crossings(times, volts, level)
-        falling = crossings(times, volts, level, rising=False)
+        rising = measure.crossings(times, volts, level)
+        falling = measure.crossings(times, volts, level, rising=False)
         if old == new:
             if rising.size or falling.size:
                 raise measure.MeasureError(f"{net} moves, although its level does not change")
@@ -492,7 +481,7 @@ def run(corner_name, changes, folder, plot=None, given=None, cross_check=False):
     probe = {net: data[:, 6 + len(SUPPLIES) + index] for index, net in enumerate(PROBES)}
 
     # each word's ser_d against the lane's own clk_ser edges
-    lane_edges = crossings(times, data[:, 5], level)
+    lane_edges = measure.crossings(times, data[:, 5], level)
     lane_edges = lane_edges[lane_edges > RESET_RELEASE]
     if lane_edges.size < WORDS:
         raise measure.MeasureError(f"the lane shows {lane_edges.size} clk_ser edges for {WORDS} words")
@@ -510,8 +499,8 @@ def run(corner_name, changes, folder, plot=None, given=None, cross_check=False):
 
     # latency against the stages: the clock path to the slot 0 edge, mux4, and the driver and channel
     clock = lane_edges[0]
-    chain = [crossings(times, probe[net], level) for net in ("ck0", "xtx.ck0_local", "xtx.xser.ck_div2", "xtx.xser.ck_ser")]
-    opens = crossings(times, probe["xtx.xffe.c0"], level)
+    chain = [measure.crossings(times, probe[net], level) for net in ("ck0", "xtx.ck0_local", "xtx.xser.ck_div2", "xtx.xser.ck_ser")]
+    opens = measure.crossings(times, probe["xtx.xffe.c0"], level)
     slot = slot_edge(launching_edge(chain, clock), opens)
     mux = slot_delay(times, probe["xtx.main"], probe["xtx.xffe.main0"], probe["xtx.xffe.main3"], opens[opens > slot], level)
     measured = first_bit + found["phase"]

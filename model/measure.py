@@ -47,6 +47,17 @@ def _checked(values, name):
     return array
 
 
+def crossings(times, volts, level, rising=True):
+    """Times at which a waveform crosses level upward (or downward), interpolated between samples."""
+    times, volts = np.asarray(times, dtype=float), np.asarray(volts, dtype=float)
+    if times.size < 2 or times.shape != volts.shape or not np.all(np.isfinite(volts)) or np.any(np.diff(times) <= 0):
+        raise MeasureError("no usable waveform to find crossings on")
+    above = volts >= level
+    index = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])
+    fraction = (level - volts[index]) / (volts[index + 1] - volts[index])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
 def sample(times, volts, first, unit, count, phase):
     """The waveform at first + phase + k*unit for k = 0..count-1, linearly interpolated."""
     times, volts = _checked(times, "times"), _checked(volts, "volts")

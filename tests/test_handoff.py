@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benches import handoff
+from model import measure
 
 LEVEL = 0.35
 STEP = 0.5e-12
@@ -45,15 +46,15 @@ def test_words_alternate_with_their_complement():
 def test_crossings_interpolate_in_one_direction(rising):
     times = np.arange(0, 400e-12, 3e-12)
     volts = ramp(times, [100e-12, 250e-12], [0, 1, 0])
-    found = handoff.crossings(times, volts, LEVEL, rising)
+    found = measure.crossings(times, volts, LEVEL, rising)
     assert found == pytest.approx([100e-12 if rising else 250e-12], abs=0.1e-12)
 
 
 def test_crossings_of_a_garbled_waveform_fail():
-    with pytest.raises(handoff.HandoffError):
-        handoff.crossings([0.0], [0.0], LEVEL, True)
-    with pytest.raises(handoff.HandoffError):
-        handoff.crossings([0.0, 1.0, 2.0], [0.0, 1.0], LEVEL, True)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0], [0.0], LEVEL, True)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0, 2.0], [0.0, 1.0], LEVEL, True)
 
 
 def test_clk_ser_edges_are_checked_against_their_ck0_edge():

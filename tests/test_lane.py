@@ -147,11 +147,11 @@ def ramp(times, edges, rise=10e-12, start=0, vdd=0.7):
 def test_crossings_find_each_edge_in_its_own_direction():
     times = np.arange(0, 1e-9, STEP)
     volts = ramp(times, [100.3e-12, 300e-12, 512.7e-12])
-    assert lane.crossings(times, volts, 0.35) == pytest.approx([100.3e-12, 512.7e-12], abs=0.01e-12)
-    assert lane.crossings(times, volts, 0.35, rising=False) == pytest.approx([300e-12], abs=0.01e-12)
+    assert measure.crossings(times, volts, 0.35) == pytest.approx([100.3e-12, 512.7e-12], abs=0.01e-12)
+    assert measure.crossings(times, volts, 0.35, rising=False) == pytest.approx([300e-12], abs=0.01e-12)
     for bad in (volts * np.nan, volts[:-1]):
         with pytest.raises(measure.MeasureError):
-            lane.crossings(times, bad, 0.35)
+            measure.crossings(times, bad, 0.35)
 
 
 def test_launching_edge_follows_each_stage_back():
