@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import deckparts, settling, spice
-from .lane import CK0_DELAY, CK_PERIOD, OPTIONS, RAMP, UI, clocks
+from .clocking import CK0_DELAY, CK_PERIOD, OPTIONS, RAMP, UI, clocks
 from .pulses import lane_sources, read_columns, vdd_of
 
 # leg codes near where the logic settles them at each process corner, and the usual taps

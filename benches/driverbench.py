@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from . import deckparts, spice
+from .clocking import UI
 
-UI = 40e-12
 EDGE = 12e-12
 SOURCE_OHM = 200
 RAMP = 20e-12

@@ -10,6 +10,7 @@ import numpy as np
 from model import measure
 
 from . import deckparts, spice
+from .clocking import CK_PERIOD, DATA_EDGE, DATA_OHM, DATA_WIRE, WORD_BITS
 
 # figures of the flow run on 452012c (python3 flow/flow.py), routed and extracted, 5% derate
 # latest ser_d at the slow Liberty corner (ser_d_latest_ps 279.05, ser_d[7]), rounded up
@@ -22,10 +23,8 @@ CLK_SER_LOAD = "4.48f"
 
 LAUNCH = {"tt": SER_D_LATEST, "ss": SER_D_LATEST, "ff": SER_D_EARLIEST}
 
-CK_PERIOD = 160e-12
 WORD_PERIOD = 4 * CK_PERIOD
 WORD = 0xB52B
-WORD_BITS = 16
 # ck0 source edges every 160 ps from 160 ps, the second sees rst_n, and clk_ser starts nine edges later
 RESET_RELEASE = 250e-12
 START_EDGE = 11
@@ -33,10 +32,6 @@ START_EDGE = 11
 LANE_LATENCY = 3
 # clk_ser's buffering after its ck0 edge, about 80 ps at tt and 100 ps at ss
 CLK_SER_AFTER_CK0 = (20e-12, 160e-12)
-# the logic's port inverter through its wire, as the lane bench drives ser_d
-DATA_RESISTANCE = 500
-DATA_WIRE = "2f"
-DATA_EDGE = 20e-12
 LAUNCH_WORDS = 4
 # Each word of a search run is launched at its own delay, as a late word spoils only itself and an
 # early one only the word before it. The first run of a side spans these launches, whose first must
@@ -161,7 +156,7 @@ def deck(header, netlist, sent, launches, checked, step):
     for bit in range(WORD_BITS):
         steps = [(0, 1 - sent[0][bit])] + [(time, word[bit]) for time, word in zip(launches, sent)]
         lines += [f"vd{bit} sd{bit} vss {deckparts.pwl(steps, DATA_EDGE)}",
-                  f"rd{bit} sd{bit} d{bit} {DATA_RESISTANCE}", f"cd{bit} d{bit} vss {DATA_WIRE}"]
+                  f"rd{bit} sd{bit} d{bit} {DATA_OHM}", f"cd{bit} d{bit} vss {DATA_WIRE}"]
 
     ports = " ".join(f"d{bit}" for bit in range(WORD_BITS - 1, -1, -1))
     lines += [f"xdut {ports} ck0_local rst_n clk_ser lane3 lane2 lane1 lane0 vdd_ser vss ser16to4",

@@ -11,11 +11,9 @@ from model import channel, measure
 from model.stateye import Receiver
 
 from . import calibrate, deckparts, spice
+from .clocking import CK0_DELAY, CK_PERIOD, DATA_EDGE, DATA_OHM, DATA_WIRE, OPTIONS, RAMP, UI, WORD_BITS, clocks
 from .handoff import CLK_SER_LOAD, launch_delay
 
-UI = 40e-12
-CK_PERIOD = 160e-12
-WORD_BITS = 16
 WORDS = 9
 SKIP_BITS = 8
 COMPARED = 127
@@ -26,29 +24,18 @@ WINDOW_BITS = 8192
 # ck0 rising edges from the first one that sees rst_n high to the one that launches clk_ser
 START_CYCLES = 9
 CLK_SER_DELAY = 100e-12
-CK0_DELAY = 50e-12
 RESET_RELEASE = 130e-12
-RAMP = 100e-12
 # every ser_d edge must land within this of the flow's arrival after its clk_ser edge
 LAUNCH_TOLERANCE = 2e-12
 # the ser_d pulse of the clock deck, after the supply ramp and over before the serialiser starts
 PROBE_TIME = 1.0e-9
 PROBE_WIDTH = 200e-12
-# ser_d and the code lines come from the logic's outputs
-DATA_OHM = 500
-DATA_EDGE = 20e-12
+# the code lines come from the logic's outputs
 CODE_OHM = 1000
-# routes from the phase generator and the logic; without them the inputs are stiff nodes that stall ngspice at ff
-CLOCK_WIRE = "5f"
-DATA_WIRE = "2f"
-# klu is several times faster than the default solver on a few thousand devices
-OPTIONS = ".options klu rshunt=1e9"
 # with clock sources that set no breakpoints, a 5 ps limit moved the pad edges by 1.8 ps on average, and by
 # 0.4 ps at most about that average, against trapezoidal clocks at 3 ps, in half the time; 10 ps started the
 # serialiser a word late (doc/notes/lane_runtime.md)
 MAX_STEP = "5p"
-# a sine through a limiter, as a CML clock distribution delivers it: edges of about 12 ps from 10 to 90%
-CLOCK_LIMIT = 4.66
 LAGS = range(0, 120)
 # ck0 periods from the ck0 edge behind a clk_ser edge to the c0 edge that opens the slot of bit 0 of the
 # word launched on it. The first stage captures on the falling ck_ser edge two periods on, the 8:4 stage
@@ -73,25 +60,6 @@ def rx_load():
     return ("rrx rxp rxn 100\n"
             "crxp rxp 0 150f\n"
             "crxn rxn 0 150f\n")
-
-
-def clocks():
-    """Four phases, each a limited sine behind its source resistance and wire.
-
-    A pulse source sets two breakpoints an edge, so four phases cut the solver's step after a corner
-    every 10 ps; the limited sine sets none and its edges are smooth. Each phase crosses mid-supply
-    rising where a 15 ps pulse edge starting at its delay would, and is held at zero until its first
-    trough, so no phase has an edge before its delay."""
-    lines = []
-    for index, phase in enumerate((0, 90, 180, 270)):
-        delay = CK0_DELAY + index * CK_PERIOD / 4
-        rising = delay + 7.5e-12
-        trough = rising - CK_PERIOD / 4
-        lines.append(f"bck{phase} ck{phase}_src 0 v = time < {trough:.4e} ? 0 : "
-                     f"{{vdd}} / 2 * (1 + tanh({CLOCK_LIMIT} * sin({2 * np.pi / CK_PERIOD:.6e} * (time - {rising:.4e}))))")
-        lines.append(f"rck{phase} ck{phase}_src ck{phase} 100")
-        lines.append(f"cck{phase} ck{phase} 0 {CLOCK_WIRE}")
-    return "\n".join(lines) + "\n"
 
 
 def supplies():

@@ -10,7 +10,7 @@ import numpy as np
 from model import channel, stateye
 
 from . import deckparts, spice
-from .lane import CK0_DELAY, CK_PERIOD, DATA_WIRE, OPTIONS, RAMP, UI, clocks
+from .clocking import CK0_DELAY, CK_PERIOD, DATA_WIRE, OPTIONS, RAMP, UI, clocks
 
 # lanes change 75 ps after ck0, inside the retiming window at every corner (the serialiser moves them
 # 28 to 55 ps after ck0_local, which trails ck0 by about 15 ps)
