@@ -75,8 +75,8 @@ flow:
 
 # redraws the plots from the signoff run that make test leaves, without simulating
 plots:
-	$(PYTHON) -m benches.plots build/signoff/thrisk --out doc
-	$(PYTHON) -c "from model import channel; channel.plot_loss('doc/channel_loss.png')"
+	$(PYTHON) -m benches.replot build/signoff/thrisk --out doc
+	$(PYTHON) -m benches.channel_bench --out build/channel --plot doc/channel_loss.png
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ import numpy as np
 
 from model import channel
 
-from . import spice
+from . import plots, spice
 
 STEP_HZ = 10e6
 TOP_HZ = 200e9
@@ -98,16 +98,17 @@ def run(folder, plot=None):
     network_loss = -20 * np.log10(np.abs(channel.sdd21(net.s[band])))
     common_loss = (-20 * np.log10(np.abs(channel.scc21(net.s[band]))), -20 * np.log10(np.abs(ladder_common)))
     for path in [folder / "channel_loss.png"] + ([plot] if plot else []):
-        channel.draw_loss(path, freqs[band], network_loss, ac[:, 0], -20 * np.log10(np.abs(ladder_transmission)),
+        plots.plot_loss(path, freqs[band], network_loss, ac[:, 0], -20 * np.log10(np.abs(ladder_transmission)),
                           title, common=common_loss)
     return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="compare the ngspice channel ladder with the scikit-rf network")
+    parser.add_argument("--out")
     parser.add_argument("--plot", type=Path, default=None, help="also write the loss plot here")
     args = parser.parse_args(argv)
-    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "channel")
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "channel")
     try:
         figures = run(folder, args.plot)
     except (spice.SpiceError, RuntimeError, ValueError, OSError) as error:

@@ -10,7 +10,7 @@ from model import channel, measure
 
 from model.stateye import Receiver
 
-from . import calibrate, deckparts, spice
+from . import calibrate, deckparts, plots, spice
 from .clocking import CK0_DELAY, CK_PERIOD, DATA_EDGE, DATA_OHM, DATA_WIRE, OPTIONS, RAMP, UI, WORD_BITS, clocks
 from .handoff import CLK_SER_LOAD, launch_delay
 
@@ -512,7 +512,7 @@ def run(corner_name, changes, folder, plot=None, given=None, cross_check=False):
     print(f"energy_pj_per_bit = {total_pj:.4g}")
 
     if plot:
-        plot_eye(times, far, first_bit, window, found, plot, corner_name)
+        plots.plot_eye(times, far, first_bit, window, found, plot, corner_name)
 
     # checked last, so that a failing run still prints every figure
     check_latency(measured, predicted_time)
@@ -529,27 +529,6 @@ def far_eye(data):
     lag, phase = find_bits(times, far, start, window, LAGS)
     first_bit = start + lag * UI + phase - UI / 2
     return times, far, first_bit, window, measure.eye(times, far, first_bit, UI, window), lag
-
-
-def plot_eye(times, volts, first, window, found, path, corner_name):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    grid = np.linspace(0, 2 * UI, 161)
-    centre = found["phase"] - UI
-    for index in range(1, len(window) - 2):
-        at = first + centre + index * UI + grid
-        axes.plot((grid) * 1e12, np.interp(at, times, volts) * 1e3, color="tab:blue", alpha=0.25, linewidth=0.8)
-    axes.set_xlabel("time (ps)")
-    axes.set_ylabel("far-end differential (mV)")
-    axes.set_title(f"lane at {corner_name}, schematic, {len(window)} PRBS7 bits: "
-                   f"{found['height'] * 1e3:.0f} mV, {found['width']:.2f} UI", fontsize=9)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80, pil_kwargs={"optimize": True})
-    plt.close(figure)
 
 
 def main(argv=None):
@@ -572,7 +551,7 @@ def main(argv=None):
         if not args.plot:
             parser.error("--replot needs --plot PATH")
         times, far, first_bit, window, found, _ = far_eye(read_columns(Path(args.replot) / "lane.txt", 6 + len(SUPPLIES)))
-        plot_eye(times, far, first_bit, window, found, args.plot, args.corner)
+        plots.plot_eye(times, far, first_bit, window, found, args.plot, args.corner)
         return 0
     try:
         given = [int(word) for word in args.codes.split(",")] if args.codes else None

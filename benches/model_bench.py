@@ -9,7 +9,7 @@ from model.stateye import Receiver, StateyeError
 from tb import runner
 from tb.runner import RunnerError
 
-from . import spice, train
+from . import plots, spice, train
 
 CASES = ["train", "bringup", "ramp", "supply_step"]
 LOGIC_FIGURES = ("reset_to_ready_us", "ramp_z_error_pct", "ramp_max_step", "ramp_us", "ramp_span_c",
@@ -48,7 +48,8 @@ def run(folder, entry, plot=None):
     pre, post = int(figures["pre"]), int(figures["post"])
     title = (f"{entry['name']}: estimate from transistor pulses (benches.model_bench), pre {pre} post {post}, "
              f"1 mV and 0.6 ps rms")
-    eye = receiver.statistical_eye(pre, post, plot=plot or folder / "bathtub.png", title=title)
+    eye = receiver.statistical_eye(pre, post)
+    plots.plot_bathtub(plot or folder / "bathtub.png", eye, title)
 
     print(f"pu_code = {figures['pu_code']}")
     print(f"pd_code = {figures['pd_code']}")

@@ -877,7 +877,7 @@ The latest ser_d arrival is 279.05 ps (ser_d[7], slow corner), 6.15 ps inside th
 Plots
 -----
 
-The plots are drawn by ``make plots`` (``python3 -m benches.plots``) from the folders of a finished signoff run, by default build/signoff/thrisk as ``make test`` leaves it, and simulate nothing. The lane eyes and the bathtub are recomputed from the run's waveforms and model file, and the command stops with an error if an eye no longer matches the figure that the run printed. The training trace is read from the trace files that the bringup and ramp cases of the model bench at ss leave in the run, and its ``--trace`` option names another folder of them.
+The plots are drawn by ``make plots``. The eyes, the bathtub, the training trace and the impedance margins are redrawn by ``python3 -m benches.replot`` from the folders of a finished signoff run, by default build/signoff/thrisk as ``make test`` leaves it, without simulating. The channel loss plot is drawn by the channel bench, which simulates its ladder again in build/channel. The lane eyes and the bathtub are recomputed from the run's waveforms and model file, and the command stops with an error if an eye no longer matches the figure that the run printed. The training trace is read from the trace files that the bringup and ramp cases of the model bench at ss leave in the run, and its ``--trace`` option names another folder of them.
 
 .. figure:: eye_tt.png
 

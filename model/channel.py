@@ -534,38 +534,3 @@ def pulse_error_pct(reference_time, reference, time, values):
     if peak == 0:
         raise ValueError("the reference pulse is zero")
     return float(100 * np.max(np.abs(np.interp(reference_time, time, values) - reference)) / peak)
-
-
-def plot_loss(path):
-    """Run the channel bench in build/channel and draw its loss plot at path."""
-    from benches import channel_bench
-
-    channel_bench.run(Path(__file__).resolve().parent.parent / "build" / "channel", plot=Path(path))
-    return Path(path)
-
-
-def draw_loss(path, freqs, network_loss, ladder_freqs, ladder_loss, title, common=None):
-    """Loss curves in dB (positive). `common` adds (network, ladder) common-mode losses on the same grids."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    axes.plot(np.asarray(freqs) / 1e9, -np.asarray(network_loss), label="SDD21, scikit-rf network")
-    axes.plot(np.asarray(ladder_freqs) / 1e9, -np.asarray(ladder_loss), "--", label="SDD21, ngspice ladder (AC)")
-    if common is not None:
-        axes.plot(np.asarray(freqs) / 1e9, -np.asarray(common[0]), linewidth=0.8, label="SCC21, scikit-rf network")
-        axes.plot(np.asarray(ladder_freqs) / 1e9, -np.asarray(common[1]), ":", linewidth=1.2,
-                  label="SCC21, ngspice ladder (AC)")
-    axes.axvline(NYQUIST_HZ / 1e9, color="grey", linewidth=0.8)
-    axes.annotate("12.5 GHz", (NYQUIST_HZ / 1e9, -3), xytext=(4, 0), textcoords="offset points", fontsize=8)
-    axes.set_xlim(0, 30)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("transmission (dB)")
-    axes.set_title(title, fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
-    return Path(path)

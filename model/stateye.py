@@ -322,14 +322,15 @@ class Receiver:
         found = measure.eye(times, volts, first_compared * self.ui + offset - self.ui / 2, self.ui, window)
         return {"height_mv": found["height"] * 1e3, "width_ui": found["width"]}
 
-    def statistical_eye(self, pre, post, noise_mv=NOISE_MV, rj_ps=RJ_PS, ber=BER, plot=None, title=None):
+    def statistical_eye(self, pre, post, noise_mv=NOISE_MV, rj_ps=RJ_PS, ber=BER):
         """Eye at an estimated error rate, the worst of the four slots at a common sampling phase.
 
         At each phase the other cursors, every one of the whole tail, are independent +-c with equal
         odds, and the noise is Gaussian. The random jitter moves the sampling instant, so it enters as
         a convolution in time: the voltage densities are mixed over neighbouring phases with Gaussian
         weights. The eye's edges at a phase are where a sent 1 reads below, or a sent 0 above, with the
-        given probability, and the bathtub gives the larger of the two probabilities at the best threshold."""
+        given probability, and the bathtub gives the larger of the two probabilities at the best threshold
+        (bathtub_rate, the worst slot at each phase of bathtub_phase_ui)."""
         if not noise_mv > 0 or rj_ps < 0 or not 0 < ber < 0.5:
             raise StateyeError("the statistical eye needs noise above zero, jitter of zero or more and a rate below one half")
         _taps(pre, post)
@@ -374,9 +375,8 @@ class Receiver:
         result = {"eye_height_mv": float(worst[best] * 1e3), "eye_width_ui": float(open_steps * PHASE_STEP / self.ui),
                   "noise_mv": float(noise_mv), "rj_ps": float(rj_ps), "ber_log10": float(np.log10(ber)),
                   "phase_ps": float((inner[best] + centre) * 1e12), "worst_slot": int(np.argmin(heights[:, best])),
-                  "slot_heights_mv": [float(value * 1e3) for value in heights[:, best]]}
-        if plot:
-            _bathtub(plot, inner / self.ui, np.clip(rates.max(axis=0), 1e-30, 1), ber, result, title)
+                  "slot_heights_mv": [float(value * 1e3) for value in heights[:, best]],
+                  "bathtub_phase_ui": inner / self.ui, "bathtub_rate": rates.max(axis=0)}
         return result
 
 
@@ -416,27 +416,6 @@ def _crossing(edges, tails, rate, rising):
         fraction = (target - values[index - 1]) / (values[index] - values[index - 1])
         found[row] = places[index - 1] + fraction * (places[index] - places[index - 1])
     return found
-
-
-def _bathtub(path, phases, rates, ber, result, title):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(7.5, 5), dpi=80)
-    axes.semilogy(phases, rates, color="tab:blue")
-    axes.axhline(ber, color="grey", linewidth=0.8, linestyle="--")
-    # rates under about 1e-14 are below the floor of the inverted densities
-    axes.set_ylim(ber / 100, 1)
-    axes.set_xlim(phases[0], phases[-1])
-    axes.set_xlabel("sampling phase about the eye centre (UI)")
-    axes.set_ylabel("estimated bit error rate, worst slot")
-    axes.set_title(title or (f"model, {result['eye_height_mv']:.1f} mV and {result['eye_width_ui']:.2f} UI at {ber:.0e}, "
-                             f"{result['noise_mv']:g} mV rms noise, {result['rj_ps']:g} ps rms jitter"), fontsize=9)
-    axes.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
 
 
 def best_taps(receiver, swapped=False):

@@ -152,10 +152,14 @@ def test_each_cursor_takes_the_pulse_of_its_own_slot():
     assert found["worst_slot"] == 1
 
 
-def test_statistical_eye_draws_its_bathtub(tmp_path):
-    path = tmp_path / "bathtub.png"
-    receiver(trapezoid(0.1, 100e-12)).statistical_eye(0, 0, plot=path)
-    assert path.stat().st_size > 1000
+def test_statistical_eye_returns_its_bathtub():
+    pulses = receiver(trapezoid(0.1, 100e-12))
+    for noise in (1.0, 4.0):
+        found = pulses.statistical_eye(0, 0, noise_mv=noise)
+        phases, rates = found["bathtub_phase_ui"], found["bathtub_rate"]
+        assert phases.shape == rates.shape and phases[0] == pytest.approx(-0.5) and np.all(np.diff(phases) > 0)
+        assert np.count_nonzero(rates < 1e-12) * (phases[1] - phases[0]) == pytest.approx(found["eye_width_ui"])
+        assert rates[0] > 0.1 and rates[-1] > 0.1
 
 
 def test_statistical_eye_rejects_bad_settings():
