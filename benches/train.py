@@ -1,9 +1,5 @@
-import fcntl
-import hashlib
 import json
 import os
-import re
-import shutil
 from pathlib import Path
 
 from model.plant import Plant
@@ -24,78 +20,15 @@ def settled_codes(model, temp, vdd):
     return trim, pu_pair, pd_pair
 
 
-# model files by the content that makes them, shared by the benches of one corner
-MODEL_STORE = spice.ROOT / "build" / "models"
-# every file that the characterisation reads or runs, besides the header and the cell netlist
-MODEL_SOURCES = ("benches/*.py", "blocks/*.sp", "model/*.py")
-
-
-def included(name):
-    path = Path(name.strip("\"'"))
-    if not path.is_file():
-        raise spice.SpiceError(f"the header includes {path}, which is not there")
-    return hashlib.sha256(path.read_bytes()).hexdigest()
-
-
-def model_key(header, netlist, entry):
-    """Hash of all that a model file follows from: the corner, its header, the cells and the bench sources."""
-    digest = hashlib.sha256()
-    # signoff heads each bench's copy of the cells with the bench's name, so comment lines are left out
-    header, netlist = (re.sub(r"(?m)^\s*\*.*\n?", "", text) for text in (header, netlist))
-    # a fault runs in a copy of the project, so an included file counts by its content, not its place
-    header = re.sub(r"(?im)^\.include\s+(\S+)\s*$", lambda match: included(match[1]), header)
-    for text in (header, netlist, json.dumps(entry, sort_keys=True, default=str)):
-        digest.update(text.encode())
-        digest.update(b"\0")
-    for pattern in MODEL_SOURCES:
-        for path in sorted(spice.ROOT.glob(pattern)):
-            digest.update(str(path.relative_to(spice.ROOT)).encode())
-            digest.update(path.read_bytes())
-            digest.update(b"\0")
-    return digest.hexdigest()[:20]
-
-
-def stored(name, key, make, path):
-    """Copy the store's file NAME-KEY.json to path, or make it there with make(path) and add it to the store.
-
-    A run holds the key's lock while it makes the file, so the benches that start together wait for the
-    first one's file instead of each making the same; if that run fails, the next one makes it in its turn
-    and meets the same error in its own folder."""
-    MODEL_STORE.mkdir(parents=True, exist_ok=True)
-    kept = MODEL_STORE / f"{name}-{key}.json"
-    with open(MODEL_STORE / f"{name}-{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if kept.is_file():
-            shutil.copyfile(kept, path)
-            print(f"{name} file taken from {kept}, made by an earlier run with the same key")
-            return
-        make(path)
-        # written whole under another name first, so that no reader ever finds half a file
-        partial = kept.with_suffix(f".{os.getpid()}.part")
-        shutil.copyfile(path, partial)
-        os.replace(partial, kept)
-
-
 def build_model(header, netlist, folder, entry):
-    """The corner's model file in folder, from the store when a run with the same key made it. Returns its path.
-
-    The plant part has its own key, from the cells that the plant's decks use, so a run whose cells differ
-    only in the data path (a planted fault in a tap selector, say) characterises only the pulses."""
+    """Characterise the corner's plant and pulses in folder and write the model file there. Returns its path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "model.json"
-    plant_cells = spice.cells_of(netlist, plant.CELLS)
-
-    def make_plant(plant_path):
-        data = plant.characterise(header, plant_cells, folder / "plant", float(entry["vdd"]))
-        plant_path.write_text(json.dumps(data))
-
-    def make_model(model_path):
-        plant_path = folder / "plant.json"
-        stored("plant", model_key(header, plant_cells, entry), make_plant, plant_path)
-        characterise(header, netlist, folder, entry, json.loads(plant_path.read_text()), model_path)
-
-    stored("model", model_key(header, netlist, entry), make_model, path)
+    # a run that fails must not leave an earlier model file behind for the logic to read
+    path.unlink(missing_ok=True)
+    plant_data = plant.characterise(header, netlist, folder / "plant", float(entry["vdd"]))
+    characterise(header, netlist, folder, entry, plant_data, path)
     return path
 
 

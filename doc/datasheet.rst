@@ -1080,7 +1080,7 @@ The figures are from the signoff run in .ci/run on a clean clone of ccae44a (tra
 Run time
 --------
 
-Each command bench prints its own CPU seconds (bench_cpu_s, its process and the ngspice, Icarus and Yosys runs that it started), and the flow prints its own. The table gives them for the signoff run in .ci/run on a clean clone of 2aa11d7, with the whole run's CPU time from the operating system. The benches of one corner share one characterisation of the corner's model, whose cost falls on the bench that made it (in this run the FFE bench at tt, ss and ff and the lane at ss with wireload 2). The startup decks print no CPU time of their own.
+Each command bench prints its own CPU seconds (bench_cpu_s, its process and the ngspice, Icarus and Yosys runs that it started), and the flow prints its own. The table gives them for the signoff run in .ci/run on a clean clone of 2aa11d7, with the whole run's CPU time from the operating system. In that run the benches of one corner shared one characterisation of the corner's model, whose cost fell on the bench that made it (the FFE bench at tt, ss and ff and the lane at ss with wireload 2). The lane and model benches characterise their own model and the swing and FFE benches search their own codes on the zcal transistors, and their times in a later run differ from the table by that. The startup decks print no CPU time of their own.
 
 .. list-table::
    :header-rows: 1

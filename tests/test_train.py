@@ -1,101 +1,78 @@
 import json
+from pathlib import Path
 
 import pytest
 
-from benches import plant, train
+from benches import plant, pulses, train
+from model.plant import PlantError
 
-CELLS = "".join(f".subckt {name} a b\nR1 a b 1k\n.ends {name}\n" for name in plant.CELLS)
-TAPSEL = ".subckt tapsel a b\nR1 a b 1k\n.ends tapsel\n"
-
-
-def test_model_key_follows_the_header_the_cells_and_the_corner():
-    entry = {"name": "ss", "vdd": 0.665, "temp": 100, "params": {"wireload": 1}}
-    key = train.model_key(".temp 100\n", "Rload a b 1k\n", entry)
-    assert key == train.model_key(".temp 100\n", "Rload a b 1k\n", dict(entry))
-    assert key != train.model_key(".temp 0\n", "Rload a b 1k\n", entry)
-    assert key != train.model_key(".temp 100\n", "Rload a b 2k\n", entry)
-    assert key != train.model_key(".temp 100\n", "Rload a b 1k\n", dict(entry, params={"wireload": 2}))
-
-
-def test_model_key_leaves_out_comment_lines():
-    entry = {"name": "ss", "vdd": 0.665, "temp": 100, "params": {}}
-    cells = "* The cells of bench lane\nRtop vdd ref 20k\n"
-    key = train.model_key("* ss\n.temp 100\n", cells, entry)
-    assert key == train.model_key("* ss\n.temp 100\n", cells.replace("lane", "ffe"), entry)
-    assert key != train.model_key("* ss\n.temp 100\n", cells.replace("20k", "21k"), entry)
-    assert key != train.model_key("* ss\n.temp 0\n", cells, entry)
-
-
-def test_model_key_follows_an_included_file_by_its_content(tmp_path):
-    entry = {"name": "ss", "vdd": 0.665, "temp": 100, "params": {}}
-    here, there = tmp_path / "a.sp", tmp_path / "b.sp"
-    here.write_text(".param vthsigma=0\n")
-    there.write_text(".param vthsigma=0\n")
-    key = train.model_key(f'.include "{here}"\n', "Rload a b 1k\n", entry)
-    assert key == train.model_key(f'.include "{there}"\n', "Rload a b 1k\n", entry)
-    there.write_text(".param vthsigma=0.01\n")
-    assert key != train.model_key(f'.include "{there}"\n', "Rload a b 1k\n", entry)
-    with pytest.raises(train.spice.SpiceError, match="not there"):
-        train.model_key(f'.include "{tmp_path / "missing.sp"}"\n', "Rload a b 1k\n", entry)
+CASE = Path(__file__).parent / "cases" / "plant_tt.json"
+ENTRY = {"name": "tt", "process": "tt", "vdd": 0.7, "temp": 25, "params": {"wireload": 1}}
 
 
 @pytest.fixture
-def counted(monkeypatch, tmp_path):
-    monkeypatch.setattr(train, "MODEL_STORE", tmp_path / "store")
-    made = {"plant": [], "pulses": []}
+def characterised(monkeypatch):
+    """Fake plant and pulse characterisations that log where and at which codes they ran."""
+    made = []
 
     def fake_plant(header, netlist, folder, vdd):
-        made["plant"].append(folder.parent.name)
-        return {"from": folder.parent.name, "cells": netlist}
+        made.append(("plant", Path(folder), vdd))
+        return json.loads(CASE.read_text())["plant"]
 
-    def fake_pulses(header, netlist, folder, entry, plant_data, path):
-        made["pulses"].append(folder.name)
-        path.write_text(json.dumps({"plant": plant_data, "pulses": folder.name}))
+    def fake_pulses(header, netlist, folder, pu_code, pd_code):
+        made.append(("pulses", Path(folder), (pu_code, pd_code)))
+        return {"pu_code": pu_code, "pd_code": pd_code, "folder": str(folder)}
 
     monkeypatch.setattr(plant, "characterise", fake_plant)
-    monkeypatch.setattr(train, "characterise", fake_pulses)
+    monkeypatch.setattr(pulses, "characterise", fake_pulses)
     return made
 
 
-ENTRY = {"name": "tt", "vdd": 0.7, "temp": 25, "params": {}}
-
-
-def test_build_model_characterises_once_and_then_takes_the_stored_file(counted, tmp_path):
-    first = train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path / "a", ENTRY)
-    second = train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path / "b", ENTRY)
-    assert counted == {"plant": ["a"], "pulses": ["a"]}
+def test_build_model_characterises_in_its_own_folder_every_time(characterised, tmp_path):
+    first = train.build_model(".temp 25\n", "* cells\n", tmp_path / "a", ENTRY)
+    second = train.build_model(".temp 25\n", "* cells\n", tmp_path / "b", ENTRY)
+    assert first == tmp_path / "a" / "model.json"
     assert second == tmp_path / "b" / "model.json"
-    assert json.loads(second.read_text()) == json.loads(first.read_text())
-    assert not list((tmp_path / "store").glob("*.part"))
+    assert [(kind, folder) for kind, folder, _ in characterised] == [
+        ("plant", tmp_path / "a" / "plant"), ("pulses", tmp_path / "a" / "pulses"),
+        ("plant", tmp_path / "b" / "plant"), ("pulses", tmp_path / "b" / "pulses")]
+    assert json.loads(second.read_text())["pulses"]["folder"] == str(tmp_path / "b" / "pulses")
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["a", "b"]
 
 
-def test_a_slip_outside_the_plant_cells_reuses_the_plant_and_makes_new_pulses(counted, tmp_path):
-    train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path / "a", ENTRY)
-    slipped = train.build_model(".temp 25\n", CELLS + TAPSEL.replace("1k", "7k"), tmp_path / "b", ENTRY)
-    assert counted == {"plant": ["a"], "pulses": ["a", "b"]}
-    data = json.loads(slipped.read_text())
-    assert data["plant"]["from"] == "a" and data["pulses"] == "b"
-    # the plant's decks get only the plant's cells
-    assert "tapsel" not in data["plant"]["cells"]
+def test_model_file_holds_the_corner_the_plant_and_the_pulses(characterised, tmp_path):
+    path = train.build_model(".temp 25\n", "* cells\n", tmp_path, ENTRY)
+    data = json.loads(path.read_text())
+    assert data["corner"] == {"name": "tt", "process": "tt", "vdd": 0.7, "temp": 25.0, "params": {"wireload": 1}}
+    assert data["plant"] == json.loads(CASE.read_text())["plant"]
+    assert characterised[0][2] == pytest.approx(0.7)
 
 
-def test_a_slip_in_a_plant_cell_makes_both_parts_again(counted, tmp_path):
-    train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path / "a", ENTRY)
-    train.build_model(".temp 25\n", CELLS.replace("1k", "3k", 1) + TAPSEL, tmp_path / "b", ENTRY)
-    assert counted == {"plant": ["a", "b"], "pulses": ["a", "b"]}
+def test_pulses_are_taken_at_the_codes_that_the_plant_settles_to(characterised, tmp_path):
+    train.build_model(".temp 25\n", "* cells\n", tmp_path, ENTRY)
+    model = train.Plant.from_dict(json.loads(CASE.read_text())["plant"])
+    _, pu_pair, pd_pair = train.settled_codes(model, 25, 0.7)
+    assert characterised[1][2] == (pu_pair[0], pd_pair[0])
+    # the typical plant of the repository settles on 7 and 6, the lower codes of its dither pairs
+    assert (pu_pair, pd_pair) == ((7, 8), (6, 7))
 
 
-def test_a_failed_characterisation_stores_nothing_and_the_next_run_tries_again(monkeypatch, tmp_path):
-    monkeypatch.setattr(train, "MODEL_STORE", tmp_path / "store")
-    calls = []
+def test_a_failed_characterisation_leaves_no_model_file(monkeypatch, tmp_path):
+    (tmp_path / "model.json").write_text(json.dumps({"corner": "from an earlier run"}))
 
     def failing(header, netlist, folder, vdd):
-        calls.append(folder.parent.name)
-        raise train.TrainingError("no operating point")
+        raise train.spice.SpiceError("no operating point")
 
     monkeypatch.setattr(plant, "characterise", failing)
-    for name in ("a", "b"):
-        with pytest.raises(train.TrainingError):
-            train.build_model(".temp 0\n", CELLS, tmp_path / name, dict(ENTRY, temp=0))
-    assert calls == ["a", "b"]
-    assert not list((tmp_path / "store").glob("*.json"))
+    with pytest.raises(train.spice.SpiceError):
+        train.build_model(".temp 25\n", "* cells\n", tmp_path, ENTRY)
+    assert not (tmp_path / "model.json").exists()
+
+
+def test_a_garbled_plant_fails_before_the_pulses(monkeypatch, tmp_path):
+    monkeypatch.setattr(plant, "characterise", lambda header, netlist, folder, vdd: {"offset_v": "none"})
+    monkeypatch.setattr(pulses, "characterise", lambda *args: pytest.fail("pulses taken from a garbled plant"))
+    with pytest.raises(PlantError, match="nominal_vdd"):
+        train.build_model(".temp 25\n", "* cells\n", tmp_path, ENTRY)
+    assert not (tmp_path / "model.json").exists()
+

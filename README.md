@@ -92,7 +92,7 @@ thrisk_digital (rtl/) runs the bring-up after reset: the offset trim, the calibr
 
 The error bits are sticky until reset, a write of 1 to the bit, or a start command. An open or shorted rext ends in err[2] at about update 23, before the time-out of err[1] would fire.
 
-The lane, swing and FFE benches take the trim, codes and taps that the logic finds in cocotb on the model of their own corner (benches/train.py). The model is characterised from the corner's transistors: the replica and leg resistances against code at 0 and 100 °C and at 0.95, 1 and 1.05 times the corner's supply, the trimmed reference, the comparator's threshold and its memory at word/8 and word/2 (benches/plant.py, model/plant.py), and the far-end pulse of each mux slot (benches/pulses.py, model/stateye.py). benches/train.py keeps each model file in build/models under a hash of the corner, its header, the cell netlist (without comment lines) and the sources of benches/, blocks/ and model/, so the lane, model, swing and FFE benches of one corner characterise it once in a signoff run, and a bench that starts while another characterises the same key waits for that file. A changed cell or bench source gives a new key. The lane prints the tap choice from the transistor pulse response beside the logic's as bench_pre_taps and bench_post_taps. With `--cross-check` (as `make lane` runs it) it also runs the bench's own searches on the transistor comparator and replicas (benches/calibrate.py) and prints bench_cmp_trim, bench_pu_code and bench_pd_code. The bench search reports the lower code of a dither pair, and the logic reports the code it holds when link_ready rises, which may be the upper one. signoff leaves these searches out of the lane, because the replica bench prints the unquantised codes at every corner and zout searches them on the transistors.
+The lane and model benches characterise the model of their corner in their own run folder every time they run (benches/train.py), and the lane takes the trim, codes and taps that the logic finds in cocotb on that model. The model is characterised from the corner's transistors: the replica and leg resistances against code at 0 and 100 °C and at 0.95, 1 and 1.05 times the corner's supply, the trimmed reference, the comparator's threshold and its memory at word/8 and word/2 (benches/plant.py, model/plant.py), and the far-end pulse of each mux slot (benches/pulses.py, model/stateye.py). The swing and FFE benches take their pull-up and pull-down codes from their own searches on the transistor zcal block at the bench's corner, supply and temperature (benches/calibrate.py): the offset trim by successive approximation, then the pull-up and pull-down walks. They print cmp_trim, pu_code, pd_code, the number of comparison runs (calibrate_runs) and the search's CPU seconds (calibrate_cpu_s), and `--codes PU,PD` runs them at given codes. Benches share no results and keep no cache, so no bench reads a file that another bench wrote. The lane prints the tap choice from the transistor pulse response beside the logic's as bench_pre_taps and bench_post_taps. With `--cross-check` (as `make lane` runs it) it also runs the bench's own searches on the transistor comparator and replicas (benches/calibrate.py) and prints bench_cmp_trim, bench_pu_code and bench_pd_code. The bench search reports the lower code of a dither pair, and the logic reports the code it holds when link_ready rises, which may be the upper one. signoff leaves these searches out of the lane, because the replica bench prints the unquantised codes at every corner and zout searches them on the transistors.
 
 ## Set-up and use
 
