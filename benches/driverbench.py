@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import deckparts, spice
+from . import calibrate, deckparts, spice
 
 UI = 40e-12
 EDGE = 12e-12
@@ -196,23 +196,15 @@ def codes_from(text):
     return codes
 
 
-def trained_codes(header, netlist, folder, corner, changes):
-    try:
-        from . import train
-    except ModuleNotFoundError as error:
-        if error.name != f"{__package__}.train":
-            raise
-        raise BenchError("benches.train is not there to find the codes; give --codes PU,PD to run without it") from None
-    # training takes the corner as signoff runs it, supply and temperature included
-    entry = train.corner_entry(corner, changes)
-    found = train.train(header, netlist, Path(folder) / "train", entry)
-    try:
-        codes = (found["pu_code"], found["pd_code"])
-    except (KeyError, TypeError):
-        raise BenchError(f"training returned no pu_code and pd_code: {found!r}") from None
-    if not all(isinstance(code, (int, np.integer)) and 0 <= code <= CODE_TOP for code in codes):
-        raise BenchError(f"training returned codes {codes}, not two codes from 0 to {CODE_TOP}")
-    return tuple(int(code) for code in codes)
+def searched_codes(header, netlist, folder):
+    """(pu, pd) from the calibration searches on the zcal block's transistors at the header's corner."""
+    before = spice.cpu_seconds()
+    found = calibrate.calibrate(header, netlist, Path(folder) / "calibrate")
+    used = spice.cpu_seconds() - before
+    print(f"cmp_trim = {found['cmp_trim']}")
+    print(f"calibrate_runs = {found['runs']}")
+    print(f"calibrate_cpu_s = {used:.1f}")
+    return found["pu_code"], found["pd_code"]
 
 
 def simulate(header, netlist, folder, codes, settings, name):
@@ -233,7 +225,7 @@ def main(bench, description, measure, argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
     parser.add_argument("--out")
-    parser.add_argument("--codes", help="PU,PD to run without training")
+    parser.add_argument("--codes", help="PU,PD to run without the calibration search")
     args = parser.parse_args(argv)
     try:
         changes = spice.parse_changes(args.set)
@@ -246,9 +238,9 @@ def main(bench, description, measure, argv=None):
         netlist = spice.cell_netlist()
         if args.codes:
             codes = codes_from(args.codes)
-            print("codes given, not trained")
+            print("codes given, not searched")
         else:
-            codes = trained_codes(header, netlist, folder, args.corner, changes)
+            codes = searched_codes(header, netlist, folder)
         print(f"pu_code = {codes[0]}")
         print(f"pd_code = {codes[1]}")
         before = spice.child_cpu_seconds()

@@ -1,10 +1,8 @@
 import sys
-import types
 
 import numpy as np
 import pytest
 
-import benches
 from benches import driverbench, ffe, swing
 from benches.driverbench import BenchError
 
@@ -253,29 +251,45 @@ def test_codes_are_two_codes_in_range():
             driverbench.codes_from(text)
 
 
-def fake_train(monkeypatch, result):
-    module = types.ModuleType("benches.train")
-    module.corner_entry = lambda name, changes: {"name": name, **changes}
-    module.train = lambda header, netlist, folder, entry: result
-    monkeypatch.setitem(sys.modules, "benches.train", module)
-    monkeypatch.setattr(benches, "train", module, raising=False)
+def fake_search(monkeypatch, found):
+    searched = []
+
+    def search(header, netlist, folder):
+        searched.append(folder)
+        if isinstance(found, Exception):
+            raise found
+        return found
+
+    monkeypatch.setattr(driverbench.calibrate, "calibrate", search)
+    return searched
 
 
-def test_trained_codes_come_from_the_training(monkeypatch, tmp_path):
-    fake_train(monkeypatch, {"cmp_trim": 32, "pu_code": 6, "pd_code": 5, "pre": 2, "post": 4})
-    assert driverbench.trained_codes("", "", tmp_path, "tt", {}) == (6, 5)
-
-
-@pytest.mark.parametrize("result", [{"pu_code": 16, "pd_code": 5}, {"pu_code": 6}, {"pu_code": 6.5, "pd_code": 5}, None])
-def test_trained_codes_reject_a_bad_result(monkeypatch, tmp_path, result):
-    fake_train(monkeypatch, result)
-    with pytest.raises(BenchError):
-        driverbench.trained_codes("", "", tmp_path, "tt", {})
-
-
-def test_a_missing_training_is_an_error(monkeypatch, tmp_path):
-    monkeypatch.delattr(benches, "train", raising=False)
+def test_codes_come_from_the_bench_search_without_a_training(monkeypatch, tmp_path, capsys):
     monkeypatch.setitem(sys.modules, "benches.train", None)
-    with pytest.raises(BenchError, match="--codes"):
-        driverbench.trained_codes("", "", tmp_path, "tt", {})
-    assert driverbench.main("swing", "", swing.measure, ["--out", str(tmp_path)]) == 1
+    searched = fake_search(monkeypatch, {"cmp_trim": 31, "pu_code": 13, "pd_code": 11, "runs": 17})
+    measured = []
+    status = driverbench.main("swing", "", lambda header, netlist, folder, codes: measured.append(codes),
+                              ["--corner", "ss", "--out", str(tmp_path)])
+    assert status == 0
+    assert searched == [tmp_path / "calibrate"]
+    assert measured == [(13, 11)]
+    printed = capsys.readouterr().out
+    for line in ("cmp_trim = 31", "pu_code = 13", "pd_code = 11", "calibrate_runs = 17", "calibrate_cpu_s = "):
+        assert line in printed
+
+
+def test_given_codes_skip_the_search(monkeypatch, tmp_path):
+    searched = fake_search(monkeypatch, {"cmp_trim": 31, "pu_code": 13, "pd_code": 11, "runs": 17})
+    measured = []
+    status = driverbench.main("ffe", "", lambda header, netlist, folder, codes: measured.append(codes),
+                              ["--codes", "7,6", "--out", str(tmp_path)])
+    assert status == 0 and not searched and measured == [(7, 6)]
+
+
+def test_a_failed_search_fails_the_bench(monkeypatch, tmp_path, capsys):
+    fake_search(monkeypatch, driverbench.calibrate.CalibrationError("walk left the codes 0 to 15: railed high"))
+    measured = []
+    status = driverbench.main("swing", "", lambda header, netlist, folder, codes: measured.append(codes),
+                              ["--out", str(tmp_path)])
+    assert status == 1 and not measured
+    assert "railed high" in capsys.readouterr().err
