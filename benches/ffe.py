@@ -1,4 +1,6 @@
 import sys
+import tomllib
+from pathlib import Path
 
 from . import driverbench, spice
 
@@ -37,11 +39,31 @@ def worst(found):
     return max(found, key=lambda item: item[2])
 
 
-def settings_counted(chain, levels):
-    return len({setting for setting in levels if setting in chain})
+def step_limit(path=spice.LIMITS):
+    """The largest step error in % that the ffe_step row of the limits allows."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise driverbench.BenchError(f"the limits {path} cannot be read: {error}") from None
+    rows = [row for row in table.get("spec", []) if row.get("name") == "ffe_step"]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise driverbench.BenchError(f"{path} holds no single ffe_step row with a max")
+    return float(rows[0]["max"])
+
+
+def settings_met(chain, levels, limit):
+    """The FFE-off setting and then each setting of the chain, in order, until a step misses the limit."""
+    _, found = steps(levels, (chain,))
+    count = 1
+    for _, _, error in found:
+        if error > limit:
+            break
+        count += 1
+    return count
 
 
 def measure(header, netlist, folder, codes):
+    limit = step_limit()
     levels, around = driverbench.simulate(header, netlist, folder, codes, WALK, "ffe")
     sixteenth, found = steps(levels)
     print(f"vppd = {sixteenth * driverbench.SLICES:.4f}")
@@ -52,8 +74,8 @@ def measure(header, netlist, folder, codes):
     pre, post = PRE_CHAIN[-1][0], POST_CHAIN[-1][1]
     print(f"pre{pre}_lead_sixteenths = {around[PRE_CHAIN[-1]][0] / sixteenth:.2f}")
     print(f"post{post}_lag_sixteenths = {around[POST_CHAIN[-1]][1] / sixteenth:.2f}")
-    print(f"post_settings = {settings_counted(POST_CHAIN, levels)}")
-    print(f"pre_settings = {settings_counted(PRE_CHAIN, levels)}")
+    print(f"post_settings = {settings_met(POST_CHAIN, levels, limit)}")
+    print(f"pre_settings = {settings_met(PRE_CHAIN, levels, limit)}")
     print(f"step_error_pct = {worst(found)[2]:.2f}")
 
 

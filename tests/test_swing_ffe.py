@@ -217,12 +217,62 @@ def test_steps_fail_on_a_missing_setting_or_no_swing():
         ffe.steps({setting: (-0.1, 0.1) for setting in ffe.WALK})
 
 
-def test_settings_are_counted_on_their_own_chain():
+def shifted(levels, settings, share):
+    """levels with the given settings' swing lowered by a share of a sixteenth, as from a heavier tap step."""
+    sixteenth = 2 * VOLTS / 16
+    levels = dict(levels)
+    for setting in settings:
+        high, low = levels[setting]
+        levels[setting] = (high - share * sixteenth, low + share * sixteenth)
+    return levels
+
+
+def test_every_step_met_counts_five_post_and_three_pre_settings():
+    levels = ideal_levels(ffe.WALK, offset=0.01)
+    assert ffe.settings_met(ffe.POST_CHAIN, levels, 20) == 5
+    assert ffe.settings_met(ffe.PRE_CHAIN, levels, 20) == 3
+
+
+def test_counting_stops_at_the_first_step_over_the_limit():
+    # the step to post 3 is 1.3 sixteenths and the step to post 4 is one again, so the count ends at post 2
+    levels = shifted(ideal_levels(ffe.WALK), [(0, 3), (0, 4)], 0.3)
+    assert ffe.settings_met(ffe.POST_CHAIN, levels, 20) == 3
+    assert ffe.settings_met(ffe.PRE_CHAIN, levels, 20) == 3
+    levels = shifted(ideal_levels(ffe.WALK), [(1, 0), (2, 0)], -0.3)
+    assert ffe.settings_met(ffe.PRE_CHAIN, levels, 20) == 1
+    assert ffe.settings_met(ffe.POST_CHAIN, levels, 20) == 5
+
+
+@pytest.mark.parametrize("share, count", [(0.19, 5), (0.21, 3), (-0.21, 3)])
+def test_a_step_counts_only_within_the_limit(share, count):
+    levels = shifted(ideal_levels(ffe.WALK), [(0, 3), (0, 4)], share)
+    assert ffe.settings_met(ffe.POST_CHAIN, levels, 20) == count
+
+
+def test_a_missing_level_fails_the_count():
     levels = ideal_levels(ffe.WALK)
-    assert ffe.settings_counted(ffe.POST_CHAIN, levels) == 5
-    assert ffe.settings_counted(ffe.PRE_CHAIN, levels) == 3
     del levels[(0, 4)]
-    assert ffe.settings_counted(ffe.POST_CHAIN, levels) == 4
+    with pytest.raises(BenchError, match="pre 0, post 4"):
+        ffe.settings_met(ffe.POST_CHAIN, levels, 20)
+    levels = ideal_levels(ffe.WALK)
+    del levels[(0, 0)]
+    with pytest.raises(BenchError, match="pre 0, post 0"):
+        ffe.settings_met(ffe.PRE_CHAIN, levels, 20)
+
+
+def test_step_limit_is_the_ffe_step_row(tmp_path):
+    assert ffe.step_limit() == 20
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "ffe_step"\nfigure = "ffe.step_error_pct"\nmax = 12.5\n')
+    assert ffe.step_limit(path) == 12.5
+    path.write_text('[[spec]]\nname = "ffe_post"\nfigure = "ffe.post_settings"\nmin = 5\n')
+    with pytest.raises(BenchError, match="no single ffe_step"):
+        ffe.step_limit(path)
+    path.write_text("[[spec]\nname = ")
+    with pytest.raises(BenchError, match="cannot be read"):
+        ffe.step_limit(path)
+    with pytest.raises(BenchError, match="cannot be read"):
+        ffe.step_limit(tmp_path / "missing.toml")
 
 
 def test_walk_covers_every_chain():
