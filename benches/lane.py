@@ -491,8 +491,9 @@ def run(corner_name, changes, folder, plot=None, given=None, cross_check=False):
 
     times, far, first_bit, window, found, lag = far_eye(data)
     received = (measure.sample(times, far, first_bit, UI, COMPARED, found["phase"]) > 0).astype(np.int8)
-    print(f"bit_errors = {measure.compare(received, window)}")
-    print(f"bits_compared = {COMPARED}")
+    errors, compared = checked_bits(received, window)
+    print(f"bit_errors = {errors}")
+    print(f"bits_compared = {compared}")
     print(f"prbs_order = {measure.prbs_order(received)}")
     print(f"eye_height_mv = {found['height'] * 1e3:.4g}")
     print(f"eye_width_ui = {found['width']:.4g}")
@@ -551,6 +552,11 @@ def run(corner_name, changes, folder, plot=None, given=None, cross_check=False):
     if not STEP_MARGIN <= step_bit <= COMPARED - STEP_MARGIN:
         raise measure.MeasureError(f"the codes step at compared bit {step_bit:.1f}, not inside the compared bits")
     return found
+
+
+def checked_bits(received, sent):
+    """(bit errors, bits compared) of the received bits against the sent ones."""
+    return measure.compare(received, sent), len(received)
 
 
 def far_eye(data):

@@ -346,3 +346,20 @@ def test_lane_deck_loads_clk_ser_and_steps_the_codes_at_their_edge():
     assert lane.code_sources((7, 7), (8, 6), 5.2e-9) in text
     assert "v_pu3" not in text and "v_pd0" not in text
     assert all(f"v({net})" in text for net in lane.PROBES)
+
+
+def test_checked_bits_counts_the_bits_that_were_compared():
+    sent = np.array([1, 0, 1, 1, 0], dtype=np.int8)
+    received = np.array([1, 0, 0, 1, 0], dtype=np.int8)
+    assert lane.checked_bits(received, sent) == (1, 5)
+    assert lane.checked_bits(sent, received) == (1, 5)
+    assert lane.checked_bits(sent[:3], received[:3]) == (1, 3)
+    assert lane.checked_bits(sent, sent) == (0, 5)
+
+
+def test_checked_bits_fail_on_unequal_or_empty_arrays():
+    sent = np.array([1, 0, 1, 1, 0], dtype=np.int8)
+    with pytest.raises(measure.MeasureError):
+        lane.checked_bits(sent[:4], sent)
+    with pytest.raises(measure.MeasureError):
+        lane.checked_bits(sent[:0], sent[:0])
