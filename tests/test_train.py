@@ -1,4 +1,8 @@
 import json
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -76,3 +80,78 @@ def test_a_garbled_plant_fails_before_the_pulses(monkeypatch, tmp_path):
         train.build_model(".temp 25\n", "* cells\n", tmp_path, ENTRY)
     assert not (tmp_path / "model.json").exists()
 
+
+SOURCES = ("cells", "blocks", "benches", "model", "tb", "signoff", "requirements.txt")
+BUILD_MODEL = """
+import sys
+from pathlib import Path
+from benches import spice, train
+print(spice.ROOT)
+entry = spice.corner("tt")
+print(train.build_model(spice.header(entry), spice.cell_netlist(), Path(sys.argv[1]), entry))
+"""
+
+
+def listing(root, skip):
+    """{path: (kind, size, mtime)} of every folder and file below root, root itself included, except skip."""
+    found = {}
+    for path in [root, *root.rglob("*")]:
+        if path == skip or skip in path.parents:
+            continue
+        status = path.lstat()
+        found[str(path.relative_to(root))] = (path.is_dir(), status.st_size, status.st_mtime_ns)
+    return found
+
+
+def test_characterisation_writes_nothing_outside_its_run_folder(tmp_path):
+    """Runs train.build_model at tt on the transistors in ngspice: benches.plant's leg, ladder, threshold and
+    comparator train decks, then benches.pulses's slot pulse deck, about 5 CPU minutes in all.
+
+    It runs in a copy of the project's sources whose build is a plain file, so that any write under build/ fails
+    even for root, with its run folder outside the copy and HOME and TMPDIR on empty folders beside it. The
+    paths, sizes and mtimes of the copy, HOME, TMPDIR and the temporary folder must not change."""
+    root = Path(__file__).resolve().parent.parent
+    copy = tmp_path / "project"
+    copy.mkdir()
+    for name in SOURCES:
+        if (root / name).is_dir():
+            shutil.copytree(root / name, copy / name, ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
+        else:
+            shutil.copy2(root / name, copy / name)
+    (copy / "build").write_text("")
+    run = tmp_path / "run"
+    for folder in (run, tmp_path / "home", tmp_path / "tmp"):
+        folder.mkdir()
+
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_") and key != "MPLCONFIGDIR"}
+    env.update(HOME=str(tmp_path / "home"), TMPDIR=str(tmp_path / "tmp"), PYTHONDONTWRITEBYTECODE="1",
+               PYTHONPATH=os.pathsep.join(filter(None, (str(copy), env.get("PYTHONPATH")))))
+    before = listing(tmp_path, run)
+    done = subprocess.run([sys.executable, "-B", "-c", BUILD_MODEL, str(run)], cwd=copy, env=env,
+                          capture_output=True, text=True)
+    after = listing(tmp_path, run)
+
+    assert done.returncode == 0, done.stderr[-2000:]
+    printed = done.stdout.splitlines()
+    assert (printed[0], printed[-1]) == (str(copy), str(run / "model.json"))
+    data = json.loads((run / "model.json").read_text())
+    assert data["corner"]["name"] == "tt" and data["plant"]["replica_pu_ohm"] and data["pulses"]["slots"]
+    changed = sorted(name for name in before.keys() | after.keys() if before.get(name) != after.get(name))
+    assert not changed, f"written outside the run folder: {changed}"
+
+
+def test_listing_sees_a_new_file_a_new_size_and_a_new_mtime_and_skips_the_run_folder(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "inv.sp").write_text("* inv\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    before = listing(tmp_path, run)
+    assert set(before) == {".", "cells", "cells/inv.sp"}
+    (run / "model.json").write_text("{}")
+    assert listing(tmp_path, run) == before
+    (tmp_path / "cells" / "inv.sp").write_text("* inverter\n")
+    assert listing(tmp_path, run)["cells/inv.sp"][1] != before["cells/inv.sp"][1]
+    os.utime(tmp_path / "cells", ns=(1, 1))
+    assert listing(tmp_path, run)["cells"] != before["cells"]
+    (tmp_path / "extra").write_text("")
+    assert "extra" in listing(tmp_path, run)
