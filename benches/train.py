@@ -27,7 +27,8 @@ def build_model(header, netlist, folder, entry):
     path = folder / "model.json"
     # a run that fails must not leave an earlier model file behind for the logic to read
     path.unlink(missing_ok=True)
-    plant_data = plant.characterise(header, netlist, folder / "plant", float(entry["vdd"]))
+    plant_cells = spice.cells_of(netlist, plant.CELLS)
+    plant_data = plant.characterise(header, plant_cells, folder / "plant", float(entry["vdd"]))
     characterise(header, netlist, folder, entry, plant_data, path)
     return path
 

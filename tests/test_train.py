@@ -11,6 +11,8 @@ from benches import plant, pulses, train
 from model.plant import PlantError
 
 CASE = Path(__file__).parent / "cases" / "plant_tt.json"
+CELLS = "".join(f".subckt {name} a b\nR1 a b 1k\n.ends {name}\n" for name in plant.CELLS)
+TAPSEL = ".subckt tapsel a b\nR1 a b 1k\n.ends tapsel\n"
 ENTRY = {"name": "tt", "process": "tt", "vdd": 0.7, "temp": 25, "params": {"wireload": 1}}
 
 
@@ -20,11 +22,11 @@ def characterised(monkeypatch):
     made = []
 
     def fake_plant(header, netlist, folder, vdd):
-        made.append(("plant", Path(folder), vdd))
+        made.append(("plant", Path(folder), (vdd, netlist)))
         return json.loads(CASE.read_text())["plant"]
 
     def fake_pulses(header, netlist, folder, pu_code, pd_code):
-        made.append(("pulses", Path(folder), (pu_code, pd_code)))
+        made.append(("pulses", Path(folder), (pu_code, pd_code, netlist)))
         return {"pu_code": pu_code, "pd_code": pd_code, "folder": str(folder)}
 
     monkeypatch.setattr(plant, "characterise", fake_plant)
@@ -33,8 +35,8 @@ def characterised(monkeypatch):
 
 
 def test_build_model_characterises_in_its_own_folder_every_time(characterised, tmp_path):
-    first = train.build_model(".temp 25\n", "* cells\n", tmp_path / "a", ENTRY)
-    second = train.build_model(".temp 25\n", "* cells\n", tmp_path / "b", ENTRY)
+    first = train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path / "a", ENTRY)
+    second = train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path / "b", ENTRY)
     assert first == tmp_path / "a" / "model.json"
     assert second == tmp_path / "b" / "model.json"
     assert [(kind, folder) for kind, folder, _ in characterised] == [
@@ -45,18 +47,27 @@ def test_build_model_characterises_in_its_own_folder_every_time(characterised, t
 
 
 def test_model_file_holds_the_corner_the_plant_and_the_pulses(characterised, tmp_path):
-    path = train.build_model(".temp 25\n", "* cells\n", tmp_path, ENTRY)
+    path = train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path, ENTRY)
     data = json.loads(path.read_text())
     assert data["corner"] == {"name": "tt", "process": "tt", "vdd": 0.7, "temp": 25.0, "params": {"wireload": 1}}
     assert data["plant"] == json.loads(CASE.read_text())["plant"]
-    assert characterised[0][2] == pytest.approx(0.7)
+    assert characterised[0][2][0] == pytest.approx(0.7)
+
+
+def test_the_plant_gets_only_its_own_cells_and_the_pulses_every_cell(characterised, tmp_path):
+    train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path, ENTRY)
+    plant_cells, pulse_cells = characterised[0][2][1], characterised[1][2][2]
+    assert "tapsel" not in plant_cells and all(f".subckt {name} " in plant_cells for name in plant.CELLS)
+    assert ".subckt tapsel " in pulse_cells
+    with pytest.raises(train.spice.SpiceError, match="no subcircuit pad"):
+        train.build_model(".temp 25\n", CELLS.replace("pad", "pads") + TAPSEL, tmp_path / "short", ENTRY)
 
 
 def test_pulses_are_taken_at_the_codes_that_the_plant_settles_to(characterised, tmp_path):
-    train.build_model(".temp 25\n", "* cells\n", tmp_path, ENTRY)
+    train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path, ENTRY)
     model = train.Plant.from_dict(json.loads(CASE.read_text())["plant"])
     _, pu_pair, pd_pair = train.settled_codes(model, 25, 0.7)
-    assert characterised[1][2] == (pu_pair[0], pd_pair[0])
+    assert characterised[1][2][:2] == (pu_pair[0], pd_pair[0])
     # the typical plant of the repository settles on 7 and 6, the lower codes of its dither pairs
     assert (pu_pair, pd_pair) == ((7, 8), (6, 7))
 
@@ -69,7 +80,7 @@ def test_a_failed_characterisation_leaves_no_model_file(monkeypatch, tmp_path):
 
     monkeypatch.setattr(plant, "characterise", failing)
     with pytest.raises(train.spice.SpiceError):
-        train.build_model(".temp 25\n", "* cells\n", tmp_path, ENTRY)
+        train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path, ENTRY)
     assert not (tmp_path / "model.json").exists()
 
 
@@ -77,7 +88,7 @@ def test_a_garbled_plant_fails_before_the_pulses(monkeypatch, tmp_path):
     monkeypatch.setattr(plant, "characterise", lambda header, netlist, folder, vdd: {"offset_v": "none"})
     monkeypatch.setattr(pulses, "characterise", lambda *args: pytest.fail("pulses taken from a garbled plant"))
     with pytest.raises(PlantError, match="nominal_vdd"):
-        train.build_model(".temp 25\n", "* cells\n", tmp_path, ENTRY)
+        train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path, ENTRY)
     assert not (tmp_path / "model.json").exists()
 
 
