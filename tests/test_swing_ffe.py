@@ -1,10 +1,8 @@
 import sys
-import types
 
 import numpy as np
 import pytest
 
-import benches
 from benches import driverbench, ffe, swing
 from benches.driverbench import BenchError
 
@@ -219,12 +217,62 @@ def test_steps_fail_on_a_missing_setting_or_no_swing():
         ffe.steps({setting: (-0.1, 0.1) for setting in ffe.WALK})
 
 
-def test_settings_are_counted_on_their_own_chain():
+def shifted(levels, settings, share):
+    """levels with the given settings' swing lowered by a share of a sixteenth, as from a heavier tap step."""
+    sixteenth = 2 * VOLTS / 16
+    levels = dict(levels)
+    for setting in settings:
+        high, low = levels[setting]
+        levels[setting] = (high - share * sixteenth, low + share * sixteenth)
+    return levels
+
+
+def test_every_step_met_counts_five_post_and_three_pre_settings():
+    levels = ideal_levels(ffe.WALK, offset=0.01)
+    assert ffe.settings_met(ffe.POST_CHAIN, levels, 20) == 5
+    assert ffe.settings_met(ffe.PRE_CHAIN, levels, 20) == 3
+
+
+def test_counting_stops_at_the_first_step_over_the_limit():
+    # the step to post 3 is 1.3 sixteenths and the step to post 4 is one again, so the count ends at post 2
+    levels = shifted(ideal_levels(ffe.WALK), [(0, 3), (0, 4)], 0.3)
+    assert ffe.settings_met(ffe.POST_CHAIN, levels, 20) == 3
+    assert ffe.settings_met(ffe.PRE_CHAIN, levels, 20) == 3
+    levels = shifted(ideal_levels(ffe.WALK), [(1, 0), (2, 0)], -0.3)
+    assert ffe.settings_met(ffe.PRE_CHAIN, levels, 20) == 1
+    assert ffe.settings_met(ffe.POST_CHAIN, levels, 20) == 5
+
+
+@pytest.mark.parametrize("share, count", [(0.19, 5), (0.21, 3), (-0.21, 3)])
+def test_a_step_counts_only_within_the_limit(share, count):
+    levels = shifted(ideal_levels(ffe.WALK), [(0, 3), (0, 4)], share)
+    assert ffe.settings_met(ffe.POST_CHAIN, levels, 20) == count
+
+
+def test_a_missing_level_fails_the_count():
     levels = ideal_levels(ffe.WALK)
-    assert ffe.settings_counted(ffe.POST_CHAIN, levels) == 5
-    assert ffe.settings_counted(ffe.PRE_CHAIN, levels) == 3
     del levels[(0, 4)]
-    assert ffe.settings_counted(ffe.POST_CHAIN, levels) == 4
+    with pytest.raises(BenchError, match="pre 0, post 4"):
+        ffe.settings_met(ffe.POST_CHAIN, levels, 20)
+    levels = ideal_levels(ffe.WALK)
+    del levels[(0, 0)]
+    with pytest.raises(BenchError, match="pre 0, post 0"):
+        ffe.settings_met(ffe.PRE_CHAIN, levels, 20)
+
+
+def test_step_limit_is_the_ffe_step_row(tmp_path):
+    assert ffe.step_limit() == 20
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "ffe_step"\nfigure = "ffe.step_error_pct"\nmax = 12.5\n')
+    assert ffe.step_limit(path) == 12.5
+    path.write_text('[[spec]]\nname = "ffe_post"\nfigure = "ffe.post_settings"\nmin = 5\n')
+    with pytest.raises(BenchError, match="no single ffe_step"):
+        ffe.step_limit(path)
+    path.write_text("[[spec]\nname = ")
+    with pytest.raises(BenchError, match="cannot be read"):
+        ffe.step_limit(path)
+    with pytest.raises(BenchError, match="cannot be read"):
+        ffe.step_limit(tmp_path / "missing.toml")
 
 
 def test_walk_covers_every_chain():
@@ -253,29 +301,45 @@ def test_codes_are_two_codes_in_range():
             driverbench.codes_from(text)
 
 
-def fake_train(monkeypatch, result):
-    module = types.ModuleType("benches.train")
-    module.corner_entry = lambda name, changes: {"name": name, **changes}
-    module.train = lambda header, netlist, folder, entry: result
-    monkeypatch.setitem(sys.modules, "benches.train", module)
-    monkeypatch.setattr(benches, "train", module, raising=False)
+def fake_search(monkeypatch, found):
+    searched = []
+
+    def search(header, netlist, folder):
+        searched.append(folder)
+        if isinstance(found, Exception):
+            raise found
+        return found
+
+    monkeypatch.setattr(driverbench.calibrate, "calibrate", search)
+    return searched
 
 
-def test_trained_codes_come_from_the_training(monkeypatch, tmp_path):
-    fake_train(monkeypatch, {"cmp_trim": 32, "pu_code": 6, "pd_code": 5, "pre": 2, "post": 4})
-    assert driverbench.trained_codes("", "", tmp_path, "tt", {}) == (6, 5)
-
-
-@pytest.mark.parametrize("result", [{"pu_code": 16, "pd_code": 5}, {"pu_code": 6}, {"pu_code": 6.5, "pd_code": 5}, None])
-def test_trained_codes_reject_a_bad_result(monkeypatch, tmp_path, result):
-    fake_train(monkeypatch, result)
-    with pytest.raises(BenchError):
-        driverbench.trained_codes("", "", tmp_path, "tt", {})
-
-
-def test_a_missing_training_is_an_error(monkeypatch, tmp_path):
-    monkeypatch.delattr(benches, "train", raising=False)
+def test_codes_come_from_the_bench_search_without_a_training(monkeypatch, tmp_path, capsys):
     monkeypatch.setitem(sys.modules, "benches.train", None)
-    with pytest.raises(BenchError, match="--codes"):
-        driverbench.trained_codes("", "", tmp_path, "tt", {})
-    assert driverbench.main("swing", "", swing.measure, ["--out", str(tmp_path)]) == 1
+    searched = fake_search(monkeypatch, {"cmp_trim": 31, "pu_code": 13, "pd_code": 11, "runs": 17})
+    measured = []
+    status = driverbench.main("swing", "", lambda header, netlist, folder, codes: measured.append(codes),
+                              ["--corner", "ss", "--out", str(tmp_path)])
+    assert status == 0
+    assert searched == [tmp_path / "calibrate"]
+    assert measured == [(13, 11)]
+    printed = capsys.readouterr().out
+    for line in ("cmp_trim = 31", "pu_code = 13", "pd_code = 11", "calibrate_runs = 17", "calibrate_cpu_s = "):
+        assert line in printed
+
+
+def test_given_codes_skip_the_search(monkeypatch, tmp_path):
+    searched = fake_search(monkeypatch, {"cmp_trim": 31, "pu_code": 13, "pd_code": 11, "runs": 17})
+    measured = []
+    status = driverbench.main("ffe", "", lambda header, netlist, folder, codes: measured.append(codes),
+                              ["--codes", "7,6", "--out", str(tmp_path)])
+    assert status == 0 and not searched and measured == [(7, 6)]
+
+
+def test_a_failed_search_fails_the_bench(monkeypatch, tmp_path, capsys):
+    fake_search(monkeypatch, driverbench.calibrate.CalibrationError("walk left the codes 0 to 15: railed high"))
+    measured = []
+    status = driverbench.main("swing", "", lambda header, netlist, folder, codes: measured.append(codes),
+                              ["--out", str(tmp_path)])
+    assert status == 1 and not measured
+    assert "railed high" in capsys.readouterr().err

@@ -1,101 +1,168 @@
 import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
-from benches import plant, train
+from benches import plant, pulses, train
+from model.plant import PlantError
 
+CASE = Path(__file__).parent / "cases" / "plant_tt.json"
 CELLS = "".join(f".subckt {name} a b\nR1 a b 1k\n.ends {name}\n" for name in plant.CELLS)
 TAPSEL = ".subckt tapsel a b\nR1 a b 1k\n.ends tapsel\n"
-
-
-def test_model_key_follows_the_header_the_cells_and_the_corner():
-    entry = {"name": "ss", "vdd": 0.665, "temp": 100, "params": {"wireload": 1}}
-    key = train.model_key(".temp 100\n", "Rload a b 1k\n", entry)
-    assert key == train.model_key(".temp 100\n", "Rload a b 1k\n", dict(entry))
-    assert key != train.model_key(".temp 0\n", "Rload a b 1k\n", entry)
-    assert key != train.model_key(".temp 100\n", "Rload a b 2k\n", entry)
-    assert key != train.model_key(".temp 100\n", "Rload a b 1k\n", dict(entry, params={"wireload": 2}))
-
-
-def test_model_key_leaves_out_comment_lines():
-    entry = {"name": "ss", "vdd": 0.665, "temp": 100, "params": {}}
-    cells = "* The cells of bench lane\nRtop vdd ref 20k\n"
-    key = train.model_key("* ss\n.temp 100\n", cells, entry)
-    assert key == train.model_key("* ss\n.temp 100\n", cells.replace("lane", "ffe"), entry)
-    assert key != train.model_key("* ss\n.temp 100\n", cells.replace("20k", "21k"), entry)
-    assert key != train.model_key("* ss\n.temp 0\n", cells, entry)
-
-
-def test_model_key_follows_an_included_file_by_its_content(tmp_path):
-    entry = {"name": "ss", "vdd": 0.665, "temp": 100, "params": {}}
-    here, there = tmp_path / "a.sp", tmp_path / "b.sp"
-    here.write_text(".param vthsigma=0\n")
-    there.write_text(".param vthsigma=0\n")
-    key = train.model_key(f'.include "{here}"\n', "Rload a b 1k\n", entry)
-    assert key == train.model_key(f'.include "{there}"\n', "Rload a b 1k\n", entry)
-    there.write_text(".param vthsigma=0.01\n")
-    assert key != train.model_key(f'.include "{there}"\n', "Rload a b 1k\n", entry)
-    with pytest.raises(train.spice.SpiceError, match="not there"):
-        train.model_key(f'.include "{tmp_path / "missing.sp"}"\n', "Rload a b 1k\n", entry)
+ENTRY = {"name": "tt", "process": "tt", "vdd": 0.7, "temp": 25, "params": {"wireload": 1}}
 
 
 @pytest.fixture
-def counted(monkeypatch, tmp_path):
-    monkeypatch.setattr(train, "MODEL_STORE", tmp_path / "store")
-    made = {"plant": [], "pulses": []}
+def characterised(monkeypatch):
+    """Fake plant and pulse characterisations that log where and at which codes they ran."""
+    made = []
 
     def fake_plant(header, netlist, folder, vdd):
-        made["plant"].append(folder.parent.name)
-        return {"from": folder.parent.name, "cells": netlist}
+        made.append(("plant", Path(folder), (vdd, netlist)))
+        return json.loads(CASE.read_text())["plant"]
 
-    def fake_pulses(header, netlist, folder, entry, plant_data, path):
-        made["pulses"].append(folder.name)
-        path.write_text(json.dumps({"plant": plant_data, "pulses": folder.name}))
+    def fake_pulses(header, netlist, folder, pu_code, pd_code):
+        made.append(("pulses", Path(folder), (pu_code, pd_code, netlist)))
+        return {"pu_code": pu_code, "pd_code": pd_code, "folder": str(folder)}
 
     monkeypatch.setattr(plant, "characterise", fake_plant)
-    monkeypatch.setattr(train, "characterise", fake_pulses)
+    monkeypatch.setattr(pulses, "characterise", fake_pulses)
     return made
 
 
-ENTRY = {"name": "tt", "vdd": 0.7, "temp": 25, "params": {}}
-
-
-def test_build_model_characterises_once_and_then_takes_the_stored_file(counted, tmp_path):
+def test_build_model_characterises_in_its_own_folder_every_time(characterised, tmp_path):
     first = train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path / "a", ENTRY)
     second = train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path / "b", ENTRY)
-    assert counted == {"plant": ["a"], "pulses": ["a"]}
+    assert first == tmp_path / "a" / "model.json"
     assert second == tmp_path / "b" / "model.json"
-    assert json.loads(second.read_text()) == json.loads(first.read_text())
-    assert not list((tmp_path / "store").glob("*.part"))
+    assert [(kind, folder) for kind, folder, _ in characterised] == [
+        ("plant", tmp_path / "a" / "plant"), ("pulses", tmp_path / "a" / "pulses"),
+        ("plant", tmp_path / "b" / "plant"), ("pulses", tmp_path / "b" / "pulses")]
+    assert json.loads(second.read_text())["pulses"]["folder"] == str(tmp_path / "b" / "pulses")
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["a", "b"]
 
 
-def test_a_slip_outside_the_plant_cells_reuses_the_plant_and_makes_new_pulses(counted, tmp_path):
-    train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path / "a", ENTRY)
-    slipped = train.build_model(".temp 25\n", CELLS + TAPSEL.replace("1k", "7k"), tmp_path / "b", ENTRY)
-    assert counted == {"plant": ["a"], "pulses": ["a", "b"]}
-    data = json.loads(slipped.read_text())
-    assert data["plant"]["from"] == "a" and data["pulses"] == "b"
-    # the plant's decks get only the plant's cells
-    assert "tapsel" not in data["plant"]["cells"]
+def test_model_file_holds_the_corner_the_plant_and_the_pulses(characterised, tmp_path):
+    path = train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path, ENTRY)
+    data = json.loads(path.read_text())
+    assert data["corner"] == {"name": "tt", "process": "tt", "vdd": 0.7, "temp": 25.0, "params": {"wireload": 1}}
+    assert data["plant"] == json.loads(CASE.read_text())["plant"]
+    assert characterised[0][2][0] == pytest.approx(0.7)
 
 
-def test_a_slip_in_a_plant_cell_makes_both_parts_again(counted, tmp_path):
-    train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path / "a", ENTRY)
-    train.build_model(".temp 25\n", CELLS.replace("1k", "3k", 1) + TAPSEL, tmp_path / "b", ENTRY)
-    assert counted == {"plant": ["a", "b"], "pulses": ["a", "b"]}
+def test_the_plant_gets_only_its_own_cells_and_the_pulses_every_cell(characterised, tmp_path):
+    train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path, ENTRY)
+    plant_cells, pulse_cells = characterised[0][2][1], characterised[1][2][2]
+    assert "tapsel" not in plant_cells and all(f".subckt {name} " in plant_cells for name in plant.CELLS)
+    assert ".subckt tapsel " in pulse_cells
+    with pytest.raises(train.spice.SpiceError, match="no subcircuit pad"):
+        train.build_model(".temp 25\n", CELLS.replace("pad", "pads") + TAPSEL, tmp_path / "short", ENTRY)
 
 
-def test_a_failed_characterisation_stores_nothing_and_the_next_run_tries_again(monkeypatch, tmp_path):
-    monkeypatch.setattr(train, "MODEL_STORE", tmp_path / "store")
-    calls = []
+def test_pulses_are_taken_at_the_codes_that_the_plant_settles_to(characterised, tmp_path):
+    train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path, ENTRY)
+    model = train.Plant.from_dict(json.loads(CASE.read_text())["plant"])
+    _, pu_pair, pd_pair = train.settled_codes(model, 25, 0.7)
+    assert characterised[1][2][:2] == (pu_pair[0], pd_pair[0])
+    # the typical plant of the repository settles on 7 and 6, the lower codes of its dither pairs
+    assert (pu_pair, pd_pair) == ((7, 8), (6, 7))
+
+
+def test_a_failed_characterisation_leaves_no_model_file(monkeypatch, tmp_path):
+    (tmp_path / "model.json").write_text(json.dumps({"corner": "from an earlier run"}))
 
     def failing(header, netlist, folder, vdd):
-        calls.append(folder.parent.name)
-        raise train.TrainingError("no operating point")
+        raise train.spice.SpiceError("no operating point")
 
     monkeypatch.setattr(plant, "characterise", failing)
-    for name in ("a", "b"):
-        with pytest.raises(train.TrainingError):
-            train.build_model(".temp 0\n", CELLS, tmp_path / name, dict(ENTRY, temp=0))
-    assert calls == ["a", "b"]
-    assert not list((tmp_path / "store").glob("*.json"))
+    with pytest.raises(train.spice.SpiceError):
+        train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path, ENTRY)
+    assert not (tmp_path / "model.json").exists()
+
+
+def test_a_garbled_plant_fails_before_the_pulses(monkeypatch, tmp_path):
+    monkeypatch.setattr(plant, "characterise", lambda header, netlist, folder, vdd: {"offset_v": "none"})
+    monkeypatch.setattr(pulses, "characterise", lambda *args: pytest.fail("pulses taken from a garbled plant"))
+    with pytest.raises(PlantError, match="nominal_vdd"):
+        train.build_model(".temp 25\n", CELLS + TAPSEL, tmp_path, ENTRY)
+    assert not (tmp_path / "model.json").exists()
+
+
+SOURCES = ("cells", "blocks", "benches", "model", "tb", "signoff", "requirements.txt")
+BUILD_MODEL = """
+import sys
+from pathlib import Path
+from benches import spice, train
+print(spice.ROOT)
+entry = spice.corner("tt")
+print(train.build_model(spice.header(entry), spice.cell_netlist(), Path(sys.argv[1]), entry))
+"""
+
+
+def listing(root, skip):
+    """{path: (kind, size, mtime)} of every folder and file below root, root itself included, except skip."""
+    found = {}
+    for path in [root, *root.rglob("*")]:
+        if path == skip or skip in path.parents:
+            continue
+        status = path.lstat()
+        found[str(path.relative_to(root))] = (path.is_dir(), status.st_size, status.st_mtime_ns)
+    return found
+
+
+def test_characterisation_writes_nothing_outside_its_run_folder(tmp_path):
+    """Runs train.build_model at tt on the transistors in ngspice: benches.plant's leg, ladder, threshold and
+    comparator train decks, then benches.pulses's slot pulse deck, about 5 CPU minutes in all.
+
+    It runs in a copy of the project's sources whose build is a plain file, so that any write under build/ fails
+    even for root, with its run folder outside the copy and HOME and TMPDIR on empty folders beside it. The
+    paths, sizes and mtimes of the copy, HOME, TMPDIR and the temporary folder must not change."""
+    root = Path(__file__).resolve().parent.parent
+    copy = tmp_path / "project"
+    copy.mkdir()
+    for name in SOURCES:
+        if (root / name).is_dir():
+            shutil.copytree(root / name, copy / name, ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
+        else:
+            shutil.copy2(root / name, copy / name)
+    (copy / "build").write_text("")
+    run = tmp_path / "run"
+    for folder in (run, tmp_path / "home", tmp_path / "tmp"):
+        folder.mkdir()
+
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_") and key != "MPLCONFIGDIR"}
+    env.update(HOME=str(tmp_path / "home"), TMPDIR=str(tmp_path / "tmp"), PYTHONDONTWRITEBYTECODE="1",
+               PYTHONPATH=os.pathsep.join(filter(None, (str(copy), env.get("PYTHONPATH")))))
+    before = listing(tmp_path, run)
+    done = subprocess.run([sys.executable, "-B", "-c", BUILD_MODEL, str(run)], cwd=copy, env=env,
+                          capture_output=True, text=True)
+    after = listing(tmp_path, run)
+
+    assert done.returncode == 0, done.stderr[-2000:]
+    printed = done.stdout.splitlines()
+    assert (printed[0], printed[-1]) == (str(copy), str(run / "model.json"))
+    data = json.loads((run / "model.json").read_text())
+    assert data["corner"]["name"] == "tt" and data["plant"]["replica_pu_ohm"] and data["pulses"]["slots"]
+    changed = sorted(name for name in before.keys() | after.keys() if before.get(name) != after.get(name))
+    assert not changed, f"written outside the run folder: {changed}"
+
+
+def test_listing_sees_a_new_file_a_new_size_and_a_new_mtime_and_skips_the_run_folder(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "inv.sp").write_text("* inv\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    before = listing(tmp_path, run)
+    assert set(before) == {".", "cells", "cells/inv.sp"}
+    (run / "model.json").write_text("{}")
+    assert listing(tmp_path, run) == before
+    (tmp_path / "cells" / "inv.sp").write_text("* inverter\n")
+    assert listing(tmp_path, run)["cells/inv.sp"][1] != before["cells/inv.sp"][1]
+    os.utime(tmp_path / "cells", ns=(1, 1))
+    assert listing(tmp_path, run)["cells"] != before["cells"]
+    (tmp_path / "extra").write_text("")
+    assert "extra" in listing(tmp_path, run)
