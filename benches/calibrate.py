@@ -96,7 +96,9 @@ def bits(code, width):
 
 def supply(header):
     found = re.search(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header)
-    return float(found[1]) if found else 0.7
+    if not found:
+        raise CalibrationError("the corner header sets no .param vdd")
+    return float(found[1])
 
 
 def block_text(header, netlist, sources, control, solver="klu"):

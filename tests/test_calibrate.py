@@ -1,6 +1,6 @@
 import pytest
 
-from benches.calibrate import CalibrationError, majority, sar, walk
+from benches.calibrate import CalibrationError, majority, sar, supply, walk
 
 
 def threshold(flip):
@@ -106,3 +106,10 @@ def test_window_energy_needs_the_trim():
     parameters = list(inspect.signature(window_energy).parameters)
     assert parameters == ["header", "netlist", "folder", "trim", "pu_code", "pd_code"]
     assert all(inspect.signature(window_energy).parameters[name].default is inspect.Parameter.empty for name in parameters)
+
+
+def test_supply_reads_the_header_and_fails_without_one():
+    assert supply("* ss\n.param vdd=0.665\n.temp 100\n") == pytest.approx(0.665)
+    assert supply(".PARAM VDD = 0.735\n") == pytest.approx(0.735)
+    with pytest.raises(CalibrationError, match="no .param vdd"):
+        supply("* ss\n.temp 100\n")
