@@ -31,13 +31,14 @@ OPTIONS = ".options klu rshunt=1e10"
 STEPPING_OPTIONS = ".options rshunt=1e10 noopiter gminsteps=0"
 # a run that still fails is repeated once with klu and ngspice's whole homotopy
 FALLBACK_OPTIONS = ".options klu rshunt=1e10"
-# clock rises 50 ps after the operating point and the decision is read 200 ps after the edge; a decision
-# a trim step from the threshold has settled by then at ss 100 C and ff 0 C, which SETTLED_SHARE checks
-CLOCK = "pulse(0 {vdd} 50p 15p 15p 485p 1n)"
+# clock rises 10 ps after the operating point and the decision is read 200 ps after the edge; a decision
+# a trim step from the threshold has settled by then at ss 100 C and ff 0 C, which SETTLED_SHARE checks.
+# The run stops 5 ps after the read, because nothing after it is used
+CLOCK = "pulse(0 {vdd} 10p 15p 15p 485p 1n)"
 # a 10 ps limit stopped on a time step too small at the clock edge at ff 0 C; 5 ps gave every decision
 # and DC level of a seed at ss 100 C as 3 ps did, in three quarters of the time
-DECISION = "tran 1p 0.3n 0 5p"
-READ_NS = 0.25
+DECISION = "tran 1p 0.215n 0 5p"
+READ_NS = 0.21
 # a decision counts only when cmp_out sits this close to a rail
 SETTLED_SHARE = 0.2
 # a draw farther out than this is taken for a unit or parameter error
