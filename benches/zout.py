@@ -43,19 +43,13 @@ READ_NS = 0.21
 SETTLED_SHARE = 0.2
 # a draw farther out than this is taken for a unit or parameter error
 DRAW_LIMIT = 6
-# pooled draws must give a sigma within this ratio of the stated one
-DRAW_SPREAD = (0.7, 1.3)
 LEGS = ("pu_txp", "pd_txp", "pu_txn", "pd_txn")
-ZCAL_PROBES = ("xzcal.xcmp.ntail", "xzcal.xcmp.ninp", "xzcal.xcmp.ninn", "xzcal.xcmp.nnl", "xzcal.xcmp.nnr",
-               "xzcal.xcmp.npl", "xzcal.xcmp.npr", "xzcal.xrep1a.np4", "xzcal.xrep1b.np4", "xzcal.xrep1c.np4",
-               "xzcal.xrep1d.np4", "xzcal.xrep2a.np4", "xzcal.xrep2e.nn4", "xzcal.xrep2f.nn4")
 # the zcal instances that the offset trim goes through, and the cells that they use
 TRIM_PATH = ("xinvsel0", "xinvsel1", "xref", "xtrim", "xsel0a", "xsel0b", "xsel1a", "xsel1b", "xcmp", "xpad")
 TRIM_CELLS = ("inv", "refdiv", "trimdac", "tgate", "strongarm", "pad")
 # seeds a trim deck holds; eight in one deck cost half as much again a decision as eight decks, and
 # source stepping failed on one such group at ss 100 C
 TRIM_SEEDS = 1
-DRIVER_PROBES = ("xdrv.xs0.xsstp.np4", "xdrv.xs0.xsstp.nn4", "xdrv.xs7.xsstn.np4", "xdrv.xs15.xsstn.nn4")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -161,8 +155,7 @@ def start_at(label, bus, node, rise_below, vdd, starts):
 
 
 def zcal_control(vdd, temp, trim_temp, die, search_trim=False, starts=None):
-    lines = offsets.alters(die)
-    lines += [f"echo draw_{index} = $&@n.{path}[delvtrand]" for index, path in enumerate(ZCAL_PROBES)]
+    lines = offsets.alters(die) + read_back_lines("draw", die)
     if search_trim:
         lines += [f"option temp={trim_temp}"] + trim_search(vdd)
 
@@ -181,7 +174,7 @@ def zcal_control(vdd, temp, trim_temp, die, search_trim=False, starts=None):
 
 
 def zcal_deck(header, netlist, vdd, temp, trim_temp, die, trim=None, starts=None):
-    """The zcal session of one seed with its trim path on the offsets of die.
+    """The zcal session of one seed on the offsets of die, which holds every transistor of the session.
 
     A trim of None is searched in the session, and starts of None are predicted on the seed's own block.
     """
@@ -241,8 +234,38 @@ def trim_devices(netlist):
     return paths + offsets.transistors(netlist, "inv", "xload.")
 
 
-def draw_die(seed, paths):
-    return offsets.draw(seed, paths, VTH_SIGMA_V)
+def session_devices(netlist):
+    """zcal-session paths of every transistor of the block and of the comparator's load."""
+    return (offsets.transistors(netlist + calibrate.BLOCK.read_text(), "zcal", "xzcal.") +
+            offsets.transistors(netlist, "inv", "xload."))
+
+
+def driver_devices(netlist):
+    return offsets.transistors(netlist + deckparts.blocks("driver"), "driver", "xdrv.")
+
+
+def draw_die(seed, paths, sigma_v=VTH_SIGMA_V):
+    # every die is centred and scaled to exactly the stated sigma, so that the sigma printed from the
+    # read-back offsets is the one the row asks for and not a sample of it about 1% away
+    return offsets.draw_exact(seed, paths, sigma_v)
+
+
+def part(die, *prefixes):
+    return {path: value for path, value in die.items() if path.startswith(prefixes)}
+
+
+def read_back_lines(label, die, rename=lambda path: path):
+    return [f"echo {label}_{index} = $&{offsets.reference(rename(path))}" for index, path in enumerate(die)]
+
+
+def read_back(log, label, die, where):
+    """{path: delvtrand} that a deck printed for every device of die; a value other than the drawn one raises ZoutError."""
+    printed = dict(zip(die, draws(log, label, len(die))))
+    try:
+        offsets.check_readback(die, printed, where)
+    except offsets.OffsetError as error:
+        raise ZoutError(str(error)) from None
+    return printed
 
 
 def in_trim_deck(seed):
@@ -272,9 +295,7 @@ def trim_deck(header, netlist, vdd, trim_temp, dies):
                   f"rext_{seed} pdmid_{seed} vdd_drv vdd_cal 0 trimpath"]
     control = [f"option temp={trim_temp}"]
     for seed, die in dies.items():
-        control += offsets.alters(die, in_trim_deck(seed))
-        control += [f"echo tdraw_{seed}_{index} = $&{offsets.reference(in_trim_deck(seed)(path))}"
-                    for index, path in enumerate(ZCAL_PROBES) if path in die]
+        control += offsets.alters(die, in_trim_deck(seed)) + read_back_lines(f"tdraw_{seed}", die, in_trim_deck(seed))
         control.append(f"set trim_{seed} = 0")
     control += shared_sar(list(dies), vdd)
     cells = spice.cells_of(netlist, TRIM_CELLS)
@@ -321,13 +342,9 @@ def trims(log, dies, vdd):
         raise ZoutError(f"the trim deck printed decisions of seeds {sorted(strays)} that it does not hold")
     found = {}
     for seed, die in dies.items():
-        printed = {path: one(log, f"tdraw_{seed}_{index}") for index, path in enumerate(ZCAL_PROBES) if path in die}
-        try:
-            offsets.check_readback({path: die[path] for path in printed}, printed, f"the trim deck at seed {seed}")
-        except offsets.OffsetError as error:
-            raise ZoutError(str(error)) from None
-        if not printed:
-            raise ZoutError(f"the trim deck printed no offsets of seed {seed}")
+        if not die:
+            raise ZoutError(f"the trim deck holds no offsets of seed {seed}")
+        read_back(log, f"tdraw_{seed}", die, f"the trim deck at seed {seed}")
         found[seed] = rerun_search(calibrate.sar, decisions(log, f"trim_step_{seed}", vdd), f"offset trim of seed {seed}")
     return found
 
@@ -377,14 +394,14 @@ def nodesets(nodes):
     return "\n".join(lines)
 
 
-def driver_deck(header, netlist, vdd, state, nodes):
-    """The 16-slice driver at one state (pu, pd, data) with a current step into txp."""
+def driver_deck(header, netlist, vdd, state, nodes, die):
+    """The 16-slice driver on the offsets of die at one state (pu, pd, data) with a current step into txp."""
     ports = " ".join(f"sel{index}" for index in range(31, -1, -1))
     body = "\n".join([f"vdrv vdd_drv 0 {vdd}", f"vpre vdd_pre 0 {vdd}", deckparts.static_sources(control_levels(*state), 200),
                       deckparts.blocks("driver"), f"xdrv main pre post {ports}",
                       "+ pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0 driver",
                       f"rload txp txn {LOAD_OHM:g}", "iprobe 0 txp dc 0"]).replace("{vdd}", str(vdd))
-    control = [f"echo drvdraw_{index} = $&@n.{path}[delvtrand]" for index, path in enumerate(DRIVER_PROBES)]
+    control = offsets.alters(die) + read_back_lines("drvdraw", die)
     control += [f"dc iprobe 0 {STEP_A} {STEP_A}",
                 "let txp_0 = v(txp)[0]", "let txn_0 = v(txn)[0]", "let txp_1 = v(txp)[1]", "let txn_1 = v(txn)[1]",
                 "echo step = $&txp_0 $&txn_0 $&txp_1 $&txn_1"]
@@ -465,16 +482,28 @@ def calibration(log, vdd, trim=None):
 
 
 def draws(log, prefix, count):
-    values = [one(log, f"{prefix}_{index}") for index in range(count)]
+    """Values printed as prefix_0 to prefix_<count - 1>, each once; a missing, repeated, garbled or unlikely one raises ZoutError."""
+    found = {}
+    for index, text in re.findall(rf"(?m)^{re.escape(prefix)}_(\d+) = (.*)$", log):
+        if not re.fullmatch(NUMBER, text.strip()):
+            raise ZoutError(f"garbled line '{prefix}_{index} = {text.strip()}'")
+        found.setdefault(int(index), []).append(float(text))
+    values = []
+    for index in range(count):
+        printed = found.get(index, [])
+        if len(printed) != 1:
+            raise ZoutError(f"ngspice printed {len(printed)} values of {prefix}_{index}, not one")
+        values.append(printed[0])
     if any(value == 0 for value in values):
-        raise ZoutError(f"a device drew no threshold offset ({prefix}: {values}); vthsigma did not reach the deck")
-    if any(abs(value) > DRAW_LIMIT * VTH_SIGMA_V for value in values):
-        raise ZoutError(f"a threshold draw lies beyond {DRAW_LIMIT} sigma ({prefix}: {values})")
+        raise ZoutError(f"a device drew no threshold offset ({prefix}_{values.index(0)}); vthsigma did not reach the deck")
+    beyond = [index for index, value in enumerate(values) if abs(value) > DRAW_LIMIT * VTH_SIGMA_V]
+    if beyond:
+        raise ZoutError(f"a threshold draw lies beyond {DRAW_LIMIT} sigma ({prefix}_{beyond[0]} = {values[beyond[0]]})")
     return values
 
 
 def check_draws(per_seed):
-    """Every seed must draw other offsets, and all of them together the stated sigma."""
+    """Sigma of the read-back offsets pooled over the seeds; two seeds with the same offsets raise ZoutError."""
     seen = {}
     for seed, values in per_seed.items():
         key = tuple(values)
@@ -482,10 +511,9 @@ def check_draws(per_seed):
             raise ZoutError(f"seeds {seen[key]} and {seed} drew the same offsets; the seed did not reach the deck")
         seen[key] = seed
     pooled = [value for values in per_seed.values() for value in values]
-    sigma = statistics.pstdev(pooled)
-    if not DRAW_SPREAD[0] * VTH_SIGMA_V <= sigma <= DRAW_SPREAD[1] * VTH_SIGMA_V:
-        raise ZoutError(f"the draws give a sigma of {sigma * 1e3:.2f} mV against {VTH_SIGMA_V * 1e3:g} mV stated")
-    return sigma
+    if len(pooled) < 2:
+        raise ZoutError("no offsets were read back")
+    return statistics.pstdev(pooled)
 
 
 # impedance
@@ -574,15 +602,11 @@ def run_seed(header, netlist, folder, seed, vdd, temp, starts, die, trim=None, w
     folder = Path(folder) / f"seed{seed}"
     start = cpu_seconds()
     sampled = mismatch_header(header, seed)
-    deck = zcal_deck(sampled, netlist, vdd, temp, other_end(temp), die, trim, walks)
+    session, driver = part(die, "xzcal.", "xload."), part(die, "xdrv.")
+    deck = zcal_deck(sampled, netlist, vdd, temp, other_end(temp), session, trim, walks)
     log, retried = run_session(deck, folder, "zcal")
     retries = int(retried)
-    zcal_draws = draws(log, "draw", len(ZCAL_PROBES))
-    printed = {path: value for path, value in zip(ZCAL_PROBES, zcal_draws) if path in die}
-    try:
-        offsets.check_readback({path: die[path] for path in printed}, printed, f"the zcal session of seed {seed}")
-    except offsets.OffsetError as error:
-        raise ZoutError(str(error)) from None
+    carried = read_back(log, "draw", session, f"the zcal session of seed {seed}")
     found = calibration(log, vdd, trim)
 
     # operating points of the whole driver converge only from a start near the answer, so each state
@@ -590,25 +614,19 @@ def run_seed(header, netlist, folder, seed, vdd, temp, starts, die, trim=None, w
     wanted = states(found)
     missing = [state for state in wanted if state not in starts]
     if missing:
-        log, retried = run_session(guess_deck(header, netlist, vdd, missing), folder, "start")
+        log, retried = run_session(guess_deck(mismatch_header(header, 1, 0), netlist, vdd, missing), folder, "start")
         retries += retried
         starts.update(zip(missing, guesses(log, len(missing))))
 
-    # the driver's devices are other devices than the replicas', so its own run with the same seed is an
-    # independent draw, as on one die; every state's run draws the same values
     legs = {leg: [] for leg in LEGS}
-    driver_draws = None
     for index, state in enumerate(wanted):
-        log, _ = run_session(driver_deck(sampled, netlist, vdd, state, starts[state]), folder, f"driver{index}")
-        drawn = draws(log, "drvdraw", len(DRIVER_PROBES))
-        if driver_draws is not None and drawn != driver_draws:
-            raise ZoutError(f"the driver runs of one seed drew different offsets: {driver_draws} and {drawn}")
-        driver_draws = drawn
+        log, _ = run_session(driver_deck(sampled, netlist, vdd, state, starts[state], driver), folder, f"driver{index}")
+        carried.update(read_back(log, "drvdraw", driver, f"driver run {index} of seed {seed}"))
         for leg, value in driver_step(log, state, vdd).items():
             legs[leg].append(value)
     found["legs"] = legs
     found["worse"] = {leg: worse(values) for leg, values in legs.items()}
-    found["draws"] = zcal_draws + driver_draws
+    found["draws"] = list(carried.values())
     found["retries"] = retries
     found["cpu_s"] = cpu_seconds() - start
     return found
@@ -627,7 +645,7 @@ def report(results, sigma, temp, trim_temp, cpu_s):
     print(f"leg_min_ohm = {lowest[0]:.3f}")
     print(f"leg_max_ohm = {highest[0]:.3f}")
     print(f"samples = {len(results)}")
-    print(f"vth_sigma_mv = {VTH_SIGMA_V * 1e3:g}")
+    print(f"vth_sigma_mv = {sigma * 1e3:.3f}")
     print(f"the lowest is {lowest[2]} at code {lowest[3]} of seed {lowest[1]}, "
           f"the highest {highest[2]} at code {highest[3]} of seed {highest[1]}")
     print(f"min_seed = {lowest[1]}")
@@ -657,7 +675,6 @@ def report(results, sigma, temp, trim_temp, cpu_s):
     print(f"predicted_pairs = {sum(r['predicted'] for r in results.values())}")
     print(f"searched_pairs = {sum(r['searches'] for r in results.values())}")
     print(f"fallback_runs = {sum(r['retries'] for r in results.values())}")
-    print(f"draw_sigma_mv = {sigma * 1e3:.3f}")
     print(f"bench_temp_c = {temp:g}")
     print(f"trim_temp_c = {trim_temp:g}")
     print(f"cpu_per_seed_s = {cpu_s / len(results):.1f}")
@@ -674,7 +691,7 @@ def seed_task(header, netlist, folder, seed, vdd, temp, die, trim, walks):
 
 def nominal_task(header, netlist, folder, vdd, temp):
     start = cpu_seconds()
-    log, _ = run_session(nominal_deck(header, netlist, vdd, temp), folder, "nominal")
+    log, _ = run_session(nominal_deck(mismatch_header(header, 1, 0), netlist, vdd, temp), folder, "nominal")
     return walk_starts(log), cpu_seconds() - start
 
 
@@ -714,8 +731,9 @@ def main(argv=None):
     results, failures = {}, []
     seeds = SEEDS[:args.seeds]
     try:
-        paths = trim_devices(netlist)
+        paths = session_devices(netlist) + driver_devices(netlist)
         dies = {seed: draw_die(seed, paths) for seed in seeds}
+        trim_paths = trim_devices(netlist)
     except (ZoutError, offsets.OffsetError, spice.SpiceError) as error:
         print(f"zout failed: {error}", file=sys.stderr)
         return 1
@@ -725,7 +743,8 @@ def main(argv=None):
             nominal = pool.submit(nominal_task, header, netlist, folder / "nominal", vdd, temp)
             groups = [seeds[index:index + TRIM_SEEDS] for index in range(0, len(seeds), TRIM_SEEDS)]
             futures = [pool.submit(trim_task, header, netlist, folder / f"trim{group[0]}", vdd, trim_temp,
-                                   {seed: dies[seed] for seed in group}) for group in groups]
+                                   {seed: {path: dies[seed][path] for path in trim_paths} for seed in group})
+                       for group in groups]
             try:
                 for future in futures:
                     group_trims, group_cpu_s = future.result()

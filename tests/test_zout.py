@@ -1,4 +1,5 @@
 import re
+import tomllib
 
 import numpy as np
 import pytest
@@ -228,16 +229,75 @@ def test_draws_must_be_there_and_sane():
         zout.draws("draw_0 = 10\n", "draw", 1)
 
 
-def test_check_draws_needs_new_values_each_seed_and_the_stated_sigma():
+def test_check_draws_pools_the_seeds_and_needs_new_values_each_seed():
     rng = np.random.default_rng(1)
     seeds = {seed: list(rng.normal(0, 0.01, 20)) for seed in range(16)}
-    assert zout.check_draws(seeds) == pytest.approx(0.01, rel=0.2)
+    pooled = [value for values in seeds.values() for value in values]
+    assert zout.check_draws(seeds) == pytest.approx(np.std(pooled), rel=1e-12)
+    halved = {seed: [value / 2 for value in values] for seed, values in seeds.items()}
+    assert zout.check_draws(halved) == pytest.approx(np.std(pooled) / 2, rel=1e-12)
     repeated = dict(seeds)
     repeated[99] = seeds[3]
     with pytest.raises(ZoutError, match="same offsets"):
         zout.check_draws(repeated)
-    with pytest.raises(ZoutError, match="sigma"):
-        zout.check_draws({seed: [value / 2 for value in values] for seed, values in seeds.items()})
+    with pytest.raises(ZoutError, match="no offsets"):
+        zout.check_draws({})
+
+
+PATHS = [f"xdrv.xs{index // 8}.n{index % 8}" for index in range(64)] + [f"xzcal.xcmp.n{index}" for index in range(30)]
+
+
+@pytest.mark.parametrize("sigma", [0.007, 0.01, 0.013])
+def test_a_die_carries_exactly_the_stated_sigma(sigma):
+    die = zout.draw_die(101, PATHS, sigma)
+    values = np.array(list(die.values()))
+    assert list(die) == PATHS
+    assert values.std() == pytest.approx(sigma, rel=1e-12) and abs(values.mean()) < 1e-15
+    assert zout.draw_die(101, PATHS, sigma) == die
+    other = zout.draw_die(102, PATHS, sigma)
+    assert all(other[path] != die[path] for path in PATHS)
+    with pytest.raises(offsets.OffsetError):
+        offsets.draw_exact(101, PATHS[:1], sigma)
+
+
+def readback_log(label, values):
+    return "".join(f"{label}_{index} = {value:.6g}\n" for index, value in enumerate(values))
+
+
+def sigma_row():
+    limits = tomllib.loads(spice.LIMITS.read_text())
+    return next(row for row in limits["spec"] if row["name"] == "zout_sigma")
+
+
+@pytest.mark.parametrize("sigma, passes", [(0.007, False), (0.01, True)])
+def test_the_printed_sigma_is_the_read_back_one(capsys, sigma, passes):
+    results, carried = {}, {}
+    for seed in (101, 102, 103):
+        die = zout.draw_die(seed, PATHS, sigma)
+        session, driver = zout.part(die, "xzcal."), zout.part(die, "xdrv.")
+        printed = zout.read_back(readback_log("draw", session.values()), "draw", session, "zcal")
+        printed.update(zout.read_back(readback_log("drvdraw", driver.values()), "drvdraw", driver, "driver"))
+        carried[seed] = list(printed.values())
+        results[seed] = {"worse": {leg: (50.0 + seed / 1000, 8) for leg in zout.LEGS}, "trim": 30, "pu": (8, 9),
+                         "pd": [(7, 8), (8, 9)], "predicted": 3, "searches": 3, "retries": 0}
+    zout.report(results, zout.check_draws(carried), 100.0, 0.0, 10.0)
+    printed = spice.measures(capsys.readouterr().out)["vth_sigma_mv"]
+    assert printed == pytest.approx(sigma * 1e3, abs=1e-3)
+    assert (printed >= sigma_row()["min"]) == passes
+
+
+def test_a_read_back_other_than_the_draw_fails():
+    die = zout.draw_die(101, PATHS, 0.01)
+    values = list(die.values())
+    zout.read_back(readback_log("draw", values), "draw", die, "zcal")
+    with pytest.raises(ZoutError, match="not the drawn"):
+        zout.read_back(readback_log("draw", [values[1]] + values[1:]), "draw", die, "zcal")
+    with pytest.raises(ZoutError, match="not the drawn"):
+        zout.read_back(readback_log("draw", [value * 0.7 for value in values]), "draw", die, "zcal")
+    with pytest.raises(ZoutError, match="printed 0 values"):
+        zout.read_back(readback_log("draw", values[:-1]), "draw", die, "zcal")
+    with pytest.raises(ZoutError, match="garbled"):
+        zout.read_back(readback_log("draw", values).replace("draw_3 = ", "draw_3 = x"), "draw", die, "zcal")
 
 
 # starting points of the driver
@@ -359,25 +419,29 @@ def altered(deck):
     return {name: float(value) for name, value in re.findall(r"(?m)^alter @n\.(\S+)\[delvtrand\] = (\S+)$", deck)}
 
 
-def test_each_seed_gives_its_die_to_both_decks():
+def test_each_seed_gives_its_die_to_every_deck():
     netlist = spice.cell_netlist()
-    paths = zout.trim_devices(netlist)
-    assert len(paths) > 250 and set(zout.ZCAL_PROBES[:7]) <= set(paths) and "xload.nn" in paths
-    dies = {seed: zout.draw_die(seed, paths) for seed in (101, 102)}
+    session, driver, trim = zout.session_devices(netlist), zout.driver_devices(netlist), zout.trim_devices(netlist)
+    assert len(session) > 500 and len(driver) > 2000 and "xload.nn" in session and "xzcal.xcmp.ninp" in trim
+    assert set(trim) < set(session) and not set(session) & set(driver)
+    dies = {seed: zout.draw_die(seed, session + driver) for seed in (101, 102)}
     header = spice.header(spice.corner("tt", temp=0))
-    trim_side = altered(zout.trim_deck(header, netlist, VDD, 100.0, dies))
+    trim_side = altered(zout.trim_deck(header, netlist, VDD, 100.0, {seed: {path: die[path] for path in trim}
+                                                                     for seed, die in dies.items()}))
+    assert len(trim_side) == 2 * len(trim)
     for seed, die in dies.items():
-        zcal_side = altered(zout.zcal_deck(header, netlist, VDD, 0.0, 100.0, die, trim=30))
-        assert zcal_side == pytest.approx(die, abs=1e-12)
-        mapped = {path: trim_side[zout.in_trim_deck(seed)(path)] for path in die}
-        assert mapped == pytest.approx(die, abs=1e-12)
+        zcal_side = altered(zout.zcal_deck(header, netlist, VDD, 0.0, 100.0, zout.part(die, "xzcal.", "xload."), trim=30))
+        assert zcal_side == pytest.approx({path: die[path] for path in session}, abs=1e-12)
+        driver_side = altered(zout.driver_deck(header, netlist, VDD, (8, 8, 1), {"txp": 0.5}, zout.part(die, "xdrv.")))
+        assert driver_side == pytest.approx({path: die[path] for path in driver}, abs=1e-12)
+        mapped = {path: trim_side[zout.in_trim_deck(seed)(path)] for path in trim}
+        assert mapped == pytest.approx({path: die[path] for path in trim}, abs=1e-12)
     assert dies[101] != dies[102]
-    assert len(trim_side) == 2 * len(paths)
 
 
 def test_the_zcal_session_skips_the_trim_only_when_given_one():
     netlist = spice.cell_netlist()
-    die = zout.draw_die(101, zout.trim_devices(netlist))
+    die = zout.draw_die(101, zout.session_devices(netlist))
     header = spice.header(spice.corner("tt", temp=0))
     given = zout.zcal_deck(header, netlist, VDD, 0.0, 100.0, die, trim=0, starts={"pu": 9, "pd0": 8, "pd1": 9})
     assert "trim_step" not in given and "pu_dc" not in given and "set start = 9" in given
@@ -400,21 +464,21 @@ def trim_log(flips, draws_of=None):
 
 
 def dies_for(seeds):
-    probes = zout.ZCAL_PROBES[:7]
-    return {seed: zout.draw_die(seed, list(probes) + ["xzcal.xtrim.xinv0.np"]) for seed in seeds}
+    paths = ["xzcal.xcmp.ninp", "xzcal.xcmp.ninn", "xzcal.xcmp.ntail", "xzcal.xtrim.xinv0.np"]
+    return {seed: zout.draw_die(seed, paths) for seed in seeds}
 
 
 @pytest.mark.parametrize("order", [(101, 102), (102, 101)])
 def test_trims_read_each_seed_of_the_shared_deck(order):
     dies = {seed: dies_for(order)[seed] for seed in order}
     flips = {101: 27, 102: 1}
-    log = trim_log({seed: flips[seed] for seed in order}, {seed: list(dies[seed].values())[:7] for seed in order})
+    log = trim_log({seed: flips[seed] for seed in order}, {seed: list(dies[seed].values()) for seed in order})
     assert zout.trims(log, dies, VDD) == {101: 26, 102: 0}
 
 
 def test_trims_fail_on_a_garbled_missing_or_foreign_line():
     dies = dies_for((101, 102))
-    draws_of = {seed: list(die.values())[:7] for seed, die in dies.items()}
+    draws_of = {seed: list(die.values()) for seed, die in dies.items()}
     log = trim_log({101: 27, 102: 40}, draws_of)
     assert zout.trims(log, dies, VDD) == {101: 26, 102: 39}
     with pytest.raises(ZoutError, match="garbled"):
