@@ -32,8 +32,8 @@ STEPPING_OPTIONS = ".options rshunt=1e10 noopiter gminsteps=0"
 # a run that still fails is repeated once with klu and ngspice's whole homotopy
 FALLBACK_OPTIONS = ".options klu rshunt=1e10"
 # clock rises 10 ps after the operating point and the decision is read 200 ps after the edge; a decision
-# a trim step from the threshold has settled by then at ss 100 C and ff 0 C, which SETTLED_SHARE checks.
-# The run stops 5 ps after the read, because nothing after it is used
+# a trim step from the threshold has settled by then at ss 100 C and ff 0 C, which SETTLED_SHARE checks;
+# the run stops 5 ps after the read
 CLOCK = "pulse(0 {vdd} 10p 15p 15p 485p 1n)"
 # a 10 ps limit stopped on a time step too small at the clock edge at ff 0 C; 5 ps gave every decision
 # and DC level of a seed at ss 100 C as 3 ps did, in three quarters of the time
@@ -245,8 +245,8 @@ def driver_devices(netlist):
 
 
 def draw_die(seed, paths, sigma_v=VTH_SIGMA_V):
-    # every die is centred and scaled to exactly the stated sigma, so that the sigma printed from the
-    # read-back offsets is the one the row asks for and not a sample of it about 1% away
+    # each die is centred and scaled to exactly the stated sigma, because the bench prints the sigma that
+    # the decks carry and a plain draw of some 3,200 devices scatters by about 1% around it
     return offsets.draw_exact(seed, paths, sigma_v)
 
 
@@ -482,7 +482,7 @@ def calibration(log, vdd, trim=None):
 
 
 def draws(log, prefix, count):
-    """Values printed as prefix_0 to prefix_<count - 1>, each once; a missing, repeated, garbled or unlikely one raises ZoutError."""
+    """Values printed as prefix_0 to prefix_<count - 1>, each once; any other print raises ZoutError."""
     found = {}
     for index, text in re.findall(rf"(?m)^{re.escape(prefix)}_(\d+) = (.*)$", log):
         if not re.fullmatch(NUMBER, text.strip()):
@@ -495,7 +495,7 @@ def draws(log, prefix, count):
             raise ZoutError(f"ngspice printed {len(printed)} values of {prefix}_{index}, not one")
         values.append(printed[0])
     if any(value == 0 for value in values):
-        raise ZoutError(f"a device drew no threshold offset ({prefix}_{values.index(0)}); vthsigma did not reach the deck")
+        raise ZoutError(f"a device carries no threshold offset ({prefix}_{values.index(0)}); the alter did not reach it")
     beyond = [index for index, value in enumerate(values) if abs(value) > DRAW_LIMIT * VTH_SIGMA_V]
     if beyond:
         raise ZoutError(f"a threshold draw lies beyond {DRAW_LIMIT} sigma ({prefix}_{beyond[0]} = {values[beyond[0]]})")

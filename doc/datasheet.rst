@@ -952,7 +952,7 @@ Output impedance
 
 The legs are calibrated by the logic's loop, which steps the pull-up code against rext and the pull-down code against the pull-up replica, one step an update, and then dithers between two adjacent codes. The impedance of each leg is taken at the worse code of its dither pair.
 
-The zout bench (``python3 -m benches.zout``, run by signoff at each corner and temperature end) takes 16 fixed mismatch seeds with 10 mV one-sigma threshold offset on every transistor. For each seed a deck of the zcal block's trim path alone (comparator, trim ladder, reference and select gates) trims the comparator at the other temperature end, as the die may have heated or cooled since bring-up. The trim is the 6-bit successive approximation of the logic with both comparator inputs on VS/2, one settled decision a step from a DC start, which stands for the majority of 15 because the simulation is noise-free. The offsets of the trim path's transistors are drawn once a seed and set in both the trim deck and the zcal session, so the trimmed comparator is the one that decides the codes. At the bench temperature one ngspice session on the zcal block finds the pull-up dither pair against rext and the pull-down pair at each of the two pull-up codes. DC operating points of the block without mismatch predict each flip and comparator decisions confirm it. The 16-slice driver is then solved in the bench load (100 Ω differential, 150 fF pads) with the same seed at every code of the pairs, with data high and low, and a 100 µA step into txp separates each leg's small-signal impedance from the load.
+The zout bench (``python3 -m benches.zout``, run by signoff at each corner and temperature end) takes 16 fixed mismatch seeds with 10 mV one-sigma threshold offset on every transistor. For each seed a deck of the zcal block's trim path alone (comparator, trim ladder, reference and select gates) trims the comparator at the other temperature end, as the die may have heated or cooled since bring-up. The trim is the 6-bit successive approximation of the logic with both comparator inputs on VS/2, one settled decision a step from a DC start, which stands for the majority of 15 because the simulation is noise-free. The offsets of every transistor of the zcal session and the driver are drawn once a seed in Python and set in every deck of that seed, so the trimmed comparator is the one that decides the codes. Each die is scaled to a sample sigma of exactly 10 mV, and the bench prints the sigma of the offsets read back from the decks (vth_sigma_mv). At the bench temperature one ngspice session on the zcal block finds the pull-up dither pair against rext and the pull-down pair at each of the two pull-up codes. DC operating points of the block without mismatch predict each flip and comparator decisions confirm it. The 16-slice driver is then solved in the bench load (100 Ω differential, 150 fF pads) on the same die at every code of the pairs, with data high and low, and a 100 µA step into txp separates each leg's small-signal impedance from the load.
 
 The figures below are from the transistor schematic, printed by the zout bench in the signoff run in .ci/run on a clean clone of ccae44a. The offsets are drawn in Python from the fixed seeds (9.56 mV one-sigma pooled over the run's draws), while earlier runs took every offset from ngspice's own draw, so this run's seeds are other dies than those of earlier runs. The limit is 50 Ω ±15% (42.5 to 57.5 Ω) for every leg. Codes are the range of the dither pairs over the 16 seeds.
 

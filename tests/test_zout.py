@@ -223,6 +223,10 @@ def test_draws_must_be_there_and_sane():
     assert zout.draws(log, "draw", 2) == [0.004, -0.012]
     with pytest.raises(ZoutError, match="printed 0 values"):
         zout.draws(log, "draw", 3)
+    with pytest.raises(ZoutError, match="printed 2 values"):
+        zout.draws(log + "draw_1 = -0.012\n", "draw", 2)
+    with pytest.raises(ZoutError, match="garbled"):
+        zout.draws(log.replace("-0.012", "-0.0l2"), "draw", 2)
     with pytest.raises(ZoutError, match="no threshold offset"):
         zout.draws("draw_0 = 0\ndraw_1 = 0.01\n", "draw", 2)
     with pytest.raises(ZoutError, match="beyond"):

@@ -10,9 +10,9 @@ The replicas are not in the deck. They reach the comparator only through the two
 
 ### Offsets of a seed
 
-A seed's trimmed comparator must be the same die as the one that then decides the codes. The bench draws the threshold offset of every transistor of the trim path and of the comparator's load (301 devices) in Python, with numpy's generator at the seed (`numpy.random.default_rng(seed)`), normal with the 10 mV sigma, in netlist order. The trim deck and the zcal session both set these values with `alter @n.<path>[delvtrand]` before their first analysis. ngspice 45 accepts alter of delvtrand on a BSIM-CMG instance and uses the new value from the next analysis. On a single nmos, 50 mV set by alter gave the same drain current as 50 mV written on the instance line. The cells keep `delvtrand={agauss(0, vthsigma, 1)}`, and the rest of the zcal block and the driver keep ngspice's agauss draws with the seed in the header, as before.
+A seed's trimmed comparator must be the same die as the one that then decides the codes. The bench draws the threshold offset of every transistor of the zcal session and of the driver (555 and 2,656 devices) in Python, with numpy's generator at the seed (`numpy.random.default_rng(seed)`), normal with the 10 mV sigma, in netlist order. Each die's draw is then shifted to a mean of zero and scaled to a sample sigma of exactly 10 mV, so that the sigma read back from the decks is the stated one rather than a sample of it. The trim deck sets the values of its 301 devices, and the zcal session and every driver run set all of theirs, with `alter @n.<path>[delvtrand]` before their first analysis. ngspice 45 accepts alter of delvtrand on a BSIM-CMG instance and uses the new value from the next analysis. On a single nmos, 50 mV set by alter gave the same drain current as 50 mV written on the instance line. The cells keep `delvtrand={agauss(0, vthsigma, 1)}`, and every draw of ngspice is overwritten.
 
-Both decks read back delvtrand of the comparator's seven probe devices, and the seed fails if a value differs from the drawn one. The pooled sigma (draw_sigma_mv) is taken over the read-back values of all fourteen zcal probes and four driver probes of every seed, seven of them now the drawn comparator offsets.
+Every deck reads back delvtrand of every device that it sets, and the seed fails if a value differs from the drawn one. vth_sigma_mv is the sigma of the read-back values of the zcal session and the driver runs, pooled over the seeds.
 
 ### Walk starts
 
@@ -49,7 +49,7 @@ The trim decks first held eight seeds each, every comparator deciding in the sam
 
 ngspice keeps the first seed option that it reads and warns about the others. A `.option seed=N` placed after the corner header, which already sets seed 1, gave the same delvtrand on the comparator's input pair for seeds 5 and 6 (diagnostic deck at tt).
 
-The bench therefore writes its seed into the header's own option line. It also writes globals.sp into the deck with vthsigma at 10 mV instead of defining the parameter a second time. Every run reads back delvtrand of fourteen devices of the zcal block and four of the driver. The bench fails if a draw is zero or beyond six sigma, if two seeds draw the same values, if the driver runs of one seed draw different values, or if the pooled draws give a sigma outside 7 to 13 mV.
+The bench therefore writes its seed into the header's own option line. It also writes globals.sp into the deck with vthsigma at 10 mV instead of defining the parameter a second time. The bench fails if a read-back draw is zero, beyond six sigma or other than the drawn one, or if two seeds carry the same values.
 
 ## Operating point of the driver
 
