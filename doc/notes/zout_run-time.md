@@ -6,6 +6,8 @@ A zout run at one temperature end costs 520 to 600 CPU s for 16 seeds. The drive
 
 A decision of the zcal session is an operating point by source stepping and a transient of about 155 iterations. The operating point takes about 76 iterations at ss 100 °C, 256 at ff 0 °C and 87 to 316 at tt 0 °C, by die and code. An iteration costs about 8 ms, nearly all of it in the BSIM-CMG evaluation of the 553 transistors, while the matrix solve takes under 1% of the run. klu, a direct Newton start ahead of the stepping and a 1 Gohm shunt gave the same decisions at 10.7, 12.1 and 8.4 CPU s against 8.9 CPU s for the session of seed 101 at ss 100 °C. At tt 0 °C gmin stepping ahead of the source stepping took 290 iterations an operating point against about 200, and fixed source steps (srcsteps 4 or 10) failed the operating points after 1,720 iterations each. The options are unchanged.
 
+Node sets from the block without mismatch at the same codes and trim brought the operating point of seed 102 at tt 0 °C to 7 iterations by a direct Newton start, against 87 by source stepping. Source stepping had stopped 25 µV from the solution at a relative tolerance of 1e-7 at rext, while the node sets gave that solution to six digits. With node sets from a neighbouring code that changed four bits (7 to 8), or from another trim, the operating point fell back to source stepping after 418 and 187 iterations. Node sets hold for a whole run and a session walks through codes and trims, so the session keeps source stepping.
+
 The clock of a decision first rose 50 ps after the operating point, and the transient ran to 0.3 ns for a read at 0.25 ns. Nothing moves before the edge and nothing is read after 0.25 ns, so the edge now comes at 10 ps and the run stops at 0.215 ns, 5 ps after the read. The time from the edge to the read is still 200 ps. Seeds 101 and 102 gave the same trims, code pairs and leg impedances as before at ss 100 °C and at ff 0 °C, at 24.2 and 29.9 CPU s a seed against 28.1 and 34.9 at ss 100 °C.
 
 A driver run is one operating point of 6,840 equations in 9 iterations, 1.45 s of matrix load out of 1.84 CPU s. Most of the load is the node sets. In every iteration that holds them, ngspice clears the row of each of the 1,394 node sets by looking up every node of the circuit in that row.
