@@ -26,8 +26,11 @@ TAIL_WORDS = 2
 # share of the window that the idle words may move between the last word's power and the operating point
 IDLE_TOLERANCE = 0.02
 WINDOW_STEP = "10p"
-# a comparator decision with the pre-drivers on slvt stopped on a time step too small at rext at ff
-# with the 10 ps limit, which a finer limit gets through
+# the clock repeats its level at these times after each rising edge (ps after the edge ends). Each point
+# is a breakpoint, after which ngspice cuts its step, so the step stays short through the comparator's
+# regeneration. At ff a 10 ps step into the regeneration stopped on a time step too small at rext.
+CLOCK_HOLDS_PS = (5, 10, 15, 20, 25, 35, 45, 65)
+# kept in case a decision still stops on a time step
 WINDOW_RETRY_STEP = "3p"
 
 
@@ -180,12 +183,16 @@ def calibrate(header, netlist, folder, votes=1):
             "pd_dither": pd_pair, "votes": votes, "runs": comparator.runs, "decisions": decisions}
 
 
-def schedule(vdd, start_ns=0.1, edge_ns=0.015):
-    """PWL bodies of rep_en, cal_sel1, cal_sel0 and cmp_clk for the busy words of one update window."""
-    def pwl(changes):
+def schedule(vdd, start_ns=0.1, edge_ns=0.015, holds_ps=()):
+    """PWL bodies of rep_en, cal_sel1, cal_sel0 and cmp_clk for the busy words of one update window.
+
+    The clock repeats its high level holds_ps after the end of each rising edge."""
+    def pwl(changes, holds=()):
         points, level = ["0 0"], 0
         for time_ns, new in changes:
             points += [f"{time_ns:.4f}n {level * vdd}", f"{time_ns + edge_ns:.4f}n {new * vdd}"]
+            if new > level:
+                points += [f"{time_ns + edge_ns + hold * 1e-3:.4f}n {new * vdd}" for hold in holds]
             level = new
         return "pwl(" + " ".join(points) + ")"
 
@@ -201,7 +208,7 @@ def schedule(vdd, start_ns=0.1, edge_ns=0.015):
     return {"rep_en": pwl([(word(0), 1), (word(busy), 0)]),
             "cal_sel1": pwl([(word(REPLICA_WORDS), 1), (word(busy), 0)]),
             "cal_sel0": pwl([(word(0), 1), (word(REPLICA_WORDS), 0)]),
-            "clk": pwl(clock)}
+            "clk": pwl(clock, holds_ps)}
 
 
 def window_energy(header, netlist, folder, trim, pu_code, pd_code):
@@ -213,7 +220,7 @@ def window_energy(header, netlist, folder, trim, pu_code, pd_code):
     are part of every piece's supply current and are counted once, for the time of that piece.
     """
     vdd = supply(header)
-    waves = schedule(vdd)
+    waves = schedule(vdd, holds_ps=CLOCK_HOLDS_PS)
     busy = 2 * REPLICA_WORDS
     start = 0.1
     end = start + (busy + TAIL_WORDS) * WORD_NS

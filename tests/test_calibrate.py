@@ -98,6 +98,22 @@ def test_window_schedule_follows_the_logic():
     assert all(select1_on < time < select1_off for time in clock_rises[15:])
 
 
+def test_clock_holds_repeat_the_high_level_and_keep_the_edges():
+    from benches.calibrate import schedule
+
+    vdd = 0.7
+    plain, held = schedule(vdd)["clk"], schedule(vdd, holds_ps=(5, 20))["clk"]
+    assert edges(held, vdd) == edges(plain, vdd)
+    values = [float(token.rstrip("n")) for token in held[4:-1].split()]
+    points = list(zip(values[0::2], values[1::2]))
+    rises, _ = edges(plain, vdd)
+    for rise in rises:
+        for hold in (5, 20):
+            assert any(abs(time - (rise + 0.015 + hold * 1e-3)) < 1e-9 and level == vdd for time, level in points)
+    assert len(points) == len(list(zip(*[iter(plain[4:-1].split())] * 2))) + 2 * len(rises)
+    assert all(later > earlier for (earlier, _), (later, _) in zip(points, points[1:]))
+
+
 def test_window_energy_needs_the_trim():
     import inspect
 
