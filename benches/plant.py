@@ -19,10 +19,21 @@ OPTIONS = ".options klu rshunt=1e9"
 # at ff a 10 ps limit read a threshold shift of 1.1 mV after a forced decision where 3 ps and 5 ps read none,
 # moved the threshold by 0.28 mV, and stopped the trim train on a time step too small; 5 ps read as 3 ps did
 MAX_STEP = "5p"
+# the train clocks repeat their high level at these times after each rising edge (ps after the edge ends).
+# Each point is a breakpoint, after which ngspice cuts its step, so the regeneration is taken in steps of a
+# picosecond or two and only the idle part of a period runs at the train's own limit.
+CLOCK_HOLDS_PS = (5, 10, 15, 20, 25, 35, 45, 65)
+# with the held clock the trim train at 20 ps read the 5 ps residue, and the loop train at 10 ps the 5 ps
+# thresholds within one bisection step (doc/notes/plant_comparator-train.md)
+TRIM_TRAIN_STEP = "20p"
+LOOP_TRAIN_STEP = "10p"
 WORD_NS = 1.28
 # decisions a search takes on the threshold, from a window of plus and minus SEARCH_V
 SEARCH_V = 16e-3
 SEARCH_STEPS = 11
+# grid steps of the first search on either side of zero; the whole window is searched only when every
+# decision of it comes out alike
+OFFSET_CELLS = 16
 # input for a forced decision in a train, far outside the memory
 FORCE_V = 10e-3
 # cal_sel 01 path: the replica pull-up and rext in parallel behind the rext pad
@@ -30,6 +41,11 @@ RIN_OHM = 100
 TRAIN_INPUTS = (1, -1, -1, 1, 1)
 TRAIN_STEPS = 8
 TRAIN_WINDOW_V = 3e-3
+# grid steps below and above the centre that the first search after a 1 covers; the threshold sat
+# 0.4 to 0.8 mV (17 to 35 steps) above the first decision's at every corner
+AFTER_ONE_CELLS = (16, 48)
+# the search after a 0 starts from the one after a 1, which lay within a grid step of it at tt and ff
+NARROW_STEPS = 4
 RETRY_STEP = "3p"
 
 
@@ -73,7 +89,7 @@ def supply_lines(vdd):
 
 def run(text, folder, name):
     # klu lost the operating point of a few decks at ff 0 C where the default solver finds it
-    sparse = text.replace(OPTIONS, ".options rshunt=1e9").replace(f" 0 {MAX_STEP}\n", f" 0 {RETRY_STEP}\n")
+    sparse = re.sub(r"(?m)^(tran 1p \S+ 0) \S+$", rf"\1 {RETRY_STEP}", text.replace(OPTIONS, ".options rshunt=1e9"))
     return spice.run_retried([(text, name), (sparse, f"{name}_fine")], folder)
 
 
@@ -199,33 +215,44 @@ def ladder(header, netlist, folder, vdds, trim=32):
 
 def threshold(header, netlist, folder, vdd, trimref):
     """Input difference at which a first decision from a DC start flips, for each temperature."""
+    grid = 2 * SEARCH_V / 2 ** SEARCH_STEPS
+    narrow = int(np.log2(2 * OFFSET_CELLS))
+
+    def search(label, count):
+        return [f"repeat {count}",
+                "let middle = ($low + $high) / 2", "set middle = $&middle",
+                f"let level = {trimref[temp_index]} + $middle", "alter vin dc = $&level",
+                f"tran 1p 0.5n 0 {MAX_STEP}",
+                "meas tran q find v(cmp_out) at=0.45n",
+                "let decided = q",
+                f"if decided > {vdd / 2}", "set high = $middle", "let ones = ones + 1", "else", "set low = $middle", "end",
+                "let difference = v(cmp_in)[0] - v(trimref)[0]",
+                f"echo {label} = $middle $&decided $&difference",
+                "destroy all", "end"]
+
     control = []
     for temp_index, temp in enumerate(TEMPS):
-        control += [f"option temp={temp}", f"set low = {-SEARCH_V}", f"set high = {SEARCH_V}",
-                    f"repeat {SEARCH_STEPS}",
-                    "let middle = ($low + $high) / 2", "set middle = $&middle",
-                    f"let level = {trimref[temp_index]} + $middle", "alter vin dc = $&level",
-                    f"tran 1p 0.5n 0 {MAX_STEP}",
-                    "meas tran q find v(cmp_out) at=0.45n",
-                    "let decided = q",
-                    f"if decided > {vdd / 2}", "set high = $middle", "else", "set low = $middle", "end",
-                    "let difference = v(cmp_in)[0] - v(trimref)[0]",
-                    f"echo decision_{temp_index} = $middle $&decided $&difference",
-                    "destroy all", "end"]
+        control += [f"option temp={temp}", f"set low = {-OFFSET_CELLS * grid}", f"set high = {OFFSET_CELLS * grid}", "let ones = 0"]
+        control += search(f"decision_{temp_index}", narrow)
+        control += [f"if ones * ({narrow} - ones) = 0", f"set low = {-SEARCH_V}", f"set high = {SEARCH_V}"]
+        control += search(f"decision_{temp_index}_wide", SEARCH_STEPS) + ["end"]
     # the clock rises once in every run, so each run decides once from the operating point
     body = comparator_body(vdd, 32, 0, "0", "pwl(0 0 50p 0 65p 1)")
     log = run(deck("comparator threshold", header, netlist, body, "\n".join(control)), folder, "threshold")
     result = []
     for temp_index in range(len(TEMPS)):
-        steps = re.findall(rf"(?m)^decision_{temp_index} = (\S+) (\S+) (\S+)\s*$", log)
-        if len(steps) != SEARCH_STEPS:
-            raise PlantBenchError(f"threshold search at {TEMPS[temp_index]} C printed {len(steps)} of {SEARCH_STEPS} decisions")
-        ones = [float(difference) for _, decided, difference in steps if float(decided) > vdd / 2]
-        zeros = [float(difference) for _, decided, difference in steps if float(decided) <= vdd / 2]
-        if not ones or not zeros:
-            raise PlantBenchError(f"comparator threshold at {TEMPS[temp_index]} C lies outside {SEARCH_V * 1e3:g} mV")
+        where = f"threshold search at {TEMPS[temp_index]} C"
+        label = f"decision_{temp_index}"
         # the input difference at the operating point, between the lowest 1 and the highest 0
-        result.append((min(ones) + max(zeros)) / 2)
+        found = flip([(difference, decided) for _, decided, difference in decisions(log, label, narrow, where)], vdd)
+        wide = re.findall(rf"(?m)^{label}_wide = ", log)
+        if found is None:
+            found = flip([(difference, decided) for _, decided, difference in decisions(log, f"{label}_wide", SEARCH_STEPS, where)], vdd)
+        elif wide:
+            raise PlantBenchError(f"{where}: the whole window was searched although the narrow search flipped")
+        if found is None:
+            raise PlantBenchError(f"comparator threshold at {TEMPS[temp_index]} C lies outside {SEARCH_V * 1e3:g} mV")
+        result.append(found)
     return result
 
 
@@ -238,8 +265,15 @@ def pattern_source(period_ns, inputs):
     return "pwl(" + " ".join(f"{when:.4f}n {level * FORCE_V:g}" for when, level in points) + ")"
 
 
-def clock_source(period_ns):
-    return f"pulse(0 1 50p 15p 15p {period_ns / 2 - 0.015:.4f}n {period_ns}n)"
+def clock_source(period_ns, count, holds_ps=CLOCK_HOLDS_PS):
+    """Unit clock that rises 50 ps in and count - 1 periods after, high for half a period, with 15 ps edges."""
+    points = [(0.0, 0)]
+    for index in range(count):
+        rise = 0.05 + index * period_ns
+        fall = rise + period_ns / 2
+        points += [(rise, 0), (rise + 0.015, 1)] + [(rise + 0.015 + hold * 1e-3, 1) for hold in holds_ps]
+        points += [(fall, 1), (fall + 0.015, 0)]
+    return "pwl(" + " ".join(f"{time:.4f}n {level}" for time, level in points) + ")"
 
 
 def train(header, netlist, folder, vdd, period_ns, name, inputs=TRAIN_INPUTS, centres=(0.0, 0.0)):
@@ -255,13 +289,13 @@ def train(header, netlist, folder, vdd, period_ns, name, inputs=TRAIN_INPUTS, ce
     for temp_index, temp in enumerate(TEMPS):
         control += [f"option temp={temp}", "op", f"let trim_dc = v(trimref) + {centres[temp_index]}",
                     "alter vin dc = $&trim_dc",
-                    f"tran 1p {stop:.4f}n 0 {MAX_STEP}", "let difference = v(cmp_in) - v(trimref)"]
+                    f"tran 1p {stop:.4f}n 0 {TRIM_TRAIN_STEP}", "let difference = v(cmp_in) - v(trimref)"]
         for index in range(len(inputs)):
             edge = 0.05 + index * period_ns
             control.append(f"meas tran vd_{temp_index}_{index} find difference at={edge - 0.005:.4f}n")
             control.append(f"meas tran q_{temp_index}_{index} find v(cmp_out) at={edge + 0.4:.4f}n")
         control.append("destroy all")
-    body = comparator_body(vdd, 32, 0, pattern_source(period_ns, inputs), clock_source(period_ns))
+    body = comparator_body(vdd, 32, 0, pattern_source(period_ns, inputs), clock_source(period_ns, len(inputs)))
     found = spice.measures(run(deck(f"comparator train at {period_ns} ns", header, netlist, body, "\n".join(control)), folder, name))
 
     memory = []
@@ -372,52 +406,98 @@ def driver_check(header, netlist, folder, plant, code=7, temp=TEMPS[0]):
 
 
 def train_thresholds(header, netlist, folder, vdd, period_ns, centres, name, temps=TEMPS, steps=TRAIN_STEPS,
-                     window=TRAIN_WINDOW_V):
+                     window=TRAIN_WINDOW_V, narrow=NARROW_STEPS):
     """Threshold of the second decision of a train after a forced 1 and after a forced 0, for each temperature.
 
     The first decision is forced FORCE_V away and the input steps to the level under test 50 ps
     after the falling clock edge. Returns [(after_one, after_zero)] in volts of v(cmp_in) - v(trimref).
+
+    Both searches run on the grid of a bisection of the whole window in steps, from a part of it: after
+    a 1 from AFTER_ONE_CELLS about the centre, and after a 0 from 2**narrow grid steps about the bracket
+    found after the 1. A search whose decisions all come out alike is followed by one of the whole window.
     """
     stop = 0.05 + period_ns + 0.45
     switch = 0.05 + period_ns / 2 + 0.05
+    grid = 2 * window / 2 ** steps
+    below, above = AFTER_ONE_CELLS
+    first_steps = int(np.log2(below + above))
+
+    def search(label, first, count):
+        return [f"repeat {count}",
+                "let middle = ($low + $high) / 2", "set middle = $&middle",
+                "let level = $vtrim + $middle", "alter vin dc = $&level",
+                f"alter vpattern pwl = [ 0 {first * FORCE_V} {switch:.4f}n {first * FORCE_V} {switch + 0.015:.4f}n 0 ]",
+                f"tran 1p {stop:.4f}n 0 {LOOP_TRAIN_STEP}",
+                "meas tran first find v(cmp_out) at=0.45n",
+                f"meas tran second find v(cmp_out) at={stop - 0.05:.4f}n",
+                "let decided = second", "let forced = first",
+                f"if decided > {vdd / 2}", "set high = $middle", "let ones = ones + 1", "else", "set low = $middle", "end",
+                f"echo {label} = $middle $&forced $&decided", "destroy all", "end"]
+
+    def narrowed(label, first, low, high, count, temp_index):
+        return ([f"let narrow_low = {low}", f"let narrow_high = {high}", "set low = $&narrow_low", "set high = $&narrow_high",
+                 "let ones = 0"] + search(label, first, count)
+                + [f"if ones * ({count} - ones) = 0", f"set low = {centres[temp_index] - window}",
+                   f"set high = {centres[temp_index] + window}"] + search(f"{label}_wide", first, steps) + ["end"])
+
     control = []
     for temp_index, temp in enumerate(temps):
+        centre = centres[temp_index]
         control += [f"option temp={temp}", "op", "let trim_dc = v(trimref)", "set vtrim = $&trim_dc", "destroy all"]
-        for first in (1, -1):
-            label = f"one_{temp_index}" if first > 0 else f"zero_{temp_index}"
-            control += [f"set low = {centres[temp_index] - window}", f"set high = {centres[temp_index] + window}",
-                        f"repeat {steps}",
-                        "let middle = ($low + $high) / 2", "set middle = $&middle",
-                        "let level = $vtrim + $middle", "alter vin dc = $&level",
-                        f"alter vpattern pwl = [ 0 {first * FORCE_V} {switch:.4f}n {first * FORCE_V} {switch + 0.015:.4f}n 0 ]",
-                        f"tran 1p {stop:.4f}n 0 {MAX_STEP}",
-                        "meas tran first find v(cmp_out) at=0.45n",
-                        f"meas tran second find v(cmp_out) at={stop - 0.05:.4f}n",
-                        "let decided = second", "let forced = first",
-                        f"if decided > {vdd / 2}", "set high = $middle", "else", "set low = $middle", "end",
-                        f"echo {label} = $middle $&forced $&decided", "destroy all", "end"]
-    body = comparator_body(vdd, 32, 0, "pwl(0 0 1n 0)", clock_source(period_ns))
+        control += narrowed(f"one_{temp_index}", 1, centre - below * grid, centre + above * grid, first_steps, temp_index)
+        control += narrowed(f"zero_{temp_index}", -1, f"$low - {2 ** (narrow - 1) - 1} * {grid}",
+                            f"$high + {2 ** (narrow - 1)} * {grid}", narrow, temp_index)
+    body = comparator_body(vdd, 32, 0, "pwl(0 0 1n 0)", clock_source(period_ns, 2))
     text = deck(f"comparator train at {period_ns} ns", header, netlist, body, "\n".join(control))
     log = run(text, folder, name)
 
     result = []
     for temp_index, temp in enumerate(temps):
-        pair = []
-        for first in (1, -1):
-            label = f"one_{temp_index}" if first > 0 else f"zero_{temp_index}"
-            found = re.findall(rf"(?m)^{label} = (\S+) (\S+) (\S+)\s*$", log)
-            if len(found) != steps:
-                raise PlantBenchError(f"train {name} at {temp} C printed {len(found)} of {steps} decisions after {label}")
-            if any((float(forced) > vdd / 2) != (first > 0) for _, forced, _ in found):
-                raise PlantBenchError(f"train {name} at {temp} C: a forced decision came out wrong")
-            ones = [float(level) for level, _, decided in found if float(decided) > vdd / 2]
-            zeros = [float(level) for level, _, decided in found if float(decided) <= vdd / 2]
-            if not ones or not zeros:
-                raise PlantBenchError(f"train {name} at {temp} C: the threshold after {label} lies outside "
-                                      f"{window * 1e3:g} mV of {centres[temp_index] * 1e3:.3f} mV")
-            pair.append((min(ones) + max(zeros)) / 2)
-        result.append(tuple(pair))
+        where = f"train {name} at {temp} C"
+        pair = tuple(searched(log, label, count, steps, vdd, forced_one, where)
+                     for label, count, forced_one in ((f"one_{temp_index}", first_steps, True), (f"zero_{temp_index}", narrow, False)))
+        if any(level is None or abs(level - centres[temp_index]) > window for level in pair):
+            raise PlantBenchError(f"{where}: a threshold lies outside {window * 1e3:g} mV of {centres[temp_index] * 1e3:.3f} mV")
+        result.append(pair)
     return result
+
+
+def searched(log, label, count, steps, vdd, forced_one, where):
+    """Threshold of a narrow search of count steps, or of the whole window's search of steps that followed it."""
+    found = flip_level(decisions(log, label, count, where), vdd, forced_one, where)
+    wide = re.findall(rf"(?m)^{label}_wide = ", log)
+    if found is None:
+        return flip_level(decisions(log, f"{label}_wide", steps, where), vdd, forced_one, where)
+    if wide:
+        raise PlantBenchError(f"{where}: the whole window was searched after {label} although the narrow search flipped")
+    return found
+
+
+def decisions(log, label, count, where):
+    """(level, forced, decided) of every step that a search printed under label; exactly count of them."""
+    try:
+        found = [tuple(float(value) for value in row) for row in re.findall(rf"(?m)^{label} = (\S+) (\S+) (\S+)\s*$", log)]
+    except ValueError:
+        raise PlantBenchError(f"{where} printed an unreadable decision after {label}") from None
+    if len(found) != count:
+        raise PlantBenchError(f"{where} printed {len(found)} of {count} decisions after {label}")
+    return found
+
+
+def flip_level(steps, vdd, forced_one, where):
+    """Middle of the lowest level that decided 1 and the highest that decided 0, or None if all decided alike."""
+    if any((forced > vdd / 2) != forced_one for _, forced, _ in steps):
+        raise PlantBenchError(f"{where}: a forced decision came out wrong")
+    return flip([(level, decided) for level, _, decided in steps], vdd)
+
+
+def flip(steps, vdd):
+    """Middle of the lowest level that decided 1 and the highest that decided 0, from (level, decided); None if all alike."""
+    ones = [level for level, decided in steps if decided > vdd / 2]
+    zeros = [level for level, decided in steps if decided <= vdd / 2]
+    if not ones or not zeros:
+        return None
+    return (min(ones) + max(zeros)) / 2
 
 
 def ladder_check(header, netlist, folder, plant, trims=(0, 63)):

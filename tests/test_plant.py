@@ -259,3 +259,97 @@ def test_train_pattern_switches_after_each_falling_edge():
     assert levels[-1] == pytest.approx(-bench.FORCE_V)
     assert times[1] == pytest.approx(0.05 + 1.28 + 0.05)
     assert all(later >= earlier for earlier, later in zip(times, times[1:]))
+
+
+def bisect(threshold, low, high, count):
+    """(level, forced, decided) of a bisection on a comparator that decides 1 above threshold, and the last bracket."""
+    steps = []
+    for _ in range(count):
+        middle = (low + high) / 2
+        one = middle > threshold
+        steps.append((middle, 0.0, VDD if one else 0.0))
+        low, high = (low, middle) if one else (middle, high)
+    return steps, low, high
+
+
+@pytest.mark.parametrize("shift", [0.0, 1e-5, -3e-5, 1.6e-4, -1.2e-4])
+def test_narrow_search_after_a_zero_finds_the_whole_window_result(shift):
+    window, steps, narrow = bench.TRAIN_WINDOW_V, bench.TRAIN_STEPS, bench.NARROW_STEPS
+    grid = 2 * window / 2 ** steps
+    after_one, after_zero = 4.1e-4, 4.1e-4 + shift
+    _, low, high = bisect(after_one, -window, window, steps)
+    whole, _, _ = bisect(after_zero, -window, window, steps)
+    near, _, _ = bisect(after_zero, low - (2 ** (narrow - 1) - 1) * grid, high + 2 ** (narrow - 1) * grid, narrow)
+    expected = bench.flip_level(whole, VDD, False, "test")
+    assert abs(expected - after_zero) <= grid / 2
+    assert bench.flip_level(near, VDD, False, "test") == pytest.approx(expected, abs=1e-12)
+
+
+def test_narrow_search_beside_the_threshold_decides_alike():
+    steps, _, _ = bisect(4.1e-4 - 1.6e-4, 4.1e-4 - 7 * 2.34375e-5, 4.1e-4 + 9 * 2.34375e-5, 4)
+    assert bench.flip_level(steps, VDD, False, "test") is None
+    steps, _, _ = bisect(1e-3, 0.0, 2e-4, 4)
+    assert bench.flip_level(steps, VDD, False, "test") is None
+    steps, _, _ = bisect(-1e-3, 0.0, 2e-4, 4)
+    assert bench.flip_level(steps, VDD, False, "test") is None
+
+
+def test_flip_level_takes_the_closest_pair_in_either_order():
+    steps = [(2e-4, VDD, VDD), (1e-4, VDD, 0.0), (1.5e-4, VDD, VDD), (1.25e-4, VDD, 0.0)]
+    assert bench.flip_level(steps, VDD, True, "test") == pytest.approx(1.375e-4)
+    assert bench.flip_level(steps[::-1], VDD, True, "test") == pytest.approx(1.375e-4)
+    with pytest.raises(bench.PlantBenchError):
+        bench.flip_level(steps, VDD, False, "test")
+
+
+def test_decisions_need_every_step_in_order():
+    log = "one_0 = 0.001 0.7 0.7\none_0 = 0.0005 0.7 1e-9\nzero_0_wide = 0.001 0 0.7\n"
+    assert bench.decisions(log, "one_0", 2, "test") == [(0.001, 0.7, 0.7), (0.0005, 0.7, 1e-9)]
+    assert len(bench.decisions(log, "zero_0_wide", 1, "test")) == 1
+    with pytest.raises(bench.PlantBenchError):
+        bench.decisions(log, "one_0", 3, "test")
+    with pytest.raises(bench.PlantBenchError):
+        bench.decisions(log.replace("0.0005 0.7", "0.0005 x"), "one_0", 2, "test")
+    with pytest.raises(bench.PlantBenchError):
+        bench.decisions("", "zero_0", 4, "test")
+
+
+def test_train_clock_rises_once_a_period_and_holds_its_high_level():
+    text = bench.clock_source(2.56, 2, holds_ps=(5, 65))
+    values = [float(token.rstrip("n")) for token in text[4:-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) >= 0)
+    level = lambda time: np.interp(time, times, levels)
+    for rise in (0.05, 0.05 + 2.56):
+        assert level(rise) == 0 and level(rise + 0.0075) == pytest.approx(0.5) and level(rise + 0.015) == 1
+        assert level(rise + 0.015 + 0.005) == 1 and level(rise + 1.28) == 1 and level(rise + 1.28 + 0.015) == 0
+    assert list(times).count(0.05 + 0.015 + 0.065) == 1
+    assert level(0.05 + 2.56 + 0.45) == 1
+
+
+def test_searched_takes_the_whole_window_only_after_a_lopsided_narrow_search():
+    narrow = "one_0 = 0.0004 0.7 0.7\none_0 = 0.0002 0.7 0.7\n"
+    wide = "one_0_wide = 0.0 0.7 0.7\none_0_wide = -0.001 0.7 0.0\none_0_wide = -0.0005 0.7 0.0\n"
+    assert bench.searched(narrow + wide, "one_0", 2, 3, VDD, True, "test") == pytest.approx(-0.00025)
+    with pytest.raises(bench.PlantBenchError):
+        bench.searched(narrow, "one_0", 2, 3, VDD, True, "test")
+    flipped = "one_0 = 0.0004 0.7 0.7\none_0 = 0.0002 0.7 0.0\n"
+    assert bench.searched(flipped, "one_0", 2, 3, VDD, True, "test") == pytest.approx(0.0003)
+    with pytest.raises(bench.PlantBenchError):
+        bench.searched(flipped + wide, "one_0", 2, 3, VDD, True, "test")
+
+
+def test_first_search_after_a_one_lies_on_the_whole_window_grid():
+    window, steps = bench.TRAIN_WINDOW_V, bench.TRAIN_STEPS
+    grid = 2 * window / 2 ** steps
+    below, above = bench.AFTER_ONE_CELLS
+    count = int(np.log2(below + above))
+    assert 2 ** count == below + above
+    for threshold in (-2e-4, 1e-5, 4.1e-4, 8.2e-4):
+        whole, _, _ = bisect(threshold, -window, window, steps)
+        near, _, _ = bisect(threshold, -below * grid, above * grid, count)
+        assert bench.flip_level(near, VDD, False, "test") == pytest.approx(bench.flip_level(whole, VDD, False, "test"), abs=1e-12)
+    beyond, _, _ = bisect(1.2e-3, -below * grid, above * grid, count)
+    assert bench.flip([(level, decided) for level, _, decided in beyond], VDD) is None
+    offset_grid = 2 * bench.SEARCH_V / 2 ** bench.SEARCH_STEPS
+    assert (bench.SEARCH_V - bench.OFFSET_CELLS * offset_grid) / offset_grid == pytest.approx(round((bench.SEARCH_V - bench.OFFSET_CELLS * offset_grid) / offset_grid))
