@@ -34,3 +34,26 @@ ngspice's own accounting (`rusage all` after the run) was read on the first 3 ns
 Identical slices cannot be collapsed into one instance with a multiplier. A subcircuit's m multiplies the resistors and capacitors inside it, but not the OSDI BSIM-CMG devices, which take m only on their own lines: an inverter subcircuit with m=4 into 4 fF gave a falling delay of 34.9 ps against 27.1 ps for one instance and 11.5 ps for four instances or for m=4 on each device line. A lane with grouped slices would need m on every device of the slice cells, so the sixteen slices stay.
 
 The whole lane bench at tt in that run took 1,203 CPU s (20 minutes, with the characterisation and training, under that load), with 0 errors in 127 bits, 106.4 mV, 0.775 UI and 0.317 pJ/bit, as in CI. The transient alone costs more than the 5 minutes aimed at for the whole bench. What remains is fewer devices, mainly in the static trim and select gating, which holds 70 of each slice's 166 devices (1,120 of the lane's 4,331).
+
+## Window, characterisation and clock decks at ff
+
+The lane bench at ff with its own characterisation (`python3 -m benches.lane --corner ff`, schematic, on a shared machine) took 1,588.2 CPU s before the changes below and 1,219.0 s after, and printed the same figures in both runs:
+
+| Figure | Before and after |
+|---|---|
+| bit errors, bits compared, PRBS order | 0, 127, 7 |
+| eye | 114.1 mV, 0.8 UI |
+| model eye, agreement | 114.7 mV, 0.775 UI, 0.4648% |
+| latency, predicted, error | 59.16, 59.22, −0.0572 UI |
+| ser_d after clk_ser, spread | 107.9 ps, 1.07 ps |
+| code step | bit 58.22, 113 ps after clk_ser |
+| zcal window, energy per bit | 231.7 pJ, 0.3705 pJ/bit |
+| trim, codes, dither partners, taps | 32, 2, 2, 3 and 1, 1 pre and 4 post |
+
+The zcal window had stopped at 43.65 ns with its 10 ps limit and was repeated at 3 ps, about 600 CPU s in all. Its clock now repeats its high level just after each rising edge, which keeps ngspice's step short through the comparator's regeneration, and the window passes at 10 ps in 121 CPU s at ff, 153 s at tt and 148 s at ss (design note "zcal window: time step too small at ff"). The plant's decks take 111.8 CPU s against 300.7 s, with a held clock on the trains, longer step limits in their idle stretches and searches that start narrow (design note "Comparator threshold in a decision train").
+
+The pulses of the model keep their 2 ps limit, and take 145 CPU s at ff on this machine. At 5 ps (70 CPU s) the model's eye of the lane's bits moved from 114.66 to 114.12 mV and from 0.775 to 0.8 UI, and at 3 ps (82 CPU s) to 113.79 mV, so the agreement would move by up to 0.8 points. The characterisation of a corner therefore costs about 260 CPU s here, against the 3 minutes aimed at.
+
+The two clock decks stay as they are. The first deck's two clk_ser edges lie 641.9 ps apart at ff, not a word period, so a grid taken from the first edge alone would launch the words of the second deck 1.9 ps off. The words then move the edges by 1.39 ps, which the lane's 2 ps launch check would not absorb without moving ser_launch, so neither deck can be dropped.
+
+The lane transient at ff takes 2,032 time points over its 9.62 ns, against 1,924 for the 5 ps limit alone, so the breakpoints of the PWL sources add about 5%. In that run the lane transient took 588 s of wall time, the words deck 112 s, the pulse response 62 s, the first clock deck 33 s and the window 153 s, each a single ngspice run on one core, so the bench stays near 20 CPU minutes at ff against the 12 minutes aimed at. Only fewer devices in the lane or a longer step limit would bring the transient down, and a longer limit moves the pad edges (see above).

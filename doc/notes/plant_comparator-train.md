@@ -23,3 +23,19 @@ The decks above ran with a 10 ps step limit. At ff the deck of word/2 trains, re
 The 10 ps limit read a shift of 1.1 mV toward the previous decision that the finer limits do not see, and the first-decision threshold moved from 0.078 mV at 5 and 3 ps to 0.36 mV at 10 ps. The word/8 train stopped on a time step too small at 0 °C with 10 ps and ran at 5 ps. The comparator decks of the plant now take a 5 ps limit, and the tt and ss figures of the earlier paragraphs, read at 10 ps, are superseded by the next characterisation.
 
 The decks also stalled at ff on a time step too small at node hi, the tie net of the static inputs, which had only gate capacitance behind its 200 ohm. With 2 fF on each tie net, as a register output and its route have, the word/2 train at ff ran first time with klu.
+
+## Held train clocks and narrow searches
+
+Most of the trains' time went into idle stretches at the 5 ps limit, while the limit was needed only through the comparator's regeneration. The train clocks are now PWL sources that repeat their high level 5, 10, 15, 20, 25, 35, 45 and 65 ps after each rising edge. Each repeat is a breakpoint, after which ngspice cuts its step, so the regeneration is taken in steps of a picosecond or two whatever the limit. With that clock the word/8 train runs at a 20 ps limit and the word/2 train at 10 ps.
+
+Each search also starts on a part of its window, on the grid of the bisection of the whole window, so its result is the whole search's result whenever the threshold lies in that part. The first-decision search covers 16 steps of 15.6 µV on either side of zero, the search after a 1 covers 16 steps below the first-decision threshold and 48 above it (0.38 mV below to 1.13 mV above), and the search after a 0 covers 16 steps about the bracket found after the 1. When every decision of such a search comes out alike, the whole window is searched as before, so a threshold outside the narrow part costs that search's runs and no more.
+
+At ff (one run each, `python3 -m benches.plant --corner ff`, schematic, a shared machine):
+
+| Deck | Before | After | Figures |
+|---|---|---|---|
+| first-decision threshold | 22 runs, 30 CPU s | 10 runs | −0.0267 and −0.0167 mV, unchanged |
+| word/8 train | 5 ps, 58 CPU s in CI | 20 ps with the held clock, 22 CPU s | residue 0.06 µV at 0 and 100 °C, unchanged |
+| word/2 train | 32 runs at 5 ps, 132 CPU s in CI | 20 runs at 10 ps with the held clock | 0.383, 0.383, 0.487 and 0.487 mV against 0.383, 0.383, 0.487 and 0.511 mV |
+
+The threshold after a 0 at 100 °C moved by one bisection step (23 µV), the search's resolution. The same level, 0.4989 mV, decided 0 at 5 ps and 1 with the held clock at 10 ps, so the change comes from the step and not from the narrow search. With the whole search after a 1 (24 runs) the word/2 train took 71 CPU s. The plant's part of the characterisation at ff took 111.8 CPU s against 300.7 s before (the same command on the commit before, with its decks run one after another), and the trim, codes and dither pairs that the plant settles to did not change.
