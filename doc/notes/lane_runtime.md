@@ -50,7 +50,7 @@ The lane bench at ff with its own characterisation (`python3 -m benches.lane --c
 | zcal window, energy per bit | 231.7 pJ, 0.3705 pJ/bit |
 | trim, codes, dither partners, taps | 32, 2, 2, 3 and 1, 1 pre and 4 post |
 
-The zcal window had stopped at 43.65 ns with its 10 ps limit and was repeated at 3 ps, about 600 CPU s in all. Its clock now repeats its high level just after each rising edge, which keeps ngspice's step short through the comparator's regeneration, and the window passes at 10 ps in 121 CPU s at ff, 153 s at tt and 148 s at ss (design note "zcal window: time step too small at ff"). The plant's decks take 111.8 CPU s against 300.7 s, with a held clock on the trains, longer step limits in their idle stretches and searches that start narrow (design note "Comparator threshold in a decision train").
+The zcal window had stopped at 43.65 ns with its 10 ps limit and was repeated at 3 ps, about 600 CPU s in all. Its clock now repeats its high level just after each rising edge, which keeps ngspice's step short through the comparator's regeneration, and the window passes at 10 ps in 121 CPU s at ff, 153 s at tt and 99 s at ss (design note "zcal window: time step too small at ff"). The plant's decks take 111.8 CPU s against 300.7 s, with a held clock on the trains, longer step limits in their idle stretches and searches that start narrow (design note "Comparator threshold in a decision train").
 
 The pulses of the model keep their 2 ps limit, and take 145 CPU s at ff on this machine. At 5 ps (70 CPU s) the model's eye of the lane's bits moved from 114.66 to 114.12 mV and from 0.775 to 0.8 UI, and at 3 ps (82 CPU s) to 113.79 mV, so the agreement would move by up to 0.8 points. The characterisation of a corner therefore costs about 260 CPU s here, against the 3 minutes aimed at.
 

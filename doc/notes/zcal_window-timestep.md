@@ -16,4 +16,4 @@ The same deck, run alone with one change at a time, gave:
 | 5 ps limit | passed | 236 s |
 | 10 ps limit, clock held at its high level at 5 to 65 ps after each rising edge | passed | 121 s |
 
-Every stop lies 20 to 40 ps after a rising clock edge. The clock's PWL now repeats its high level 5, 10, 15, 20, 25, 35, 45 and 65 ps after the end of each rising edge (benches/calibrate.py, CLOCK_HOLDS_PS). The waveform is unchanged, but each point is a breakpoint, after which ngspice cuts its step to a tenth of the interval, so the step stays at a picosecond or two through the regeneration while the idle words still run at 10 ps. The window's busy energy at ff was 220.154 pJ with the held clock against 220.156 pJ at a 5 ps limit. At tt the held clock took 139 CPU s against 128 s without it, with the same busy energy (201.158 pJ). At ss it took 148 CPU s. A 20 ps limit with the held clock passed at ff (98 CPU s) and ss (99 CPU s) but stopped at 0.14 ns at tt, so the window keeps 10 ps. The 3 ps repeat is kept for a run that still stops.
+Every stop lies 20 to 40 ps after a rising clock edge. The clock's PWL now repeats its high level 5, 10, 15, 20, 25, 35, 45 and 65 ps after the end of each rising edge (benches/calibrate.py, CLOCK_HOLDS_PS). The waveform is unchanged, but each point is a breakpoint, after which ngspice cuts its step to a tenth of the interval, so the step stays at a picosecond or two through the regeneration while the idle words still run at 10 ps. The window's busy energy at ff was 220.154 pJ with the held clock against 220.156 pJ at a 5 ps limit. At tt the held clock took 139 CPU s against 128 s without it, with the same busy energy (201.158 pJ). With the held clock of benches/calibrate.py the window took 153 CPU s at tt and 99 CPU s at ss, with no repeat. A 20 ps limit with the held clock passed at ff (98 CPU s) and ss (99 CPU s) but stopped at 0.14 ns at tt, so the window keeps 10 ps. The 3 ps repeat is kept for a run that still stops.
