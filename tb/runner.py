@@ -78,7 +78,9 @@ def simulate(model_path, folder, cases):
     except (RuntimeError, SystemExit) as error:
         raise RunnerError(f"Icarus could not build rtl/ ({error}), see {folder / 'build.log'}") from None
 
+    # a results file left by an earlier run would count cases that this run never finished
     results_path = run / "results.xml"
+    results_path.unlink(missing_ok=True)
     environment = {"THRISK_MODEL": str(model_path), "THRISK_FIGURES": str(results_figures),
                    "COCOTB_RANDOM_SEED": str(SEED), "COCOTB_ANSI_OUTPUT": "0"}
     names = "|".join(cases)

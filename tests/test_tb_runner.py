@@ -59,3 +59,22 @@ def test_logic_bench_fails_loudly_without_its_inputs(tmp_path, monkeypatch):
     monkeypatch.setattr(logic, "ROOT", tmp_path)
     with pytest.raises(logic.LogicError):
         logic.reset_test(tmp_path / "reset")
+
+
+def test_a_results_file_from_an_earlier_run_is_not_counted(tmp_path, monkeypatch):
+    import cocotb_tools.runner
+
+    class Silent:
+        # builds and runs nothing, as a simulator that stops before cocotb writes its results
+        def build(self, **options):
+            pass
+
+        def test(self, **options):
+            raise SystemExit(1)
+
+    monkeypatch.setattr(cocotb_tools.runner, "get_runner", lambda simulator: Silent())
+    stale = tmp_path / "test" / "results.xml"
+    stale.parent.mkdir(parents=True)
+    stale.write_text(RESULTS)
+    with pytest.raises(RunnerError, match="stopped"):
+        runner.simulate(runner.ROOT / "tests" / "cases" / "model_tt.json", tmp_path, ["bringup"])
