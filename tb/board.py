@@ -1,3 +1,4 @@
+import bisect
 import json
 import os
 from pathlib import Path
@@ -53,36 +54,35 @@ def value(signal):
 
 
 class Conditions:
-    """Die temperature, supply and the resistor on rext against time."""
+    """Die temperature, supply and the resistor on rext against time.
 
-    def __init__(self, temp_c, vdd, rext_ohm=200.0):
-        self.temp_c = temp_c
-        self.supply = [(0, vdd)]
+    The plant reads temperature and supply only from here, as the set point in force, so the set
+    points are the trajectory that the board applied."""
+
+    def __init__(self, temp_c, vdd, rext_ohm=200.0, time=0):
+        self.applied = {"temp": [(time, temp_c)], "vdd": [(time, vdd)]}
         self.rext_ohm = rext_ohm
-        self.ramp = None
 
-    def start_ramp(self, start, duration, first, last):
-        self.ramp = (start, duration, first, last)
+    def apply(self, name, time, level):
+        points = self.applied[name]
+        if time < points[-1][0]:
+            raise BoardError(f"a {name} set point at {time} ps comes before the last one at {points[-1][0]} ps")
+        points.append((time, level))
 
-    def step_supply(self, time, vdd):
-        self.supply.append((time, vdd))
+    def held(self, name, time):
+        points = self.applied[name]
+        index = bisect.bisect_right(points, time, key=lambda point: point[0]) - 1
+        return points[max(index, 0)][1]
 
     def temp_at(self, time):
-        if self.ramp is None:
-            return self.temp_c
-        start, duration, first, last = self.ramp
-        share = min(max((time - start) / duration, 0.0), 1.0)
-        return first + (last - first) * share
+        return self.held("temp", time)
 
     def vdd_at(self, time):
-        held = self.supply[0][1]
-        for start, vdd in self.supply:
-            if start <= time:
-                held = vdd
-        return held
+        return self.held("vdd", time)
 
-    def supply_steps(self):
-        return [time for time, _ in self.supply[1:]]
+    def points(self, name, start, stop):
+        """Set points of a condition applied from start to stop, both included."""
+        return [(time, level) for time, level in self.applied[name] if start <= time <= stop]
 
 
 class Board:
@@ -92,7 +92,9 @@ class Board:
         self.dut = dut
         self.plant, self.receiver, self.corner = model or load_model()
         self.conditions = Conditions(self.plant.nominal_temp if temp_c is None else temp_c,
-                                     self.plant.nominal_vdd if vdd is None else vdd, rext_ohm)
+                                     self.plant.nominal_vdd if vdd is None else vdd, rext_ohm, now())
+        self.ramp = None
+        self.answers = {}
         self.stuck = None
         self.receiver_mode = "normal"
         self.clock = None
@@ -241,14 +243,33 @@ class Board:
             if self.stuck is not None:
                 answer = bool(self.stuck)
             else:
-                answer = self.plant.decision(inputs["cal_sel"], inputs["cmp_trim"], inputs["pu_code"], inputs["pd_code"],
-                                             self.conditions.temp_at(time), self.conditions.vdd_at(time),
-                                             rext_ohm=self.conditions.rext_ohm, previous=self.previous,
-                                             rep_en=bool(inputs["rep_en"]))
+                answer = self.decide(inputs["cal_sel"], inputs["cmp_trim"], inputs["pu_code"], inputs["pd_code"],
+                                     self.conditions.temp_at(time), self.conditions.vdd_at(time),
+                                     self.conditions.rext_ohm, self.previous, bool(inputs["rep_en"]))
             self.previous = answer
             self.decisions.append((time, inputs["cal_sel"], inputs["rep_en"], answer))
             await Timer(COMPARATOR_PS, "ps")
             dut.cmp_out.value = int(answer)
+
+    def decide(self, *inputs):
+        # the plant's answer is a function of its inputs alone, and a loop window repeats a few of them
+        if inputs not in self.answers:
+            cal_sel, trim, pu, pd, temp_c, vdd, rext_ohm, previous, rep_en = inputs
+            self.answers[inputs] = self.plant.decision(cal_sel, trim, pu, pd, temp_c, vdd, rext_ohm=rext_ohm,
+                                                       previous=previous, rep_en=rep_en)
+        return self.answers[inputs]
+
+    # die temperature
+    async def ramp_temperature(self, last, duration_ps, step_ps=100_000):
+        """Move the die temperature in a straight line to last, one set point every step_ps or less."""
+        conditions = self.conditions
+        start, first = now(), conditions.temp_at(now())
+        steps = -(-duration_ps // step_ps)
+        conditions.apply("temp", start, first)
+        for index in range(1, steps + 1):
+            await Timer(start + duration_ps * index // steps - now(), "ps")
+            conditions.apply("temp", now(), first + (last - first) * index / steps)
+        self.ramp = (start, now())
 
     # bench receiver
     def scan_result(self, pre, post, step):
@@ -319,8 +340,11 @@ class Board:
             await ReadOnly()
 
     def trace_record(self, case):
-        return trace_columns(case, self.trace, self.released, self.corner, os.environ.get("THRISK_MODEL"),
-                            self.conditions.ramp)
+        ramp = None
+        if self.ramp is not None:
+            points = self.conditions.points("temp", *self.ramp)
+            ramp = (points[0][0], points[-1][0] - points[0][0], points[0][1], points[-1][1])
+        return trace_columns(case, self.trace, self.released, self.corner, os.environ.get("THRISK_MODEL"), ramp)
 
     async def watch(self, name):
         signal = getattr(self.dut, name)
@@ -344,7 +368,7 @@ class Board:
     def settled(self, trim, pu, temp_c=None, vdd=None):
         """Dither pairs of the plant's own trim, pull-up and pull-down codes."""
         plant = self.plant
-        temp_c = self.conditions.temp_c if temp_c is None else temp_c
+        temp_c = self.conditions.temp_at(now()) if temp_c is None else temp_c
         vdd = self.conditions.vdd_at(now()) if vdd is None else vdd
         rext = self.conditions.rext_ohm
         def pd_pair(pull_up):

@@ -176,6 +176,42 @@ def recovery_time(trajectory, step_time, stop, leg_ohm, temp_at, vdd_at, limit_p
     return 0
 
 
+# applied conditions
+def applied_points(points, name):
+    """The (time in ps, value) set points of a condition as floats, checked for order and for numbers."""
+    try:
+        found = [(float(time), float(level)) for time, level in points]
+    except (TypeError, ValueError):
+        raise FigureError(f"the applied {name} is not a list of (time, value) pairs") from None
+    if len(found) < 2:
+        raise FigureError(f"the applied {name} holds {len(found)} set point(s), fewer than two")
+    if not all(np.isfinite(time) and np.isfinite(level) for time, level in found):
+        raise FigureError(f"the applied {name} holds a value that is not a finite number")
+    if any(later < earlier for (earlier, _), (later, _) in zip(found, found[1:])):
+        raise FigureError(f"the applied {name} goes back in time")
+    return found
+
+
+def ramp_extent(points):
+    """(duration in us, span in C) from the first to the last applied temperature set point."""
+    found = applied_points(points, "temperature")
+    (first_time, first), (last_time, last) = found[0], found[-1]
+    return (last_time - first_time) / 1e6, last - first
+
+
+def supply_step_pct(points):
+    """Smallest supply step applied, as a percentage of the first applied supply."""
+    found = applied_points(points, "supply")
+    reference = found[0][1]
+    if reference <= 0 or any(level <= 0 for _, level in found):
+        raise FigureError("the applied supply holds a level of 0 V or less")
+    steps = [abs(new - old) for (_, old), (_, new) in zip(found, found[1:]) if new != old]
+    if not steps:
+        raise FigureError("the applied supply never changes")
+    # to a millionth of a percent, so that 0.95 of the supply reads as a 5% step
+    return round(min(steps) / reference * 100.0, 6)
+
+
 # bit streams
 def word_bits(words, width):
     """Bits of each word, bit 0 first."""

@@ -112,35 +112,33 @@ async def bringup(dut):
 async def ramp(dut):
     duration_ps, first, last = 200 * US, 0.0, 100.0
     board = Board(dut, temp_c=first)
+    conditions = board.conditions
     failures = []
     ready = await bring_up(board, failures)
     values = {}
     if ready is not None:
         await board.write(regmap.CONTROL, regmap.control(prbs=regmap.PRBS7))
         start = now()
-        board.conditions.start_ramp(start, duration_ps, first, last)
-        await Timer(duration_ps, "ps")
+        await board.ramp_temperature(last, duration_ps)
         stop = now()
 
-        plant, conditions = board.plant, board.conditions
         updates = [time for time, _, _ in board.updates if start <= time <= stop]
-        worst = figures.worst_leg_error(board.trajectory, start, stop, plant.leg_ohm, conditions.temp_at,
+        worst = figures.worst_leg_error(board.trajectory, start, stop, board.plant.leg_ohm, conditions.temp_at,
                                         conditions.vdd_at, extra=updates)
         samples = [(pu, pd) for time, pu, pd in board.updates if start <= time <= stop]
         held = [codes for time, codes in zip(board.trajectory.times, board.trajectory.codes) if start <= time <= stop]
         held.append(board.trajectory.at(start)[0])
-        values = {
-            "ramp_z_error_pct": round(worst[0], 3),
-            "ramp_max_step": figures.max_step(samples),
-            "ramp_us": duration_ps / US,
-            "ramp_span_c": last - first,
-        }
+        values = {"ramp_z_error_pct": round(worst[0], 3), "ramp_max_step": figures.max_step(samples)}
+        try:
+            values["ramp_us"], values["ramp_span_c"] = figures.ramp_extent(conditions.points("temp", start, stop))
+        except figures.FigureError as error:
+            failures.append(f"ramp: {error}")
         check(failures, values["ramp_max_step"] <= 1, f"a code moved {values['ramp_max_step']} steps in one update")
         check(failures, all(0 < code < 15 for pair in held for code in pair), "a code reached a rail in the ramp")
         check(failures, not board.fell("link_ready", start, stop), "link_ready fell during the ramp")
         check(failures, board.set_since("err", start) == 0, "an err bit was set during the ramp")
-        check(failures, len(samples) >= duration_ps // UPDATE_PS - 1, f"only {len(samples)} updates in the ramp")
-        check_tracking(board, failures, "at the end of the ramp", temp_c=last)
+        check(failures, len(samples) >= (stop - start) // UPDATE_PS - 1, f"only {len(samples)} updates in the ramp")
+        check_tracking(board, failures, "at the end of the ramp", temp_c=conditions.temp_at(stop))
 
         # the generator still runs
         cycles = await capture(dut, 12)
@@ -165,7 +163,7 @@ async def supply_step(dut):
         recoveries, errors = [], []
         for level in (0.95 * nominal, nominal):
             step = now()
-            board.conditions.step_supply(step, level)
+            board.conditions.apply("vdd", step, level)
             await Timer(20 * UPDATE_PS, "ps")
             stop = now()
             updates = [time for time, _, _ in board.updates if step <= time <= stop]
@@ -176,9 +174,12 @@ async def supply_step(dut):
             recoveries.append((stop - step) if recovery is None else recovery)
             errors.append(figures.worst_leg_error(board.trajectory, step, stop, board.plant.leg_ohm,
                                                   board.conditions.temp_at, board.conditions.vdd_at, extra=updates)[0])
-            check_tracking(board, failures, f"after the step to {level:.4f} V", vdd=level)
-        values = {"supply_recovery_us": max(recoveries) / US, "supply_step_pct": 5.0,
-                  "supply_z_error_pct": round(max(errors), 3)}
+            check_tracking(board, failures, f"after the step to {level:.4f} V", vdd=board.conditions.vdd_at(stop))
+        values = {"supply_recovery_us": max(recoveries) / US, "supply_z_error_pct": round(max(errors), 3)}
+        try:
+            values["supply_step_pct"] = figures.supply_step_pct(board.conditions.points("vdd", 0, now()))
+        except figures.FigureError as error:
+            failures.append(f"supply step: {error}")
         check(failures, not board.fell("link_ready", ready), "link_ready fell after a supply step")
         check(failures, board.set_since("err", ready) == 0, "an err bit was set after a supply step")
     finish(board, failures, "supply_step", values)

@@ -1,8 +1,14 @@
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from model.measure import prbs
 from tb import figures
+from tb.board import BoardError, Conditions
 from tb.figures import FigureError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_taps_round_trip_and_layout():
@@ -210,3 +216,69 @@ def test_steps_from_pairs_takes_the_nearest_and_fails_at_a_rail():
     assert figures.steps_from_pairs(6, [None, (8, 9)]) == 2
     with pytest.raises(figures.FigureError):
         figures.steps_from_pairs(6, [None, None])
+
+
+def limit(name, bound):
+    rows = tomllib.loads((ROOT / "signoff" / "thrisk.limits.toml").read_text())["spec"]
+    return next(row[bound] for row in rows if row["name"] == name)
+
+
+def test_ramp_extent_from_the_applied_points():
+    points = [(1_000_000 + index * 100_000, 0.05 * index) for index in range(2001)]
+    duration_us, span_c = figures.ramp_extent(points)
+    assert duration_us == pytest.approx(200.0) and span_c == pytest.approx(100.0)
+
+    # a ramp cut short reads shorter and narrower, and a falling one reads negative
+    duration_us, span_c = figures.ramp_extent(points[:1001])
+    assert duration_us == pytest.approx(100.0) and span_c == pytest.approx(50.0)
+    assert figures.ramp_extent([(0, 100.0), (5_000_000, 20.0)]) == (pytest.approx(5.0), pytest.approx(-80.0))
+    assert span_c < limit("ramp_span", "min")
+
+
+def test_supply_step_of_three_percent_fails_its_row():
+    points = [(0, 0.7), (10_000, 0.679), (20_000, 0.7)]
+    assert figures.supply_step_pct(points) == pytest.approx(3.0)
+    assert figures.supply_step_pct(points) < limit("supply_step", "min")
+    assert figures.supply_step_pct([(0, 0.7), (10_000, 0.95 * 0.7), (20_000, 0.7)]) == 5.0
+
+
+def test_supply_step_takes_the_smaller_step_in_both_orders():
+    assert figures.supply_step_pct([(0, 0.7), (1, 0.665), (2, 0.679)]) == pytest.approx(2.0)
+    assert figures.supply_step_pct([(0, 0.7), (1, 0.714), (2, 0.679)]) == pytest.approx(2.0)
+    assert figures.supply_step_pct([(0, 0.7), (1, 0.7), (2, 0.63)]) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    [(0, 25.0)],
+    [(0, 25.0), (100, float("nan"))],
+    [(0, 25.0), (100, "hot")],
+    [(0, 25.0), (100,)],
+    [(100, 25.0), (0, 30.0)],
+    None,
+])
+def test_garbled_or_missing_trajectories_fail(points):
+    with pytest.raises(FigureError):
+        figures.ramp_extent(points)
+    with pytest.raises(FigureError):
+        figures.supply_step_pct(points)
+
+
+def test_a_supply_that_never_steps_or_reaches_zero_fails():
+    with pytest.raises(FigureError, match="never changes"):
+        figures.supply_step_pct([(0, 0.7), (100, 0.7)])
+    with pytest.raises(FigureError):
+        figures.supply_step_pct([(0, 0.7), (100, 0.0)])
+
+
+def test_conditions_hold_each_set_point_until_the_next():
+    conditions = Conditions(25.0, 0.7, time=1000)
+    conditions.apply("vdd", 2000, 0.679)
+    conditions.apply("vdd", 3000, 0.7)
+    conditions.apply("temp", 2500, 30.0)
+    assert [conditions.vdd_at(time) for time in (0, 1999, 2000, 2999, 3000)] == [0.7, 0.7, 0.679, 0.679, 0.7]
+    assert [conditions.temp_at(time) for time in (2499, 2500, 9000)] == [25.0, 30.0, 30.0]
+    assert conditions.points("vdd", 1500, 3000) == [(2000, 0.679), (3000, 0.7)]
+    assert figures.supply_step_pct(conditions.points("vdd", 0, 3000)) == pytest.approx(3.0)
+    with pytest.raises(BoardError):
+        conditions.apply("vdd", 2500, 0.665)
