@@ -20,6 +20,13 @@ class ModelBenchError(RuntimeError):
     pass
 
 
+def failed_cases(results):
+    missing = [case for case in CASES if case not in results]
+    if missing:
+        raise ModelBenchError(f"the logic's run gave no result for {', '.join(missing)}")
+    return [case for case in CASES if not results[case]]
+
+
 def run(folder, entry, plot=None):
     folder = Path(folder).resolve()
     header = spice.signoff_header() or spice.header(entry)
@@ -28,7 +35,8 @@ def run(folder, entry, plot=None):
 
     # bring-up, ramp and supply step of the logic on the model
     results, figures = runner.simulate(path, folder / "logic", CASES)
-    failed = [case for case in CASES if not results[case]]
+    failed = failed_cases(results)
+    print(f"failures = {len(failed)}")
     for case in failed:
         print(f"failed: {case}")
     # the held codes and taps are read even when bring-up fails; without them there is no eye to take

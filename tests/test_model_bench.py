@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from benches import model_bench, spice, train
+from tb.runner import RunnerError
 
 CASE = Path(__file__).parent / "cases" / "model_tt.json"
 ENTRY = {"name": "tt", "process": "tt", "vdd": 0.7, "temp": 25, "params": {}}
@@ -49,3 +50,36 @@ def test_a_passed_run_prints_every_logic_figure(bench, capsys):
     bench({case: True for case in model_bench.CASES}, dict(HELD, link_ready=1, **LOGIC))
     printed = capsys.readouterr().out
     assert "link_ready = 1" in printed and "reset_to_ready_us = 42" in printed and "failed:" not in printed
+
+
+def test_a_failed_case_with_full_figures_is_counted_and_its_figures_printed(bench, capsys):
+    results = {case: True for case in model_bench.CASES}
+    results["ramp"] = False
+    bench(results, dict(HELD, link_ready=1, **LOGIC))
+    printed = capsys.readouterr().out.splitlines()
+    assert "failures = 1" in printed and "failed: ramp" in printed
+    assert "ramp_span_c = 100" in printed and "supply_step_pct = 5" in printed
+
+
+def test_every_case_passed_counts_no_failure(bench, capsys):
+    bench({case: True for case in model_bench.CASES}, dict(HELD, link_ready=1, **LOGIC))
+    assert "failures = 0" in capsys.readouterr().out.splitlines()
+
+
+def test_a_case_with_no_result_fails_the_bench(bench, capsys):
+    results = {case: True for case in model_bench.CASES if case != "supply_step"}
+    with pytest.raises(model_bench.ModelBenchError, match="no result for supply_step"):
+        bench(results, dict(HELD, link_ready=1, **LOGIC))
+    assert "failures =" not in capsys.readouterr().out
+
+
+def test_a_crashed_simulation_fails_the_bench_with_no_count(monkeypatch, tmp_path, capsys):
+    def crash(path, folder, cases):
+        raise RunnerError("the simulation stopped")
+
+    monkeypatch.setattr(spice, "cell_netlist", lambda: "* cells\n")
+    monkeypatch.setattr(train, "build_model", lambda header, netlist, folder, entry: CASE)
+    monkeypatch.setattr(model_bench.runner, "simulate", crash)
+    assert model_bench.main(["--corner", "tt", "--out", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "failures =" not in captured.out and "the simulation stopped" in captured.err
