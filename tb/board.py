@@ -23,6 +23,7 @@ TRACE_FIELDS = ("pu_code", "pd_code", "cmp_trim", "pre", "post", "link_ready", "
 SCAN_WORDS = 64
 UPDATE_WORDS = 256
 MAX_ERRORS = 0xFFFF
+WEAK = str.maketrans("LH", "01")
 
 
 class BoardError(RuntimeError):
@@ -49,8 +50,11 @@ def now():
 
 def value(signal):
     """The signal as an unsigned integer, or None while any bit is X or Z."""
-    current = signal.value
-    return int(current) if current.is_resolvable else None
+    # from the value's text, because resolving a LogicArray bit by bit costs more than the plant
+    try:
+        return int(str(signal.value).translate(WEAK), 2)
+    except ValueError:
+        return None
 
 
 class Conditions:

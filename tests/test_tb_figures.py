@@ -2,10 +2,11 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from cocotb.types import Logic, LogicArray
 
 from model.measure import prbs
 from tb import figures
-from tb.board import BoardError, Conditions
+from tb.board import BoardError, Conditions, value
 from tb.figures import FigureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -282,3 +283,13 @@ def test_conditions_hold_each_set_point_until_the_next():
     assert figures.supply_step_pct(conditions.points("vdd", 0, 3000)) == pytest.approx(3.0)
     with pytest.raises(BoardError):
         conditions.apply("vdd", 2500, 0.665)
+
+
+class Signal:
+    def __init__(self, text):
+        self.value = LogicArray(text) if len(text) > 1 else Logic(text)
+
+
+def test_signal_values_as_integers_or_unknown():
+    assert [value(Signal(text)) for text in ("0101", "1", "0", "H0L1")] == [5, 1, 0, 9]
+    assert [value(Signal(text)) for text in ("01X1", "Z", "0Z00", "X")] == [None] * 4
