@@ -50,7 +50,7 @@ def now():
 
 def value(signal):
     """The signal as an unsigned integer, or None while any bit is X or Z."""
-    # from the value's text, because resolving a LogicArray bit by bit costs more than the plant
+    # from the text of the value, because resolving a LogicArray bit by bit cost more than the plant
     try:
         return int(str(signal.value).translate(WEAK), 2)
     except ValueError:
