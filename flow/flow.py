@@ -12,9 +12,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-# four threads gave the same figures as two in 267 s of wall time against about 350 s, as the detailed router
-# shares its work; the flow and its fault run at the end of a CI run, where most cores are free
-THREADS = 4
+# one thread gives the same figures as two and four for about three quarters of their CPU time beside
+# other benches, whose cores the router's threads otherwise share
+THREADS = 1
 DERATE_PCT = 5
 CLOCK = "clk_ser"
 TIMING_CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}

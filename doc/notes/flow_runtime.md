@@ -13,3 +13,15 @@ The first run (the platform's default tree, every port counted from the clock po
 Pin access with a minimum of one access point for each pin cost 417 CPU s on that global route and left 34 violations after the third pass instead of 10, so it was not kept.
 
 In CI the flow bench starts after the logic bench, in the order of the rows, and its fault runs in the fault stage, so both runs lie at the end of a CI run, where most cores are free. The CI run of c86b232 took 32.1 minutes with the flow on two threads. On four threads one run (`python3 flow/flow.py` in a copy of that revision, alone on the machine) gave the same figures (setup 0.94 ps, hold 7.05 ps, 0 violations, 640 ps, 1,291 µW) in 267 s of wall time and 607 CPU s, so the flow takes four threads.
+
+## One thread beside the other benches
+
+In CI the flow shares the machine with seven or more ngspice runs, and its threads then cost far more CPU than alone: the flow bench took 1,187 CPU s on four threads in the signoff run in .ci/run on a clean clone of 0b7e8ea, against 607 CPU s alone. Three runs of `python3 flow/flow.py` on 66cd52d beside a load of five to eight other runs gave the same figures (setup 4.23 ps, hold 7.09 ps, 0 violations, launch margin 0.051 ps, 1,290 µW) at every thread count:
+
+| Threads | CPU | Wall time |
+|---|---|---|
+| 4 | 1,042 s | 563 s |
+| 2 | 1,061 s | 651 s |
+| 1 | 783 s | 783 s |
+
+The flow therefore runs on one thread. A CI machine may have two cores, where the extra threads buy no wall time, and the flow and its fault cost about 9 CPU minutes less in a run.
