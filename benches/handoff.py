@@ -1,8 +1,6 @@
 import argparse
 import os
 import sys
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -39,8 +37,8 @@ DATA_WIRE = "2f"
 DATA_EDGE = 20e-12
 LAUNCH_WORDS = 4
 # Each word of a search run is launched at its own delay, as a late word spoils only itself and an
-# early one only the word before it. The first run of a side spans these launches, whose first must
-# capture and last must not, and the second fills the interval around the edge.
+# early one only the word before it. The coarse run spans these launches on each side, whose first
+# must capture and last must not, and the fine run fills the interval around each edge.
 LATE_SPAN = (240e-12, 340e-12)
 EARLY_SPAN = (-300e-12, -380e-12)
 COARSE_PROBES = 5
@@ -48,6 +46,9 @@ FINE_PROBES = 7
 # 5 ps moved the clk_ser and ser_d crossings by 0.7 ps at most against 2 ps, in two thirds of the time,
 # and 2 ps is kept for the corners where 5 ps stops with a timestep error
 MAX_STEPS = ("5p", "2p")
+# the phases are limited sines as in the lane bench, a 10 to 90% edge of about 12 ps
+CLOCK_LIMIT = 4.66
+CLOCK_EDGE = 15e-12
 
 
 class HandoffError(RuntimeError):
@@ -140,6 +141,22 @@ def window_edge(probes):
 
 # decks
 
+def clocks():
+    """ck0, ck90 and ck270 at 6.25 GHz behind 100 ohm, ck0 rising through mid-supply every 160 ps from 160 ps.
+
+    Pulse sources set a breakpoint at each corner of every edge, and the solver's step restarts small
+    after each one, so the phases are limited sines that set none. Each is held at zero until its
+    trough ahead of the first rising edge."""
+    lines = []
+    for name, phase in (("ck0", 0), ("ck90", 0.25), ("ck270", 0.75)):
+        rising = (phase * CK_PERIOD - CLOCK_EDGE / 2) % CK_PERIOD + CLOCK_EDGE / 2
+        trough = rising - CK_PERIOD / 4
+        lines += [f"b{name} s{name} vss v = time < {trough:.4e} ? 0 : {{vdd}} / 2 * (1 + tanh({CLOCK_LIMIT} * "
+                  f"sin({2 * np.pi / CK_PERIOD:.6e} * (time - {rising:.4e}))))",
+                  f"r{name} s{name} {name} 100"]
+    return lines
+
+
 def deck(header, netlist, sent, launches, checked, step):
     """ser16to4 with the words' bits launched at the given source times, the lanes into the ck270 latches."""
     stop = first_clk_ser_ck0() + (LANE_LATENCY + 4 * checked + 1) * CK_PERIOD
@@ -147,11 +164,7 @@ def deck(header, netlist, sent, launches, checked, step):
              "vser vdd_ser 0 pwl(0 0 100p {vdd})", "vclk vdd_clk 0 pwl(0 0 100p {vdd})",
              "vload vdd_load 0 pwl(0 0 100p {vdd})", "vgnd vss 0 0"]
 
-    # phases at 6.25 GHz, buffered as in ffemux
-    for name, phase in (("ck0", 0), ("ck90", 0.25), ("ck270", 0.75)):
-        begin = (phase * CK_PERIOD - 7.5e-12) % CK_PERIOD
-        lines += [f"v{name} s{name} vss pulse(0 {{vdd}} {begin:.4e} 15p 15p 65p {CK_PERIOD:.4e})",
-                  f"r{name} s{name} {name} 100"]
+    lines += clocks()
     lines += ["xcb0 ck0 ck0_local vdd_clk vss clkbuf", "xcb90 ck90 c90 vdd_clk vss clkbuf",
               "xcb270 ck270 c270 vdd_clk vss clkbuf",
               f"vrst srst vss pwl(0 0 {RESET_RELEASE - 10e-12:.4e} 0 {RESET_RELEASE + 10e-12:.4e} {{vdd}})",
@@ -189,7 +202,6 @@ def read_waves(path):
 class Bench:
     def __init__(self, header, netlist, folder, vdd):
         self.header, self.netlist, self.folder, self.level = header, netlist, Path(folder), vdd / 2
-        self.lock = threading.Lock()
         self.runs = 0
         # clk_ser's edges and the source-to-pin delay of ser_d, from the longest run so far
         self.edges = first_clk_ser_ck0() + 0.5 * sum(CLK_SER_AFTER_CK0) + WORD_PERIOD * np.arange(1)
@@ -204,8 +216,7 @@ class Bench:
         """Errors of the first checked words, and each word's earliest and latest ser_d arrival after clk_ser."""
         sent = words(len(launches))
         first = first_clk_ser_ck0()
-        with self.lock:
-            edges, delay = self.clock(len(launches)), self.delay
+        edges, delay = self.clock(len(launches)), self.delay
         sources = edges + np.array(launches) - delay
         folder = self.folder / name
         attempts = [(deck(self.header, self.netlist, sent, sources, checked, step), "handoff") for step in MAX_STEPS]
@@ -217,43 +228,43 @@ class Bench:
         found = arrivals(times, data[:, 7:].T, self.level, edges)
         samples = sample_times(times, data[:, 2], self.level, first, 4 * checked)
         errors = word_errors(times, data[:, 3:7].T, self.level, samples, sent)
-        with self.lock:
-            self.runs += 1
-            if len(edges) >= len(self.edges):
-                self.edges = edges
-            pins = found + edges[:, None] - (sources + 0.5 * DATA_EDGE)[:, None]
-            self.delay = float(np.mean(pins)) + 0.5 * DATA_EDGE
+        self.runs += 1
+        if len(edges) >= len(self.edges):
+            self.edges = edges
+        pins = found + edges[:, None] - (sources + 0.5 * DATA_EDGE)[:, None]
+        self.delay = float(np.mean(pins)) + 0.5 * DATA_EDGE
         return errors, found.min(axis=1), found.max(axis=1)
 
-    def side(self, name, span, extra=()):
-        """The window's late or early edge: (last captured, first lost) ser_d arrival after clk_ser.
+    def search(self, extra=()):
+        """Both edges of the window: {side: (last captured, first lost)} ser_d arrival after clk_ser.
 
-        A late word is checked in itself, and an early one in the word before it. extra launches words
-        ahead of the second run's probes and gives back their errors and arrivals."""
-        late = span[1] > span[0]
-        probes, kept = [], None
-        grid = list(np.linspace(*span, COARSE_PROBES))
+        Each run launches the early side's words ahead of the late side's. A late word is checked in
+        itself, and an early one in the word before it, so the first word only carries the word after
+        it. extra launches words between the two sides in the fine run and gives back their errors
+        and arrivals."""
+        grids = {"early": list(np.linspace(*EARLY_SPAN, COARSE_PROBES)),
+                 "late": list(np.linspace(*LATE_SPAN, COARSE_PROBES))}
+        probes, kept = {"early": [], "late": []}, None
         for round in ("coarse", "fine"):
             lead = list(extra) if round == "fine" else []
-            if late:
-                launches = lead + grid
-                errors, earliest, latest = self.simulate(f"{name}_{round}", launches, len(launches))
-                outcome = [(latest[index], errors[index] == 0) for index in range(len(lead), len(launches))]
-            else:
-                # the first word only carries the word after the lead
-                launches = lead + [grid[0]] + grid
-                errors, earliest, latest = self.simulate(f"{name}_{round}", launches, len(launches) - 1)
-                outcome = [(earliest[index + 1], errors[index] == 0) for index in range(len(lead), len(launches) - 1)]
+            early, late = grids["early"], grids["late"]
+            launches = [early[0]] + early + lead + late
+            errors, earliest, latest = self.simulate(round, launches, len(launches))
+            first_late = 1 + len(early) + len(lead)
+            outcome = {"early": [(earliest[index + 1], errors[index] == 0) for index in range(len(early))],
+                       "late": [(latest[index], errors[index] == 0) for index in range(first_late, len(launches))]}
             if lead:
-                kept = errors[:len(lead)], earliest[:len(lead)], latest[:len(lead)]
-            for arrival, captured in outcome:
-                print(f"handoff: {name} {round}, ser_d {arrival * 1e12:.1f} ps after clk_ser, "
-                      f"{'captured' if captured else 'lost'}", file=sys.stderr)
-            probes += outcome
-            probes.sort(key=lambda probe: probe[0], reverse=not late)
-            inside, outside = window_edge(probes)
-            grid = list(np.linspace(inside, outside, FINE_PROBES + 2)[1:-1])
-        return window_edge(probes), kept
+                launched = slice(first_late - len(lead), first_late)
+                kept = errors[launched], earliest[launched], latest[launched]
+            for side in ("early", "late"):
+                for arrival, captured in outcome[side]:
+                    print(f"handoff: {side} {round}, ser_d {arrival * 1e12:.1f} ps after clk_ser, "
+                          f"{'captured' if captured else 'lost'}", file=sys.stderr)
+                probes[side] += outcome[side]
+                probes[side].sort(key=lambda probe: probe[0], reverse=side == "early")
+                inside, outside = window_edge(probes[side])
+                grids[side] = list(np.linspace(inside, outside, FINE_PROBES + 2)[1:-1])
+        return {side: window_edge(found) for side, found in probes.items()}, kept
 
 
 def run(corner_name, changes, folder, launch=None):
@@ -262,11 +273,8 @@ def run(corner_name, changes, folder, launch=None):
     header = spice.signoff_header() or spice.header(entry)
     bench = Bench(header, spice.cell_netlist(), folder, entry["vdd"])
 
-    # the two sides side by side, one ngspice each
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        late = pool.submit(bench.side, "late", LATE_SPAN, [applied] * LAUNCH_WORDS)
-        early = pool.submit(bench.side, "early", EARLY_SPAN)
-        (late, (errors, earliest, latest)), (early, _) = late.result(), early.result()
+    edges, (errors, earliest, latest) = bench.search([applied] * LAUNCH_WORDS)
+    late, early = edges["late"], edges["early"]
 
     print(f"capture_latest_ps = {late[0] * 1e12:.1f}")
     print(f"capture_late_lost_ps = {late[1] * 1e12:.1f}")

@@ -165,27 +165,37 @@ class FakeBench(handoff.Bench):
             if word + 1 < len(launches) and launches[word + 1] < -330e-12:
                 errors[word] += 16
         self.checked.append(checked)
+        self.runs += 1
         return errors, launches - 1e-12, launches + 1e-12
 
 
 def test_both_sides_of_the_window_are_found_and_the_lead_words_given_back():
     bench = FakeBench()
-    (latest, lost), (errors, earliest, last) = bench.side("late", handoff.LATE_SPAN, [279.1e-12] * 4)
+    edges, (errors, earliest, last) = bench.search([279.1e-12] * 4)
+    latest, lost = edges["late"]
     assert latest <= 291e-12 < lost and lost - latest < 4e-12
+    earliest, lost = edges["early"]
+    assert lost < -331e-12 <= earliest and earliest - lost < 4e-12
     assert list(errors) == [0] * 4 and max(last) == pytest.approx(280.1e-12)
 
-    (earliest, lost), kept = bench.side("early", handoff.EARLY_SPAN)
-    assert lost < -331e-12 <= earliest and earliest - lost < 4e-12
-    assert kept is None
-
-    # every launch of the late side is checked, the last early word only carries the one before it
-    assert bench.checked == [handoff.COARSE_PROBES, 4 + handoff.FINE_PROBES,
-                             handoff.COARSE_PROBES, handoff.FINE_PROBES]
+    # both sides share each run, and the first word only carries the one after it
+    assert bench.checked == [1 + 2 * handoff.COARSE_PROBES, 1 + 4 + 2 * handoff.FINE_PROBES]
+    assert bench.runs == 2
 
 
-def test_a_window_past_the_span_fails():
+def test_lead_words_are_not_taken_for_probes():
     bench = FakeBench()
-    with pytest.raises(handoff.HandoffError, match="still captured"):
-        bench.side("late", (200e-12, 280e-12))
-    with pytest.raises(handoff.HandoffError, match="not captured"):
-        bench.side("late", (300e-12, 380e-12))
+    edges, (errors, _, _) = bench.search([300e-12] * 4)
+    assert list(errors) == [16] * 4
+    assert edges["late"][0] <= 291e-12 < edges["late"][1]
+    assert edges["early"][1] < -331e-12 <= edges["early"][0]
+
+
+@pytest.mark.parametrize("name, span, message", [("LATE_SPAN", (200e-12, 280e-12), "still captured"),
+                                                 ("LATE_SPAN", (300e-12, 380e-12), "not captured"),
+                                                 ("EARLY_SPAN", (-250e-12, -320e-12), "still captured"),
+                                                 ("EARLY_SPAN", (-340e-12, -400e-12), "not captured")])
+def test_a_window_past_the_span_fails(monkeypatch, name, span, message):
+    monkeypatch.setattr(handoff, name, span)
+    with pytest.raises(handoff.HandoffError, match=message):
+        FakeBench().search()
