@@ -36,12 +36,14 @@ DATA_RESISTANCE = 500
 DATA_WIRE = "2f"
 DATA_EDGE = 20e-12
 LAUNCH_WORDS = 4
-# Each word of a search run is launched at its own delay, as a late word spoils only itself and an
-# early one only the word before it. The coarse run spans these launches on each side, whose first
-# must capture and last must not, and the fine run fills the interval around each edge.
-LATE_SPAN = (240e-12, 340e-12)
-EARLY_SPAN = (-300e-12, -380e-12)
-COARSE_PROBES = 5
+# The late edge is the last launch after a clk_ser edge whose word the 16:8 latches take whole, and
+# the early edge the first launch ahead of the next edge that leaves them holding the word before,
+# whole. Both are the same latches closing near one ck_cap fall, so each search word gives both: all
+# bits new for the late edge, all bits old for the early one, at the same transition. The coarse run
+# spans these launches, whose first must capture the new word and last the old one, and the fine run
+# fills the interval around each edge.
+SPAN = (240e-12, 340e-12)
+COARSE_PROBES = 6
 FINE_PROBES = 7
 # 5 ps moved the clk_ser and ser_d crossings by 0.7 ps at most against 2 ps, in two thirds of the time,
 # and 2 ps is kept for the corners where 5 ps stops with a timestep error
@@ -139,6 +141,17 @@ def window_edge(probes):
     return probes[lost[0] - 1][0], probes[lost[0]][0]
 
 
+def window_brackets(probes):
+    """{side: (last captured, first lost)} as indexes into probes [(late arrival, early arrival, wrong bits)].
+
+    A probe is captured on the late side when no bit is wrong, and on the early side when every bit
+    still holds the word before."""
+    late = sorted(range(len(probes)), key=lambda index: probes[index][0])
+    early = sorted(range(len(probes)), key=lambda index: probes[index][1], reverse=True)
+    return {"late": window_edge([(index, probes[index][2] == 0) for index in late]),
+            "early": window_edge([(index, probes[index][2] == WORD_BITS) for index in early])}
+
+
 # decks
 
 def clocks():
@@ -212,59 +225,54 @@ class Bench:
         extra = np.arange(1, max(count - len(self.edges), 0) + 1)
         return np.concatenate([self.edges, self.edges[-1] + WORD_PERIOD * extra])[:count]
 
-    def simulate(self, name, launches, checked):
-        """Errors of the first checked words, and each word's earliest and latest ser_d arrival after clk_ser."""
+    def simulate(self, name, launches):
+        """Wrong bits of each word, its earliest and latest ser_d arrival after its clk_ser edge, and the
+        clk_ser period that follows the edge."""
         sent = words(len(launches))
         first = first_clk_ser_ck0()
         edges, delay = self.clock(len(launches)), self.delay
         sources = edges + np.array(launches) - delay
         folder = self.folder / name
-        attempts = [(deck(self.header, self.netlist, sent, sources, checked, step), "handoff") for step in MAX_STEPS]
+        attempts = [(deck(self.header, self.netlist, sent, sources, len(launches), step), "handoff") for step in MAX_STEPS]
         spice.run_retried(attempts, folder)
 
         data = read_waves(folder / "handoff.txt")
         times = data[:, 0]
-        edges = clk_ser_edges(times, data[:, 1], self.level, len(launches), first)
+        found_edges = clk_ser_edges(times, data[:, 1], self.level, len(launches) + 1, first)
+        edges = found_edges[:-1]
         found = arrivals(times, data[:, 7:].T, self.level, edges)
-        samples = sample_times(times, data[:, 2], self.level, first, 4 * checked)
+        samples = sample_times(times, data[:, 2], self.level, first, 4 * len(launches))
         errors = word_errors(times, data[:, 3:7].T, self.level, samples, sent)
         self.runs += 1
-        if len(edges) >= len(self.edges):
-            self.edges = edges
+        if len(found_edges) >= len(self.edges):
+            self.edges = found_edges
         pins = found + edges[:, None] - (sources + 0.5 * DATA_EDGE)[:, None]
         self.delay = float(np.mean(pins)) + 0.5 * DATA_EDGE
-        return errors, found.min(axis=1), found.max(axis=1)
+        return errors, found.min(axis=1), found.max(axis=1), np.diff(found_edges)
 
     def search(self, extra=()):
-        """Both edges of the window: {side: (last captured, first lost)} ser_d arrival after clk_ser.
+        """Both edges of the window: {side: (last captured, first lost) ser_d arrival}, after the clk_ser
+        edge on the late side and ahead of the next one on the early side.
 
-        Each run launches the early side's words ahead of the late side's. A late word is checked in
-        itself, and an early one in the word before it, so the first word only carries the word after
-        it. extra launches words between the two sides in the fine run and gives back their errors
-        and arrivals."""
-        grids = {"early": list(np.linspace(*EARLY_SPAN, COARSE_PROBES)),
-                 "late": list(np.linspace(*LATE_SPAN, COARSE_PROBES))}
-        probes, kept = {"early": [], "late": []}, None
+        extra launches words ahead of the fine run's probes and gives back their errors and arrivals."""
+        grid, probes, kept = list(np.linspace(*SPAN, COARSE_PROBES)), [], None
         for round in ("coarse", "fine"):
             lead = list(extra) if round == "fine" else []
-            early, late = grids["early"], grids["late"]
-            launches = [early[0]] + early + lead + late
-            errors, earliest, latest = self.simulate(round, launches, len(launches))
-            first_late = 1 + len(early) + len(lead)
-            outcome = {"early": [(earliest[index + 1], errors[index] == 0) for index in range(len(early))],
-                       "late": [(latest[index], errors[index] == 0) for index in range(first_late, len(launches))]}
+            errors, earliest, latest, periods = self.simulate(round, lead + grid)
             if lead:
-                launched = slice(first_late - len(lead), first_late)
-                kept = errors[launched], earliest[launched], latest[launched]
-            for side in ("early", "late"):
-                for arrival, captured in outcome[side]:
-                    print(f"handoff: {side} {round}, ser_d {arrival * 1e12:.1f} ps after clk_ser, "
-                          f"{'captured' if captured else 'lost'}", file=sys.stderr)
-                probes[side] += outcome[side]
-                probes[side].sort(key=lambda probe: probe[0], reverse=side == "early")
-                inside, outside = window_edge(probes[side])
-                grids[side] = list(np.linspace(inside, outside, FINE_PROBES + 2)[1:-1])
-        return {side: window_edge(found) for side, found in probes.items()}, kept
+                kept = errors[:len(lead)], earliest[:len(lead)], latest[:len(lead)]
+            for index in range(len(lead), len(lead) + len(grid)):
+                probes.append((latest[index], earliest[index] - periods[index], errors[index]))
+                outcome = "new word" if errors[index] == 0 else "old word" if errors[index] == WORD_BITS else f"{WORD_BITS - errors[index]} bits new"
+                print(f"handoff: {round}, ser_d {latest[index] * 1e12:.1f} ps after clk_ser "
+                      f"({(earliest[index] - periods[index]) * 1e12:.1f} ps ahead of the next), {outcome}", file=sys.stderr)
+            # the two edges often share one interval, which is then filled once
+            intervals = {tuple(sorted(pair)) for pair in window_brackets(probes).values()}
+            grid = sorted(launch for first, last in intervals for launch in
+                          np.linspace(probes[first][0], probes[last][0], FINE_PROBES + 2)[1:-1])
+        brackets = window_brackets(probes)
+        return {"late": tuple(probes[index][0] for index in brackets["late"]),
+                "early": tuple(probes[index][1] for index in brackets["early"])}, kept
 
 
 def run(corner_name, changes, folder, launch=None):

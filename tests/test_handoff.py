@@ -36,6 +36,23 @@ def test_launch_delay_of_an_unknown_corner_fails(name):
         handoff.launch_delay(name)
 
 
+def test_clocks_rise_through_mid_supply_on_their_phase():
+    times = np.arange(0, 1.2e-9, 0.25e-12)
+    lines = handoff.clocks()
+    for line, delay in zip(lines[0::2], (160e-12, 40e-12, 120e-12)):
+        body = line.split(" v = ", 1)[1].replace("{vdd}", "0.7")
+        condition, body = body.split(" : ", 1)
+        volts = np.where(times < float(condition.split()[2]), 0.0,
+                         eval(body, {"tanh": np.tanh, "sin": np.sin, "time": times}))
+        rises = measure.crossings(times, volts, LEVEL, True)
+        assert rises == pytest.approx(delay + handoff.CK_PERIOD * np.arange(rises.size), abs=0.05e-12)
+        assert rises.size == int((times[-1] - delay) // handoff.CK_PERIOD) + 1
+        # a 10 to 90% edge of about 12 ps, and no step where the source is released
+        low, high = (measure.crossings(times, volts, share * 0.7, True)[0] for share in (0.1, 0.9))
+        assert 10e-12 < high - low < 14e-12
+        assert np.max(np.abs(np.diff(volts))) < 0.7 * 0.05
+
+
 def test_words_alternate_with_their_complement():
     first, second, third = handoff.words(3)
     assert sum(bit << index for index, bit in enumerate(first)) == 0xB52B
@@ -149,53 +166,69 @@ def test_waves_of_a_missing_or_garbled_run_fail(tmp_path):
 
 
 class FakeBench(handoff.Bench):
-    """Words whose arrival is their launch: a late word is lost after 290 ps, and an early word
-    overwrites the word before it when it arrives earlier than 330 ps ahead of its edge."""
+    """Words whose arrival is their launch, 1 ps early on the first bit and 1 ps late on the last. The
+    latches take the new word up to 290 ps after its clk_ser edge, keep the old one from 345 ps ahead
+    of the next edge (295 ps after this one), and hold a mix in between."""
 
-    def __init__(self):
+    def __init__(self, late=290e-12, early=-345e-12):
         super().__init__("", "", "/tmp", 0.7)
-        self.checked = []
+        self.late, self.early, self.launched = late, early, []
 
-    def simulate(self, name, launches, checked):
+    def simulate(self, name, launches):
         launches = np.array(launches)
-        errors = [0] * checked
-        for word in range(checked):
-            if launches[word] > 290e-12:
-                errors[word] += 16
-            if word + 1 < len(launches) and launches[word + 1] < -330e-12:
-                errors[word] += 16
-        self.checked.append(checked)
+        errors = [0 if launch + 1e-12 <= self.late else 16 if launch - 1e-12 - 640e-12 >= self.early else 5
+                  for launch in launches]
+        self.launched.append(len(launches))
         self.runs += 1
-        return errors, launches - 1e-12, launches + 1e-12
+        return errors, launches - 1e-12, launches + 1e-12, np.full(len(launches), 640e-12)
 
 
 def test_both_sides_of_the_window_are_found_and_the_lead_words_given_back():
     bench = FakeBench()
     edges, (errors, earliest, last) = bench.search([279.1e-12] * 4)
     latest, lost = edges["late"]
-    assert latest <= 291e-12 < lost and lost - latest < 4e-12
+    assert latest <= 290e-12 < lost and lost - latest < 3e-12
     earliest, lost = edges["early"]
-    assert lost < -331e-12 <= earliest and earliest - lost < 4e-12
+    assert lost < -345e-12 <= earliest and earliest - lost < 3e-12
     assert list(errors) == [0] * 4 and max(last) == pytest.approx(280.1e-12)
 
-    # both sides share each run, and the first word only carries the one after it
-    assert bench.checked == [1 + 2 * handoff.COARSE_PROBES, 1 + 4 + 2 * handoff.FINE_PROBES]
+    # the coarse run finds both edges between its 300 and 320 ps launches, and the fine run fills that once
+    assert bench.launched == [handoff.COARSE_PROBES, 4 + handoff.FINE_PROBES]
     assert bench.runs == 2
+
+
+def test_edges_in_two_intervals_are_filled_apart():
+    bench = FakeBench(late=270e-12, early=-310e-12)
+    edges, _ = bench.search([200e-12] * 4)
+    assert edges["late"][0] <= 270e-12 < edges["late"][1]
+    assert edges["early"][1] < -310e-12 <= edges["early"][0]
+    assert bench.launched == [handoff.COARSE_PROBES, 4 + 2 * handoff.FINE_PROBES]
 
 
 def test_lead_words_are_not_taken_for_probes():
     bench = FakeBench()
-    edges, (errors, _, _) = bench.search([300e-12] * 4)
-    assert list(errors) == [16] * 4
-    assert edges["late"][0] <= 291e-12 < edges["late"][1]
-    assert edges["early"][1] < -331e-12 <= edges["early"][0]
+    edges, (errors, _, _) = bench.search([293e-12] * 4)
+    assert list(errors) == [5] * 4
+    assert edges["late"][0] <= 290e-12 < edges["late"][1]
+    assert edges["early"][1] < -345e-12 <= edges["early"][0]
 
 
-@pytest.mark.parametrize("name, span, message", [("LATE_SPAN", (200e-12, 280e-12), "still captured"),
-                                                 ("LATE_SPAN", (300e-12, 380e-12), "not captured"),
-                                                 ("EARLY_SPAN", (-250e-12, -320e-12), "still captured"),
-                                                 ("EARLY_SPAN", (-340e-12, -400e-12), "not captured")])
-def test_a_window_past_the_span_fails(monkeypatch, name, span, message):
-    monkeypatch.setattr(handoff, name, span)
+@pytest.mark.parametrize("late, early, message", [(230e-12, -345e-12, "not captured"),
+                                                  (290e-12, -290e-12, "not captured"),
+                                                  (350e-12, -250e-12, "still captured")])
+def test_a_window_past_the_span_fails(late, early, message):
     with pytest.raises(handoff.HandoffError, match=message):
-        FakeBench().search()
+        FakeBench(late, early).search()
+
+
+def test_window_brackets_read_new_words_late_and_old_words_early():
+    # (late arrival, early arrival, wrong bits) in launch order, and the same probes shuffled
+    probes = [(250e-12, -390e-12, 0), (290e-12, -350e-12, 0), (295e-12, -345e-12, 7),
+              (300e-12, -340e-12, 16), (330e-12, -310e-12, 16)]
+    assert handoff.window_brackets(probes) == {"late": (1, 2), "early": (3, 2)}
+    shuffled = [probes[index] for index in (4, 2, 0, 3, 1)]
+    assert handoff.window_brackets(shuffled) == {"late": (4, 1), "early": (3, 1)}
+    # a word that keeps the old bits is lost on the late side, and a new one on the early side
+    assert handoff.window_brackets([probes[0], probes[3]]) == {"late": (0, 1), "early": (1, 0)}
+    with pytest.raises(handoff.HandoffError):
+        handoff.window_brackets(probes[:2])
