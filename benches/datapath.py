@@ -7,12 +7,14 @@ import numpy as np
 
 from . import deckparts, settling, spice
 from .lane import CK0_DELAY, CK_PERIOD, OPTIONS, RAMP, UI, clocks
-from .pulses import lane_sources, read_columns, vdd_of
+from .pulses import DATA_WIRE, LANE_DELAY, LANE_EDGE, LANE_OHM, read_columns, vdd_of
 
 # leg codes near where the logic settles them at each process corner, and the usual taps
 CODES = {"tt": (7, 7), "ss": (13, 12), "ff": (3, 2)}
 TAPS = (1, 4)
-MAX_STEP = "2p"
+# 3 ps moved the tap spread, slot pulses and leg order by 0.1 ps at most against 2 ps, and 4 ps moved
+# the leg order by 0.4 ps
+MAX_STEP = "3p"
 LEAD_BITS = 12
 # a spacing of 5 bits visits slots 0, 1, 2 and 3
 SPACING = 5
@@ -21,8 +23,8 @@ RUN_BITS = 8
 MATCH_FIRST = 8
 COARSE_LAGS = np.arange(0, 800e-12, 5e-12)
 FINE_STEP = 0.5e-12
-# the switch gates trail their bit's launch by about 310 ps at ss with doubled wire loads
-TAIL = 700e-12
+# the slowest node, a switch gate, trails its bit by about 310 ps, and the lag search needs 5 ps more
+TAIL = 450e-12
 STREAMS = ("main", "pre", "post")
 MUX_NODES = ("x", "x1", "x2")
 TAP_NODES = ("ysel", "ybsel", "ymid", "ybmid", "y", "yb")
@@ -80,6 +82,23 @@ def nodes(codes, taps):
 
 def slot_nodes():
     return {f"s{slot}": f"xffe.xmain.s{slot}" for slot in range(4)} | {f"sb{slot}": f"xffe.xmain.sb{slot}" for slot in range(4)}
+
+
+def lane_sources(ones):
+    """The lanes behind their source resistance and wire, each nibble 75 ps after its ck0 edge.
+
+    A PWL corner is a breakpoint that cuts the solver's step, so each lane steps through tanh edges
+    with the 10 to 90% time of the 20 ps ramp."""
+    width = 0.8 * LANE_EDGE / (2 * np.arctanh(0.8))
+    nibbles = max(ones) // 4 + 2
+    lines = []
+    for index in range(4):
+        levels = [int(4 * nibble + index in ones) for nibble in range(nibbles)]
+        terms = [f"{'+' if new > old else '-'} (1 + tanh((time - {bit_time(4 * nibble) + LANE_DELAY + LANE_EDGE / 2:.4e}) / {width:.4e}))"
+                 for nibble, (old, new) in enumerate(zip([0] + levels, levels)) if new != old]
+        lines += [f"blane{index} lane{index}_src 0 v = {{vdd}} / 2 * (0 {' '.join(terms)})",
+                  f"rlane{index} lane{index}_src lane{index} {LANE_OHM}", f"clane{index} lane{index} 0 {DATA_WIRE}"]
+    return "\n".join(lines) + "\n"
 
 
 def deck(header, netlist, codes, taps, probes, stop):

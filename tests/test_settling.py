@@ -166,3 +166,36 @@ def test_leg_order_margins_and_a_swapped_gate():
         settling.leg_order(pull_up, [(98e-12, 1)], UI)
     with pytest.raises(settling.SettlingError):
         settling.leg_order([], pull_down, UI)
+
+
+def source_wave(line, times, vdd=VDD):
+    """The waveform of a b-source line of the form v = [time < T ? 0 :] expression."""
+    body = line.split(" v = ", 1)[1].replace("{vdd}", repr(vdd))
+    hold = None
+    if body.startswith("time <"):
+        condition, body = body.split(" : ", 1)
+        hold = float(condition.split()[2])
+    volts = eval(body, {"tanh": np.tanh, "sin": np.sin, "time": times})
+    return np.where(times < hold, 0.0, volts) if hold is not None else volts
+
+
+def test_lane_sources_carry_the_slot_bits_with_pwl_timing():
+    bits, _, _ = datapath.pattern()
+    ones = [index for index, bit in enumerate(bits) if bit]
+    lines = datapath.lane_sources(ones).splitlines()
+    times = np.arange(0, datapath.bit_time(len(bits) + 8), 0.25e-12)
+    for lane in range(4):
+        volts = source_wave(lines[3 * lane], times)
+        nibbles = range(len(bits) // 4)
+        # settled at the middle of each nibble's hold, and crossing mid-supply half a ramp after the launch
+        middles = [datapath.bit_time(4 * nibble) + pulses.LANE_DELAY + 80e-12 for nibble in nibbles]
+        held = np.interp(middles, times, volts)
+        assert held == pytest.approx([VDD * bits[4 * nibble + lane] for nibble in nibbles], abs=1e-3)
+        launches = [datapath.bit_time(4 * nibble) + pulses.LANE_DELAY + pulses.LANE_EDGE / 2 for nibble in nibbles
+                    if bits[4 * nibble + lane] != (bits[4 * nibble + lane - 4] if nibble else 0)]
+        found = [time for time, _ in settling.crossings(times, volts, VDD / 2)]
+        assert found == pytest.approx(launches, abs=0.05e-12)
+        # the 10 to 90% time of the 20 ps ramp
+        low, high = (settling.crossings(times, volts, share * VDD)[0][0] for share in (0.1, 0.9))
+        assert high - low == pytest.approx(0.8 * pulses.LANE_EDGE, abs=0.1e-12)
+        assert lines[3 * lane + 1].split()[1:3] == [f"lane{lane}_src", f"lane{lane}"]
