@@ -263,14 +263,16 @@ class Bench:
                 kept = errors[:len(lead)], earliest[:len(lead)], latest[:len(lead)]
             for index in range(len(lead), len(lead) + len(grid)):
                 probes.append((latest[index], earliest[index] - periods[index], errors[index]))
-                outcome = "new word" if errors[index] == 0 else "old word" if errors[index] == WORD_BITS else f"{WORD_BITS - errors[index]} bits new"
+                wrong = errors[index]
+                outcome = "new word" if wrong == 0 else "old word" if wrong == WORD_BITS else f"{WORD_BITS - wrong} bits new"
                 print(f"handoff: {round}, ser_d {latest[index] * 1e12:.1f} ps after clk_ser "
-                      f"({(earliest[index] - periods[index]) * 1e12:.1f} ps ahead of the next), {outcome}", file=sys.stderr)
+                      f"({probes[-1][1] * 1e12:.1f} ps ahead of the next), {outcome}", file=sys.stderr)
+            brackets = window_brackets(probes)
+
             # the two edges often share one interval, which is then filled once
-            intervals = {tuple(sorted(pair)) for pair in window_brackets(probes).values()}
+            intervals = {tuple(sorted(pair)) for pair in brackets.values()}
             grid = sorted(launch for first, last in intervals for launch in
                           np.linspace(probes[first][0], probes[last][0], FINE_PROBES + 2)[1:-1])
-        brackets = window_brackets(probes)
         return {"late": tuple(probes[index][0] for index in brackets["late"]),
                 "early": tuple(probes[index][1] for index in brackets["early"])}, kept
 
