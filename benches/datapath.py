@@ -87,16 +87,15 @@ def slot_nodes():
 def lane_sources(ones):
     """The lanes behind their source resistance and wire, each nibble 75 ps after its ck0 edge.
 
-    A PWL corner is a breakpoint that cuts the solver's step, so each lane steps through tanh edges
-    with the 10 to 90% time of the 20 ps ramp."""
-    width = 0.8 * LANE_EDGE / (2 * np.arctanh(0.8))
+    A PWL corner is a breakpoint that cuts the solver's step, so each lane is a sum of the same linear
+    ramps, clipped in a behavioural source, which sets none."""
     nibbles = max(ones) // 4 + 2
     lines = []
     for index in range(4):
         levels = [int(4 * nibble + index in ones) for nibble in range(nibbles)]
-        terms = [f"{'+' if new > old else '-'} (1 + tanh((time - {bit_time(4 * nibble) + LANE_DELAY + LANE_EDGE / 2:.4e}) / {width:.4e}))"
+        terms = [f"{'+' if new > old else '-'} min(max((time - {bit_time(4 * nibble) + LANE_DELAY:.4e}) / {LANE_EDGE:.4e}, 0), 1)"
                  for nibble, (old, new) in enumerate(zip([0] + levels, levels)) if new != old]
-        lines += [f"blane{index} lane{index}_src 0 v = {{vdd}} / 2 * (0 {' '.join(terms)})",
+        lines += [f"blane{index} lane{index}_src 0 v = {{vdd}} * (0 {' '.join(terms)})",
                   f"rlane{index} lane{index}_src lane{index} {LANE_OHM}", f"clane{index} lane{index} 0 {DATA_WIRE}"]
     return "\n".join(lines) + "\n"
 

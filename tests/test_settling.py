@@ -175,7 +175,7 @@ def source_wave(line, times, vdd=VDD):
     if body.startswith("time <"):
         condition, body = body.split(" : ", 1)
         hold = float(condition.split()[2])
-    volts = eval(body, {"tanh": np.tanh, "sin": np.sin, "time": times})
+    volts = eval(body, {"tanh": np.tanh, "sin": np.sin, "min": np.minimum, "max": np.maximum, "time": times})
     return np.where(times < hold, 0.0, volts) if hold is not None else volts
 
 
@@ -195,7 +195,9 @@ def test_lane_sources_carry_the_slot_bits_with_pwl_timing():
                     if bits[4 * nibble + lane] != (bits[4 * nibble + lane - 4] if nibble else 0)]
         found = [time for time, _ in settling.crossings(times, volts, VDD / 2)]
         assert found == pytest.approx(launches, abs=0.05e-12)
-        # the 10 to 90% time of the 20 ps ramp
+        # the 20 ps ramp, and the same waveform as the PWL source
         low, high = (settling.crossings(times, volts, share * VDD)[0][0] for share in (0.1, 0.9))
         assert high - low == pytest.approx(0.8 * pulses.LANE_EDGE, abs=0.1e-12)
+        points = lines[3 * lane].count("min(")
+        assert points == len(launches)
         assert lines[3 * lane + 1].split()[1:3] == [f"lane{lane}_src", f"lane{lane}"]
