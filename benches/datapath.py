@@ -23,7 +23,8 @@ RUN_BITS = 8
 MATCH_FIRST = 8
 COARSE_LAGS = np.arange(0, 800e-12, 5e-12)
 FINE_STEP = 0.5e-12
-# the slowest node, a switch gate, trails its bit by about 310 ps, and the lag search needs 5 ps more
+# the slowest node, a switch gate, trails its bit by up to 348 ps (ss, wireload 2), and the lag search
+# needs 5 ps more
 TAIL = 450e-12
 STREAMS = ("main", "pre", "post")
 MUX_NODES = ("x", "x1", "x2")

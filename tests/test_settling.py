@@ -195,9 +195,10 @@ def test_lane_sources_carry_the_slot_bits_with_pwl_timing():
                     if bits[4 * nibble + lane] != (bits[4 * nibble + lane - 4] if nibble else 0)]
         found = [time for time, _ in settling.crossings(times, volts, VDD / 2)]
         assert found == pytest.approx(launches, abs=0.05e-12)
-        # the 20 ps ramp, and the same waveform as the PWL source
+        # the 20 ps ramp, and the waveform of the PWL source that the pulse bench keeps
         low, high = (settling.crossings(times, volts, share * VDD)[0][0] for share in (0.1, 0.9))
         assert high - low == pytest.approx(0.8 * pulses.LANE_EDGE, abs=0.1e-12)
-        points = lines[3 * lane].count("min(")
-        assert points == len(launches)
+        corners = pulses.lane_sources(ones).splitlines()[3 * lane].split("pwl(")[1].rstrip(")")
+        corners = [VDD if word == "{vdd}" else float(word) for word in corners.split()]
+        assert np.max(np.abs(volts - np.interp(times, corners[0::2], corners[1::2]))) < 1e-6
         assert lines[3 * lane + 1].split()[1:3] == [f"lane{lane}_src", f"lane{lane}"]

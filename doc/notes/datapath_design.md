@@ -32,7 +32,7 @@ From `python3 -m benches.datapath --corner C` on commit 39e64d7, schematic, with
 | Leg order, smallest lead | 0.00 ps | 0.56 ps | -0.25 ps | 0.91 ps |
 | Bench CPU time | 324 s | 299 s | 270 s | 283 s |
 
-The leg order is smallest on the base leg at tt and ff, whose devices did not change. The transient runs 4.1 ns at a 2 ps step limit, and nearly all of the CPU time is ngspice.
+The leg order is smallest on the base leg at tt and ff, whose devices did not change. In these runs the transient ran 4.1 ns at a 2 ps step limit, and nearly all of the CPU time was ngspice. The bench now runs 3.86 ns at 3 ps (design note "Data path bench run time").
 
 The mux and pre-driver supplies drew 76.7 fJ a bit over the bench's pattern at tt, against 67.3 fJ with the cells as they were (the same bench on the earlier cells, schematic). In the lane at tt (below) the energy rose from 0.317 to 0.333 pJ/bit, of which the pre-drivers and tap selectors take 0.115 pJ/bit (0.102 before) and the retiming and muxes 0.014 pJ/bit (0.011 before).
 

@@ -13,6 +13,6 @@ The handoff bench measures the window from the clk_ser port with the routed load
 | ff | 299.9 | −335.1 | 0 of 64 at 107.7 ps | 385 |
 | ss, wireload 2 | 284.7 | −343.3 | 0 of 64 at 279.1 ps | 394 |
 
-A word is lost on the late side when the latches that close on the falling edge miss it, and on the early side when the next word overwrites them before they close. The figures in the table come from a search of nine coarse and seven fine launches a side, at a resolution of 2 to 4 ps, and are the last launch that was captured whole. The bench now starts from the narrower spans of 240 to 340 ps and −300 to −380 ps with five coarse launches, which the table's windows lie inside at every corner, and its seven fine launches then resolve about 3 ps. At ss this cut the bench from 432 to 267 CPU s with six fine launches (282.8 ps captured, 286.8 ps lost, the same edge as the wider search). The SDC takes the late edge at ss with the nominal wireload, and doubling the wireload moves it by 0.5 ps, inside that resolution.
+A word is lost on the late side when the latches that close on the falling edge miss it, and on the early side when the next word overwrites them before they close. The figures in the table come from a search of nine coarse and seven fine launches a side, at a resolution of 2 to 4 ps, and are the last launch that was captured whole. The bench then started from the narrower spans of 240 to 340 ps and −300 to −380 ps with five coarse launches, which the table's windows lie inside at every corner, and its seven fine launches resolved about 3 ps. At ss this cut the bench from 432 to 267 CPU s with six fine launches (282.8 ps captured, 286.8 ps lost, the same edge as the wider search). The SDC takes the late edge at ss with the nominal wireload, and doubling the wireload moves it by 0.5 ps, inside that resolution. The bench now reads both edges from one span of launches (design note "Hand-off bench run time").
 
 With its own buffers on the 16:8 stage, ck_ser drives two clkbuf inputs instead of the stage's clock pins, and clk_ser leaves the dividers earlier. In ffemux.sp clk_ser now rises 56.6 ps after c0 at tt, 73.9 ps at ss and 46.0 ps at ff, and bit 0 reaches main 15.77 UI after it at tt and ss and 15.75 UI at ff, where the lane had put it at 15.2 UI. The lanes themselves did not move (ser16to4.sp, lane edges 33 to 41 ps after ck0 at tt, 44 to 56 ps at ss and 27 to 33 ps at ff, with no error). The deck predicts the slot of bit 0 from the clk_ser edge, so with 15.2 UI it compared every stream one slot early and failed with 190 errors at each corner. Its latency is now 15.8 UI, and it passes at tt, ss and ff with no error and the retiming margins it gave before (least setup 55.4, 46.3 and 61.0 ps). The startup deck still counts 9 ck0 edges to the first clk_ser edge at every corner.
