@@ -12,8 +12,8 @@ from .pulses import DATA_WIRE, LANE_DELAY, LANE_EDGE, LANE_OHM, read_columns, vd
 # leg codes near where the logic settles them at each process corner, and the usual taps
 CODES = {"tt": (7, 7), "ss": (13, 12), "ff": (3, 2)}
 TAPS = (1, 4)
-# 3 ps moved the tap spread, slot pulses and leg order by 0.1 ps at most against 2 ps, and 4 ps moved
-# the leg order by 0.4 ps
+# 3 ps moved the tap spread, slot pulses and leg order by 0.1 ps at most against 2 ps, and the smallest
+# swing by 0.002, and 4 ps moved the leg order by 0.4 ps
 MAX_STEP = "3p"
 LEAD_BITS = 12
 # a spacing of 5 bits visits slots 0, 1, 2 and 3

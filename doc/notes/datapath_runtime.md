@@ -13,7 +13,7 @@ The trapezoidal rule at a coarser limit moves the edges of the data path, and th
 | 3.5 ps, lanes and stop as below | 1,116 | 0.965 | 2.02 ps | 0.06 ps | 40.14 to 41.76 ps | 1.66 ps | 185.9 s |
 | 4 ps | 1,124 | 0.964 | 2.08 ps | 0.40 ps | 40.03 to 41.72 ps | 1.58 ps | 157.7 s |
 
-The bench takes a 3 ps limit, the coarsest that keeps every figure within 0.1 ps of the 2 ps run. The CPU times were taken on a machine shared with other jobs, and the time points are the steadier measure.
+The bench takes a 3 ps limit, the coarsest that keeps every timing figure within 0.1 ps of the 2 ps run and the smallest swing within 0.002 of the rail. The CPU times were taken on a machine shared with other jobs, and the time points are the steadier measure.
 
 ## Lane sources and stop time
 
@@ -39,6 +39,6 @@ From `python3 -m benches.datapath --corner C` on the transistor schematic, with 
 | Time points | 2,150 over 4.11 ns | 1,299 over 3.86 ns | 2,150 over 4.11 ns | 1,299 over 3.86 ns |
 | ngspice CPU | 284.9 s | 130.3 s | 205.6 s | 141.0 s |
 
-The 2 ps figures are those of the signoff run in .ci/run on a clean clone of 2aa11d7 at both corners, where the bench took 252 to 284 CPU s a corner. The swing at x of the main mux at ss with doubled wire loads moves with the solver's time points rather than with the circuit. It read 0.910 at 3 ps with PWL lanes as well, and 0.911 at 2 ps with the lanes' edges as tanh steps, so 0.004 is the repeatability of that figure, not a loss of accuracy in the step.
+The 2 ps figures are those of the signoff run in .ci/run on a clean clone of 2aa11d7 at both corners, where the bench took 252 to 284 CPU s a corner. At ss with doubled wire loads the 3 ps limit reads the swing at x of the main mux 0.004 high. A 1 ps run of the same deck gave 0.907 there and 0.906 as the smallest swing (x of the post mux), with a tap spread of 6.53 ps, an overlap of 1.93 ps and a leg order of 0.84 ps. The figure also moves with the time points alone, because it is read half a UI after a slow mid-rail crossing. It read 0.910 at 3 ps with the PWL lanes, and 0.911 at 2 ps with the lanes' edges as tanh steps. The smallest swing stays 0.008 above the 0.9 of routing_datapath_swing at 3 ps, and 0.006 at 1 ps.
 
 The run takes 60% of the time points it took at 2 ps. The CPU times vary by up to 40% between runs of one deck on the shared machine (the 3 ps run at tt took 130 s and 178 s), and the time points are the steadier measure. Half would need a 4 ps limit, which moves the leg order by 0.4 ps and the tap spread by 0.2 ps.
