@@ -18,7 +18,7 @@ The bench drove ck0, ck90 and ck270 from trapezoidal pulse sources. Each pulse c
 | limited sines, 8 ps | 756 | 45.0 s |
 | limited sines, 10 ps | | timestep too small at ck0 after 3.46 ns |
 
-The bench keeps the 5 ps limit. KLU gave nothing on ser16to4's size. The 5 ps run passed in every run at tt and ss before and after the change, and the 2 ps repeat costs nothing while it does.
+The bench keeps the 5 ps limit. KLU gave nothing on ser16to4's size. The 5 ps run passed in every run at tt, ss and ff before and after the change, and the 2 ps repeat costs nothing while it does.
 
 ## Runs in parallel
 
@@ -36,7 +36,10 @@ From `python3 -m benches.handoff --corner C` on the transistor schematic. The ru
 | ss | 2aa11d7, in .ci/run | 282.4, 285.9 ps | −344.3 ps | 0 of 64 | 4 | 27.5 ns | |
 | ss | 66cd52d | 282.4, 285.9 ps | −345.0, −346.2 ps | 0 of 64 | 4 | 27.5 ns | 238.7 s |
 | ss | c78c866 | 284.2, 286.7 ps | −345.7, −347.4 ps | 0 of 64 | 2 | 20.2 ns | 110.6 s |
+| ff | 2aa11d7, in .ci/run | 300.6 ps | −333.7 ps | 0 of 64 | 4 | 27.5 ns | |
+| ff | 66cd52d | 300.6, 304.0 ps | −335.2, −336.8 ps | 0 of 64 | 4 | 27.5 ns | 277.3 s |
+| ff | 1a157bd | 298.6, 300.4 ps | −337.3, −338.2 ps | 0 of 64 | 2 | 15.7 ns | 93.2 s |
 
-Every edge lies within the fine spacing of the signoff run's, 3.1 ps on the late side and 2.5 ps on the early side in the old search and 2.5 ps on both now. The early edges of the serial runs of 66cd52d differ from the signoff run's by up to 2.7 ps, since their fine launches were placed from other runs. The CPU times vary by up to 40% between runs of one deck on the shared machine (one deck took 82 and 51 s), and the simulated time is the steadier measure. The 2 ps repeat was not needed in any of these runs.
+The fine spacing was 3.1 ps on the late side and 2.5 ps on the early side in the old search, and is 2.5 ps on both now. The late edges agree within it at every corner. The early edge lies earlier than in the old search, by 1.6 ps against the signoff run and 4.3 ps against the serial run at tt, 1.4 and 0.7 ps at ss, and 3.6 and 2.1 ps at ff. The old search does not agree with itself there, since the signoff run captured a word at −339.4 ps that the serial run lost at −339.1 ps, so the early edge holds about 3 ps of spread between runs whose launches differ, beside the 0.3 to 0.45 ps that the clock sources moved. The CPU times vary by up to 40% between runs of one deck on the shared machine (one deck took 82 and 51 s), and the simulated time is the steadier measure. The 2 ps repeat was not needed in any of these runs.
 
 The search words need only the 16:8 stage. Reading them at its latches would end each run three ck0 periods earlier, 1 ns in all, and was not done, because the words at the flow's arrival must be read at the load latches.
