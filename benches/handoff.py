@@ -1,8 +1,6 @@
 import argparse
 import os
 import sys
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,16 +31,21 @@ LANE_LATENCY = 3
 # clk_ser's buffering after its ck0 edge, about 80 ps at tt and 100 ps at ss
 CLK_SER_AFTER_CK0 = (20e-12, 160e-12)
 LAUNCH_WORDS = 4
-# Each word of a search run is launched at its own delay, as a late word spoils only itself and an
-# early one only the word before it. The first run of a side spans these launches, whose first must
-# capture and last must not, and the second fills the interval around the edge.
-LATE_SPAN = (240e-12, 340e-12)
-EARLY_SPAN = (-300e-12, -380e-12)
-COARSE_PROBES = 5
+# The late edge is the last launch after a clk_ser edge whose word the 16:8 latches take whole, and
+# the early edge the first launch ahead of the next edge that leaves them holding the word before,
+# whole. Both are the same latches closing near one ck_cap fall, so each search word gives both: all
+# bits new for the late edge, all bits old for the early one, at the same transition. The coarse run
+# spans these launches, whose first must capture the new word and last the old one, and the fine run
+# fills the interval around each edge.
+SPAN = (240e-12, 340e-12)
+COARSE_PROBES = 6
 FINE_PROBES = 7
 # 5 ps moved the clk_ser and ser_d crossings by 0.7 ps at most against 2 ps, in two thirds of the time,
 # and 2 ps is kept for the corners where 5 ps stops with a timestep error
 MAX_STEPS = ("5p", "2p")
+# the phases are limited sines as in the lane bench, a 10 to 90% edge of about 12 ps
+CLOCK_LIMIT = 4.66
+CLOCK_EDGE = 15e-12
 
 
 class HandoffError(RuntimeError):
@@ -133,7 +136,34 @@ def window_edge(probes):
     return probes[lost[0] - 1][0], probes[lost[0]][0]
 
 
+def window_brackets(probes):
+    """{side: (last captured, first lost)} as indexes into probes [(late arrival, early arrival, wrong bits)].
+
+    A probe is captured on the late side when no bit is wrong, and on the early side when every bit
+    still holds the word before."""
+    late = sorted(range(len(probes)), key=lambda index: probes[index][0])
+    early = sorted(range(len(probes)), key=lambda index: probes[index][1], reverse=True)
+    return {"late": window_edge([(index, probes[index][2] == 0) for index in late]),
+            "early": window_edge([(index, probes[index][2] == WORD_BITS) for index in early])}
+
+
 # decks
+
+def clocks():
+    """ck0, ck90 and ck270 at 6.25 GHz behind 100 ohm, ck0 rising through mid-supply every 160 ps from 160 ps.
+
+    Pulse sources set a breakpoint at each corner of every edge, and the solver's step restarts small
+    after each one, so the phases are limited sines that set none. Each is held at zero until its
+    trough ahead of the first rising edge."""
+    lines = []
+    for name, phase in (("ck0", 0), ("ck90", 0.25), ("ck270", 0.75)):
+        rising = (phase * CK_PERIOD - CLOCK_EDGE / 2) % CK_PERIOD + CLOCK_EDGE / 2
+        trough = rising - CK_PERIOD / 4
+        lines += [f"b{name} s{name} vss v = time < {trough:.4e} ? 0 : {{vdd}} / 2 * (1 + tanh({CLOCK_LIMIT} * "
+                  f"sin({2 * np.pi / CK_PERIOD:.6e} * (time - {rising:.4e}))))",
+                  f"r{name} s{name} {name} 100"]
+    return lines
+
 
 def deck(header, netlist, sent, launches, checked, step):
     """ser16to4 with the words' bits launched at the given source times, the lanes into the ck270 latches."""
@@ -142,11 +172,7 @@ def deck(header, netlist, sent, launches, checked, step):
              "vser vdd_ser 0 pwl(0 0 100p {vdd})", "vclk vdd_clk 0 pwl(0 0 100p {vdd})",
              "vload vdd_load 0 pwl(0 0 100p {vdd})", "vgnd vss 0 0"]
 
-    # phases at 6.25 GHz, buffered as in ffemux
-    for name, phase in (("ck0", 0), ("ck90", 0.25), ("ck270", 0.75)):
-        begin = (phase * CK_PERIOD - 7.5e-12) % CK_PERIOD
-        lines += [f"v{name} s{name} vss pulse(0 {{vdd}} {begin:.4e} 15p 15p 65p {CK_PERIOD:.4e})",
-                  f"r{name} s{name} {name} 100"]
+    lines += clocks()
     lines += ["xcb0 ck0 ck0_local vdd_clk vss clkbuf", "xcb90 ck90 c90 vdd_clk vss clkbuf",
               "xcb270 ck270 c270 vdd_clk vss clkbuf",
               f"vrst srst vss pwl(0 0 {RESET_RELEASE - 10e-12:.4e} 0 {RESET_RELEASE + 10e-12:.4e} {{vdd}})",
@@ -184,7 +210,6 @@ def read_waves(path):
 class Bench:
     def __init__(self, header, netlist, folder, vdd):
         self.header, self.netlist, self.folder, self.level = header, netlist, Path(folder), vdd / 2
-        self.lock = threading.Lock()
         self.runs = 0
         # clk_ser's edges and the source-to-pin delay of ser_d, from the longest run so far
         self.edges = first_clk_ser_ck0() + 0.5 * sum(CLK_SER_AFTER_CK0) + WORD_PERIOD * np.arange(1)
@@ -195,60 +220,56 @@ class Bench:
         extra = np.arange(1, max(count - len(self.edges), 0) + 1)
         return np.concatenate([self.edges, self.edges[-1] + WORD_PERIOD * extra])[:count]
 
-    def simulate(self, name, launches, checked):
-        """Errors of the first checked words, and each word's earliest and latest ser_d arrival after clk_ser."""
+    def simulate(self, name, launches):
+        """Wrong bits of each word, its earliest and latest ser_d arrival after its clk_ser edge, and the
+        clk_ser period that follows the edge."""
         sent = words(len(launches))
         first = first_clk_ser_ck0()
-        with self.lock:
-            edges, delay = self.clock(len(launches)), self.delay
+        edges, delay = self.clock(len(launches)), self.delay
         sources = edges + np.array(launches) - delay
         folder = self.folder / name
-        attempts = [(deck(self.header, self.netlist, sent, sources, checked, step), "handoff") for step in MAX_STEPS]
+        attempts = [(deck(self.header, self.netlist, sent, sources, len(launches), step), "handoff") for step in MAX_STEPS]
         spice.run_retried(attempts, folder)
 
         data = read_waves(folder / "handoff.txt")
         times = data[:, 0]
-        edges = clk_ser_edges(times, data[:, 1], self.level, len(launches), first)
+        found_edges = clk_ser_edges(times, data[:, 1], self.level, len(launches) + 1, first)
+        edges = found_edges[:-1]
         found = arrivals(times, data[:, 7:].T, self.level, edges)
-        samples = sample_times(times, data[:, 2], self.level, first, 4 * checked)
+        samples = sample_times(times, data[:, 2], self.level, first, 4 * len(launches))
         errors = word_errors(times, data[:, 3:7].T, self.level, samples, sent)
-        with self.lock:
-            self.runs += 1
-            if len(edges) >= len(self.edges):
-                self.edges = edges
-            pins = found + edges[:, None] - (sources + 0.5 * DATA_EDGE)[:, None]
-            self.delay = float(np.mean(pins)) + 0.5 * DATA_EDGE
-        return errors, found.min(axis=1), found.max(axis=1)
+        self.runs += 1
+        if len(found_edges) >= len(self.edges):
+            self.edges = found_edges
+        pins = found + edges[:, None] - (sources + 0.5 * DATA_EDGE)[:, None]
+        self.delay = float(np.mean(pins)) + 0.5 * DATA_EDGE
+        return errors, found.min(axis=1), found.max(axis=1), np.diff(found_edges)
 
-    def side(self, name, span, extra=()):
-        """The window's late or early edge: (last captured, first lost) ser_d arrival after clk_ser.
+    def search(self, extra=()):
+        """Both edges of the window: {side: (last captured, first lost) ser_d arrival}, after the clk_ser
+        edge on the late side and ahead of the next one on the early side.
 
-        A late word is checked in itself, and an early one in the word before it. extra launches words
-        ahead of the second run's probes and gives back their errors and arrivals."""
-        late = span[1] > span[0]
-        probes, kept = [], None
-        grid = list(np.linspace(*span, COARSE_PROBES))
+        extra launches words ahead of the fine run's probes and gives back their errors and arrivals."""
+        grid, probes, kept = list(np.linspace(*SPAN, COARSE_PROBES)), [], None
         for round in ("coarse", "fine"):
             lead = list(extra) if round == "fine" else []
-            if late:
-                launches = lead + grid
-                errors, earliest, latest = self.simulate(f"{name}_{round}", launches, len(launches))
-                outcome = [(latest[index], errors[index] == 0) for index in range(len(lead), len(launches))]
-            else:
-                # the first word only carries the word after the lead
-                launches = lead + [grid[0]] + grid
-                errors, earliest, latest = self.simulate(f"{name}_{round}", launches, len(launches) - 1)
-                outcome = [(earliest[index + 1], errors[index] == 0) for index in range(len(lead), len(launches) - 1)]
+            errors, earliest, latest, periods = self.simulate(round, lead + grid)
             if lead:
                 kept = errors[:len(lead)], earliest[:len(lead)], latest[:len(lead)]
-            for arrival, captured in outcome:
-                print(f"handoff: {name} {round}, ser_d {arrival * 1e12:.1f} ps after clk_ser, "
-                      f"{'captured' if captured else 'lost'}", file=sys.stderr)
-            probes += outcome
-            probes.sort(key=lambda probe: probe[0], reverse=not late)
-            inside, outside = window_edge(probes)
-            grid = list(np.linspace(inside, outside, FINE_PROBES + 2)[1:-1])
-        return window_edge(probes), kept
+            for index in range(len(lead), len(lead) + len(grid)):
+                probes.append((latest[index], earliest[index] - periods[index], errors[index]))
+                wrong = errors[index]
+                outcome = "new word" if wrong == 0 else "old word" if wrong == WORD_BITS else f"{WORD_BITS - wrong} bits new"
+                print(f"handoff: {round}, ser_d {latest[index] * 1e12:.1f} ps after clk_ser "
+                      f"({probes[-1][1] * 1e12:.1f} ps ahead of the next), {outcome}", file=sys.stderr)
+            brackets = window_brackets(probes)
+
+            # the two edges often share one interval, which is then filled once
+            intervals = {tuple(sorted(pair)) for pair in brackets.values()}
+            grid = sorted(launch for first, last in intervals for launch in
+                          np.linspace(probes[first][0], probes[last][0], FINE_PROBES + 2)[1:-1])
+        return {"late": tuple(probes[index][0] for index in brackets["late"]),
+                "early": tuple(probes[index][1] for index in brackets["early"])}, kept
 
 
 def run(corner_name, changes, folder, launch=None):
@@ -257,11 +278,8 @@ def run(corner_name, changes, folder, launch=None):
     header = spice.signoff_header() or spice.header(entry)
     bench = Bench(header, spice.cell_netlist(), folder, entry["vdd"])
 
-    # the two sides side by side, one ngspice each
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        late = pool.submit(bench.side, "late", LATE_SPAN, [applied] * LAUNCH_WORDS)
-        early = pool.submit(bench.side, "early", EARLY_SPAN)
-        (late, (errors, earliest, latest)), (early, _) = late.result(), early.result()
+    edges, (errors, earliest, latest) = bench.search([applied] * LAUNCH_WORDS)
+    late, early = edges["late"], edges["early"]
 
     print(f"capture_latest_ps = {late[0] * 1e12:.1f}")
     print(f"capture_late_lost_ps = {late[1] * 1e12:.1f}")
