@@ -1102,7 +1102,7 @@ Each command bench prints its own CPU seconds (bench_cpu_s, its process and the 
      - 667 to 756
      - 35.1
    * - flow
-     - one, on one thread
+     - one, on four threads
      - 1,137
      - 18.9
    * - datapath

@@ -12,9 +12,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-# one thread gives the same figures as two and four for about three quarters of their CPU time beside
-# other benches, whose cores the router's threads otherwise share
-THREADS = 1
+# four threads give the same figures as one, and one thread beside the other benches ran past the flow
+# bench's 20-minute time-out in CI
+THREADS = 4
 DERATE_PCT = 5
 CLOCK = "clk_ser"
 TIMING_CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}

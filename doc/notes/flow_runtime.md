@@ -24,4 +24,4 @@ In CI the flow shares the machine with seven or more ngspice runs, and its threa
 | 2 | 1,061 s | 651 s |
 | 1 | 783 s | 783 s |
 
-The flow therefore runs on one thread. A CI machine may have two cores, where the extra threads buy no wall time, and the flow and its fault cost about 9 CPU minutes less in a run.
+One thread would save about 9 CPU minutes in a run (the flow and its fault), so the flow was set to one thread. In the signoff run in .ci/run on a clean clone of 5813c92 it then started 23 minutes into the spec stage, beside a load of about twelve runs on 8 cores, and was still in its timing at the bench's 20-minute time-out, so the six flow rows gave no value and the run ended in SIGNOFF ERROR. The flow is back on four threads, which finished in 9.5 to 11 minutes of wall time in every CI run, and the CPU that one thread would save is left open with the rest of the run's CPU time.
