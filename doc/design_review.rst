@@ -167,21 +167,36 @@ The plan was reviewed before any circuit was drawn, reviewed again later against
      - high
      - The 16:8 stage captures on clock buffers matched to the one that drives clk_ser. The SDC's ser_d output delays come from the capture window measured from the clk_ser port with the routed tree's 4.48 fF (285.2 ps at ss, −335.1 ps at ff), and the lane and handoff benches launch ser_d at the flow's arrival.
      - The handoff bench and its handoff_errors row, and the flow's handoff_margin row. In the signoff run in .ci/run on a clean clone of ccae44a the window's late edge lay between 282.4 ps (captured) and 285.9 ps (lost) at ss, four words launched at the flow's arrival gave 0 wrong bits of 64 at tt, ss and ff, the benches' launch stood 0.05 ps after the routed logic's latest arrival (279.05 ps), and flow_setup and flow_hold were 4.23 and 7.09 ps. The lane launched ser_d at 279.4, 279.1 and 107.9 ps at tt, ss and ff with no bit error.
+   * - V5
+     - The benches of a corner shared one characterisation through a store in build/models with file locks, so a row's evidence depended on which bench made the model first (in the CI run of 0b7e8ea the ss lane took its model from the swing bench's folder), and a planted fault's copy reused the clean run's plant.
+     - high
+     - The store is gone. The model and lane benches each characterise their corner in their own run folder, and the swing and FFE benches take their codes from their own search on the zcal transistors (benches/calibrate.py). A planted fault's copy characterises afresh.
+     - tests/test_train.py (test_characterisation_writes_nothing_outside_its_run_folder) runs the whole characterisation at tt on a copy of the sources whose build is a plain file, so that any write under build/ fails, and finds nothing changed outside the run folder, in the copy or in the temporary folders. In the signoff run in .ci/run on a clean clone of 76f29c9 the lane took 1,262, 1,235, 1,330 and 1,208 CPU s at tt, ss, ff and ss with wireload 2 and the model bench 432, 470 and 455 CPU s at tt, ss and ff, each with the characterisation of its corner in its own folder, and no bench log holds a line of a model file taken from an earlier run, nor does the clone's build folder hold a model store.
+   * - V6
+     - The model bench printed every figure and passed while its cocotb cases failed, because each case writes its figures before its checks, so a code at a rail or link_ready falling in the ramp gated nothing.
+     - high
+     - The model bench prints failures, the count of its failed cases, which the model_failures row holds at 0. A case with no result, a stopped simulation or a stale results file fails the bench with no count.
+     - tests/test_model_bench.py (test_a_failed_case_with_full_figures_is_counted_and_its_figures_printed) gives failures = 1 for one failed case with all its figures. In the signoff run in .ci/run on a clean clone of 76f29c9 model.failures was 0 at tt, ss and ff.
    * - V7
      - The pipeline latency was a value read off the lane at tt and held to ±1 UI, so a main stream one slot late passed.
      - medium
      - The latency is predicted from the stages and the measured clock, mux4, driver and channel delays, and the lane fails if it reads more than 0.5 UI from the prediction.
      - tests/test_lane.py (test_a_stream_one_bit_late_fails_even_with_a_bias_towards_the_prediction) fails a stream one bit late with a 0.3 UI bias towards the prediction. In the signoff run in .ci/run on a clean clone of ccae44a latency_error_ui was −0.005, −0.065 and −0.057 UI at tt, ss and ff and 0.058 UI at ss with wireload 2.
+   * - V8
+     - Locked rows printed constants: supply_step_pct was a literal 5, ramp_us and ramp_span_c echoed the ramp's arguments, vth_sigma_mv printed the requested sigma while the probes read 9.56 mV, the FFE setting counts counted the walk and bits_compared printed a constant.
+     - medium
+     - The board keeps the timed set points of supply and temperature that it applies to the plant, and the figures come from them. zout draws every device of a die in Python, centred and scaled to the stated sigma, and prints the sigma pooled over the values read back from every deck. The FFE counts stop at the first step over the ffe_step limit, and bits_compared is the length of the compared array.
+     - tests/test_tb_figures.py (test_supply_step_of_three_percent_fails_its_row), tests/test_zout.py (test_the_printed_sigma_is_the_read_back_one: a 7 mV draw prints 7 mV and fails zout_sigma), tests/test_swing_ffe.py (test_counting_stops_at_the_first_step_over_the_limit) and tests/test_lane.py (test_checked_bits_counts_the_bits_that_were_compared). In the signoff run in .ci/run on a clean clone of 76f29c9 the model bench printed supply_step_pct 5, ramp_us 200 and ramp_span_c 100 at tt, ss and ff, zout printed vth_sigma_mv 10.000 at every corner and temperature end, the FFE bench 5 post and 3 pre settings at tt, ss and ff, and the lane bits_compared 127 at every corner.
    * - V15
      - A whole .ci/run on a clean clone took 274 CPU minutes and 55 minutes of wall time on 8 cores under other load, with zout 109 of them, which a machine with 2 cores could not finish within the 120 minutes that a landing has.
      - medium
      - The whole run is held to 150 CPU minutes, measured, by cheaper zout decisions and lane transients, never by fewer seeds, bits or corners.
-     - The CPU table of the CI run in the datasheet's run time section, from the run's own accounting. The signoff run in .ci/run on a clean clone of ccae44a took 314.1 CPU minutes and 49.3 minutes of wall time, with zout at 85.9 and the lane at 84.3 CPU minutes (bench_cpu_s), so the run stands above its 150 CPU minutes. The run of 2aa11d7 took 305.0 CPU minutes and 47.8 minutes of wall time, with zout at 82.8.
+     - The CPU table of the CI run in the datasheet's run time section, from the run's own accounting. The signoff run in .ci/run on a clean clone of 76f29c9 took 308.3 CPU minutes and 51.5 minutes of wall time, with zout at 86.7 and the lane at 83.9 CPU minutes (bench_cpu_s), so the run stands 158 CPU minutes above its 150. The run of 0b7e8ea took 288.7 CPU minutes and 44.0 minutes of wall time, with zout at 81.1 and the lane at 71.6.
    * - W1
      - The lane transients are at their step limit, so holding CI to 150 CPU minutes would have needed zout at about 7 CPU s a seed and temperature end, below the cost of one trim on its deck, and the datapath bench and the fault reruns were not counted.
      - high
      - A table of measured CPU minutes of each bench and fault rerun comes with every CI run. zout trims each seed's comparator on a deck of the trim path alone, with its offsets drawn once in Python and set in both decks. 150 CPU minutes stays the aim, and the table says how far a run stands from it.
-     - The CPU table of the CI run in the datasheet's run time section. In the signoff run in .ci/run on a clean clone of ccae44a zout cost 39 to 44 CPU s a seed and temperature end (620 to 701 CPU s a bench), the datapath bench 298 to 326 CPU s a corner and the handoff bench 371 to 398 CPU s a corner.
+     - The CPU table of the CI run in the datasheet's run time section. In the signoff run in .ci/run on a clean clone of 76f29c9 zout cost 37 to 43 CPU s a seed and temperature end (594 to 683 CPU s a bench), the lane 1,208 to 1,330 CPU s a corner with its own characterisation, the datapath bench 203 to 234 CPU s a corner and the handoff bench 156 to 199 CPU s a corner. The whole run took 308.3 CPU minutes, 158 above the 150 aimed at.
    * - W3
      - Carrying the clock buffer's 40 ps lead in the SDC would have required ser_d by 240 ps, about 39 ps before the routed logic's 279 ps, and broken flow_setup.
      - low
