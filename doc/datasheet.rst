@@ -322,7 +322,7 @@ The registers of thrisk_digital sit on its register port. A write takes effect o
 Results
 -------
 
-Every figure in this section and in the plots is taken from the signoff run in .ci/run on a clean clone of ccae44a (``signoff run signoff/thrisk.toml``), which ended in SIGNOFF FAIL, unless its caption names another run. That run took 49.3 minutes of wall time. The last run, on a clean clone of 2aa11d7, which repeats a stopped driver walk at 5 ps, ended in SIGNOFF OPEN after 47.8 minutes with every figure the same and the FFE rows at ff met (5 post and 3 pre settings, worst step 0.11%), and only routing_tap_spread open. Besides the open row routing_tap_spread, it failed on the FFE bench at ff alone, which stopped in ngspice with a time step too small (design note "FFE: time step too small at ff"), so the FFE figures at ff are from ``python3 -m benches.ffe --corner ff`` on the commit that repeats a stopped walk at 5 ps, schematic. Its four planted faults were caught (tests/faults/): the tap selector's y pull-down by a statistical eye of −521.8 mV at ss, the fins of the SST slice's base pull-up switch by a replica mismatch of 1.62% at ss, the sign of the pull-down step by 7 failed logic cases, and the word period in the SDC by flow_period at 1,280 ps. A figure marked schematic comes from ngspice on the transistor schematic. A figure marked model comes from the model of its corner, which the same run characterised from that corner's transistors (replica and leg resistances against code, the trimmed reference, the comparator's threshold and memory, and the far-end pulse of each mux slot), with the logic in cocotb closed around it. The lane compares 127 PRBS7 bits after 8 bits of fill, which proves no low error rate. A model error rate is an estimate under the noise and jitter that it assumes (1 mV and 0.6 ps rms, Gaussian).
+Every figure in this section and in the plots is taken from the signoff run in .ci/run on a clean clone of 76f29c9 (``signoff run signoff/thrisk.toml``), which ended in SIGNOFF OPEN, unless its caption names another run. Its four planted faults were caught (tests/faults/): the tap selector's y pull-down by a statistical eye of −521.8 mV at ss, the fins of the SST slice's base pull-up switch by a replica mismatch of 1.62% at ss, the sign of the pull-down step by 7 failed logic cases, and the word period in the SDC by flow_period at 1,280 ps. A figure marked schematic comes from ngspice on the transistor schematic. A figure marked model comes from the model of its corner, which the bench that prints it characterised in its own run folder from that corner's transistors (replica and leg resistances against code, the trimmed reference, the comparator's threshold and memory, and the far-end pulse of each mux slot), with the logic in cocotb closed around it. The lane compares 127 PRBS7 bits after 8 bits of fill, which proves no low error rate. A model error rate is an estimate under the noise and jitter that it assumes (1 mV and 0.6 ps rms, Gaussian).
 
 .. list-table:: Corners
    :header-rows: 1
@@ -440,8 +440,8 @@ A row whose limit names one corner is judged there only, and the figures at the 
      - lane
    * - Differential swing, FFE off, bench load
      - at least 0.36 V at ss
-     - 0.696 V (ffe)
-     - 0.668 V
+     - 0.690 V (ffe)
+     - 0.653 V
      - 0.726 V (ffe)
      - schematic
      - swing
@@ -461,23 +461,23 @@ A row whose limit names one corner is judged there only, and the figures at the 
      - ffe
    * - Worst FFE step against one sixteenth of swing
      - at most 20%
-     - 0.18%
-     - 0.40%
+     - 0.17%
+     - 0.42%
      - 0.11%
      - schematic
      - ffe
    * - Lowest leg after calibration, trimmed comparator, mismatch
      - at least 42.5 Ω
-     - 46.89, 47.63 Ω
-     - 48.32, 47.82 Ω
-     - 47.25, 47.89 Ω
+     - 46.93, 47.60 Ω
+     - 48.34, 47.82 Ω
+     - 47.23, 47.91 Ω
      - schematic
      - zout
    * - Highest leg after calibration, trimmed comparator, mismatch
      - at most 57.5 Ω
-     - 52.42, 52.78 Ω
-     - 52.91, 52.23 Ω
-     - 53.43, 54.17 Ω
+     - 52.42, 52.79 Ω
+     - 52.95, 52.21 Ω
+     - 53.43, 52.23 Ω
      - schematic
      - zout
    * - Mismatch samples in the impedance bench
@@ -497,14 +497,14 @@ A row whose limit names one corner is judged there only, and the figures at the 
    * - Lowest leg, wire loads doubled, stretch
      - at least 42.5 Ω at ss
      -
-     - 48.32, 47.82 Ω
+     - 48.34, 47.82 Ω
      -
      - schematic
      - zout
    * - Highest leg, wire loads doubled, stretch
      - at most 57.5 Ω at ss
      -
-     - 52.91, 52.23 Ω
+     - 52.95, 52.21 Ω
      -
      - schematic
      - zout
@@ -552,29 +552,29 @@ A row whose limit names one corner is judged there only, and the figures at the 
      - flow
    * - Smallest isolated-bit swing over the data-path nodes from the mux to the switch gates
      - at least 0.9 of the rail
-     - 0.963
+     - 0.964
      - 0.919
      - 0.972
      - schematic
      - datapath
    * - Spread of the tap selector's y and yb crossings, after runs and after single bits
      - at most 5 ps
-     - 1.87 ps
-     - 4.24 ps
-     - 1.62 ps
+     - 1.92 ps
+     - 4.26 ps
+     - 1.63 ps
      - schematic
      - datapath
    * - Overlap of the slot pulses of neighbouring mux slots at half supply
      - at most 2 ps
-     - 1.66 ps
-     - 1.98 ps
-     - 1.57 ps
+     - 1.62 ps
+     - 1.94 ps
+     - 1.51 ps
      - schematic
      - datapath
    * - Smallest isolated-bit swing of the data path, wire loads doubled
      - at least 0.9 of the rail at ss
      -
-     - 0.906
+     - 0.908
      -
      - schematic
      - datapath
@@ -588,7 +588,7 @@ A row whose limit names one corner is judged there only, and the figures at the 
    * - Slot pulse overlap, wire loads doubled
      - at most 2 ps at ss
      -
-     - 1.92 ps
+     - 1.96 ps
      -
      - schematic
      - datapath
@@ -683,6 +683,13 @@ A row whose limit names one corner is judged there only, and the figures at the 
      - 44.6 µs
      - model
      - model
+   * - Failed cocotb cases of the logic closed around the corner's model (training, bring-up, ramp, supply step)
+     - 0
+     - 0
+     - 0
+     - 0
+     - model
+     - model
    * - Differential insertion loss at 12.5 GHz, scikit-rf network
      - 14 to 14.5 dB
      - 14.25 dB
@@ -754,7 +761,7 @@ A row whose limit names one corner is judged there only, and the figures at the 
      - routed layout, extracted
      - flow
 
-The swing at tt and ff is the FFE bench's swing with every tap off, in the same bench load. A recovery of 0 µs means that no leg left ±15% after the supply step. The channel is a passive network with no corner, and the logic's bench runs the RTL in Icarus on the typical model file of the repository (tests/cases/model_tt.json), because RTL simulation takes no process corner.
+The swing at tt and ff is the FFE bench's swing with every tap off, in the same bench load. The swing and FFE benches take their trim and leg codes from their own search on the zcal transistors at the bench's corner (benches/calibrate.py): trim 32 with pull-up and pull-down 7 and 6 at tt, 12 and 11 at ss, and 2 and 2 at ff. The FFE setting counts stop at the first step over the 20% limit, counted from FFE off along each chain. A recovery of 0 µs means that no leg left ±15% after the supply step. The ramp's duration and span and the size of the supply step are read from the timed set points that the testbench applied to the plant, and the model bench counts its failed cocotb cases, which the model_failures row holds at 0. The channel is a passive network with no corner, and the logic's bench runs the RTL in Icarus on the typical model file of the repository (tests/cases/model_tt.json), because RTL simulation takes no process corner.
 
 The lane and model benches also print the figures below, which belong to no row.
 
@@ -797,9 +804,9 @@ The prediction counts whole bits from the stages (four ck0 periods from the ck0 
 Data path and hand-off
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Every node from mux4's shared node x to the switch gates of the pre-drivers must settle within half a UI after an isolated bit, and the tap selector's outputs must cross on a common grid. The datapath bench (``python3 -m benches.datapath --corner C``) drives ffemux and the driver with the top level's stream wires, clocks through their source impedance and lanes through 500 Ω, at leg codes near those that the logic settles (7 and 7 at tt, 13 and 12 at ss, 3 and 2 at ff) with pre 1 and post 4. It reads the swing of each isolated bit half a UI after the node crosses mid-rail, the spread of the y and yb crossings of the first pre slice, a main slice and the last post slice against the sent edges, and the slot pulses of the main mux at half supply (design note "Data path from the mux to the switch gates").
+Every node from mux4's shared node x to the switch gates of the pre-drivers must settle within half a UI after an isolated bit, and the tap selector's outputs must cross on a common grid. The datapath bench (``python3 -m benches.datapath --corner C``) drives ffemux and the driver with the top level's stream wires, clocks through their source impedance and lanes as clipped 20 ps ramps through 500 Ω, at a 3 ps step limit and at leg codes near those that the logic settles (7 and 7 at tt, 13 and 12 at ss, 3 and 2 at ff) with pre 1 and post 4. It reads the swing of each isolated bit half a UI after the node crosses mid-rail, the spread of the y and yb crossings of the first pre slice, a main slice and the last post slice against the sent edges, and the slot pulses of the main mux at half supply (design note "Data path from the mux to the switch gates").
 
-The hand-off bench (``python3 -m benches.handoff --corner C``) loads clk_ser with the routed tree's 4.48 fF and searches, from the rising edge at the clk_ser port, the latest and the earliest ser_d arrival at which the 16:8 stage still captures a whole word, to about 3 ps. It then launches four words at the flow's arrival for the corner and counts the wrong bits. The 16:8 stage captures on clock buffers matched to the one that drives clk_ser (design note "Serialiser: 16:8 capture ahead of clk_ser").
+The hand-off bench (``python3 -m benches.handoff --corner C``) loads clk_ser with the routed tree's 4.48 fF and searches, from the rising edge at the clk_ser port, the latest and the earliest ser_d arrival at which the 16:8 stage still captures a whole word. Both edges are read from the same search words, in one coarse run from 240 to 340 ps and one fine run with a spacing of 2.5 ps, which also launches four words at the flow's arrival for the corner and counts the wrong bits. Its clock phases are limited sines, as in the lane (design note "Hand-off bench run time"). The 16:8 stage captures on clock buffers matched to the one that drives clk_ser (design note "Serialiser: 16:8 capture ahead of clk_ser").
 
 .. list-table::
    :header-rows: 1
@@ -810,49 +817,49 @@ The hand-off bench (``python3 -m benches.handoff --corner C``) loads clk_ser wit
      - ff
      - ss, wireload 2
    * - Smallest isolated-bit swing, of the rail
-     - 0.963
+     - 0.964
      - 0.919
      - 0.972
-     - 0.906
+     - 0.908
    * - Tap selector crossing spread
-     - 1.87 ps
-     - 4.24 ps
-     - 1.62 ps
+     - 1.92 ps
+     - 4.26 ps
+     - 1.63 ps
      - 6.52 ps
    * - Slot pulse width at half supply
      - 40.2 to 41.8 ps
      - 40.0 to 42.0 ps
-     - 40.1 to 41.8 ps
+     - 40.0 to 41.7 ps
      - 40.0 to 42.1 ps
    * - Neighbour overlap of the slot pulses, gap between them
-     - 1.66 ps, 0
-     - 1.98 ps, 0
-     - 1.57 ps, 0
-     - 1.92 ps, 0
+     - 1.62 ps, 0
+     - 1.94 ps, 0
+     - 1.51 ps, 0
+     - 1.96 ps, 0
    * - Leg order, smallest lead
-     - 0.00 ps
-     - 0.56 ps
-     - −0.25 ps
-     - 0.91 ps
+     - 0.02 ps
+     - 0.62 ps
+     - −0.27 ps
+     - 0.93 ps
    * - Mux and pre-driver energy over the bench's pattern
-     - 76.7 fJ/bit
-     - 69.0 fJ/bit
-     - 85.3 fJ/bit
-     - 74.4 fJ/bit
+     - 77.1 fJ/bit
+     - 69.2 fJ/bit
+     - 85.8 fJ/bit
+     - 74.6 fJ/bit
    * - Datapath bench CPU time
-     - 313 s
-     - 309 s
-     - 326 s
-     - 298 s
+     - 234 s
+     - 214 s
+     - 231 s
+     - 203 s
    * - Latest and earliest ser_d arrival captured after the clk_ser port edge
-     - 293.3, −339.4 ps
-     - 282.4, −344.3 ps
-     - 300.6, −333.7 ps
+     - 294.3, −341.0 ps
+     - 284.2, −345.7 ps
+     - 298.6, −337.3 ps
      -
    * - First arrival lost on the late and early side
-     - 296.8, −341.0 ps
-     - 285.9, −345.0 ps
-     - 304.0, −335.3 ps
+     - 297.1, −342.5 ps
+     - 286.7, −347.4 ps
+     - 300.4, −338.2 ps
      -
    * - Wrong bits of four words at the flow's arrival
      - 0 of 64 at 279.1 ps
@@ -860,19 +867,19 @@ The hand-off bench (``python3 -m benches.handoff --corner C``) loads clk_ser wit
      - 0 of 64 at 107.7 ps
      -
    * - Handoff bench CPU time
-     - 386 s
-     - 371 s
-     - 398 s
+     - 156 s
+     - 199 s
+     - 170 s
      -
 
-The figures are from the transistor schematic, in the signoff run in .ci/run on a clean clone of ccae44a, which runs the hand-off bench at tt, ss and ff only. The SDC's output delays of ser_d come from the window of an earlier hand-off run with a wider search (285.2 ps at ss and −335.1 ps at ff), and this run's search brackets both edges within its resolution (captured at 282.4 ps and lost at 285.9 ps at ss, captured at −333.7 ps and lost at −335.3 ps at ff).
+The figures are from the transistor schematic, in the signoff run in .ci/run on a clean clone of 76f29c9, which runs the hand-off bench at tt, ss and ff only. The SDC's output delays of ser_d come from the window of an earlier hand-off run with a wider search (285.2 ps at ss and −335.1 ps at ff). This run's search brackets the late edge at ss between 284.2 ps (captured) and 286.7 ps (lost), and at ff it captured a word at −337.3 ps, 2.2 ps earlier than the SDC's minimum. The early edge moves by up to about 3 ps between searches whose launches differ (design note "Hand-off bench run time").
 
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~
 
 thrisk_digital goes through the kit's stock OpenROAD-flow-scripts flow on asap7 to a routed design (flow/config.mk, flow/constraint.sdc), and `python3 flow/flow.py` times the routed design with its extracted parasitics at the slow and fast Liberty corners, one corner at a time, with a 5% derate. clk_ser runs at 640 ps. The ser_d outputs are constrained by the capture window of the first ser16to4 stage, measured on the transistors from the rising edge at the clk_ser port with the routed tree's load: a word is captured whole when ser_d arrives no later than 285.2 ps after that edge at ss, which sets the maximum output delay, and the earliest arrival captured at ff, 335.1 ps before that edge, sets the minimum. The other ports count from the mean clock arrival at the registers with 30% of the period outside the block (design notes flow_ser-budget and flow_port-budgets).
 
-The latest ser_d arrival is 279.05 ps (ser_d[7], slow corner), 6.15 ps inside the window's late edge, and the earliest is 107.78 ps (ser_d[1], fast corner). The benches launch ser_d at those arrivals (279.1 ps after clk_ser at tt and ss, 107.7 ps at ff), and the flow prints the launch that they apply less its own latest arrival, 0.05 ps, which must not be negative (row handoff_margin). The worst setup slack is 4.23 ps at the slow corner, on a path from the reset synchroniser to a pu_code register (142.99 ps at the fast corner), and the worst hold slack is 7.09 ps at the fast corner (20.87 ps at the slow corner). clk_ser carries 2.304 fF of wire and 2.176 fF of the root buffer's pin at the slow corner. The routed block takes 315 µm² at 40% utilisation. The logic's power at typical (0.70 V, typical Liberty) is 1,290 µW: 738 µW sequential, 208 µW combinational and 345 µW in the clock, from a gate-level simulation of the routed netlist with 512 clk_ser cycles of PRBS7 after link_ready (flow/power_tb.sv, zero delay, all 7,968 pins annotated). The figures are from the flow bench in the signoff run in .ci/run on a clean clone of ccae44a, where the flow took 1,256 CPU s (1,226 s of it in the flow scripts) and 674 s of wall time on four threads while the other benches shared the machine (design note flow_runtime).
+The latest ser_d arrival is 279.05 ps (ser_d[7], slow corner), 6.15 ps inside the window's late edge of 285.2 ps, and the earliest is 107.78 ps (ser_d[1], fast corner). The benches launch ser_d at those arrivals (279.1 ps after clk_ser at tt and ss, 107.7 ps at ff), and the flow prints the launch that they apply less its own latest arrival, 0.05 ps, which must not be negative (row handoff_margin). The worst setup slack is 4.23 ps at the slow corner, on a path from the reset synchroniser to a pu_code register (142.99 ps at the fast corner), and the worst hold slack is 7.09 ps at the fast corner (20.87 ps at the slow corner). clk_ser carries 2.304 fF of wire and 2.176 fF of the root buffer's pin at the slow corner. The routed block takes 315 µm² at 40% utilisation. The logic's power at typical (0.70 V, typical Liberty) is 1,290 µW: 738 µW sequential, 208 µW combinational and 345 µW in the clock, from a gate-level simulation of the routed netlist with 512 clk_ser cycles of PRBS7 after link_ready (flow/power_tb.sv, zero delay, all 7,968 pins annotated). The figures are from the flow bench in the signoff run in .ci/run on a clean clone of 76f29c9, where the flow took 1,305 CPU s (1,273 s of it in the flow scripts) and 627 s of wall time on four threads while the other benches shared the machine (design note flow_runtime).
 
 Plots
 -----
@@ -881,7 +888,7 @@ The plots are drawn by ``make plots``. The eyes, the bathtub, the training trace
 
 .. figure:: eye_tt.png
 
-   Far-end differential eye of the lane at tt, transistor schematic, 127 PRBS7 bits with the taps that the logic found (pre 1, post 4), from spec/lane/tt/lane.txt of the signoff run in .ci/run on a clean clone of ccae44a. An eye of 127 bits proves no low error rate.
+   Far-end differential eye of the lane at tt, transistor schematic, 127 PRBS7 bits with the taps that the logic found (pre 1, post 4), from spec/lane/tt/lane.txt of the signoff run in .ci/run on a clean clone of 76f29c9. An eye of 127 bits proves no low error rate.
 
 .. figure:: eye_ss.png
 
@@ -893,20 +900,20 @@ The plots are drawn by ``make plots``. The eyes, the bathtub, the training trace
 
 .. figure:: bathtub_ss.png
 
-   Statistical eye at ss, model, at the logic's taps (pre 1, post 4). The curve is the estimated error rate of the worst mux slot at the best threshold against the sampling phase, with 1 mV rms noise and 0.6 ps rms jitter. Drawn from spec/model/ss/model/model.json of the signoff run in .ci/run on a clean clone of ccae44a, which holds the far-end pulses of the ss transistors.
+   Statistical eye at ss, model, at the logic's taps (pre 1, post 4). The curve is the estimated error rate of the worst mux slot at the best threshold against the sampling phase, with 1 mV rms noise and 0.6 ps rms jitter. Drawn from spec/model/ss/model/model.json of the signoff run in .ci/run on a clean clone of 76f29c9, which holds the far-end pulses of the ss transistors.
 
 .. figure:: trace_ss.png
 
-   Codes, trim and taps of thrisk_digital in cocotb, model. The left column is the bringup case at the corner's own 100 °C and 0.665 V. The offset trim settles at 32 after six steps within 1 µs. The pull-up then climbs one step an update from 7 to 14 within 3 µs, and the pull-down follows it to 12 after a first step down to 6. From there the pull-up dithers between 13 and 14 and the pull-down between 12 and 13, while the tap search tries its 15 settings and ends at pre 1 and post 4, and link_ready rises at 44.6 µs. The right column is the ramp case, which brings the link up at 0 °C (link_ready at 44.2 µs with pull-up 13 and pull-down 11) and then heats the die to 100 °C in 200 µs. Through the ramp the codes stay within 12 to 14 and 11 to 13, and the worst leg error is 4.28%. Drawn from the trace files of the bringup and ramp cases that the model bench at ss left in the signoff run in .ci/run on a clean clone of ccae44a, on that run's ss model file.
+   Codes, trim and taps of thrisk_digital in cocotb, model. The left column is the bringup case at the corner's own 100 °C and 0.665 V. The offset trim settles at 32 after six steps within 1 µs. The pull-up then climbs one step an update from 7 to 14 within 3 µs, and the pull-down follows it to 12 after a first step down to 6. From there the pull-up dithers between 13 and 14 and the pull-down between 12 and 13, while the tap search tries its 15 settings and ends at pre 1 and post 4, and link_ready rises at 44.6 µs. The right column is the ramp case, which brings the link up at 0 °C (link_ready at 44.2 µs with pull-up 13 and pull-down 11) and then heats the die to 100 °C in 200 µs. Through the ramp the codes stay within 12 to 14 and 11 to 13, and the worst leg error is 4.28%. Drawn from the trace files of the bringup and ramp cases that the model bench at ss left in the signoff run in .ci/run on a clean clone of 76f29c9, on that run's ss model file.
 
 .. figure:: zout_margin.png
 
-   Lowest and highest leg over 16 mismatch seeds at each corner and temperature end against the limits of 42.5 and 57.5 Ω, transistor schematic, zout bench of the signoff run in .ci/run on a clean clone of ccae44a. The least margin is 3.33 Ω, on the highest leg at ff 100 °C.
+   Lowest and highest leg over 16 dies, every device drawn at 10 mV, at each corner and temperature end against the limits of 42.5 and 57.5 Ω, transistor schematic, zout bench of the signoff run in .ci/run on a clean clone of 76f29c9. The least margin is 4.07 Ω, on the highest leg at ff 0 °C.
 
 Energy
 ------
 
-The lane bench reads the energy of each supply pin over the 127 compared bits of the lane transient at tt, with the trained taps. The calibration runs one update window of 8,192 bits at a time, so its window is simulated on its own on the zcal transistors with the logic's schedule and the calibrated trim, and its energy is shared over those bits. The figures are from the transistor schematic, in the lane bench at tt of the signoff run in .ci/run on a clean clone of ccae44a, and the logic's power from the flow bench of the same run.
+The lane bench reads the energy of each supply pin over the 127 compared bits of the lane transient at tt, with the trained taps. The calibration runs one update window of 8,192 bits at a time, so its window is simulated on its own on the zcal transistors with the logic's schedule and the calibrated trim, and its energy is shared over those bits. The figures are from the transistor schematic, in the lane bench at tt of the signoff run in .ci/run on a clean clone of 76f29c9, and the logic's power from the flow bench of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -954,7 +961,7 @@ The legs are calibrated by the logic's loop, which steps the pull-up code agains
 
 The zout bench (``python3 -m benches.zout``, run by signoff at each corner and temperature end) takes 16 fixed mismatch seeds with 10 mV one-sigma threshold offset on every transistor. For each seed a deck of the zcal block's trim path alone (comparator, trim ladder, reference and select gates) trims the comparator at the other temperature end, as the die may have heated or cooled since bring-up. The trim is the 6-bit successive approximation of the logic with both comparator inputs on VS/2, one settled decision a step from a DC start, which stands for the majority of 15 because the simulation is noise-free. The offsets of every transistor of the zcal session and the driver are drawn once a seed in Python and set in every deck of that seed, so the trimmed comparator is the one that decides the codes. Each die is scaled to a sample sigma of exactly 10 mV, and the bench prints the sigma of the offsets read back from the decks (vth_sigma_mv). At the bench temperature one ngspice session on the zcal block finds the pull-up dither pair against rext and the pull-down pair at each of the two pull-up codes. DC operating points of the block without mismatch predict each flip and comparator decisions confirm it. The 16-slice driver is then solved in the bench load (100 Ω differential, 150 fF pads) on the same die at every code of the pairs, with data high and low, and a 100 µA step into txp separates each leg's small-signal impedance from the load.
 
-The figures below are from the transistor schematic, printed by the zout bench in the signoff run in .ci/run on a clean clone of ccae44a. The offsets are drawn in Python from the fixed seeds (9.56 mV one-sigma pooled over the run's draws), while earlier runs took every offset from ngspice's own draw, so this run's seeds are other dies than those of earlier runs. The limit is 50 Ω ±15% (42.5 to 57.5 Ω) for every leg. Codes are the range of the dither pairs over the 16 seeds.
+The figures below are from the transistor schematic, printed by the zout bench in the signoff run in .ci/run on a clean clone of 76f29c9. Each seed draws all 3,211 devices of the zcal session and the driver, and the sigma pooled over the offsets read back from every deck (vth_sigma_mv) was 10.000 mV at each corner and temperature end. Earlier runs drew only the trim path in Python and left the other devices to ngspice's own draw, so this run's seeds are other dies than theirs. The limit is 50 Ω ±15% (42.5 to 57.5 Ω) for every leg. Codes are the range of the dither pairs over the 16 seeds.
 
 .. list-table::
    :header-rows: 1
@@ -967,49 +974,49 @@ The figures below are from the transistor schematic, printed by the zout bench i
      - Trims
      - Result
    * - tt, 0 °C
-     - 46.894 Ω
-     - 52.420 Ω
+     - 46.929 Ω
+     - 52.423 Ω
      - 6 to 8
      - 6 to 9
-     - 20 to 43
+     - 22 to 37
      - met
    * - tt, 100 °C
-     - 47.628 Ω
-     - 52.784 Ω
-     - 7 to 9
+     - 47.602 Ω
+     - 52.791 Ω
+     - 7 to 8
      - 6 to 9
-     - 20 to 43
+     - 22 to 37
      - met
    * - ss, 0 °C
-     - 48.323 Ω
-     - 52.905 Ω
+     - 48.343 Ω
+     - 52.947 Ω
      - 11 to 13
      - 10 to 13
-     - 20 to 43
+     - 21 to 37
      - met
    * - ss, 100 °C
-     - 47.823 Ω
-     - 52.231 Ω
+     - 47.818 Ω
+     - 52.211 Ω
      - 12 to 14
      - 11 to 14
-     - 20 to 43
+     - 21 to 37
      - met
    * - ff, 0 °C
-     - 47.249 Ω
+     - 47.230 Ω
      - 53.430 Ω
      - 2 to 3
      - 1 to 4
-     - 20 to 42
+     - 22 to 36
      - met
    * - ff, 100 °C
-     - 47.886 Ω
-     - 54.172 Ω
+     - 47.905 Ω
+     - 52.230 Ω
      - 2 to 4
-     - 1 to 4
-     - 21 to 42
+     - 2 to 4
+     - 22 to 37
      - met
 
-The pull-down sets the lowest and highest leg at most corners, because it follows the pull-up replica's dither pair as well as its own. At ss 100 °C seeds reach the pull-up and pull-down pair 13 and 14, and at ff seeds reach the pull-down pair 1 and 2, one step from a rail, while the unquantised codes without mismatch keep at least 1.9 steps to each rail (benches/replica.py, row code_margin). The bench cost 620 to 701 CPU s a temperature end in that run (39 to 44 CPU s a seed), of which the shared trim decks took 92 to 107 CPU s, while it shared the machine with the other benches (design note "zout method").
+The pull-down sets the lowest and highest leg at most corners, because it follows the pull-up replica's dither pair as well as its own. At ss 100 °C seeds reach the pull-up and pull-down pair 13 and 14, and at ff 0 °C seeds reach the pull-down pair 1 and 2, one step from a rail, while the unquantised codes without mismatch keep at least 1.9 steps to each rail (benches/replica.py, row code_margin). The bench cost 594 to 683 CPU s a temperature end in that run (37 to 43 CPU s a seed), of which the trim decks took 77 to 94 CPU s, while it shared the machine with the other benches (design notes "Mismatch impedance bench: seeds, operating points and decision steps" and "Mismatch impedance bench: run time and the printed sigma").
 
 Routing
 -------
@@ -1052,123 +1059,150 @@ ASAP7 draws no analog layout, so the cost of routing is estimated by doubling th
    * - Smallest isolated-bit swing of the data path
      - at least 0.9 of the rail
      - 0.919, met
-     - 0.906, met
+     - 0.908, met
      - datapath
    * - Tap selector crossing spread
      - at most 5 ps
-     - 4.24 ps, met
+     - 4.26 ps, met
      - 6.52 ps, not met
      - datapath
    * - Overlap of neighbouring slot pulses
      - at most 2 ps
-     - 1.98 ps, met
-     - 1.92 ps, met
+     - 1.94 ps, met
+     - 1.96 ps, met
      - datapath
    * - Lowest and highest leg, 0 °C, 16 seeds
      - 42.5 to 57.5 Ω
-     - 48.323, 52.905 Ω, met
-     - 48.323, 52.905 Ω, met
+     - 48.343, 52.947 Ω, met
+     - 48.343, 52.947 Ω, met
      - zout
    * - Lowest and highest leg, 100 °C, 16 seeds
      - 42.5 to 57.5 Ω
-     - 47.823, 52.231 Ω, met
-     - 47.823, 52.231 Ω, met
+     - 47.818, 52.211 Ω, met
+     - 47.818, 52.211 Ω, met
      - zout
 
-The figures are from the signoff run in .ci/run on a clean clone of ccae44a (transistor schematic, where the lane compares 127 bits, which prove no low error rate). With the wire loads doubled the lane carries its 127 bits without error, and its eye loses 11.2 mV and 0.05 UI against the nominal wire load, where the earlier data path lost 38 bits in the signoff run in .ci/run on a clean clone of d86bf0b. Every data-path node settles to 0.906 of the rail or more, but the tap selector's y and yb crossings spread by 6.52 ps against 5 ps, which is open (signoff/pending). The spread is intersymbol interference that grows by about half a picosecond in each of the five stages from the stream to y (design note "Data path from the mux to the switch gates"). The model reads the eye 13.5% high at this corner, where no agreement row applies. The impedance does not move with the wire load, because the calibration settles from DC operating points and the wire loads are capacitances.
+The figures are from the signoff run in .ci/run on a clean clone of 76f29c9 (transistor schematic, where the lane compares 127 bits, which prove no low error rate). With the wire loads doubled the lane carries its 127 bits without error, and its eye loses 11.2 mV and 0.05 UI against the nominal wire load, where the earlier data path lost 38 bits in the signoff run in .ci/run on a clean clone of d86bf0b. Every data-path node settles to 0.908 of the rail or more, but the tap selector's y and yb crossings spread by 6.52 ps against 5 ps, which is open (signoff/pending). The spread is intersymbol interference that grows by about half a picosecond in each of the five stages from the stream to y (design note "Data path from the mux to the switch gates"). The model reads the eye 13.5% high at this corner, where no agreement row applies. The impedance does not move with the wire load, because the calibration settles from DC operating points and the wire loads are capacitances.
 
 Run time
 --------
 
-Each command bench prints its own CPU seconds (bench_cpu_s, its process and the ngspice, Icarus and Yosys runs that it started), and the flow prints its own. The table gives them for the signoff run in .ci/run on a clean clone of 2aa11d7, with the whole run's CPU time from the operating system. In that run the benches of one corner shared one characterisation of the corner's model, whose cost fell on the bench that made it (the FFE bench at tt, ss and ff and the lane at ss with wireload 2). The lane and model benches characterise their own model and the swing and FFE benches search their own codes on the zcal transistors, and their times in a later run differ from the table by that. The startup decks print no CPU time of their own.
+Each command bench prints its own CPU seconds (bench_cpu_s, its process and the ngspice, Icarus and Yosys runs that it started), and the flow prints its own. The table gives them for every run of a bench in the signoff run in .ci/run on a clean clone of 0b7e8ea, the last CI run before the present benches, and in this run, with the whole run's CPU time from the operating system. ss wl2 is ss with doubled wire loads, and the zout runs are given at 0 and 100 °C. The startup decks print no CPU time of their own.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs
-     - CPU s a run
+     - CPU s a run, run of 0b7e8ea
+     - CPU minutes
+     - CPU s a run, this run
      - CPU minutes
    * - lane
-     - tt, ss, ff, ss wireload 2
-     - 880 to 1,376
-     - 75.3
+     - tt 922, ss 862, ff 1,317, ss wl2 1,195
+     - 71.6
+     - tt 1,262, ss 1,235, ff 1,330, ss wl2 1,208
+     - 83.9
    * - zout
-     - 3 corners and ss wireload 2, each at 0 and 100 °C
-     - 544 to 698
-     - 82.8
-   * - ffe
-     - tt, ss, ff
-     - 667 to 756
-     - 35.1
-   * - flow
-     - one, on four threads
-     - 1,137
-     - 18.9
-   * - datapath
-     - tt, ss, ff, ss wireload 2
-     - 252 to 284
-     - 18.2
-   * - handoff
-     - tt, ss, ff
-     - 333 to 395
-     - 18.2
+     - tt 568 and 564, ss 593 and 579, ff 682 and 606, ss wl2 647 and 628
+     - 81.1
+     - tt 674 and 648, ss 655 and 648, ff 683 and 594, ss wl2 640 and 662
+     - 86.7
    * - model
-     - tt, ss, ff
-     - 164 to 165
-     - 8.2
+     - tt 172, ss 177, ff 174
+     - 8.7
+     - tt 432, ss 470, ff 455
+     - 22.6
+   * - ffe
+     - tt 481, ss 475, ff 537
+     - 24.9
+     - tt 179, ss 226, ff 302
+     - 11.8
+   * - flow
+     - 1,187
+     - 19.8
+     - 1,305
+     - 21.8
+   * - datapath
+     - tt 264, ss 254, ff 260, ss wl2 240
+     - 17.0
+     - tt 234, ss 214, ff 231, ss wl2 203
+     - 14.7
+   * - handoff
+     - tt 371, ss 349, ff 366
+     - 18.1
+     - tt 156, ss 199, ff 170
+     - 8.8
    * - replica
-     - tt, ss, ff
-     - 86 to 95
-     - 4.5
+     - tt 108, ss 115, ff 123
+     - 5.8
+     - tt 100, ss 104, ff 102
+     - 5.1
    * - logic
-     - one
-     - 179
-     - 3.0
+     - 215
+     - 3.6
+     - 163
+     - 2.7
    * - swing
-     - ss
-     - 46
-     - 0.8
+     - 38
+     - 0.6
+     - 133
+     - 2.2
    * - channel
-     - one
+     - 10
+     - 0.2
      - 10
      - 0.2
    * - Benches of the specification
      -
+     - 251.3
      -
-     - 265.2
+     - 260.5
    * - Fault flow_word_period, flow
-     - one
-     - 1,063
-     - 17.7
+     - 1,037
+     - 17.3
+     - 1,152
+     - 19.2
    * - Fault logic_pd_step_sign, logic
-     - one
-     - 104
-     - 1.7
+     - 84
+     - 1.4
+     - 59
+     - 1.0
    * - Fault sstslice_base_fins, replica
-     - tt, ss, ff
-     - 102 to 135
-     - 5.7
+     - tt 93, ss 80, ff 80
+     - 4.2
+     - tt 92, ss 80, ff 85
+     - 4.3
    * - Fault tapsel_y_pulldown, model
-     - ss
-     - 201
-     - 3.4
+     - 161
+     - 2.7
+     - 354
+     - 5.9
+   * - Fault reruns
+     -
+     - 25.6
+     -
+     - 30.4
    * - Whole run (user and system time, with pytest and the startup decks)
      -
+     - 288.7
      -
-     - 305.0
+     - 308.3
 
-The run took 47.8 minutes of wall time on 8 cores. The whole run is aimed at 150 CPU minutes, and this run stands 155 CPU minutes above it. The earlier run of ccae44a took 314.1 CPU minutes, and the run of 6cc4756, before the data path, hand-off and zout changes, 268.0. Against that run the datapath and handoff benches add 36.4 CPU minutes and zout saves 25.9. The lane and zout benches take close to three fifths of the benches' time (design notes "Lane run time" and "Mismatch impedance bench: seeds, operating points and decision steps").
+The benches of the specification took 260.5 CPU minutes, against 251.3 in the run of 0b7e8ea. In that run the benches of a corner shared one characterisation of its model, which the FFE bench made at tt, ss and ff, and the lane characterised its corner itself only at ss with wireload 2. Now the lane and model benches characterise their own corner, so the model bench and the rerun of the tap-selector fault cost 4 to 5 CPU minutes more a run, and the lane at tt and ss about 6 minutes more. The lane at ff and at ss with wireload 2 costs about as much as before, because the held clocks of the zcal window and of the plant's trains save about what the characterisation adds, and the window at ff no longer repeats at 3 ps (design notes "zcal window: time step too small at ff" and "Comparator threshold in a decision train"). The FFE and swing benches search only their own codes on the zcal transistors (calibrate_cpu_s 61 to 126 s), so the FFE bench costs 13.1 CPU minutes less. The hand-off bench reads both window edges in one coarse and one fine run and costs 9.3 minutes less (design note "Hand-off bench run time"), and the datapath bench, at a 3 ps limit with ramp sources, 2.3 minutes less (design note "Data path bench run time"). zout took 5.6 minutes more although its decisions are shorter, most of it at tt, where the dies drawn in Python take more source steps to their operating points than the earlier dies (design note "Mismatch impedance bench: run time and the printed sigma").
+
+The fault reruns took 30.4 CPU minutes against 25.6, of which the flow's rerun took 19.2 and the model bench's rerun for the tap-selector fault, now with its own characterisation, 5.9. The flow itself took 21.8 CPU minutes on four threads beside the other benches, against 19.8. The rest of the whole run, pytest, the startup decks and signoff, took 17.5 CPU minutes against 11.8.
+
+The run took 51.5 minutes of wall time on 8 cores, against 44.0 for the run of 0b7e8ea, and 308.3 CPU minutes, 158 above the 150 CPU minutes aimed at for a whole run. Fewer seeds, bits or corners are not taken to reach the aim. zout and the lane take 170.6 of the benches' 260.5 CPU minutes. zout costs 37 to 43 CPU s a seed and temperature end, nearly all of it in the BSIM-CMG evaluations of its decisions and driver operating points, and the lane transient runs at its 5 ps limit over 4,331 devices (design notes "Lane run time" and "Mismatch impedance bench: run time and the printed sigma").
 
 Open items
 ----------
 
-The model's far-end eye of the lane's 127 bits now agrees with the transistor eye at every corner (0.37, 2.96 and 0.46% at tt, ss and ff against the 20% allowed), with the data path settled at the slow corner and the model's pulse deck carrying the top level's stream wires (design note "Model and transistor eyes at the slow corner").
+One row of the specification that gates signoff is not met. At ss with the mux and pre-driver wire loads doubled the tap selector's y and yb crossings spread by 6.52 ps against 5 ps (routing_tap_spread), while the spread is met at tt, ss and ff (1.92, 4.26 and 1.63 ps). Every data-path node still settles to 0.908 of the rail or more, and the lane at that corner carries its bits without error. The spread is intersymbol interference that grows in each of the five stages from the stream to y, and larger selector stages spread it further in every trial. A shorter selector needs the complementary stream from mux4 (design note "Data path from the mux to the switch gates").
 
-One row of the specification that gates signoff is not met. At ss with the mux and pre-driver wire loads doubled the tap selector's y and yb crossings spread by 6.52 ps against 5 ps (routing_tap_spread), while the spread is met at tt, ss and ff (1.87, 4.24 and 1.62 ps). Every data-path node still settles to 0.906 of the rail or more, and the lane at that corner carries its bits without error. The spread is intersymbol interference that grows in each of the five stages from the stream to y, and larger selector stages spread it further in every trial. A shorter selector needs the complementary stream from mux4 (design note "Data path from the mux to the switch gates").
+The whole lane bench is aimed at about 5 CPU minutes. In the signoff run in .ci/run on a clean clone of 76f29c9 it took 1,262, 1,235 and 1,330 CPU s at tt, ss and ff and 1,208 CPU s at ss with doubled wire loads, each with its own characterisation of the corner's model. The transient costs most of it, because of the lane's 4,331 BSIM-CMG devices. Evaluating the devices takes 92% of the transient's time (ngspice's accounting on the first 3 ns of the tt deck), and a subcircuit multiplier does not reach the OSDI devices, so the sixteen identical slices cannot be grouped into one instance (design note "Lane run time").
+
+The whole run is aimed at 150 CPU minutes and took 308.3, with zout at 86.7 and the lane at 83.9 CPU minutes (see the run time section).
 
 The release bars (``signoff run signoff/thrisk.toml --release``) have not been applied to these circuits. Their only run, on a clean clone of 5d29071 outside CI, ended in SIGNOFF FAIL for the agreement row at ss alone, with 41 of 42 spec items met and the four faults caught.
 
 Nothing analog is drawn on this kit, so the layout fault is planted in the logic's flow: a clock period of 1,280 ps in the SDC (tests/faults/flow_word_period.patch), which the flow_period row catches at 1,280 ps.
-
-The whole lane bench is aimed at about 5 CPU minutes. In the signoff run in .ci/run on a clean clone of 2aa11d7 it took 931, 880 and 1,332 CPU s at tt, ss and ff, where it took the corner's model from another bench of the same corner, and 1,376 CPU s at ss with doubled wire loads, where it characterised the corner itself. The transient costs most of it, because of the lane's 4,331 BSIM-CMG devices. Evaluating the devices takes 92% of the transient's time (ngspice's accounting on the first 3 ns of the tt deck), and a subcircuit multiplier does not reach the OSDI devices, so the sixteen identical slices cannot be grouped into one instance (design note "Lane run time").
