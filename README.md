@@ -19,7 +19,7 @@ Thrisk is a 25 Gb/s NRZ transmitter slice for the host link of an accelerator ch
 
 ## Results
 
-The figures below are those of the signoff run in .ci/run on a clean clone of ccae44a (`signoff run signoff/thrisk.toml`), except the FFE figures at ff. Lane, data path, hand-off, swing and FFE figures are from ngspice on the transistor schematic (no layout is drawn on ASAP7). The lane runs carried 9 words of PRBS7 from rst_n through thrisk_tx, the channel and the bench receiver, and compared 127 bits after 8 bits of fill, so they prove no low error rate. Model figures are estimates from the model of each corner, characterised in the same run from that corner's transistors. The FFE bench at ff stopped in ngspice in that run, so its figures at ff are from `python3 -m benches.ffe --corner ff` on the commit that repeats a stopped walk at 5 ps (schematic).
+The figures below are those of the signoff run in .ci/run on a clean clone of 76f29c9 (`signoff run signoff/thrisk.toml`). Lane, data path, hand-off, swing and FFE figures are from ngspice on the transistor schematic (no layout is drawn on ASAP7). The lane runs carried 9 words of PRBS7 from rst_n through thrisk_tx, the channel and the bench receiver, and compared 127 bits after 8 bits of fill, so they prove no low error rate. Model figures are estimates from the model of each corner, which the model bench characterised in its own run folder from that corner's transistors.
 
 | Figure | Limit | tt (0.70 V, 25 °C) | ss (0.665 V, 100 °C) | ff (0.735 V, 0 °C) | Run |
 |---|---|---|---|---|---|
@@ -33,18 +33,19 @@ The figures below are those of the signoff run in .ci/run on a clean clone of cc
 | Trim, pull-up and pull-down code found by the logic | | 32, 7, 7 | 32, 14, 12 | 32, 2, 2 | lane (cocotb on the model) |
 | Taps found by the logic (pre, post slices) | | 1, 4 | 1, 4 | 1, 4 | lane (cocotb on the model) |
 | Taps chosen from the transistor pulse response (pre, post) | | 2, 4 | 2, 4 | 2, 4 | lane (transistors) |
-| Swing, FFE off, bench load, the logic's codes | ≥ 0.36 Vppd at ss | | 0.668 Vppd | | swing |
+| Swing, FFE off, bench load, at the codes of its own search on the zcal transistors (trim, pull-up, pull-down) | ≥ 0.36 Vppd at ss | | 0.653 Vppd (32, 12, 11) | | swing |
 | FFE settings measured (post, pre) | 5, 3 | 5, 3 | 5, 3 | 5, 3 | ffe |
-| Worst FFE step against one sixteenth | ≤ 20% | 0.18% | 0.40% | 0.11% | ffe |
-| Smallest isolated-bit swing of the data path, mux to switch gates | ≥ 0.9 of the rail | 0.963 | 0.919 | 0.972 | datapath |
-| Spread of the tap selector's y and yb crossings | ≤ 5 ps | 1.87 ps | 4.24 ps | 1.62 ps | datapath |
-| Overlap of neighbouring slot pulses at half supply | ≤ 2 ps | 1.66 ps | 1.98 ps | 1.57 ps | datapath |
-| ser_d capture window from the clk_ser port, latest and earliest arrival captured | | 293.3, −339.4 ps | 282.4, −344.3 ps | 300.6, −333.7 ps | handoff |
+| Worst FFE step against one sixteenth | ≤ 20% | 0.17% | 0.42% | 0.11% | ffe |
+| Smallest isolated-bit swing of the data path, mux to switch gates | ≥ 0.9 of the rail | 0.964 | 0.919 | 0.972 | datapath |
+| Spread of the tap selector's y and yb crossings | ≤ 5 ps | 1.92 ps | 4.26 ps | 1.63 ps | datapath |
+| Overlap of neighbouring slot pulses at half supply | ≤ 2 ps | 1.62 ps | 1.94 ps | 1.51 ps | datapath |
+| ser_d capture window from the clk_ser port, latest and earliest arrival captured | | 294.3, −341.0 ps | 284.2, −345.7 ps | 298.6, −337.3 ps | handoff |
 | Wrong bits of four ser_d words at the flow's arrival (279.1 ps at tt and ss, 107.7 ps at ff) | 0 | 0 of 64 | 0 of 64 | 0 of 64 | handoff |
 | Statistical eye at 1e-12, 1 mV rms noise, 0.6 ps rms jitter | ≥ 15 mV, 0.25 UI at ss | 80.7 mV, 0.556 UI | 75.3 mV, 0.569 UI | 83.6 mV, 0.55 UI | model |
+| Failed cocotb cases of the model bench (training, bring-up, ramp, supply step) | 0 | 0 | 0 | 0 | model (cocotb) |
 | Reset to link_ready | < 100 µs | 42.3 µs | 44.6 µs | 44.6 µs | model (cocotb) |
 | Worst leg error through the 0 to 100 °C ramp in 200 µs | ≤ 15% | 5.5% | 4.3% | 8.3% | model (cocotb) |
-| Leg impedance after calibration, 16 mismatch seeds at 10 mV, 0 and 100 °C | 42.5 to 57.5 Ω | 46.9 to 52.8 Ω | 47.8 to 52.9 Ω | 47.2 to 54.2 Ω | zout |
+| Leg impedance after calibration, 16 dies with every device drawn at 10 mV, 0 and 100 °C | 42.5 to 57.5 Ω | 46.9 to 52.8 Ω | 47.8 to 52.9 Ω | 47.2 to 53.4 Ω | zout |
 | Unquantised codes from a rail; replica against the driver's leg | ≥ 1.5 steps; ≤ 1.4% | 6.09; 0.22% | 1.99; 0.34% | 1.98; 0.15% | replica |
 | Largest code step in one update during the ramp | ≤ 1 | 1 | 1 | 1 | model (cocotb) |
 | Recovery after a 5% supply step, down and up | ≤ 2 µs | 0 µs | 0 µs | 0 µs | model (cocotb) |
@@ -57,15 +58,15 @@ The figures below are those of the signoff run in .ci/run on a clean clone of cc
 | Routed logic: routing violations, clk_ser period | 0; ≤ 640 ps | 0; 640 ps | | | flow |
 | Logic power at typical with PRBS7, routed netlist | | 1,290 µW (0.052 pJ/bit) | | | flow (gate-level VCD) |
 
-A recovery of 0 µs means that no leg left ±15% after the step. The supply and ramp cases run the logic in cocotb on each corner's model with the die and supply moving, so the codes follow the plant from its own transistor characterisation at 0 and 100 °C and at 0.95, 1 and 1.05 times the supply. The latency counts whole bits from the stages and adds the measured clock path, mux4 delay, and driver and channel delay, and the lane fails if it reads more than 0.5 UI from that prediction. The hand-off window is the last ser_d arrival, after the rising edge at the clk_ser port, at which the 16:8 stage still captures a whole word, searched to about 3 ps with the routed tree's 4.48 fF on clk_ser.
+A recovery of 0 µs means that no leg left ±15% after the step. The supply and ramp cases run the logic in cocotb on each corner's model with the die and supply moving, so the codes follow the plant from its own transistor characterisation at 0 and 100 °C and at 0.95, 1 and 1.05 times the supply. The ramp's duration and span and the supply step are read from the set points that the testbench applied to the plant. The swing bench searches its own trim and codes on the zcal transistors at ss and finds pull-up 12 and pull-down 11, where the logic on the ss model holds 14 and 12 at link_ready. At those codes of the logic the swing was 0.668 Vppd in the signoff run in .ci/run on a clean clone of 0b7e8ea. The latency counts whole bits from the stages and adds the measured clock path, mux4 delay, and driver and channel delay, and the lane fails if it reads more than 0.5 UI from that prediction. The hand-off window is the last ser_d arrival, after the rising edge at the clk_ser port, at which the 16:8 stage still captures a whole word, searched to 2.5 ps with the routed tree's 4.48 fF on clk_ser.
 
-The energy at tt splits into the driver (0.170 pJ/bit), pre-drivers and tap selectors (0.112), retiming and muxes (0.014), clock buffers (0.006), serialiser with dividers and reset (0.003) and one zcal update window of 209.8 pJ over its 8,192 bits (0.026 pJ/bit), simulated on the zcal transistors with the logic's schedule and the calibrated trim. The routed logic adds 1,290 µW at typical, 0.052 pJ/bit, so Thrisk takes 0.383 pJ/bit at tt in all, and the energy row counts thrisk_tx alone. The settled data path (doc/notes/datapath_design.md) raised the energy at tt from the 0.317 pJ/bit of the signoff run in .ci/run on a clean clone of c89fc07, mostly in the pre-drivers and tap selectors (0.102 pJ/bit in that run). With the mux and pre-driver wire loads doubled (ss, wireload 2) the lane carried its 127 bits without error, with an eye of 87.9 mV and 0.725 UI, and the impedance did not move. The tap selector's crossings spread by 6.52 ps there against 5 ps, which is open. The routing section of doc/datasheet.rst gives both columns. The datasheet (doc/datasheet.rst) plots the far-end eyes at tt, ss and ff, the statistical eye's bathtub at ss, the logic's training trace on the ss model and the impedance margins, drawn from the signoff run in .ci/run on a clean clone of ccae44a. The channel's loss is in doc/channel_loss.png.
+The energy at tt splits into the driver (0.170 pJ/bit), pre-drivers and tap selectors (0.112), retiming and muxes (0.014), clock buffers (0.006), serialiser with dividers and reset (0.003) and one zcal update window of 209.8 pJ over its 8,192 bits (0.026 pJ/bit), simulated on the zcal transistors with the logic's schedule and the calibrated trim. The routed logic adds 1,290 µW at typical, 0.052 pJ/bit, so Thrisk takes 0.383 pJ/bit at tt in all, and the energy row counts thrisk_tx alone. The settled data path (doc/notes/datapath_design.md) raised the energy at tt from the 0.317 pJ/bit of the signoff run in .ci/run on a clean clone of c89fc07, mostly in the pre-drivers and tap selectors (0.102 pJ/bit in that run). With the mux and pre-driver wire loads doubled (ss, wireload 2) the lane carried its 127 bits without error, with an eye of 87.9 mV and 0.725 UI, and the impedance did not move. The tap selector's crossings spread by 6.52 ps there against 5 ps, which is open. The routing section of doc/datasheet.rst gives both columns. The datasheet (doc/datasheet.rst) plots the far-end eyes at tt, ss and ff, the statistical eye's bathtub at ss, the logic's training trace on the ss model and the impedance margins, drawn from the same run. The channel's loss is in doc/channel_loss.png.
 
-The last signoff run in .ci/run, on a clean clone of 2aa11d7, ended in SIGNOFF OPEN after 47.8 minutes of wall time and 305.0 CPU minutes, with routing_tap_spread the only open row and the four faults caught. It gave every figure of the run of ccae44a below, and the FFE rows at ff that that run lacked (5 post and 3 pre settings, worst step 0.11%). The figures are those of the signoff run in .ci/run on a clean clone of ccae44a, which ended in SIGNOFF FAIL. It took 49.3 minutes of wall time and 314.1 CPU minutes, against the 150 CPU minutes aimed at for a whole run (the run time section of doc/datasheet.rst gives each bench). The FFE bench at ff stopped there in ngspice with a time step too small, so the three FFE rows had no value at ff, and that was the run's only failure outside `signoff/pending` (doc/notes/ffe_ff-timestep.md). A driver walk that stops is now repeated once at a 5 ps limit, and `python3 -m benches.ffe --corner ff` on the commit that repeats a stopped walk at 5 ps measured 5 post and 3 pre settings with a worst step of 0.11% in 608 CPU s (schematic). The four planted faults were caught: the tap-selector fault by a statistical eye of −521.8 mV at ss, the slice fault by a replica mismatch of 1.62% at ss, the logic fault by 7 failed cases and the layout fault by a clk_ser period of 1,280 ps. The lane's clocks are limited sines with a 5 ps step limit (doc/notes/lane_runtime.md). Every row at tt, ss and ff is met (the FFE rows at ff in that bench run), and the model's eye agrees with the transistor eye within 3% at each of them (doc/notes/lane_ss-agreement.md). The rows of the specification that are not met yet, and the parts that are not built yet, are listed with their reasons in `signoff/pending`.
+The signoff run in .ci/run on a clean clone of 76f29c9 ended in SIGNOFF OPEN after 51.5 minutes of wall time and 308.3 CPU minutes, against the 150 CPU minutes aimed at for a whole run (the run time section of doc/datasheet.rst gives each bench), with routing_tap_spread the only open row. The run before the present benches, on a clean clone of 0b7e8ea, took 44.0 minutes and 288.7 CPU minutes. Every bench now characterises what it needs in its own run folder, which costs the model bench 4 to 5 CPU minutes more a corner and the lane about 6 more at tt and ss, while the hand-off, FFE and data path benches cost less. The four planted faults were caught: the tap-selector fault by a statistical eye of −521.8 mV at ss, the slice fault by a replica mismatch of 1.62% at ss, the logic fault by 7 failed cases and the layout fault by a clk_ser period of 1,280 ps. The lane's clocks are limited sines with a 5 ps step limit (doc/notes/lane_runtime.md). Every row at tt, ss and ff is met, and the model's eye agrees with the transistor eye within 3% at each of them (doc/notes/lane_ss-agreement.md). The rows of the specification that are not met yet, and the parts that are not built yet, are listed with their reasons in `signoff/pending`.
 
 | Block bench (schematic) | tt | ss | ff |
 |---|---|---|---|
-| ck0 edges from reset release to clk_ser, ck0 running, and held high or low for 1 µs after rst_n rises (benches/startup.sp, signoff run in .ci/run on a clean clone of ccae44a) | 9 | 9 | 9 |
+| ck0 edges from reset release to clk_ser, ck0 running, and held high or low for 1 µs after rst_n rises (benches/startup.sp, signoff run in .ci/run on a clean clone of 76f29c9) | 9 | 9 | 9 |
 | Retiming behind the serialiser: errors in 126 bits, least setup and hold (benches/ffemux.sp, not run by signoff: errors and setup from a run by hand on c3c33cd, hold from the run of fc6387f) | 0; 55.4 ps (pre1), 62.8 ps (post0) | 0; 46.3 ps (pre1), 71.4 ps (post2) | 0; 61.0 ps (pre1), 57.4 ps (post0) |
 | ser16to4 lane edges after ck0 (benches/ser16to4.sp, not run by signoff: a run by hand on c3c33cd) | 33 to 41 ps | 44 to 56 ps | 27 to 33 ps |
 | Crossed corners (benches/crossed.py, doc/crossed_corners.md) | every block passes at ss 0 °C, ff 100 °C at 0.665 V and with the resistor spread against the transistors | | |
@@ -103,7 +104,7 @@ bash .ci/run          # installs the Python packages, then runs the tests and si
 make lane CORNER=tt   # the whole lane at the typical corner, trained by the logic on the model, about 20 CPU minutes
 ```
 
-`make test` runs the project's pytest, then `signoff run signoff/thrisk.toml` whole, and prints `signoff/pending`. `make bench B=ffemux CORNER=ss` runs one block deck at one corner, `make model`, `make swing`, `make ffe`, `make replica`, `make handoff` and `make datapath` (with CORNER), `make zout` (with CORNER and TEMP) and `make logic` run the command benches one at a time, `make flow` runs the logic's OpenROAD flow and its timing (1,256 CPU s and 11 minutes of wall time on four threads in the signoff run in .ci/run on a clean clone of ccae44a), `make crossed` and `make replica-crossed` run the block decks and the code range at the crossed corners (doc/crossed_corners.md), `make mismatch-lane` runs the lane at ss with 10 mV threshold mismatch (outside CI), and `make plots` redraws the PNG plots in doc/ from the signoff run that `make test` leaves in build/signoff/thrisk, without simulating. Each command bench ends by printing bench_cpu_s, the CPU seconds of its own process and of the ngspice, Icarus and Yosys runs that it started, pass or fail; the flow prints its own line.
+`make test` runs the project's pytest, then `signoff run signoff/thrisk.toml` whole, and prints `signoff/pending`. `make bench B=ffemux CORNER=ss` runs one block deck at one corner, `make model`, `make swing`, `make ffe`, `make replica`, `make handoff` and `make datapath` (with CORNER), `make zout` (with CORNER and TEMP) and `make logic` run the command benches one at a time, `make flow` runs the logic's OpenROAD flow and its timing (1,305 CPU s and 10.5 minutes of wall time on four threads in the signoff run in .ci/run on a clean clone of 76f29c9), `make crossed` and `make replica-crossed` run the block decks and the code range at the crossed corners (doc/crossed_corners.md), `make mismatch-lane` runs the lane at ss with 10 mV threshold mismatch (outside CI), and `make plots` redraws the PNG plots in doc/ from the signoff run that `make test` leaves in build/signoff/thrisk, without simulating. Each command bench ends by printing bench_cpu_s, the CPU seconds of its own process and of the ngspice, Icarus and Yosys runs that it started, pass or fail; the flow prints its own line.
 
 signoff is a tool that the project needs. It is installed on the machine, not in this repository, and it judges the benches against the locked limits in `signoff/thrisk.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which holds every row and part of the specification that is not met or not built yet, with its reason.
 
