@@ -168,7 +168,7 @@ The plan was reviewed before any circuit was drawn, reviewed again later against
      - The 16:8 stage captures on clock buffers matched to the one that drives clk_ser. The SDC's ser_d output delays come from the capture window measured from the clk_ser port with the routed tree's 4.48 fF (285.2 ps at ss, −335.1 ps at ff), and the lane and handoff benches launch ser_d at the flow's arrival.
      - The handoff bench and its handoff_errors row, and the flow's handoff_margin row. In the signoff run in .ci/run on a clean clone of ccae44a the window's late edge lay between 282.4 ps (captured) and 285.9 ps (lost) at ss, four words launched at the flow's arrival gave 0 wrong bits of 64 at tt, ss and ff, the benches' launch stood 0.05 ps after the routed logic's latest arrival (279.05 ps), and flow_setup and flow_hold were 4.23 and 7.09 ps. The lane launched ser_d at 279.4, 279.1 and 107.9 ps at tt, ss and ff with no bit error.
    * - V5
-     - The benches of a corner shared one characterisation through a store in build/models with file locks, so a row's evidence depended on which bench made the model first (in the CI run of 0b7e8ea the lane at tt, ss and ff and the swing bench at ss took their model from the store, made by another bench of the corner), and a planted fault's copy reused the clean run's plant.
+     - The benches of a corner shared one characterisation through a store in build/models with file locks, so a row's evidence depended on which bench made the model first (in the CI run of 0b7e8ea the lane and model benches at tt, ss and ff and the swing bench at ss took their model from the store, made by another bench of the corner), and a planted fault's copy reused the clean run's plant.
      - high
      - The store is gone. The model and lane benches each characterise their corner in their own run folder, and the swing and FFE benches take their codes from their own search on the zcal transistors (benches/calibrate.py). A planted fault's copy characterises afresh.
      - tests/test_train.py (test_characterisation_writes_nothing_outside_its_run_folder) runs the whole characterisation at tt on a copy of the sources whose build is a plain file, so that any write under build/ fails, and finds nothing changed outside the run folder, in the copy or in the temporary folders. In the signoff run in .ci/run on a clean clone of 76f29c9 the lane took 1,262, 1,235, 1,330 and 1,208 CPU s at tt, ss, ff and ss with wireload 2 and the model bench 432, 470 and 455 CPU s at tt, ss and ff, each with the characterisation of its corner in its own folder, and no bench log holds a line of a model file taken from an earlier run, nor does the clone's build folder hold a model store.
