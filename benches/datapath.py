@@ -9,12 +9,14 @@ from . import deckparts, settling, spice
 from .clocking import CK0_DELAY, CK_PERIOD, DATA_WIRE, OPTIONS, RAMP, UI, clocks
 from .pulses import LANE_DELAY, LANE_EDGE, LANE_OHM, read_columns, vdd_of
 
-# leg codes near where the logic settles them at each process corner, and the usual taps
-CODES = {"tt": (7, 7), "ss": (13, 12), "ff": (3, 2)}
+# every leg enabled, so that every switch gate is measured, and the usual taps
+CODES = (15, 15)
 TAPS = (1, 4)
-# 3 ps moved the tap spread, slot pulses and leg order by 0.1 ps at most against 2 ps, and the smallest
-# swing by 0.002, and 4 ps moved the leg order by 0.4 ps
-MAX_STEP = "3p"
+# share of the supply at which a gate starts to conduct: an n gate above it, a p gate below the rest
+CONDUCTION = 0.3
+# the slot pulses are read where the gates start to conduct, on their slow tails, where 3 ps read the
+# overlap 0.14 ps and the leg order 0.19 ps off the 1 ps figures (ss, wireload 2) for half the CPU time
+MAX_STEP = "1p"
 LEAD_BITS = 12
 # a spacing of 5 bits visits slots 0, 1, 2 and 3
 SPACING = 5
@@ -66,8 +68,8 @@ def nodes(codes, taps):
         for name in MUX_NODES:
             found[f"{stream}_{name}"] = f"xffe.x{stream}.{name}"
         found[stream] = stream
-    gates = (["gp4"] + [f"gp{bit}" for bit in range(4) if codes[0] >> bit & 1]
-             + ["gn4"] + [f"gn{bit}" for bit in range(4) if codes[1] >> bit & 1])
+    gates = [f"g{leg}{bit}" for leg, code in (("p", codes[0]), ("n", codes[1]))
+             for bit in (4, 3, 2, 1, 0) if bit == 4 or code >> bit & 1]
     for index, stream in slices(taps).items():
         tap = f"xdrv.xs{index}.xtap"
         found[f"s{index}_{stream}b"] = f"{tap}.{stream}b"
@@ -153,12 +155,15 @@ def tap_spread(times, y, yb, vdd):
     return settling.spread(offsets + more), missing + gone
 
 
-def slot_pulses(times, waves, vdd):
-    """(widths, overlaps, gaps) of the n-gate pulses and the inverted p-gate pulses of the main mux."""
+def slot_pulses(times, waves, vdd, share=0.5):
+    """(widths, overlaps, gaps) of the n-gate pulses and the inverted p-gate pulses of the main mux.
+
+    A pulse is read where its gate passes share of the supply from off: above it on an n gate, below
+    the rest of the supply on a p gate."""
     start = bit_time(MATCH_FIRST)
     widths, overlaps, gaps = [], [], []
-    for prefix, flip in (("s", 1), ("sb", -1)):
-        trains = [settling.pulses(times, flip * waves[f"{prefix}{slot}"], flip * vdd / 2, start) for slot in range(4)]
+    for prefix, flip, level in (("s", 1, share * vdd), ("sb", -1, (share - 1) * vdd)):
+        trains = [settling.pulses(times, flip * waves[f"{prefix}{slot}"], level, start) for slot in range(4)]
         for slot in range(4):
             widths += [fall - rise for rise, fall in trains[slot]]
             pairs = settling.neighbours(trains[slot], trains[(slot + 1) % 4], CK_PERIOD)
@@ -167,6 +172,27 @@ def slot_pulses(times, waves, vdd):
     if not widths:
         raise settling.SettlingError("the main mux shows no slot pulse")
     return widths, overlaps, gaps
+
+
+def leg_leads(times, columns, codes, taps, vdd):
+    """{leg: smallest lead} by which each enabled leg's switch turns off before its opposite turns on.
+
+    A p switch conducts once its gate falls below the rest of the supply from CONDUCTION, an n switch
+    once its gate rises above CONDUCTION of the supply, over both sides of every measured slice."""
+    start = times > bit_time(MATCH_FIRST)
+    leads = {}
+    for bit in (4, 3, 2, 1, 0):
+        if bit < 4 and not (codes[0] >> bit & 1 and codes[1] >> bit & 1):
+            continue
+        margins = []
+        for index in slices(taps):
+            for side in ("p", "n"):
+                pull_up = columns[f"xdrv.xs{index}.gp{side}{bit}"][start]
+                pull_down = columns[f"xdrv.xs{index}.gn{side}{bit}"][start]
+                margins += settling.leg_order(settling.crossings(times[start], pull_up, (1 - CONDUCTION) * vdd),
+                                              settling.crossings(times[start], pull_down, CONDUCTION * vdd), UI)
+        leads["base" if bit == 4 else f"leg{bit}"] = min(margins)
+    return leads
 
 
 def measure(header, netlist, folder, codes, taps):
@@ -202,21 +228,24 @@ def measure(header, netlist, folder, codes, taps):
     if missing == 0:
         print(f"tap_spread_ps = {max(spreads) * 1e12:.2f}")
 
-    margins = []
-    for index in slices(taps):
-        for side in ("p", "n"):
-            for bit in [4] + [bit for bit in range(4) if codes[0] >> bit & 1 and codes[1] >> bit & 1]:
-                gates = [columns[f"xdrv.xs{index}.g{leg}{side}{bit}"] for leg in ("p", "n")]
-                start = times > bit_time(MATCH_FIRST)
-                up, down = (settling.crossings(times[start], gate[start], vdd / 2) for gate in gates)
-                margins += settling.leg_order(up, down, UI)
-    print(f"leg_order_min_ps = {min(margins) * 1e12:.2f}")
+    leads = leg_leads(times, columns, codes, taps, vdd)
+    for bit, lead in leads.items():
+        print(f"leg_order_{bit}_ps = {lead * 1e12:.2f}")
+    name, lead = settling.worst(leads)
+    print(f"worst leg order: {name}")
+    print(f"leg_order_min_ps = {lead * 1e12:.2f}")
 
-    widths, overlaps, gaps = slot_pulses(times, {label: columns[node] for label, node in slot_nodes().items()}, vdd)
+    slots = {label: columns[node] for label, node in slot_nodes().items()}
+    widths, overlaps, gaps = slot_pulses(times, slots, vdd)
     print(f"slot_width_min_ps = {min(widths) * 1e12:.2f}")
     print(f"slot_width_max_ps = {max(widths) * 1e12:.2f}")
     print(f"slot_overlap_ps = {max(overlaps) * 1e12:.2f}")
     print(f"slot_gap_ps = {max(gaps) * 1e12:.2f}")
+    widths, overlaps, gaps = slot_pulses(times, slots, vdd, CONDUCTION)
+    print(f"slot_width_on_min_ps = {min(widths) * 1e12:.2f}")
+    print(f"slot_width_on_max_ps = {max(widths) * 1e12:.2f}")
+    print(f"slot_overlap_on_ps = {max(overlaps) * 1e12:.2f}")
+    print(f"slot_gap_on_ps = {max(gaps) * 1e12:.2f}")
 
     first, last = bit_time(LEAD_BITS) + found["main"][1], bit_time(len(bits) - RUN_BITS) + found["main"][1]
     keep = (times >= first) & (times <= last)
@@ -230,13 +259,13 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
     parser.add_argument("--out")
-    parser.add_argument("--codes", metavar="PU,PD", help="leg codes in place of the corner's usual ones")
+    parser.add_argument("--codes", metavar="PU,PD", help="leg codes in place of every leg enabled")
     parser.add_argument("--taps", default=f"{TAPS[0]},{TAPS[1]}", metavar="PRE,POST")
     args = parser.parse_args(argv)
     try:
         changes = spice.parse_changes(args.set)
         entry = spice.corner(args.corner, **changes)
-        codes = tuple(int(word) for word in args.codes.split(",")) if args.codes else CODES[entry["process"]]
+        codes = tuple(int(word) for word in args.codes.split(",")) if args.codes else CODES
         taps = tuple(int(word) for word in args.taps.split(","))
     except (spice.SpiceError, ValueError) as error:
         parser.error(str(error))
