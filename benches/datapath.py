@@ -174,11 +174,11 @@ def slot_pulses(times, waves, vdd, share=0.5):
     return widths, overlaps, gaps
 
 
-def leg_leads(times, columns, codes, taps, vdd):
+def leg_leads(times, columns, codes, taps, vdd, share=CONDUCTION):
     """{leg: smallest lead} by which each enabled leg's switch turns off before its opposite turns on.
 
-    A p switch conducts once its gate falls below the rest of the supply from CONDUCTION, an n switch
-    once its gate rises above CONDUCTION of the supply, over both sides of every measured slice."""
+    A p switch conducts once its gate falls below the rest of the supply from share, an n switch once
+    its gate rises above share of the supply, over both sides of every measured slice."""
     start = times > bit_time(MATCH_FIRST)
     leads = {}
     for bit in (4, 3, 2, 1, 0):
@@ -189,8 +189,8 @@ def leg_leads(times, columns, codes, taps, vdd):
             for side in ("p", "n"):
                 pull_up = columns[f"xdrv.xs{index}.gp{side}{bit}"][start]
                 pull_down = columns[f"xdrv.xs{index}.gn{side}{bit}"][start]
-                margins += settling.leg_order(settling.crossings(times[start], pull_up, (1 - CONDUCTION) * vdd),
-                                              settling.crossings(times[start], pull_down, CONDUCTION * vdd), UI)
+                margins += settling.leg_order(settling.crossings(times[start], pull_up, (1 - share) * vdd),
+                                              settling.crossings(times[start], pull_down, share * vdd), UI)
         leads["base" if bit == 4 else f"leg{bit}"] = min(margins)
     return leads
 
@@ -234,6 +234,7 @@ def measure(header, netlist, folder, codes, taps):
     name, lead = settling.worst(leads)
     print(f"worst leg order: {name}")
     print(f"leg_order_min_ps = {lead * 1e12:.2f}")
+    print(f"leg_order_mid_ps = {min(leg_leads(times, columns, codes, taps, vdd, 0.5).values()) * 1e12:.2f}")
 
     slots = {label: columns[node] for label, node in slot_nodes().items()}
     widths, overlaps, gaps = slot_pulses(times, slots, vdd)
