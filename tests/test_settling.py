@@ -202,3 +202,103 @@ def test_lane_sources_carry_the_slot_bits_with_pwl_timing():
         corners = [VDD if word == "{vdd}" else float(word) for word in corners.split()]
         assert np.max(np.abs(volts - np.interp(times, corners[0::2], corners[1::2]))) < 1e-6
         assert lines[3 * lane + 1].split()[1:3] == [f"lane{lane}_src", f"lane{lane}"]
+
+
+def ramps(times, edges, edge, vdd=VDD, start=0.0):
+    """A gate from start * vdd that ramps linearly over edge at each of the given (begin, direction) steps."""
+    volts = np.full(times.size, start * vdd)
+    for begin, direction in edges:
+        volts += direction * vdd * np.clip((times - begin) / edge, 0, 1)
+    return volts
+
+
+def slot_trains(times, n_edge, p_edge):
+    """Main mux slot pulses 40 ps wide at half supply every 160 ps, n gates and p gates with their own edges."""
+    waves = {}
+    for slot in range(4):
+        middles = [100e-12 + slot * UI + period * 160e-12 for period in range(12)]
+        for prefix, edge in (("s", n_edge), ("sb", p_edge)):
+            high = ramps(times, [(when - edge / 2, 1) for when in middles]
+                         + [(when + UI - edge / 2, -1) for when in middles], edge)
+            waves[f"{prefix}{slot}"] = high if prefix == "s" else VDD - high
+    return waves
+
+
+def test_slot_pulses_at_half_supply_and_where_the_gates_conduct():
+    times = np.arange(0, 2.2e-9, 0.25e-12)
+    # sharp n-gate pulses and slow p-gate pulses, so that reading the p gates on the wrong side shows
+    waves = slot_trains(times, 4e-12, 20e-12)
+    widths, overlaps, gaps = datapath.slot_pulses(times, waves, VDD)
+    assert min(widths) == pytest.approx(UI, abs=0.05e-12) and max(widths) == pytest.approx(UI, abs=0.05e-12)
+    assert max(overlaps) == pytest.approx(0, abs=0.05e-12) and max(gaps) == pytest.approx(0, abs=0.05e-12)
+    widths, overlaps, gaps = datapath.slot_pulses(times, waves, VDD, 0.3)
+    # 0.2 of each edge on either side: 1.6 ps wider on the n gates, 8 ps on the p gates
+    assert min(widths) == pytest.approx(UI + 1.6e-12, abs=0.05e-12)
+    assert max(widths) == pytest.approx(UI + 8e-12, abs=0.05e-12)
+    assert max(overlaps) == pytest.approx(8e-12, abs=0.05e-12)
+    assert max(gaps) == pytest.approx(0, abs=0.05e-12)
+    # the same slow edges on the n gates alone give the same overlap
+    widths, overlaps, gaps = datapath.slot_pulses(times, slot_trains(times, 20e-12, 4e-12), VDD, 0.3)
+    assert max(overlaps) == pytest.approx(8e-12, abs=0.05e-12)
+    # read above 0.7 from off, the same pulses leave gaps
+    widths, overlaps, gaps = datapath.slot_pulses(times, waves, VDD, 0.7)
+    assert max(gaps) == pytest.approx(8e-12, abs=0.05e-12)
+
+
+def test_slot_pulses_fail_on_a_missing_or_flat_train():
+    times = np.arange(0, 2.2e-9, 0.25e-12)
+    waves = slot_trains(times, 4e-12, 20e-12)
+    with pytest.raises(KeyError):
+        datapath.slot_pulses(times, {name: wave for name, wave in waves.items() if name != "sb2"}, VDD, 0.3)
+    waves["s1"] = np.zeros(times.size)
+    with pytest.raises(settling.SettlingError):
+        datapath.slot_pulses(times, waves, VDD, 0.3)
+
+
+def leg_gates(times, late=None):
+    """Gate columns of every leg of the three measured slices for d falling at 600 ps and rising at 700 ps.
+
+    The pull-up gate rises over 10 ps from 600 ps and the pull-down gate from 602 ps, so the n switch
+    turns on 2 ps before the p switch is off where they conduct, and 2 ps after it at half supply. On
+    the way down the pull-down gate starts at 700 ps and the pull-up gate at 704 ps, a lead of 0 where
+    they conduct and 4 ps at half supply. late = (slice, side, bit, ps) starts that leg's pull-down gate
+    that much earlier."""
+    columns = {}
+    for index in datapath.slices(datapath.TAPS):
+        for side in ("p", "n"):
+            for bit in range(5):
+                shift = late[3] * 1e-12 if late and late[:3] == (index, side, bit) else 0.0
+                columns[f"xdrv.xs{index}.gp{side}{bit}"] = ramps(times, [(600e-12, 1), (704e-12, -1)], 10e-12)
+                columns[f"xdrv.xs{index}.gn{side}{bit}"] = ramps(times, [(602e-12 - shift, 1), (700e-12 - shift, -1)], 10e-12)
+    return columns
+
+
+def test_leg_leads_where_the_switches_conduct_and_at_half_supply():
+    times = np.arange(0, 1e-9, 0.25e-12)
+    leads = datapath.leg_leads(times, leg_gates(times), (15, 15), datapath.TAPS, VDD)
+    assert set(leads) == {"base", "leg3", "leg2", "leg1", "leg0"}
+    assert all(lead == pytest.approx(-2e-12, abs=0.05e-12) for lead in leads.values())
+    leads = datapath.leg_leads(times, leg_gates(times), (15, 15), datapath.TAPS, VDD, 0.5)
+    assert all(lead == pytest.approx(2e-12, abs=0.05e-12) for lead in leads.values())
+    # one side of one slice 3 ps early sets its leg's worst, and a disabled branch is left out
+    leads = datapath.leg_leads(times, leg_gates(times, (15, "n", 2, 3)), (14, 15), datapath.TAPS, VDD)
+    assert leads["leg2"] == pytest.approx(-5e-12, abs=0.05e-12)
+    assert leads["leg3"] == pytest.approx(-2e-12, abs=0.05e-12)
+    assert settling.worst(leads)[0] == "leg2"
+    assert "leg0" not in leads
+    leads = datapath.leg_leads(times, leg_gates(times, (0, "p", 4, 1)), (15, 15), datapath.TAPS, VDD)
+    assert settling.worst(leads) == ("base", pytest.approx(-3e-12, abs=0.05e-12))
+    assert "leg2" in datapath.leg_leads(times, leg_gates(times), (4, 4), datapath.TAPS, VDD)
+    assert "leg2" not in datapath.leg_leads(times, leg_gates(times), (4, 11), datapath.TAPS, VDD)
+
+
+def test_leg_leads_fail_on_a_gate_that_never_switches():
+    times = np.arange(0, 1e-9, 0.25e-12)
+    columns = leg_gates(times)
+    columns["xdrv.xs0.gpn4"] = np.full(times.size, VDD)
+    with pytest.raises(settling.SettlingError):
+        datapath.leg_leads(times, columns, (15, 15), datapath.TAPS, VDD)
+    columns = leg_gates(times)
+    del columns["xdrv.xs1.gnp3"]
+    with pytest.raises(KeyError):
+        datapath.leg_leads(times, columns, (15, 15), datapath.TAPS, VDD)
