@@ -187,6 +187,16 @@ def agreement_pct(model_mv, transistor_mv):
     return abs(model_mv - transistor_mv) / abs(transistor_mv) * 100
 
 
+def worst_case_lines(receiver, pre, post):
+    """Figure lines of the worst-case linear eye of the run's own pulses at the lane's taps."""
+    if receiver is None:
+        # another run's pulses would not describe this lane, so nothing is printed in their place
+        return ["no model or worst-case eye: the codes and taps were given, so this run characterised no pulses"]
+    found = receiver.worst_case_eye(pre, post)
+    return [f"model_worst_case_eye_height_mv = {found['height_mv']:.4g}",
+            f"model_worst_case_eye_width_ui = {found['width_ui']:.4g}"]
+
+
 def first_clock_edge():
     """Nominal first clk_ser rising edge: START_CYCLES ck0 edges after the first one past the reset release.
 
@@ -466,6 +476,15 @@ def run(corner_name, changes, folder, plot=None, given=None, cross_check=False):
     print(f"eye_height_mv = {found['height'] * 1e3:.4g}")
     print(f"eye_width_ui = {found['width']:.4g}")
 
+    # the model on the same 127 bits, and the worst pattern of its pulses, which those bits miss
+    model = None
+    if receiver is not None:
+        model = receiver.lane_eye(sent, SKIP_BITS, COMPARED, pre, post)
+        print(f"model_eye_height_mv = {model['height_mv']:.4g}")
+        print(f"model_eye_width_ui = {model['width_ui']:.4g}")
+    for line in worst_case_lines(receiver, pre, post):
+        print(line)
+
     # latency against the stages: the clock path to the slot 0 edge, mux4, and the driver and channel
     clock = lane_edges[0]
     chain = [measure.crossings(times, probe[net], level) for net in ("ck0", "xtx.ck0_local", "xtx.xser.ck_div2", "xtx.xser.ck_ser")]
@@ -494,10 +513,7 @@ def run(corner_name, changes, folder, plot=None, given=None, cross_check=False):
     print(f"pu_code_after = {after[0]}")
     print(f"pd_code_after = {after[1]}")
 
-    if receiver is not None:
-        model = receiver.lane_eye(sent, SKIP_BITS, COMPARED, pre, post)
-        print(f"model_eye_height_mv = {model['height_mv']:.4g}")
-        print(f"model_eye_width_ui = {model['width_ui']:.4g}")
+    if model is not None:
         print(f"agreement_pct = {agreement_pct(model['height_mv'], found['height'] * 1e3):.4g}")
 
     begin = near_first

@@ -364,20 +364,47 @@ class Receiver:
         heights, rates = np.array(heights), np.array(rates)
         worst = heights.min(axis=0)
         best = int(np.argmax(worst))
-        open_steps = 0
-        if worst[best] > 0:
-            low, high = best, best
-            while low > 0 and worst[low - 1] > 0:
-                low -= 1
-            while high < worst.size - 1 and worst[high + 1] > 0:
-                high += 1
-            open_steps = high - low + 1
-        result = {"eye_height_mv": float(worst[best] * 1e3), "eye_width_ui": float(open_steps * PHASE_STEP / self.ui),
+        result = {"eye_height_mv": float(worst[best] * 1e3), "eye_width_ui": float(_open_steps(worst, best) * PHASE_STEP / self.ui),
                   "noise_mv": float(noise_mv), "rj_ps": float(rj_ps), "ber_log10": float(np.log10(ber)),
                   "phase_ps": float((inner[best] + centre) * 1e12), "worst_slot": int(np.argmin(heights[:, best])),
                   "slot_heights_mv": [float(value * 1e3) for value in heights[:, best]],
                   "bathtub_phase_ui": inner / self.ui, "bathtub_rate": rates.max(axis=0)}
         return result
+
+    def worst_case_eye(self, pre, post):
+        """Peak-distortion eye of the whole tail, the worst of the four slots at the best common phase.
+
+        At worst a sent 1 of a slot reads its main cursor less the magnitudes of every other cursor,
+        and a sent 0 the negative of that, so the slot opens by 2 (c_0 - sum |c_j|)."""
+        _taps(pre, post)
+        for slot, volts in enumerate(self.pulses):
+            if volts.size < 2 or not np.all(np.isfinite(volts)):
+                raise StateyeError(f"the far-end pulse of slot {slot} is empty or not finite")
+        centre = self.centre(pre, post)
+        inner = -self.ui / 2 + PHASE_STEP * np.arange(int(round(self.ui / PHASE_STEP)))
+
+        openings = []
+        for slot in range(SLOTS):
+            weights = self.cursors(centre + inner, pre, post, slot)[1]
+            openings.append(2 * (weights[:, 0] - np.abs(weights[:, 1:]).sum(axis=1)))
+        openings = np.array(openings)
+        worst = openings.min(axis=0)
+        best = int(np.argmax(worst))
+        return {"height_mv": float(worst[best] * 1e3), "width_ui": float(_open_steps(worst, best) * PHASE_STEP / self.ui),
+                "phase_ps": float((centre + inner[best]) * 1e12), "worst_slot": int(np.argmin(openings[:, best])),
+                "slot_heights_mv": [float(value * 1e3) for value in openings[:, best]]}
+
+
+def _open_steps(openings, best):
+    """Phase steps of the open run about the best one, or 0 for a closed eye."""
+    if openings[best] <= 0:
+        return 0
+    low, high = best, best
+    while low > 0 and openings[low - 1] > 0:
+        low -= 1
+    while high < openings.size - 1 and openings[high + 1] > 0:
+        high += 1
+    return high - low + 1
 
 
 def _level_densities(weights, volts, sigma):

@@ -1,3 +1,4 @@
+import json
 import re
 from pathlib import Path
 
@@ -5,8 +6,11 @@ import numpy as np
 import pytest
 
 from benches import deckparts, lane
-from model import measure
+from model import measure, stateye
 from tests.test_measure import nrz
+from tests.test_stateye import receiver, with_cursors
+
+CASE = Path(__file__).parent / "cases" / "model_tt.json"
 
 
 def test_find_bits_recovers_the_latency():
@@ -99,6 +103,35 @@ def test_agreement_is_the_model_error_against_the_transistors():
     for model_mv, transistor_mv in ((40.0, 0.0), (float("nan"), 50.0), (40.0, float("inf"))):
         with pytest.raises(measure.MeasureError):
             lane.agreement_pct(model_mv, transistor_mv)
+
+
+def figure_lines(lines):
+    return dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in lines)
+
+
+def test_worst_case_eye_is_printed_under_its_own_names():
+    lines = lane.worst_case_lines(receiver(with_cursors([0.01, 0.2, 0.06, 0.025, 0.01], 1)), 1, 2)
+    figures = figure_lines(lines)
+    assert set(figures) == {"model_worst_case_eye_height_mv", "model_worst_case_eye_width_ui"}
+    assert float(figures["model_worst_case_eye_height_mv"]) == pytest.approx(111.875, abs=0.05)
+    assert 0 < float(figures["model_worst_case_eye_width_ui"]) <= 1
+
+
+def test_given_codes_print_no_worst_case_eye_and_say_why():
+    lines = lane.worst_case_lines(None, 1, 4)
+    assert len(lines) == 1 and "=" not in lines[0]
+    assert "worst-case eye" in lines[0] and "given" in lines[0]
+
+
+def test_worst_case_eye_of_the_tt_model_lies_below_its_127_bit_eye():
+    pulses = stateye.Receiver.from_dict(json.loads(CASE.read_text())["pulses"])
+    taps = stateye.best_taps(pulses)
+    pre, post = taps["pre"], taps["post"]
+    sent = measure.prbs(7, lane.WORDS * lane.WORD_BITS)
+    prbs_mv = pulses.lane_eye(sent, lane.SKIP_BITS, lane.COMPARED, pre, post)["height_mv"]
+    worst_mv = float(figure_lines(lane.worst_case_lines(pulses, pre, post))["model_worst_case_eye_height_mv"])
+    message = f"pre {pre} post {post}: worst-case {worst_mv:.4g} mV, 127-bit {prbs_mv:.4g} mV"
+    assert 0 < worst_mv < prbs_mv, message
 
 
 def clock_waveform(line, vdd=0.7):

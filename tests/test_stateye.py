@@ -306,6 +306,105 @@ def test_lane_eye_rejects_bad_streams():
         pulses.lane_eye(measure.prbs(7, 144), 8, 140, 0, 0)
 
 
+# worst-case eye
+
+@pytest.mark.parametrize("pre, post, height", [(0, 0, 95.0), (1, 2, 111.875), (0, 4, 127.5)])
+def test_worst_case_eye_of_known_cursors(pre, post, height):
+    # without taps the eye is 200 mV less 10, 60, 25 and 10 mV
+    cursors = [0.01, 0.2, 0.06, 0.025, 0.01]
+    found = receiver(with_cursors(cursors, 1)).worst_case_eye(pre, post)
+    assert found["height_mv"] == pytest.approx(height, abs=0.01)
+    assert found["height_mv"] == pytest.approx(measure.ffe_eye(cursors, 1, pre, post) * 1e3, abs=0.01)
+    assert found["slot_heights_mv"] == pytest.approx([height] * 4, abs=0.01)
+    assert found["phase_ps"] == pytest.approx(0, abs=5)
+
+
+def test_worst_case_width_of_a_triangle():
+    found = receiver(trapezoid(0.1, 100e-12, flat=0, foot=15e-12)).worst_case_eye(0, 0)
+    assert found["height_mv"] == pytest.approx(100, abs=0.01)
+    assert found["width_ui"] == pytest.approx(30 / 40, abs=stateye.PHASE_STEP / UI + 1e-9)
+
+
+def test_worst_case_eye_closes_to_a_negative_height():
+    # straight lines between the cursors, so that the best phase is the main cursor's own
+    shape = sum(trapezoid(value, 100e-12 + index * UI, flat=0, foot=UI) for index, value in enumerate([0.1, 0.06, 0.05]))
+    found = receiver(shape).worst_case_eye(0, 0)
+    assert found["height_mv"] == pytest.approx(-10, abs=0.01)
+    assert found["width_ui"] == 0
+
+
+@pytest.mark.parametrize("small, other", [(0, 2), (2, 0), (1, 3), (3, 1)])
+def test_worst_case_takes_the_worst_slot_in_both_orders(small, other):
+    shapes = [trapezoid(0.1, 100e-12) for _ in range(4)]
+    shapes[small] = trapezoid(0.08, 100e-12)
+    shapes[other] = trapezoid(0.09, 100e-12)
+    found = receiver(*shapes).worst_case_eye(0, 0)
+    assert found["worst_slot"] == small
+    assert found["height_mv"] == pytest.approx(80, abs=0.01)
+    assert found["slot_heights_mv"][other] == pytest.approx(90, abs=0.01)
+
+
+def test_worst_case_cursors_take_the_pulse_of_their_own_slot():
+    # the post cursor of slot 0 falls on slot 1, the pre cursor of slot 3 on slot 2
+    shapes = [with_cursors([0.1], 0) for _ in range(4)]
+    shapes[0] = with_cursors([0.1, 0.02], 0)
+    shapes[3] = with_cursors([0.03, 0.1], 1)
+    found = receiver(*shapes).worst_case_eye(0, 0)
+    assert found["slot_heights_mv"] == pytest.approx([100, 80, 70, 100], abs=0.01)
+    assert found["worst_slot"] == 2
+    assert found["height_mv"] == pytest.approx(70, abs=0.01)
+
+
+def test_worst_pattern_through_the_waveform_reads_the_worst_case_level():
+    shapes = [with_cursors([0.012, 0.2, 0.06, 0.025], 1) for _ in range(4)]
+    shapes[1] = with_cursors([0.02, 0.18, 0.07, 0.01], 1)
+    shapes[2] = with_cursors([0.008, 0.21, 0.05, 0.03], 1)
+    pulses = receiver(*shapes)
+    for pre, post in ((0, 0), (1, 3), (2, 4)):
+        found = pulses.worst_case_eye(pre, post)
+        slot, phase = found["worst_slot"], found["phase_ps"] * 1e-12
+        offsets, weights = pulses.cursors([phase], pre, post, slot)
+
+        # a 1 in the worst slot, every other bit against it
+        bit = 4 * int(np.ceil(offsets.max() / 4)) + slot
+        symbols = -np.ones(bit - offsets.min() + 1)
+        symbols[bit - offsets[1:]] = np.where(weights[0, 1:] < 0, 1.0, -1.0)
+        symbols[bit] = 1.0
+        level = pulses.waveform(symbols, pre, post, np.array([bit * UI + phase]))[0]
+        assert 2 * level * 1e3 == pytest.approx(found["height_mv"], abs=1e-6), (pre, post)
+
+        prbs_eye = pulses.lane_eye(measure.prbs(7, 144), 8, 127, pre, post)["height_mv"]
+        assert found["height_mv"] <= prbs_eye + 1e-9, (pre, post)
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data["slots"][1].__setitem__("far_mv", []),
+    lambda data: data["slots"][2]["far_mv"].__setitem__(5, float("nan")),
+    lambda data: data["slots"].pop(),
+])
+def test_worst_case_eye_of_a_garbled_pulse_set_fails(change):
+    data = pulse_set([trapezoid(0.1, 100e-12)] * 4)
+    change(data)
+    with pytest.raises(stateye.StateyeError, match="slot"):
+        stateye.Receiver.from_dict(data).worst_case_eye(1, 4)
+
+
+@pytest.mark.parametrize("garble", [lambda pulses: pulses.__setitem__(3, np.array([])),
+                                    lambda pulses: pulses[0].__setitem__(120, np.nan)])
+def test_worst_case_eye_rejects_a_pulse_garbled_after_loading(garble):
+    pulses = receiver(trapezoid(0.1, 100e-12))
+    garble(pulses.pulses)
+    with pytest.raises(stateye.StateyeError, match="empty or not finite"):
+        pulses.worst_case_eye(0, 0)
+
+
+def test_worst_case_eye_rejects_taps_out_of_range():
+    pulses = receiver(trapezoid(0.1, 100e-12))
+    for pre, post in ((3, 0), (0, 5), (-1, 0)):
+        with pytest.raises(stateye.StateyeError):
+            pulses.worst_case_eye(pre, post)
+
+
 # far-end pulse
 
 def line(delay, gain=1.0):
