@@ -21,9 +21,10 @@ set_load 4 [all_outputs]
 # The 32:16 stage launches ser_d on the rising edge of clk_ser, and the first ser16to4 stage
 # captures it on the falling edge 320 ps later, clocked through buffers matched to the one that
 # drives clk_ser. Its window is measured on the transistors from the clk_ser port's rising edge, with
-# the routed tree's load on clk_ser (handoff bench). A word is captured whole when ser_d arrives
-# up to 285.2 ps after that edge at ss, and no earlier than 335.1 ps before it at ff.
-set capture_latest 285.2
+# the routed tree's load on clk_ser (handoff bench). The late edge is the last arrival that the
+# bench captured whole at ss (capture_latest_ps 284.2, first lost 286.7, on b74a96e), and the early
+# edge the earliest captured at ff, 335.1 ps before the port's edge.
+set capture_latest 284.2
 set capture_earliest -335.1
 set_output_delay -clock clk_ser -clock_fall -max [expr {$clk_period / 2 - $capture_latest}] $ser_outputs
 set_output_delay -clock clk_ser -clock_fall -min [expr {-$clk_period / 2 - $capture_earliest}] $ser_outputs

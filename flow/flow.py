@@ -24,11 +24,6 @@ CELL_MODELS = "platforms/asap7/verilog/stdcell"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# run as a script, the project's root is not on the path
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-from benches.handoff import launch_delay  # noqa: E402
-
 
 class FlowError(RuntimeError):
     pass
@@ -296,14 +291,12 @@ class Run:
 
 
 def handoff(reports):
-    """ser_d's arrivals at the serialiser from the clk_ser port, the port's load, and the margin that the
-    benches' launch keeps over the latest arrival."""
+    """ser_d's arrivals at the serialiser from the clk_ser port, and the port's load."""
     latest, late_port = parse_ser_d(reports["slow"], "slow", "latest")
     earliest, early_port = parse_ser_d(reports["fast"], "fast", "earliest")
     load = parse_clock_load(reports["slow"], "slow")
     print(f"flow: latest ser_d at {late_port} (slow corner), earliest at {early_port} (fast corner)", file=sys.stderr)
     return {"ser_d_latest_ps": latest, "ser_d_earliest_ps": earliest,
-            "ser_d_launch_margin_ps": round(launch_delay("ss") * 1e12 - latest, 6),
             "clk_ser_pin_ff": load["pin"], "clk_ser_wire_ff": load["wire"]}
 
 
@@ -320,8 +313,8 @@ def run(work, power=True, threads=THREADS):
     if power:
         figures["logic_power_uw"], annotated, pins = flow.power()
     for name in ("setup_slack_ps", "hold_slack_ps", "route_violations", "derate_pct", "ser_period_ps",
-                 "ser_d_latest_ps", "ser_d_earliest_ps", "ser_d_launch_margin_ps", "clk_ser_pin_ff",
-                 "clk_ser_wire_ff", "logic_power_uw"):
+                 "ser_d_latest_ps", "ser_d_earliest_ps", "clk_ser_pin_ff", "clk_ser_wire_ff",
+                 "logic_power_uw"):
         if name in figures:
             value = figures[name]
             print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")

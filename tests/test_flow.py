@@ -125,12 +125,8 @@ def test_handoff_takes_the_latest_at_slow_and_the_earliest_at_fast():
     figures = flow.handoff({"slow": SER_SLOW, "fast": SER_FAST})
     assert figures["ser_d_latest_ps"] == 279.059937
     assert figures["ser_d_earliest_ps"] == 106.459038
-    assert figures["ser_d_launch_margin_ps"] == pytest.approx(flow.launch_delay("ss") * 1e12 - 279.059937)
     assert (figures["clk_ser_pin_ff"], figures["clk_ser_wire_ff"]) == (2.176, 2.304)
-
-    # a route that arrives later than the benches launch leaves a negative margin
-    later = SER_SLOW.replace("279.059937", "301.5")
-    assert flow.handoff({"slow": later, "fast": SER_FAST})["ser_d_launch_margin_ps"] < 0
+    assert set(figures) == {"ser_d_latest_ps", "ser_d_earliest_ps", "clk_ser_pin_ff", "clk_ser_wire_ff"}
 
 
 @pytest.mark.parametrize("broken", [
