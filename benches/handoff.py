@@ -10,11 +10,11 @@ from model import measure
 from . import deckparts, spice
 from .clocking import CK_PERIOD, DATA_EDGE, DATA_OHM, DATA_WIRE, WORD_BITS
 
-# figures of the flow run on 452012c (python3 flow/flow.py), routed and extracted, 5% derate
-# latest ser_d at the slow Liberty corner (ser_d_latest_ps 279.05, ser_d[7]), rounded up
+# figures of the flow run on 6efa953 (python3 flow/flow.py), routed and extracted, 5% derate
+# latest ser_d at the slow Liberty corner (ser_d_latest_ps 279.049, ser_d[7]), rounded up
 SER_D_LATEST = 279.1e-12
-# earliest ser_d at the fast Liberty corner (ser_d_earliest_ps 107.78, ser_d[1]), rounded down
-SER_D_EARLIEST = 107.7e-12
+# earliest ser_d at the fast Liberty corner (ser_d_earliest_ps 107.013, ser_d[8]), rounded down
+SER_D_EARLIEST = 107.0e-12
 # clk_ser's routed wire and the root buffer's pin at the slow Liberty corner (clk_ser_wire_ff 2.304
 # and clk_ser_pin_ff 2.176)
 CLK_SER_LOAD = "4.48f"
