@@ -1,8 +1,15 @@
+import ast
+import tomllib
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benches import handoff
+from flow import flow
 from model import measure
+
+ROOT = Path(__file__).resolve().parent.parent
 
 LEVEL = 0.35
 STEP = 0.5e-12
@@ -232,3 +239,62 @@ def test_window_brackets_read_new_words_late_and_old_words_early():
     assert handoff.window_brackets([probes[0], probes[3]]) == {"late": (0, 1), "early": (1, 0)}
     with pytest.raises(handoff.HandoffError):
         handoff.window_brackets(probes[:2])
+
+
+# the window goal of signoff/thrisk.toml
+
+CONFIG = tomllib.loads((ROOT / "signoff" / "thrisk.toml").read_text())
+GOAL = next(goal for goal in CONFIG["goal"] if goal["figure"] == "handoff_window_margin_ps")
+ROWS = {row["name"]: row for row in CONFIG["spec"]}
+
+
+def goal_rows():
+    """The rows that the goal's formula names as spec.ROW."""
+    tree = ast.parse(GOAL["value"], mode="eval")
+    return [node.attr for node in ast.walk(tree)
+            if isinstance(node, ast.Attribute) and isinstance(node.value, ast.Name) and node.value.id == "spec"]
+
+
+def window_margin(figures):
+    """The goal's formula with each spec.ROW read as its row's bench figure, from {bench.figure: value}."""
+    class Rows:
+        def __getattr__(self, name):
+            return figures[ROWS[name]["figure"]]
+
+    return eval(GOAL["value"], {"__builtins__": {}}, {"spec": Rows()})
+
+
+def slow_report(latest):
+    return (f"ser_d latest {latest} ser_d[7]\nNet clk_ser\n Pin capacitance: 1.528-2.176\n"
+            " Wire capacitance: 2.304-2.304\n")
+
+
+FAST_REPORT = "ser_d earliest 107.78 ser_d[1]\n"
+
+
+def test_window_goal_takes_the_late_edge_at_ss_and_the_flow_arrival():
+    named = {ROWS[name]["figure"]: ROWS[name]["corners"] for name in goal_rows()}
+    assert named == {"handoff.capture_latest_ps": ["ss"], "flow.ser_d_latest_ps": ["tt"]}
+    assert window_margin({"handoff.capture_latest_ps": 284.2, "flow.ser_d_latest_ps": 279.05}) == pytest.approx(5.15)
+    assert "max" not in GOAL and GOAL["min"] > 2.5
+
+    with pytest.raises(KeyError):
+        window_margin({"flow.ser_d_latest_ps": 279.05})
+
+
+def test_a_window_three_ps_narrower_fails_the_window_goal():
+    arrival = flow.handoff({"slow": slow_report(279.059937), "fast": FAST_REPORT})["ser_d_latest_ps"]
+    captured = {}
+    for late in (285e-12, 282e-12):
+        edges, _ = FakeBench(late=late).search([279.1e-12] * 4)
+        captured[late] = edges["late"][0] * 1e12
+    assert captured == {285e-12: pytest.approx(284.5), 282e-12: pytest.approx(281.0)}
+
+    wide, narrow = (window_margin({"handoff.capture_latest_ps": captured[late], "flow.ser_d_latest_ps": arrival})
+                    for late in (285e-12, 282e-12))
+    assert wide == pytest.approx(5.440063) and wide >= GOAL["min"]
+    assert narrow == pytest.approx(1.940063) and narrow < GOAL["min"]
+
+    # the same flow arrival against the wide search's last capture moved 3 ps earlier
+    moved = window_margin({"handoff.capture_latest_ps": captured[285e-12] - 3, "flow.ser_d_latest_ps": arrival})
+    assert moved < GOAL["min"]
