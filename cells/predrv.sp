@@ -25,9 +25,9 @@ Nnd2 gp2 d xp2 vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={
 Nns2 xp2 pu2 vss vss nmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ static, twice the d device
 Npd1 gp1 d vdd vdd pmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ 7-fin switch, turns off ahead of gn1, 3 fins against its 2-fin gn stack
 Nps1 gp1 pu1 vdd vdd pmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
-Nnd1 gp1 d xp1 vss nmos_lvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ 2 fins, with 1 fin an isolated bit reached 0.89 of the rail at ss with doubled wire loads, lvt so gp1 starts after gn1
+Nnd1 gp1 d xp1 vss nmos_lvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ 2 fins, with 1 fin an isolated bit reached 0.89 of the rail at ss with doubled wire loads, lvt for a later turn-on
 Nns1 xp1 pu1 vss vss nmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ static, twice the d device
-Npd0 gp0 d vdd vdd pmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ 4-fin switch, turns off ahead of gn0, 3 fins since the 2-fin gp0 stack
+Npd0 gp0 d vdd vdd pmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ 4-fin switch, turns off ahead of gn0, 3 fins for the drain load of the 2-fin stack
 Nps0 gp0 pu0 vdd vdd pmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
 Nnd0 gp0 d xp0 vss nmos_lvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ 2 fins and lvt, as for gp1
 Nns0 xp0 pu0 vss vss nmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ static, as in the gn0 stack
