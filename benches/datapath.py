@@ -174,12 +174,14 @@ def slot_pulses(times, waves, vdd, share=0.5):
     return widths, overlaps, gaps
 
 
-def leg_leads(times, columns, codes, taps, vdd, share=CONDUCTION):
+def leg_leads(times, columns, codes, taps, vdd, share=0.5):
     """{leg: smallest lead} by which each enabled leg's switch turns off before its opposite turns on.
 
-    A p switch conducts once its gate falls below the rest of the supply from share, an n switch once
-    its gate rises above share of the supply, over both sides of every measured slice."""
-    start = times > bit_time(MATCH_FIRST)
+    A p switch is taken as on once its gate falls below the rest of the supply from share, an n switch
+    once its gate rises above share of the supply, over both sides of every measured slice. Pull-down
+    crossings are kept from a UI ahead of the window, so that an edge pair split by its start still
+    pairs up."""
+    start = bit_time(MATCH_FIRST)
     leads = {}
     for bit in (4, 3, 2, 1, 0):
         if bit < 4 and not (codes[0] >> bit & 1 and codes[1] >> bit & 1):
@@ -187,10 +189,10 @@ def leg_leads(times, columns, codes, taps, vdd, share=CONDUCTION):
         margins = []
         for index in slices(taps):
             for side in ("p", "n"):
-                pull_up = columns[f"xdrv.xs{index}.gp{side}{bit}"][start]
-                pull_down = columns[f"xdrv.xs{index}.gn{side}{bit}"][start]
-                margins += settling.leg_order(settling.crossings(times[start], pull_up, (1 - share) * vdd),
-                                              settling.crossings(times[start], pull_down, share * vdd), UI)
+                pull_up = settling.crossings(times, columns[f"xdrv.xs{index}.gp{side}{bit}"], (1 - share) * vdd)
+                pull_down = settling.crossings(times, columns[f"xdrv.xs{index}.gn{side}{bit}"], share * vdd)
+                margins += settling.leg_order([edge for edge in pull_up if edge[0] > start],
+                                              [edge for edge in pull_down if edge[0] > start - UI], UI)
         leads["base" if bit == 4 else f"leg{bit}"] = min(margins)
     return leads
 
@@ -228,13 +230,15 @@ def measure(header, netlist, folder, codes, taps):
     if missing == 0:
         print(f"tap_spread_ps = {max(spreads) * 1e12:.2f}")
 
-    leads = leg_leads(times, columns, codes, taps, vdd)
-    for bit, lead in leads.items():
-        print(f"leg_order_{bit}_ps = {lead * 1e12:.2f}")
-    name, lead = settling.worst(leads)
-    print(f"worst leg order: {name}")
-    print(f"leg_order_min_ps = {lead * 1e12:.2f}")
-    print(f"leg_order_mid_ps = {min(leg_leads(times, columns, codes, taps, vdd, 0.5).values()) * 1e12:.2f}")
+    # the order at half supply, and where the switches start to conduct, where the slow turn-on edges
+    # of an isolated bit leave both switches of a leg partly on for a few ps
+    for suffix, share in (("", 0.5), ("_on", CONDUCTION)):
+        leads = leg_leads(times, columns, codes, taps, vdd, share)
+        for leg, lead in leads.items():
+            print(f"leg_order{suffix}_{leg}_ps = {lead * 1e12:.2f}")
+        name, lead = settling.worst(leads)
+        print(f"worst leg order{suffix.replace('_', ' ')}: {name}")
+        print(f"leg_order{suffix}_min_ps = {lead * 1e12:.2f}")
 
     slots = {label: columns[node] for label, node in slot_nodes().items()}
     widths, overlaps, gaps = slot_pulses(times, slots, vdd)

@@ -255,41 +255,52 @@ def test_slot_pulses_fail_on_a_missing_or_flat_train():
         datapath.slot_pulses(times, waves, VDD, 0.3)
 
 
-def leg_gates(times, late=None):
-    """Gate columns of every leg of the three measured slices for d falling at 600 ps and rising at 700 ps.
+def leg_gates(times, late=None, first=600e-12):
+    """Gate columns of every leg of the three measured slices for d falling at first and rising 100 ps later.
 
-    The pull-up gate rises over 10 ps from 600 ps and the pull-down gate from 602 ps, so the n switch
+    The pull-up gate rises over 10 ps from first and the pull-down gate 2 ps later, so the n switch
     turns on 2 ps before the p switch is off where they conduct, and 2 ps after it at half supply. On
-    the way down the pull-down gate starts at 700 ps and the pull-up gate at 704 ps, a lead of 0 where
-    they conduct and 4 ps at half supply. late = (slice, side, bit, ps) starts that leg's pull-down gate
-    that much earlier."""
+    the way down the pull-down gate starts 100 ps after first and the pull-up gate 4 ps after that, a
+    lead of 0 where they conduct and 4 ps at half supply. late = (slice, side, bit, ps) starts that
+    leg's pull-down gate that much earlier."""
     columns = {}
     for index in datapath.slices(datapath.TAPS):
         for side in ("p", "n"):
             for bit in range(5):
                 shift = late[3] * 1e-12 if late and late[:3] == (index, side, bit) else 0.0
-                columns[f"xdrv.xs{index}.gp{side}{bit}"] = ramps(times, [(600e-12, 1), (704e-12, -1)], 10e-12)
-                columns[f"xdrv.xs{index}.gn{side}{bit}"] = ramps(times, [(602e-12 - shift, 1), (700e-12 - shift, -1)], 10e-12)
+                columns[f"xdrv.xs{index}.gp{side}{bit}"] = ramps(times, [(first, 1), (first + 104e-12, -1)], 10e-12)
+                columns[f"xdrv.xs{index}.gn{side}{bit}"] = ramps(times, [(first + 2e-12 - shift, 1),
+                                                                         (first + 100e-12 - shift, -1)], 10e-12)
     return columns
 
 
 def test_leg_leads_where_the_switches_conduct_and_at_half_supply():
     times = np.arange(0, 1e-9, 0.25e-12)
-    leads = datapath.leg_leads(times, leg_gates(times), (15, 15), datapath.TAPS, VDD)
+    leads = datapath.leg_leads(times, leg_gates(times), (15, 15), datapath.TAPS, VDD, 0.3)
     assert set(leads) == {"base", "leg3", "leg2", "leg1", "leg0"}
     assert all(lead == pytest.approx(-2e-12, abs=0.05e-12) for lead in leads.values())
-    leads = datapath.leg_leads(times, leg_gates(times), (15, 15), datapath.TAPS, VDD, 0.5)
+    leads = datapath.leg_leads(times, leg_gates(times), (15, 15), datapath.TAPS, VDD)
     assert all(lead == pytest.approx(2e-12, abs=0.05e-12) for lead in leads.values())
     # one side of one slice 3 ps early sets its leg's worst, and a disabled branch is left out
-    leads = datapath.leg_leads(times, leg_gates(times, (15, "n", 2, 3)), (14, 15), datapath.TAPS, VDD)
+    leads = datapath.leg_leads(times, leg_gates(times, (15, "n", 2, 3)), (14, 15), datapath.TAPS, VDD, 0.3)
     assert leads["leg2"] == pytest.approx(-5e-12, abs=0.05e-12)
     assert leads["leg3"] == pytest.approx(-2e-12, abs=0.05e-12)
     assert settling.worst(leads)[0] == "leg2"
     assert "leg0" not in leads
-    leads = datapath.leg_leads(times, leg_gates(times, (0, "p", 4, 1)), (15, 15), datapath.TAPS, VDD)
+    leads = datapath.leg_leads(times, leg_gates(times, (0, "p", 4, 1)), (15, 15), datapath.TAPS, VDD, 0.3)
     assert settling.worst(leads) == ("base", pytest.approx(-3e-12, abs=0.05e-12))
     assert "leg2" in datapath.leg_leads(times, leg_gates(times), (4, 4), datapath.TAPS, VDD)
     assert "leg2" not in datapath.leg_leads(times, leg_gates(times), (4, 11), datapath.TAPS, VDD)
+
+
+def test_leg_leads_pair_an_edge_split_by_the_window_start():
+    times = np.arange(0, 1e-9, 0.25e-12)
+    start = datapath.bit_time(datapath.MATCH_FIRST)
+    # the pull-down gate crosses 0.3 of the supply 5 ps ahead of the window, the pull-up gate 0.7 after it
+    columns = leg_gates(times, first=start - 6e-12, late=(1, "p", 4, 4))
+    leads = datapath.leg_leads(times, columns, (15, 15), datapath.TAPS, VDD, 0.3)
+    assert leads["base"] == pytest.approx(-6e-12, abs=0.05e-12)
+    assert leads["leg3"] == pytest.approx(-2e-12, abs=0.05e-12)
 
 
 def test_leg_leads_fail_on_a_gate_that_never_switches():
