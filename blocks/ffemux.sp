@@ -2,11 +2,20 @@
 .include ../cells/inv.sp
 .subckt ffemux lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main pre post ck0_local vdd_mux vdd_clk vss
 
-* local phases
+* local phases for the latches
 xcb0 ck0 c0 vdd_clk vss clkbuf
 xcb90 ck90 c90 vdd_clk vss clkbuf
 xcb180 ck180 c180 vdd_clk vss clkbuf
 xcb270 ck270 c270 vdd_clk vss clkbuf
+
+* local phases for the slot pulses
+* the muxes have buffers of their own, because the latch load moves the edges of the latch phases with the
+* data (by up to 0.6 ps, and the duty cycle by up to 1.9 ps, at ss with doubled wire loads), and the
+* overlap of neighbouring slot pulses moved with them.
+xcm0 ck0 cmux0 vdd_clk vss clkbuf
+xcm90 ck90 cmux90 vdd_clk vss clkbuf
+xcm180 ck180 cmux180 vdd_clk vss clkbuf
+xcm270 ck270 cmux270 vdd_clk vss clkbuf
 
 * serialiser clock
 * ck0_local has its own buffer, because the divider load on c0 would skew it against the other phases.
@@ -29,9 +38,8 @@ xbs2 bm2 c90 c270 b2 vdd_mux vss latch
 xbs3 bm3 c90 c270 b3 vdd_mux vss latch
 
 * load matching
-* ten inverters on each of c0 and c180 repeat the bank a and b clock load. Without them c90 and c270
-* arrive 1.4 ps late at tt and slots 1 and 3 narrow to 38 ps. Only the gate load matters, so the outputs
-* of each group are joined and left unloaded.
+* ten inverters on each of c0 and c180 repeat the bank a and b clock load, which keeps the latch phases
+* in quadrature. Only the gate load matters, so the outputs of each group are joined and left unloaded.
 xload_c0_0 c0 load_c0 vdd_mux vss inv
 xload_c0_1 c0 load_c0 vdd_mux vss inv
 xload_c0_2 c0 load_c0 vdd_mux vss inv
@@ -78,9 +86,9 @@ xrp3 lane0 c90 c270 pre3 vdd_mux vss latch
 xrq3 b2 c90 c270 post3 vdd_mux vss latch
 
 * streams
-xmain main0 main1 main2 main3 c0 c90 c180 c270 main vdd_mux vss mux4
-xpre pre0 pre1 pre2 pre3 c0 c90 c180 c270 pre vdd_mux vss mux4
-xpost post0 post1 post2 post3 c0 c90 c180 c270 post vdd_mux vss mux4
+xmain main0 main1 main2 main3 cmux0 cmux90 cmux180 cmux270 main vdd_mux vss mux4
+xpre pre0 pre1 pre2 pre3 cmux0 cmux90 cmux180 cmux270 pre vdd_mux vss mux4
+xpost post0 post1 post2 post3 cmux0 cmux90 cmux180 cmux270 post vdd_mux vss mux4
 
 * bank nets
 Cm0 m0 vss {cwire}

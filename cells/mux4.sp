@@ -1,51 +1,66 @@
 * quarter-rate 4:1 mux with slot pulses and transmission gates
 .subckt mux4 d0 d1 d2 d3 c0 c90 c180 c270 y vdd vss
 
-* slot k is open while c(k*90) and c(k*90-90) are high. Its pulse pair turns on through the series
-* devices and off through the parallel ones. The series devices and the parallel device that ends the
-* slot are sized against each other, so that a pulse is 40 to 42 ps wide at half supply at every corner.
-* Weaker parallel devices widened the pulses to 50 ps at ss, and the gates of neighbouring slots fought on x.
+* slot k is open while c(k*90) and c(k*90-90) are high. Its n-gate pulse is a nand of those phases and
+* its p-gate pulse a nor of the other two, each followed by an inverter that gives the gates a sharp edge.
+* The pulses are sized where the gates start to conduct (0.3 of the supply on s, 0.7 on sb), not at half
+* supply, so that neighbouring slots overlap there by under 2 ps. At half supply they are 35 to 39 ps wide.
 
-* slot 0 pulse
-Nps0a s0 c180 ps0 vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, 6 fins against the 4-fin parallel n
-Nps0b ps0 c90 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 6 fins
-Nns0a s0 c180 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ holds the pulse low after the slot
-Nns0b s0 c90 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, 4 fins for a 41 ps pulse at ss
-Nnb0a sb0 c0 nb0 vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, 5 fins against the 6-fin p
-Nnb0b nb0 c270 vss vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 5 fins
-Npb0a sb0 c0 vdd vdd pmos_rvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ holds the pulse high after the slot, small to keep the clock load down
-Npb0b sb0 c270 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, 6 fins for a 40.6 ps pulse at ss
+* slot 0 pulses
+Nna0a ns0 c0 ns0_stack vss nmos_rvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ opens the slot, 3 fins against the 4-fin closing p
+Nna0b ns0_stack c270 vss vss nmos_rvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 3 fins
+Npa0a ns0 c0 vdd vdd pmos_rvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ holds ns0 high after the slot, 2 fins delay the opening edge and take 0.5 ps off the pulse at the routing corner
+Npa0b ns0 c270 vdd vdd pmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ closes the slot, 4 fins because 5 took 3 ps off the pulse at the routing corner
+Nps0 s0 ns0 vdd vdd pmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ opening edge into the n gates, 3 fins here and on the n widened the pulse by 0.8 ps at the routing corner
+Nns0 s0 ns0 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ closing edge, 4 fins like the p
+Npo0a nsb0 c180 nsb0_stack vdd pmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ opens the slot, 4 fins against the 3-fin closing n
+Npo0b nsb0_stack c90 vdd vdd pmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 4 fins
+Nno0a nsb0 c180 vss vss nmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ holds nsb0 low after the slot, minimum
+Nno0b nsb0 c90 vss vss nmos_rvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ closes the slot, 3 fins because 4 took 3.5 ps off the pulse at the routing corner
+Npsb0 sb0 nsb0 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ closing edge into the p gates, 7 fins here and 6 on the n narrowed the pulse by 0.8 ps at the routing corner
+Nnsb0 sb0 nsb0 vss vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ opening edge, 6 fins widened the pulse by 0.7 ps at the routing corner
 
-* slot 1 pulse
-Nps1a s1 c270 ps1 vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, as slot 0
-Nps1b ps1 c180 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 6 fins
-Nns1a s1 c270 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ holds the pulse low after the slot, as slot 0
-Nns1b s1 c180 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, as slot 0
-Nnb1a sb1 c90 nb1 vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, as slot 0
-Nnb1b nb1 c0 vss vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 5 fins
-Npb1a sb1 c90 vdd vdd pmos_rvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ holds the pulse high after the slot, as slot 0
-Npb1b sb1 c0 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, as slot 0
+* slot 1 pulses
+Nna1a ns1 c90 ns1_stack vss nmos_rvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Nna1b ns1_stack c0 vss vss nmos_rvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Npa1a ns1 c90 vdd vdd pmos_rvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Npa1b ns1 c0 vdd vdd pmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Nps1 s1 ns1 vdd vdd pmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Nns1 s1 ns1 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Npo1a nsb1 c270 nsb1_stack vdd pmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Npo1b nsb1_stack c180 vdd vdd pmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Nno1a nsb1 c270 vss vss nmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Nno1b nsb1 c180 vss vss nmos_rvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Npsb1 sb1 nsb1 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Nnsb1 sb1 nsb1 vss vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
 
-* slot 2 pulse
-Nps2a s2 c0 ps2 vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, as slot 0
-Nps2b ps2 c270 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 6 fins
-Nns2a s2 c0 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ holds the pulse low after the slot, as slot 0
-Nns2b s2 c270 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, as slot 0
-Nnb2a sb2 c180 nb2 vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, as slot 0
-Nnb2b nb2 c90 vss vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 5 fins
-Npb2a sb2 c180 vdd vdd pmos_rvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ holds the pulse high after the slot, as slot 0
-Npb2b sb2 c90 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, as slot 0
+* slot 2 pulses
+Nna2a ns2 c180 ns2_stack vss nmos_rvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Nna2b ns2_stack c90 vss vss nmos_rvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Npa2a ns2 c180 vdd vdd pmos_rvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Npa2b ns2 c90 vdd vdd pmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Nps2 s2 ns2 vdd vdd pmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Nns2 s2 ns2 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Npo2a nsb2 c0 nsb2_stack vdd pmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Npo2b nsb2_stack c270 vdd vdd pmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Nno2a nsb2 c0 vss vss nmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Nno2b nsb2 c270 vss vss nmos_rvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Npsb2 sb2 nsb2 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Nnsb2 sb2 nsb2 vss vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
 
-* slot 3 pulse
-Nps3a s3 c90 ps3 vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, as slot 0
-Nps3b ps3 c0 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 6 fins
-Nns3a s3 c90 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ holds the pulse low after the slot, as slot 0
-Nns3b s3 c0 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, as slot 0
-Nnb3a sb3 c270 nb3 vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ series pair sets the slot start, as slot 0
-Nnb3b nb3 c180 vss vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 5 fins
-Npb3a sb3 c270 vdd vdd pmos_rvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ holds the pulse high after the slot, as slot 0
-Npb3b sb3 c180 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ ends the slot, as slot 0
-
+* slot 3 pulses
+Nna3a ns3 c270 ns3_stack vss nmos_rvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Nna3b ns3_stack c180 vss vss nmos_rvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Npa3a ns3 c270 vdd vdd pmos_rvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Npa3b ns3 c180 vdd vdd pmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Nps3 s3 ns3 vdd vdd pmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Nns3 s3 ns3 vss vss nmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Npo3a nsb3 c90 nsb3_stack vdd pmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Npo3b nsb3_stack c0 vdd vdd pmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Nno3a nsb3 c90 vss vss nmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Nno3b nsb3 c0 vss vss nmos_rvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Npsb3 sb3 nsb3 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
+Nnsb3 sb3 nsb3 vss vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ as slot 0
 * data inverters and gates onto x
 * each gate is fed from a static inverter, so no floating stack node shares charge with x
 * the data path from here to y is slvt, because in rvt an isolated bit reached only 0.73 of the rail on x at ss
@@ -80,22 +95,30 @@ Cx1 x1 vss {cwire*wireload}
 Cx2 x2 vss {cwire*wireload}
 Cs0 s0 vss {cwire*wireload}
 Csb0 sb0 vss {cwire*wireload}
-Cps0 ps0 vss {cwire*wireload}
-Cnb0 nb0 vss {cwire*wireload}
+Cns0 ns0 vss {cwire*wireload}
+Cns0_stack ns0_stack vss {cwire*wireload}
+Cnsb0 nsb0 vss {cwire*wireload}
+Cnsb0_stack nsb0_stack vss {cwire*wireload}
 Cdb0 db0 vss {cwire*wireload}
 Cs1 s1 vss {cwire*wireload}
 Csb1 sb1 vss {cwire*wireload}
-Cps1 ps1 vss {cwire*wireload}
-Cnb1 nb1 vss {cwire*wireload}
+Cns1 ns1 vss {cwire*wireload}
+Cns1_stack ns1_stack vss {cwire*wireload}
+Cnsb1 nsb1 vss {cwire*wireload}
+Cnsb1_stack nsb1_stack vss {cwire*wireload}
 Cdb1 db1 vss {cwire*wireload}
 Cs2 s2 vss {cwire*wireload}
 Csb2 sb2 vss {cwire*wireload}
-Cps2 ps2 vss {cwire*wireload}
-Cnb2 nb2 vss {cwire*wireload}
+Cns2 ns2 vss {cwire*wireload}
+Cns2_stack ns2_stack vss {cwire*wireload}
+Cnsb2 nsb2 vss {cwire*wireload}
+Cnsb2_stack nsb2_stack vss {cwire*wireload}
 Cdb2 db2 vss {cwire*wireload}
 Cs3 s3 vss {cwire*wireload}
 Csb3 sb3 vss {cwire*wireload}
-Cps3 ps3 vss {cwire*wireload}
-Cnb3 nb3 vss {cwire*wireload}
+Cns3 ns3 vss {cwire*wireload}
+Cns3_stack ns3_stack vss {cwire*wireload}
+Cnsb3 nsb3 vss {cwire*wireload}
+Cnsb3_stack nsb3_stack vss {cwire*wireload}
 Cdb3 db3 vss {cwire*wireload}
 .ends mux4
