@@ -280,7 +280,7 @@ def zout(header, netlist, folder, pu_code, pd_code):
     """Replica 1 pull-up and four driver slices' pull-up legs at the same code, each against 200 ohm."""
     vdd = supply(header)
     slices = "\n".join(
-        f"xslice{index} one zero zero zero zero pu3 pu2 pu1 pu0 "
+        f"xslice{index} one zero zero one zero one zero zero pu3 pu2 pu1 pu0 "
         f"pd3 pd2 pd1 pd0 txp txn{index} vdd_drv vdd_cal 0 slice\nrtxn{index} txn{index} 0 {REXT}"
         for index in range(4))
     extra = "\n".join([f"vone one 0 {vdd}", "vzero zero 0 0", slices, f"rtxp txp 0 {REXT}",

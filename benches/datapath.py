@@ -29,7 +29,7 @@ FINE_STEP = 0.5e-12
 # needs 5 ps more
 TAIL = 450e-12
 STREAMS = ("main", "pre", "post")
-MUX_NODES = ("x", "x1", "x2")
+MUX_NODES = ("x", "x1", "x2", "xb", "xb1", "xb2")
 TAP_NODES = ("ysel", "ybsel", "ymid", "ybmid", "y", "yb")
 
 
@@ -68,12 +68,11 @@ def nodes(codes, taps):
         for name in MUX_NODES:
             found[f"{stream}_{name}"] = f"xffe.x{stream}.{name}"
         found[stream] = stream
+        found[f"{stream}b"] = f"{stream}b"
     gates = [f"g{leg}{bit}" for leg, code in (("p", codes[0]), ("n", codes[1]))
              for bit in (4, 3, 2, 1, 0) if bit == 4 or code >> bit & 1]
     for index, stream in slices(taps).items():
         tap = f"xdrv.xs{index}.xtap"
-        found[f"s{index}_{stream}b"] = f"{tap}.{stream}b"
-        found[f"s{index}_{stream}bb"] = f"{tap}.{stream}bb"
         # y, yb and the switch gates are slice nets
         for name in TAP_NODES:
             found[f"s{index}_{name}"] = f"xdrv.xs{index}.{name}" if name in ("y", "yb") else f"{tap}.{name}"
@@ -112,10 +111,11 @@ def deck(header, netlist, codes, taps, probes, stop):
              deckparts.blocks("ffemux", "driver"), supplies, clocks(),
              lane_sources([index for index, bit in enumerate(bits) if bit]),
              deckparts.static_sources(static),
-             "xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main pre post ck0_local vdd_mux vdd_clk 0 ffemux",
-             f"xdrv main pre post {selects} pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0 driver",
+             "xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main mainb pre preb post postb ck0_local vdd_mux vdd_clk 0 ffemux",
+             f"xdrv main mainb pre preb post postb {selects} pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0 driver",
              "cck0_local ck0_local 0 3f",
              "cmain main 0 {16*cwire*wireload}", "cpre pre 0 {16*cwire*wireload}", "cpost post 0 {16*cwire*wireload}",
+             "cmainb mainb 0 {16*cwire*wireload}", "cpreb preb 0 {16*cwire*wireload}", "cpostb postb 0 {16*cwire*wireload}",
              "rload txp txn 100", "cloadp txp 0 150f", "cloadn txn 0 150f",
              OPTIONS, f".tran 1p {stop:.4e} 0 {MAX_STEP}",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",

@@ -31,7 +31,15 @@ Vpost post_src 0 pwl(0p 0 400p 0 412p {vdd} 720p {vdd} 732p 0 1120p 0 1132p {vdd
 + 2172p 0)
 Rpost post_src post 200
 
-xdrv main pre post sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel
+* complements of the streams
+Bmainb mainb_src 0 v=v(one)-v(main_src)
+Rmainb mainb_src mainb 200
+Bpreb preb_src 0 v=v(one)-v(pre_src)
+Rpreb preb_src preb 200
+Bpostb postb_src 0 v=v(one)-v(post_src)
+Rpostb postb_src postb 200
+
+xdrv main mainb pre preb post postb sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel
 + sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel
 + sel one one one sel one one one txp txn vdd_drv vdd_pre 0 driver
 

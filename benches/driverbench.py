@@ -31,7 +31,7 @@ class BenchError(RuntimeError):
 
 
 def driver_ports():
-    return ("main pre post " + " ".join(f"sel{index}" for index in range(31, -1, -1))
+    return ("main mainb pre preb post postb " + " ".join(f"sel{index}" for index in range(31, -1, -1))
             + " pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0")
 
 
@@ -96,6 +96,7 @@ def deck(header, netlist, codes, settings, name="walk", step=MAX_STEPS[0]):
              f"vdd_pre vdd_pre 0 pwl(0 0 {RAMP:.3e} {{vdd}})"]
     for stream, bits in zip(("main", "pre", "post"), streams(main)):
         lines.append(stream_source(stream, bits))
+        lines.append(stream_source(f"{stream}b", 1 - bits))
     lines.append(control_sources(controls))
     lines += [f"xdrv {driver_ports()} driver",
               "rload txp txn 100", "cloadp txp 0 150f", "cloadn txn 0 150f",

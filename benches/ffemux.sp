@@ -102,10 +102,10 @@ cd15 ser_d15 vss 2f
 * serialiser and retiming, connected as in thrisk_tx
 xser ser_d15 ser_d14 ser_d13 ser_d12 ser_d11 ser_d10 ser_d9 ser_d8 ser_d7 ser_d6 ser_d5 ser_d4 ser_d3 ser_d2 ser_d1 ser_d0
 + ck0_local rst_n clk_ser lane3 lane2 lane1 lane0 vdd_ser vss ser16to4
-xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main pre post ck0_local vdd_mux vdd_clk vss ffemux
+xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main mainb pre preb post postb ck0_local vdd_mux vdd_clk vss ffemux
 
 * loads
-* each stream drives 16 tap selector inputs (3 fF) and the stream wire, clk_ser the logic's clock tree
+* each stream and its complement drive 16 tap selector inputs (3 fF) and the stream wire, clk_ser the logic's clock tree
 * (clk_ser_wire_ff and clk_ser_pin_ff of the flow bench at the slow Liberty corner)
 clane0 lane0 vss {cwire}
 clane1 lane1 vss {cwire}
@@ -114,8 +114,11 @@ clane3 lane3 vss {cwire}
 cck0local ck0_local vss {cwire}
 cser clk_ser vss 4.48f
 cmain main vss {3f+16*cwire*wireload}
+cmainb mainb vss {3f+16*cwire*wireload}
 cpre pre vss {3f+16*cwire*wireload}
+cpreb preb vss {3f+16*cwire*wireload}
 cpost post vss {3f+16*cwire*wireload}
+cpostb postb vss {3f+16*cwire*wireload}
 
 .csparam vdd={vdd}
 .csparam launch={launch}

@@ -77,10 +77,10 @@ def deck(header, netlist, pu_code, pd_code, bits, stop, far=None, send=True):
     lines = ["* ffemux and driver pulse responses, one isolated bit a mux slot", header, netlist,
              deckparts.blocks("ffemux", "driver"), supplies, clocks(), lane_sources(bits, send),
              deckparts.static_sources(static),
-             "xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main pre post ck0_local vdd_mux vdd_clk 0 ffemux",
-             f"xdrv main pre post {selects} pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0 driver",
+             "xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main mainb pre preb post postb ck0_local vdd_mux vdd_clk 0 ffemux",
+             f"xdrv main mainb pre preb post postb {selects} pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0 driver",
              f"cck0_local ck0_local 0 {CK0_LOCAL_LOAD}"]
-    lines += [f"c{net} {net} 0 {{16*cwire*wireload}}" for net in STREAMS]
+    lines += [f"c{net} {net} 0 {{16*cwire*wireload}}" for stream in STREAMS for net in (stream, f"{stream}b")]
     probes = "v(txp) v(txn)"
     if far:
         lines += [f'.include "{far}"', "xch txp txn rxp rxn channel", f"rrx rxp rxn {stateye.RX_OHM:g}",

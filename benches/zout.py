@@ -351,7 +351,7 @@ def trims(log, dies, vdd):
 
 def control_levels(pu, pd, data):
     levels = deckparts.bits("pu", pu, 4) + deckparts.bits("pd", pd, 4) + deckparts.slice_select(0, 0)
-    return levels + [("main", data), ("pre", 0), ("post", 0)]
+    return levels + [("main", data), ("mainb", 1 - data), ("pre", 0), ("preb", 1), ("post", 0), ("postb", 1)]
 
 
 def guess_deck(header, netlist, vdd, states):
@@ -359,12 +359,12 @@ def guess_deck(header, netlist, vdd, states):
     levels = control_levels(0, 0, 1)
     body = "\n".join([f"vdrv vdd_drv 0 {vdd}", f"vpre vdd_pre 0 {vdd}", deckparts.static_sources(levels, 200),
                       deckparts.blocks("slice"),
-                      "xs0 main pre post sel1 sel0 pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0 slice",
+                      "xs0 main mainb pre preb post postb sel1 sel0 pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0 slice",
                       f"rload txp txn {LOAD_OHM * SLICES:g}"]).replace("{vdd}", str(vdd))
     control = []
     for index, (pu, pd, data) in enumerate(states):
         control += [f"alter v_{name} dc = {level * vdd}" for name, level in control_levels(pu, pd, data)[:8]]
-        control += [f"alter v_main dc = {data * vdd}", "op", f"echo guess_{index} = 1", "print all", "destroy all"]
+        control += [f"alter v_main dc = {data * vdd}", f"alter v_mainb dc = {(1 - data) * vdd}", "op", f"echo guess_{index} = 1", "print all", "destroy all"]
     return (f"* zout driver start\n{header}\n{netlist}\n{body}\n{STEPPING_OPTIONS}\n"
             ".control\n" + "\n".join(control) + "\n.endc\n")
 
@@ -398,7 +398,7 @@ def driver_deck(header, netlist, vdd, state, nodes, die):
     """The 16-slice driver on the offsets of die at one state (pu, pd, data) with a current step into txp."""
     ports = " ".join(f"sel{index}" for index in range(31, -1, -1))
     body = "\n".join([f"vdrv vdd_drv 0 {vdd}", f"vpre vdd_pre 0 {vdd}", deckparts.static_sources(control_levels(*state), 200),
-                      deckparts.blocks("driver"), f"xdrv main pre post {ports}",
+                      deckparts.blocks("driver"), f"xdrv main mainb pre preb post postb {ports}",
                       "+ pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0 driver",
                       f"rload txp txn {LOAD_OHM:g}", "iprobe 0 txp dc 0"]).replace("{vdd}", str(vdd))
     control = offsets.alters(die) + read_back_lines("drvdraw", die)

@@ -1,6 +1,6 @@
 * ffe retiming and the three quarter-rate muxes
 .include ../cells/inv.sp
-.subckt ffemux lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main pre post ck0_local vdd_mux vdd_clk vss
+.subckt ffemux lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main mainb pre preb post postb ck0_local vdd_mux vdd_clk vss
 
 * local phases for the latches
 xcb0 ck0 c0 vdd_clk vss clkbuf
@@ -86,9 +86,9 @@ xrp3 lane0 c90 c270 pre3 vdd_mux vss latch
 xrq3 b2 c90 c270 post3 vdd_mux vss latch
 
 * streams
-xmain main0 main1 main2 main3 cmux0 cmux90 cmux180 cmux270 main vdd_mux vss mux4
-xpre pre0 pre1 pre2 pre3 cmux0 cmux90 cmux180 cmux270 pre vdd_mux vss mux4
-xpost post0 post1 post2 post3 cmux0 cmux90 cmux180 cmux270 post vdd_mux vss mux4
+xmain main0 main1 main2 main3 cmux0 cmux90 cmux180 cmux270 main mainb vdd_mux vss mux4
+xpre pre0 pre1 pre2 pre3 cmux0 cmux90 cmux180 cmux270 pre preb vdd_mux vss mux4
+xpost post0 post1 post2 post3 cmux0 cmux90 cmux180 cmux270 post postb vdd_mux vss mux4
 
 * bank nets
 Cm0 m0 vss {cwire}

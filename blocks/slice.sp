@@ -1,6 +1,6 @@
 * one driver slice, tap selector to both sides
-.subckt slice main pre post sel1 sel0 pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre vss
-xtap main pre post sel1 sel0 y yb vdd_pre vss tapsel
+.subckt slice main mainb pre preb post postb sel1 sel0 pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre vss
+xtap main mainb pre preb post postb sel1 sel0 y yb vdd_pre vss tapsel
 
 * p side
 xprep y pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 gpp4 gpp3 gpp2 gpp1 gpp0 gnp4 gnp3 gnp2 gnp1 gnp0 vdd_pre vss predrv

@@ -1,5 +1,5 @@
 * ffe tap selector with complementary outputs
-.subckt tapsel main pre post sel1 sel0 y yb vdd vss
+.subckt tapsel main mainb pre preb post postb sel1 sel0 y yb vdd vss
 
 * select decode, one enable per stream
 * 00 and 11 select main, 01 pre, 10 post
@@ -26,44 +26,29 @@ Nnmb enmain enpost vss vss nmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)}
 Npme enmainb enmain vdd vdd pmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
 Nnme enmainb enmain vss vss nmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ static, minimum
 
-* stream inverters
-* the data path is slvt, because an rvt stage at ss left up to 2.5 ps of intersymbol interference in a 40 ps bit
-Npm mainb main vdd vdd pmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ 7 fins on each stream, 16 selectors hang on it
-Nnm mainb main vss vss nmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ 3 fins against 4 p fins
-Npmm mainbb mainb vdd vdd pmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ same as the first inverter
-Nnmm mainbb mainb vss vss nmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ same as the first inverter
-Npr preb pre vdd vdd pmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Nnr preb pre vss vss nmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Nprr prebb preb vdd vdd pmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Nnrr prebb preb vss vss nmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Npo postb post vdd vdd pmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Nno postb post vss vss nmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Npoo postbb postb vdd vdd pmos_slvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Nnoo postbb postb vss vss nmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
-
 * polarity select, main is passed true and the taps inverted
-* every stream reaches one output through one inverter less than the other. All gates are alike, and the
-* cross-coupled pair on the mid nodes takes out that inverter's skew. A slow gate on the shorter path matched
-* the skew instead, but left its node at 0.85 of the rail for an isolated bit at ss.
-Nnsm ybsel enmain mainb vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ short path, 2 fins like the long path
-Npsm ybsel enmainb mainb vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ short path, slvt like the long path
-Nnlr ybsel enpre prebb vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ long path, 2 fins into the 5-fin buffer
-Nplr ybsel enpreb prebb vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ long path, same as the n side
-Nnlo ybsel enpost postbb vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ long path, as for pre
-Nplo ybsel enpostb postbb vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ long path, as for pre
-Nnlm ysel enmain mainbb vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ long path, as for pre
-Nplm ysel enmainb mainbb vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ long path, as for pre
-Nnsr ysel enpre preb vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ short path, as for main
-Npsr ysel enpreb preb vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ short path, as for main
-Nnso ysel enpost postb vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ short path, as for main
-Npso ysel enpostb postb vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ short path, as for main
+* every stream arrives in both polarities from its mux, so y and yb each follow one gate and two inverters.
+* With a stream inverter ahead of the gates one output was a stage longer than the other, and the crossings
+* spread by 6.3 ps at the routing corner.
+Nnym ysel enmain main vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ 2 fins, the stream's own driver charges the select node through it
+Npym ysel enmainb main vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ 2 fins like the n side
+Nnyr ysel enpre preb vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Npyr ysel enpreb preb vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Nnyo ysel enpost postb vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Npyo ysel enpostb postb vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Nnybm ybsel enmain mainb vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Npybm ybsel enmainb mainb vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Nnybr ybsel enpre pre vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Npybr ybsel enpreb pre vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Nnybo ybsel enpost post vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Npybo ybsel enpostb post vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
 
 * output buffers and cross-coupled pair
-Npyi ymid ysel vdd vdd pmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ light, so the polarity gates and the stream inverters settle within the bit
-Nnyi ymid ysel vss vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ same ratio as the stream inverters
+Npyi ymid ysel vdd vdd pmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ light, so that the select nodes settle within the bit
+Nnyi ymid ysel vss vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ 2 fins against 3 p fins
 Npybi ybmid ybsel vdd vdd pmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ as for y
 Nnybi ybmid ybsel vss vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for y
-Npky ymid ybmid vdd vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ 2 fins align the mid nodes, under the 3p/2n inverters that drive them from a full-swing select node
+Npky ymid ybmid vdd vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ 2 fins align the mid nodes, without them the crossings spread by 4.9 ps at the routing corner
 Nnky ymid ybmid vss vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as the p side
 Npkyb ybmid ymid vdd vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for ymid
 Nnkyb ybmid ymid vss vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for ymid
@@ -83,12 +68,6 @@ Cenpostb enpostb vss {cwire*wireload}
 Cmain_stack main_stack vss {cwire*wireload}
 Cenmain enmain vss {cwire*wireload}
 Cenmainb enmainb vss {cwire*wireload}
-Cmainb mainb vss {cwire*wireload}
-Cmainbb mainbb vss {cwire*wireload}
-Cpreb preb vss {cwire*wireload}
-Cprebb prebb vss {cwire*wireload}
-Cpostb postb vss {cwire*wireload}
-Cpostbb postbb vss {cwire*wireload}
 Cysel ysel vss {cwire*wireload}
 Cybsel ybsel vss {cwire*wireload}
 Cymid ymid vss {cwire*wireload}

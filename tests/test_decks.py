@@ -211,13 +211,14 @@ def ffemux_stubs(bits, phases=PHASES, clock=True):
     banks = "".join(pulse(net, phases[net]) if net in phases else f"r{net} {net} vss 200\n"
                     for net in ("m0", "m1", "a0", "a1", "a2", "a3", "b2", "b3"))
     outputs = "".join(stream(name, bits[name]) for name in ("main", "pre", "post"))
+    outputs += "".join(f"r{name}b {name}b vss 200\n" for name in ("main", "pre", "post"))
     return CLKBUF + f"""
 .subckt ser16to4 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ck0 rst_n clk_ser lane3 lane2 lane1 lane0 vdd vss
 cck0 ck0 vss 1f
 rload vdd vss 10k
 {clk_ser}{lanes}.ends ser16to4
 
-.subckt ffemux lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main pre post ck0_local vdd_mux vdd_clk vss
+.subckt ffemux lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main mainb pre preb post postb ck0_local vdd_mux vdd_clk vss
 xcb0 ck0 c0 vdd_clk vss clkbuf
 xcb90 ck90 c90 vdd_clk vss clkbuf
 xcb180 ck180 c180 vdd_clk vss clkbuf

@@ -327,7 +327,7 @@ def test_clock_deck_carries_the_serialiser_and_retiming_with_the_lane_drive():
     launches = [2e-9 + word * 640e-12 for word in range(lane.WORDS)]
     text = lane.clock_deck("* header", "* cells", 8e-9, lambda index: lane.word_steps(sent, launches, index))
     assert re.search(r"(?m)^xser( ser_d\d+){16} ck0_local rst_n clk_ser lane3 lane2 lane1 lane0 vdd_ser 0 ser16to4$", text)
-    assert "xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main pre post ck0_local vdd_mux vdd_clk 0 ffemux" in text
+    assert "xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main mainb pre preb post postb ck0_local vdd_mux vdd_clk 0 ffemux" in text
     assert f"cclk clk_ser 0 {lane.CLK_SER_LOAD}" in text
     assert f"rser_d3 ser_d3_src ser_d3 {lane.DATA_OHM}" in text
     # ser_d0 carries bit 0 of each word from its launch

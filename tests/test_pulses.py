@@ -94,8 +94,8 @@ def test_deck_drives_every_input_through_a_resistance():
     for phase in (0, 90, 180, 270):
         assert f"rck{phase} ck{phase}_src ck{phase} 100" in text
     assert "rload txp txn 100" in text
-    assert "xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main pre post" in text
-    assert re.search(r"^xdrv main pre post( sel\d+){32} pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn", text, re.M)
+    assert "xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main mainb pre preb post postb" in text
+    assert re.search(r"^xdrv main mainb pre preb post postb( sel\d+){32} pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn", text, re.M)
     # pu and pd at code 6 and every slice on main
     assert "v_pu2 pu2_src 0 {vdd}" in text and "v_pu0 pu0_src 0 {0}" in text
     assert all(f"v_sel{index} sel{index}_src 0 {{0}}" in text for index in range(32))
