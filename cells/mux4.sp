@@ -11,7 +11,7 @@ Nna0a ns0 c0 ns0_stack vss nmos_rvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)}
 Nna0b ns0_stack c270 vss vss nmos_rvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, same 3 fins
 Npa0a ns0 c0 vdd vdd pmos_rvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ holds ns0 high after the slot, 3 fins delay the opening edge and take 0.5 ps off the overlap against 2
 Npa0b ns0 c270 vdd vdd pmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ closes the slot, a fifth fin takes about 3 ps off the pulse
-Nps0 s0 ns0 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ opening edge into the two n gates
+Nps0 s0 ns0 vdd vdd pmos_rvt l=21n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} delvtrand={agauss(0, vthsigma, 1)} $ opening edge into the two n gates, 6 fins where one gate took 4
 Nns0 s0 ns0 vss vss nmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ closing edge, 6 fins took 1.5 ps off the overlap at the routing corner
 Npo0a nsb0 c180 nsb0_stack vdd pmos_rvt l=21n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} delvtrand={agauss(0, vthsigma, 1)} $ opens the slot, 4 fins on the opening phase
 Npo0b nsb0_stack c90 vdd vdd pmos_rvt l=21n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} delvtrand={agauss(0, vthsigma, 1)} $ other half of the series pair, 5 fins because 4 and 4 left a 2 ps gap at the routing corner and 5 and 5 a 3 ps overlap

@@ -30,18 +30,21 @@ Nnme enmainb enmain vss vss nmos_rvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)
 * every stream arrives in both polarities from its mux, so y and yb each follow one gate and two inverters.
 * With a stream inverter ahead of the gates one output was a stage longer than the other, and the crossings
 * spread by 6.3 ps at the routing corner.
+* main carries the select nodes of the main slices (11 of 16 with pre 1 and post 4) and a tap stream those of
+* 1 to 4 slices. With 2-fin gates on every stream the main slices trailed the tap slices by 4 to 5.5 ps at ss,
+* and the 127-bit eye at ss fell by 6.5 mV, so the tap gates have 1 fin.
 Nnym ysel enmain main vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ 2 fins, the stream's own driver charges the select node through it
 Npym ysel enmainb main vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ 2 fins like the n side
-Nnyr ysel enpre preb vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Npyr ysel enpreb preb vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Nnyo ysel enpost postb vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Npyo ysel enpostb postb vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Nnybm ybsel enmain mainb vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Npybm ybsel enmainb mainb vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Nnybr ybsel enpre pre vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Npybr ybsel enpreb pre vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Nnybo ybsel enpost post vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
-Npybo ybsel enpostb post vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for main
+Nnyr ysel enpre preb vss nmos_slvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ 1 fin, so that a tap slice lags its stream as a main slice lags the more heavily loaded main stream
+Npyr ysel enpreb preb vdd pmos_slvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ 1 fin like the n side
+Nnyo ysel enpost postb vss nmos_slvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ as for pre
+Npyo ysel enpostb postb vdd pmos_slvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ as for pre
+Nnybm ybsel enmain mainb vss nmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for ysel
+Npybm ybsel enmainb mainb vdd pmos_slvt l=21n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} delvtrand={agauss(0, vthsigma, 1)} $ as for ysel
+Nnybr ybsel enpre pre vss nmos_slvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ as for ysel
+Npybr ybsel enpreb pre vdd pmos_slvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ as for ysel
+Nnybo ybsel enpost post vss nmos_slvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ as for ysel
+Npybo ybsel enpostb post vdd pmos_slvt l=21n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} delvtrand={agauss(0, vthsigma, 1)} $ as for ysel
 
 * output buffers and cross-coupled pair
 Npyi ymid ysel vdd vdd pmos_slvt l=21n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} delvtrand={agauss(0, vthsigma, 1)} $ light, so that the select nodes settle within the bit

@@ -1,18 +1,18 @@
 # Data path from the mux to the switch gates
 
-An isolated bit must settle on every node from mux4's shared node x to the switch gates of the pre-drivers within half a UI (20 ps), and the tap selector's outputs must cross on a common grid, whether the bit follows a run or a single bit. The datapath bench (benches/datapath.py) drives ffemux and the driver with the top level's stream wires, clocks through their source impedance and lanes through 500 Ω. Its pattern holds an isolated one and an isolated zero in every slot and runs of eight. For each node it finds the delay and polarity by matching the node to the sent bits, and then reads the swing of each isolated bit from the level ahead of it up to half a UI after the node crosses mid-rail, as a share of the rail. The tap spread is the range of the y and yb crossings of the first pre slice, a main slice and the last post slice against the sent edges. The slot pulses are read on the main mux at half supply.
+An isolated bit must settle on every node from mux4's shared node x to the switch gates of the pre-drivers within half a UI (20 ps), and the tap selector's outputs must cross on a common grid, whether the bit follows a run or a single bit. The datapath bench (benches/datapath.py) drives ffemux and the driver with the top level's stream wires, clocks through their source impedance and lanes through 500 Ω. Its pattern holds an isolated one and an isolated zero in every slot and runs of eight. For each node it finds the delay and polarity by matching the node to the sent bits, and then reads the swing of each isolated bit from the level ahead of it up to half a UI after the node crosses mid-rail, as a share of the rail. The tap spread is the range of the y and yb crossings of the first pre slice, a main slice and the last post slice against the sent edges. The slot pulses are read on the main mux at half supply and where the gates start to conduct (0.3 of the supply on the n gates, 0.7 on the p gates).
 
 ## Sizes
 
 | Cell | Devices | Size | Reason |
 |---|---|---|---|
-| mux4 | slot pulse, n gate | 6-fin series p, 4-fin parallel n | 41 to 42 ps at every corner |
-| mux4 | slot pulse, p gate | 5-fin series n, 6-fin ending p, 2-fin holding p | 40.5 to 41 ps at every corner |
-| mux4 | data inverters | 5 p, 4 n fins, slvt | drive x through one gate |
-| mux4 | transmission gates | 4 n, 5 p fins, slvt | x at 0.9 of the rail at ss, wireload 2 |
-| mux4 | output chain | 3p/3n, 6p/5n, 18p/13n, slvt | sharp stream edges into 16 selectors |
-| tapsel | stream inverters | 4 p, 3 n fins | less intersymbol interference than 3p/2n |
-| tapsel | polarity gates | 2 n, 2 p fins, slvt, on both paths | no slow node |
+| ffemux | slot pulse phases | four clock buffers of their own | the latch load moved the pulse edges with the data |
+| mux4 | slot pulse, n gate | nand of 3+3-fin series n, 3-fin holding p, 4-fin closing p, then a 6p/5n inverter | overlap under 2 ps at the conduction level at every corner |
+| mux4 | slot pulse, p gate | nor of 4+5-fin series p, 2-fin holding n, 3-fin closing n, then a 9p/8n inverter | as for the n gate |
+| mux4 | data inverters | 5 p, 4 n fins, slvt, and for xb a 2p/2n inverter ahead of a 5p/4n one | drive x and xb through one gate each |
+| mux4 | transmission gates | 4 n, 5 p fins, slvt, onto x and onto xb | x and xb at 0.9 of the rail at ss, wireload 2 |
+| mux4 | output chains | 3p/3n, 12p/10n, 36p/26n, slvt, from x to y and from xb to yb | the stream wire and 16 polarity gates with their select nodes |
+| tapsel | polarity gates | 2 n, 2 p fins on main, 1 n, 1 p fin on pre and post, slvt, taking each stream in both polarities | y and yb one gate and two inverters from the stream; a tap slice lags its lightly loaded stream as a main slice lags main |
 | tapsel | cross-coupled pair | 2 p, 2 n fins | aligns ymid and ybmid |
 | predrv | gn trim stacks | d device 2, 2, 3, 4 fins (gn0 to gn3) | settle at ss, wireload 2 |
 | predrv | gp fast turn-off | 2, 3, 4 fins (gp0 to gp2) | keep the leg order |
@@ -38,7 +38,7 @@ The mux and pre-driver supplies drew 76.7 fJ a bit over the bench's pattern at t
 
 ## Routing corner
 
-At ss with doubled wire loads every node settles, but the tap selector's outputs spread by 6.5 ps against the 5 ps aimed at. The spread is mostly intersymbol interference. At y and yb an edge that follows a single bit crosses 3.5 to 4 ps earlier than one that follows a run, and 1.1 ps of that is already on the stream. The rest grows by 0.4 to 0.6 ps in each of the five stages from the stream to y (stream inverter, second inverter, polarity gate, mid inverter, output driver), and yb runs 1.5 ps ahead of y. Larger mid inverters or output drivers load the select nodes, and larger stream inverters load the stream, and each of those trials spread the crossings further (7.0 to 9.4 ps). A shorter selector needs the complementary stream from mux4, so that y and yb each see a polarity gate and two inverters with no stream inverter ahead of them.
+At ss with doubled wire loads every node settles, but the tap selector's outputs spread by 6.5 ps against the 5 ps aimed at. The spread is mostly intersymbol interference. At y and yb an edge that follows a single bit crosses 3.5 to 4 ps earlier than one that follows a run, and 1.1 ps of that is already on the stream. The rest grows by 0.4 to 0.6 ps in each of the five stages from the stream to y (stream inverter, second inverter, polarity gate, mid inverter, output driver), and yb runs 1.5 ps ahead of y. Larger mid inverters or output drivers load the select nodes, and larger stream inverters load the stream, and each of those trials spread the crossings further (7.0 to 9.4 ps). The complementary streams from mux4 (design note "Tap selector crossing spread and the complementary streams") took the stream inverters out of the selector, and the spread fell to 3.7 ps, and to 3.25 ps with 1-fin polarity gates on the tap streams.
 
 ## Lane
 

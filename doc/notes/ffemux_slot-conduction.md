@@ -17,7 +17,7 @@ Each pulse now comes from its nand or nor through an inverter, which drives the 
 | nor closing n | 3 | 4 fins took 3.5 ps off the pulse |
 | p-gate pulse inverter | 6 p, 5 n | 6 and 6 fins gave 0.7 ps more overlap, 7 and 6 fins 0.8 ps less |
 
-The reasons are read at ss with doubled wire loads. The nand and nor set the pulse timing with steep sensitivity, because they switch on slow clock edges, so the inverter sizes were used for the last steps.
+The reasons are read at ss with doubled wire loads. The nand and nor set the pulse timing with steep sensitivity, because they switch on slow clock edges, so the inverter sizes were used for the last steps. The pulses were sized again when each came to drive two gates (design note "Tap selector crossing spread and the complementary streams").
 
 ## Attempts
 
