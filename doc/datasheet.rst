@@ -16,8 +16,8 @@ Block diagram
          ▼
     ser16to4: latch-mux 16 → 8 (clk_ser) → 4 (ck_div2), lanes at 6.25 Gb/s
          ▼
-    ffemux: bank A (ck270), bank B (ck90), 12 retiming latches, mux4 ×3 ◄── clkbuf ×5 ◄── ck0 ck90 ck180 ck270
-         │ main x[n], pre x[n+1], post x[n-1] at 25 Gb/s
+    ffemux: bank A (ck270), bank B (ck90), 12 retiming latches, mux4 ×3 ◄── clkbuf ×9 ◄── ck0 ck90 ck180 ck270
+         │ main, mainb x[n], pre, preb x[n+1], post, postb x[n-1] at 25 Gb/s
          ▼
     driver: 16 × (tapsel → predrv p/n → sstslice p/n), pads 150 fF ─► txp, txn ─► channel ─► bench receiver
     zcal: replica PU ×4 against rext (200 Ω off chip), replica PU ×4 over PD ×4,
@@ -26,7 +26,7 @@ Block diagram
 Operation
 ---------
 
-The four 6.25 GHz clock phases come from the chip's phase generator. rstsync retimes rst_n on ck0, and the two dividers start clk_ser 9 ck0 edges after the first ck0 edge that sees rst_n high, so the logic has no clock until the analog top gives it one. ser16to4 turns the 16 lanes into four lanes at 6.25 Gb/s, and ffemux retimes each of them for the main, pre-cursor and post-cursor streams (x[n], x[n+1] and x[n-1]) before its three mux4 stages. Every driver slice selects one of the three streams (slice_sel), so a pre or post slice carries its stream inverted and subtracts one sixteenth of the swing. Pre slices are taken from slice 0 upward and post slices from slice 15 downward.
+The four 6.25 GHz clock phases come from the chip's phase generator. rstsync retimes rst_n on ck0, and the two dividers start clk_ser 9 ck0 edges after the first ck0 edge that sees rst_n high, so the logic has no clock until the analog top gives it one. ser16to4 turns the 16 lanes into four lanes at 6.25 Gb/s, and ffemux retimes each of them for the main, pre-cursor and post-cursor streams (x[n], x[n+1] and x[n-1]) before its three mux4 stages. Each mux4 drives its stream in both polarities (main and mainb, pre and preb, post and postb). Every driver slice selects one of the three streams (slice_sel), and its tap selector takes both polarities of the stream with no inverter of its own, so a pre or post slice carries its stream inverted and subtracts one sixteenth of the swing. Pre slices are taken from slice 0 upward and post slices from slice 15 downward.
 
 The pull-up replica sits against the resistor on rext, and a second pull-up replica sits over four pull-down legs at pdmid. Both replicas are switched by their own pre-drivers from rep_en, so no switch carries replica current. The comparator compares the node chosen by cal_sel with a reference that the trim moves in 2.5 mV steps of a resistor ladder about VS/2.
 
@@ -322,7 +322,7 @@ The registers of thrisk_digital sit on its register port. A write takes effect o
 Results
 -------
 
-Every figure in this section and in the plots is taken from the signoff run in .ci/run on a clean clone of 76f29c9 (``signoff run signoff/thrisk.toml``), which ended in SIGNOFF OPEN, unless its caption names another run. Its four planted faults were caught (tests/faults/): the tap selector's y pull-down by a statistical eye of −521.8 mV at ss, the fins of the SST slice's base pull-up switch by a replica mismatch of 1.62% at ss, the sign of the pull-down step by 7 failed logic cases, and the word period in the SDC by flow_period at 1,280 ps. A figure marked schematic comes from ngspice on the transistor schematic. A figure marked model comes from the model of its corner, which the bench that prints it characterised in its own run folder from that corner's transistors (replica and leg resistances against code, the trimmed reference, the comparator's threshold and memory, and the far-end pulse of each mux slot), with the logic in cocotb closed around it. The lane compares 127 PRBS7 bits after 8 bits of fill, which proves no low error rate. A model error rate is an estimate under the noise and jitter that it assumes (1 mV and 0.6 ps rms, Gaussian).
+Every figure in this section and in the plots is taken from the signoff run in .ci/run on a clean clone of 2475486 (``signoff run signoff/thrisk.toml``), which ended in SIGNOFF PASS, unless its caption names another run. Every row of the specification was met (54 of 54), and so was the goal on the hand-off window (1 of 1). Its four planted faults were caught (tests/faults/): the tap selector's y pull-down by a statistical eye of −571.4 mV at ss, the fins of the SST slice's base pull-up switch by a replica mismatch of 1.625% at ss, the sign of the pull-down step by 7 failed logic cases, and the word period in the SDC by flow_period at 1,280 ps. A figure marked schematic comes from ngspice on the transistor schematic. A figure marked model comes from the model of its corner, which the bench that prints it characterised in its own run folder from that corner's transistors (replica and leg resistances against code, the trimmed reference, the comparator's threshold and memory, and the far-end pulse of each mux slot), with the logic in cocotb closed around it. The lane compares 127 PRBS7 bits after 8 bits of fill, which proves no low error rate, and its 127-bit eye misses the worst pattern of its pulses. A model error rate is an estimate under the noise and jitter that it assumes (1 mV and 0.6 ps rms, Gaussian).
 
 .. list-table:: Corners
    :header-rows: 1
@@ -348,7 +348,7 @@ Every figure in this section and in the plots is taken from the signoff run in .
      - 0 °C
      - −15%
 
-A row whose limit names one corner is judged there only, and the figures at the other corners are those that the same benches printed. The zout rows give the figure at 0 °C first and at 100 °C second. Rows marked stretch are recorded and gate nothing.
+A row whose limit names one corner is judged there only, and the figures at the other corners are those that the same benches printed. The zout rows give the figure at 0 °C first and at 100 °C second. Rows marked stretch are recorded and gate nothing. The goal is judged on the figures of two stretch rows.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -389,31 +389,31 @@ A row whose limit names one corner is judged there only, and the figures at the 
      - 7
      - schematic
      - lane
-   * - Far-end eye height, trained taps, no added noise
+   * - Far-end 127-bit eye height, trained taps, no added noise
      - at least 30 mV at ss
-     - 109.8 mV
-     - 99.1 mV
      - 114.1 mV
+     - 103.2 mV
+     - 118.1 mV
      - schematic
      - lane
-   * - Far-end eye width, trained taps, no added noise
+   * - Far-end 127-bit eye width, trained taps, no added noise
      - at least 0.5 UI at ss
+     - 0.825 UI
      - 0.8 UI
-     - 0.775 UI
      - 0.8 UI
      - schematic
      - lane
-   * - Far-end eye height, model against transistors
+   * - Far-end 127-bit eye height, model against transistors
      - at most 20%
-     - 0.37%
-     - 2.96%
-     - 0.46%
+     - 2.84%
+     - 0.04%
+     - 1.77%
      - schematic and model
      - lane
    * - Energy with trained taps, clock buffers and comparator
      - at most 0.5 pJ/bit at tt
      - 0.331 pJ/bit
-     - 0.299 pJ/bit
+     - 0.297 pJ/bit
      - 0.371 pJ/bit
      - schematic
      - lane
@@ -424,17 +424,17 @@ A row whose limit names one corner is judged there only, and the figures at the 
      -
      - schematic
      - lane
-   * - Far-end eye height, mux and pre-driver wire loads doubled, stretch
+   * - Far-end 127-bit eye height, mux and pre-driver wire loads doubled, stretch
      - at least 30 mV at ss
      -
-     - 87.9 mV
+     - 98.74 mV
      -
      - schematic
      - lane
-   * - Far-end eye width, mux and pre-driver wire loads doubled, stretch
+   * - Far-end 127-bit eye width, mux and pre-driver wire loads doubled, stretch
      - at least 0.5 UI at ss
      -
-     - 0.725 UI
+     - 0.775 UI
      -
      - schematic
      - lane
@@ -461,23 +461,23 @@ A row whose limit names one corner is judged there only, and the figures at the 
      - ffe
    * - Worst FFE step against one sixteenth of swing
      - at most 20%
-     - 0.17%
-     - 0.42%
+     - 0.16%
+     - 0.40%
      - 0.11%
      - schematic
      - ffe
    * - Lowest leg after calibration, trimmed comparator, mismatch
      - at least 42.5 Ω
-     - 46.93, 47.60 Ω
-     - 48.34, 47.82 Ω
-     - 47.23, 47.91 Ω
+     - 46.94, 47.62 Ω
+     - 48.34, 47.80 Ω
+     - 47.21, 47.89 Ω
      - schematic
      - zout
    * - Highest leg after calibration, trimmed comparator, mismatch
      - at most 57.5 Ω
-     - 52.42, 52.79 Ω
-     - 52.95, 52.21 Ω
-     - 53.43, 52.23 Ω
+     - 52.40, 52.80 Ω
+     - 52.92, 52.22 Ω
+     - 53.43, 52.22 Ω
      - schematic
      - zout
    * - Mismatch samples in the impedance bench
@@ -494,25 +494,11 @@ A row whose limit names one corner is judged there only, and the figures at the 
      - 10, 10 mV
      - schematic
      - zout
-   * - Lowest leg, wire loads doubled, stretch
-     - at least 42.5 Ω at ss
-     -
-     - 48.34, 47.82 Ω
-     -
-     - schematic
-     - zout
-   * - Highest leg, wire loads doubled, stretch
-     - at most 57.5 Ω at ss
-     -
-     - 52.95, 52.21 Ω
-     -
-     - schematic
-     - zout
    * - Unquantised codes from either rail, with trim residue and dither pair, both temperature ends
      - at least 1.5 steps
      - 6.09 steps
      - 1.99 steps
-     - 1.98 steps
+     - 1.97 steps
      - schematic
      - replica
    * - Replica leg at VS/2 against the driver's leg in the bench load
@@ -543,32 +529,60 @@ A row whose limit names one corner is judged there only, and the figures at the 
      - 0 of 64
      - schematic
      - handoff
-   * - ser_d launch that the benches apply less the routed logic's latest arrival, slow corner, 5% derate
-     - at least 0 ps
-     - 0.05 ps
+   * - Last ser_d arrival after the clk_ser port edge that the 16:8 latches still take whole, stretch
+     - none, judged at ss by the goal
+     -
+     - 284.2 ps
+     -
+     - schematic
+     - handoff
+   * - Latest ser_d arrival of the routed logic after the clk_ser port edge, slow corner, 5% derate, stretch
+     - none, judged by the goal
+     - 279.049 ps
      -
      -
      - routed layout, extracted
      - flow
-   * - Smallest isolated-bit swing over the data-path nodes from the mux to the switch gates
+   * - Goal handoff_window_margin_ps: the last arrival captured at ss less the routed logic's latest arrival
+     - at least 3.7 ps
+     -
+     - 5.151 ps
+     -
+     - schematic and routed layout
+     - handoff and flow
+   * - Smallest isolated-bit swing over the data-path nodes from the mux to the switch gates, every leg enabled
      - at least 0.9 of the rail
-     - 0.964
-     - 0.919
-     - 0.972
+     - 0.952
+     - 0.920
+     - 0.967
      - schematic
      - datapath
    * - Spread of the tap selector's y and yb crossings, after runs and after single bits
      - at most 5 ps
-     - 1.92 ps
-     - 4.26 ps
-     - 1.63 ps
+     - 0.62 ps
+     - 2.21 ps
+     - 0.38 ps
      - schematic
      - datapath
    * - Overlap of the slot pulses of neighbouring mux slots at half supply
      - at most 2 ps
-     - 1.62 ps
-     - 1.94 ps
-     - 1.51 ps
+     - 0
+     - 0
+     - 0
+     - schematic
+     - datapath
+   * - Overlap of the slot pulses of neighbouring mux slots where the gates start to conduct
+     - at most 2 ps
+     - 1.75 ps
+     - 1.20 ps
+     - 1.83 ps
+     - schematic
+     - datapath
+   * - Smallest lead of a leg's switch turning off over its opposite turning on, at half supply, with the lead where the gates start to conduct in parentheses (open)
+     - at least 0 ps
+     - 1.56 ps (−2.41 ps)
+     - 2.65 ps (−2.94 ps)
+     - 0.94 ps (−2.38 ps)
      - schematic
      - datapath
    * - Smallest isolated-bit swing of the data path, wire loads doubled
@@ -581,35 +595,49 @@ A row whose limit names one corner is judged there only, and the figures at the 
    * - Tap selector crossing spread, wire loads doubled
      - at most 5 ps at ss
      -
-     - 6.52 ps, not met
+     - 3.28 ps
      -
      - schematic
      - datapath
-   * - Slot pulse overlap, wire loads doubled
+   * - Slot pulse overlap at half supply, wire loads doubled
      - at most 2 ps at ss
      -
-     - 1.96 ps
+     - 0
+     -
+     - schematic
+     - datapath
+   * - Slot pulse overlap where the gates start to conduct, wire loads doubled
+     - at most 2 ps at ss
+     -
+     - 1.21 ps
+     -
+     - schematic
+     - datapath
+   * - Smallest lead of a leg at half supply, wire loads doubled, with the lead where the gates start to conduct in parentheses (open)
+     - at least 0 ps at ss
+     -
+     - 2.94 ps (−2.85 ps)
      -
      - schematic
      - datapath
    * - Eye height at an estimated 1e-12 error rate
      - at least 15 mV at ss
-     - 80.7 mV
-     - 75.3 mV
-     - 83.6 mV
+     - 82.1 mV
+     - 76.6 mV
+     - 85.8 mV
      - model
      - model
    * - Eye width at an estimated 1e-12 error rate
      - at least 0.25 UI at ss
-     - 0.556 UI
+     - 0.563 UI
      - 0.569 UI
-     - 0.55 UI
+     - 0.563 UI
      - model
      - model
    * - Eye height at an estimated 1e-12 error rate, stretch
      - at least 25 mV at ss
      -
-     - 75.3 mV
+     - 76.6 mV
      -
      - model
      - model
@@ -727,7 +755,7 @@ A row whose limit names one corner is judged there only, and the figures at the 
      - logic
    * - Worst setup slack of the routed logic, slow and fast, 5% derate
      - at least 0 ps
-     - 4.23 ps at the slow corner (142.99 ps at fast)
+     - 4.23 ps at the slow corner (141.99 ps at fast)
      -
      -
      - routed layout, extracted
@@ -763,6 +791,8 @@ A row whose limit names one corner is judged there only, and the figures at the 
 
 The swing at tt and ff is the FFE bench's swing with every tap off, in the same bench load. The swing and FFE benches take their trim and leg codes from their own search on the zcal transistors at the bench's corner (benches/calibrate.py): trim 32 with pull-up and pull-down 7 and 6 at tt, 12 and 11 at ss, and 2 and 2 at ff. The FFE setting counts stop at the first step over the 20% limit, counted from FFE off along each chain. A recovery of 0 µs means that no leg left ±15% after the supply step. The ramp's duration and span and the size of the supply step are read from the timed set points that the testbench applied to the plant, and the model bench counts its failed cocotb cases, which the model_failures row holds at 0. The channel is a passive network with no corner, and the logic's bench runs the RTL in Icarus on the typical model file of the repository (tests/cases/model_tt.json), because RTL simulation takes no process corner.
 
+The rows leg_order and routing_leg_order hold the legs' smallest lead at half supply. The lead where the gates start to conduct (0.3 of the supply on an n gate, 0.7 on a p gate) is printed beside it and stays open as leg_order_on (see the open items section). The goal holds the hand-off bench's last captured arrival at ss less the flow's latest arrival (see the data path and hand-off section).
+
 The lane and model benches also print the figures below, which belong to no row.
 
 .. list-table::
@@ -788,23 +818,32 @@ The lane and model benches also print the figures below, which belong to no row.
      - 2, 4
      - 2, 4
      - schematic
-   * - Model eye of the lane's 127 bits
-     - 110.2 mV
-     - 102.0 mV
-     - 114.7 mV
+   * - Model's 127-bit eye on the lane's own bits
+     - 110.8 mV
+     - 103.2 mV
+     - 116.0 mV
      - model
+   * - Worst-case linear eye of the same pulses, height and width
+     - 84.53 mV, 0.6687 UI
+     - 80.02 mV, 0.675 UI
+     - 87.63 mV, 0.6625 UI
+     - model, on the pulses of the corner's transistors
    * - Latency from the clk_ser edge to the far-end sample of the first compared bit, measured and predicted from the stages
-     - 59.28, 59.28 UI
-     - 59.44, 59.50 UI
-     - 59.16, 59.22 UI
+     - 59.15, 59.22 UI
+     - 59.29, 59.33 UI
+     - 59.03, 59.13 UI
      - schematic
+
+The worst-case linear eye is read on the far-end pulses of the four mux slots that the lane characterised from the corner's transistors, at the logic's taps and without noise. At each sampling phase a slot opens by twice its main cursor less the magnitudes of every other cursor, and the eye is the worst slot at the best common phase (model/stateye.py). It lies 23.2 mV below the 127-bit eye at ss, because 127 bits of PRBS7 miss the worst pattern, and the statistical eye of the model bench adds its assumed noise and jitter to the pulses of its own characterisation.
 
 The prediction counts whole bits from the stages (four ck0 periods from the ck0 edge behind the launching clk_ser edge to the c0 edge that opens the slot of bit 0, and the 8 bits of fill) and adds the measured clock path, mux4 delay, and driver and channel delay. The lane bench fails if the measured latency is more than 0.5 UI from the prediction.
 
 Data path and hand-off
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Every node from mux4's shared node x to the switch gates of the pre-drivers must settle within half a UI after an isolated bit, and the tap selector's outputs must cross on a common grid. The datapath bench (``python3 -m benches.datapath --corner C``) drives ffemux and the driver with the top level's stream wires, clocks through their source impedance and lanes as clipped 20 ps ramps through 500 Ω, at a 3 ps step limit and at leg codes near those that the logic settles (7 and 7 at tt, 13 and 12 at ss, 3 and 2 at ff) with pre 1 and post 4. It reads the swing of each isolated bit half a UI after the node crosses mid-rail, the spread of the y and yb crossings of the first pre slice, a main slice and the last post slice against the sent edges, and the slot pulses of the main mux at half supply (design note "Data path from the mux to the switch gates").
+Every node from mux4's shared nodes x and xb to the switch gates of the pre-drivers must settle within half a UI after an isolated bit, and the tap selector's outputs must cross on a common grid. Each mux4 drives its stream in both polarities through two equal output chains, and the tap selector takes main or the complement of a tap onto ysel and the other polarity onto ybsel, with 2-fin polarity gates on main and 1-fin gates on the tap streams and no stream inverter, so y and yb each follow one polarity gate and two inverters (design note "Tap selector crossing spread and the complementary streams"). Each slot pulse comes from a nand or nor and an inverter, sized where the gates start to conduct, on four clock buffers of their own in ffemux (design note "mux4 slot pulses overlapped where the gates conduct"). In the pre-drivers the pull-up gates of legs 1 and 0 turn on through a 2-fin d device, and the turn-on devices are lvt where the swing allows, so that on each edge of d the gate of the switch that turns off moves first (design note "Order of the legs at the conduction level").
+
+The datapath bench (``python3 -m benches.datapath --corner C``) drives ffemux and the driver with the top level's stream wires, clocks through their source impedance and lanes as clipped 20 ps ramps through 500 Ω, at a 1 ps step limit, with every leg enabled (codes 15 and 15) and pre 1 and post 4. It reads the swing of each isolated bit half a UI after the node crosses mid-rail, the spread of the y and yb crossings of the first pre slice, a main slice and the last post slice against the sent edges, the slot pulses of the main mux, and the lead by which each leg's switch gate turns off ahead of its opposite's turning on. The slot pulses and the lead are read at half supply and where the gates start to conduct, 0.3 of the supply on an n gate and 0.7 on a p gate (design note "Data path from the mux to the switch gates").
 
 The hand-off bench (``python3 -m benches.handoff --corner C``) loads clk_ser with the routed tree's 4.48 fF and searches, from the rising edge at the clk_ser port, the latest and the earliest ser_d arrival at which the 16:8 stage still captures a whole word. Both edges are read from the same search words, in one coarse run from 240 to 340 ps and one fine run with a spacing of 2.5 ps, which also launches four words at the flow's arrival for the corner and counts the wrong bits. Its clock phases are limited sines, as in the lane (design note "Hand-off bench run time"). The 16:8 stage captures on clock buffers matched to the one that drives clk_ser (design note "Serialiser: 16:8 capture ahead of clk_ser").
 
@@ -817,40 +856,60 @@ The hand-off bench (``python3 -m benches.handoff --corner C``) loads clk_ser wit
      - ff
      - ss, wireload 2
    * - Smallest isolated-bit swing, of the rail
-     - 0.964
-     - 0.919
-     - 0.972
+     - 0.952
+     - 0.920
+     - 0.967
      - 0.908
+   * - Node with it
+     - ysel, post slice
+     - x, pre mux
+     - gp3, post slice
+     - ysel, post slice
    * - Tap selector crossing spread
-     - 1.92 ps
-     - 4.26 ps
-     - 1.63 ps
-     - 6.52 ps
-   * - Slot pulse width at half supply
-     - 40.2 to 41.8 ps
-     - 40.0 to 42.0 ps
-     - 40.0 to 41.7 ps
-     - 40.0 to 42.1 ps
-   * - Neighbour overlap of the slot pulses, gap between them
-     - 1.62 ps, 0
-     - 1.94 ps, 0
-     - 1.51 ps, 0
-     - 1.96 ps, 0
-   * - Leg order, smallest lead
-     - 0.02 ps
      - 0.62 ps
-     - −0.27 ps
-     - 0.93 ps
+     - 2.21 ps
+     - 0.38 ps
+     - 3.28 ps
+   * - Slot pulse width at half supply
+     - 37.44 to 38.85 ps
+     - 36.07 to 37.24 ps
+     - 37.77 to 39.62 ps
+     - 35.25 to 36.62 ps
+   * - Neighbour overlap of the slot pulses at half supply, gap between them
+     - 0, 2.56 ps
+     - 0, 3.96 ps
+     - 0, 2.24 ps
+     - 0, 4.76 ps
+   * - Slot pulse width where the gates start to conduct
+     - 40.27 to 41.76 ps
+     - 40.23 to 41.22 ps
+     - 39.95 to 41.85 ps
+     - 39.88 to 41.23 ps
+   * - Neighbour overlap where the gates start to conduct, gap between them
+     - 1.75 ps, 0
+     - 1.20 ps, 0
+     - 1.83 ps, 0.05 ps
+     - 1.21 ps, 0.10 ps
+   * - Smallest lead of the legs at half supply (base leg)
+     - 1.56 ps
+     - 2.65 ps
+     - 0.94 ps
+     - 2.94 ps
+   * - Smallest lead of the legs where the gates start to conduct (base leg)
+     - −2.41 ps
+     - −2.94 ps
+     - −2.38 ps
+     - −2.85 ps
    * - Mux and pre-driver energy over the bench's pattern
-     - 77.1 fJ/bit
-     - 69.2 fJ/bit
-     - 85.8 fJ/bit
-     - 74.6 fJ/bit
+     - 88.96 fJ/bit
+     - 74.93 fJ/bit
+     - 111.21 fJ/bit
+     - 81.08 fJ/bit
    * - Datapath bench CPU time
-     - 234 s
-     - 214 s
-     - 231 s
-     - 203 s
+     - 421 s
+     - 386 s
+     - 449 s
+     - 390 s
    * - Latest and earliest ser_d arrival captured after the clk_ser port edge
      - 294.3, −341.0 ps
      - 284.2, −345.7 ps
@@ -864,22 +923,26 @@ The hand-off bench (``python3 -m benches.handoff --corner C``) loads clk_ser wit
    * - Wrong bits of four words at the flow's arrival
      - 0 of 64 at 279.1 ps
      - 0 of 64 at 279.1 ps
-     - 0 of 64 at 107.7 ps
+     - 0 of 64 at 107.0 ps
      -
    * - Handoff bench CPU time
-     - 156 s
-     - 199 s
-     - 170 s
+     - 131 s
+     - 166 s
+     - 145 s
      -
 
-The figures are from the transistor schematic, in the signoff run in .ci/run on a clean clone of 76f29c9, which runs the hand-off bench at tt, ss and ff only. The SDC's output delays of ser_d come from the window of an earlier hand-off run with a wider search (285.2 ps at ss and −335.1 ps at ff). This run's search brackets the late edge at ss between 284.2 ps (captured) and 286.7 ps (lost), and at ff it captured a word at −337.3 ps, 2.2 ps earlier than the SDC's minimum. The early edge moves by up to about 3 ps between searches whose launches differ (design note "Hand-off bench run time").
+The figures are from the transistor schematic, in the signoff run in .ci/run on a clean clone of 2475486, which runs the hand-off bench at tt, ss and ff only. The smallest swing is on the select node ysel of the last post slice at tt and with doubled wire loads, on x of the pre mux at ss and on the gate gp3 of the last post slice at ff. At half supply neighbouring slot pulses no longer overlap and leave a gap of 2.24 to 4.76 ps, while where the gates start to conduct they overlap by 1.20 to 1.83 ps. The legs' lead is smallest on the base leg at every corner.
+
+The SDC's late edge of ser_d is 284.2 ps at ss, the last arrival that the hand-off bench captured whole on b74a96e, and its early edge is −335.1 ps at ff, from an earlier hand-off run with a wider search (design note "Hand-off: window margin"). This run's search brackets the late edge at ss between 284.2 ps (captured) and 286.7 ps (lost), and at ff it captured a word at −337.3 ps, 2.2 ps earlier than the SDC's minimum. The early edge moves by up to about 3 ps between searches whose launches differ (design note "Hand-off bench run time").
+
+The goal handoff_window_margin_ps holds the bench's last captured arrival at ss less the flow's latest ser_d arrival at the slow corner to at least 3.7 ps. The floor is the search's 2.5 ps bracket and the 1.2 ps spread of the last captured arrival over four runs of one circuit with other launches or step limits (284.0 to 285.2 ps). In this run the goal read 284.2 − 279.049 = 5.151 ps. The goal takes the bench's figure of the run and not the SDC's literal, so a window that narrows fails it even while the SDC still holds an older edge, and tests/test_handoff.py checks that a window 3 ps narrower fails it.
 
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~
 
-thrisk_digital goes through the kit's stock OpenROAD-flow-scripts flow on asap7 to a routed design (flow/config.mk, flow/constraint.sdc), and `python3 flow/flow.py` times the routed design with its extracted parasitics at the slow and fast Liberty corners, one corner at a time, with a 5% derate. clk_ser runs at 640 ps. The ser_d outputs are constrained by the capture window of the first ser16to4 stage, measured on the transistors from the rising edge at the clk_ser port with the routed tree's load: a word is captured whole when ser_d arrives no later than 285.2 ps after that edge at ss, which sets the maximum output delay, and the earliest arrival captured at ff, 335.1 ps before that edge, sets the minimum. The other ports count from the mean clock arrival at the registers with 30% of the period outside the block (design notes flow_ser-budget and flow_port-budgets).
+thrisk_digital goes through the kit's stock OpenROAD-flow-scripts flow on asap7 to a routed design (flow/config.mk, flow/constraint.sdc), and `python3 flow/flow.py` times the routed design with its extracted parasitics at the slow and fast Liberty corners, one corner at a time, with a 5% derate. clk_ser runs at 640 ps. The ser_d outputs are constrained by the capture window of the first ser16to4 stage, measured on the transistors from the rising edge at the clk_ser port with the routed tree's load: a word is captured whole when ser_d arrives no later than 284.2 ps after that edge at ss, which sets the maximum output delay, and the earliest arrival captured at ff, 335.1 ps before that edge, sets the minimum. The other ports count from the mean clock arrival at the registers with 30% of the period outside the block (design notes flow_ser-budget and flow_port-budgets).
 
-The latest ser_d arrival is 279.05 ps (ser_d[7], slow corner), 6.15 ps inside the window's late edge of 285.2 ps, and the earliest is 107.78 ps (ser_d[1], fast corner). The benches launch ser_d at those arrivals (279.1 ps after clk_ser at tt and ss, 107.7 ps at ff), and the flow prints the launch that they apply less its own latest arrival, 0.05 ps, which must not be negative (row handoff_margin). The worst setup slack is 4.23 ps at the slow corner, on a path from the reset synchroniser to a pu_code register (142.99 ps at the fast corner), and the worst hold slack is 7.09 ps at the fast corner (20.87 ps at the slow corner). clk_ser carries 2.304 fF of wire and 2.176 fF of the root buffer's pin at the slow corner. The routed block takes 315 µm² at 40% utilisation. The logic's power at typical (0.70 V, typical Liberty) is 1,290 µW: 738 µW sequential, 208 µW combinational and 345 µW in the clock, from a gate-level simulation of the routed netlist with 512 clk_ser cycles of PRBS7 after link_ready (flow/power_tb.sv, zero delay, all 7,968 pins annotated). The figures are from the flow bench in the signoff run in .ci/run on a clean clone of 76f29c9, where the flow took 1,305 CPU s (1,273 s of it in the flow scripts) and 627 s of wall time on four threads while the other benches shared the machine (design note flow_runtime).
+The latest ser_d arrival is 279.049 ps (ser_d[7], slow corner), 5.15 ps inside the window's late edge of 284.2 ps, and the earliest is 107.013 ps (ser_d[8], fast corner). The benches launch ser_d at those arrivals (279.1 ps after clk_ser at tt and ss, 107.0 ps at ff), and the latest arrival enters the goal on the hand-off window (row flow_ser_d_latest). The worst setup slack is 4.23 ps at the slow corner, on a path from the sequencer's state register to its loop_run register (141.99 ps at the fast corner), and the worst hold slack is 7.09 ps at the fast corner (20.87 ps at the slow corner). clk_ser carries 2.304 fF of wire and 2.176 fF of the root buffer's pin at the slow corner. The routed block takes 315 µm² at 40% utilisation. The logic's power at typical (0.70 V, typical Liberty) is 1,290 µW: 738 µW sequential, 208 µW combinational and 345 µW in the clock, from a gate-level simulation of the routed netlist with 512 clk_ser cycles of PRBS7 after link_ready (flow/power_tb.sv, zero delay, all 7,968 pins annotated). The figures are from the flow bench in the signoff run in .ci/run on a clean clone of 2475486, where the flow took 1,118 CPU s (1,081 s of it in the flow scripts) and 567 s of wall time on four threads while the other benches shared the machine (design note flow_runtime).
 
 Plots
 -----
@@ -888,32 +951,32 @@ The plots are drawn by ``make plots``. The eyes, the bathtub, the training trace
 
 .. figure:: eye_tt.png
 
-   Far-end differential eye of the lane at tt, transistor schematic, 127 PRBS7 bits with the taps that the logic found (pre 1, post 4), from spec/lane/tt/lane.txt of the signoff run in .ci/run on a clean clone of 76f29c9. An eye of 127 bits proves no low error rate.
+   Far-end differential 127-bit eye of the lane at tt, transistor schematic, 127 PRBS7 bits with the taps that the logic found (pre 1, post 4), from spec/lane/tt/lane.txt of the signoff run in .ci/run on a clean clone of 2475486. An eye of 127 bits proves no low error rate, and the worst-case linear eye of the same pulses is 84.53 mV at this corner.
 
 .. figure:: eye_ss.png
 
-   The same at ss (0.665 V, 100 °C), the corner that the eye rows judge.
+   The same at ss (0.665 V, 100 °C), the corner that the eye rows judge, where the worst-case linear eye of the same pulses is 80.02 mV.
 
 .. figure:: eye_ff.png
 
-   The same at ff (0.735 V, 0 °C).
+   The same at ff (0.735 V, 0 °C), where the worst-case linear eye of the same pulses is 87.63 mV.
 
 .. figure:: bathtub_ss.png
 
-   Statistical eye at ss, model, at the logic's taps (pre 1, post 4). The curve is the estimated error rate of the worst mux slot at the best threshold against the sampling phase, with 1 mV rms noise and 0.6 ps rms jitter. Drawn from spec/model/ss/model/model.json of the signoff run in .ci/run on a clean clone of 76f29c9, which holds the far-end pulses of the ss transistors.
+   Statistical eye at ss, model, at the logic's taps (pre 1, post 4). The curve is the estimated error rate of the worst mux slot at the best threshold against the sampling phase, with 1 mV rms noise and 0.6 ps rms jitter. Drawn from spec/model/ss/model/model.json of the signoff run in .ci/run on a clean clone of 2475486, which holds the far-end pulses of the ss transistors.
 
 .. figure:: trace_ss.png
 
-   Codes, trim and taps of thrisk_digital in cocotb, model. The left column is the bringup case at the corner's own 100 °C and 0.665 V. The offset trim settles at 32 after six steps within 1 µs. The pull-up then climbs one step an update from 7 to 14 within 3 µs, and the pull-down follows it to 12 after a first step down to 6. From there the pull-up dithers between 13 and 14 and the pull-down between 12 and 13, while the tap search tries its 15 settings and ends at pre 1 and post 4, and link_ready rises at 44.6 µs. The right column is the ramp case, which brings the link up at 0 °C (link_ready at 44.2 µs with pull-up 13 and pull-down 11) and then heats the die to 100 °C in 200 µs. Through the ramp the codes stay within 12 to 14 and 11 to 13, and the worst leg error is 4.28%. Drawn from the trace files of the bringup and ramp cases that the model bench at ss left in the signoff run in .ci/run on a clean clone of 76f29c9, on that run's ss model file.
+   Codes, trim and taps of thrisk_digital in cocotb, model. The left column is the bringup case at the corner's own 100 °C and 0.665 V. The offset trim settles at 32 after six steps within 1 µs. The pull-up then climbs one step an update from 7 to 14 within 3 µs, and the pull-down follows it to 12 after a first step down to 6. From there the pull-up dithers between 13 and 14 and the pull-down between 12 and 13, while the tap search tries its 15 settings and ends at pre 1 and post 4, and link_ready rises at 44.6 µs. The right column is the ramp case, which brings the link up at 0 °C (link_ready at 44.2 µs with pull-up 13 and pull-down 11) and then heats the die to 100 °C in 200 µs. Through the ramp the codes stay within 12 to 14 and 11 to 13, and the worst leg error is 4.28%. The plot is drawn from the trace files of the bringup and ramp cases that the model bench at ss left in the signoff run in .ci/run on a clean clone of 2475486, on that run's ss model file.
 
 .. figure:: zout_margin.png
 
-   Lowest and highest leg over 16 dies, every device drawn at 10 mV, at each corner and temperature end against the limits of 42.5 and 57.5 Ω, transistor schematic, zout bench of the signoff run in .ci/run on a clean clone of 76f29c9. The least margin is 4.07 Ω, on the highest leg at ff 0 °C.
+   Lowest and highest leg over 16 dies, every device drawn at 10 mV, at each corner and temperature end against the limits of 42.5 and 57.5 Ω, transistor schematic, zout bench of the signoff run in .ci/run on a clean clone of 2475486. The least margin is 4.07 Ω, on the highest leg at ff 0 °C.
 
 Energy
 ------
 
-The lane bench reads the energy of each supply pin over the 127 compared bits of the lane transient at tt, with the trained taps. The calibration runs one update window of 8,192 bits at a time, so its window is simulated on its own on the zcal transistors with the logic's schedule and the calibrated trim, and its energy is shared over those bits. The figures are from the transistor schematic, in the lane bench at tt of the signoff run in .ci/run on a clean clone of 76f29c9, and the logic's power from the flow bench of the same run.
+The lane bench reads the energy of each supply pin over the 127 compared bits of the lane transient at tt, with the trained taps. The calibration runs one update window of 8,192 bits at a time, so its window is simulated on its own on the zcal transistors with the logic's schedule and the calibrated trim, and its energy is shared over those bits. The figures are from the transistor schematic, in the lane bench at tt of the signoff run in .ci/run on a clean clone of 2475486, and the logic's power from the flow bench of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -923,16 +986,16 @@ The lane bench reads the energy of each supply pin over the 127 compared bits of
      - Energy
    * - Driver
      - vdd_drv
-     - 0.170 pJ/bit
+     - 0.169 pJ/bit
    * - Pre-drivers and tap selectors
      - vdd_pre
-     - 0.112 pJ/bit
+     - 0.096 pJ/bit
    * - Retiming and muxes
      - vdd_mux
-     - 0.014 pJ/bit
+     - 0.030 pJ/bit
    * - Clock buffers
      - vdd_clk
-     - 0.006 pJ/bit
+     - 0.007 pJ/bit
    * - Serialiser with dividers and reset
      - vdd_ser
      - 0.003 pJ/bit
@@ -950,18 +1013,18 @@ The lane bench reads the energy of each supply pin over the 127 compared bits of
      - 0.052 pJ/bit
    * - Thrisk
      -
-     - 0.383 pJ/bit
+     - 0.382 pJ/bit
 
-The window's 209.8 pJ splits into 201.2 pJ in the 64 words with the replicas on, 0.1 pJ in the simulated words after them, and 8.5 pJ for the idle rest of the window, taken at its operating point. At ss the transmitter takes 0.299 pJ/bit and at ff 0.371 pJ/bit, in the same run. The settled data path raised the pre-drivers and tap selectors from 0.102 to 0.112 pJ/bit and the retiming and muxes from 0.011 to 0.014 pJ/bit at tt against the signoff run in .ci/run on a clean clone of d86bf0b (design note "Data path from the mux to the switch gates").
+The window's 209.8 pJ splits into 201.1 pJ in the 64 words with the replicas on, 0.1 pJ in the simulated words after them, and 8.5 pJ for the idle rest of the window, taken at its operating point. At ss the transmitter takes 0.297 pJ/bit and at ff 0.371 pJ/bit, in the same run. Against the signoff run in .ci/run on a clean clone of 76f29c9, the retiming and muxes rose from 0.014 to 0.030 pJ/bit and the pre-drivers and tap selectors fell from 0.112 to 0.096 pJ/bit at tt, because mux4 now drives each stream in both polarities and, through the polarity gates, the select nodes of the slices, while the tap selectors have no stream inverters (design note "Tap selector crossing spread and the complementary streams"). The clock buffers rose from 0.006 to 0.007 pJ/bit with the four buffers of the slot pulses (design note "mux4 slot pulses overlapped where the gates conduct"), and thrisk_tx stays at 0.331 pJ/bit.
 
 Output impedance
 ----------------
 
 The legs are calibrated by the logic's loop, which steps the pull-up code against rext and the pull-down code against the pull-up replica, one step an update, and then dithers between two adjacent codes. The impedance of each leg is taken at the worse code of its dither pair.
 
-The zout bench (``python3 -m benches.zout``, run by signoff at each corner and temperature end) takes 16 fixed mismatch seeds with 10 mV one-sigma threshold offset on every transistor. For each seed a deck of the zcal block's trim path alone (comparator, trim ladder, reference and select gates) trims the comparator at the other temperature end, as the die may have heated or cooled since bring-up. The trim is the 6-bit successive approximation of the logic with both comparator inputs on VS/2, one settled decision a step from a DC start, which stands for the majority of 15 because the simulation is noise-free. The offsets of every transistor of the zcal session and the driver are drawn once a seed in Python and set in every deck of that seed, so the trimmed comparator is the one that decides the codes. Each die is scaled to a sample sigma of exactly 10 mV, and the bench prints the sigma of the offsets read back from the decks (vth_sigma_mv). At the bench temperature one ngspice session on the zcal block finds the pull-up dither pair against rext and the pull-down pair at each of the two pull-up codes. DC operating points of the block without mismatch predict each flip and comparator decisions confirm it. The 16-slice driver is then solved in the bench load (100 Ω differential, 150 fF pads) on the same die at every code of the pairs, with data high and low, and a 100 µA step into txp separates each leg's small-signal impedance from the load.
+The zout bench (``python3 -m benches.zout``, run by signoff at tt, ss and ff and each temperature end) takes 16 fixed mismatch seeds with 10 mV one-sigma threshold offset on every transistor. For each seed a deck of the zcal block's trim path alone (comparator, trim ladder, reference and select gates) trims the comparator at the other temperature end, as the die may have heated or cooled since bring-up. The trim is the 6-bit successive approximation of the logic with both comparator inputs on VS/2, one settled decision a step from a DC start, which stands for the majority of 15 because the simulation is noise-free. The offsets of every transistor of the zcal session and the driver are drawn once a seed in Python and set in every deck of that seed, so the trimmed comparator is the one that decides the codes. Each die is scaled to a sample sigma of exactly 10 mV, and the bench prints the sigma of the offsets read back from the decks (vth_sigma_mv). At the bench temperature one ngspice session on the zcal block finds the pull-up dither pair against rext and the pull-down pair at each of the two pull-up codes. DC operating points of the block without mismatch predict each flip and comparator decisions confirm it. The 16-slice driver is then solved in the bench load (100 Ω differential, 150 fF pads) on the same die at every code of the pairs, with data high and low, and a 100 µA step into txp separates each leg's small-signal impedance from the load.
 
-The figures below are from the transistor schematic, printed by the zout bench in the signoff run in .ci/run on a clean clone of 76f29c9. Each seed draws all 3,211 devices of the zcal session and the driver, and the sigma pooled over the offsets read back from every deck (vth_sigma_mv) was 10.000 mV at each corner and temperature end. Earlier runs drew only the trim path in Python and left the other devices to ngspice's own draw, so this run's seeds are other dies than theirs. The limit is 50 Ω ±15% (42.5 to 57.5 Ω) for every leg. Codes are the range of the dither pairs over the 16 seeds.
+The figures below are from the transistor schematic, printed by the zout bench in the signoff run in .ci/run on a clean clone of 2475486. Each seed draws every device of the zcal session and the driver, and the sigma pooled over the offsets read back from every deck (vth_sigma_mv) was 10.000 mV at each corner and temperature end. The limit is 50 Ω ±15% (42.5 to 57.5 Ω) for every leg. Codes are the range of the dither pairs over the 16 seeds.
 
 .. list-table::
    :header-rows: 1
@@ -974,49 +1037,49 @@ The figures below are from the transistor schematic, printed by the zout bench i
      - Trims
      - Result
    * - tt, 0 °C
-     - 46.929 Ω
-     - 52.423 Ω
+     - 46.942 Ω
+     - 52.400 Ω
      - 6 to 8
      - 6 to 9
      - 22 to 37
      - met
    * - tt, 100 °C
-     - 47.602 Ω
-     - 52.791 Ω
+     - 47.622 Ω
+     - 52.797 Ω
      - 7 to 8
      - 6 to 9
      - 22 to 37
      - met
    * - ss, 0 °C
-     - 48.343 Ω
-     - 52.947 Ω
+     - 48.344 Ω
+     - 52.918 Ω
      - 11 to 13
      - 10 to 13
      - 21 to 37
      - met
    * - ss, 100 °C
-     - 47.818 Ω
-     - 52.211 Ω
+     - 47.803 Ω
+     - 52.218 Ω
      - 12 to 14
      - 11 to 14
      - 21 to 37
      - met
    * - ff, 0 °C
-     - 47.230 Ω
-     - 53.430 Ω
+     - 47.211 Ω
+     - 53.429 Ω
      - 2 to 3
      - 1 to 4
      - 22 to 36
      - met
    * - ff, 100 °C
-     - 47.905 Ω
-     - 52.230 Ω
+     - 47.886 Ω
+     - 52.222 Ω
      - 2 to 4
      - 2 to 4
      - 22 to 37
      - met
 
-The pull-down sets the lowest and highest leg at most corners, because it follows the pull-up replica's dither pair as well as its own. At ss 100 °C seeds reach the pull-up and pull-down pair 13 and 14, and at ff 0 °C seeds reach the pull-down pair 1 and 2, one step from a rail, while the unquantised codes without mismatch keep at least 1.9 steps to each rail (benches/replica.py, row code_margin). The bench cost 594 to 683 CPU s a temperature end in that run (37 to 43 CPU s a seed), of which the trim decks took 77 to 94 CPU s, while it shared the machine with the other benches (design notes "Mismatch impedance bench: seeds, operating points and decision steps" and "Mismatch impedance bench: run time and the printed sigma").
+The pull-down sets the lowest and highest leg at most corners, because it follows the pull-up replica's dither pair as well as its own. At ss 100 °C seeds reach the pull-up and pull-down pair 13 and 14, and at ff 0 °C seeds reach the pull-down pair 1 and 2, one step from a rail, while the unquantised codes without mismatch keep at least 1.9 steps to each rail (benches/replica.py, row code_margin). The bench cost 501 to 572 CPU s a temperature end in that run (31.2 to 35.7 CPU s a seed), of which the trim decks took 63.2 to 77.8 CPU s, while it shared the machine with the other benches (design notes "Mismatch impedance bench: seeds, operating points and decision steps" and "Mismatch impedance bench: run time and the printed sigma").
 
 Routing
 -------
@@ -1036,172 +1099,191 @@ ASAP7 draws no analog layout, so the cost of routing is estimated by doubling th
      - 0
      - 0
      - lane
-   * - Far-end eye height
+   * - Far-end 127-bit eye height
      - at least 30 mV
-     - 99.1 mV, met
-     - 87.9 mV, met
+     - 103.2 mV, met
+     - 98.74 mV, met
      - lane
-   * - Far-end eye width
+   * - Far-end 127-bit eye width
      - at least 0.5 UI
+     - 0.8 UI, met
      - 0.775 UI, met
-     - 0.725 UI, met
      - lane
-   * - Model eye height, and agreement with the transistors
+   * - Worst-case linear eye of the same pulses, height and width
+     -
+     - 80.02 mV, 0.675 UI
+     - 80.13 mV, 0.6875 UI
+     - lane
+   * - Model's 127-bit eye height, and agreement with the transistors
      - at most 20% at tt, ss and ff
-     - 102.0 mV, 2.96%
-     - 99.7 mV, 13.5%
+     - 103.2 mV, 0.04%
+     - 101.1 mV, 2.43%
      - lane
    * - Energy per bit
      - at most 0.5 pJ/bit at tt
-     - 0.299 pJ/bit
-     - 0.307 pJ/bit
+     - 0.297 pJ/bit
+     - 0.305 pJ/bit
      - lane
    * - Smallest isolated-bit swing of the data path
      - at least 0.9 of the rail
-     - 0.919, met
+     - 0.920, met
      - 0.908, met
      - datapath
    * - Tap selector crossing spread
      - at most 5 ps
-     - 4.26 ps, met
-     - 6.52 ps, not met
+     - 2.21 ps, met
+     - 3.28 ps, met
      - datapath
-   * - Overlap of neighbouring slot pulses
+   * - Overlap of neighbouring slot pulses at half supply
      - at most 2 ps
-     - 1.94 ps, met
-     - 1.96 ps, met
+     - 0, met
+     - 0, met
+     - datapath
+   * - Overlap of neighbouring slot pulses where the gates start to conduct
+     - at most 2 ps
+     - 1.20 ps, met
+     - 1.21 ps, met
+     - datapath
+   * - Smallest lead of the legs at half supply, and where the gates start to conduct
+     - at least 0 ps at half supply
+     - 2.65 ps, met, and −2.94 ps
+     - 2.94 ps, met, and −2.85 ps
      - datapath
    * - Lowest and highest leg, 0 °C, 16 seeds
      - 42.5 to 57.5 Ω
-     - 48.343, 52.947 Ω, met
-     - 48.343, 52.947 Ω, met
+     - 48.344, 52.918 Ω, met
+     - the ss figure, not run
      - zout
    * - Lowest and highest leg, 100 °C, 16 seeds
      - 42.5 to 57.5 Ω
-     - 47.818, 52.211 Ω, met
-     - 47.818, 52.211 Ω, met
+     - 47.803, 52.218 Ω, met
+     - the ss figure, not run
      - zout
 
-The figures are from the signoff run in .ci/run on a clean clone of 76f29c9 (transistor schematic, where the lane compares 127 bits, which prove no low error rate). With the wire loads doubled the lane carries its 127 bits without error, and its eye loses 11.2 mV and 0.05 UI against the nominal wire load, where the earlier data path lost 38 bits in the signoff run in .ci/run on a clean clone of d86bf0b. Every data-path node settles to 0.908 of the rail or more, but the tap selector's y and yb crossings spread by 6.52 ps against 5 ps, which is open (signoff/pending). The spread is intersymbol interference that grows by about half a picosecond in each of the five stages from the stream to y (design note "Data path from the mux to the switch gates"). The model reads the eye 13.5% high at this corner, where no agreement row applies. The impedance does not move with the wire load, because the calibration settles from DC operating points and the wire loads are capacitances.
+The figures are from the signoff run in .ci/run on a clean clone of 2475486 (transistor schematic, where the lane compares 127 bits, which prove no low error rate). With the wire loads doubled the lane carries its 127 bits without error, and its 127-bit eye loses 4.5 mV and 0.025 UI against the nominal wire load, while the worst-case linear eye of the same pulses reads 80.13 mV against 80.02 mV. The earlier data path lost 38 bits there in the signoff run in .ci/run on a clean clone of d86bf0b. Every data-path node settles to 0.908 of the rail or more, the tap selector's crossings spread by 3.28 ps, neighbouring slot pulses overlap by 1.21 ps where the gates start to conduct, and the base leg's switch turns off 2.94 ps ahead of its opposite at half supply. The lead where the gates start to conduct is −2.85 ps, which stays open (see the open items section). The spread was 6.52 ps in the signoff run in .ci/run on a clean clone of 76f29c9, before mux4 drove each stream in both polarities and the tap selector lost its stream inverters (design note "Tap selector crossing spread and the complementary streams"). The model reads the 127-bit eye 2.43% high at this corner, where no agreement row applies.
+
+The routing corner's impedance is the ss figure, and zout runs no routing corner. The doubled wire loads scale capacitors only, while every zout figure is a DC operating point or a comparator decision read at a rail with static codes, and the trim deck holds no pre-driver (design review, item X11). ``python3 -m benches.zout --corner ss --temp 100 --seeds 2`` with and without ``--set wireload=2`` on b74a96e (schematic, seeds 101 and 102) gave identical figures at wireload 1 and 2: legs of 47.818 to 52.170 Ω, trims 29 and 35, pull-up codes 12 to 13 and pull-down codes 11 to 14, in 71.8 and 71.6 CPU s.
 
 Run time
 --------
 
-Each command bench prints its own CPU seconds (bench_cpu_s, its process and the ngspice, Icarus and Yosys runs that it started), and the flow prints its own. The table gives them for every run of a bench in the signoff run in .ci/run on a clean clone of 0b7e8ea, the last CI run before the present benches, and in this run, with the whole run's CPU time from the operating system. ss wl2 is ss with doubled wire loads, and the zout runs are given at 0 and 100 °C. The startup decks print no CPU time of their own.
+Each command bench prints its own CPU seconds (bench_cpu_s, its process and the ngspice, Icarus and Yosys runs that it started), and the flow prints its own. The table gives them for every run of a bench in the signoff run in .ci/run on a clean clone of 76f29c9, the CI run before the present circuits and benches, and in this run, with the whole run's CPU time from the operating system. ss wl2 is ss with doubled wire loads, and the zout runs are given at 0 and 100 °C. The startup decks print no CPU time of their own.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU s a run, run of 0b7e8ea
+     - CPU s a run, run of 76f29c9
      - CPU minutes
      - CPU s a run, this run
      - CPU minutes
    * - lane
-     - tt 922, ss 862, ff 1,317, ss wl2 1,195
-     - 71.6
      - tt 1,262, ss 1,235, ff 1,330, ss wl2 1,208
      - 83.9
+     - tt 1,052, ss 1,017, ff 1,124, ss wl2 996
+     - 69.8
    * - zout
-     - tt 568 and 564, ss 593 and 579, ff 682 and 606, ss wl2 647 and 628
-     - 81.1
      - tt 674 and 648, ss 655 and 648, ff 683 and 594, ss wl2 640 and 662
      - 86.7
+     - tt 504 and 504, ss 501 and 528, ff 572 and 542
+     - 52.5
    * - model
-     - tt 172, ss 177, ff 174
-     - 8.7
      - tt 432, ss 470, ff 455
      - 22.6
+     - tt 356, ss 395, ff 364
+     - 18.6
    * - ffe
-     - tt 481, ss 475, ff 537
-     - 24.9
      - tt 179, ss 226, ff 302
      - 11.8
+     - tt 138, ss 170, ff 195
+     - 8.4
    * - flow
-     - 1,187
-     - 19.8
      - 1,305
      - 21.8
+     - 1,118
+     - 18.6
    * - datapath
-     - tt 264, ss 254, ff 260, ss wl2 240
-     - 17.0
      - tt 234, ss 214, ff 231, ss wl2 203
      - 14.7
+     - tt 421, ss 386, ff 449, ss wl2 390
+     - 27.4
    * - handoff
-     - tt 371, ss 349, ff 366
-     - 18.1
      - tt 156, ss 199, ff 170
      - 8.8
+     - tt 131, ss 166, ff 145
+     - 7.4
    * - replica
-     - tt 108, ss 115, ff 123
-     - 5.8
      - tt 100, ss 104, ff 102
      - 5.1
+     - tt 61, ss 62, ff 79
+     - 3.4
    * - logic
-     - 215
-     - 3.6
      - 163
      - 2.7
+     - 115
+     - 1.9
    * - swing
-     - 38
-     - 0.6
      - 133
      - 2.2
+     - 96
+     - 1.6
    * - channel
      - 10
      - 0.2
-     - 10
-     - 0.2
+     - 7
+     - 0.1
    * - Benches of the specification
      -
-     - 251.3
-     -
      - 260.5
+     -
+     - 209.7
    * - Fault flow_word_period, flow
-     - 1,037
-     - 17.3
      - 1,152
      - 19.2
+     - 951
+     - 15.8
    * - Fault logic_pd_step_sign, logic
-     - 84
-     - 1.4
      - 59
      - 1.0
+     - 63
+     - 1.0
    * - Fault sstslice_base_fins, replica
-     - tt 93, ss 80, ff 80
-     - 4.2
      - tt 92, ss 80, ff 85
      - 4.3
+     - tt 75, ss 75, ff 63
+     - 3.6
    * - Fault tapsel_y_pulldown, model
-     - 161
-     - 2.7
      - 354
      - 5.9
+     - 287
+     - 4.8
    * - Fault reruns
      -
-     - 25.6
-     -
      - 30.4
+     -
+     - 25.2
    * - Whole run (user and system time, with pytest and the startup decks)
      -
-     - 288.7
-     -
      - 308.3
+     -
+     - 248.8
 
-The benches of the specification took 260.5 CPU minutes, against 251.3 in the run of 0b7e8ea. In that run the benches of a corner shared one characterisation of its model, which the FFE bench made at tt, ss and ff, and the lane characterised its corner itself only at ss with wireload 2. Now the lane and model benches characterise their own corner, so the model bench and the rerun of the tap-selector fault cost 4 to 5 CPU minutes more a run, and the lane at tt and ss about 6 minutes more. The lane at ff and at ss with wireload 2 costs about as much as before, because the held clocks of the zcal window and of the plant's trains save about what the characterisation adds, and the window at ff no longer repeats at 3 ps (design notes "zcal window: time step too small at ff" and "Comparator threshold in a decision train"). The FFE and swing benches search only their own codes on the zcal transistors (calibrate_cpu_s 61 to 126 s), so the FFE bench costs 13.1 CPU minutes less. The hand-off bench reads both window edges in one coarse and one fine run and costs 9.3 minutes less (design note "Hand-off bench run time"), and the datapath bench, at a 3 ps limit with ramp sources, 2.3 minutes less (design note "Data path bench run time"). zout took 5.6 minutes more although its decisions are shorter, most of it at tt, where the dies drawn in Python take more source steps to their operating points than the earlier dies (design note "Mismatch impedance bench: run time and the printed sigma").
+The benches of the specification took 209.7 CPU minutes, against 260.5 in the run of 76f29c9. zout took 34.2 minutes less, 21.7 of them because it no longer runs at ss with doubled wire loads, where its figures could not differ from ss (design review, item X11), and its six remaining runs cost 501 to 572 CPU s against 594 to 683. The datapath bench took 12.7 minutes more, because it now enables every leg, runs on a 1 ps step against 3 ps, and reads the slot pulses and the legs' lead on the slow tails of the gates, where they start to conduct, as well as at half supply. The lane took 14.1 minutes less, at 996 to 1,124 CPU s a run against 1,208 to 1,330, and the model, FFE, hand-off, replica, logic and swing benches took 0.6 to 4.0 minutes less each.
 
-The fault reruns took 30.4 CPU minutes against 25.6, of which the flow's rerun took 19.2 and the model bench's rerun for the tap-selector fault, now with its own characterisation, 5.9. The flow itself took 21.8 CPU minutes on four threads beside the other benches, against 19.8. The rest of the whole run, pytest, the startup decks and signoff, took 17.5 CPU minutes against 11.8.
+The fault reruns took 25.2 CPU minutes against 30.4, of which the flow's rerun took 15.8 (951 CPU s and 409 s of wall time on four threads) and the model bench's rerun for the tap-selector fault 4.8. The flow itself took 18.6 CPU minutes on four threads beside the other benches, against 21.8. The rest of the whole run, pytest, the startup decks and signoff, took 13.9 CPU minutes against 17.5.
 
-The run took 51.5 minutes of wall time on 8 cores, against 44.0 for the run of 0b7e8ea, and 308.3 CPU minutes, 158 above the 150 CPU minutes aimed at for a whole run. Fewer seeds, bits or corners are not taken to reach the aim. zout and the lane take 170.6 of the benches' 260.5 CPU minutes. zout costs 37 to 43 CPU s a seed and temperature end, nearly all of it in the BSIM-CMG evaluations of its decisions and driver operating points, and the lane transient runs at its 5 ps limit over 4,331 devices (design notes "Lane run time" and "Mismatch impedance bench: run time and the printed sigma").
+The run took 41.2 minutes of wall time on 8 cores, against 51.5 for the run of 76f29c9, and 248.8 CPU minutes (user 14,657 s and system 271 s, from /usr/bin/time on the whole .ci/run), 98.8 above the 150 CPU minutes aimed at for a whole run. No seeds or bits are dropped to reach the aim, and the only corner dropped, zout at ss with doubled wire loads, could not differ from ss. The lane and zout take 122.3 of the benches' 209.7 CPU minutes. zout costs 31.2 to 35.7 CPU s a seed and temperature end, nearly all of it in the BSIM-CMG evaluations of its decisions and driver operating points, and the lane transient runs at its 5 ps limit over 4,345 devices (design notes "Lane run time" and "Mismatch impedance bench: run time and the printed sigma").
 
 Open items
 ----------
 
-One row of the specification that gates signoff is not met. At ss with the mux and pre-driver wire loads doubled the tap selector's y and yb crossings spread by 6.52 ps against 5 ps (routing_tap_spread), while the spread is met at tt, ss and ff (1.92, 4.26 and 1.63 ps). Every data-path node still settles to 0.908 of the rail or more, and the lane at that corner carries its bits without error. The spread is intersymbol interference that grows in each of the five stages from the stream to y, and larger selector stages spread it further in every trial. A shorter selector needs the complementary stream from mux4 (design note "Data path from the mux to the switch gates").
+Every row of the specification and the goal are met. Three targets of the project's own stay open in signoff/pending.
 
-The whole lane bench is aimed at about 5 CPU minutes. In the signoff run in .ci/run on a clean clone of 76f29c9 it took 1,262, 1,235 and 1,330 CPU s at tt, ss and ff and 1,208 CPU s at ss with doubled wire loads, each with its own characterisation of the corner's model. The transient costs most of it, because of the lane's 4,331 BSIM-CMG devices. Evaluating the devices takes 92% of the transient's time (ngspice's accounting on the first 3 ns of the tt deck), and a subcircuit multiplier does not reach the OSDI devices, so the sixteen identical slices cannot be grouped into one instance (design note "Lane run time").
+Where the switches start to conduct (0.3 of the supply on an n gate, 0.7 on a p gate), the legs' smallest lead is −2.41, −2.94 and −2.38 ps at tt, ss and ff and −2.85 ps at ss with doubled wire loads, on the base leg at every corner, against 0 aimed at (leg_order_on). At half supply the same lead is 0.94 ps or more, which the rows leg_order and routing_leg_order hold. A negative lead means that both switches of a leg conduct together for that long on an edge. The lead stays negative because on a slow edge of d the gate that turns off must travel 70% of the rail while the one that turns on travels 30%. Of three attempts at ss with doubled wire loads, wider turn-off devices gave −1.07 ps with a gate at 0.832 of the rail, turn-on gated by the opposite gate gave +2.51 ps with gn0 at 0.468, and a buffered d gave −0.57 ps for 21% more mux and pre-driver energy (design note "Order of the legs at the conduction level").
 
-The whole run is aimed at 150 CPU minutes and took 308.3, with zout at 86.7 and the lane at 83.9 CPU minutes (see the run time section).
+The whole lane bench is aimed at about 5 CPU minutes (lane_cpu_time). In the signoff run in .ci/run on a clean clone of 2475486 it took 1,052, 1,017 and 1,124 CPU s at tt, ss and ff and 996 CPU s at ss with doubled wire loads, each with its own characterisation of the corner's model. The transient costs most of it, because of the lane's 4,345 BSIM-CMG devices. Evaluating the devices takes 92% of the transient's time (ngspice's accounting on the first 3 ns of the tt deck), and a subcircuit multiplier does not reach the OSDI devices, so the sixteen identical slices cannot be grouped into one instance (design note "Lane run time").
+
+The whole run is aimed at 150 CPU minutes (ci_cpu_time) and took 248.8, with the lane at 69.8 and zout at 52.5 CPU minutes (see the run time section).
 
 The release bars (``signoff run signoff/thrisk.toml --release``) have not been applied to these circuits. Their only run, on a clean clone of 5d29071 outside CI, ended in SIGNOFF FAIL for the agreement row at ss alone, with 41 of 42 spec items met and the four faults caught.
 

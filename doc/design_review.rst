@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, reviewed again later against the specification, and the complete lane was reviewed once it ran end to end (rows V and W). Each finding below names the case that fails, its severity, the fix that the design carries and the test or run that covers it. A run marked pending belongs to a part that is not built yet, and the part is named.
+The plan was reviewed before any circuit was drawn, reviewed again later against the specification, the complete lane was reviewed once it ran end to end (rows V and W), and the settled data path was reviewed again at the codes that the lane runs (rows X). Each finding below names the case that fails, its severity, the fix that the design carries and the test or run that covers it. A run marked pending belongs to a part that is not built yet, and the part is named.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +151,7 @@ The plan was reviewed before any circuit was drawn, reviewed again later against
      - At ss an isolated 40 ps bit did not settle on mux4's shared node x, where an rvt inverter drove through an rvt gate (0.73 of the rail), and the rvt output chain could not restore it, so the tap selector's y crossings spread by 10.8 ps. With the mux and pre-driver wire loads doubled y stayed under 0.1 of the rail, and the lane lost 38 of its 127 bits.
      - high
      - The mux4 data inverters, transmission gates and output chain are slvt, sized so that every node from x to the switch gates settles within half a UI at ss with the wire loads doubled.
-     - The datapath bench prints the smallest isolated-bit swing and the tap selector's crossing spread at every corner (rows datapath_swing, tap_spread, routing_datapath_swing and routing_tap_spread). In the signoff run in .ci/run on a clean clone of ccae44a the swing was 0.963, 0.919 and 0.972 of the rail at tt, ss and ff and 0.906 at ss with wireload 2, and the spread 1.87, 4.24 and 1.62 ps, and 6.52 ps at wireload 2, which is open against 5 ps. The lane in that run carried 127 bits without error at ss (99.1 mV) and at ss with wireload 2 (87.9 mV, 0.725 UI).
+     - The datapath bench prints the smallest isolated-bit swing and the tap selector's crossing spread at every corner (rows datapath_swing, tap_spread, routing_datapath_swing and routing_tap_spread). In the signoff run in .ci/run on a clean clone of ccae44a the swing was 0.963, 0.919 and 0.972 of the rail at tt, ss and ff and 0.906 at ss with wireload 2, and the spread 1.87, 4.24 and 1.62 ps, and 6.52 ps at wireload 2, which was open against 5 ps until the complementary streams (X5). The lane in that run carried 127 bits without error at ss (99.1 mV) and at ss with wireload 2 (87.9 mV, 0.725 UI).
    * - V2
      - mux4's slot pulses were 48.5 to 50 ps wide at half supply at ss for a 40 ps slot, because 6-fin series p devices worked against 2-fin parallel n devices in the pulse gates. The n gates of neighbouring slots were both on for 8.2 ps a cycle, so two inverters fought on x at both ends of every bit.
      - medium
@@ -166,7 +166,7 @@ The plan was reviewed before any circuit was drawn, reviewed again later against
      - The first ser16to4 stage captured ser_d on ck_ser, about 40 ps ahead of the clk_ser that the logic receives through a clock buffer. At ss ser_d arriving 250 ps after the clk_ser port's edge lost 41 of 48 bits, while the SDC allowed 280 ps and the routed logic arrived at 279 ps, and no bench launched ser_d later than 100 ps.
      - high
      - The 16:8 stage captures on clock buffers matched to the one that drives clk_ser. The SDC's ser_d output delays come from the capture window measured from the clk_ser port with the routed tree's 4.48 fF (285.2 ps at ss, −335.1 ps at ff), and the lane and handoff benches launch ser_d at the flow's arrival.
-     - The handoff bench and its handoff_errors row, and the flow's handoff_margin row. In the signoff run in .ci/run on a clean clone of ccae44a the window's late edge lay between 282.4 ps (captured) and 285.9 ps (lost) at ss, four words launched at the flow's arrival gave 0 wrong bits of 64 at tt, ss and ff, the benches' launch stood 0.05 ps after the routed logic's latest arrival (279.05 ps), and flow_setup and flow_hold were 4.23 and 7.09 ps. The lane launched ser_d at 279.4, 279.1 and 107.9 ps at tt, ss and ff with no bit error.
+     - The handoff bench and its handoff_errors row, and the goal on the window's margin (see X2). In the signoff run in .ci/run on a clean clone of ccae44a the window's late edge lay between 282.4 ps (captured) and 285.9 ps (lost) at ss, four words launched at the flow's arrival gave 0 wrong bits of 64 at tt, ss and ff, and flow_setup and flow_hold were 4.23 and 7.09 ps. The lane launched ser_d at 279.4, 279.1 and 107.9 ps at tt, ss and ff with no bit error. The SDC now takes its late edge from the bench's last captured arrival (284.2 ps).
    * - V5
      - The benches of a corner shared one characterisation through a store in build/models with file locks, so a row's evidence depended on which bench made the model first (in the CI run of 0b7e8ea the lane and model benches at tt, ss and ff and the swing bench at ss took their model from the store, made by another bench of the corner), and a planted fault's copy reused the clean run's plant.
      - high
@@ -201,4 +201,39 @@ The plan was reviewed before any circuit was drawn, reviewed again later against
      - Carrying the clock buffer's 40 ps lead in the SDC would have required ser_d by 240 ps, about 39 ps before the routed logic's 279 ps, and broken flow_setup.
      - low
      - The 16:8 stage takes a clock matched to the logic's, so the constraint keeps the measured window.
-     - The handoff bench and the lane at the flow's arrival, and flow_setup on the constraint from the window. In the signoff run in .ci/run on a clean clone of ccae44a flow_setup was 4.23 ps and handoff_margin 0.05 ps, and the latest ser_d arrival lay 6.15 ps inside the window's late edge of 285.2 ps.
+     - The handoff bench and the lane at the flow's arrival, and flow_setup on the constraint from the window. In the signoff run in .ci/run on a clean clone of 2475486 flow_setup was 4.23 ps, and the latest ser_d arrival (279.049 ps) lay 5.151 ps inside the bench's last captured arrival of 284.2 ps at ss (goal handoff_window_margin_ps).
+   * - X1
+     - At ss with doubled wire loads and the codes that the logic holds (14, 12), the pull-up gate of leg 1 reached 0.891 of the rail (0.882 with every leg on), because its turn-on stack kept a 1-fin d device. The datapath bench ran fixed codes 13, 12 that never enable that leg.
+     - medium
+     - The d devices of the gp1 and gp0 turn-on stacks have 2 fins, as the pull-down's do, and the datapath bench runs with every leg enabled (codes 15, 15).
+     - datapath_swing and routing_datapath_swing with every leg enabled. In the signoff run in .ci/run on a clean clone of 2475486 the smallest isolated-bit swing was 0.952, 0.920 and 0.967 of the rail at tt, ss and ff and 0.908 at ss with wireload 2 (schematic), and gp1 reached 0.976 or more at that corner.
+   * - X2
+     - handoff_margin subtracted the flow's latest ser_d arrival from the launch that the benches apply, which is the same figure rounded, so it read 0.05 ps whatever the capture window did, and the SDC's late edge (285.2 ps) had been typed from an older search.
+     - medium
+     - handoff_margin is gone. The goal handoff_window_margin_ps takes the hand-off bench's last captured arrival at ss (handoff_capture_latest) less the flow's latest arrival (flow_ser_d_latest), at least 3.7 ps: the bench's search bracket of 2.5 ps and a spread of 1.2 ps over four runs (284.0 to 285.2 ps). The SDC's late edge is the bench's 284.2 ps.
+     - tests/test_handoff.py fails the goal on a window 3 ps narrower. In the signoff run in .ci/run on a clean clone of 2475486 the bench captured up to 284.2 ps at ss (lost at 286.7 ps), the flow's latest arrival was 279.049 ps, so the goal read 5.151 ps, and flow_setup and flow_hold were 4.23 and 7.09 ps at the slow and fast corners with a 5% derate.
+   * - X3
+     - The legs' off-before-on order was −0.27 ps at ff on the base leg, and the pull-up and pull-down switches of legs 3 and 4 both conducted for 3.7 to 3.9 ps read at 0.3 of the supply. No row held the order.
+     - low
+     - lvt turn-on devices and wider slvt turn-off devices in the pre-driver, so that each leg's switch turns off before its opposite turns on at half supply. At the conduction level the lead stays negative, because on a slow edge of d the gate that turns off must travel 70% of the rail while the one that turns on travels 30%, and three attempts that came closer lost the swing or 21% of the energy (design note "Order of the legs at the conduction level").
+     - Rows leg_order and routing_leg_order (datapath.leg_order_min_ps, the smallest lead at half supply over both edges, both sides and three slices, at least 0 ps). In the signoff run in .ci/run on a clean clone of 2475486 the lead was 1.56, 2.65 and 0.94 ps at tt, ss and ff and 2.94 ps at ss with wireload 2, and at the conduction level −2.41, −2.94, −2.38 and −2.85 ps, which signoff/pending holds open as leg_order_on.
+   * - X4
+     - The slot overlap was read at half supply (1.96 ps at the routing corner), but where the n gates start to conduct neighbouring slot pulses overlapped 7.2 to 11.1 ps at the routing corner and 4.3 to 6.3 ps at ff, so adjacent data inverters fought on x.
+     - medium
+     - Each slot pulse comes from a nand or nor and an inverter, sized against the overlap read at 0.3 of the supply on the n gates and 0.7 on the p gates on a 1 ps step, on phase buffers of their own in ffemux (design note "mux4 slot pulses overlapped where the gates conduct").
+     - Rows slot_overlap_on and routing_slot_overlap_on (at most 2 ps), beside slot_overlap and routing_slot_overlap at half supply. In the signoff run in .ci/run on a clean clone of 2475486 the overlap at the conduction level was 1.75, 1.20 and 1.83 ps at tt, ss and ff and 1.21 ps at ss with wireload 2, with gaps of 0 to 0.10 ps, and at half supply no overlap and gaps of 2.24 to 4.76 ps.
+   * - X5
+     - routing_tap_spread stayed at 6.52 ps against 5 ps. Its largest step (+1.1 ps) was at ybmid, where the cross-coupled pair fought a partly swung input from the short path.
+     - low
+     - Six local trials in the tap selector (stream inverters, the cross-coupled pair and the short-path gates) gave 5.49 to 11.38 ps against 6.33 ps without them. mux4 now drives each stream in both polarities, and the tap selector takes both with no stream inverter, so y and yb each follow one polarity gate and two inverters, with 1-fin polarity gates on the tap streams (design note "Tap selector crossing spread and the complementary streams").
+     - routing_tap_spread and tap_spread. In the signoff run in .ci/run on a clean clone of 2475486 the spread was 0.62, 2.21 and 0.38 ps at tt, ss and ff and 3.28 ps at ss with wireload 2, and the lane there read a 127-bit eye of 98.74 mV against 87.9 mV in the run of 76f29c9.
+   * - X11
+     - The routing corner's zout runs (21.7 CPU minutes a run) could not differ from ss, because wireload scales capacitors only and zout's figures are DC operating points and decisions read at a rail with static codes.
+     - medium
+     - The routing zout rows left the locked limits, and the datasheet gives the routing corner's impedance as the ss figure with this reason.
+     - The lock, and the datasheet's routing section. ``python3 -m benches.zout --corner ss --temp 100 --seeds 2`` with and without ``--set wireload=2`` on b74a96e gave identical figures for both dies (legs 47.818 to 52.170 ohm, trims 29 and 35, schematic) in 71.8 and 71.6 CPU s.
+   * - X15
+     - The lane's 127-bit eye at ss (99.1 mV) stood 21 mV above the worst-case linear eye of the same pulses (77.6 to 78.0 mV), because 127 bits of PRBS7 miss the worst pattern, and the README gave only the first.
+     - low
+     - The lane prints the worst-case linear eye of its own pulses (model_worst_case_eye_height_mv and model_worst_case_eye_width_ui) beside the 127-bit eye, each named.
+     - tests/test_stateye.py and tests/test_lane.py on the worst-case eye. In the signoff run in .ci/run on a clean clone of 2475486 the 127-bit eye and the worst-case linear eye were 114.1 and 84.53 mV at tt, 103.2 and 80.02 mV at ss, 118.1 and 87.63 mV at ff, and 98.74 and 80.13 mV at ss with wireload 2, named so in the README and the datasheet.
