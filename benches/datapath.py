@@ -106,16 +106,12 @@ def deck(header, netlist, codes, taps, probes, stop):
     bits, _, _ = pattern()
     supplies = "".join(f"vdd_{name} vdd_{name} 0 pwl(0 0 {RAMP:.3e} {{vdd}})\n" for name in ("mux", "clk", "drv", "pre"))
     static = (deckparts.slice_select(*taps) + deckparts.bits("pu", codes[0], 4) + deckparts.bits("pd", codes[1], 4))
-    selects = " ".join(f"sel{index}" for index in range(31, -1, -1))
     lines = ["* ffemux and driver data path, isolated bits and runs in every slot", header, netlist,
              deckparts.blocks("ffemux", "driver"), supplies, clocks(),
              lane_sources([index for index, bit in enumerate(bits) if bit]),
              deckparts.static_sources(static),
-             "xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main mainb pre preb post postb ck0_local vdd_mux vdd_clk 0 ffemux",
-             f"xdrv main mainb pre preb post postb {selects} pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0 driver",
-             "cck0_local ck0_local 0 3f",
-             "cmain main 0 {16*cwire*wireload}", "cpre pre 0 {16*cwire*wireload}", "cpost post 0 {16*cwire*wireload}",
-             "cmainb mainb 0 {16*cwire*wireload}", "cpreb preb 0 {16*cwire*wireload}", "cpostb postb 0 {16*cwire*wireload}",
+             deckparts.ffemux_instance(), deckparts.driver_instance(),
+             "cck0_local ck0_local 0 3f", *deckparts.stream_wires(),
              "rload txp txn 100", "cloadp txp 0 150f", "cloadn txn 0 150f",
              OPTIONS, f".tran 1p {stop:.4e} 0 {MAX_STEP}",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",

@@ -39,6 +39,23 @@ def blocks(*names):
     return "\n".join(parts) + "\n"
 
 
+STREAM_NETS = ("main", "mainb", "pre", "preb", "post", "postb")
+
+
+def driver_instance():
+    selects = " ".join(f"sel{index}" for index in range(31, -1, -1))
+    return f"xdrv {' '.join(STREAM_NETS)} {selects} pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0 driver"
+
+
+def ffemux_instance():
+    return f"xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 {' '.join(STREAM_NETS)} ck0_local vdd_mux vdd_clk 0 ffemux"
+
+
+def stream_wires():
+    """Each stream and its complement run across the sixteen slices."""
+    return [f"c{net} {net} 0 {{16*cwire*wireload}}" for net in STREAM_NETS]
+
+
 def bits(prefix, value, width):
     """Names and levels of a bus, most significant bit first: [(prefix3, 1), ...]."""
     if not 0 <= value < 1 << width:

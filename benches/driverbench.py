@@ -30,11 +30,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def driver_ports():
-    return ("main mainb pre preb post postb " + " ".join(f"sel{index}" for index in range(31, -1, -1))
-            + " pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0")
-
-
 def walk(settings, run_bits=RUN_BITS):
     """Main bits for a lead-in low run, then one high run and one low run a setting, and the first slot of each setting."""
     bits, firsts = [0] * LEAD_BITS, []
@@ -98,7 +93,7 @@ def deck(header, netlist, codes, settings, name="walk", step=MAX_STEPS[0]):
         lines.append(stream_source(stream, bits))
         lines.append(stream_source(f"{stream}b", 1 - bits))
     lines.append(control_sources(controls))
-    lines += [f"xdrv {driver_ports()} driver",
+    lines += [deckparts.driver_instance(),
               "rload txp txn 100", "cloadp txp 0 150f", "cloadn txn 0 150f",
               OPTIONS,
               # the full driver needs gmin stepping and minutes for an operating point, so it starts from zero

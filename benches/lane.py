@@ -155,8 +155,7 @@ def pulse_response(header, netlist, folder, codes, level):
         "vpost post_src 0 0", "rpost post_src post 200",
         "vpostb postb_src 0 {vdd}", "rpostb postb_src postb 200",
         deckparts.static_sources(deckparts.slice_select(0, 0) + deckparts.bits("pu", codes["pu_code"], 4) + deckparts.bits("pd", codes["pd_code"], 4)),
-        "xdrv main mainb pre preb post postb " + " ".join(f"sel{index}" for index in range(31, -1, -1))
-        + " pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0 driver",
+        deckparts.driver_instance(),
         "xch txp txn rxp rxn channel", rx_load(),
         OPTIONS, f".tran 1p {stop:.4e} 0 {MAX_STEP}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -246,10 +245,10 @@ def clock_deck(header, netlist, stop, steps):
         lines.append(data_source(f"ser_d{lane}", steps(lane)))
     lines += ["xser " + " ".join(f"ser_d{index}" for index in range(15, -1, -1))
               + " ck0_local rst_n clk_ser lane3 lane2 lane1 lane0 vdd_ser 0 ser16to4",
-              "xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main mainb pre preb post postb ck0_local vdd_mux vdd_clk 0 ffemux",
+              deckparts.ffemux_instance(),
               f"cclk clk_ser 0 {CLK_SER_LOAD}", "cck0_local ck0_local 0 {cwire}"]
     lines += [f"c{net} {net} 0 {{cwire}}" for net in ("lane3", "lane2", "lane1", "lane0")]
-    lines += [f"c{net} {net} 0 {{16*cwire*wireload}}" for net in ("main", "mainb", "pre", "preb", "post", "postb")]
+    lines += deckparts.stream_wires()
     lines += [OPTIONS, f".tran 1p {stop:.4e} 0 {MAX_STEP}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata clock.txt v(clk_ser) v(ser_d0)", ".endc", ".end"]

@@ -383,8 +383,7 @@ def driver_check(header, netlist, folder, plant, code=7, temp=TEMPS[0]):
     levels += [("main", 1), ("mainb", 0), ("pre", 0), ("preb", 1), ("post", 0), ("postb", 1)]
     body = "\n".join([f"vdrv vdd_drv 0 {vdd}", f"vpre vdd_pre 0 {vdd}", deckparts.static_sources(levels),
                       deckparts.blocks("driver"),
-                      "xdrv main mainb pre preb post postb " + " ".join(f"sel{index}" for index in range(31, -1, -1)),
-                      "+ pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0 driver",
+                      deckparts.driver_instance(),
                       "rload txp txn 100", "iprobe 0 txp dc 0"]).replace("{vdd}", str(vdd))
     step = 100e-6
     control = [f"option temp={temp}", f"dc iprobe 0 {step} {step}",

@@ -32,8 +32,6 @@ AFTER = SPACING - BEFORE
 SETTLED = 20e-12
 # a few divider gates
 CK0_LOCAL_LOAD = "3f"
-# the streams carry the top level's wires across the sixteen slices
-STREAMS = ("main", "pre", "post")
 MAX_STEP = "2p"
 LOAD_OHM = 100.0
 
@@ -73,14 +71,12 @@ def deck(header, netlist, pu_code, pd_code, bits, stop, far=None, send=True):
     Without send, the lanes stay at zero for the same time."""
     supplies = "".join(f"vdd_{name} vdd_{name} 0 pwl(0 0 {RAMP:.3e} {{vdd}})\n" for name in ("mux", "clk", "drv", "pre"))
     static = deckparts.slice_select(0, 0) + deckparts.bits("pu", pu_code, 4) + deckparts.bits("pd", pd_code, 4)
-    selects = " ".join(f"sel{index}" for index in range(31, -1, -1))
     lines = ["* ffemux and driver pulse responses, one isolated bit a mux slot", header, netlist,
              deckparts.blocks("ffemux", "driver"), supplies, clocks(), lane_sources(bits, send),
              deckparts.static_sources(static),
-             "xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main mainb pre preb post postb ck0_local vdd_mux vdd_clk 0 ffemux",
-             f"xdrv main mainb pre preb post postb {selects} pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0 driver",
+             deckparts.ffemux_instance(), deckparts.driver_instance(),
              f"cck0_local ck0_local 0 {CK0_LOCAL_LOAD}"]
-    lines += [f"c{net} {net} 0 {{16*cwire*wireload}}" for stream in STREAMS for net in (stream, f"{stream}b")]
+    lines += deckparts.stream_wires()
     probes = "v(txp) v(txn)"
     if far:
         lines += [f'.include "{far}"', "xch txp txn rxp rxn channel", f"rrx rxp rxn {stateye.RX_OHM:g}",

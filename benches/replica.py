@@ -225,7 +225,7 @@ def driver_deck(header, netlist, combos_by_temp, vdd):
     for net, points in code_steps(padded[0], ends, vdd).items():
         lines += [f"v{net} {net}_src 0 pwl(" + " ".join(f"{time:.4e} {volts:g}" for time, volts in points) + ")",
                   f"r{net} {net}_src {net} {CODE_OHM}"]
-    lines += [f"xdrv {driverbench.driver_ports()} driver",
+    lines += [deckparts.driver_instance(),
               f"rload txp txn {LOAD_OHM:g}", f"cloadp txp 0 {PAD}", f"cloadn txn 0 {PAD}",
               driverbench.OPTIONS]
 

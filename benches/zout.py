@@ -396,10 +396,8 @@ def nodesets(nodes):
 
 def driver_deck(header, netlist, vdd, state, nodes, die):
     """The 16-slice driver on the offsets of die at one state (pu, pd, data) with a current step into txp."""
-    ports = " ".join(f"sel{index}" for index in range(31, -1, -1))
     body = "\n".join([f"vdrv vdd_drv 0 {vdd}", f"vpre vdd_pre 0 {vdd}", deckparts.static_sources(control_levels(*state), 200),
-                      deckparts.blocks("driver"), f"xdrv main mainb pre preb post postb {ports}",
-                      "+ pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn vdd_drv vdd_pre 0 driver",
+                      deckparts.blocks("driver"), deckparts.driver_instance(),
                       f"rload txp txn {LOAD_OHM:g}", "iprobe 0 txp dc 0"]).replace("{vdd}", str(vdd))
     control = offsets.alters(die) + read_back_lines("drvdraw", die)
     control += [f"dc iprobe 0 {STEP_A} {STEP_A}",
