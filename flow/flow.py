@@ -7,17 +7,18 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-# four threads give the same figures as one, and one thread beside the other benches ran past the flow
-# bench's 20-minute time-out in CI
-THREADS = 4
+# signoff gives the bench one core
+THREADS = 1
 DERATE_PCT = 5
 CLOCK = "clk_ser"
 TIMING_CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
+CONSTRAINTS_CORNER = "slow"
 POWER_CORNER = ("typical", "TC_NLDM_LIB_FILES")
 VCD_SCOPE = "power_tb/dut"
 CELL_MODELS = "platforms/asap7/verilog/stdcell"
@@ -52,26 +53,50 @@ def tail(path, lines=15):
 
 # report parsing
 
-def parse_timing(text, corner):
-    """Period, derate and worst setup and hold slack (ps) of one corner's timing report."""
+def single(text, pattern, corner, what):
+    found = re.findall(pattern, text, re.M)
+    if len(found) != 1:
+        raise FlowError(f"the {corner} timing report has {len(found)} lines of {what}, not one")
+    return found[0]
+
+
+def parse_derate(text, corner):
+    """Early and late factors of the derate that STA holds for every cell and net delay."""
+    sections = re.findall(r"^timing derate\n(.*?)^end timing derate\s*$", text, re.M | re.S)
+    if len(sections) != 1:
+        raise FlowError(f"the {corner} timing report has {len(sections)} sections of the timing derate, not one")
+    factors = {}
+    for line in sections[0].splitlines():
+        match = re.fullmatch(rf"set_timing_derate -(early|late) ({NUMBER})", line.strip())
+        if not match:
+            raise FlowError(f"the {corner} timing report holds a derate that is not the whole design's: {line.strip()!r}")
+        if match[1] in factors:
+            raise FlowError(f"the {corner} timing report gives the {match[1]} derate twice")
+        factors[match[1]] = float(match[2])
+    missing = [side for side in ("early", "late") if side not in factors]
+    if missing:
+        raise FlowError(f"the {corner} timing report gives no {' or '.join(missing)} derate")
+    return factors["early"], factors["late"]
+
+
+def parse_constraints(text, corner):
+    """Period and derate of one corner's report, as STA read them."""
     header = text.splitlines()[:1]
     if header != [f"corner {corner}"]:
         raise FlowError(f"the timing report does not start with 'corner {corner}'")
-
-    def single(pattern, what):
-        found = re.findall(pattern, text, re.M)
-        if len(found) != 1:
-            raise FlowError(f"the {corner} timing report has {len(found)} lines of {what}, not one")
-        return found[0]
-
-    period = float(single(rf"^clock {CLOCK} period ({NUMBER})\s*$", f"the {CLOCK} period"))
-    early, late = map(float, single(rf"^derate early ({NUMBER}) late ({NUMBER})\s*$", "derate"))
-    setup = float(single(rf"^worst slack max ({NUMBER})\s*$", "worst setup slack"))
-    hold = float(single(rf"^worst slack min ({NUMBER})\s*$", "worst hold slack"))
+    period = float(single(text, rf"^clock {CLOCK} period ({NUMBER})\s*$", corner, f"the {CLOCK} period"))
     if period <= 0:
         raise FlowError(f"the {corner} timing report gives a {CLOCK} period of {period}")
-    return {"corner": corner, "period_ps": period, "early": early, "late": late,
-            "setup_ps": setup, "hold_ps": hold}
+    early, late = parse_derate(text, corner)
+    return {"corner": corner, "period_ps": period, "early": early, "late": late}
+
+
+def parse_timing(text, corner):
+    """Period, derate and worst setup and hold slack (ps) of one corner's timing report."""
+    result = parse_constraints(text, corner)
+    result["setup_ps"] = float(single(text, rf"^worst slack max ({NUMBER})\s*$", corner, "worst setup slack"))
+    result["hold_ps"] = float(single(text, rf"^worst slack min ({NUMBER})\s*$", corner, "worst hold slack"))
+    return result
 
 
 def parse_ser_d(text, corner, kind):
@@ -103,8 +128,8 @@ def parse_checks(text, corner):
         raise FlowError(f"check_setup at the {corner} corner: {shown}")
 
 
-def combine(corners):
-    """Worst slacks of all corners, with the one period and derate that they share."""
+def shared(corners):
+    """The one period and derate of all corners."""
     if not corners:
         raise FlowError("no corner was timed")
     for field in ("period_ps", "early", "late"):
@@ -116,10 +141,30 @@ def combine(corners):
     late_pct = round((first["late"] - 1) * 100, 6)
     if early_pct != late_pct:
         raise FlowError(f"the early derate ({first['early']}) and the late one ({first['late']}) differ")
-    return {"setup_slack_ps": min(result["setup_ps"] for result in corners),
-            "hold_slack_ps": min(result["hold_ps"] for result in corners),
-            "derate_pct": early_pct,
-            "ser_period_ps": first["period_ps"]}
+    return {"derate_pct": early_pct, "ser_period_ps": first["period_ps"]}
+
+
+def combine(corners):
+    """Worst slacks of all corners, with the one period and derate that they share."""
+    figures = shared(corners)
+    figures["setup_slack_ps"] = min(result["setup_ps"] for result in corners)
+    figures["hold_slack_ps"] = min(result["hold_ps"] for result in corners)
+    return figures
+
+
+def judge(figures, limits):
+    """Rows of the limits file on the flow's figures that these figures fail."""
+    failed = []
+    for row in limits.get("spec", []):
+        bench, _, name = row.get("figure", "").partition(".")
+        if bench != "flow" or name not in figures:
+            continue
+        value = figures[name]
+        if "min" in row and value < row["min"]:
+            failed.append(f"{name} = {value:g} is outside {row['name']} (min {row['min']:g})")
+        if "max" in row and value > row["max"]:
+            failed.append(f"{name} = {value:g} is outside {row['name']} (max {row['max']:g})")
+    return failed
 
 
 def parse_route(drc_report, route_log):
@@ -222,23 +267,23 @@ class Run:
 
     def openroad(self, step, mode, corner, libs, log, **extra):
         env = dict(os.environ, THRISK_MODE=mode, THRISK_CORNER=corner, THRISK_LIBS=libs,
-                   THRISK_ODB=str(self.routed), THRISK_SDC=str(self.design / "constraint.sdc"),
+                   THRISK_ODB=str(self.design_db), THRISK_SDC=str(self.design / "constraint.sdc"),
                    THRISK_SPEF=str(self.work / "sta" / f"{corner}.spef"),
                    PLATFORM_DIR=self.platform, RCX_RULES=self.rcx_rules, **extra)
         args = [tool("openroad"), "-no_init", "-no_splash", "-threads", str(self.threads), "-exit",
                 str(FLOW / "sta.tcl")]
         self.command(step, args, log, env=env)
 
-    def flow(self):
-        self.make(["route"], self.work / "orfs.log")
+    def flow(self, target="route", result="5_route.odb"):
+        self.make([target], self.work / "orfs.log")
         names = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "PLATFORM_DIR", "RCX_RULES",
                  *TIMING_CORNERS.values(), POWER_CORNER[1]]
         self.vars = self.variables(names)
         self.platform = self.vars["PLATFORM_DIR"]
         self.rcx_rules = self.vars["RCX_RULES"]
-        self.routed = Path(self.vars["RESULTS_DIR"]) / "5_route.odb"
-        if not self.routed.is_file():
-            raise FlowError(f"ORFS finished without a routed design {self.routed}")
+        self.design_db = Path(self.vars["RESULTS_DIR"]) / result
+        if not self.design_db.is_file():
+            raise FlowError(f"ORFS finished without the design {self.design_db}")
 
     def violations(self):
         report = read(Path(self.vars["REPORTS_DIR"]) / "5_route_drc.rpt", "detailed-route report")
@@ -251,7 +296,7 @@ class Run:
             folder = self.work / "sta"
             report, checks = folder / f"timing_{corner}.rpt", folder / f"check_{corner}.rpt"
             extra = {"THRISK_REPORT": str(report), "THRISK_CHECKS": str(checks),
-                     "THRISK_DERATE_PCT": str(DERATE_PCT)}
+                     "THRISK_DERATE_PCT": str(DERATE_PCT), "THRISK_STA_SDC": str(folder / f"{corner}.sdc")}
             if corner == "slow":
                 extra["THRISK_NETLIST"] = str(self.work / "power" / "routed.v")
             self.openroad("timing", "timing", corner, self.vars[variable], folder / f"{corner}.log", **extra)
@@ -259,6 +304,15 @@ class Run:
             self.reports[corner] = read(report, f"{corner} timing report")
             results.append(parse_timing(self.reports[corner], corner))
         return results
+
+    def constraints(self):
+        folder = self.work / "sta"
+        corner = CONSTRAINTS_CORNER
+        report = folder / f"constraints_{corner}.rpt"
+        self.openroad("constraints", "constraints", corner, self.vars[TIMING_CORNERS[corner]],
+                      folder / f"constraints_{corner}.log", THRISK_REPORT=str(report),
+                      THRISK_DERATE_PCT=str(DERATE_PCT), THRISK_STA_SDC=str(folder / f"constraints_{corner}.sdc"))
+        return parse_constraints(read(report, f"{corner} constraints report"), corner)
 
     def power(self):
         folder = self.work / "power"
@@ -300,6 +354,24 @@ def handoff(reports):
             "clk_ser_pin_ff": load["pin"], "clk_ser_wire_ff": load["wire"]}
 
 
+FIGURES = ("setup_slack_ps", "hold_slack_ps", "route_violations", "derate_pct", "ser_period_ps",
+           "ser_d_latest_ps", "ser_d_earliest_ps", "clk_ser_pin_ff", "clk_ser_wire_ff", "logic_power_uw")
+
+
+def show(figures):
+    for name in FIGURES:
+        if name in figures:
+            value = figures[name]
+            print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def spent(flow, started):
+    steps = ", ".join(f"{step} {seconds:.0f} s" for step, seconds in flow.cpu.items())
+    threads = "1 thread" if flow.threads == 1 else f"{flow.threads} threads"
+    print(f"flow: CPU {sum(flow.cpu.values()):.0f} s ({steps}), wall {time.monotonic() - started:.0f} s, "
+          f"{threads}, in {flow.work}", file=sys.stderr)
+
+
 def run(work, power=True, threads=THREADS):
     started = time.monotonic()
     flow = Run(work, threads)
@@ -312,37 +384,59 @@ def run(work, power=True, threads=THREADS):
     figures.update(handoff(flow.reports))
     if power:
         figures["logic_power_uw"], annotated, pins = flow.power()
-    for name in ("setup_slack_ps", "hold_slack_ps", "route_violations", "derate_pct", "ser_period_ps",
-                 "ser_d_latest_ps", "ser_d_earliest_ps", "clk_ser_pin_ff", "clk_ser_wire_ff",
-                 "logic_power_uw"):
-        if name in figures:
-            value = figures[name]
-            print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
+    show(figures)
     for result in corners:
         print(f"flow: {result['corner']} corner, setup slack {result['setup_ps']:g} ps, "
               f"hold slack {result['hold_ps']:g} ps", file=sys.stderr)
-    spent = ", ".join(f"{step} {seconds:.0f} s" for step, seconds in flow.cpu.items())
-    print(f"flow: CPU {sum(flow.cpu.values()):.0f} s ({spent}), wall {time.monotonic() - started:.0f} s, "
-          f"{flow.threads} threads, in {flow.work}", file=sys.stderr)
+    spent(flow, started)
     if power:
         print(f"flow: logic_power_uw at typical from {pins} pins, {annotated} annotated from the VCD",
               file=sys.stderr)
     return figures
 
 
+def synthesis(work, threads=THREADS):
+    started = time.monotonic()
+    flow = Run(work, threads)
+    flow.work.mkdir(parents=True, exist_ok=True)
+    flow.prepare()
+    flow.flow("synth", "1_synth.odb")
+    figures = shared([flow.constraints()])
+    show(figures)
+    spent(flow, started)
+    return figures
+
+
+def cpu_seconds():
+    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ORFS flow of thrisk_digital on asap7, timed at slow and fast")
     parser.add_argument("--out", help="work folder (default $SIGNOFF_DIR, else build/flow)")
+    parser.add_argument("--stage", choices=("route", "synth"), default="route",
+                        help="route: the whole flow; synth: synthesis and the constraints as STA reads them")
     parser.add_argument("--no-power", action="store_true", help="leave out the typical power from PRBS7 traffic")
+    parser.add_argument("--limits", type=Path, help="fail on the flow rows of this limits file")
     parser.add_argument("--threads", type=int, default=THREADS, help=f"threads of ORFS and OpenROAD (default {THREADS})")
     args = parser.parse_args(argv)
     work = args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow"
+    status = 0
     try:
-        run(work, power=not args.no_power, threads=args.threads)
-    except (FlowError, OSError) as error:
+        if args.stage == "synth":
+            figures = synthesis(work, threads=args.threads)
+        else:
+            figures = run(work, power=not args.no_power, threads=args.threads)
+        if args.limits:
+            for failure in judge(figures, tomllib.loads(read(args.limits, "limits file"))):
+                print(f"flow: {failure}")
+                status = 1
+    except (FlowError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"flow failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+        status = 1
+    print(f"bench_cpu_s = {cpu_seconds():.1f}")
+    return status
 
 
 if __name__ == "__main__":

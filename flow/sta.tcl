@@ -1,6 +1,7 @@
 # one Liberty corner per session, so no clock latency mixes two corners
 set out $::env(THRISK_REPORT)
 set corner $::env(THRISK_CORNER)
+set mode $::env(THRISK_MODE)
 
 source $::env(PLATFORM_DIR)/liberty_suppressions.tcl
 foreach lib $::env(THRISK_LIBS) {
@@ -8,35 +9,50 @@ foreach lib $::env(THRISK_LIBS) {
 }
 read_db $::env(THRISK_ODB)
 
-# parasitics of the routed nets
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(RCX_RULES)
-write_spef $::env(THRISK_SPEF)
-read_spef $::env(THRISK_SPEF)
+if {$mode eq "constraints"} {
+    read_sdc $::env(THRISK_SDC)
+} else {
+    # parasitics of the routed nets
+    define_process_corner -ext_model_index 0 X
+    extract_parasitics -ext_model_file $::env(RCX_RULES)
+    write_spef $::env(THRISK_SPEF)
+    read_spef $::env(THRISK_SPEF)
 
-# The port budgets refer to the mean arrival of the built tree. The SDC sets loads, so the
-# parasitics are read again after it.
-set ::clock_tree_built 1
-read_sdc $::env(THRISK_SDC)
-set_propagated_clock [all_clocks]
-read_spef $::env(THRISK_SPEF)
+    # The port budgets refer to the mean arrival of the built tree. The SDC sets loads, so the
+    # parasitics are read again after it.
+    set ::clock_tree_built 1
+    read_sdc $::env(THRISK_SDC)
+    set_propagated_clock [all_clocks]
+    read_spef $::env(THRISK_SPEF)
+}
 
 set report [open $out w]
 puts $report "corner $corner"
 puts $report "clock clk_ser period [get_property [get_clocks clk_ser] period]"
 close $report
 
-if {$::env(THRISK_MODE) eq "timing"} {
+if {$mode in {timing constraints}} {
     set derate [expr {$::env(THRISK_DERATE_PCT) / 100.0}]
-    set early [expr {1.0 - $derate}]
-    set late [expr {1.0 + $derate}]
-    set_timing_derate -early $early
-    set_timing_derate -late $late
+    set_timing_derate -early [expr {1.0 - $derate}]
+    set_timing_derate -late [expr {1.0 + $derate}]
 
+    # The derate is reported as the timer writes it back, where only a derate of every cell and
+    # net delay, clock and data alike, takes the bare -early or -late form.
+    write_sdc -no_timestamp $::env(THRISK_STA_SDC)
+    set written [open $::env(THRISK_STA_SDC)]
     set report [open $out a]
-    puts $report "derate early $early late $late"
+    puts $report "timing derate"
+    foreach line [split [read $written] \n] {
+        if {[string match "set_timing_derate *" $line]} {
+            puts $report $line
+        }
+    }
+    puts $report "end timing derate"
     close $report
+    close $written
+}
 
+if {$mode eq "timing"} {
     check_setup -verbose > $::env(THRISK_CHECKS)
     report_worst_slack -max -digits 2 >> $out
     report_worst_slack -min -digits 2 >> $out
@@ -56,7 +72,7 @@ if {$::env(THRISK_MODE) eq "timing"} {
     if {[info exists ::env(THRISK_NETLIST)]} {
         write_verilog $::env(THRISK_NETLIST)
     }
-} else {
+} elseif {$mode eq "power"} {
     read_vcd -scope $::env(THRISK_VCD_SCOPE) $::env(THRISK_VCD)
     report_activity_annotation >> $out
     report_power -digits 4 >> $out

@@ -1,23 +1,28 @@
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
 from flow import flow
 
+DERATE = """timing derate
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
+end timing derate
+"""
+
 SLOW = """corner slow
 clock clk_ser period 640.000000
-derate early 0.95 late 1.05
-worst slack max 12.34
+""" + DERATE + """worst slack max 12.34
 worst slack min 31.50
 Startpoint: tx_data.word[3]$_DFF_PN0_ (rising edge-triggered flip-flop clocked by clk_ser)
 """
 
 FAST = """corner fast
 clock clk_ser period 640.000000
-derate early 0.95 late 1.05
-worst slack max 240.10
+""" + DERATE + """worst slack max 240.10
 worst slack min -4.25
 """
 
@@ -72,9 +77,62 @@ def test_worst_corner_is_taken_for_setup_and_hold_separately(order):
     assert figures["ser_period_ps"] == 640.0
 
 
+def test_derate_of_five_percent_reads_five():
+    assert flow.parse_derate(DERATE, "slow") == (0.95, 1.05)
+    assert flow.combine([timing(SLOW, "slow")])["derate_pct"] == 5
+
+
+def test_derate_reads_the_same_with_late_first():
+    late_first = SLOW.replace("-early 0.9500\nset_timing_derate -late 1.0500",
+                              "-late 1.0500\nset_timing_derate -early 0.9500")
+    assert late_first != SLOW
+    assert flow.parse_derate(late_first, "slow") == (0.95, 1.05)
+    assert flow.combine([timing(late_first, "slow")])["derate_pct"] == 5
+
+
 def test_swapped_derate_reads_negative():
-    swapped = SLOW.replace("derate early 0.95 late 1.05", "derate early 1.05 late 0.95")
+    swapped = SLOW.replace("-early 0.9500", "-early 1.0500").replace("-late 1.0500", "-late 0.9500")
     assert flow.combine([timing(swapped, "slow")])["derate_pct"] == pytest.approx(-5.0)
+
+
+def test_unequal_early_and_late_derates_fail():
+    uneven = SLOW.replace("-early 0.9500", "-early 0.9700")
+    with pytest.raises(flow.FlowError, match="differ"):
+        flow.combine([timing(uneven, "slow")])
+
+
+@pytest.mark.parametrize("broken", [
+    SLOW.replace("set_timing_derate -late 1.0500\n", ""),
+    SLOW.replace("set_timing_derate -early 0.9500\n", ""),
+    SLOW.replace("set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n", ""),
+    SLOW.replace("end timing derate\n", ""),
+    SLOW.replace("timing derate\nset", "set"),
+    SLOW.replace("-late 1.0500", "-cell_delay -late 1.0500"),
+    SLOW.replace("-late 1.0500", "-late -data 1.0500"),
+    SLOW.replace("-late 1.0500", "-late 1.0500 [get_cells {u1}]"),
+    SLOW.replace("-late 1.0500\n", "-late 1.0500\nset_timing_derate -late 1.1000\n"),
+    SLOW.replace("-late 1.0500", "-late INF"),
+    SLOW + DERATE,
+])
+def test_missing_or_garbled_derate_fails(broken):
+    with pytest.raises(flow.FlowError, match="derate"):
+        timing(broken, "slow")
+
+
+def test_constraints_report_gives_period_and_derate():
+    report = SLOW.split("worst slack")[0]
+    assert flow.shared([flow.parse_constraints(report, "slow")]) == {"derate_pct": 5, "ser_period_ps": 640.0}
+    with pytest.raises(flow.FlowError):
+        flow.parse_constraints(report.replace(DERATE, ""), "slow")
+
+
+def test_limits_catch_the_word_period():
+    limits = tomllib.loads((flow.ROOT / "signoff" / "thrisk.limits.toml").read_text())
+    assert flow.judge({"derate_pct": 5, "ser_period_ps": 640.0}, limits) == []
+    assert flow.judge({"derate_pct": 5, "ser_period_ps": 1280.0}, limits) == [
+        "ser_period_ps = 1280 is outside flow_period (max 640)"]
+    assert flow.judge({"derate_pct": 4.5, "ser_period_ps": 640.0}, limits) == [
+        "derate_pct = 4.5 is outside flow_derate (min 5)"]
 
 
 def test_corners_with_different_periods_fail():
@@ -87,7 +145,7 @@ def test_corners_with_different_periods_fail():
     SLOW.replace("worst slack min 31.50\n", ""),
     SLOW.replace("worst slack max 12.34", "worst slack max INF"),
     SLOW.replace("clock clk_ser period 640.000000", "clock clk period 640.000000"),
-    SLOW.replace("derate early 0.95 late 1.05\n", ""),
+    SLOW.replace(DERATE, ""),
     SLOW + "worst slack max -3.00\n",
     SLOW.replace("corner slow", "corner fast"),
     "",
