@@ -24,4 +24,14 @@ In CI the flow shares the machine with seven or more ngspice runs, and its threa
 | 2 | 1,061 s | 651 s |
 | 1 | 783 s | 783 s |
 
-One thread would save about 9 CPU minutes in a run (the flow and its fault), so the flow was set to one thread. In the signoff run in .ci/run on a clean clone of 5813c92 it then started 23 minutes into the spec stage, beside a load of about twelve runs on 8 cores, and was still in its timing at the bench's 20-minute time-out, so the six flow rows gave no value and the run ended in SIGNOFF ERROR. The flow is back on four threads, which finished in 9.5 to 11 minutes of wall time in every CI run, and the CPU that one thread would save is left open with the rest of the run's CPU time.
+One thread would save about 9 CPU minutes in a run (the flow and its fault), so the flow was set to one thread. In the signoff run in .ci/run on a clean clone of 5813c92 it then started 23 minutes into the spec stage, beside a load of about twelve runs on 8 cores, and was still in its timing at the bench's 20-minute time-out, so the six flow rows gave no value and the run ended in SIGNOFF ERROR. The flow then went back to four threads, which finished in 9.5 to 11 minutes of wall time in every CI run.
+
+## One thread on two cores
+
+On a machine of 2 cores signoff runs two benches at a time and gives each one core, so the flow runs on one thread. ORFS gets NUM_CORES=1 and every OpenROAD run of the flow script gets `-threads 1` (`--threads` remains for runs by hand). The bench's time-out is 30 minutes, because one thread takes about 15 minutes of wall time on a loaded machine and the 20 minutes that timed out before leave too little for a slower core.
+
+A run of `signoff sim signoff/thrisk.toml flow -j 1` on ec81c53 (routed layout with extracted parasitics) gave the figures of the CI run of a33e95f on four threads (setup 4.23 ps, hold 7.09 ps, 0 violations, 5% derate, 640 ps and a latest ser_d arrival of 279.049 ps), with 1,290.2 µW of logic power at typical. It cost 882 CPU s (bench_cpu_s 881.7) and 884 s of wall time beside other work at a load average of 7 to 10 on 8 cores. ORFS took 856 s of it, the detailed router 610 s (417 violations after its first pass, 0 after the fourth) and the global route 103 s. The timing at both corners took 14 s and the power 12 s.
+
+## The word-period fault
+
+The fault tests/faults/flow_word_period.patch used to rerun the whole flow to print the period that its patch typed (13.4 CPU minutes in the CI run of a33e95f). The period is known once OpenSTA has read the SDC, so the fault now runs the flow's synthesis stage instead, `python3 flow/flow.py --stage synth --limits signoff/thrisk.limits.toml`. It synthesises the logic, reads the SDC and the derate into OpenSTA on the synthesised netlist at the slow corner, prints ser_period_ps and derate_pct from that session's report, and fails on the flow rows of the locked limits. On ec81c53 it passed on a clean clone (640 ps, 5%, 29.7 CPU s and 32 s of wall time) and failed on a clone with the patch applied (1280 ps, outside flow_period, 25.4 CPU s and 27 s). Signoff runs the command on both copies, so the fault costs about one CPU minute.
