@@ -7,7 +7,6 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -150,21 +149,6 @@ def combine(corners):
     figures["setup_slack_ps"] = min(result["setup_ps"] for result in corners)
     figures["hold_slack_ps"] = min(result["hold_ps"] for result in corners)
     return figures
-
-
-def judge(figures, limits):
-    """Rows of the limits file on the flow's figures that these figures fail."""
-    failed = []
-    for row in limits.get("spec", []):
-        bench, _, name = row.get("figure", "").partition(".")
-        if bench != "flow" or name not in figures:
-            continue
-        value = figures[name]
-        if "min" in row and value < row["min"]:
-            failed.append(f"{name} = {value:g} is outside {row['name']} (min {row['min']:g})")
-        if "max" in row and value > row["max"]:
-            failed.append(f"{name} = {value:g} is outside {row['name']} (max {row['max']:g})")
-    return failed
 
 
 def parse_route(drc_report, route_log):
@@ -418,7 +402,6 @@ def main(argv=None):
     parser.add_argument("--stage", choices=("route", "synth"), default="route",
                         help="route: the whole flow; synth: synthesis and the constraints as STA reads them")
     parser.add_argument("--no-power", action="store_true", help="leave out the typical power from PRBS7 traffic")
-    parser.add_argument("--limits", type=Path, help="fail on the flow rows of this limits file")
     parser.add_argument("--threads", type=int, default=THREADS, help=f"threads of ORFS and OpenROAD (default {THREADS})")
     args = parser.parse_args(argv)
     work = args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow"
@@ -428,11 +411,7 @@ def main(argv=None):
             figures = synthesis(work, threads=args.threads)
         else:
             figures = run(work, power=not args.no_power, threads=args.threads)
-        if args.limits:
-            for failure in judge(figures, tomllib.loads(read(args.limits, "limits file"))):
-                print(f"flow: {failure}")
-                status = 1
-    except (FlowError, OSError, tomllib.TOMLDecodeError) as error:
+    except (FlowError, OSError) as error:
         print(f"flow failed: {error}", file=sys.stderr)
         status = 1
     print(f"bench_cpu_s = {cpu_seconds():.1f}")

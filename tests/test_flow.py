@@ -1,7 +1,6 @@
 import shutil
 import subprocess
 import sys
-import tomllib
 
 import pytest
 
@@ -124,15 +123,6 @@ def test_constraints_report_gives_period_and_derate():
     assert flow.shared([flow.parse_constraints(report, "slow")]) == {"derate_pct": 5, "ser_period_ps": 640.0}
     with pytest.raises(flow.FlowError):
         flow.parse_constraints(report.replace(DERATE, ""), "slow")
-
-
-def test_limits_catch_the_word_period():
-    limits = tomllib.loads((flow.ROOT / "signoff" / "thrisk.limits.toml").read_text())
-    assert flow.judge({"derate_pct": 5, "ser_period_ps": 640.0}, limits) == []
-    assert flow.judge({"derate_pct": 5, "ser_period_ps": 1280.0}, limits) == [
-        "ser_period_ps = 1280 is outside flow_period (max 640)"]
-    assert flow.judge({"derate_pct": 4.5, "ser_period_ps": 640.0}, limits) == [
-        "derate_pct = 4.5 is outside flow_derate (min 5)"]
 
 
 def test_corners_with_different_periods_fail():

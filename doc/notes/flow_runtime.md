@@ -34,4 +34,4 @@ A run of `signoff sim signoff/thrisk.toml flow -j 1` on ec81c53 (routed layout w
 
 ## The word-period fault
 
-The fault tests/faults/flow_word_period.patch used to rerun the whole flow to print the period that its patch typed (13.4 CPU minutes in the CI run of a33e95f). The period is known once OpenSTA has read the SDC, so the fault now runs the flow's synthesis stage instead, `python3 flow/flow.py --stage synth --limits signoff/thrisk.limits.toml`. It synthesises the logic, reads the SDC and the derate into OpenSTA on the synthesised netlist at the slow corner, prints ser_period_ps and derate_pct from that session's report, and fails on the flow rows of the locked limits. On ec81c53 it passed on a clean clone (640 ps, 5%, 29.7 CPU s and 32 s of wall time) and failed on a clone with the patch applied (1280 ps, outside flow_period, 25.4 CPU s and 27 s). Signoff runs the command on both copies, so the fault costs about one CPU minute.
+The fault tests/faults/flow_word_period.patch used to rerun the whole flow to print the period that its patch typed (13.4 CPU minutes in the CI run of a33e95f). The period is known once OpenSTA has read the SDC, so the flow's synthesis stage, `python3 flow/flow.py --stage synth`, runs as a bench of its own (flow_synth). It synthesises the logic, reads the SDC and the derate into OpenSTA on the synthesised netlist at the slow corner, and prints ser_period_ps and derate_pct from that session's report. The project's row flow_synth_period holds its period to 640 ps, and the fault is aimed at that row, so its rerun synthesises and never places or routes. On ec81c53 the stage printed 640 ps and 5% on a clean clone (29.7 CPU s and 32 s of wall time) and 1280 ps on a clone with the patch applied (25.4 CPU s and 27 s).
