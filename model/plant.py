@@ -103,6 +103,8 @@ class Plant:
             raise PlantError("plant drops lie above 0 and up to 1 of the supply")
         if np.any(self.replica["pu"] <= 0) or np.any(self.replica["pd"] <= 0):
             raise PlantError("plant replica resistances must be positive")
+        self.evaluated = []
+        self.answers = {}
 
     @classmethod
     def from_dict(cls, data):
@@ -210,6 +212,22 @@ class Plant:
         _code(pd, CODES - 1, "pd_code")
         difference = self.input_v(cal_sel, pu, pd, temp_c, vdd, rext_ohm, rep_en) - self.trimref_v(trim, temp_c, vdd)
         return bool(difference > self.threshold_v(cal_sel, temp_c, previous))
+
+    def table_temp(self, temp_c):
+        """Temperature (C) at which the tables are read, held at the ends of the characterised range."""
+        return min(max(float(temp_c), float(self.temps[0])), float(self.temps[-1]))
+
+    def decision_at(self, time, cal_sel, trim, pu, pd, temp_c, vdd, rext_ohm=200.0, previous=None, rep_en=True):
+        """decision() on a comparator clock at time (ps), with (time, supply, temperature) added to evaluated.
+
+        The temperature is the one the tables were read at. An answer is a function of the inputs alone and
+        a loop window repeats a few of them, so each is computed once."""
+        inputs = (cal_sel, trim, pu, pd, temp_c, vdd, rext_ohm, previous, rep_en)
+        if inputs not in self.answers:
+            self.answers[inputs] = self.decision(cal_sel, trim, pu, pd, temp_c, vdd, rext_ohm=rext_ohm,
+                                                 previous=previous, rep_en=rep_en)
+        self.evaluated.append((time, float(vdd), self.table_temp(temp_c)))
+        return self.answers[inputs]
 
     # driver
     def driver_levels(self, pu, pd, temp_c, vdd):

@@ -58,10 +58,7 @@ def value(signal):
 
 
 class Conditions:
-    """Die temperature, supply and the resistor on rext against time.
-
-    The plant reads temperature and supply only from here, as the set point in force, so the set
-    points are the trajectory that the board applied."""
+    """Die temperature, supply and the resistor on rext against time, as set points that hold until the next."""
 
     def __init__(self, temp_c, vdd, rext_ohm=200.0, time=0):
         self.applied = {"temp": [(time, temp_c)], "vdd": [(time, vdd)]}
@@ -84,10 +81,6 @@ class Conditions:
     def vdd_at(self, time):
         return self.held("vdd", time)
 
-    def points(self, name, start, stop):
-        """Set points of a condition applied from start to stop, both included."""
-        return [(time, level) for time, level in self.applied[name] if start <= time <= stop]
-
 
 class Board:
     """thrisk_digital closed around the plant and the bench receiver of a model."""
@@ -98,7 +91,6 @@ class Board:
         self.conditions = Conditions(self.plant.nominal_temp if temp_c is None else temp_c,
                                      self.plant.nominal_vdd if vdd is None else vdd, rext_ohm, now())
         self.ramp = None
-        self.answers = {}
         self.stuck = None
         self.receiver_mode = "normal"
         self.clock = None
@@ -247,32 +239,35 @@ class Board:
             if self.stuck is not None:
                 answer = bool(self.stuck)
             else:
-                answer = self.decide(inputs["cal_sel"], inputs["cmp_trim"], inputs["pu_code"], inputs["pd_code"],
-                                     self.conditions.temp_at(time), self.conditions.vdd_at(time),
-                                     self.conditions.rext_ohm, self.previous, bool(inputs["rep_en"]))
+                answer = self.plant.decision_at(time, inputs["cal_sel"], inputs["cmp_trim"], inputs["pu_code"],
+                                                inputs["pd_code"], self.conditions.temp_at(time),
+                                                self.conditions.vdd_at(time), rext_ohm=self.conditions.rext_ohm,
+                                                previous=self.previous, rep_en=bool(inputs["rep_en"]))
             self.previous = answer
             self.decisions.append((time, inputs["cal_sel"], inputs["rep_en"], answer))
             await Timer(COMPARATOR_PS, "ps")
             dut.cmp_out.value = int(answer)
 
-    def decide(self, *inputs):
-        # the plant's answer is a function of its inputs alone, and a loop window repeats a few of them
-        if inputs not in self.answers:
-            cal_sel, trim, pu, pd, temp_c, vdd, rext_ohm, previous, rep_en = inputs
-            self.answers[inputs] = self.plant.decision(cal_sel, trim, pu, pd, temp_c, vdd, rext_ohm=rext_ohm,
-                                                       previous=previous, rep_en=rep_en)
-        return self.answers[inputs]
-
     # die temperature
-    async def ramp_temperature(self, last, duration_ps, step_ps=100_000):
-        """Move the die temperature in a straight line to last, one set point every step_ps or less."""
+    async def ramp_temperature(self, last, duration_ps, hold_ps=UPDATE_WORDS * WORD_PS, step_ps=100_000):
+        """Move the die temperature to last within duration_ps in a straight line, with a set point every
+        step_ps or less, holding each end for hold_ps."""
+        # an update period at each end makes the loop decide at both end temperatures inside the ramp,
+        # whose figures are read from those decisions
         conditions = self.conditions
         start, first = now(), conditions.temp_at(now())
-        steps = -(-duration_ps // step_ps)
+        moving = duration_ps - 2 * hold_ps
+        if moving <= 0:
+            raise BoardError(f"a ramp of {duration_ps} ps cannot hold each end for {hold_ps} ps")
         conditions.apply("temp", start, first)
+        await Timer(hold_ps, "ps")
+
+        begin = now()
+        steps = -(-moving // step_ps)
         for index in range(1, steps + 1):
-            await Timer(start + duration_ps * index // steps - now(), "ps")
+            await Timer(begin + moving * index // steps - now(), "ps")
             conditions.apply("temp", now(), first + (last - first) * index / steps)
+        await Timer(hold_ps, "ps")
         self.ramp = (start, now())
 
     # bench receiver
@@ -346,8 +341,8 @@ class Board:
     def trace_record(self, case):
         ramp = None
         if self.ramp is not None:
-            points = self.conditions.points("temp", *self.ramp)
-            ramp = (points[0][0], points[-1][0] - points[0][0], points[0][1], points[-1][1])
+            start, stop = self.ramp
+            ramp = (start, stop - start, self.conditions.temp_at(start), self.conditions.temp_at(stop))
         return trace_columns(case, self.trace, self.released, self.corner, os.environ.get("THRISK_MODEL"), ramp)
 
     async def watch(self, name):

@@ -176,40 +176,59 @@ def recovery_time(trajectory, step_time, stop, leg_ohm, temp_at, vdd_at, limit_p
     return 0
 
 
-# applied conditions
-def applied_points(points, name):
-    """The (time in ps, value) set points of a condition as floats, checked for order and for numbers."""
+# conditions at the plant's decisions
+def evaluated(record):
+    """The plant's (time in ps, supply, temperature) of each decision as floats, checked for order and numbers."""
     try:
-        found = [(float(time), float(level)) for time, level in points]
+        found = [(float(time), float(vdd), float(temp)) for time, vdd, temp in record]
     except (TypeError, ValueError):
-        raise FigureError(f"the applied {name} is not a list of (time, value) pairs") from None
-    if len(found) < 2:
-        raise FigureError(f"the applied {name} holds {len(found)} set point(s), fewer than two")
-    if not all(np.isfinite(time) and np.isfinite(level) for time, level in found):
-        raise FigureError(f"the applied {name} holds a value that is not a finite number")
-    if any(later < earlier for (earlier, _), (later, _) in zip(found, found[1:])):
-        raise FigureError(f"the applied {name} goes back in time")
+        raise FigureError("the plant's record is not a list of (time, supply, temperature)") from None
+    if not found:
+        raise FigureError("the plant's record holds no decision")
+    if not np.all(np.isfinite(found)):
+        raise FigureError("the plant's record holds a value that is not a finite number")
+    if any(later[0] < earlier[0] for earlier, later in zip(found, found[1:])):
+        raise FigureError("the plant's record goes back in time")
     return found
 
 
-def ramp_extent(points):
-    """(duration in us, span in C) from the first to the last applied temperature set point."""
-    found = applied_points(points, "temperature")
-    (first_time, first), (last_time, last) = found[0], found[-1]
+def ramp_extent(record, start, stop):
+    """(duration in us, span in C) from the first to the last decision from start to stop."""
+    inside = [entry for entry in evaluated(record) if start <= entry[0] <= stop]
+    if len(inside) < 2:
+        raise FigureError(f"{len(inside)} decision(s) from {start} to {stop} ps, fewer than two")
+    (first_time, _, first), (last_time, _, last) = inside[0], inside[-1]
     return (last_time - first_time) / 1e6, last - first
 
 
-def supply_step_pct(points):
-    """Smallest supply step applied, as a percentage of the first applied supply."""
-    found = applied_points(points, "supply")
-    reference = found[0][1]
-    if reference <= 0 or any(level <= 0 for _, level in found):
-        raise FigureError("the applied supply holds a level of 0 V or less")
-    steps = [abs(new - old) for (_, old), (_, new) in zip(found, found[1:]) if new != old]
-    if not steps:
-        raise FigureError("the applied supply never changes")
+def supply_step_pct(record, steps):
+    """Smallest supply step that the plant saw, in percent of the higher supply either side of it, so that a
+    step down and its return read alike.
+
+    A step at time t compares the last decision before t with the first from t on, neither of them beyond
+    the neighbouring steps."""
+    found = evaluated(record)
+    try:
+        times = [float(time) for time in steps]
+    except (TypeError, ValueError):
+        raise FigureError("the supply steps are not a list of times") from None
+    if not times:
+        raise FigureError("no supply step to measure")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise FigureError("the supply steps are not in time order")
+    bounds = [-np.inf, *times, np.inf]
+    sizes = []
+    for index, time in enumerate(times):
+        before = [vdd for when, vdd, _ in found if bounds[index] <= when < time]
+        after = [vdd for when, vdd, _ in found if time <= when < bounds[index + 2]]
+        if not before or not after:
+            raise FigureError(f"no decision {'before' if not before else 'after'} the supply step at {time:.0f} ps")
+        old, new = before[-1], after[0]
+        if min(old, new) <= 0:
+            raise FigureError(f"the plant saw a supply of {min(old, new)} V at the step at {time:.0f} ps")
+        sizes.append(abs(new - old) / max(old, new) * 100.0)
     # to a millionth of a percent, so that 0.95 of the supply reads as a 5% step
-    return round(min(steps) / reference * 100.0, 6)
+    return round(min(sizes), 6)
 
 
 # bit streams

@@ -130,7 +130,7 @@ async def ramp(dut):
         held.append(board.trajectory.at(start)[0])
         values = {"ramp_z_error_pct": round(worst[0], 3), "ramp_max_step": figures.max_step(samples)}
         try:
-            values["ramp_us"], values["ramp_span_c"] = figures.ramp_extent(conditions.points("temp", start, stop))
+            values["ramp_us"], values["ramp_span_c"] = figures.ramp_extent(board.plant.evaluated, start, stop)
         except figures.FigureError as error:
             failures.append(f"ramp: {error}")
         check(failures, values["ramp_max_step"] <= 1, f"a code moved {values['ramp_max_step']} steps in one update")
@@ -160,9 +160,10 @@ async def supply_step(dut):
     if ready is not None:
         nominal = board.plant.nominal_vdd
         await board.wait_updates(8)
-        recoveries, errors = [], []
+        recoveries, errors, steps = [], [], []
         for level in (0.95 * nominal, nominal):
             step = now()
+            steps.append(step)
             board.conditions.apply("vdd", step, level)
             await Timer(20 * UPDATE_PS, "ps")
             stop = now()
@@ -177,7 +178,7 @@ async def supply_step(dut):
             check_tracking(board, failures, f"after the step to {level:.4f} V", vdd=board.conditions.vdd_at(stop))
         values = {"supply_recovery_us": max(recoveries) / US, "supply_z_error_pct": round(max(errors), 3)}
         try:
-            values["supply_step_pct"] = figures.supply_step_pct(board.conditions.points("vdd", 0, now()))
+            values["supply_step_pct"] = figures.supply_step_pct(board.plant.evaluated, steps)
         except figures.FigureError as error:
             failures.append(f"supply step: {error}")
         check(failures, not board.fell("link_ready", ready), "link_ready fell after a supply step")

@@ -156,6 +156,20 @@ def test_supply_is_piecewise_linear_and_clamped():
     assert plant.trimref_v(40, 0.0, 0.80) == pytest.approx(0.40)
 
 
+def test_clocked_decisions_record_the_supply_and_the_temperature_evaluated():
+    plant = Plant.from_dict(ideal(hot=1.2))
+    inputs = [(1000, 1, 32, 7, 7, 25.0, VDD), (3560, 1, 32, 7, 7, 25.0, VDD), (6120, 2, 32, 7, 7, 25.0, 0.665),
+              (8680, 1, 32, 9, 7, 125.0, VDD), (11240, 1, 32, 9, 7, -40.0, 0.735)]
+    for time, cal_sel, trim, pu, pd, temp, vdd in inputs:
+        answer = plant.decision_at(time, cal_sel, trim, pu, pd, temp, vdd, previous=True)
+        assert answer == plant.decision(cal_sel, trim, pu, pd, temp, vdd, previous=True)
+    # a repeated decision is recorded again, and the temperature is the one the tables were read at
+    assert plant.evaluated == [(1000, VDD, 25.0), (3560, VDD, 25.0), (6120, 0.665, 25.0), (8680, VDD, 100.0),
+                               (11240, 0.735, 0.0)]
+    assert len(plant.answers) == 4
+    assert plant.table_temp(-40.0) == 0.0 and plant.table_temp(62.5) == 62.5
+
+
 def test_driver_leg_is_a_quarter_of_the_replica():
     plant = Plant.from_dict(ideal(pd_scale=1.1))
     txp, txn, current = plant.driver_levels(7, 7, 0.0, VDD)

@@ -224,52 +224,107 @@ def limit(name, bound):
     return next(row[bound] for row in rows if row["name"] == name)
 
 
-def test_ramp_extent_from_the_applied_points():
-    points = [(1_000_000 + index * 100_000, 0.05 * index) for index in range(2001)]
-    duration_us, span_c = figures.ramp_extent(points)
-    assert duration_us == pytest.approx(200.0) and span_c == pytest.approx(100.0)
+UPDATE_PS = 327_680
 
-    # a ramp cut short reads shorter and narrower, and a falling one reads negative
-    duration_us, span_c = figures.ramp_extent(points[:1001])
-    assert duration_us == pytest.approx(100.0) and span_c == pytest.approx(50.0)
-    assert figures.ramp_extent([(0, 100.0), (5_000_000, 20.0)]) == (pytest.approx(5.0), pytest.approx(-80.0))
+
+def ramp_record(stop_us=200.0, first_c=0.0, last_c=100.0, hold_ps=UPDATE_PS, start=1_000_000):
+    """Decisions of a loop window every update period through a ramp held at each end, until stop_us."""
+    duration = 200_000_000
+    moving = duration - 2 * hold_ps
+    record, time = [], start + 20_000
+    while time <= start + min(stop_us * 1e6, duration):
+        share = min(max((time - start - hold_ps) / moving, 0.0), 1.0)
+        for decision in range(15):
+            record.append((time + decision * 2_560, 0.7, first_c + (last_c - first_c) * share))
+        time += UPDATE_PS
+    return record, start, start + duration
+
+
+def test_ramp_read_from_the_decisions_meets_its_rows():
+    record, start, stop = ramp_record()
+    duration_us, span_c = figures.ramp_extent(record, start, stop)
+    assert 199.3 < duration_us <= limit("ramp_time", "max")
+    assert span_c == limit("ramp_span", "min") == 100.0
+
+
+def test_a_loop_that_stops_deciding_halfway_reads_a_short_ramp():
+    record, start, stop = ramp_record(stop_us=100.0)
+    duration_us, span_c = figures.ramp_extent(record, start, stop)
+    assert duration_us == pytest.approx(100.0, abs=0.4)
+    assert span_c == pytest.approx(50.0, abs=0.5)
     assert span_c < limit("ramp_span", "min")
 
 
-def test_supply_step_of_three_percent_fails_its_row():
-    points = [(0, 0.7), (10_000, 0.679), (20_000, 0.7)]
-    assert figures.supply_step_pct(points) == pytest.approx(3.0)
-    assert figures.supply_step_pct(points) < limit("supply_step", "min")
-    assert figures.supply_step_pct([(0, 0.7), (10_000, 0.95 * 0.7), (20_000, 0.7)]) == 5.0
+def test_ramp_takes_only_the_decisions_inside_it():
+    record, start, stop = ramp_record()
+    around = [(start - 500_000, 0.7, -20.0)] + record + [(stop + 500_000, 0.7, 120.0)]
+    assert figures.ramp_extent(around, start, stop) == figures.ramp_extent(record, start, stop)
+    falling, start, stop = ramp_record(first_c=100.0, last_c=20.0)
+    assert figures.ramp_extent(falling, start, stop)[1] == pytest.approx(-80.0)
+    with pytest.raises(FigureError, match="fewer than two"):
+        figures.ramp_extent(record, stop + 1, stop + 1_000_000)
 
 
-def test_supply_step_takes_the_smaller_step_in_both_orders():
-    assert figures.supply_step_pct([(0, 0.7), (1, 0.665), (2, 0.679)]) == pytest.approx(2.0)
-    assert figures.supply_step_pct([(0, 0.7), (1, 0.714), (2, 0.679)]) == pytest.approx(2.0)
-    assert figures.supply_step_pct([(0, 0.7), (1, 0.7), (2, 0.63)]) == pytest.approx(10.0)
+def supply_record(levels, every=100_000, span=2_000_000):
+    """Decisions every 100 ns, the supply changing to each level in turn at 1, 3, 5 ... us."""
+    record, steps = [], []
+    for index, level in enumerate(levels):
+        if index:
+            steps.append(index * span - span // 2)
+        record += [(time, level, 25.0) for time in range(max(index * span - span // 2, 0), (index + 1) * span - span // 2, every)]
+    return record, steps
 
 
-@pytest.mark.parametrize("points", [
+def test_a_three_percent_step_fails_its_row_and_five_percent_reads_five():
+    record, steps = supply_record([0.7, 0.679, 0.7])
+    assert figures.supply_step_pct(record, steps) == pytest.approx(3.0)
+    assert figures.supply_step_pct(record, steps) < limit("supply_step", "min")
+    record, steps = supply_record([0.7, 0.95 * 0.7, 0.7])
+    assert figures.supply_step_pct(record, steps) == 5.0 == limit("supply_step", "min")
+
+
+def test_supply_step_takes_the_smallest_step_in_both_orders():
+    assert figures.supply_step_pct(*supply_record([0.7, 0.679, 0.7, 0.665])) == pytest.approx(3.0)
+    assert figures.supply_step_pct(*supply_record([0.7, 0.665, 0.7, 0.679])) == pytest.approx(3.0)
+    assert figures.supply_step_pct(*supply_record([0.7, 0.63, 0.7])) == pytest.approx(10.0)
+    # a step down and its return are each a share of the higher supply
+    assert figures.supply_step_pct(*supply_record([0.665, 0.7])) == figures.supply_step_pct(*supply_record([0.7, 0.665]))
+
+
+def test_supply_step_reads_what_the_plant_saw_either_side():
+    # a step applied where the plant took no supply from it reads no step at all
+    assert figures.supply_step_pct(*supply_record([0.7, 0.7])) == 0.0
+    record, steps = supply_record([0.7, 0.665, 0.7])
+    # decisions that stop at the step leave nothing after it
+    with pytest.raises(FigureError, match="no decision after"):
+        figures.supply_step_pct([entry for entry in record if entry[0] < steps[1]], steps)
+    with pytest.raises(FigureError, match="no decision before"):
+        figures.supply_step_pct(record, [0])
+    with pytest.raises(FigureError):
+        figures.supply_step_pct(record, [])
+    with pytest.raises(FigureError):
+        figures.supply_step_pct(record, [steps[1], steps[0]])
+
+
+@pytest.mark.parametrize("record", [
     [],
-    [(0, 25.0)],
-    [(0, 25.0), (100, float("nan"))],
-    [(0, 25.0), (100, "hot")],
-    [(0, 25.0), (100,)],
-    [(100, 25.0), (0, 30.0)],
     None,
+    [(0, 0.7)],
+    [(0, 0.7, 25.0), (100, "low", 25.0)],
+    [(0, 0.7, 25.0), (100, 0.7, float("nan"))],
+    [(100, 0.7, 25.0), (0, 0.7, 30.0)],
+    "0.7",
 ])
-def test_garbled_or_missing_trajectories_fail(points):
+def test_empty_or_garbled_records_fail(record):
     with pytest.raises(FigureError):
-        figures.ramp_extent(points)
+        figures.ramp_extent(record, 0, 1000)
     with pytest.raises(FigureError):
-        figures.supply_step_pct(points)
+        figures.supply_step_pct(record, [50])
 
 
-def test_a_supply_that_never_steps_or_reaches_zero_fails():
-    with pytest.raises(FigureError, match="never changes"):
-        figures.supply_step_pct([(0, 0.7), (100, 0.7)])
-    with pytest.raises(FigureError):
-        figures.supply_step_pct([(0, 0.7), (100, 0.0)])
+def test_a_supply_at_zero_fails():
+    with pytest.raises(FigureError, match="0.0 V"):
+        figures.supply_step_pct([(0, 0.7, 25.0), (100, 0.0, 25.0)], [50])
 
 
 def test_conditions_hold_each_set_point_until_the_next():
@@ -279,8 +334,6 @@ def test_conditions_hold_each_set_point_until_the_next():
     conditions.apply("temp", 2500, 30.0)
     assert [conditions.vdd_at(time) for time in (0, 1999, 2000, 2999, 3000)] == [0.7, 0.7, 0.679, 0.679, 0.7]
     assert [conditions.temp_at(time) for time in (2499, 2500, 9000)] == [25.0, 30.0, 30.0]
-    assert conditions.points("vdd", 1500, 3000) == [(2000, 0.679), (3000, 0.7)]
-    assert figures.supply_step_pct(conditions.points("vdd", 0, 3000)) == pytest.approx(3.0)
     with pytest.raises(BoardError):
         conditions.apply("vdd", 2500, 0.665)
 
