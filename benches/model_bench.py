@@ -66,9 +66,10 @@ def run(folder, entry, plot=None):
     for name in ("eye_height_mv", "eye_width_ui", "noise_mv", "rj_ps", "ber_log10"):
         print(f"{name} = {eye[name]:.4g}")
     print(f"link_ready = {int(figures.get('link_ready', 0))}")
+    # six digits, so that a figure just past its limit does not print as the limit itself
     for name in LOGIC_FIGURES:
         if name in figures:
-            print(f"{name} = {float(figures[name]):.4g}")
+            print(f"{name} = {float(figures[name]):.6g}")
     return eye, figures
 
 

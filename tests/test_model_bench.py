@@ -61,6 +61,13 @@ def test_a_failed_case_with_full_figures_is_counted_and_its_figures_printed(benc
     assert "ramp_span_c = 100" in printed and "supply_step_pct = 5" in printed
 
 
+def test_a_figure_just_past_its_limit_prints_past_it(bench, capsys):
+    logic = dict(LOGIC, ramp_us=200.04, ramp_span_c=99.996, supply_step_pct=4.9995)
+    bench({case: True for case in model_bench.CASES}, dict(HELD, link_ready=1, **logic))
+    printed = capsys.readouterr().out.splitlines()
+    assert {"ramp_us = 200.04", "ramp_span_c = 99.996", "supply_step_pct = 4.9995"} <= set(printed)
+
+
 def test_every_case_passed_counts_no_failure(bench, capsys):
     bench({case: True for case in model_bench.CASES}, dict(HELD, link_ready=1, **LOGIC))
     assert "failures = 0" in capsys.readouterr().out.splitlines()
