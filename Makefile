@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 CELLS := $(wildcard cells/*.sp)
 BLOCKS := $(wildcard blocks/*.sp)
 
-.PHONY: all build lane model swing ffe replica replica-crossed zout logic bench handoff datapath channel crossed mismatch-lane pytest signoff test plots clean flow
+.PHONY: all build lane model swing ffe replica replica-crossed zout logic bench handoff datapath channel crossed mismatch-lane pytest signoff test plots clean flow cases
 
 all: build
 
@@ -59,6 +59,10 @@ crossed: build
 # outside CI: the slow corner with 10 mV threshold mismatch on every transistor, seed 1
 mismatch-lane: build
 	$(PYTHON) -m benches.lane --corner ss --set vthsigma=0.01 --cross-check --out build/lane/ss_mismatch
+
+# the tt model and plant cases that the logic bench and the tests read, characterised from today's cells
+cases:
+	$(PYTHON) -m benches.cases
 
 pytest:
 	$(PYTHON) -m pytest -q tests
