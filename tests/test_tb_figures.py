@@ -271,11 +271,12 @@ def supply_record(levels, every=100_000, span=2_000_000):
     for index, level in enumerate(levels):
         if index:
             steps.append(index * span - span // 2)
-        record += [(time, level, 25.0) for time in range(max(index * span - span // 2, 0), (index + 1) * span - span // 2, every)]
+        first, last = max(index * span - span // 2, 0), (index + 1) * span - span // 2
+        record += [(time, level, 25.0) for time in range(first, last, every)]
     return record, steps
 
 
-def test_a_three_percent_step_fails_its_row_and_five_percent_reads_five():
+def test_supply_step_of_three_percent_fails_its_row():
     record, steps = supply_record([0.7, 0.679, 0.7])
     assert figures.supply_step_pct(record, steps) == pytest.approx(3.0)
     assert figures.supply_step_pct(record, steps) < limit("supply_step", "min")
@@ -292,7 +293,7 @@ def test_supply_step_takes_the_smallest_step_in_both_orders():
 
 
 def test_supply_step_reads_what_the_plant_saw_either_side():
-    # a step applied where the plant took no supply from it reads no step at all
+    # a step that the plant never evaluated reads 0
     assert figures.supply_step_pct(*supply_record([0.7, 0.7])) == 0.0
     record, steps = supply_record([0.7, 0.665, 0.7])
     # decisions that stop at the step leave nothing after it
