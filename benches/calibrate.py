@@ -5,6 +5,7 @@ transient of blocks/zcal.sp, started from the operating point at the code under 
 reference ladder and the replicas are settled when the comparator clock rises.
 """
 
+import math
 import re
 from pathlib import Path
 
@@ -213,25 +214,15 @@ def schedule(vdd, start_ns=0.1, edge_ns=0.015, holds_ps=()):
             "clk": pwl(clock, holds_ps)}
 
 
-def window_energy(header, netlist, folder, trim, pu_code, pd_code):
-    """Energy in pJ of one update window of 256 word clocks of the zcal block on transistors.
+WINDOW_MEASURES = ("p_idle_w", "e_busy_j", "p_on_w", "e_tail_j", "p_last_w")
 
-    The busy words (replicas on, 15 pull-up and 15 pull-down decisions at word/2) are a transient
-    with the logic's schedule and the calibrated trim and codes. The idle words take the power of
-    the operating point with the replicas off and the clock low. The reference ladder and refdiv
-    are part of every piece's supply current and are counted once, for the time of that piece.
-    """
-    vdd = supply(header)
-    waves = schedule(vdd, holds_ps=CLOCK_HOLDS_PS)
+
+def window_control(start=0.1):
+    """Control block of the window run: the operating point's power, then the busy and tail words' energies."""
     busy = 2 * REPLICA_WORDS
-    start = 0.1
     end = start + (busy + TAIL_WORDS) * WORD_NS
     last = end - WORD_NS
-    lines = sources(vdd, trim, pu_code, pd_code, 0, 0, "0").split("\n")
-    for pin in ("rep_en", "cal_sel1", "cal_sel0"):
-        lines = [f"v{pin} {pin}_src 0 {waves[pin]}" if line.startswith(f"v{pin} ") else line for line in lines]
-    lines = [f"vclk clk_src 0 {waves['clk']}" if line.startswith("vclk ") else line for line in lines]
-    control = "\n".join([
+    return "\n".join([
         ".control",
         "op",
         "let p_idle = -(i(vdrv) + i(vcal)) * v(vdd_cal)",
@@ -244,36 +235,67 @@ def window_energy(header, netlist, folder, trim, pu_code, pd_code):
         f"meas tran p_last_w avg power from={last:.4f}n to={end:.4f}n",
         ".endc",
     ])
-    # the default solver, because klu stopped on a time step too small at a clock edge with a 10 ps step
-    text = block_text(header, netlist, "\n".join(lines), control, solver=None)
-    finer = text.replace(f" 0 {WINDOW_STEP}\n", f" 0 {WINDOW_RETRY_STEP}\n")
-    log = spice.run_retried([(text, "window"), (finer, "window_fine")], folder)
-    found = spice.measures(log)
-    for name in ("p_idle_w", "e_busy_j", "p_on_w", "e_tail_j", "p_last_w"):
-        if name not in found:
-            raise CalibrationError(f"the window run printed no {name}")
 
-    # pdmid floats once the replicas are off and its leakage drifts back to the operating point over
-    # the idle words, so the idle words are bounded by the last simulated word and the operating point
-    idle = found["p_idle_w"]
+
+def window_pieces(found):
+    """Energy of one update window in pJ and its printed pieces, from the window run's measures in W and J.
+
+    The busy and tail words are integrated in the run. The idle words take the operating point's power.
+    pdmid floats once the replicas are off and its leakage drifts back to the operating point over the
+    idle words, so the last simulated word must lie within IDLE_TOLERANCE of the window from it.
+    """
+    values = {}
+    for name in WINDOW_MEASURES:
+        value = found.get(name)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CalibrationError(f"the window run printed no usable {name}: {value!r}")
+        # the block draws from both supplies, so a power or energy at or below zero is a sign slip
+        if value <= 0:
+            raise CalibrationError(f"the window run printed {name} = {value:.4g}, not a positive figure")
+        values[name] = value
+
+    busy = 2 * REPLICA_WORDS
     idle_ns = (WINDOW_WORDS - busy - TAIL_WORDS + 1) * WORD_NS
-    energy = found["e_busy_j"] + found["e_tail_j"] + idle * idle_ns * 1e-9
-    spread = abs(found["p_last_w"] - idle) * idle_ns * 1e-9
+    idle = values["p_idle_w"] * idle_ns * 1e-9
+    energy = values["e_busy_j"] + values["e_tail_j"] + idle
+    spread = abs(values["p_last_w"] - values["p_idle_w"]) * idle_ns * 1e-9
     if spread > IDLE_TOLERANCE * energy:
-        raise CalibrationError(f"idle power is not flat: {found['p_last_w'] * 1e6:.2f} uW in the last word against "
-                               f"{idle * 1e6:.2f} uW at the operating point, {spread * 1e12:.2f} pJ over the idle words")
+        raise CalibrationError(f"idle power is not flat: {values['p_last_w'] * 1e6:.2f} uW in the last word against "
+                               f"{values['p_idle_w'] * 1e6:.2f} uW at the operating point, {spread * 1e12:.2f} pJ over the idle words")
     pieces = {
-        "window_busy_pj": found["e_busy_j"] * 1e12,
-        "window_tail_pj": found["e_tail_j"] * 1e12,
-        "window_idle_pj": idle * idle_ns * 1e-9 * 1e12,
-        "window_replicas_on_uw": found["p_on_w"] * 1e6,
-        "window_idle_uw": idle * 1e6,
-        "window_last_word_uw": found["p_last_w"] * 1e6,
+        "window_busy_pj": values["e_busy_j"] * 1e12,
+        "window_tail_pj": values["e_tail_j"] * 1e12,
+        "window_idle_pj": idle * 1e12,
+        "window_replicas_on_uw": values["p_on_w"] * 1e6,
+        "window_idle_uw": values["p_idle_w"] * 1e6,
+        "window_last_word_uw": values["p_last_w"] * 1e6,
         "window_idle_spread_pj": spread * 1e12,
     }
+    return energy * 1e12, pieces
+
+
+def window_energy(header, netlist, folder, trim, pu_code, pd_code):
+    """Energy in pJ of one update window of 256 word clocks of the zcal block on transistors.
+
+    The busy words (replicas on, 15 pull-up and 15 pull-down decisions at word/2) are a transient
+    with the logic's schedule and the calibrated trim and codes. The idle words take the power of
+    the operating point with the replicas off and the clock low. The reference ladder and refdiv
+    are part of every piece's supply current and are counted once, for the time of that piece.
+    """
+    vdd = supply(header)
+    waves = schedule(vdd, holds_ps=CLOCK_HOLDS_PS)
+    lines = sources(vdd, trim, pu_code, pd_code, 0, 0, "0").split("\n")
+    for pin in ("rep_en", "cal_sel1", "cal_sel0"):
+        lines = [f"v{pin} {pin}_src 0 {waves[pin]}" if line.startswith(f"v{pin} ") else line for line in lines]
+    lines = [f"vclk clk_src 0 {waves['clk']}" if line.startswith("vclk ") else line for line in lines]
+    # the default solver, because klu stopped on a time step too small at a clock edge with a 10 ps step
+    text = block_text(header, netlist, "\n".join(lines), window_control(), solver=None)
+    finer = text.replace(f" 0 {WINDOW_STEP}\n", f" 0 {WINDOW_RETRY_STEP}\n")
+    log = spice.run_retried([(text, "window"), (finer, "window_fine")], folder)
+    energy, pieces = window_pieces(spice.measures(log))
     for name, value in pieces.items():
         print(f"{name} = {value:.4g}")
-    return energy * 1e12
+    return energy
 
 
 def zout(header, netlist, folder, pu_code, pd_code):

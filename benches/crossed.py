@@ -227,7 +227,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="block benches at the crossed corners")
     parser.add_argument("--bench", action="append", choices=list(BENCHES))
     parser.add_argument("--case", action="append", help=f"{', '.join(CASES)} (default all) or a locked corner")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=1, help="runs at a time (each ngspice run takes one core)")
     parser.add_argument("--out", default=str(spice.ROOT / "build" / "crossed"))
     args = parser.parse_args(argv)
     benches = args.bench or list(BENCHES)

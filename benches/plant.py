@@ -2,7 +2,6 @@ import argparse
 import json
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +14,9 @@ TEMPS = (0.0, 100.0)
 SUPPLY_RATIOS = (0.95, 1.0, 1.05)
 # drops across a leg in 32nds of the supply, so one dc sweep of the output gives every drop
 DROP_STEPS = 32
-OPTIONS = ".options klu rshunt=1e9"
+# noopiter sends each operating point straight to gmin stepping, because the direct solve never converged in
+# these decks and spent 100 iterations first (the same solution in 75 iterations against 176)
+OPTIONS = ".options klu rshunt=1e9 noopiter"
 # at ff a 10 ps limit read a threshold shift of 1.1 mV after a forced decision where 3 ps and 5 ps read none,
 # moved the threshold by 0.28 mV, and stopped the trim train on a time step too small; 5 ps read as 3 ps did
 MAX_STEP = "5p"
@@ -23,9 +24,10 @@ MAX_STEP = "5p"
 # Each point is a breakpoint, after which ngspice cuts its step, so the regeneration is taken in steps of a
 # picosecond or two and only the idle part of a period runs at the train's own limit.
 CLOCK_HOLDS_PS = (5, 10, 15, 20, 25, 35, 45, 65)
-# with the held clock the trim train at 20 ps read the 5 ps residue, and the loop train at 10 ps the 5 ps
-# thresholds within one bisection step (doc/notes/plant_comparator-train.md)
-TRIM_TRAIN_STEP = "20p"
+# with the held clock the trim train at 40 ps read the 5 ps residue, and the loop train at 10 ps the 5 ps
+# thresholds within one bisection step. The loop train at 20 ps stopped on a time step too small at ss
+# (doc/notes/plant_comparator-train.md, doc/notes/plant_runtime.md).
+TRIM_TRAIN_STEP = "40p"
 LOOP_TRAIN_STEP = "10p"
 WORD_NS = 1.28
 # decisions a search takes on the threshold, from a window of plus and minus SEARCH_V
@@ -118,7 +120,9 @@ def need(found, name):
 
 # replica legs
 def legs_body(vdd):
-    lines = supply_lines(vdd) + ["vsweep sweep 0 0"]
+    # vcal follows vdrv and the output is a share of it, so one nested dc sweep covers every supply
+    lines = ["vcal vdd_cal vdd_drv 0" if line.startswith("vcal ") else line for line in supply_lines(vdd)]
+    lines += ["vshare share 0 0", "bsweep sweep 0 v = v(share) * v(vdd_drv)"]
     for code in range(CODES):
         bits = " ".join("hi" if (code >> bit) & 1 else "lo" for bit in (3, 2, 1, 0))
         for side, data, meter in (("u", "hi", f"vmu{code} ou{code} sweep 0"), ("d", "lo", f"vmd{code} sweep od{code} 0")):
@@ -129,34 +133,48 @@ def legs_body(vdd):
     return "\n".join(lines)
 
 
+def supply_sweep(vdds):
+    """The outer sweep of vdrv over the supplies, which must be evenly spaced; none for one supply."""
+    if len(vdds) == 1:
+        return ""
+    step = (vdds[-1] - vdds[0]) / (len(vdds) - 1)
+    if step <= 0 or any(abs(vdd - (vdds[0] + index * step)) > 1e-6 for index, vdd in enumerate(vdds)):
+        raise PlantBenchError(f"the supplies {vdds} are not evenly spaced upward")
+    return f" vdrv {vdds[0]:.9g} {vdds[-1] + step / 2:.9g} {step:.9g}"
+
+
 def legs(header, netlist, folder, vdds):
     """Large-signal resistance of four legs, [temp][vdd][code][drop], for each side."""
     currents = " ".join(f"i(vm{side}{code})" for side in "ud" for code in range(CODES))
     control = ["set wr_singlescale", "set wr_vecnames"]
     for temp_index, temp in enumerate(TEMPS):
         control.append(f"option temp={temp}")
-        for vdd_index, vdd in enumerate(vdds):
-            control += alter_supply(vdd)
-            control.append(f"dc vsweep 0 {vdd} {vdd / DROP_STEPS}")
-            control.append(f"wrdata legs_{temp_index}_{vdd_index}.txt {currents}")
+        control.append(f"dc vshare 0 1 {1 / DROP_STEPS}{supply_sweep(vdds)}")
+        control.append(f"wrdata legs_{temp_index}.txt v(vdd_drv) v(sweep) {currents}")
     run(deck("replica legs", header, netlist, legs_body(vdds[0]), "\n".join(control)), folder, "legs")
 
     shape = (len(TEMPS), len(vdds), CODES, DROP_STEPS)
     result = {"pu": np.zeros(shape), "pd": np.zeros(shape)}
+    points = DROP_STEPS + 1
     for temp_index in range(len(TEMPS)):
+        table = read_table(Path(folder) / f"legs_{temp_index}.txt", 3 + 2 * CODES)
+        if table.shape[0] != len(vdds) * points:
+            raise PlantBenchError(f"leg sweep {temp_index} has {table.shape[0]} points, not {len(vdds) * points}")
         for vdd_index, vdd in enumerate(vdds):
-            table = read_table(Path(folder) / f"legs_{temp_index}_{vdd_index}.txt", 1 + 2 * CODES)
-            if table.shape[0] != DROP_STEPS + 1:
-                raise PlantBenchError(f"leg sweep {temp_index}, {vdd_index} has {table.shape[0]} points")
-            drops = np.arange(1, DROP_STEPS + 1) * vdd / DROP_STEPS
+            block = table[vdd_index * points:(vdd_index + 1) * points]
+            if np.any(np.abs(block[:, 1] - vdd) > 1e-6):
+                raise PlantBenchError(f"leg sweep {temp_index} ran at {block[0, 1]:.6g} V, not {vdd:.6g} V")
+            # drops across the pull-up from the top of the sweep down, across the pull-down from the bottom up
+            up_drops = block[::-1, 1] - block[::-1, 2]
+            down_drops = block[:, 2]
             for code in range(CODES):
-                up = table[::-1, 1 + code][1:]
-                down = table[:, 1 + CODES + code][1:]
+                up = block[::-1, 3 + code][1:]
+                down = block[:, 3 + CODES + code][1:]
                 if np.any(up <= 0) or np.any(down <= 0):
                     raise PlantBenchError(f"a leg at code {code} carries no current at some drop")
                 # one leg measured, four in a replica
-                result["pu"][temp_index, vdd_index, code] = drops / up / REPLICA_LEGS
-                result["pd"][temp_index, vdd_index, code] = drops / down / REPLICA_LEGS
+                result["pu"][temp_index, vdd_index, code] = up_drops[1:] / up / REPLICA_LEGS
+                result["pd"][temp_index, vdd_index, code] = down_drops[1:] / down / REPLICA_LEGS
     return result
 
 
@@ -321,16 +339,12 @@ def characterise(header, netlist, folder, vdd):
     folder = Path(folder)
     netlist = spice.cells_of(netlist, CELLS)
     vdds = [round(vdd * ratio, 6) for ratio in SUPPLY_RATIOS]
-    # the legs run beside the reference and threshold, and the trim train beside the loop train
-    with ThreadPoolExecutor(max_workers=1) as beside:
-        replica_run = beside.submit(legs, header, netlist, folder, vdds)
-        reference = ladder(header, netlist, folder, vdds)
-        nominal = list(SUPPLY_RATIOS).index(1.0)
-        offset = threshold(header, netlist, folder, vdd, reference["trimref_v"][:, nominal, 32])
-        replica = replica_run.result()
-        trim_run = beside.submit(train, header, netlist, folder, vdd, 8 * WORD_NS, "train_trim", TRAIN_INPUTS[:3], offset)
-        loop = train_thresholds(header, netlist, folder, vdd, 2 * WORD_NS, offset, "train_loop")
-        memory_trim = trim_run.result()
+    replica = legs(header, netlist, folder, vdds)
+    reference = ladder(header, netlist, folder, vdds)
+    nominal = list(SUPPLY_RATIOS).index(1.0)
+    offset = threshold(header, netlist, folder, vdd, reference["trimref_v"][:, nominal, 32])
+    memory_trim = train(header, netlist, folder, vdd, 8 * WORD_NS, "train_trim", TRAIN_INPUTS[:3], offset)
+    loop = train_thresholds(header, netlist, folder, vdd, 2 * WORD_NS, offset, "train_loop")
     data = {
         "corner": process(header),
         "nominal_vdd": vdd,

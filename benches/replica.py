@@ -3,7 +3,6 @@ import math
 import os
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -170,8 +169,10 @@ def replica_runs(header, netlist, folder, vdd, combos):
             control += ["op", f"let sink = -({sinks})",
                         f"echo rext_{label} = $&v(rext)", f"echo pdmid_{label} = $&v(xzcal.pdmid)",
                         f"echo sink_{label} = $&sink", "destroy all"]
+    # noopiter sends each operating point straight to gmin stepping, because the direct solve of the block never
+    # converged (the same solution in 1,018 iterations against 1,730 for the eight operating points at tt)
     text = calibrate.block_text(header, netlist, calibrate.sources(vdd, 32, 7, 7, 1, 1, "0"),
-                                ".control\n" + "\n".join(control) + "\n.endc")
+                                ".control\n" + "\n".join(control) + "\n.endc", solver="klu noopiter")
     found = spice.measures(spice.run(text, folder, "replica"))
     result = {}
     for temp_index in range(len(TEMPS)):
@@ -370,7 +371,6 @@ def main(argv=None):
     parser.add_argument("--crossed", action="store_true", help="a table at the crossed corners instead of one corner")
     parser.add_argument("--case", action="append", default=[],
                         help=f"a table at these cases: {', '.join(list(crossed.CASES) + list(crossed.LOCKED))}")
-    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
 
     cases = args.case + (list(crossed.CASES) if args.crossed else [])
@@ -380,17 +380,15 @@ def main(argv=None):
                 crossed.corner_entry(case)
         except spice.SpiceError as error:
             parser.error(str(error))
-        if args.jobs < 1:
-            parser.error("--jobs takes 1 or more")
         out = Path(args.out or spice.ROOT / "build" / "replica").resolve()
         print("| Case | Corner | Trims at 0, 100 C | PU code 0 C | PD code 0 C | PU code 100 C | PD code 100 C "
               "| Rail margin (steps) | Replica difference (%) |")
         print("|---|---|---|---|---|---|---|---|---|")
         failed = 0
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            for done in pool.map(lambda case: run_case(case, out), cases):
-                print(table_row(*done), flush=True)
-                failed += done[3] is not None
+        for case in cases:
+            done = run_case(case, out)
+            print(table_row(*done), flush=True)
+            failed += done[3] is not None
         spent = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"{len(cases)} cases, {failed} failed, {(spent.ru_utime + spent.ru_stime) / 60:.1f} CPU minutes in ngspice")
         return 1 if failed else 0

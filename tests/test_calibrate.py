@@ -129,3 +129,79 @@ def test_supply_reads_the_header_and_fails_without_one():
     assert supply(".PARAM VDD = 0.735\n") == pytest.approx(0.735)
     with pytest.raises(CalibrationError, match="no .param vdd"):
         supply("* ss\n.temp 100\n")
+
+
+# update window energy from the window run's measures
+WINDOW = {"p_idle_w": 40e-6, "e_busy_j": 180e-12, "p_on_w": 900e-6, "e_tail_j": 0.06e-12, "p_last_w": 40.5e-6}
+# 191 idle words of 1.28 ns at 40 uW
+WINDOW_PJ = 180 + 0.06 + 40e-6 * 191 * 1.28e-9 * 1e12
+
+
+def test_window_energy_of_known_measures():
+    from benches.calibrate import window_pieces
+
+    energy, pieces = window_pieces(WINDOW)
+    assert energy == pytest.approx(WINDOW_PJ, rel=1e-12)
+    assert WINDOW_PJ == pytest.approx(189.8392, rel=1e-12)
+    assert pieces["window_idle_pj"] == pytest.approx(9.7792, rel=1e-12)
+    assert pieces["window_busy_pj"] + pieces["window_tail_pj"] + pieces["window_idle_pj"] == pytest.approx(energy, rel=1e-12)
+    assert pieces["window_idle_spread_pj"] == pytest.approx(0.5e-6 * 191 * 1.28e-9 * 1e12, rel=1e-12)
+    assert pieces["window_replicas_on_uw"] == pytest.approx(900.0) and pieces["window_idle_uw"] == pytest.approx(40.0)
+
+
+def test_window_energy_follows_each_piece_once():
+    from benches.calibrate import window_pieces
+
+    doubled_idle, _ = window_pieces({**WINDOW, "p_idle_w": 80e-6, "p_last_w": 80e-6})
+    assert doubled_idle - WINDOW_PJ == pytest.approx(9.7792, rel=1e-9)
+    doubled_busy, _ = window_pieces({**WINDOW, "e_busy_j": 360e-12})
+    assert doubled_busy - WINDOW_PJ == pytest.approx(180.0, rel=1e-9)
+    # the replicas' power is printed, and counted only inside the busy words' energy
+    assert window_pieces({**WINDOW, "p_on_w": 2e-3})[0] == pytest.approx(WINDOW_PJ, rel=1e-12)
+
+
+@pytest.mark.parametrize("name", ["p_idle_w", "e_busy_j", "p_on_w", "e_tail_j", "p_last_w"])
+def test_window_energy_refuses_a_flipped_sign(name):
+    from benches.calibrate import window_pieces
+
+    with pytest.raises(CalibrationError, match=name):
+        window_pieces({**WINDOW, name: -WINDOW[name]})
+    with pytest.raises(CalibrationError):
+        window_pieces({key: -value for key, value in WINDOW.items()})
+
+
+@pytest.mark.parametrize("name", ["p_idle_w", "e_busy_j", "p_on_w", "e_tail_j", "p_last_w"])
+@pytest.mark.parametrize("value", [None, "garbled", float("nan"), float("inf")])
+def test_window_energy_refuses_a_missing_or_garbled_measure(name, value):
+    from benches.calibrate import window_pieces
+
+    found = {key: item for key, item in WINDOW.items() if key != name}
+    if value is not None:
+        found[name] = value
+    with pytest.raises(CalibrationError, match=name):
+        window_pieces(found)
+
+
+@pytest.mark.parametrize("last_uw", [56.0, 24.0])
+def test_idle_flatness_trips_with_the_last_word_above_or_below_the_operating_point(last_uw):
+    from benches.calibrate import window_pieces
+
+    # 16 uW over the idle words is 3.91 pJ, past 2% of the 189.8 pJ window; 15 uW is 3.67 pJ
+    with pytest.raises(CalibrationError, match="not flat"):
+        window_pieces({**WINDOW, "p_last_w": last_uw * 1e-6})
+    inside = 40.0 + (last_uw - 40.0) * 15 / 16
+    assert window_pieces({**WINDOW, "p_last_w": inside * 1e-6})[0] == pytest.approx(WINDOW_PJ, rel=1e-12)
+
+
+def test_window_run_on_resistors_gives_their_power_over_the_whole_window(tmp_path):
+    from benches import spice
+    from benches.calibrate import WINDOW_WORDS, WORD_NS, window_control, window_pieces
+
+    # 70 uW from the driver supply and 35 uW from the calibration supply, from the start of the run
+    text = "\n".join(["* resistors in place of the zcal block", "vdrv vdd_drv 0 0.7", "vcal vdd_cal 0 0.7",
+                      "rdrv vdd_drv 0 7k", "rcal vdd_cal 0 14k", window_control(start=0.1)])
+    energy, pieces = window_pieces(spice.measures(spice.run(text, tmp_path, "window")))
+    assert pieces["window_idle_uw"] == pytest.approx(105.0, rel=1e-6)
+    assert pieces["window_replicas_on_uw"] == pytest.approx(105.0, rel=1e-6)
+    assert pieces["window_tail_pj"] == pytest.approx(105e-6 * WORD_NS * 1e3, rel=1e-6)
+    assert energy == pytest.approx(105e-6 * (0.1 + WINDOW_WORDS * WORD_NS) * 1e3, rel=1e-6)

@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -93,13 +94,63 @@ def test_a_garbled_plant_fails_before_the_pulses(monkeypatch, tmp_path):
 
 
 SOURCES = ("cells", "blocks", "benches", "model", "tb", "signoff", "requirements.txt")
-BUILD_MODEL = """
+# a tt characterisation cut to one deck: the ladder runs on the transistors, while the legs, the threshold, the
+# trains and the pulses come from the stored tt plant on stdin. The audit hook logs every file that the process
+# opens, lists or changes and every program that it starts.
+SHORT_MODEL = r"""
+import json
+import os
 import sys
+
+WRITES = os.O_WRONLY | os.O_RDWR | os.O_APPEND | os.O_CREAT | os.O_TRUNC
+CHANGES = ("os.mkdir", "os.remove", "os.rmdir", "os.truncate", "os.chmod", "os.chown", "os.utime", "shutil.rmtree")
+COPIES = ("os.link", "os.symlink", "shutil.copyfile", "shutil.copymode", "shutil.copystat", "shutil.move")
+events = []
+
+
+def note(kind, path):
+    if path is not None and not isinstance(path, int):
+        events.append((kind, os.path.abspath(os.fsdecode(path))))
+
+
+def audit(event, args):
+    if event == "open":
+        path, mode, flags = args
+        write = any(letter in mode for letter in "wax+") if isinstance(mode, str) else bool(flags & WRITES)
+        note("write" if write else "read", path)
+    elif event in ("os.listdir", "os.scandir"):
+        note("read", args[0])
+    elif event in CHANGES:
+        note("write", args[0])
+    elif event == "os.rename":
+        note("write", args[0])
+        note("write", args[1])
+    elif event in COPIES:
+        note("write", args[1])
+    elif event == "subprocess.Popen":
+        note("run", args[2] or os.getcwd())
+
+
+sys.addaudithook(audit)
+
 from pathlib import Path
-from benches import spice, train
-print(spice.ROOT)
+
+import numpy as np
+
+from benches import plant, pulses, spice, train
+
+stored = json.loads(sys.stdin.read())
+plant.legs = lambda header, netlist, folder, vdds: {side: np.array(stored[f"replica_{side}_ohm"]) for side in ("pu", "pd")}
+plant.threshold = lambda header, netlist, folder, vdd, trimref: stored["offset_v"]
+plant.train = lambda *args, **kwargs: stored["memory_trim_v"]
+plant.train_thresholds = lambda *args, **kwargs: list(zip(stored["loop_after_one_v"], stored["loop_after_zero_v"]))
+pulses.characterise = lambda header, netlist, folder, pu_code, pd_code: {"pu_code": pu_code, "pd_code": pd_code, "slots": []}
+
 entry = spice.corner("tt")
-print(train.build_model(spice.header(entry), spice.cell_netlist(), Path(sys.argv[1]), entry))
+model = train.build_model(spice.header(entry), spice.cell_netlist(), Path(sys.argv[1]), entry)
+report = {"root": str(spice.ROOT), "model": str(model), "library": sys.path + [sys.prefix, sys.base_prefix, sys.exec_prefix],
+          "events": events}
+print(json.dumps(report))
 """
 
 
@@ -114,13 +165,30 @@ def listing(root, skip):
     return found
 
 
+def inside(path, folder):
+    return Path(os.path.realpath(path)).is_relative_to(os.path.realpath(folder))
+
+
+def deck_paths(run):
+    """(file, path) of every file that a deck or ngspice init in the run folder includes, loads or writes."""
+    found = []
+    for deck in [*run.rglob("*.sp"), *run.rglob(".spiceinit")]:
+        for match in re.finditer(r"(?im)^\s*(\.include|\.lib|osdi|wrdata|write)\s+(\S+)", deck.read_text()):
+            name = match[2].strip("\"'")
+            found.append((deck, name if Path(name).is_absolute() else str(deck.parent / name)))
+    return found
+
+
 def test_characterisation_writes_nothing_outside_its_run_folder(tmp_path):
-    """Runs train.build_model at tt on the transistors in ngspice: benches.plant's leg, ladder, threshold and
-    comparator train decks, then benches.pulses's slot pulse deck, about 5 CPU minutes in all.
+    """Runs train.build_model at tt with the ladder deck on the transistors in ngspice, a few CPU seconds.
 
     It runs in a copy of the project's sources whose build is a plain file, so that any write under build/ fails
-    even for root, with its run folder outside the copy and HOME and TMPDIR on empty folders beside it. The
-    paths, sizes and mtimes of the copy, HOME, TMPDIR and the temporary folder must not change."""
+    even for root, with its run folder outside the copy and HOME and TMPDIR on empty folders beside it. Every
+    write that the process opens, and every program that it starts, must lie in the run folder, and so must
+    every file that a deck writes. Every read must lie in the sources, the kit, the run folder or Python's own
+    installation, never in the copy's build, the checkout the copy came from (its build/ and tests/cases/),
+    HOME or TMPDIR. The paths, sizes and mtimes of the copy, HOME, TMPDIR and the temporary folder must not
+    change, which also covers what ngspice writes."""
     root = Path(__file__).resolve().parent.parent
     copy = tmp_path / "project"
     copy.mkdir()
@@ -130,23 +198,45 @@ def test_characterisation_writes_nothing_outside_its_run_folder(tmp_path):
         else:
             shutil.copy2(root / name, copy / name)
     (copy / "build").write_text("")
-    run = tmp_path / "run"
-    for folder in (run, tmp_path / "home", tmp_path / "tmp"):
+    run, home, temporary = tmp_path / "run", tmp_path / "home", tmp_path / "tmp"
+    for folder in (run, home, temporary):
         folder.mkdir()
+    stored = json.loads(CASE.read_text())["plant"]
 
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_") and key != "MPLCONFIGDIR"}
-    env.update(HOME=str(tmp_path / "home"), TMPDIR=str(tmp_path / "tmp"), PYTHONDONTWRITEBYTECODE="1",
+    env.update(HOME=str(home), TMPDIR=str(temporary), PYTHONDONTWRITEBYTECODE="1",
                PYTHONPATH=os.pathsep.join(filter(None, (str(copy), env.get("PYTHONPATH")))))
     before = listing(tmp_path, run)
-    done = subprocess.run([sys.executable, "-B", "-c", BUILD_MODEL, str(run)], cwd=copy, env=env,
-                          capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-B", "-c", SHORT_MODEL, str(run)], cwd=copy, env=env,
+                          input=json.dumps(stored), capture_output=True, text=True)
     after = listing(tmp_path, run)
 
     assert done.returncode == 0, done.stderr[-2000:]
-    printed = done.stdout.splitlines()
-    assert (printed[0], printed[-1]) == (str(copy), str(run / "model.json"))
+    report = json.loads(done.stdout.splitlines()[-1])
+    assert (report["root"], report["model"]) == (str(copy), str(run / "model.json"))
     data = json.loads((run / "model.json").read_text())
-    assert data["corner"]["name"] == "tt" and data["plant"]["replica_pu_ohm"] and data["pulses"]["slots"]
+    assert data["corner"]["name"] == "tt" and data["plant"]["replica_pu_ohm"] == stored["replica_pu_ohm"]
+    assert (run / "plant" / "ladder32.log").is_file() and len(data["plant"]["trimref_v"][0][1]) == 64
+
+    events = report["events"]
+    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
+    writes = sorted({path for kind, path in events if kind != "read" and not inside(path, run)})
+    assert not writes, f"written or run outside the run folder: {writes}"
+    assert not [(str(deck), path) for deck, path in deck_paths(run)
+                if not any(inside(path, folder) for folder in (run, kit, *(copy / name for name in SOURCES)))]
+    assert any(inside(path, kit) for _, path in deck_paths(run))
+
+    known = [run, kit, *(copy / name for name in SOURCES)]
+    foreign = [copy, root, home, temporary]
+    library = [path for path in report["library"] if path and Path(path).is_absolute() and not inside(path, copy)]
+    # the import system lists the copy's top folder, which is on the path
+    outside = sorted({path for kind, path in events if kind == "read" and os.path.realpath(path) != os.path.realpath(copy)
+                      and not any(inside(path, folder) for folder in known)})
+    print("read outside the sources, the kit and the run folder:", *outside, sep="\n  ")
+    wrong = [path for path in outside if any(inside(path, folder) for folder in foreign)
+             or not any(inside(path, folder) for folder in library)]
+    assert not wrong, f"read outside the sources, the kit, the run folder and Python: {wrong}"
+
     changed = sorted(name for name in before.keys() | after.keys() if before.get(name) != after.get(name))
     assert not changed, f"written outside the run folder: {changed}"
 
