@@ -94,9 +94,9 @@ def test_a_garbled_plant_fails_before_the_pulses(monkeypatch, tmp_path):
 
 
 SOURCES = ("cells", "blocks", "benches", "model", "tb", "signoff", "requirements.txt")
-# a tt characterisation cut to one deck: the ladder runs on the transistors, while the legs, the threshold, the
-# trains and the pulses come from the stored tt plant on stdin. The audit hook logs every file that the process
-# opens, lists or changes and every program that it starts.
+# a tt characterisation cut to one deck, the ladder on the transistors, with the legs, the threshold, the trains
+# and the pulses from the stored tt plant on stdin. The audit hook logs every file that the process opens, lists
+# or changes and every program that it starts.
 SHORT_MODEL = r"""
 import json
 import os
