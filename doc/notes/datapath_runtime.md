@@ -42,3 +42,9 @@ From `python3 -m benches.datapath --corner C` on the transistor schematic, with 
 The 2 ps figures are those of the signoff run in .ci/run on a clean clone of 2aa11d7 at both corners, where the bench took 252 to 284 CPU s a corner. At ss with doubled wire loads the 3 ps limit reads the swing at x of the main mux 0.004 high. A 1 ps run of the same deck gave 0.907 there and 0.906 as the smallest swing (x of the post mux), with a tap spread of 6.53 ps, an overlap of 1.93 ps and a leg order of 0.84 ps. The figure also moves with the time points alone, because it is read half a UI after a slow mid-rail crossing. It read 0.910 at 3 ps with the PWL lanes, and 0.911 at 2 ps with the lanes' edges as tanh steps. The smallest swing stays 0.008 above the 0.9 of routing_datapath_swing at 3 ps, and 0.006 at 1 ps.
 
 The run takes 60% of the time points it took at 2 ps. The CPU times vary by up to 40% between runs of one deck on the shared machine (the 3 ps run at tt took 130 s and 178 s), and the time points are the steadier measure. Half would need a 4 ps limit, which moves the leg order by 0.4 ps and the tap spread by 0.2 ps.
+
+## Cost on one core
+
+The bench now runs at a 1 ps limit (see the note on the legs' order), in one transient and one process. `python3 -m benches.datapath --corner ss` on a33e95f (schematic) took 345.0 CPU s in ngspice and 348.8 s in all, for 3,871 points over 3.86 ns. Every step sits at the limit, and a 0.6 ns cut of the same deck took 3.0 Newton iterations a point, rejected none and spent 90% of its time loading the devices. The cost is therefore the length of the run.
+
+The run's two ends were checked against what the measures read. The match window and the slot pulses start at 370 ps and the pull-down crossings of the leg order at 330 ps, after the supply ramp and the first two nibbles in which the latches start up. The tail has to hold the slowest node's lag and the 5 ps of the fine lag search after the last bit. That lag was 328.5 ps at ss (the switch gates of the post slice) and is 348 ps at ss with doubled wire loads. The ss waveform read again with its end cut at 3,770 ps gave every figure unchanged. Cut at 3,700 ps, the post slice's gates read 0.004 to 0.026 low and the bench stopped at the tap spread, and cut at 3,680 ps the lag search took a wrong lag for those gates and read their swing as zero. A tail cut to the lag would save about 2% of the run and leave no margin at the routing corner, so the tail stays at 450 ps. Writing only the probed vectors (`.save`) gave no gain, 111.4 CPU s with it and 110.4 s without on a 1.2 ns cut of the ss deck, run side by side.
