@@ -39,10 +39,14 @@ def delay(times, volts, bits, first, ui, lags, window):
     grid = np.arange(window[0], window[1], GRID)
     ideal = reference(bits, first, ui, grid)
     best = None
+    fitted = []
+    cut = False
     for lag in lags:
         shifted = grid + lag
         if shifted[0] < times[0] or shifted[-1] > times[-1]:
+            cut = cut or shifted[-1] > times[-1]
             continue
+        fitted.append(lag)
         node = np.interp(shifted, times, volts)
         node -= node.mean()
         size = np.linalg.norm(node) * np.linalg.norm(ideal)
@@ -51,6 +55,9 @@ def delay(times, volts, bits, first, ui, lags, window):
             best = (lag, score)
     if best is None:
         raise SettlingError("no lag keeps the match window inside the waveform")
+    # a waveform that ends early hides the true lag, and the best of the rest is a wrong one
+    if cut and best[0] > max(fitted) - ui:
+        raise SettlingError(f"the best lag, {best[0] * 1e12:.1f} ps, is within a UI of the waveform's end")
     if abs(best[1]) < MATCH:
         raise SettlingError(f"the node does not follow the sent bits (match {best[1]:.2f})")
     return best[0], 1 if best[1] > 0 else -1

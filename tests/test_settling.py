@@ -32,6 +32,21 @@ def test_delay_finds_lag_and_polarity():
     assert sign == -1
 
 
+def test_delay_fails_on_a_waveform_that_ends_before_the_lag():
+    bits, _, _ = datapath.pattern()
+    times, volts = edge_wave(bits, 50e-12, 123e-12)
+    window = (50e-12 + 8 * UI, 50e-12 + len(bits) * UI)
+    lags = np.arange(0, 300e-12, 0.5e-12)
+    keep = times < 50e-12 + len(bits) * UI + 100e-12
+    with pytest.raises(settling.SettlingError, match="end"):
+        settling.delay(times[keep], volts[keep], bits, 50e-12, UI, lags, window)
+    keep = times < 50e-12 + len(bits) * UI + 130e-12
+    with pytest.raises(settling.SettlingError, match="end"):
+        settling.delay(times[keep], volts[keep], bits, 50e-12, UI, lags, window)
+    keep = times < 50e-12 + len(bits) * UI + 170e-12
+    assert settling.delay(times[keep], volts[keep], bits, 50e-12, UI, lags, window)[0] == pytest.approx(123e-12, abs=1e-12)
+
+
 def test_delay_fails_on_a_flat_node():
     bits, _, _ = datapath.pattern()
     times = np.arange(0, 5e-9, 1e-12)
