@@ -105,9 +105,10 @@ def supply(header):
     return float(found[1])
 
 
-def block_text(header, netlist, sources, control, solver="klu"):
-    # a 1 Gohm shunt on every node lets the operating point converge at ff, where a node between
-    # two stacked devices that are both off is left with leakage alone
+def block_text(header, netlist, sources, control, solver="klu noopiter"):
+    # noopiter sends the operating point straight to gmin stepping, as the direct solve spends its
+    # iterations and fails on this block. A 1 Gohm shunt on every node lets the operating point converge
+    # at ff, where a node between two stacked devices that are both off is left with leakage alone
     block = spice.absolute_includes(f".include {BLOCK}", BLOCK.parent)
     options = "rshunt=1e9" if solver is None else f"{solver} rshunt=1e9"
     return f"* zcal search\n{header}\n{netlist}\n{block}\n{sources}\n.options {options}\n{control}\n"
