@@ -54,16 +54,6 @@ def draw(seed, paths, sigma):
     return {path: float(value) for path, value in zip(paths, values)}
 
 
-def draw_exact(seed, paths, sigma):
-    """The draw of the seed shifted to a mean of zero and scaled to a sample sigma of exactly sigma."""
-    if len(paths) < 2:
-        raise OffsetError("a sample sigma needs two transistors or more")
-    values = np.array(list(draw(seed, paths, sigma).values()))
-    values -= values.mean()
-    values *= sigma / values.std()
-    return {path: float(value) for path, value in zip(paths, values)}
-
-
 def reference(path):
     """The @name[delvtrand] of a transistor inside a subcircuit instance, as ngspice flattens it."""
     if "." not in path:

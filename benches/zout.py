@@ -1,21 +1,24 @@
 """Output impedance of every driver leg after calibration on the transistor zcal block, over mismatch seeds."""
 
 import argparse
+import math
 import os
 import re
-import resource
 import statistics
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import calibrate, deckparts, offsets, plant, spice
 
-# two seeds at a time, each its own ngspice run of one thread and its own folder: in CI the last zout runs
-# are alone on the machine once the lanes have ended
-WORKERS = 2
 SEEDS = (101, 102, 103, 104, 105, 106, 107, 108, 109, 110, 111, 112, 113, 114, 115, 116)
-VTH_SIGMA_V = 0.01
+# a plain draw of these dies pools to 0.998 of the stated sigma, so 10.1 mV keeps the pooled sample above 10 mV
+VTH_SIGMA_V = 0.0101
+# the comparator's input pair, and the replica slices, whose offsets are printed on their own
+PAIR = ("xzcal.xcmp.ninp", "xzcal.xcmp.ninn")
+REPLICAS = ("xzcal.xrep",)
+# the pair decks set each input device this many sigma from zero, in opposite senses
+PAIR_SIGMAS = 3
+PAIR_SENSES = ((1, "pos"), (-1, "neg"))
 TEMP_ENDS = (0.0, 100.0)
 CODE_TOP = 15
 TRIM_TOP = 63
@@ -43,6 +46,10 @@ READ_NS = 0.21
 SETTLED_SHARE = 0.2
 # a draw farther out than this is taken for a unit or parameter error
 DRAW_LIMIT = 6
+# the threshold search on rext spans the trim's whole range and a little more, so that a trim at a rail
+# still shows its threshold, in steps of 0.09 mV
+LEVEL_SPAN_V = 0.09
+LEVEL_STEPS = 11
 LEGS = ("pu_txp", "pd_txp", "pu_txn", "pd_txn")
 # the zcal instances that the offset trim goes through, and the cells that they use
 TRIM_PATH = ("xinvsel0", "xinvsel1", "xref", "xtrim", "xsel0a", "xsel0b", "xsel1a", "xsel1b", "xcmp", "xpad")
@@ -245,9 +252,15 @@ def driver_devices(netlist):
 
 
 def draw_die(seed, paths, sigma_v=VTH_SIGMA_V):
-    # each die is centred and scaled to exactly the stated sigma, because the bench prints the sigma that
-    # the decks carry and a plain draw of some 3,200 devices scatters by about 1% around it
-    return offsets.draw_exact(seed, paths, sigma_v)
+    return offsets.draw(seed, paths, sigma_v)
+
+
+def pair_die(sense, sigma_v=VTH_SIGMA_V):
+    """The input pair PAIR_SIGMAS sigma from zero in opposite senses; sense 1 puts inp above zero and inn below."""
+    if sense not in (1, -1):
+        raise ZoutError(f"a pair deck takes sense 1 or -1, not {sense}")
+    offset = PAIR_SIGMAS * sigma_v
+    return {PAIR[0]: sense * offset, PAIR[1]: -sense * offset}
 
 
 def part(die, *prefixes):
@@ -272,11 +285,12 @@ def in_trim_deck(seed):
     return lambda path: f"xtp{seed}." + path.removeprefix("xzcal.")
 
 
-def trim_deck(header, netlist, vdd, trim_temp, dies):
+def trim_deck(header, netlist, vdd, trim_temp, dies, threshold=False):
     """The trim path of each seed of dies in one deck, each on its own offsets, all deciding in the same transients.
 
     Replicas 1 and 2 are left out, so rext and pdmid, which reach the comparator only through the
     select gates that are off during the trim, are held near VS/2 by resistors of about a replica's size.
+    With threshold, each trimmed comparator's threshold is then found on rext (level_search).
     """
     ports = " ".join(f"trim{bit}" for bit in reversed(range(6)))
     wrapper = [f".subckt trimpath {ports} cmp_clk cal_sel1 cal_sel0 cmp_out rext pdmid vdd_drv vdd_cal vss"]
@@ -289,7 +303,8 @@ def trim_deck(header, netlist, vdd, trim_temp, dies):
             lines += [f"v{pin} {pin}_src 0 0", f"r{pin} {pin}_src {pin} 200"]
         lines += [f"rclk_{seed} clk_src cmp_clk_{seed} 200", f"rcal_sel1_{seed} cal_sel1_src cal_sel1_{seed} 200",
                   f"rcal_sel0_{seed} cal_sel0_src cal_sel0_{seed} 200",
-                  f"rext_{seed} rext_{seed} 0 {calibrate.REXT:g}", f"rrep1_{seed} vdd_drv rext_{seed} {calibrate.REXT:g}",
+                  f"rext_{seed} rext_{seed} 0 {calibrate.REXT:g}", f"vlevel_{seed} level_{seed} 0 {vdd}",
+                  f"rrep1_{seed} level_{seed} rext_{seed} {calibrate.REXT:g}",
                   f"rrep2u_{seed} vdd_drv pdmid_{seed} {calibrate.REXT:g}", f"rrep2d_{seed} pdmid_{seed} 0 {calibrate.REXT:g}",
                   f"xtp{seed} {' '.join(pins)} cmp_clk_{seed} cal_sel1_{seed} cal_sel0_{seed} cmp_out_{seed} "
                   f"rext_{seed} pdmid_{seed} vdd_drv vdd_cal 0 trimpath"]
@@ -298,6 +313,8 @@ def trim_deck(header, netlist, vdd, trim_temp, dies):
         control += offsets.alters(die, in_trim_deck(seed)) + read_back_lines(f"tdraw_{seed}", die, in_trim_deck(seed))
         control.append(f"set trim_{seed} = 0")
     control += shared_sar(list(dies), vdd)
+    if threshold:
+        control += level_search(list(dies), vdd)
     cells = spice.cells_of(netlist, TRIM_CELLS)
     return (f"* zout offset trim\n{header}\n{cells}\n" + "\n".join(wrapper) + "\n" + "\n".join(lines) +
             f"\n{STEPPING_OPTIONS}\n.control\n" + "\n".join(control) + "\n.endc\n")
@@ -332,6 +349,68 @@ def shared_sar(seeds, vdd):
         lines += [f"if $trim_{seed} = 0", "let zeros = zeros + 1", "end"]
     lines += ["if zeros > 0"] + shared_decision(seeds, "trim", vdd, only_zero=True) + ["end"]
     return lines
+
+
+def level_search(seeds, vdd):
+    """Bisection on the level of rext through the pull-up select, every comparator at the trim that it was left at.
+
+    rext sits at half of its level source, because rext and its resistor to the source are both 200 ohm.
+    Each step echoes rext and ref at the operating point, cmp_out and the ladder taps either side of ref.
+    """
+    lines = [f"alter vcal_sel0 dc = {vdd}"]
+    for seed in seeds:
+        lines += [f"set low_{seed} = {vdd / 2 - LEVEL_SPAN_V:.6g}", f"set high_{seed} = {vdd / 2 + LEVEL_SPAN_V:.6g}"]
+    lines.append(f"repeat {LEVEL_STEPS}")
+    for seed in seeds:
+        lines += [f"let level = $low_{seed} + $high_{seed}", f"alter vlevel_{seed} dc = $&level"]
+    lines.append(DECISION)
+    for seed in seeds:
+        node = f"xtp{seed}"
+        lines += [f"meas tran q_{seed} find v(cmp_out_{seed}) at={READ_NS}n",
+                  f"let middle = ($low_{seed} + $high_{seed}) / 2", f"let rext = v(rext_{seed})[0]",
+                  f"let ref = v({node}.ref)[0]", f"let below = v({node}.xtrim.tap31)[0]",
+                  f"let above = v({node}.xtrim.tap33)[0]",
+                  f"echo level_{seed} = $&rext $&ref $&q_{seed} $&below $&above",
+                  f"if q_{seed} > {vdd / 2}", f"set high_{seed} = $&middle", "else", f"set low_{seed} = $&middle", "end"]
+    return lines + ["destroy all", "end"]
+
+
+def threshold(log, seed, vdd):
+    """VS/2 at ref less the trimmed threshold on rext, the bracket that holds the threshold and the ladder step, in volts.
+
+    A step that left cmp_out off a rail, a search that never decided both ways or decisions that do not
+    order by level raise ZoutError.
+    """
+    rows = numbers(log, f"level_{seed}", 5)
+    if len(rows) != LEVEL_STEPS:
+        raise ZoutError(f"the level search of {seed} printed {len(rows)} steps, not {LEVEL_STEPS}")
+    below, above = [], []
+    for rext, _, q, _, _ in rows:
+        if SETTLED_SHARE * vdd < q < (1 - SETTLED_SHARE) * vdd:
+            raise ZoutError(f"the level search of {seed} left cmp_out at {q:.3f} V with rext at {rext:.6f} V")
+        (above if q > vdd / 2 else below).append(rext)
+    if not below or not above:
+        raise ZoutError(f"the comparator of {seed} decided {'high' if above else 'low'} at every level on rext")
+    if max(below) >= min(above):
+        raise ZoutError(f"the comparator of {seed} decided low at {max(below):.6f} V and high at {min(above):.6f} V")
+    refs = [row[1] for row in rows]
+    steps = [(row[4] - row[3]) / 2 for row in rows]
+    return {"residue": statistics.fmean(refs) - (max(below) + min(above)) / 2,
+            "bracket": min(above) - max(below), "step": statistics.fmean(steps)}
+
+
+def pair_trim(log, seed, vdd):
+    """Trim of a pair deck and whether it reached a rail, which is a finding of the run rather than an error."""
+    trace = decisions(log, f"trim_step_{seed}", vdd)
+    decide_again = replay(trace, f"offset trim of {seed}")
+    try:
+        trim, _ = calibrate.sar(decide_again)
+        railed = False
+    except calibrate.CalibrationError:
+        trim, railed = TRIM_TOP if trace[-1][1] else 0, True
+    if decide_again.pending:
+        raise ZoutError(f"offset trim of {seed}: ngspice made {len(decide_again.pending)} decisions more than the search")
+    return trim, railed
 
 
 def trims(log, dies, vdd):
@@ -501,17 +580,43 @@ def draws(log, prefix, count):
 
 
 def check_draws(per_seed):
-    """Sigma of the read-back offsets pooled over the seeds; two seeds with the same offsets raise ZoutError."""
+    """Two seeds with the same read-back offsets raise ZoutError, as do seeds with none."""
+    if not per_seed:
+        raise ZoutError("no offsets were read back")
     seen = {}
-    for seed, values in per_seed.items():
-        key = tuple(values)
+    for seed, carried in per_seed.items():
+        key = tuple(carried.values())
         if key in seen:
             raise ZoutError(f"seeds {seen[key]} and {seed} drew the same offsets; the seed did not reach the deck")
         seen[key] = seed
-    pooled = [value for values in per_seed.values() for value in values]
-    if len(pooled) < 2:
-        raise ZoutError("no offsets were read back")
+
+
+def pooled_sigma(per_seed, prefixes=("",)):
+    """Sigma of the read-back offsets of the devices under prefixes, pooled over the seeds ({seed: {path: volts}}).
+
+    Every seed must carry the same number of such devices, and at least one; a value that is no finite
+    number raises ZoutError.
+    """
+    pooled, counts = [], set()
+    for seed, carried in per_seed.items():
+        values = [value for path, value in carried.items() if path.startswith(prefixes)]
+        for value in values:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ZoutError(f"seed {seed} read back the offset {value!r}")
+        counts.add(len(values))
+        pooled += values
+    if not per_seed or 0 in counts:
+        raise ZoutError(f"a seed read back no offset under {', '.join(prefixes)}")
+    if len(counts) > 1 or len(pooled) < 2:
+        raise ZoutError(f"the seeds read back {sorted(counts)} offsets under {', '.join(prefixes)}")
     return statistics.pstdev(pooled)
+
+
+def sigmas(per_seed):
+    """Pooled sigmas of every device, of the comparator's input pair and of the replica slices, in volts."""
+    check_draws(per_seed)
+    return {"vth": pooled_sigma(per_seed), "pair": pooled_sigma(per_seed, PAIR),
+            "replica": pooled_sigma(per_seed, REPLICAS)}
 
 
 # impedance
@@ -586,11 +691,6 @@ def run_session(text, folder, name):
     raise ZoutError("; then ".join(errors))
 
 
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def run_seed(header, netlist, folder, seed, vdd, temp, starts, die, trim=None, walks=None):
     """Calibration and leg impedances of one seed on its die; starts caches the slice's nodes by state across seeds.
 
@@ -598,7 +698,7 @@ def run_seed(header, netlist, folder, seed, vdd, temp, starts, die, trim=None, w
     the trim and predict the starts in its own zcal session.
     """
     folder = Path(folder) / f"seed{seed}"
-    start = cpu_seconds()
+    start = spice.cpu_seconds()
     sampled = mismatch_header(header, seed)
     session, driver = part(die, "xzcal.", "xload."), part(die, "xdrv.")
     deck = zcal_deck(sampled, netlist, vdd, temp, other_end(temp), session, trim, walks)
@@ -624,9 +724,9 @@ def run_seed(header, netlist, folder, seed, vdd, temp, starts, die, trim=None, w
             legs[leg].append(value)
     found["legs"] = legs
     found["worse"] = {leg: worse(values) for leg, values in legs.items()}
-    found["draws"] = list(carried.values())
+    found["draws"] = carried
     found["retries"] = retries
-    found["cpu_s"] = cpu_seconds() - start
+    found["cpu_s"] = spice.cpu_seconds() - start
     return found
 
 
@@ -638,12 +738,16 @@ def describe(seed, result, trim_temp):
 
 
 def report(results, sigma, temp, trim_temp, cpu_s):
+    """Figures of the seeds; sigma holds the pooled sigmas of sigmas() in volts."""
     lowest, highest = extremes(results)
     worst = worst_seed(results)
     print(f"leg_min_ohm = {lowest[0]:.3f}")
     print(f"leg_max_ohm = {highest[0]:.3f}")
     print(f"samples = {len(results)}")
-    print(f"vth_sigma_mv = {sigma * 1e3:.3f}")
+    print(f"vth_sigma_mv = {sigma['vth'] * 1e3:.3f}")
+    print(f"pair_sigma_mv = {sigma['pair'] * 1e3:.3f}")
+    print(f"replica_sigma_mv = {sigma['replica'] * 1e3:.3f}")
+    print(f"drawn_sigma_mv = {VTH_SIGMA_V * 1e3:.3f}")
     print(f"the lowest is {lowest[2]} at code {lowest[3]} of seed {lowest[1]}, "
           f"the highest {highest[2]} at code {highest[3]} of seed {highest[1]}")
     print(f"min_seed = {lowest[1]}")
@@ -679,25 +783,29 @@ def report(results, sigma, temp, trim_temp, cpu_s):
     print(f"cpu_s = {cpu_s:.1f}")
 
 
-# the slice nodes by state, kept by each worker across its seeds
-_starts = {}
+def report_pair(found):
+    """Figures of the pair decks, {sense: (trim, railed, threshold())}; the row takes the larger residue."""
+    for sense, name in PAIR_SENSES:
+        trim, railed, level = found[sense]
+        print(f"pair3s_trim_{name} = {trim}")
+        print(f"pair3s_railed_{name} = {int(railed)}")
+        print(f"pair3s_residue_{name}_mv = {level['residue'] * 1e3:.3f}")
+        print(f"pair3s_bracket_{name}_mv = {level['bracket'] * 1e3:.3f}")
+    print(f"pair3s_offset_mv = {PAIR_SIGMAS * VTH_SIGMA_V * 1e3:.3f}")
+    print(f"pair3s_residue_mv = {max(abs(level['residue']) for _, _, level in found.values()) * 1e3:.3f}")
+    print(f"trim_step_mv = {max(level['step'] for _, _, level in found.values()) * 1e3:.4f}")
 
 
-def seed_task(header, netlist, folder, seed, vdd, temp, die, trim, walks):
-    return run_seed(header, netlist, folder, seed, vdd, temp, _starts, die, trim, walks)
-
-
-def nominal_task(header, netlist, folder, vdd, temp):
-    start = cpu_seconds()
-    log, _ = run_session(nominal_deck(mismatch_header(header, 1, 0), netlist, vdd, temp), folder, "nominal")
-    return walk_starts(log), cpu_seconds() - start
-
-
-def trim_task(header, netlist, folder, vdd, trim_temp, dies):
-    """{seed: trim} of a group of seeds from one shared deck, and the deck's CPU seconds."""
-    start = cpu_seconds()
-    log, _ = run_session(trim_deck(header, netlist, vdd, trim_temp, dies), folder, "trim")
-    return trims(log, dies, vdd), cpu_seconds() - start
+def pair_decks(header, netlist, folder, vdd, trim_temp):
+    """{sense: (trim, railed, threshold())} of the trim path with the pair at PAIR_SIGMAS sigma, each sense its own deck."""
+    found = {}
+    for sense, name in PAIR_SENSES:
+        die = pair_die(sense)
+        deck = trim_deck(mismatch_header(header, 1, 0), netlist, vdd, trim_temp, {name: die}, threshold=True)
+        log, _ = run_session(deck, folder, f"pair_{name}")
+        read_back(log, f"tdraw_{name}", die, f"the pair deck {name}")
+        found[sense] = (*pair_trim(log, name, vdd), threshold(log, name, vdd))
+    return found
 
 
 def main(argv=None):
@@ -725,8 +833,7 @@ def main(argv=None):
     netlist = spice.cell_netlist()
     trim_temp = other_end(temp)
 
-    start = cpu_seconds()
-    results, failures = {}, []
+    start = spice.cpu_seconds()
     seeds = SEEDS[:args.seeds]
     try:
         paths = session_devices(netlist) + driver_devices(netlist)
@@ -735,48 +842,52 @@ def main(argv=None):
     except (ZoutError, offsets.OffsetError, spice.SpiceError) as error:
         print(f"zout failed: {error}", file=sys.stderr)
         return 1
-    found_trims, walks, trim_cpu_s, nominal_cpu_s = dict.fromkeys(seeds), None, 0.0, 0.0
-    with ProcessPoolExecutor(max_workers=min(WORKERS, len(seeds))) as pool:
+
+    # the pair at three sigma, then each seed's trim and the walk starts, one deck at a time
+    found_trims, walks, cpu = dict.fromkeys(seeds), None, {}
+    try:
+        mark = spice.cpu_seconds()
+        pair = pair_decks(header, netlist, folder / "pair", vdd, trim_temp)
+        cpu["pair"] = spice.cpu_seconds() - mark
         if not args.whole_block:
-            nominal = pool.submit(nominal_task, header, netlist, folder / "nominal", vdd, temp)
-            groups = [seeds[index:index + TRIM_SEEDS] for index in range(0, len(seeds), TRIM_SEEDS)]
-            futures = [pool.submit(trim_task, header, netlist, folder / f"trim{group[0]}", vdd, trim_temp,
-                                   {seed: {path: dies[seed][path] for path in trim_paths} for seed in group})
-                       for group in groups]
-            try:
-                for future in futures:
-                    group_trims, group_cpu_s = future.result()
-                    found_trims.update(group_trims)
-                    trim_cpu_s += group_cpu_s
-                walks, nominal_cpu_s = nominal.result()
-            except (spice.SpiceError, ZoutError) as error:
-                print(f"zout failed before the seed sessions: {error}", file=sys.stderr)
-                return 1
-        futures = [pool.submit(seed_task, header, netlist, folder, seed, vdd, temp, dies[seed], found_trims[seed], walks)
-                   for seed in seeds]
-        for seed, future in zip(seeds, futures):
-            try:
-                results[seed] = future.result()
-            except (spice.SpiceError, ZoutError) as error:
-                failures.append(f"seed {seed}: {error}")
-                print(f"zout: {failures[-1]}", file=sys.stderr, flush=True)
-                continue
-            print(describe(seed, results[seed], trim_temp), flush=True)
-    # the workers have ended here, so their ngspice runs are counted
-    cpu_s = cpu_seconds() - start
+            mark = spice.cpu_seconds()
+            for seed in seeds:
+                trim_die = {path: dies[seed][path] for path in trim_paths}
+                log, _ = run_session(trim_deck(header, netlist, vdd, trim_temp, {seed: trim_die}), folder / f"trim{seed}", "trim")
+                found_trims.update(trims(log, {seed: trim_die}, vdd))
+            cpu["trim"] = spice.cpu_seconds() - mark
+            mark = spice.cpu_seconds()
+            log, _ = run_session(nominal_deck(mismatch_header(header, 1, 0), netlist, vdd, temp), folder / "nominal", "nominal")
+            walks = walk_starts(log)
+            cpu["nominal"] = spice.cpu_seconds() - mark
+    except (spice.SpiceError, ZoutError) as error:
+        print(f"zout failed before the seed sessions: {error}", file=sys.stderr)
+        return 1
+
+    results, failures, starts = {}, [], {}
+    for seed in seeds:
+        try:
+            results[seed] = run_seed(header, netlist, folder, seed, vdd, temp, starts, dies[seed], found_trims[seed], walks)
+        except (spice.SpiceError, ZoutError) as error:
+            failures.append(f"seed {seed}: {error}")
+            print(f"zout: {failures[-1]}", file=sys.stderr, flush=True)
+            continue
+        print(describe(seed, results[seed], trim_temp), flush=True)
+    cpu_s = spice.cpu_seconds() - start
     if failures:
         print(f"zout failed on {len(failures)} of {args.seeds} seeds at {temp:g} C after {cpu_s:.1f} CPU s:", file=sys.stderr)
         for line in failures:
             print(f"  {line}", file=sys.stderr)
         return 1
     try:
-        sigma = check_draws({seed: result["draws"] for seed, result in results.items()})
+        sigma = sigmas({seed: result["draws"] for seed, result in results.items()})
     except ZoutError as error:
         print(f"zout failed: {error}", file=sys.stderr)
         return 1
     report(results, sigma, temp, trim_temp, cpu_s)
-    print(f"trim_deck_cpu_s = {trim_cpu_s:.1f}")
-    print(f"nominal_deck_cpu_s = {nominal_cpu_s:.1f}")
+    report_pair(pair)
+    for name in ("pair", "trim", "nominal"):
+        print(f"{name}_deck_cpu_s = {cpu.get(name, 0.0):.1f}")
     return 0
 
 

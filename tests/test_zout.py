@@ -233,13 +233,10 @@ def test_draws_must_be_there_and_sane():
         zout.draws("draw_0 = 10\n", "draw", 1)
 
 
-def test_check_draws_pools_the_seeds_and_needs_new_values_each_seed():
+def test_check_draws_needs_new_values_each_seed():
     rng = np.random.default_rng(1)
-    seeds = {seed: list(rng.normal(0, 0.01, 20)) for seed in range(16)}
-    pooled = [value for values in seeds.values() for value in values]
-    assert zout.check_draws(seeds) == pytest.approx(np.std(pooled), rel=1e-12)
-    halved = {seed: [value / 2 for value in values] for seed, values in seeds.items()}
-    assert zout.check_draws(halved) == pytest.approx(np.std(pooled) / 2, rel=1e-12)
+    seeds = {seed: {f"x.n{index}": value for index, value in enumerate(rng.normal(0, 0.01, 20))} for seed in range(16)}
+    zout.check_draws(seeds)
     repeated = dict(seeds)
     repeated[99] = seeds[3]
     with pytest.raises(ZoutError, match="same offsets"):
@@ -248,20 +245,54 @@ def test_check_draws_pools_the_seeds_and_needs_new_values_each_seed():
         zout.check_draws({})
 
 
-PATHS = [f"xdrv.xs{index // 8}.n{index % 8}" for index in range(64)] + [f"xzcal.xcmp.n{index}" for index in range(30)]
+def test_pooled_sigma_of_a_known_sample():
+    # 1, 3, 5 and 7 mV lie 3, 1, 1 and 3 mV from their mean, so the pooled sigma is the root of 5 mV
+    per_seed = {1: {"a.n1": 0.001, "a.n2": 0.003}, 2: {"a.n1": 0.005, "a.n2": 0.007}}
+    assert zout.pooled_sigma(per_seed) == pytest.approx(2.2360679775e-3, rel=1e-10)
+    assert zout.pooled_sigma({1: {"a.n1": 0.001, "b.n1": 0.0}, 2: {"a.n1": 0.003, "b.n1": 9.0}}, ("a.",)) == pytest.approx(0.001)
+    assert zout.pooled_sigma({1: {"a.n1": -0.002, "a.n2": 0.002}}) == pytest.approx(0.002)
 
 
-@pytest.mark.parametrize("sigma", [0.007, 0.01, 0.013])
-def test_a_die_carries_exactly_the_stated_sigma(sigma):
+@pytest.mark.parametrize("per_seed, match", [
+    ({1: {"a.n1": 0.001, "a.n2": float("nan")}}, "offset nan"),
+    ({1: {"a.n1": 0.001, "a.n2": "0.002"}}, "offset '0.002'"),
+    ({1: {"a.n1": 0.001, "a.n2": None}}, "offset None"),
+    ({1: {"a.n1": 0.001, "a.n2": 0.002}, 2: {"b.n1": 0.001}}, "no offset"),
+    ({1: {"a.n1": 0.001, "a.n2": 0.002}, 2: {"a.n1": 0.001}}, r"\[1, 2\]"),
+    ({1: {"a.n1": 0.001}}, "offsets under"),
+    ({}, "no offset"),
+])
+def test_pooled_sigma_fails_on_a_garbled_or_missing_offset(per_seed, match):
+    with pytest.raises(ZoutError, match=match):
+        zout.pooled_sigma(per_seed, ("a.",))
+
+
+PATHS = ([f"xdrv.xs{index // 8}.n{index % 8}" for index in range(64)] + [f"xzcal.xcmp.n{index}" for index in range(30)]
+         + list(zout.PAIR) + [f"xzcal.xrep{name}.n{index}" for name in ("1a", "2e") for index in range(6)])
+
+
+@pytest.mark.parametrize("sigma", [0.007, 0.0101, 0.013])
+def test_a_die_is_the_plain_draw_times_the_sigma(sigma):
     die = zout.draw_die(101, PATHS, sigma)
-    values = np.array(list(die.values()))
+    raw = np.random.default_rng(101).normal(0.0, 1.0, len(PATHS))
     assert list(die) == PATHS
-    assert values.std() == pytest.approx(sigma, rel=1e-12) and abs(values.mean()) < 1e-15
+    assert list(die.values()) == pytest.approx(list(raw * sigma), rel=1e-15, abs=0)
+    # a plain draw keeps its own scatter, so its sample sigma is not the stated one
+    assert abs(np.std(list(die.values())) - sigma) > 1e-6
     assert zout.draw_die(101, PATHS, sigma) == die
     other = zout.draw_die(102, PATHS, sigma)
     assert all(other[path] != die[path] for path in PATHS)
-    with pytest.raises(offsets.OffsetError):
-        offsets.draw_exact(101, PATHS[:1], sigma)
+
+
+def test_the_stated_sigma_keeps_the_pooled_dies_above_the_row():
+    netlist = spice.cell_netlist()
+    paths = zout.session_devices(netlist) + zout.driver_devices(netlist)
+    dies = {seed: zout.draw_die(seed, paths) for seed in zout.SEEDS}
+    pooled = zout.pooled_sigma(dies)
+    assert sigma_row()["min"] * 1e-3 <= pooled < zout.VTH_SIGMA_V
+    # the same seeds drawn at the row's own sigma pool below it
+    assert zout.pooled_sigma({seed: zout.draw_die(seed, paths, 0.01) for seed in zout.SEEDS}) < 0.01
+    assert len(zout.part(dies[101], *zout.PAIR)) == 2 and len(zout.part(dies[101], *zout.REPLICAS)) > 100
 
 
 def readback_log(label, values):
@@ -273,21 +304,33 @@ def sigma_row():
     return next(row for row in limits["spec"] if row["name"] == "zout_sigma")
 
 
-@pytest.mark.parametrize("sigma, passes", [(0.007, False), (0.01, True)])
-def test_the_printed_sigma_is_the_read_back_one(capsys, sigma, passes):
-    results, carried = {}, {}
-    for seed in (101, 102, 103):
-        die = zout.draw_die(seed, PATHS, sigma)
-        session, driver = zout.part(die, "xzcal."), zout.part(die, "xdrv.")
-        printed = zout.read_back(readback_log("draw", session.values()), "draw", session, "zcal")
-        printed.update(zout.read_back(readback_log("drvdraw", driver.values()), "drvdraw", driver, "driver"))
-        carried[seed] = list(printed.values())
-        results[seed] = {"worse": {leg: (50.0 + seed / 1000, 8) for leg in zout.LEGS}, "trim": 30, "pu": (8, 9),
-                         "pd": [(7, 8), (8, 9)], "predicted": 3, "searches": 3, "retries": 0}
-    zout.report(results, zout.check_draws(carried), 100.0, 0.0, 10.0)
-    printed = spice.measures(capsys.readouterr().out)["vth_sigma_mv"]
-    assert printed == pytest.approx(sigma * 1e3, abs=1e-3)
-    assert (printed >= sigma_row()["min"]) == passes
+def test_the_printed_sigmas_are_those_read_back(capsys):
+    def printed_with(scale):
+        results, carried = {}, {}
+        for seed in (101, 102, 103):
+            die = zout.draw_die(seed, PATHS)
+            session, driver = zout.part(die, "xzcal."), zout.part(die, "xdrv.")
+            values = [value * scale for value in session.values()]
+            printed = zout.read_back(readback_log("draw", values), "draw", dict(zip(session, values)), "zcal")
+            values = [value * scale for value in driver.values()]
+            printed.update(zout.read_back(readback_log("drvdraw", values), "drvdraw", dict(zip(driver, values)), "driver"))
+            carried[seed] = printed
+            results[seed] = {"worse": {leg: (50.0 + seed / 1000, 8) for leg in zout.LEGS}, "trim": 30, "pu": (8, 9),
+                             "pd": [(7, 8), (8, 9)], "predicted": 3, "searches": 3, "retries": 0}
+        zout.report(results, zout.sigmas(carried), 100.0, 0.0, 10.0)
+        return spice.measures(capsys.readouterr().out), carried
+
+    found, carried = printed_with(1.0)
+    pooled = [value for printed in carried.values() for value in printed.values()]
+    pair = [printed[path] for printed in carried.values() for path in zout.PAIR]
+    replicas = [value for printed in carried.values() for path, value in printed.items() if path.startswith("xzcal.xrep")]
+    assert found["vth_sigma_mv"] == pytest.approx(np.std(pooled) * 1e3, abs=1e-3)
+    assert found["pair_sigma_mv"] == pytest.approx(np.std(pair) * 1e3, abs=1e-3)
+    assert found["replica_sigma_mv"] == pytest.approx(np.std(replicas) * 1e3, abs=1e-3)
+    assert found["drawn_sigma_mv"] == pytest.approx(zout.VTH_SIGMA_V * 1e3)
+    halved, _ = printed_with(0.5)
+    assert halved["vth_sigma_mv"] == pytest.approx(found["vth_sigma_mv"] / 2, abs=2e-3)
+    assert halved["vth_sigma_mv"] < sigma_row()["min"]
 
 
 def test_a_read_back_other_than_the_draw_fails():
@@ -508,3 +551,90 @@ def test_walk_starts_need_every_walk_inside_the_range():
         zout.walk_starts(log.replace("pd1_guess = 12\n", ""))
     with pytest.raises(ZoutError, match="predicted"):
         zout.walk_starts(log.replace("pu_guess = 12", "pu_guess = 15"))
+
+
+# the pair at three sigma
+def test_the_pair_decks_set_the_pair_alone_in_both_senses():
+    offset = zout.PAIR_SIGMAS * zout.VTH_SIGMA_V
+    assert zout.pair_die(1) == {"xzcal.xcmp.ninp": pytest.approx(offset), "xzcal.xcmp.ninn": pytest.approx(-offset)}
+    assert zout.pair_die(-1) == {"xzcal.xcmp.ninp": pytest.approx(-offset), "xzcal.xcmp.ninn": pytest.approx(offset)}
+    with pytest.raises(ZoutError):
+        zout.pair_die(0)
+    netlist = spice.cell_netlist()
+    assert set(zout.PAIR) < set(zout.trim_devices(netlist))
+    header = zout.mismatch_header(spice.header(spice.corner("ss", temp=100)), 1, 0)
+    deck = zout.trim_deck(header, netlist, 0.665, 0.0, {"pos": zout.pair_die(1)}, threshold=True)
+    assert altered(deck) == {"xtppos.xcmp.ninp": pytest.approx(offset), "xtppos.xcmp.ninn": pytest.approx(-offset)}
+    assert ".param vthsigma=0\n" in deck
+    assert deck.count("echo level_pos = ") == 1 and f"repeat {zout.LEVEL_STEPS}" in deck
+    assert "vlevel_pos level_pos 0 0.665" in deck and "rrep1_pos level_pos rext_pos 200" in deck
+    plain = zout.trim_deck(header, netlist, 0.665, 0.0, {"pos": zout.pair_die(1)})
+    assert "level_pos =" not in plain and "alter vcal_sel0 dc = 0.665" not in plain
+
+
+def level_log(label, trip, ref=0.3325, vdd=0.665, steps=zout.LEVEL_STEPS, step=0.002375):
+    """The echo lines of a level search on a comparator that decides high above trip on rext."""
+    low, high = vdd / 2 - zout.LEVEL_SPAN_V, vdd / 2 + zout.LEVEL_SPAN_V
+    lines = []
+    for _ in range(steps):
+        middle = (low + high) / 2
+        q = vdd if middle > trip else 1e-6
+        lines.append(f"level_{label} = {middle:.9g} {ref} {q} {ref - step:.9g} {ref + step:.9g}")
+        low, high = (low, middle) if middle > trip else (middle, high)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("residue", [0.0012, 0.00001, 0.0023, -0.0004, 0.02])
+def test_threshold_reads_the_residue_from_the_bisection(residue):
+    found = zout.threshold(level_log("pos", 0.3325 - residue), "pos", 0.665)
+    assert found["residue"] == pytest.approx(residue, abs=found["bracket"] / 2 + 1e-12)
+    assert found["bracket"] == pytest.approx(2 * zout.LEVEL_SPAN_V / 2 ** zout.LEVEL_STEPS, rel=1e-4)
+    assert found["bracket"] < 1e-4
+    assert found["step"] == pytest.approx(0.002375)
+
+
+def test_threshold_fails_on_a_bad_search():
+    log = level_log("pos", 0.3313)
+    with pytest.raises(ZoutError, match="printed 10 steps"):
+        zout.threshold("\n".join(log.split("\n")[1:]), "pos", 0.665)
+    with pytest.raises(ZoutError, match="printed 0 steps"):
+        zout.threshold(log, "neg", 0.665)
+    with pytest.raises(ZoutError, match="garbled"):
+        zout.threshold(log.replace(" 0.3325 ", " 0.33x5 ", 1), "pos", 0.665)
+    rows = log.split("\n")
+    words = rows[2].split()
+    with pytest.raises(ZoutError, match="left cmp_out"):
+        zout.threshold(log.replace(rows[2], " ".join(words[:4] + ["0.3"] + words[5:])), "pos", 0.665)
+    with pytest.raises(ZoutError, match="high at every level"):
+        zout.threshold(level_log("pos", 0.1), "pos", 0.665)
+    with pytest.raises(ZoutError, match="low at every level"):
+        zout.threshold(level_log("pos", 0.6), "pos", 0.665)
+    # a decision that does not order by level
+    flipped = rows[0].replace(" 0.665 ", " 1e-06 ") if " 0.665 " in rows[0] else rows[0].replace(" 1e-06 ", " 0.665 ")
+    with pytest.raises(ZoutError, match="decided low at"):
+        zout.threshold(log.replace(rows[0], flipped), "pos", 0.665)
+
+
+def test_pair_trim_reports_a_rail_as_a_finding():
+    def log_of(trace):
+        return "\n".join(decision_lines("trim_step_pos", trace)) + "\n"
+
+    assert zout.pair_trim(log_of(trace_of(calibrate.sar, threshold(58))), "pos", VDD) == (57, False)
+    assert zout.pair_trim(log_of(trace_of(calibrate.sar, threshold(70))), "pos", VDD) == (63, True)
+    assert zout.pair_trim(log_of(trace_of(calibrate.sar, threshold(0))), "pos", VDD) == (0, True)
+    assert zout.pair_trim(log_of(trace_of(calibrate.sar, threshold(1))), "pos", VDD) == (0, False)
+    with pytest.raises(ZoutError, match="decided at"):
+        zout.pair_trim(log_of([(32, True), (40, True)]), "pos", VDD)
+    with pytest.raises(ZoutError, match="more than the search"):
+        zout.pair_trim(log_of(trace_of(calibrate.sar, threshold(58)) + [(5, True)]), "pos", VDD)
+
+
+def test_report_pair_takes_the_larger_residue(capsys):
+    level = {"residue": 0.0012, "bracket": 8.8e-5, "step": 0.002375}
+    zout.report_pair({1: (57, False, level), -1: (6, False, dict(level, residue=-0.0019))})
+    found = spice.measures(capsys.readouterr().out)
+    assert found["pair3s_residue_mv"] == pytest.approx(1.9)
+    assert found["pair3s_residue_pos_mv"] == pytest.approx(1.2) and found["pair3s_residue_neg_mv"] == pytest.approx(-1.9)
+    assert found["pair3s_trim_pos"] == 57 and found["pair3s_railed_neg"] == 0
+    assert found["trim_step_mv"] == pytest.approx(2.375)
+    assert found["pair3s_offset_mv"] == pytest.approx(30.3)
