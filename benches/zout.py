@@ -28,6 +28,9 @@ TARGET_OHM = 50.0
 LOAD_OHM = 100.0
 STEP_A = 100e-6
 SLICES = 16
+# the first driver run of a seed reads back every device and the others every 64th and the last, because
+# a read-back costs about 0.2 ms in a deck of 2,464 devices and every run of a seed sets the same values
+DRIVER_SAMPLE = 64
 OPTIONS = ".options klu rshunt=1e10"
 # the zcal block and the slice reach their operating points fastest by source stepping alone; under klu
 # the stepping blew up on a few seeds, and the sparse solver costs about the same on these small circuits
@@ -156,9 +159,17 @@ def walk_search(label, bus, rise_when_high, vdd):
 
 
 def start_at(label, bus, node, rise_below, vdd, starts):
+    """Lines that set $start of a walk, predicted on the seed's block or taken from starts.
+
+    A pull-down start from starts moves with the seed's pull-up pair, because the pull-down is matched
+    to the replica pull-up at that pair's codes.
+    """
     if starts is None:
         return predict(f"{label}_dc", bus, node, rise_below, vdd)
-    return [f"set start = {starts[label]}"]
+    if label == "pu":
+        return [f"set start = {starts[label]}"]
+    return [f"let start = {starts[label]} + $pu_low - {starts['pu']}", "if start < 0", "let start = 0", "end",
+            f"if start > {CODE_TOP - 1}", f"let start = {CODE_TOP - 1}", "end", "set start = $&start"]
 
 
 def zcal_control(vdd, temp, trim_temp, die, search_trim=False, starts=None):
@@ -473,12 +484,15 @@ def nodesets(nodes):
     return "\n".join(lines)
 
 
-def driver_deck(header, netlist, vdd, state, nodes, die):
-    """The 16-slice driver on the offsets of die at one state (pu, pd, data) with a current step into txp."""
+def driver_deck(header, netlist, vdd, state, nodes, die, checked=None):
+    """The 16-slice driver on the offsets of die at one state (pu, pd, data) with a current step into txp.
+
+    The deck reads back the devices of checked, by default every device of die.
+    """
     body = "\n".join([f"vdrv vdd_drv 0 {vdd}", f"vpre vdd_pre 0 {vdd}", deckparts.static_sources(control_levels(*state), 200),
                       deckparts.blocks("driver"), deckparts.driver_instance(),
                       f"rload txp txn {LOAD_OHM:g}", "iprobe 0 txp dc 0"]).replace("{vdd}", str(vdd))
-    control = offsets.alters(die) + read_back_lines("drvdraw", die)
+    control = offsets.alters(die) + read_back_lines("drvdraw", die if checked is None else checked)
     control += [f"dc iprobe 0 {STEP_A} {STEP_A}",
                 "let txp_0 = v(txp)[0]", "let txn_0 = v(txn)[0]", "let txp_1 = v(txp)[1]", "let txn_1 = v(txn)[1]",
                 "echo step = $&txp_0 $&txn_0 $&txp_1 $&txn_1"]
@@ -717,9 +731,11 @@ def run_seed(header, netlist, folder, seed, vdd, temp, starts, die, trim=None, w
         starts.update(zip(missing, guesses(log, len(missing))))
 
     legs = {leg: [] for leg in LEGS}
+    sample = dict(list(driver.items())[::DRIVER_SAMPLE] + list(driver.items())[-1:])
     for index, state in enumerate(wanted):
-        log, _ = run_session(driver_deck(sampled, netlist, vdd, state, starts[state], driver), folder, f"driver{index}")
-        carried.update(read_back(log, "drvdraw", driver, f"driver run {index} of seed {seed}"))
+        checked = sample if index else driver
+        log, _ = run_session(driver_deck(sampled, netlist, vdd, state, starts[state], driver, checked), folder, f"driver{index}")
+        carried.update(read_back(log, "drvdraw", checked, f"driver run {index} of seed {seed}"))
         for leg, value in driver_step(log, state, vdd).items():
             legs[leg].append(value)
     found["legs"] = legs
