@@ -31,9 +31,9 @@ def cell_of(line):
     return words[-1]
 
 
-def transistors(netlist, cell, prefix=""):
+def transistors(netlist, cell, prefix="", defined=None):
     """ngspice paths of every transistor in an instance of cell whose own path is prefix, in netlist order."""
-    defined = spice.subcircuits(netlist)
+    defined = spice.subcircuits(netlist) if defined is None else defined
     if cell.lower() not in defined:
         raise OffsetError(f"the netlist defines no subcircuit {cell}")
     paths = []
@@ -42,7 +42,7 @@ def transistors(netlist, cell, prefix=""):
         if name.startswith("n"):
             paths.append(f"{prefix}{name}")
         elif name.startswith("x"):
-            paths += transistors(netlist, cell_of(line), f"{prefix}{name}.")
+            paths += transistors(netlist, cell_of(line), f"{prefix}{name}.", defined)
     return paths
 
 

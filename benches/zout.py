@@ -28,15 +28,21 @@ TARGET_OHM = 50.0
 LOAD_OHM = 100.0
 STEP_A = 100e-6
 SLICES = 16
-# the first driver run of a seed reads back every device and the others every 64th and the last, because
-# a read-back costs about 0.2 ms in a deck of 2,464 devices and every run of a seed sets the same values
-DRIVER_SAMPLE = 64
+# the first decision and the first driver run of a seed read back every device and the others every 64th
+# and the last, because a read-back costs about 0.2 ms in a deck of 2,464 devices and every run of a seed
+# sets the same values
+READBACK_STRIDE = 64
 OPTIONS = ".options klu rshunt=1e10"
 # the zcal block and the slice reach their operating points fastest by source stepping alone; under klu
 # the stepping blew up on a few seeds, and the sparse solver costs about the same on these small circuits
 STEPPING_OPTIONS = ".options rshunt=1e10 noopiter gminsteps=0"
 # a run that still fails is repeated once with klu and ngspice's whole homotopy
 FALLBACK_OPTIONS = ".options klu rshunt=1e10"
+# a decision deck starts from node sets near its own operating point, so it tries Newton's method first
+NODESET_OPTIONS = ".options rshunt=1e10 gminsteps=0"
+# nodes that follow the trim, taken from the trim path at the seed's trim rather than from the block at 32
+LADDER_PATHS = ("xtrim.", "xref.")
+LADDER_NETS = ("ref", "trimref")
 # clock rises 10 ps after the operating point and the decision is read 200 ps after the edge; a decision
 # a trim step from the threshold has settled by then at ss 100 C and ff 0 C, which SETTLED_SHARE checks;
 # the run stops 5 ps after the read
@@ -158,47 +164,30 @@ def walk_search(label, bus, rise_when_high, vdd):
     return lines
 
 
-def start_at(label, bus, node, rise_below, vdd, starts):
-    """Lines that set $start of a walk, predicted on the seed's block or taken from starts.
-
-    A pull-down start from starts moves with the seed's pull-up pair, because the pull-down is matched
-    to the replica pull-up at that pair's codes.
-    """
-    if starts is None:
-        return predict(f"{label}_dc", bus, node, rise_below, vdd)
-    if label == "pu":
-        return [f"set start = {starts[label]}"]
-    return [f"let start = {starts[label]} + $pu_low - {starts['pu']}", "if start < 0", "let start = 0", "end",
-            f"if start > {CODE_TOP - 1}", f"let start = {CODE_TOP - 1}", "end", "set start = $&start"]
-
-
-def zcal_control(vdd, temp, trim_temp, die, search_trim=False, starts=None):
-    lines = offsets.alters(die) + read_back_lines("draw", die)
-    if search_trim:
-        lines += [f"option temp={trim_temp}"] + trim_search(vdd)
+def zcal_control(vdd, temp, trim_temp, die):
+    lines = offsets.alters(die) + read_back_lines("draw", die) + [f"option temp={trim_temp}"] + trim_search(vdd)
 
     # pull-up against rext, cmp_out 1 means too strong
     lines += [f"option temp={temp}", "alter vcal_sel1 dc = 0", f"alter vcal_sel0 dc = {vdd}"]
-    lines += start_at("pu", "pu", "rext", True, vdd, starts) + walk_search("pu", "pu", False, vdd)
+    lines += predict("pu_dc", "pu", "rext", True, vdd) + walk_search("pu", "pu", False, vdd)
     lines += ["set pu_low = $low", "set pu_high = $high"]
 
     # pull-down under the replica pull-up at each code of its pair, cmp_out 1 means too weak
     lines += [f"alter vcal_sel1 dc = {vdd}", "alter vcal_sel0 dc = 0"]
     for index, pu in enumerate(("pu_low", "pu_high")):
         lines += [f"set pucode = ${pu}"] + set_bus("pu", 4, "pucode", vdd)
-        lines += start_at(f"pd{index}", "pd", "xzcal.pdmid", False, vdd, starts)
-        lines += walk_search(f"pd{index}", "pd", True, vdd)
+        lines += predict(f"pd{index}_dc", "pd", "xzcal.pdmid", False, vdd) + walk_search(f"pd{index}", "pd", True, vdd)
     return ".control\n" + "\n".join(lines) + "\n.endc"
 
 
-def zcal_deck(header, netlist, vdd, temp, trim_temp, die, trim=None, starts=None):
+def zcal_deck(header, netlist, vdd, temp, trim_temp, die):
     """The zcal session of one seed on the offsets of die, which holds every transistor of the session.
 
-    A trim of None is searched in the session, and starts of None are predicted on the seed's own block.
+    The session searches the trim and predicts its walk starts on its own block.
     """
-    sources = calibrate.sources(vdd, 0 if trim is None else trim, calibrate.WALK_START, calibrate.WALK_START, 0, 1, CLOCK.format(vdd=vdd))
+    sources = calibrate.sources(vdd, 0, calibrate.WALK_START, calibrate.WALK_START, 0, 1, CLOCK.format(vdd=vdd))
     block = spice.absolute_includes(f".include {calibrate.BLOCK}", calibrate.BLOCK.parent)
-    control = zcal_control(vdd, temp, trim_temp, die, trim is None, starts)
+    control = zcal_control(vdd, temp, trim_temp, die)
     return f"* zout calibration\n{header}\n{netlist}\n{block}\n{sources}\n{STEPPING_OPTIONS}\n{control}\n"
 
 
@@ -226,6 +215,108 @@ def walk_starts(log):
             raise ZoutError(f"the nominal block predicted {label} start {code:g}")
         starts[label] = int(code)
     return starts
+
+
+# one decision a run
+def node_blocks(log, label, count):
+    """[{node: volts}] printed after the markers label_0 to label_<count - 1>; a missing or empty block raises ZoutError."""
+    parts = re.split(rf"(?m)^{re.escape(label)}_(\d+) = 1\s*$", log)
+    found = {}
+    for index, text in zip(parts[1::2], parts[2::2]):
+        nodes = {name: float(value) for name, value in re.findall(rf"(?m)^([a-z_][\w.]*) = ({NUMBER})\s*$", text)}
+        if len(nodes) < 10:
+            raise ZoutError(f"{label} {index} printed {len(nodes)} nodes")
+        found[int(index)] = nodes
+    if sorted(found) != list(range(count)):
+        raise ZoutError(f"the {label} deck printed {sorted(found)}, not 0 to {count - 1}")
+    return [found[index] for index in range(count)]
+
+
+def state_deck(header, netlist, vdd, temp, states):
+    """The zcal block without mismatch at trim 32 and each (pu, pd, select), every node printed after each operating point."""
+    control = [f"option temp={temp}"]
+    for index, (pu, pd, select) in enumerate(states):
+        levels = deckparts.bits("pu", pu, 4) + deckparts.bits("pd", pd, 4) + deckparts.bits("cal_sel", select, 2)
+        control += [f"alter v{name} dc = {level * vdd}" for name, level in levels]
+        control += ["op", f"echo state_{index} = 1", "print all", "destroy all"]
+    sources = calibrate.sources(vdd, 32, calibrate.WALK_START, calibrate.WALK_START, 0, 1, "0")
+    block = spice.absolute_includes(f".include {calibrate.BLOCK}", calibrate.BLOCK.parent)
+    return (f"* zout block states\n{header}\n{netlist}\n{block}\n{sources}\n{STEPPING_OPTIONS}\n"
+            ".control\n" + "\n".join(control) + "\n.endc\n")
+
+
+def ladder_deck(header, netlist, vdd, temp, trims):
+    """The trim path without mismatch at each trim, every node printed after each operating point."""
+    control = [f"option temp={temp}"]
+    for index, trim in enumerate(trims):
+        control += [f"alter vtrim{bit}_l dc = {(trim >> bit & 1) * vdd}" for bit in range(6)]
+        control += ["op", f"echo ladder_{index} = 1", "print all", "destroy all"]
+    return (f"* zout ladder\n{header}\n{trim_circuit(netlist, vdd, ['l'])}\n{STEPPING_OPTIONS}\n"
+            ".control\n" + "\n".join(control) + "\n.endc\n")
+
+
+def ladder_nodes(nodes):
+    """The nodes of the ladder and the reference in a ladder deck's print, under their names in the zcal session."""
+    found = {}
+    for name, volts in nodes.items():
+        inner = name.removeprefix("xtpl.")
+        if inner != name and (inner.startswith(LADDER_PATHS) or inner in LADDER_NETS):
+            found[f"xzcal.{inner}"] = volts
+    if not any(name.startswith("xzcal.xtrim.") for name in found) or not set(f"xzcal.{net}" for net in LADDER_NETS) <= set(found):
+        raise ZoutError("the ladder deck printed no ladder nodes")
+    return found
+
+
+def start_nodes(block, ladder, trim, vdd):
+    """Node sets of a decision: the block's nodes at its codes and select, the ladder's at the seed's trim."""
+    nodes = {name: volts for name, volts in block.items()
+             if not name.startswith(tuple(f"xzcal.{path}" for path in LADDER_PATHS))
+             and name not in {f"xzcal.{net}" for net in LADDER_NETS}}
+    nodes.update(ladder)
+    for bit in range(6):
+        nodes[f"trim{bit}"] = nodes[f"trim{bit}_src"] = (trim >> bit & 1) * vdd
+    return nodes
+
+
+def decision_deck(header, netlist, vdd, temp, die, trim, state, nodes, checked=None):
+    """One decision of the zcal block on the offsets of die at trim and (pu, pd, select), from node sets at nodes.
+
+    The deck reads back the devices of checked, by default every device of die.
+    """
+    pu, pd, select = state
+    sources = calibrate.sources(vdd, trim, pu, pd, select, 1, CLOCK.format(vdd=vdd))
+    block = spice.absolute_includes(f".include {calibrate.BLOCK}", calibrate.BLOCK.parent)
+    sets = "\n".join(f".nodeset v({name})={volts:.10g}" for name, volts in nodes.items())
+    control = [f"option temp={temp}"] + offsets.alters(die) + read_back_lines("draw", die if checked is None else checked)
+    control += [DECISION, f"meas tran q find v(cmp_out) at={READ_NS}n", "echo decision = $&q"]
+    return (f"* zout decision\n{header}\n{netlist}\n{block}\n{sources}\n{sets}\n{NODESET_OPTIONS}\n"
+            ".control\n" + "\n".join(control) + "\n.endc\n")
+
+
+def settled(log, vdd, where):
+    """True for cmp_out high in a decision's log; a level off both rails raises ZoutError."""
+    level = one(log, "decision")
+    if SETTLED_SHARE * vdd < level < (1 - SETTLED_SHARE) * vdd:
+        raise ZoutError(f"{where} left cmp_out at {level:.3f} V, not at a rail")
+    return level > vdd / 2
+
+
+def walk_from(label, start, high_rises, decide_at):
+    """The pair that a walk from start finds, deciding each code with decide_at(code) (True for cmp_out high)."""
+    def must_rise(code):
+        high = decide_at(code)
+        return high if high_rises else not high
+
+    try:
+        pair, _ = calibrate.walk(must_rise, start=start)
+    except calibrate.CalibrationError as error:
+        raise ZoutError(f"{label}: {error}") from None
+    return pair
+
+
+def shifted(start, pu_low, pu_start):
+    """A pull-down start moved with the seed's pull-up pair, because the pull-down is matched to that pair's codes."""
+    return min(max(start + pu_low - pu_start, 0), CODE_TOP - 1)
 
 
 # the trim path on its own
@@ -303,12 +394,25 @@ def trim_deck(header, netlist, vdd, trim_temp, dies, threshold=False):
     select gates that are off during the trim, are held near VS/2 by resistors of about a replica's size.
     With threshold, each trimmed comparator's threshold is then found on rext (level_search).
     """
+    control = [f"option temp={trim_temp}"]
+    for seed, die in dies.items():
+        control += offsets.alters(die, in_trim_deck(seed)) + read_back_lines(f"tdraw_{seed}", die, in_trim_deck(seed))
+        control.append(f"set trim_{seed} = 0")
+    control += shared_sar(list(dies), vdd)
+    if threshold:
+        control += level_search(list(dies), vdd)
+    return (f"* zout offset trim\n{header}\n{trim_circuit(netlist, vdd, dies)}\n{STEPPING_OPTIONS}\n"
+            ".control\n" + "\n".join(control) + "\n.endc\n")
+
+
+def trim_circuit(netlist, vdd, seeds):
+    """Cells, the trim path wrapper and one instance of it for each seed with its own sources, all trim bits low."""
     ports = " ".join(f"trim{bit}" for bit in reversed(range(6)))
     wrapper = [f".subckt trimpath {ports} cmp_clk cal_sel1 cal_sel0 cmp_out rext pdmid vdd_drv vdd_cal vss"]
     wrapper += trim_path() + ["xload cmp_out cmp_load vdd_cal vss inv", ".ends trimpath"]
     lines = [f"vdrv vdd_drv 0 {vdd}", f"vcal vdd_cal 0 {vdd}", f"vclk clk_src 0 {CLOCK.format(vdd=vdd)}",
              "vcal_sel1 cal_sel1_src 0 0", "vcal_sel0 cal_sel0_src 0 0"]
-    for seed in dies:
+    for seed in seeds:
         pins = [f"trim{bit}_{seed}" for bit in reversed(range(6))]
         for pin in pins:
             lines += [f"v{pin} {pin}_src 0 0", f"r{pin} {pin}_src {pin} 200"]
@@ -319,16 +423,7 @@ def trim_deck(header, netlist, vdd, trim_temp, dies, threshold=False):
                   f"rrep2u_{seed} vdd_drv pdmid_{seed} {calibrate.REXT:g}", f"rrep2d_{seed} pdmid_{seed} 0 {calibrate.REXT:g}",
                   f"xtp{seed} {' '.join(pins)} cmp_clk_{seed} cal_sel1_{seed} cal_sel0_{seed} cmp_out_{seed} "
                   f"rext_{seed} pdmid_{seed} vdd_drv vdd_cal 0 trimpath"]
-    control = [f"option temp={trim_temp}"]
-    for seed, die in dies.items():
-        control += offsets.alters(die, in_trim_deck(seed)) + read_back_lines(f"tdraw_{seed}", die, in_trim_deck(seed))
-        control.append(f"set trim_{seed} = 0")
-    control += shared_sar(list(dies), vdd)
-    if threshold:
-        control += level_search(list(dies), vdd)
-    cells = spice.cells_of(netlist, TRIM_CELLS)
-    return (f"* zout offset trim\n{header}\n{cells}\n" + "\n".join(wrapper) + "\n" + "\n".join(lines) +
-            f"\n{STEPPING_OPTIONS}\n.control\n" + "\n".join(control) + "\n.endc\n")
+    return spice.cells_of(netlist, TRIM_CELLS) + "\n" + "\n".join(wrapper + lines)
 
 
 def shared_decision(seeds, variable, vdd, only_zero=False):
@@ -558,10 +653,9 @@ def rerun_search(search, trace, label, **options):
     return found
 
 
-def calibration(log, vdd, trim=None):
-    """Trim, pull-up pair and pull-down pairs from the log of one seed's zcal session; a trim found elsewhere is given."""
-    if trim is None:
-        trim = rerun_search(calibrate.sar, decisions(log, "trim_step", vdd), "offset trim")
+def calibration(log, vdd):
+    """Trim, pull-up pair and pull-down pairs from the log of one seed's zcal session."""
+    trim = rerun_search(calibrate.sar, decisions(log, "trim_step", vdd), "offset trim")
     pu = rerun_search(calibrate.walk, decisions(log, "pu_step", vdd), "pull-up code", start=int(one(log, "pu_start")))
     pd = []
     for index in range(2):
@@ -569,7 +663,8 @@ def calibration(log, vdd, trim=None):
         pd.append(rerun_search(calibrate.walk, decisions(log, f"{label}_step", vdd), f"pull-down code at pu {pu[index]}",
                                start=int(one(log, f"{label}_start"))))
     predicted = [one(log, "pu_start") == pu[0]] + [one(log, f"pd{index}_start") == pd[index][0] for index in range(2)]
-    return {"trim": trim, "pu": pu, "pd": pd, "predicted": sum(predicted), "searches": len(predicted)}
+    made = len(re.findall(r"(?m)^(?:pu|pd0|pd1)_step = ", log))
+    return {"trim": trim, "pu": pu, "pd": pd, "predicted": sum(predicted), "searches": len(predicted), "decisions": made}
 
 
 def draws(log, prefix, count):
@@ -693,8 +788,9 @@ def worst_seed(results, target=TARGET_OHM):
 def run_session(text, folder, name):
     """Log of a run that printed no error, trying FALLBACK_OPTIONS after a failure; returns (log, retried)."""
     attempts = [(text, name)]
-    if STEPPING_OPTIONS in text:
-        attempts.append((text.replace(STEPPING_OPTIONS, FALLBACK_OPTIONS), f"{name}_fallback"))
+    for options in (STEPPING_OPTIONS, NODESET_OPTIONS):
+        if options in text:
+            attempts.append((text.replace(options, FALLBACK_OPTIONS), f"{name}_fallback"))
     errors = []
     for deck, label in attempts:
         # spice.run also fails a run whose measure failed or whose analysis wrote no rows
@@ -705,43 +801,94 @@ def run_session(text, folder, name):
     raise ZoutError("; then ".join(errors))
 
 
-def run_seed(header, netlist, folder, seed, vdd, temp, starts, die, trim=None, walks=None):
-    """Calibration and leg impedances of one seed on its die; starts caches the slice's nodes by state across seeds.
+def sample(die):
+    """Every READBACK_STRIDE-th device of die and its last."""
+    items = list(die.items())
+    return dict(items[::READBACK_STRIDE] + items[-1:])
+
+
+def session_calibration(header, netlist, folder, seed, vdd, temp, session):
+    """Trim, pairs and read-back offsets of a seed from its own zcal session, which also predicts its walk starts."""
+    deck = zcal_deck(mismatch_header(header, seed), netlist, vdd, temp, other_end(temp), session)
+    log, retried = run_session(deck, folder, "zcal")
+    found = calibration(log, vdd)
+    found["draws"] = read_back(log, "draw", session, f"the zcal session of seed {seed}")
+    found["retries"] = int(retried)
+    return found
+
+
+def walk_calibration(header, netlist, folder, seed, vdd, temp, session, trim, walks, cache):
+    """Pairs of a trimmed seed from one zcal run a decision, each from the node sets of start_nodes().
+
+    cache holds the block's nodes by (pu, pd, select) and the ladder's by trim across seeds.
+    """
+    sampled, plain = mismatch_header(header, seed), mismatch_header(header, 1, 0)
+    if trim not in cache["ladder"]:
+        log, _ = run_session(ladder_deck(plain, netlist, vdd, temp, [trim]), folder, f"ladder{trim}")
+        cache["ladder"][trim] = ladder_nodes(node_blocks(log, "ladder", 1)[0])
+    found = {"trim": trim, "draws": {}, "retries": 0, "decisions": 0}
+
+    def decide_at(state):
+        if state not in cache["block"]:
+            log, _ = run_session(state_deck(plain, netlist, vdd, temp, [state]), folder, "state{}_{}_{}".format(*state))
+            cache["block"][state] = node_blocks(log, "state", 1)[0]
+        index = found["decisions"]
+        checked = sample(session) if index else session
+        nodes = start_nodes(cache["block"][state], cache["ladder"][trim], trim, vdd)
+        log, retried = run_session(decision_deck(sampled, netlist, vdd, temp, session, trim, state, nodes, checked),
+                                   folder, f"decision{index}")
+        found["decisions"] += 1
+        found["retries"] += retried
+        found["draws"].update(read_back(log, "draw", checked, f"decision {index} of seed {seed}"))
+        return settled(log, vdd, f"decision {index} of seed {seed} at codes {state[0]}, {state[1]}")
+
+    # pull-up against rext, cmp_out high means too strong
+    pu = walk_from("pull-up code", walks["pu"], False, lambda code: decide_at((code, calibrate.WALK_START, 1)))
+
+    # pull-down under the replica pull-up at each code of its pair, cmp_out high means too weak
+    pd, starts = [], [walks["pu"]]
+    for index, pu_code in enumerate(pu):
+        starts.append(shifted(walks[f"pd{index}"], pu[0], walks["pu"]))
+        pd.append(walk_from(f"pull-down code at pu {pu_code}", starts[-1], True,
+                            lambda code, pu_code=pu_code: decide_at((pu_code, code, 2))))
+    found.update(pu=pu, pd=pd, searches=len(starts), predicted=sum(start == pair[0] for start, pair in zip(starts, [pu] + pd)))
+    return found
+
+
+def run_seed(header, netlist, folder, seed, vdd, temp, cache, die, trim=None, walks=None):
+    """Calibration and leg impedances of one seed on its die; cache keeps node sets by state across seeds.
 
     trim is the seed's trim from a trim deck and walks the starts of its code walks, or None to search
     the trim and predict the starts in its own zcal session.
     """
     folder = Path(folder) / f"seed{seed}"
     start = spice.cpu_seconds()
-    sampled = mismatch_header(header, seed)
     session, driver = part(die, "xzcal.", "xload."), part(die, "xdrv.")
-    deck = zcal_deck(sampled, netlist, vdd, temp, other_end(temp), session, trim, walks)
-    log, retried = run_session(deck, folder, "zcal")
-    retries = int(retried)
-    carried = read_back(log, "draw", session, f"the zcal session of seed {seed}")
-    found = calibration(log, vdd, trim)
+    if trim is None:
+        found = session_calibration(header, netlist, folder, seed, vdd, temp, session)
+    else:
+        found = walk_calibration(header, netlist, folder, seed, vdd, temp, session, trim, walks, cache)
 
     # operating points of the whole driver converge only from a start near the answer, so each state
     # starts from the nodes of one mismatch-free slice into a sixteenth of the load at the same state
     wanted = states(found)
-    missing = [state for state in wanted if state not in starts]
+    missing = [state for state in wanted if state not in cache["slice"]]
     if missing:
         log, retried = run_session(guess_deck(mismatch_header(header, 1, 0), netlist, vdd, missing), folder, "start")
-        retries += retried
-        starts.update(zip(missing, guesses(log, len(missing))))
+        found["retries"] += retried
+        cache["slice"].update(zip(missing, guesses(log, len(missing))))
 
     legs = {leg: [] for leg in LEGS}
-    sample = dict(list(driver.items())[::DRIVER_SAMPLE] + list(driver.items())[-1:])
+    sampled = mismatch_header(header, seed)
     for index, state in enumerate(wanted):
-        checked = sample if index else driver
-        log, _ = run_session(driver_deck(sampled, netlist, vdd, state, starts[state], driver, checked), folder, f"driver{index}")
-        carried.update(read_back(log, "drvdraw", checked, f"driver run {index} of seed {seed}"))
+        checked = sample(driver) if index else driver
+        log, _ = run_session(driver_deck(sampled, netlist, vdd, state, cache["slice"][state], driver, checked),
+                             folder, f"driver{index}")
+        found["draws"].update(read_back(log, "drvdraw", checked, f"driver run {index} of seed {seed}"))
         for leg, value in driver_step(log, state, vdd).items():
             legs[leg].append(value)
     found["legs"] = legs
     found["worse"] = {leg: worse(values) for leg, values in legs.items()}
-    found["draws"] = carried
-    found["retries"] = retries
     found["cpu_s"] = spice.cpu_seconds() - start
     return found
 
@@ -792,6 +939,7 @@ def report(results, sigma, temp, trim_temp, cpu_s):
     print(f"trim_max = {max(r['trim'] for r in results.values())}")
     print(f"predicted_pairs = {sum(r['predicted'] for r in results.values())}")
     print(f"searched_pairs = {sum(r['searches'] for r in results.values())}")
+    print(f"walk_decisions = {sum(r['decisions'] for r in results.values())}")
     print(f"fallback_runs = {sum(r['retries'] for r in results.values())}")
     print(f"bench_temp_c = {temp:g}")
     print(f"trim_temp_c = {trim_temp:g}")
@@ -880,10 +1028,10 @@ def main(argv=None):
         print(f"zout failed before the seed sessions: {error}", file=sys.stderr)
         return 1
 
-    results, failures, starts = {}, [], {}
+    results, failures, cache = {}, [], {"slice": {}, "block": {}, "ladder": {}}
     for seed in seeds:
         try:
-            results[seed] = run_seed(header, netlist, folder, seed, vdd, temp, starts, dies[seed], found_trims[seed], walks)
+            results[seed] = run_seed(header, netlist, folder, seed, vdd, temp, cache, dies[seed], found_trims[seed], walks)
         except (spice.SpiceError, ZoutError) as error:
             failures.append(f"seed {seed}: {error}")
             print(f"zout: {failures[-1]}", file=sys.stderr, flush=True)

@@ -316,7 +316,7 @@ def test_the_printed_sigmas_are_those_read_back(capsys):
             printed.update(zout.read_back(readback_log("drvdraw", values), "drvdraw", dict(zip(driver, values)), "driver"))
             carried[seed] = printed
             results[seed] = {"worse": {leg: (50.0 + seed / 1000, 8) for leg in zout.LEGS}, "trim": 30, "pu": (8, 9),
-                             "pd": [(7, 8), (8, 9)], "predicted": 3, "searches": 3, "retries": 0}
+                             "pd": [(7, 8), (8, 9)], "predicted": 3, "searches": 3, "decisions": 6, "retries": 0}
         zout.report(results, zout.sigmas(carried), 100.0, 0.0, 10.0)
         return spice.measures(capsys.readouterr().out), carried
 
@@ -477,8 +477,10 @@ def test_each_seed_gives_its_die_to_every_deck():
                                                                      for seed, die in dies.items()}))
     assert len(trim_side) == 2 * len(trim)
     for seed, die in dies.items():
-        zcal_side = altered(zout.zcal_deck(header, netlist, VDD, 0.0, 100.0, zout.part(die, "xzcal.", "xload."), trim=30))
-        assert zcal_side == pytest.approx({path: die[path] for path in session}, abs=1e-12)
+        own = zout.part(die, "xzcal.", "xload.")
+        for deck in (zout.zcal_deck(header, netlist, VDD, 0.0, 100.0, own),
+                     zout.decision_deck(header, netlist, VDD, 0.0, own, 30, (8, 7, 1), {"rext": 0.35}, zout.sample(own))):
+            assert altered(deck) == pytest.approx({path: die[path] for path in session}, abs=1e-12)
         driver_side = altered(zout.driver_deck(header, netlist, VDD, (8, 8, 1), {"txp": 0.5}, zout.part(die, "xdrv.")))
         assert driver_side == pytest.approx({path: die[path] for path in driver}, abs=1e-12)
         mapped = {path: trim_side[zout.in_trim_deck(seed)(path)] for path in trim}
@@ -486,14 +488,22 @@ def test_each_seed_gives_its_die_to_every_deck():
     assert dies[101] != dies[102]
 
 
-def test_the_zcal_session_skips_the_trim_only_when_given_one():
+def test_a_decision_deck_holds_one_decision_at_its_trim_codes_and_node_sets():
     netlist = spice.cell_netlist()
     die = zout.draw_die(101, zout.session_devices(netlist))
     header = spice.header(spice.corner("tt", temp=0))
-    given = zout.zcal_deck(header, netlist, VDD, 0.0, 100.0, die, trim=0, starts={"pu": 9, "pd0": 8, "pd1": 9})
-    assert "trim_step" not in given and "pu_dc" not in given and "set start = 9" in given
-    searched = zout.zcal_deck(header, netlist, VDD, 0.0, 100.0, die)
-    assert "trim_step" in searched and "pu_dc" in searched
+    deck = zout.decision_deck(header, netlist, VDD, 0.0, die, 41, (9, 4, 2), {"rext": 0.35, "xzcal.ref": 0.35})
+    assert deck.count("\ntran ") == 1 and "trim_step" not in deck and "pu_dc" not in deck
+    assert zout.NODESET_OPTIONS in deck and zout.STEPPING_OPTIONS not in deck
+    assert ".nodeset v(rext)=0.35" in deck and ".nodeset v(xzcal.ref)=0.35" in deck
+    sources = dict(re.findall(r"(?m)^v(\w+) \w+_src 0 (\S+)$", deck))
+    assert [float(sources[f"trim{bit}"]) for bit in range(6)] == [VDD, 0, 0, VDD, 0, VDD]
+    assert [float(sources[f"pu{bit}"]) for bit in range(4)] == [VDD, 0, 0, VDD]
+    assert [float(sources[f"pd{bit}"]) for bit in range(4)] == [0, 0, VDD, 0]
+    assert (float(sources["cal_sel1"]), float(sources["cal_sel0"])) == (VDD, 0)
+    assert deck.count("echo draw_") == len(die)
+    session = zout.zcal_deck(header, netlist, VDD, 0.0, 100.0, die)
+    assert "trim_step" in session and "pu_dc" in session and "pd1_dc" in session
 
 
 def trim_log(flips, draws_of=None):
@@ -638,3 +648,117 @@ def test_report_pair_takes_the_larger_residue(capsys):
     assert found["pair3s_trim_pos"] == 57 and found["pair3s_railed_neg"] == 0
     assert found["trim_step_mv"] == pytest.approx(2.375)
     assert found["pair3s_offset_mv"] == pytest.approx(30.3)
+
+
+# read-back in the driver runs
+def test_driver_runs_set_every_device_and_read_back_the_checked_ones():
+    netlist = spice.cell_netlist()
+    driver = zout.part(zout.draw_die(101, zout.driver_devices(netlist)), "xdrv.")
+    header = spice.header(spice.corner("ss", temp=100))
+    sample = zout.sample(driver)
+    assert list(sample) == list(driver)[::zout.READBACK_STRIDE] + list(driver)[-1:]
+    decks = [zout.driver_deck(header, netlist, 0.665, state, {"txp": 0.5}, driver, checked)
+             for state, checked in (((12, 11, 1), None), ((13, 12, 0), sample))]
+    for deck in decks:
+        assert altered(deck) == pytest.approx(driver, abs=1e-12)
+    assert [line for line in decks[0].split("\n") if line.startswith("alter @")] == \
+        [line for line in decks[1].split("\n") if line.startswith("alter @")]
+    assert decks[0].count("echo drvdraw_") == len(driver)
+    assert decks[1].count("echo drvdraw_") == len(sample) < len(driver) / 50
+    log = readback_log("drvdraw", sample.values())
+    assert zout.read_back(log, "drvdraw", sample, "driver") == pytest.approx(sample, rel=1e-5)
+
+
+@pytest.mark.parametrize("start, pu_low, expected", [(11, 12, 11), (11, 13, 12), (11, 10, 9), (0, 11, 0), (14, 13, 14),
+                                                     (13, 14, 14)])
+def test_pull_down_starts_follow_the_pull_up_pair(start, pu_low, expected):
+    assert zout.shifted(start, pu_low, 12) == expected
+
+
+# one decision a run
+def block_print(label, count, extra=""):
+    lines = []
+    for index in range(count):
+        lines.append(f"{label}_{index} = 1")
+        lines += [f"xzcal.n{node} = {index + node / 100}" for node in range(12)] + [f"rext = 0.3{index}", "vdrv#branch = -0.001"]
+        lines.append(extra)
+    return "\n".join(lines) + "\n"
+
+
+def test_node_blocks_map_each_state_and_need_every_one():
+    found = zout.node_blocks(block_print("state", 2), "state", 2)
+    assert found[1]["xzcal.n3"] == pytest.approx(1.03) and found[0]["rext"] == pytest.approx(0.30)
+    assert not any("#" in name for name in found[0])
+    with pytest.raises(ZoutError, match="not 0 to 2"):
+        zout.node_blocks(block_print("state", 2), "state", 3)
+    with pytest.raises(ZoutError, match="printed 1 nodes"):
+        zout.node_blocks("state_0 = 1\nrext = 0.3\n", "state", 1)
+
+
+def test_ladder_and_block_nodes_merge_at_the_seeds_trim():
+    printed = {"xtpl.xtrim.tap5": 0.32, "xtpl.xtrim.xinv0.xn": 0.0, "xtpl.ref": 0.35, "xtpl.trimref": 0.33,
+               "xtpl.xref.mid": 0.5, "xtpl.xcmp.xl": 0.7, "rext_l": 0.35, "trim0_l": 0.7}
+    ladder = zout.ladder_nodes(printed)
+    assert ladder == {"xzcal.xtrim.tap5": 0.32, "xzcal.xtrim.xinv0.xn": 0.0, "xzcal.ref": 0.35,
+                      "xzcal.trimref": 0.33, "xzcal.xref.mid": 0.5}
+    with pytest.raises(ZoutError, match="no ladder nodes"):
+        zout.ladder_nodes({"xtpl.xcmp.xl": 0.7, "xtpl.ref": 0.35})
+    block = {"xzcal.xtrim.tap5": 0.1, "xzcal.xtrim.tap9": 0.2, "xzcal.ref": 0.1, "xzcal.xcmp.xl": 0.7, "rext": 0.34,
+             "trim5": 0.7, "trim5_src": 0.7, "trim0": 0.0}
+    nodes = zout.start_nodes(block, ladder, 0b000011, VDD)
+    assert "xzcal.xtrim.tap9" not in nodes and nodes["xzcal.xtrim.tap5"] == 0.32 and nodes["xzcal.ref"] == 0.35
+    assert nodes["xzcal.xcmp.xl"] == 0.7 and nodes["rext"] == 0.34
+    assert [nodes[f"trim{bit}"] for bit in range(6)] == [VDD, VDD, 0, 0, 0, 0]
+    assert nodes["trim5_src"] == 0 and nodes["trim0_src"] == VDD
+
+
+def test_state_and_ladder_decks_set_each_state_in_turn():
+    netlist = spice.cell_netlist()
+    header = zout.mismatch_header(spice.header(spice.corner("tt", temp=0)), 1, 0)
+    deck = zout.state_deck(header, netlist, VDD, 0.0, [(12, 7, 1), (13, 12, 2)])
+    control = deck.split(".control")[1]
+    assert control.count("\nop\n") == 2 and "echo state_1 = 1" in control and "alter @" not in control
+    first, second = control.split("echo state_0 = 1")
+    assert f"alter vpu3 dc = {VDD}" in first and "alter vpu0 dc = 0" in first and f"alter vcal_sel0 dc = {VDD}" in first
+    assert f"alter vpd2 dc = {VDD}" in second and f"alter vcal_sel1 dc = {VDD}" in second and "alter vcal_sel0 dc = 0" in second
+    ladder = zout.ladder_deck(header, netlist, VDD, 0.0, [41])
+    assert f"alter vtrim5_l dc = {VDD}" in ladder and "alter vtrim4_l dc = 0" in ladder and "echo ladder_0 = 1" in ladder
+
+
+def test_settled_reads_the_decision_and_fails_off_a_rail():
+    assert zout.settled("decision = 0.699\n", VDD, "d") is True
+    assert zout.settled("decision = 3e-08\n", VDD, "d") is False
+    with pytest.raises(ZoutError, match="not at a rail"):
+        zout.settled("decision = 0.35\n", VDD, "d")
+    with pytest.raises(ZoutError, match="printed 0 values"):
+        zout.settled("q = 0.7\n", VDD, "d")
+
+
+@pytest.mark.parametrize("flip, start, high_rises", [(8, 7, True), (8, 11, True), (3, 7, False), (12, 12, False)])
+def test_walk_from_finds_the_pair_of_a_decision_function(flip, start, high_rises):
+    asked = []
+
+    def decide_at(code):
+        asked.append(code)
+        rise = code < flip
+        return rise if high_rises else not rise
+
+    assert zout.walk_from("walk", start, high_rises, decide_at) == (flip - 1, flip)
+    assert len(asked) == (flip - start + 1 if start < flip else start - flip + 2)
+    with pytest.raises(ZoutError, match="walk: .*railed"):
+        zout.walk_from("walk", 7, high_rises, lambda code: high_rises)
+
+
+def test_run_session_falls_back_from_the_node_sets(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(text, folder, name):
+        decks.append((name, text))
+        if zout.NODESET_OPTIONS in text:
+            raise spice.SpiceError("ngspice failed: Timestep too small")
+        return "decision = 0.7\n"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    log, retried = zout.run_session(f"* deck\n{zout.NODESET_OPTIONS}\n", tmp_path, "decision0")
+    assert retried and [name for name, _ in decks] == ["decision0", "decision0_fallback"]
+    assert zout.FALLBACK_OPTIONS in decks[1][1]
