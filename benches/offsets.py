@@ -31,9 +31,9 @@ def cell_of(line):
     return words[-1]
 
 
-def transistors(netlist, cell, prefix=""):
+def transistors(netlist, cell, prefix="", defined=None):
     """ngspice paths of every transistor in an instance of cell whose own path is prefix, in netlist order."""
-    defined = spice.subcircuits(netlist)
+    defined = spice.subcircuits(netlist) if defined is None else defined
     if cell.lower() not in defined:
         raise OffsetError(f"the netlist defines no subcircuit {cell}")
     paths = []
@@ -42,7 +42,7 @@ def transistors(netlist, cell, prefix=""):
         if name.startswith("n"):
             paths.append(f"{prefix}{name}")
         elif name.startswith("x"):
-            paths += transistors(netlist, cell_of(line), f"{prefix}{name}.")
+            paths += transistors(netlist, cell_of(line), f"{prefix}{name}.", defined)
     return paths
 
 
@@ -51,16 +51,6 @@ def draw(seed, paths, sigma):
     if len(set(paths)) != len(paths):
         raise OffsetError("a transistor is listed twice")
     values = np.random.default_rng(seed).normal(0.0, sigma, len(paths))
-    return {path: float(value) for path, value in zip(paths, values)}
-
-
-def draw_exact(seed, paths, sigma):
-    """The draw of the seed shifted to a mean of zero and scaled to a sample sigma of exactly sigma."""
-    if len(paths) < 2:
-        raise OffsetError("a sample sigma needs two transistors or more")
-    values = np.array(list(draw(seed, paths, sigma).values()))
-    values -= values.mean()
-    values *= sigma / values.std()
     return {path: float(value) for path, value in zip(paths, values)}
 
 

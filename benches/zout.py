@@ -1,21 +1,24 @@
 """Output impedance of every driver leg after calibration on the transistor zcal block, over mismatch seeds."""
 
 import argparse
+import math
 import os
 import re
-import resource
 import statistics
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import calibrate, deckparts, offsets, plant, spice
 
-# two seeds at a time, each its own ngspice run of one thread and its own folder: in CI the last zout runs
-# are alone on the machine once the lanes have ended
-WORKERS = 2
 SEEDS = (101, 102, 103, 104, 105, 106, 107, 108, 109, 110, 111, 112, 113, 114, 115, 116)
-VTH_SIGMA_V = 0.01
+# a plain draw of these dies pools to 0.998 of the stated sigma, so 10.1 mV keeps the pooled sample above 10 mV
+VTH_SIGMA_V = 0.0101
+# the comparator's input pair, and the replica slices, whose offsets are printed on their own
+PAIR = ("xzcal.xcmp.ninp", "xzcal.xcmp.ninn")
+REPLICAS = ("xzcal.xrep",)
+# the pair decks set each input device this many sigma from zero, in opposite senses
+PAIR_SIGMAS = 3
+PAIR_SENSES = ((1, "pos"), (-1, "neg"))
 TEMP_ENDS = (0.0, 100.0)
 CODE_TOP = 15
 TRIM_TOP = 63
@@ -25,12 +28,21 @@ TARGET_OHM = 50.0
 LOAD_OHM = 100.0
 STEP_A = 100e-6
 SLICES = 16
+# the first decision and the first driver run of a seed read back every device and the others every 64th
+# and the last, because a read-back costs about 0.2 ms in a deck of 2,464 devices and every run of a seed
+# sets the same values
+READBACK_STRIDE = 64
 OPTIONS = ".options klu rshunt=1e10"
 # the zcal block and the slice reach their operating points fastest by source stepping alone; under klu
 # the stepping blew up on a few seeds, and the sparse solver costs about the same on these small circuits
 STEPPING_OPTIONS = ".options rshunt=1e10 noopiter gminsteps=0"
 # a run that still fails is repeated once with klu and ngspice's whole homotopy
 FALLBACK_OPTIONS = ".options klu rshunt=1e10"
+# a decision deck starts from node sets near its own operating point, so it tries Newton's method first
+NODESET_OPTIONS = ".options rshunt=1e10 gminsteps=0"
+# nodes that follow the trim, taken from the trim path at the seed's trim rather than from the block at 32
+LADDER_PATHS = ("xtrim.", "xref.")
+LADDER_NETS = ("ref", "trimref")
 # clock rises 10 ps after the operating point and the decision is read 200 ps after the edge; a decision
 # a trim step from the threshold has settled by then at ss 100 C and ff 0 C, which SETTLED_SHARE checks;
 # the run stops 5 ps after the read
@@ -43,6 +55,10 @@ READ_NS = 0.21
 SETTLED_SHARE = 0.2
 # a draw farther out than this is taken for a unit or parameter error
 DRAW_LIMIT = 6
+# the threshold search on rext spans the trim's whole range and a little more, so that a trim at a rail
+# still shows its threshold, in steps of 0.09 mV
+LEVEL_SPAN_V = 0.09
+LEVEL_STEPS = 11
 LEGS = ("pu_txp", "pd_txp", "pu_txn", "pd_txn")
 # the zcal instances that the offset trim goes through, and the cells that they use
 TRIM_PATH = ("xinvsel0", "xinvsel1", "xref", "xtrim", "xsel0a", "xsel0b", "xsel1a", "xsel1b", "xcmp", "xpad")
@@ -148,39 +164,30 @@ def walk_search(label, bus, rise_when_high, vdd):
     return lines
 
 
-def start_at(label, bus, node, rise_below, vdd, starts):
-    if starts is None:
-        return predict(f"{label}_dc", bus, node, rise_below, vdd)
-    return [f"set start = {starts[label]}"]
-
-
-def zcal_control(vdd, temp, trim_temp, die, search_trim=False, starts=None):
-    lines = offsets.alters(die) + read_back_lines("draw", die)
-    if search_trim:
-        lines += [f"option temp={trim_temp}"] + trim_search(vdd)
+def zcal_control(vdd, temp, trim_temp, die):
+    lines = offsets.alters(die) + read_back_lines("draw", die) + [f"option temp={trim_temp}"] + trim_search(vdd)
 
     # pull-up against rext, cmp_out 1 means too strong
     lines += [f"option temp={temp}", "alter vcal_sel1 dc = 0", f"alter vcal_sel0 dc = {vdd}"]
-    lines += start_at("pu", "pu", "rext", True, vdd, starts) + walk_search("pu", "pu", False, vdd)
+    lines += predict("pu_dc", "pu", "rext", True, vdd) + walk_search("pu", "pu", False, vdd)
     lines += ["set pu_low = $low", "set pu_high = $high"]
 
     # pull-down under the replica pull-up at each code of its pair, cmp_out 1 means too weak
     lines += [f"alter vcal_sel1 dc = {vdd}", "alter vcal_sel0 dc = 0"]
     for index, pu in enumerate(("pu_low", "pu_high")):
         lines += [f"set pucode = ${pu}"] + set_bus("pu", 4, "pucode", vdd)
-        lines += start_at(f"pd{index}", "pd", "xzcal.pdmid", False, vdd, starts)
-        lines += walk_search(f"pd{index}", "pd", True, vdd)
+        lines += predict(f"pd{index}_dc", "pd", "xzcal.pdmid", False, vdd) + walk_search(f"pd{index}", "pd", True, vdd)
     return ".control\n" + "\n".join(lines) + "\n.endc"
 
 
-def zcal_deck(header, netlist, vdd, temp, trim_temp, die, trim=None, starts=None):
+def zcal_deck(header, netlist, vdd, temp, trim_temp, die):
     """The zcal session of one seed on the offsets of die, which holds every transistor of the session.
 
-    A trim of None is searched in the session, and starts of None are predicted on the seed's own block.
+    The session searches the trim and predicts its walk starts on its own block.
     """
-    sources = calibrate.sources(vdd, 0 if trim is None else trim, calibrate.WALK_START, calibrate.WALK_START, 0, 1, CLOCK.format(vdd=vdd))
+    sources = calibrate.sources(vdd, 0, calibrate.WALK_START, calibrate.WALK_START, 0, 1, CLOCK.format(vdd=vdd))
     block = spice.absolute_includes(f".include {calibrate.BLOCK}", calibrate.BLOCK.parent)
-    control = zcal_control(vdd, temp, trim_temp, die, trim is None, starts)
+    control = zcal_control(vdd, temp, trim_temp, die)
     return f"* zout calibration\n{header}\n{netlist}\n{block}\n{sources}\n{STEPPING_OPTIONS}\n{control}\n"
 
 
@@ -208,6 +215,108 @@ def walk_starts(log):
             raise ZoutError(f"the nominal block predicted {label} start {code:g}")
         starts[label] = int(code)
     return starts
+
+
+# one decision a run
+def node_blocks(log, label, count):
+    """[{node: volts}] printed after the markers label_0 to label_<count - 1>; a missing or empty block raises ZoutError."""
+    parts = re.split(rf"(?m)^{re.escape(label)}_(\d+) = 1\s*$", log)
+    found = {}
+    for index, text in zip(parts[1::2], parts[2::2]):
+        nodes = {name: float(value) for name, value in re.findall(rf"(?m)^([a-z_][\w.]*) = ({NUMBER})\s*$", text)}
+        if len(nodes) < 10:
+            raise ZoutError(f"{label} {index} printed {len(nodes)} nodes")
+        found[int(index)] = nodes
+    if sorted(found) != list(range(count)):
+        raise ZoutError(f"the {label} deck printed {sorted(found)}, not 0 to {count - 1}")
+    return [found[index] for index in range(count)]
+
+
+def state_deck(header, netlist, vdd, temp, states):
+    """The zcal block without mismatch at trim 32 and each (pu, pd, select), every node printed after each operating point."""
+    control = [f"option temp={temp}"]
+    for index, (pu, pd, select) in enumerate(states):
+        levels = deckparts.bits("pu", pu, 4) + deckparts.bits("pd", pd, 4) + deckparts.bits("cal_sel", select, 2)
+        control += [f"alter v{name} dc = {level * vdd}" for name, level in levels]
+        control += ["op", f"echo state_{index} = 1", "print all", "destroy all"]
+    sources = calibrate.sources(vdd, 32, calibrate.WALK_START, calibrate.WALK_START, 0, 1, "0")
+    block = spice.absolute_includes(f".include {calibrate.BLOCK}", calibrate.BLOCK.parent)
+    return (f"* zout block states\n{header}\n{netlist}\n{block}\n{sources}\n{STEPPING_OPTIONS}\n"
+            ".control\n" + "\n".join(control) + "\n.endc\n")
+
+
+def ladder_deck(header, netlist, vdd, temp, trims):
+    """The trim path without mismatch at each trim, every node printed after each operating point."""
+    control = [f"option temp={temp}"]
+    for index, trim in enumerate(trims):
+        control += [f"alter vtrim{bit}_l dc = {(trim >> bit & 1) * vdd}" for bit in range(6)]
+        control += ["op", f"echo ladder_{index} = 1", "print all", "destroy all"]
+    return (f"* zout ladder\n{header}\n{trim_circuit(netlist, vdd, ['l'])}\n{STEPPING_OPTIONS}\n"
+            ".control\n" + "\n".join(control) + "\n.endc\n")
+
+
+def ladder_nodes(nodes):
+    """The nodes of the ladder and the reference in a ladder deck's print, under their names in the zcal session."""
+    found = {}
+    for name, volts in nodes.items():
+        inner = name.removeprefix("xtpl.")
+        if inner != name and (inner.startswith(LADDER_PATHS) or inner in LADDER_NETS):
+            found[f"xzcal.{inner}"] = volts
+    if not any(name.startswith("xzcal.xtrim.") for name in found) or not set(f"xzcal.{net}" for net in LADDER_NETS) <= set(found):
+        raise ZoutError("the ladder deck printed no ladder nodes")
+    return found
+
+
+def start_nodes(block, ladder, trim, vdd):
+    """Node sets of a decision: the block's nodes at its codes and select, the ladder's at the seed's trim."""
+    nodes = {name: volts for name, volts in block.items()
+             if not name.startswith(tuple(f"xzcal.{path}" for path in LADDER_PATHS))
+             and name not in {f"xzcal.{net}" for net in LADDER_NETS}}
+    nodes.update(ladder)
+    for bit in range(6):
+        nodes[f"trim{bit}"] = nodes[f"trim{bit}_src"] = (trim >> bit & 1) * vdd
+    return nodes
+
+
+def decision_deck(header, netlist, vdd, temp, die, trim, state, nodes, checked=None):
+    """One decision of the zcal block on the offsets of die at trim and (pu, pd, select), from node sets at nodes.
+
+    The deck reads back the devices of checked, by default every device of die.
+    """
+    pu, pd, select = state
+    sources = calibrate.sources(vdd, trim, pu, pd, select, 1, CLOCK.format(vdd=vdd))
+    block = spice.absolute_includes(f".include {calibrate.BLOCK}", calibrate.BLOCK.parent)
+    sets = "\n".join(f".nodeset v({name})={volts:.10g}" for name, volts in nodes.items())
+    control = [f"option temp={temp}"] + offsets.alters(die) + read_back_lines("draw", die if checked is None else checked)
+    control += [DECISION, f"meas tran q find v(cmp_out) at={READ_NS}n", "echo decision = $&q"]
+    return (f"* zout decision\n{header}\n{netlist}\n{block}\n{sources}\n{sets}\n{NODESET_OPTIONS}\n"
+            ".control\n" + "\n".join(control) + "\n.endc\n")
+
+
+def settled(log, vdd, where):
+    """True for cmp_out high in a decision's log; a level off both rails raises ZoutError."""
+    level = one(log, "decision")
+    if SETTLED_SHARE * vdd < level < (1 - SETTLED_SHARE) * vdd:
+        raise ZoutError(f"{where} left cmp_out at {level:.3f} V, not at a rail")
+    return level > vdd / 2
+
+
+def walk_from(label, start, high_rises, decide_at):
+    """The pair that a walk from start finds, deciding each code with decide_at(code) (True for cmp_out high)."""
+    def must_rise(code):
+        high = decide_at(code)
+        return high if high_rises else not high
+
+    try:
+        pair, _ = calibrate.walk(must_rise, start=start)
+    except calibrate.CalibrationError as error:
+        raise ZoutError(f"{label}: {error}") from None
+    return pair
+
+
+def shifted(start, pu_low, pu_start):
+    """A pull-down start moved with the seed's pull-up pair, because the pull-down is matched to that pair's codes."""
+    return min(max(start + pu_low - pu_start, 0), CODE_TOP - 1)
 
 
 # the trim path on its own
@@ -245,9 +354,15 @@ def driver_devices(netlist):
 
 
 def draw_die(seed, paths, sigma_v=VTH_SIGMA_V):
-    # each die is centred and scaled to exactly the stated sigma, because the bench prints the sigma that
-    # the decks carry and a plain draw of some 3,200 devices scatters by about 1% around it
-    return offsets.draw_exact(seed, paths, sigma_v)
+    return offsets.draw(seed, paths, sigma_v)
+
+
+def pair_die(sense, sigma_v=VTH_SIGMA_V):
+    """The input pair PAIR_SIGMAS sigma from zero in opposite senses; sense 1 puts inp above zero and inn below."""
+    if sense not in (1, -1):
+        raise ZoutError(f"a pair deck takes sense 1 or -1, not {sense}")
+    offset = PAIR_SIGMAS * sigma_v
+    return {PAIR[0]: sense * offset, PAIR[1]: -sense * offset}
 
 
 def part(die, *prefixes):
@@ -272,35 +387,43 @@ def in_trim_deck(seed):
     return lambda path: f"xtp{seed}." + path.removeprefix("xzcal.")
 
 
-def trim_deck(header, netlist, vdd, trim_temp, dies):
+def trim_deck(header, netlist, vdd, trim_temp, dies, threshold=False):
     """The trim path of each seed of dies in one deck, each on its own offsets, all deciding in the same transients.
 
     Replicas 1 and 2 are left out, so rext and pdmid, which reach the comparator only through the
     select gates that are off during the trim, are held near VS/2 by resistors of about a replica's size.
+    With threshold, each trimmed comparator's threshold is then found on rext (level_search).
     """
-    ports = " ".join(f"trim{bit}" for bit in reversed(range(6)))
-    wrapper = [f".subckt trimpath {ports} cmp_clk cal_sel1 cal_sel0 cmp_out rext pdmid vdd_drv vdd_cal vss"]
-    wrapper += trim_path() + ["xload cmp_out cmp_load vdd_cal vss inv", ".ends trimpath"]
-    lines = [f"vdrv vdd_drv 0 {vdd}", f"vcal vdd_cal 0 {vdd}", f"vclk clk_src 0 {CLOCK.format(vdd=vdd)}",
-             "vcal_sel1 cal_sel1_src 0 0", "vcal_sel0 cal_sel0_src 0 0"]
-    for seed in dies:
-        pins = [f"trim{bit}_{seed}" for bit in reversed(range(6))]
-        for pin in pins:
-            lines += [f"v{pin} {pin}_src 0 0", f"r{pin} {pin}_src {pin} 200"]
-        lines += [f"rclk_{seed} clk_src cmp_clk_{seed} 200", f"rcal_sel1_{seed} cal_sel1_src cal_sel1_{seed} 200",
-                  f"rcal_sel0_{seed} cal_sel0_src cal_sel0_{seed} 200",
-                  f"rext_{seed} rext_{seed} 0 {calibrate.REXT:g}", f"rrep1_{seed} vdd_drv rext_{seed} {calibrate.REXT:g}",
-                  f"rrep2u_{seed} vdd_drv pdmid_{seed} {calibrate.REXT:g}", f"rrep2d_{seed} pdmid_{seed} 0 {calibrate.REXT:g}",
-                  f"xtp{seed} {' '.join(pins)} cmp_clk_{seed} cal_sel1_{seed} cal_sel0_{seed} cmp_out_{seed} "
-                  f"rext_{seed} pdmid_{seed} vdd_drv vdd_cal 0 trimpath"]
     control = [f"option temp={trim_temp}"]
     for seed, die in dies.items():
         control += offsets.alters(die, in_trim_deck(seed)) + read_back_lines(f"tdraw_{seed}", die, in_trim_deck(seed))
         control.append(f"set trim_{seed} = 0")
     control += shared_sar(list(dies), vdd)
-    cells = spice.cells_of(netlist, TRIM_CELLS)
-    return (f"* zout offset trim\n{header}\n{cells}\n" + "\n".join(wrapper) + "\n" + "\n".join(lines) +
-            f"\n{STEPPING_OPTIONS}\n.control\n" + "\n".join(control) + "\n.endc\n")
+    if threshold:
+        control += level_search(list(dies), vdd)
+    return (f"* zout offset trim\n{header}\n{trim_circuit(netlist, vdd, dies)}\n{STEPPING_OPTIONS}\n"
+            ".control\n" + "\n".join(control) + "\n.endc\n")
+
+
+def trim_circuit(netlist, vdd, seeds):
+    """Cells, the trim path wrapper and one instance of it for each seed with its own sources, all trim bits low."""
+    ports = " ".join(f"trim{bit}" for bit in reversed(range(6)))
+    wrapper = [f".subckt trimpath {ports} cmp_clk cal_sel1 cal_sel0 cmp_out rext pdmid vdd_drv vdd_cal vss"]
+    wrapper += trim_path() + ["xload cmp_out cmp_load vdd_cal vss inv", ".ends trimpath"]
+    lines = [f"vdrv vdd_drv 0 {vdd}", f"vcal vdd_cal 0 {vdd}", f"vclk clk_src 0 {CLOCK.format(vdd=vdd)}",
+             "vcal_sel1 cal_sel1_src 0 0", "vcal_sel0 cal_sel0_src 0 0"]
+    for seed in seeds:
+        pins = [f"trim{bit}_{seed}" for bit in reversed(range(6))]
+        for pin in pins:
+            lines += [f"v{pin} {pin}_src 0 0", f"r{pin} {pin}_src {pin} 200"]
+        lines += [f"rclk_{seed} clk_src cmp_clk_{seed} 200", f"rcal_sel1_{seed} cal_sel1_src cal_sel1_{seed} 200",
+                  f"rcal_sel0_{seed} cal_sel0_src cal_sel0_{seed} 200",
+                  f"rext_{seed} rext_{seed} 0 {calibrate.REXT:g}", f"vlevel_{seed} level_{seed} 0 {vdd}",
+                  f"rrep1_{seed} level_{seed} rext_{seed} {calibrate.REXT:g}",
+                  f"rrep2u_{seed} vdd_drv pdmid_{seed} {calibrate.REXT:g}", f"rrep2d_{seed} pdmid_{seed} 0 {calibrate.REXT:g}",
+                  f"xtp{seed} {' '.join(pins)} cmp_clk_{seed} cal_sel1_{seed} cal_sel0_{seed} cmp_out_{seed} "
+                  f"rext_{seed} pdmid_{seed} vdd_drv vdd_cal 0 trimpath"]
+    return spice.cells_of(netlist, TRIM_CELLS) + "\n" + "\n".join(wrapper + lines)
 
 
 def shared_decision(seeds, variable, vdd, only_zero=False):
@@ -332,6 +455,68 @@ def shared_sar(seeds, vdd):
         lines += [f"if $trim_{seed} = 0", "let zeros = zeros + 1", "end"]
     lines += ["if zeros > 0"] + shared_decision(seeds, "trim", vdd, only_zero=True) + ["end"]
     return lines
+
+
+def level_search(seeds, vdd):
+    """Bisection on the level of rext through the pull-up select, every comparator at the trim that it was left at.
+
+    rext sits at half of its level source, because rext and its resistor to the source are both 200 ohm.
+    Each step echoes rext and ref at the operating point, cmp_out and the ladder taps either side of ref.
+    """
+    lines = [f"alter vcal_sel0 dc = {vdd}"]
+    for seed in seeds:
+        lines += [f"set low_{seed} = {vdd / 2 - LEVEL_SPAN_V:.6g}", f"set high_{seed} = {vdd / 2 + LEVEL_SPAN_V:.6g}"]
+    lines.append(f"repeat {LEVEL_STEPS}")
+    for seed in seeds:
+        lines += [f"let level = $low_{seed} + $high_{seed}", f"alter vlevel_{seed} dc = $&level"]
+    lines.append(DECISION)
+    for seed in seeds:
+        node = f"xtp{seed}"
+        lines += [f"meas tran q_{seed} find v(cmp_out_{seed}) at={READ_NS}n",
+                  f"let middle = ($low_{seed} + $high_{seed}) / 2", f"let rext = v(rext_{seed})[0]",
+                  f"let ref = v({node}.ref)[0]", f"let below = v({node}.xtrim.tap31)[0]",
+                  f"let above = v({node}.xtrim.tap33)[0]",
+                  f"echo level_{seed} = $&rext $&ref $&q_{seed} $&below $&above",
+                  f"if q_{seed} > {vdd / 2}", f"set high_{seed} = $&middle", "else", f"set low_{seed} = $&middle", "end"]
+    return lines + ["destroy all", "end"]
+
+
+def threshold(log, seed, vdd):
+    """VS/2 at ref less the trimmed threshold on rext, the bracket that holds the threshold and the ladder step, in volts.
+
+    A step that left cmp_out off a rail, a search that never decided both ways or decisions that do not
+    order by level raise ZoutError.
+    """
+    rows = numbers(log, f"level_{seed}", 5)
+    if len(rows) != LEVEL_STEPS:
+        raise ZoutError(f"the level search of {seed} printed {len(rows)} steps, not {LEVEL_STEPS}")
+    below, above = [], []
+    for rext, _, q, _, _ in rows:
+        if SETTLED_SHARE * vdd < q < (1 - SETTLED_SHARE) * vdd:
+            raise ZoutError(f"the level search of {seed} left cmp_out at {q:.3f} V with rext at {rext:.6f} V")
+        (above if q > vdd / 2 else below).append(rext)
+    if not below or not above:
+        raise ZoutError(f"the comparator of {seed} decided {'high' if above else 'low'} at every level on rext")
+    if max(below) >= min(above):
+        raise ZoutError(f"the comparator of {seed} decided low at {max(below):.6f} V and high at {min(above):.6f} V")
+    refs = [row[1] for row in rows]
+    steps = [(row[4] - row[3]) / 2 for row in rows]
+    return {"residue": statistics.fmean(refs) - (max(below) + min(above)) / 2,
+            "bracket": min(above) - max(below), "step": statistics.fmean(steps)}
+
+
+def pair_trim(log, seed, vdd):
+    """Trim of a pair deck and whether it reached a rail, which is a finding of the run rather than an error."""
+    trace = decisions(log, f"trim_step_{seed}", vdd)
+    decide_again = replay(trace, f"offset trim of {seed}")
+    try:
+        trim, _ = calibrate.sar(decide_again)
+        railed = False
+    except calibrate.CalibrationError:
+        trim, railed = TRIM_TOP if trace[-1][1] else 0, True
+    if decide_again.pending:
+        raise ZoutError(f"offset trim of {seed}: ngspice made {len(decide_again.pending)} decisions more than the search")
+    return trim, railed
 
 
 def trims(log, dies, vdd):
@@ -394,12 +579,15 @@ def nodesets(nodes):
     return "\n".join(lines)
 
 
-def driver_deck(header, netlist, vdd, state, nodes, die):
-    """The 16-slice driver on the offsets of die at one state (pu, pd, data) with a current step into txp."""
+def driver_deck(header, netlist, vdd, state, nodes, die, checked=None):
+    """The 16-slice driver on the offsets of die at one state (pu, pd, data) with a current step into txp.
+
+    The deck reads back the devices of checked, by default every device of die.
+    """
     body = "\n".join([f"vdrv vdd_drv 0 {vdd}", f"vpre vdd_pre 0 {vdd}", deckparts.static_sources(control_levels(*state), 200),
                       deckparts.blocks("driver"), deckparts.driver_instance(),
                       f"rload txp txn {LOAD_OHM:g}", "iprobe 0 txp dc 0"]).replace("{vdd}", str(vdd))
-    control = offsets.alters(die) + read_back_lines("drvdraw", die)
+    control = offsets.alters(die) + read_back_lines("drvdraw", die if checked is None else checked)
     control += [f"dc iprobe 0 {STEP_A} {STEP_A}",
                 "let txp_0 = v(txp)[0]", "let txn_0 = v(txn)[0]", "let txp_1 = v(txp)[1]", "let txn_1 = v(txn)[1]",
                 "echo step = $&txp_0 $&txn_0 $&txp_1 $&txn_1"]
@@ -465,10 +653,9 @@ def rerun_search(search, trace, label, **options):
     return found
 
 
-def calibration(log, vdd, trim=None):
-    """Trim, pull-up pair and pull-down pairs from the log of one seed's zcal session; a trim found elsewhere is given."""
-    if trim is None:
-        trim = rerun_search(calibrate.sar, decisions(log, "trim_step", vdd), "offset trim")
+def calibration(log, vdd):
+    """Trim, pull-up pair and pull-down pairs from the log of one seed's zcal session."""
+    trim = rerun_search(calibrate.sar, decisions(log, "trim_step", vdd), "offset trim")
     pu = rerun_search(calibrate.walk, decisions(log, "pu_step", vdd), "pull-up code", start=int(one(log, "pu_start")))
     pd = []
     for index in range(2):
@@ -476,7 +663,8 @@ def calibration(log, vdd, trim=None):
         pd.append(rerun_search(calibrate.walk, decisions(log, f"{label}_step", vdd), f"pull-down code at pu {pu[index]}",
                                start=int(one(log, f"{label}_start"))))
     predicted = [one(log, "pu_start") == pu[0]] + [one(log, f"pd{index}_start") == pd[index][0] for index in range(2)]
-    return {"trim": trim, "pu": pu, "pd": pd, "predicted": sum(predicted), "searches": len(predicted)}
+    made = len(re.findall(r"(?m)^(?:pu|pd0|pd1)_step = ", log))
+    return {"trim": trim, "pu": pu, "pd": pd, "predicted": sum(predicted), "searches": len(predicted), "decisions": made}
 
 
 def draws(log, prefix, count):
@@ -501,17 +689,43 @@ def draws(log, prefix, count):
 
 
 def check_draws(per_seed):
-    """Sigma of the read-back offsets pooled over the seeds; two seeds with the same offsets raise ZoutError."""
+    """Two seeds with the same read-back offsets raise ZoutError, as do seeds with none."""
+    if not per_seed:
+        raise ZoutError("no offsets were read back")
     seen = {}
-    for seed, values in per_seed.items():
-        key = tuple(values)
+    for seed, carried in per_seed.items():
+        key = tuple(carried.values())
         if key in seen:
             raise ZoutError(f"seeds {seen[key]} and {seed} drew the same offsets; the seed did not reach the deck")
         seen[key] = seed
-    pooled = [value for values in per_seed.values() for value in values]
-    if len(pooled) < 2:
-        raise ZoutError("no offsets were read back")
+
+
+def pooled_sigma(per_seed, prefixes=("",)):
+    """Sigma of the read-back offsets of the devices under prefixes, pooled over the seeds ({seed: {path: volts}}).
+
+    Every seed must carry the same number of such devices, and at least one; a value that is no finite
+    number raises ZoutError.
+    """
+    pooled, counts = [], set()
+    for seed, carried in per_seed.items():
+        values = [value for path, value in carried.items() if path.startswith(prefixes)]
+        for value in values:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ZoutError(f"seed {seed} read back the offset {value!r}")
+        counts.add(len(values))
+        pooled += values
+    if not per_seed or 0 in counts:
+        raise ZoutError(f"a seed read back no offset under {', '.join(prefixes)}")
+    if len(counts) > 1 or len(pooled) < 2:
+        raise ZoutError(f"the seeds read back {sorted(counts)} offsets under {', '.join(prefixes)}")
     return statistics.pstdev(pooled)
+
+
+def sigmas(per_seed):
+    """Pooled sigmas of every device, of the comparator's input pair and of the replica slices, in volts."""
+    check_draws(per_seed)
+    return {"vth": pooled_sigma(per_seed), "pair": pooled_sigma(per_seed, PAIR),
+            "replica": pooled_sigma(per_seed, REPLICAS)}
 
 
 # impedance
@@ -574,8 +788,9 @@ def worst_seed(results, target=TARGET_OHM):
 def run_session(text, folder, name):
     """Log of a run that printed no error, trying FALLBACK_OPTIONS after a failure; returns (log, retried)."""
     attempts = [(text, name)]
-    if STEPPING_OPTIONS in text:
-        attempts.append((text.replace(STEPPING_OPTIONS, FALLBACK_OPTIONS), f"{name}_fallback"))
+    for options in (STEPPING_OPTIONS, NODESET_OPTIONS):
+        if options in text:
+            attempts.append((text.replace(options, FALLBACK_OPTIONS), f"{name}_fallback"))
     errors = []
     for deck, label in attempts:
         # spice.run also fails a run whose measure failed or whose analysis wrote no rows
@@ -586,47 +801,95 @@ def run_session(text, folder, name):
     raise ZoutError("; then ".join(errors))
 
 
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
+def sample(die):
+    """Every READBACK_STRIDE-th device of die and its last."""
+    items = list(die.items())
+    return dict(items[::READBACK_STRIDE] + items[-1:])
 
 
-def run_seed(header, netlist, folder, seed, vdd, temp, starts, die, trim=None, walks=None):
-    """Calibration and leg impedances of one seed on its die; starts caches the slice's nodes by state across seeds.
+def session_calibration(header, netlist, folder, seed, vdd, temp, session):
+    """Trim, pairs and read-back offsets of a seed from its own zcal session, which also predicts its walk starts."""
+    deck = zcal_deck(mismatch_header(header, seed), netlist, vdd, temp, other_end(temp), session)
+    log, retried = run_session(deck, folder, "zcal")
+    found = calibration(log, vdd)
+    found["draws"] = read_back(log, "draw", session, f"the zcal session of seed {seed}")
+    found["retries"] = int(retried)
+    return found
+
+
+def walk_calibration(header, netlist, folder, seed, vdd, temp, session, trim, walks, cache):
+    """Pairs of a trimmed seed from one zcal run a decision, each from the node sets of start_nodes().
+
+    cache holds the block's nodes by (pu, pd, select) and the ladder's by trim across seeds.
+    """
+    sampled, plain = mismatch_header(header, seed), mismatch_header(header, 1, 0)
+    if trim not in cache["ladder"]:
+        log, _ = run_session(ladder_deck(plain, netlist, vdd, temp, [trim]), folder, f"ladder{trim}")
+        cache["ladder"][trim] = ladder_nodes(node_blocks(log, "ladder", 1)[0])
+    found = {"trim": trim, "draws": {}, "retries": 0, "decisions": 0}
+
+    def decide_at(state):
+        if state not in cache["block"]:
+            log, _ = run_session(state_deck(plain, netlist, vdd, temp, [state]), folder, "state{}_{}_{}".format(*state))
+            cache["block"][state] = node_blocks(log, "state", 1)[0]
+        index = found["decisions"]
+        checked = sample(session) if index else session
+        nodes = start_nodes(cache["block"][state], cache["ladder"][trim], trim, vdd)
+        log, retried = run_session(decision_deck(sampled, netlist, vdd, temp, session, trim, state, nodes, checked),
+                                   folder, f"decision{index}")
+        found["decisions"] += 1
+        found["retries"] += retried
+        found["draws"].update(read_back(log, "draw", checked, f"decision {index} of seed {seed}"))
+        return settled(log, vdd, f"decision {index} of seed {seed} at codes {state[0]}, {state[1]}")
+
+    # pull-up against rext, cmp_out high means too strong
+    pu = walk_from("pull-up code", walks["pu"], False, lambda code: decide_at((code, calibrate.WALK_START, 1)))
+
+    # pull-down under the replica pull-up at each code of its pair, cmp_out high means too weak
+    pd, starts = [], [walks["pu"]]
+    for index, pu_code in enumerate(pu):
+        starts.append(shifted(walks[f"pd{index}"], pu[0], walks["pu"]))
+        pd.append(walk_from(f"pull-down code at pu {pu_code}", starts[-1], True,
+                            lambda code, pu_code=pu_code: decide_at((pu_code, code, 2))))
+    found.update(pu=pu, pd=pd, searches=len(starts), predicted=sum(start == pair[0] for start, pair in zip(starts, [pu] + pd)))
+    return found
+
+
+def run_seed(header, netlist, folder, seed, vdd, temp, cache, die, trim=None, walks=None):
+    """Calibration and leg impedances of one seed on its die; cache keeps node sets by state across seeds.
 
     trim is the seed's trim from a trim deck and walks the starts of its code walks, or None to search
     the trim and predict the starts in its own zcal session.
     """
     folder = Path(folder) / f"seed{seed}"
-    start = cpu_seconds()
-    sampled = mismatch_header(header, seed)
+    start = spice.cpu_seconds()
     session, driver = part(die, "xzcal.", "xload."), part(die, "xdrv.")
-    deck = zcal_deck(sampled, netlist, vdd, temp, other_end(temp), session, trim, walks)
-    log, retried = run_session(deck, folder, "zcal")
-    retries = int(retried)
-    carried = read_back(log, "draw", session, f"the zcal session of seed {seed}")
-    found = calibration(log, vdd, trim)
+    if trim is None:
+        found = session_calibration(header, netlist, folder, seed, vdd, temp, session)
+    else:
+        found = walk_calibration(header, netlist, folder, seed, vdd, temp, session, trim, walks, cache)
 
     # operating points of the whole driver converge only from a start near the answer, so each state
     # starts from the nodes of one mismatch-free slice into a sixteenth of the load at the same state
     wanted = states(found)
-    missing = [state for state in wanted if state not in starts]
+    missing = [state for state in wanted if state not in cache["slice"]]
     if missing:
         log, retried = run_session(guess_deck(mismatch_header(header, 1, 0), netlist, vdd, missing), folder, "start")
-        retries += retried
-        starts.update(zip(missing, guesses(log, len(missing))))
+        found["retries"] += retried
+        cache["slice"].update(zip(missing, guesses(log, len(missing))))
 
     legs = {leg: [] for leg in LEGS}
+    sampled = mismatch_header(header, seed)
     for index, state in enumerate(wanted):
-        log, _ = run_session(driver_deck(sampled, netlist, vdd, state, starts[state], driver), folder, f"driver{index}")
-        carried.update(read_back(log, "drvdraw", driver, f"driver run {index} of seed {seed}"))
+        checked = sample(driver) if index else driver
+        log, _ = run_session(driver_deck(sampled, netlist, vdd, state, cache["slice"][state], driver, checked),
+                             folder, f"driver{index}")
+        found["draws"].update(read_back(log, "drvdraw", checked, f"driver run {index} of seed {seed}"))
         for leg, value in driver_step(log, state, vdd).items():
             legs[leg].append(value)
     found["legs"] = legs
     found["worse"] = {leg: worse(values) for leg, values in legs.items()}
-    found["draws"] = list(carried.values())
-    found["retries"] = retries
-    found["cpu_s"] = cpu_seconds() - start
+    found["cpu_s"] = spice.cpu_seconds() - start
     return found
 
 
@@ -638,12 +901,16 @@ def describe(seed, result, trim_temp):
 
 
 def report(results, sigma, temp, trim_temp, cpu_s):
+    """Figures of the seeds; sigma holds the pooled sigmas of sigmas() in volts."""
     lowest, highest = extremes(results)
     worst = worst_seed(results)
     print(f"leg_min_ohm = {lowest[0]:.3f}")
     print(f"leg_max_ohm = {highest[0]:.3f}")
     print(f"samples = {len(results)}")
-    print(f"vth_sigma_mv = {sigma * 1e3:.3f}")
+    print(f"vth_sigma_mv = {sigma['vth'] * 1e3:.3f}")
+    print(f"pair_sigma_mv = {sigma['pair'] * 1e3:.3f}")
+    print(f"replica_sigma_mv = {sigma['replica'] * 1e3:.3f}")
+    print(f"drawn_sigma_mv = {VTH_SIGMA_V * 1e3:.3f}")
     print(f"the lowest is {lowest[2]} at code {lowest[3]} of seed {lowest[1]}, "
           f"the highest {highest[2]} at code {highest[3]} of seed {highest[1]}")
     print(f"min_seed = {lowest[1]}")
@@ -672,6 +939,7 @@ def report(results, sigma, temp, trim_temp, cpu_s):
     print(f"trim_max = {max(r['trim'] for r in results.values())}")
     print(f"predicted_pairs = {sum(r['predicted'] for r in results.values())}")
     print(f"searched_pairs = {sum(r['searches'] for r in results.values())}")
+    print(f"walk_decisions = {sum(r['decisions'] for r in results.values())}")
     print(f"fallback_runs = {sum(r['retries'] for r in results.values())}")
     print(f"bench_temp_c = {temp:g}")
     print(f"trim_temp_c = {trim_temp:g}")
@@ -679,25 +947,29 @@ def report(results, sigma, temp, trim_temp, cpu_s):
     print(f"cpu_s = {cpu_s:.1f}")
 
 
-# the slice nodes by state, kept by each worker across its seeds
-_starts = {}
+def report_pair(found):
+    """Figures of the pair decks, {sense: (trim, railed, threshold())}; the row takes the larger residue."""
+    for sense, name in PAIR_SENSES:
+        trim, railed, level = found[sense]
+        print(f"pair3s_trim_{name} = {trim}")
+        print(f"pair3s_railed_{name} = {int(railed)}")
+        print(f"pair3s_residue_{name}_mv = {level['residue'] * 1e3:.3f}")
+        print(f"pair3s_bracket_{name}_mv = {level['bracket'] * 1e3:.3f}")
+    print(f"pair3s_offset_mv = {PAIR_SIGMAS * VTH_SIGMA_V * 1e3:.3f}")
+    print(f"pair3s_residue_mv = {max(abs(level['residue']) for _, _, level in found.values()) * 1e3:.3f}")
+    print(f"trim_step_mv = {max(level['step'] for _, _, level in found.values()) * 1e3:.4f}")
 
 
-def seed_task(header, netlist, folder, seed, vdd, temp, die, trim, walks):
-    return run_seed(header, netlist, folder, seed, vdd, temp, _starts, die, trim, walks)
-
-
-def nominal_task(header, netlist, folder, vdd, temp):
-    start = cpu_seconds()
-    log, _ = run_session(nominal_deck(mismatch_header(header, 1, 0), netlist, vdd, temp), folder, "nominal")
-    return walk_starts(log), cpu_seconds() - start
-
-
-def trim_task(header, netlist, folder, vdd, trim_temp, dies):
-    """{seed: trim} of a group of seeds from one shared deck, and the deck's CPU seconds."""
-    start = cpu_seconds()
-    log, _ = run_session(trim_deck(header, netlist, vdd, trim_temp, dies), folder, "trim")
-    return trims(log, dies, vdd), cpu_seconds() - start
+def pair_decks(header, netlist, folder, vdd, trim_temp):
+    """{sense: (trim, railed, threshold())} of the trim path with the pair at PAIR_SIGMAS sigma, each sense its own deck."""
+    found = {}
+    for sense, name in PAIR_SENSES:
+        die = pair_die(sense)
+        deck = trim_deck(mismatch_header(header, 1, 0), netlist, vdd, trim_temp, {name: die}, threshold=True)
+        log, _ = run_session(deck, folder, f"pair_{name}")
+        read_back(log, f"tdraw_{name}", die, f"the pair deck {name}")
+        found[sense] = (*pair_trim(log, name, vdd), threshold(log, name, vdd))
+    return found
 
 
 def main(argv=None):
@@ -725,8 +997,7 @@ def main(argv=None):
     netlist = spice.cell_netlist()
     trim_temp = other_end(temp)
 
-    start = cpu_seconds()
-    results, failures = {}, []
+    start = spice.cpu_seconds()
     seeds = SEEDS[:args.seeds]
     try:
         paths = session_devices(netlist) + driver_devices(netlist)
@@ -735,48 +1006,52 @@ def main(argv=None):
     except (ZoutError, offsets.OffsetError, spice.SpiceError) as error:
         print(f"zout failed: {error}", file=sys.stderr)
         return 1
-    found_trims, walks, trim_cpu_s, nominal_cpu_s = dict.fromkeys(seeds), None, 0.0, 0.0
-    with ProcessPoolExecutor(max_workers=min(WORKERS, len(seeds))) as pool:
+
+    # the pair at three sigma, then each seed's trim and the walk starts, one deck at a time
+    found_trims, walks, cpu = dict.fromkeys(seeds), None, {}
+    try:
+        mark = spice.cpu_seconds()
+        pair = pair_decks(header, netlist, folder / "pair", vdd, trim_temp)
+        cpu["pair"] = spice.cpu_seconds() - mark
         if not args.whole_block:
-            nominal = pool.submit(nominal_task, header, netlist, folder / "nominal", vdd, temp)
-            groups = [seeds[index:index + TRIM_SEEDS] for index in range(0, len(seeds), TRIM_SEEDS)]
-            futures = [pool.submit(trim_task, header, netlist, folder / f"trim{group[0]}", vdd, trim_temp,
-                                   {seed: {path: dies[seed][path] for path in trim_paths} for seed in group})
-                       for group in groups]
-            try:
-                for future in futures:
-                    group_trims, group_cpu_s = future.result()
-                    found_trims.update(group_trims)
-                    trim_cpu_s += group_cpu_s
-                walks, nominal_cpu_s = nominal.result()
-            except (spice.SpiceError, ZoutError) as error:
-                print(f"zout failed before the seed sessions: {error}", file=sys.stderr)
-                return 1
-        futures = [pool.submit(seed_task, header, netlist, folder, seed, vdd, temp, dies[seed], found_trims[seed], walks)
-                   for seed in seeds]
-        for seed, future in zip(seeds, futures):
-            try:
-                results[seed] = future.result()
-            except (spice.SpiceError, ZoutError) as error:
-                failures.append(f"seed {seed}: {error}")
-                print(f"zout: {failures[-1]}", file=sys.stderr, flush=True)
-                continue
-            print(describe(seed, results[seed], trim_temp), flush=True)
-    # the workers have ended here, so their ngspice runs are counted
-    cpu_s = cpu_seconds() - start
+            mark = spice.cpu_seconds()
+            for seed in seeds:
+                trim_die = {path: dies[seed][path] for path in trim_paths}
+                log, _ = run_session(trim_deck(header, netlist, vdd, trim_temp, {seed: trim_die}), folder / f"trim{seed}", "trim")
+                found_trims.update(trims(log, {seed: trim_die}, vdd))
+            cpu["trim"] = spice.cpu_seconds() - mark
+            mark = spice.cpu_seconds()
+            log, _ = run_session(nominal_deck(mismatch_header(header, 1, 0), netlist, vdd, temp), folder / "nominal", "nominal")
+            walks = walk_starts(log)
+            cpu["nominal"] = spice.cpu_seconds() - mark
+    except (spice.SpiceError, ZoutError) as error:
+        print(f"zout failed before the seed sessions: {error}", file=sys.stderr)
+        return 1
+
+    results, failures, cache = {}, [], {"slice": {}, "block": {}, "ladder": {}}
+    for seed in seeds:
+        try:
+            results[seed] = run_seed(header, netlist, folder, seed, vdd, temp, cache, dies[seed], found_trims[seed], walks)
+        except (spice.SpiceError, ZoutError) as error:
+            failures.append(f"seed {seed}: {error}")
+            print(f"zout: {failures[-1]}", file=sys.stderr, flush=True)
+            continue
+        print(describe(seed, results[seed], trim_temp), flush=True)
+    cpu_s = spice.cpu_seconds() - start
     if failures:
         print(f"zout failed on {len(failures)} of {args.seeds} seeds at {temp:g} C after {cpu_s:.1f} CPU s:", file=sys.stderr)
         for line in failures:
             print(f"  {line}", file=sys.stderr)
         return 1
     try:
-        sigma = check_draws({seed: result["draws"] for seed, result in results.items()})
+        sigma = sigmas({seed: result["draws"] for seed, result in results.items()})
     except ZoutError as error:
         print(f"zout failed: {error}", file=sys.stderr)
         return 1
     report(results, sigma, temp, trim_temp, cpu_s)
-    print(f"trim_deck_cpu_s = {trim_cpu_s:.1f}")
-    print(f"nominal_deck_cpu_s = {nominal_cpu_s:.1f}")
+    report_pair(pair)
+    for name in ("pair", "trim", "nominal"):
+        print(f"{name}_deck_cpu_s = {cpu.get(name, 0.0):.1f}")
     return 0
 
 

@@ -233,13 +233,10 @@ def test_draws_must_be_there_and_sane():
         zout.draws("draw_0 = 10\n", "draw", 1)
 
 
-def test_check_draws_pools_the_seeds_and_needs_new_values_each_seed():
+def test_check_draws_needs_new_values_each_seed():
     rng = np.random.default_rng(1)
-    seeds = {seed: list(rng.normal(0, 0.01, 20)) for seed in range(16)}
-    pooled = [value for values in seeds.values() for value in values]
-    assert zout.check_draws(seeds) == pytest.approx(np.std(pooled), rel=1e-12)
-    halved = {seed: [value / 2 for value in values] for seed, values in seeds.items()}
-    assert zout.check_draws(halved) == pytest.approx(np.std(pooled) / 2, rel=1e-12)
+    seeds = {seed: {f"x.n{index}": value for index, value in enumerate(rng.normal(0, 0.01, 20))} for seed in range(16)}
+    zout.check_draws(seeds)
     repeated = dict(seeds)
     repeated[99] = seeds[3]
     with pytest.raises(ZoutError, match="same offsets"):
@@ -248,20 +245,54 @@ def test_check_draws_pools_the_seeds_and_needs_new_values_each_seed():
         zout.check_draws({})
 
 
-PATHS = [f"xdrv.xs{index // 8}.n{index % 8}" for index in range(64)] + [f"xzcal.xcmp.n{index}" for index in range(30)]
+def test_pooled_sigma_of_a_known_sample():
+    # 1, 3, 5 and 7 mV lie 3, 1, 1 and 3 mV from their mean, so the pooled sigma is the root of 5 mV
+    per_seed = {1: {"a.n1": 0.001, "a.n2": 0.003}, 2: {"a.n1": 0.005, "a.n2": 0.007}}
+    assert zout.pooled_sigma(per_seed) == pytest.approx(2.2360679775e-3, rel=1e-10)
+    assert zout.pooled_sigma({1: {"a.n1": 0.001, "b.n1": 0.0}, 2: {"a.n1": 0.003, "b.n1": 9.0}}, ("a.",)) == pytest.approx(0.001)
+    assert zout.pooled_sigma({1: {"a.n1": -0.002, "a.n2": 0.002}}) == pytest.approx(0.002)
 
 
-@pytest.mark.parametrize("sigma", [0.007, 0.01, 0.013])
-def test_a_die_carries_exactly_the_stated_sigma(sigma):
+@pytest.mark.parametrize("per_seed, match", [
+    ({1: {"a.n1": 0.001, "a.n2": float("nan")}}, "offset nan"),
+    ({1: {"a.n1": 0.001, "a.n2": "0.002"}}, "offset '0.002'"),
+    ({1: {"a.n1": 0.001, "a.n2": None}}, "offset None"),
+    ({1: {"a.n1": 0.001, "a.n2": 0.002}, 2: {"b.n1": 0.001}}, "no offset"),
+    ({1: {"a.n1": 0.001, "a.n2": 0.002}, 2: {"a.n1": 0.001}}, r"\[1, 2\]"),
+    ({1: {"a.n1": 0.001}}, "offsets under"),
+    ({}, "no offset"),
+])
+def test_pooled_sigma_fails_on_a_garbled_or_missing_offset(per_seed, match):
+    with pytest.raises(ZoutError, match=match):
+        zout.pooled_sigma(per_seed, ("a.",))
+
+
+PATHS = ([f"xdrv.xs{index // 8}.n{index % 8}" for index in range(64)] + [f"xzcal.xcmp.n{index}" for index in range(30)]
+         + list(zout.PAIR) + [f"xzcal.xrep{name}.n{index}" for name in ("1a", "2e") for index in range(6)])
+
+
+@pytest.mark.parametrize("sigma", [0.007, 0.0101, 0.013])
+def test_a_die_is_the_plain_draw_times_the_sigma(sigma):
     die = zout.draw_die(101, PATHS, sigma)
-    values = np.array(list(die.values()))
+    raw = np.random.default_rng(101).normal(0.0, 1.0, len(PATHS))
     assert list(die) == PATHS
-    assert values.std() == pytest.approx(sigma, rel=1e-12) and abs(values.mean()) < 1e-15
+    assert list(die.values()) == pytest.approx(list(raw * sigma), rel=1e-15, abs=0)
+    # a plain draw keeps its own scatter, so its sample sigma is not the stated one
+    assert abs(np.std(list(die.values())) - sigma) > 1e-6
     assert zout.draw_die(101, PATHS, sigma) == die
     other = zout.draw_die(102, PATHS, sigma)
     assert all(other[path] != die[path] for path in PATHS)
-    with pytest.raises(offsets.OffsetError):
-        offsets.draw_exact(101, PATHS[:1], sigma)
+
+
+def test_the_stated_sigma_keeps_the_pooled_dies_above_the_row():
+    netlist = spice.cell_netlist()
+    paths = zout.session_devices(netlist) + zout.driver_devices(netlist)
+    dies = {seed: zout.draw_die(seed, paths) for seed in zout.SEEDS}
+    pooled = zout.pooled_sigma(dies)
+    assert sigma_row()["min"] * 1e-3 <= pooled < zout.VTH_SIGMA_V
+    # the same seeds drawn at the row's own sigma pool below it
+    assert zout.pooled_sigma({seed: zout.draw_die(seed, paths, 0.01) for seed in zout.SEEDS}) < 0.01
+    assert len(zout.part(dies[101], *zout.PAIR)) == 2 and len(zout.part(dies[101], *zout.REPLICAS)) > 100
 
 
 def readback_log(label, values):
@@ -273,21 +304,33 @@ def sigma_row():
     return next(row for row in limits["spec"] if row["name"] == "zout_sigma")
 
 
-@pytest.mark.parametrize("sigma, passes", [(0.007, False), (0.01, True)])
-def test_the_printed_sigma_is_the_read_back_one(capsys, sigma, passes):
-    results, carried = {}, {}
-    for seed in (101, 102, 103):
-        die = zout.draw_die(seed, PATHS, sigma)
-        session, driver = zout.part(die, "xzcal."), zout.part(die, "xdrv.")
-        printed = zout.read_back(readback_log("draw", session.values()), "draw", session, "zcal")
-        printed.update(zout.read_back(readback_log("drvdraw", driver.values()), "drvdraw", driver, "driver"))
-        carried[seed] = list(printed.values())
-        results[seed] = {"worse": {leg: (50.0 + seed / 1000, 8) for leg in zout.LEGS}, "trim": 30, "pu": (8, 9),
-                         "pd": [(7, 8), (8, 9)], "predicted": 3, "searches": 3, "retries": 0}
-    zout.report(results, zout.check_draws(carried), 100.0, 0.0, 10.0)
-    printed = spice.measures(capsys.readouterr().out)["vth_sigma_mv"]
-    assert printed == pytest.approx(sigma * 1e3, abs=1e-3)
-    assert (printed >= sigma_row()["min"]) == passes
+def test_the_printed_sigmas_are_those_read_back(capsys):
+    def printed_with(scale):
+        results, carried = {}, {}
+        for seed in (101, 102, 103):
+            die = zout.draw_die(seed, PATHS)
+            session, driver = zout.part(die, "xzcal."), zout.part(die, "xdrv.")
+            values = [value * scale for value in session.values()]
+            printed = zout.read_back(readback_log("draw", values), "draw", dict(zip(session, values)), "zcal")
+            values = [value * scale for value in driver.values()]
+            printed.update(zout.read_back(readback_log("drvdraw", values), "drvdraw", dict(zip(driver, values)), "driver"))
+            carried[seed] = printed
+            results[seed] = {"worse": {leg: (50.0 + seed / 1000, 8) for leg in zout.LEGS}, "trim": 30, "pu": (8, 9),
+                             "pd": [(7, 8), (8, 9)], "predicted": 3, "searches": 3, "decisions": 6, "retries": 0}
+        zout.report(results, zout.sigmas(carried), 100.0, 0.0, 10.0)
+        return spice.measures(capsys.readouterr().out), carried
+
+    found, carried = printed_with(1.0)
+    pooled = [value for printed in carried.values() for value in printed.values()]
+    pair = [printed[path] for printed in carried.values() for path in zout.PAIR]
+    replicas = [value for printed in carried.values() for path, value in printed.items() if path.startswith("xzcal.xrep")]
+    assert found["vth_sigma_mv"] == pytest.approx(np.std(pooled) * 1e3, abs=1e-3)
+    assert found["pair_sigma_mv"] == pytest.approx(np.std(pair) * 1e3, abs=1e-3)
+    assert found["replica_sigma_mv"] == pytest.approx(np.std(replicas) * 1e3, abs=1e-3)
+    assert found["drawn_sigma_mv"] == pytest.approx(zout.VTH_SIGMA_V * 1e3)
+    halved, _ = printed_with(0.5)
+    assert halved["vth_sigma_mv"] == pytest.approx(found["vth_sigma_mv"] / 2, abs=2e-3)
+    assert halved["vth_sigma_mv"] < sigma_row()["min"]
 
 
 def test_a_read_back_other_than_the_draw_fails():
@@ -434,8 +477,10 @@ def test_each_seed_gives_its_die_to_every_deck():
                                                                      for seed, die in dies.items()}))
     assert len(trim_side) == 2 * len(trim)
     for seed, die in dies.items():
-        zcal_side = altered(zout.zcal_deck(header, netlist, VDD, 0.0, 100.0, zout.part(die, "xzcal.", "xload."), trim=30))
-        assert zcal_side == pytest.approx({path: die[path] for path in session}, abs=1e-12)
+        own = zout.part(die, "xzcal.", "xload.")
+        for deck in (zout.zcal_deck(header, netlist, VDD, 0.0, 100.0, own),
+                     zout.decision_deck(header, netlist, VDD, 0.0, own, 30, (8, 7, 1), {"rext": 0.35}, zout.sample(own))):
+            assert altered(deck) == pytest.approx({path: die[path] for path in session}, abs=1e-12)
         driver_side = altered(zout.driver_deck(header, netlist, VDD, (8, 8, 1), {"txp": 0.5}, zout.part(die, "xdrv.")))
         assert driver_side == pytest.approx({path: die[path] for path in driver}, abs=1e-12)
         mapped = {path: trim_side[zout.in_trim_deck(seed)(path)] for path in trim}
@@ -443,14 +488,22 @@ def test_each_seed_gives_its_die_to_every_deck():
     assert dies[101] != dies[102]
 
 
-def test_the_zcal_session_skips_the_trim_only_when_given_one():
+def test_a_decision_deck_holds_one_decision_at_its_trim_codes_and_node_sets():
     netlist = spice.cell_netlist()
     die = zout.draw_die(101, zout.session_devices(netlist))
     header = spice.header(spice.corner("tt", temp=0))
-    given = zout.zcal_deck(header, netlist, VDD, 0.0, 100.0, die, trim=0, starts={"pu": 9, "pd0": 8, "pd1": 9})
-    assert "trim_step" not in given and "pu_dc" not in given and "set start = 9" in given
-    searched = zout.zcal_deck(header, netlist, VDD, 0.0, 100.0, die)
-    assert "trim_step" in searched and "pu_dc" in searched
+    deck = zout.decision_deck(header, netlist, VDD, 0.0, die, 41, (9, 4, 2), {"rext": 0.35, "xzcal.ref": 0.35})
+    assert deck.count("\ntran ") == 1 and "trim_step" not in deck and "pu_dc" not in deck
+    assert zout.NODESET_OPTIONS in deck and zout.STEPPING_OPTIONS not in deck
+    assert ".nodeset v(rext)=0.35" in deck and ".nodeset v(xzcal.ref)=0.35" in deck
+    sources = dict(re.findall(r"(?m)^v(\w+) \w+_src 0 (\S+)$", deck))
+    assert [float(sources[f"trim{bit}"]) for bit in range(6)] == [VDD, 0, 0, VDD, 0, VDD]
+    assert [float(sources[f"pu{bit}"]) for bit in range(4)] == [VDD, 0, 0, VDD]
+    assert [float(sources[f"pd{bit}"]) for bit in range(4)] == [0, 0, VDD, 0]
+    assert (float(sources["cal_sel1"]), float(sources["cal_sel0"])) == (VDD, 0)
+    assert deck.count("echo draw_") == len(die)
+    session = zout.zcal_deck(header, netlist, VDD, 0.0, 100.0, die)
+    assert "trim_step" in session and "pu_dc" in session and "pd1_dc" in session
 
 
 def trim_log(flips, draws_of=None):
@@ -508,3 +561,204 @@ def test_walk_starts_need_every_walk_inside_the_range():
         zout.walk_starts(log.replace("pd1_guess = 12\n", ""))
     with pytest.raises(ZoutError, match="predicted"):
         zout.walk_starts(log.replace("pu_guess = 12", "pu_guess = 15"))
+
+
+# the pair at three sigma
+def test_the_pair_decks_set_the_pair_alone_in_both_senses():
+    offset = zout.PAIR_SIGMAS * zout.VTH_SIGMA_V
+    assert zout.pair_die(1) == {"xzcal.xcmp.ninp": pytest.approx(offset), "xzcal.xcmp.ninn": pytest.approx(-offset)}
+    assert zout.pair_die(-1) == {"xzcal.xcmp.ninp": pytest.approx(-offset), "xzcal.xcmp.ninn": pytest.approx(offset)}
+    with pytest.raises(ZoutError):
+        zout.pair_die(0)
+    netlist = spice.cell_netlist()
+    assert set(zout.PAIR) < set(zout.trim_devices(netlist))
+    header = zout.mismatch_header(spice.header(spice.corner("ss", temp=100)), 1, 0)
+    deck = zout.trim_deck(header, netlist, 0.665, 0.0, {"pos": zout.pair_die(1)}, threshold=True)
+    assert altered(deck) == {"xtppos.xcmp.ninp": pytest.approx(offset), "xtppos.xcmp.ninn": pytest.approx(-offset)}
+    assert ".param vthsigma=0\n" in deck
+    assert deck.count("echo level_pos = ") == 1 and f"repeat {zout.LEVEL_STEPS}" in deck
+    assert "vlevel_pos level_pos 0 0.665" in deck and "rrep1_pos level_pos rext_pos 200" in deck
+    plain = zout.trim_deck(header, netlist, 0.665, 0.0, {"pos": zout.pair_die(1)})
+    assert "level_pos =" not in plain and "alter vcal_sel0 dc = 0.665" not in plain
+
+
+def level_log(label, trip, ref=0.3325, vdd=0.665, steps=zout.LEVEL_STEPS, step=0.002375):
+    """The echo lines of a level search on a comparator that decides high above trip on rext."""
+    low, high = vdd / 2 - zout.LEVEL_SPAN_V, vdd / 2 + zout.LEVEL_SPAN_V
+    lines = []
+    for _ in range(steps):
+        middle = (low + high) / 2
+        q = vdd if middle > trip else 1e-6
+        lines.append(f"level_{label} = {middle:.9g} {ref} {q} {ref - step:.9g} {ref + step:.9g}")
+        low, high = (low, middle) if middle > trip else (middle, high)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("residue", [0.0012, 0.00001, 0.0023, -0.0004, 0.02])
+def test_threshold_reads_the_residue_from_the_bisection(residue):
+    found = zout.threshold(level_log("pos", 0.3325 - residue), "pos", 0.665)
+    assert found["residue"] == pytest.approx(residue, abs=found["bracket"] / 2 + 1e-12)
+    assert found["bracket"] == pytest.approx(2 * zout.LEVEL_SPAN_V / 2 ** zout.LEVEL_STEPS, rel=1e-4)
+    assert found["bracket"] < 1e-4
+    assert found["step"] == pytest.approx(0.002375)
+
+
+def test_threshold_fails_on_a_bad_search():
+    log = level_log("pos", 0.3313)
+    with pytest.raises(ZoutError, match="printed 10 steps"):
+        zout.threshold("\n".join(log.split("\n")[1:]), "pos", 0.665)
+    with pytest.raises(ZoutError, match="printed 0 steps"):
+        zout.threshold(log, "neg", 0.665)
+    with pytest.raises(ZoutError, match="garbled"):
+        zout.threshold(log.replace(" 0.3325 ", " 0.33x5 ", 1), "pos", 0.665)
+    rows = log.split("\n")
+    words = rows[2].split()
+    with pytest.raises(ZoutError, match="left cmp_out"):
+        zout.threshold(log.replace(rows[2], " ".join(words[:4] + ["0.3"] + words[5:])), "pos", 0.665)
+    with pytest.raises(ZoutError, match="high at every level"):
+        zout.threshold(level_log("pos", 0.1), "pos", 0.665)
+    with pytest.raises(ZoutError, match="low at every level"):
+        zout.threshold(level_log("pos", 0.6), "pos", 0.665)
+    # a decision that does not order by level
+    flipped = rows[0].replace(" 0.665 ", " 1e-06 ") if " 0.665 " in rows[0] else rows[0].replace(" 1e-06 ", " 0.665 ")
+    with pytest.raises(ZoutError, match="decided low at"):
+        zout.threshold(log.replace(rows[0], flipped), "pos", 0.665)
+
+
+def test_pair_trim_reports_a_rail_as_a_finding():
+    def log_of(trace):
+        return "\n".join(decision_lines("trim_step_pos", trace)) + "\n"
+
+    assert zout.pair_trim(log_of(trace_of(calibrate.sar, threshold(58))), "pos", VDD) == (57, False)
+    assert zout.pair_trim(log_of(trace_of(calibrate.sar, threshold(70))), "pos", VDD) == (63, True)
+    assert zout.pair_trim(log_of(trace_of(calibrate.sar, threshold(0))), "pos", VDD) == (0, True)
+    assert zout.pair_trim(log_of(trace_of(calibrate.sar, threshold(1))), "pos", VDD) == (0, False)
+    with pytest.raises(ZoutError, match="decided at"):
+        zout.pair_trim(log_of([(32, True), (40, True)]), "pos", VDD)
+    with pytest.raises(ZoutError, match="more than the search"):
+        zout.pair_trim(log_of(trace_of(calibrate.sar, threshold(58)) + [(5, True)]), "pos", VDD)
+
+
+def test_report_pair_takes_the_larger_residue(capsys):
+    level = {"residue": 0.0012, "bracket": 8.8e-5, "step": 0.002375}
+    zout.report_pair({1: (57, False, level), -1: (6, False, dict(level, residue=-0.0019))})
+    found = spice.measures(capsys.readouterr().out)
+    assert found["pair3s_residue_mv"] == pytest.approx(1.9)
+    assert found["pair3s_residue_pos_mv"] == pytest.approx(1.2) and found["pair3s_residue_neg_mv"] == pytest.approx(-1.9)
+    assert found["pair3s_trim_pos"] == 57 and found["pair3s_railed_neg"] == 0
+    assert found["trim_step_mv"] == pytest.approx(2.375)
+    assert found["pair3s_offset_mv"] == pytest.approx(30.3)
+
+
+# read-back in the driver runs
+def test_driver_runs_set_every_device_and_read_back_the_checked_ones():
+    netlist = spice.cell_netlist()
+    driver = zout.part(zout.draw_die(101, zout.driver_devices(netlist)), "xdrv.")
+    header = spice.header(spice.corner("ss", temp=100))
+    sample = zout.sample(driver)
+    assert list(sample) == list(driver)[::zout.READBACK_STRIDE] + list(driver)[-1:]
+    decks = [zout.driver_deck(header, netlist, 0.665, state, {"txp": 0.5}, driver, checked)
+             for state, checked in (((12, 11, 1), None), ((13, 12, 0), sample))]
+    for deck in decks:
+        assert altered(deck) == pytest.approx(driver, abs=1e-12)
+    assert [line for line in decks[0].split("\n") if line.startswith("alter @")] == \
+        [line for line in decks[1].split("\n") if line.startswith("alter @")]
+    assert decks[0].count("echo drvdraw_") == len(driver)
+    assert decks[1].count("echo drvdraw_") == len(sample) < len(driver) / 50
+    log = readback_log("drvdraw", sample.values())
+    assert zout.read_back(log, "drvdraw", sample, "driver") == pytest.approx(sample, rel=1e-5)
+
+
+@pytest.mark.parametrize("start, pu_low, expected", [(11, 12, 11), (11, 13, 12), (11, 10, 9), (0, 11, 0), (14, 13, 14),
+                                                     (13, 14, 14)])
+def test_pull_down_starts_follow_the_pull_up_pair(start, pu_low, expected):
+    assert zout.shifted(start, pu_low, 12) == expected
+
+
+# one decision a run
+def block_print(label, count, extra=""):
+    lines = []
+    for index in range(count):
+        lines.append(f"{label}_{index} = 1")
+        lines += [f"xzcal.n{node} = {index + node / 100}" for node in range(12)] + [f"rext = 0.3{index}", "vdrv#branch = -0.001"]
+        lines.append(extra)
+    return "\n".join(lines) + "\n"
+
+
+def test_node_blocks_map_each_state_and_need_every_one():
+    found = zout.node_blocks(block_print("state", 2), "state", 2)
+    assert found[1]["xzcal.n3"] == pytest.approx(1.03) and found[0]["rext"] == pytest.approx(0.30)
+    assert not any("#" in name for name in found[0])
+    with pytest.raises(ZoutError, match="not 0 to 2"):
+        zout.node_blocks(block_print("state", 2), "state", 3)
+    with pytest.raises(ZoutError, match="printed 1 nodes"):
+        zout.node_blocks("state_0 = 1\nrext = 0.3\n", "state", 1)
+
+
+def test_ladder_and_block_nodes_merge_at_the_seeds_trim():
+    printed = {"xtpl.xtrim.tap5": 0.32, "xtpl.xtrim.xinv0.xn": 0.0, "xtpl.ref": 0.35, "xtpl.trimref": 0.33,
+               "xtpl.xref.mid": 0.5, "xtpl.xcmp.xl": 0.7, "rext_l": 0.35, "trim0_l": 0.7}
+    ladder = zout.ladder_nodes(printed)
+    assert ladder == {"xzcal.xtrim.tap5": 0.32, "xzcal.xtrim.xinv0.xn": 0.0, "xzcal.ref": 0.35,
+                      "xzcal.trimref": 0.33, "xzcal.xref.mid": 0.5}
+    with pytest.raises(ZoutError, match="no ladder nodes"):
+        zout.ladder_nodes({"xtpl.xcmp.xl": 0.7, "xtpl.ref": 0.35})
+    block = {"xzcal.xtrim.tap5": 0.1, "xzcal.xtrim.tap9": 0.2, "xzcal.ref": 0.1, "xzcal.xcmp.xl": 0.7, "rext": 0.34,
+             "trim5": 0.7, "trim5_src": 0.7, "trim0": 0.0}
+    nodes = zout.start_nodes(block, ladder, 0b000011, VDD)
+    assert "xzcal.xtrim.tap9" not in nodes and nodes["xzcal.xtrim.tap5"] == 0.32 and nodes["xzcal.ref"] == 0.35
+    assert nodes["xzcal.xcmp.xl"] == 0.7 and nodes["rext"] == 0.34
+    assert [nodes[f"trim{bit}"] for bit in range(6)] == [VDD, VDD, 0, 0, 0, 0]
+    assert nodes["trim5_src"] == 0 and nodes["trim0_src"] == VDD
+
+
+def test_state_and_ladder_decks_set_each_state_in_turn():
+    netlist = spice.cell_netlist()
+    header = zout.mismatch_header(spice.header(spice.corner("tt", temp=0)), 1, 0)
+    deck = zout.state_deck(header, netlist, VDD, 0.0, [(12, 7, 1), (13, 12, 2)])
+    control = deck.split(".control")[1]
+    assert control.count("\nop\n") == 2 and "echo state_1 = 1" in control and "alter @" not in control
+    first, second = control.split("echo state_0 = 1")
+    assert f"alter vpu3 dc = {VDD}" in first and "alter vpu0 dc = 0" in first and f"alter vcal_sel0 dc = {VDD}" in first
+    assert f"alter vpd2 dc = {VDD}" in second and f"alter vcal_sel1 dc = {VDD}" in second and "alter vcal_sel0 dc = 0" in second
+    ladder = zout.ladder_deck(header, netlist, VDD, 0.0, [41])
+    assert f"alter vtrim5_l dc = {VDD}" in ladder and "alter vtrim4_l dc = 0" in ladder and "echo ladder_0 = 1" in ladder
+
+
+def test_settled_reads_the_decision_and_fails_off_a_rail():
+    assert zout.settled("decision = 0.699\n", VDD, "d") is True
+    assert zout.settled("decision = 3e-08\n", VDD, "d") is False
+    with pytest.raises(ZoutError, match="not at a rail"):
+        zout.settled("decision = 0.35\n", VDD, "d")
+    with pytest.raises(ZoutError, match="printed 0 values"):
+        zout.settled("q = 0.7\n", VDD, "d")
+
+
+@pytest.mark.parametrize("flip, start, high_rises", [(8, 7, True), (8, 11, True), (3, 7, False), (12, 12, False)])
+def test_walk_from_finds_the_pair_of_a_decision_function(flip, start, high_rises):
+    asked = []
+
+    def decide_at(code):
+        asked.append(code)
+        rise = code < flip
+        return rise if high_rises else not rise
+
+    assert zout.walk_from("walk", start, high_rises, decide_at) == (flip - 1, flip)
+    assert len(asked) == (flip - start + 1 if start < flip else start - flip + 2)
+    with pytest.raises(ZoutError, match="walk: .*railed"):
+        zout.walk_from("walk", 7, high_rises, lambda code: high_rises)
+
+
+def test_run_session_falls_back_from_the_node_sets(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(text, folder, name):
+        decks.append((name, text))
+        if zout.NODESET_OPTIONS in text:
+            raise spice.SpiceError("ngspice failed: Timestep too small")
+        return "decision = 0.7\n"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    log, retried = zout.run_session(f"* deck\n{zout.NODESET_OPTIONS}\n", tmp_path, "decision0")
+    assert retried and [name for name, _ in decks] == ["decision0", "decision0_fallback"]
+    assert zout.FALLBACK_OPTIONS in decks[1][1]
