@@ -10,8 +10,8 @@ from model import channel, measure
 
 from model.stateye import Receiver
 
-from . import calibrate, deckparts, plots, spice
-from .clocking import CK0_DELAY, CK_PERIOD, DATA_EDGE, DATA_OHM, DATA_WIRE, OPTIONS, RAMP, UI, WORD_BITS, clocks
+from . import calibrate, deckparts, plots, pulses, spice
+from .clocking import CK0_DELAY, CK_PERIOD, DATA_OHM, DATA_WIRE, OPTIONS, RAMP, UI, WORD_BITS, clocks
 from .handoff import CLK_SER_LOAD, launch_delay
 
 WORDS = 9
@@ -27,9 +27,15 @@ CLK_SER_DELAY = 100e-12
 RESET_RELEASE = 130e-12
 # every ser_d edge must land within this of the flow's arrival after its clk_ser edge
 LAUNCH_TOLERANCE = 2e-12
-# the ser_d pulse of the clock deck, after the supply ramp and over before the serialiser starts
-PROBE_TIME = 1.0e-9
-PROBE_WIDTH = 200e-12
+# ser_d and the code lines follow clk_ser through a lossless line, so that each word leaves on its own
+# clk_ser edge as it does from the logic's flops. The line is matched at both ends and sensed by a
+# controlled source, which leaves clk_ser's load as it was.
+LINE_OHM = 1000
+# ser_d crosses mid-supply this long after its source, behind the port's 500 ohm and the latch pin (1.1 ps at tt)
+PIN_DELAY = 1.1e-12
+# each change follows the delayed clk_ser within a quarter word of its nominal launch, where the delayed
+# clock rises once and is settled low at the start and high at the end
+LAUNCH_WINDOW = CK_PERIOD
 # the code lines come from the logic's outputs
 CODE_OHM = 1000
 # with clock sources that set no breakpoints, a 5 ps limit moved the pad edges by 1.8 ps on average, and by
@@ -47,12 +53,13 @@ LATENCY_BOUND = 0.5
 STEP_WORD = 5
 # the step must fall this many bits inside either end of the compared bits
 STEP_MARGIN = 16
-PULSE_START = 200e-12
+# the pulse of the slot that carries the first compared bit gives the cursors and the drive delay
+PULSE_SLOT = SKIP_BITS % 4
 SUPPLIES = ("drv", "pre", "mux", "clk", "ser", "cal")
 # nets that the lane writes after the pads, clk_ser and the supply currents
 PROBES = (("ck0", "xtx.ck0_local", "xtx.xser.ck_div2", "xtx.xser.ck_ser", "xtx.xffe.c0", "xtx.xffe.main0",
            "xtx.xffe.main3", "xtx.main") + tuple(f"ser_d{lane}" for lane in range(16))
-          + ("pu3", "pu2", "pu1", "pu0", "pd3", "pd2", "pd1", "pd0"))
+          + ("pu3", "pu2", "pu1", "pu0", "pd3", "pd2", "pd1", "pd0", "launch"))
 COLUMNS = 6 + len(SUPPLIES) + len(PROBES)
 
 
@@ -128,43 +135,18 @@ def slot_delay(times, stream, slot_input, previous_input, opens, level):
     return float(np.mean(delays))
 
 
-def pulse_delay(times, drive, far, start, level):
-    """(far-end phase, cursors, delay from the middle of the bit at the driver input to its far-end main cursor)."""
-    phase, cursors = measure.pulse_cursors(times, far, start, UI, before=2, after=10)
-    rises, falls = measure.crossings(times, drive, level), measure.crossings(times, drive, level, rising=False)
-    if rises.size != 1 or falls.size != 1 or not rises[0] < falls[0] < phase:
-        raise measure.MeasureError("the driver input shows no single pulse ahead of the far-end peak")
-    return phase, cursors, phase - (rises[0] + falls[0]) / 2
+def pulse_figures(pulses, slot=PULSE_SLOT):
+    """(far-end cursors, drive delay) of a slot in the pulses of a model file.
 
-
-def pulse_response(header, netlist, folder, codes, level):
-    """Far-end differential response of the transistor driver to one main bit, all slices on main."""
-    start = PULSE_START
-    stop = start + 2.2e-9
-    pulse = deckparts.pwl([(0, 0), (start, 1), (start + UI, 0)], 12e-12)
-    inverted = deckparts.pwl([(0, 1), (start, 0), (start + UI, 1)], 12e-12)
-    text = "\n".join([
-        "* driver pulse response through the channel",
-        header, netlist, deckparts.blocks("driver"),
-        f'.include "{folder / "channel.sp"}"',
-        "vdd_drv vdd_drv 0 {vdd}", "vdd_pre vdd_pre 0 {vdd}",
-        f"vmain main_src 0 {pulse}", "rmain main_src main 200",
-        f"vmainb mainb_src 0 {inverted}", "rmainb mainb_src mainb 200",
-        "vpre pre_src 0 0", "rpre pre_src pre 200",
-        "vpreb preb_src 0 {vdd}", "rpreb preb_src preb 200",
-        "vpost post_src 0 0", "rpost post_src post 200",
-        "vpostb postb_src 0 {vdd}", "rpostb postb_src postb 200",
-        deckparts.static_sources(deckparts.slice_select(0, 0) + deckparts.bits("pu", codes["pu_code"], 4) + deckparts.bits("pd", codes["pd_code"], 4)),
-        deckparts.driver_instance(),
-        "xch txp txn rxp rxn channel", rx_load(),
-        OPTIONS, f".tran 1p {stop:.4e} 0 {MAX_STEP}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        "wrdata pulse.txt v(rxp) v(rxn) v(main)", ".endc", ".end"])
-    spice.run(text, folder, "pulse")
-    data = read_columns(folder / "pulse.txt", 4)
-    times, volts = data[:, 0], data[:, 1] - data[:, 2]
-    phase, cursors, delay = pulse_delay(times, data[:, 3], volts, start, level)
-    return phase, cursors, delay
+    The cursors run from two bits before the main cursor, taken at the phase of the peak, to ten
+    after it, and the drive delay from the middle of the bit at the driver input to that main cursor."""
+    receiver = Receiver.from_dict(pulses)
+    middle = pulses["slots"][slot].get("main_middle_ps")
+    if middle is None:
+        raise measure.MeasureError("the pulses hold no middle of the bit at the driver input")
+    times = np.arange(receiver.starts[slot] - 4 * UI, receiver.ends[slot] + UI, receiver.step)
+    phase, cursors = measure.pulse_cursors(times, receiver.pulse(slot, times), times[0], UI, before=2, after=10)
+    return cursors, phase - float(middle) * 1e-12
 
 
 def predicted_sample(slot, slot_delay, drive_delay):
@@ -192,9 +174,6 @@ def agreement_pct(model_mv, transistor_mv):
 
 def worst_case_lines(receiver, pre, post):
     """Figure lines of the worst-case linear eye of the run's own pulses at the lane's taps."""
-    if receiver is None:
-        # another run's pulses would not describe this lane, so nothing is printed in their place
-        return ["no model or worst-case eye: the codes and taps were given, so this run characterised no pulses"]
     found = receiver.worst_case_eye(pre, post)
     return [f"model_worst_case_eye_height_mv = {found['height_mv']:.4g}",
             f"model_worst_case_eye_width_ui = {found['width_ui']:.4g}"]
@@ -208,86 +187,49 @@ def first_clock_edge():
     return first + START_CYCLES * CK_PERIOD + CLK_SER_DELAY
 
 
-def launch_times(clock_edges, delay, drive_offset):
-    """Start of each word's ser_d source edge, so that ser_d crosses mid-supply delay after its clk_ser edge."""
-    if len(clock_edges) < WORDS:
-        raise measure.MeasureError(f"{len(clock_edges)} clk_ser edges for {WORDS} words")
-    return [edge + delay - drive_offset for edge in clock_edges[:WORDS]]
-
-
 def reset_source():
     return (f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})\n"
             f"rrst rst_src rst_n 1k\ncrst rst_n 0 {DATA_WIRE}\n")
 
 
-def data_source(net, steps, ohms=DATA_OHM):
-    return (f"v{net} {net}_src 0 {deckparts.pwl(steps, DATA_EDGE)}\n"
+def line_source(delay):
+    """clk_ser delayed by delay on net launch."""
+    return (f"ecopy copy 0 clk_ser 0 2\nrcopy copy line_in {LINE_OHM}\n"
+            f"tlaunch line_in 0 launch 0 z0={LINE_OHM} td={delay:.4e}\nrlaunch launch 0 {LINE_OHM}\n")
+
+
+def nominal_launches(delay):
+    """Nominal launch of each word: delay after its clk_ser edge on the nominal word grid."""
+    return [first_clock_edge() + word * WORD_BITS * UI + delay for word in range(WORDS)]
+
+
+def launched(centre):
+    """0 before the launch window about centre, 1 after it, and inside it the delayed clk_ser, clipped to
+    10 and 90% of the supply and scaled to 0 and 1, so that it crosses one half with the clock."""
+    return (f"(time < {centre - LAUNCH_WINDOW:.4e} ? 0 : time > {centre + LAUNCH_WINDOW:.4e} ? 1 : "
+            f"min(1, max(0, (v(launch) - 0.1 * {{vdd}}) / (0.8 * {{vdd}}))))")
+
+
+def launch_source(net, steps, ohms=DATA_OHM):
+    """A net behind its source resistance and wire that starts at the level of steps[0] and takes each
+    later (centre, level) at the delayed clk_ser edge about centre."""
+    level = steps[0][1]
+    terms = [str(level)]
+    for centre, new in steps[1:]:
+        if new != level:
+            terms.append(("+ " if new else "- ") + launched(centre))
+            level = new
+    return (f"b{net} {net}_src 0 v = {{vdd}} * ({' '.join(terms)})\n"
             f"r{net} {net}_src {net} {ohms}\nc{net} {net} 0 {DATA_WIRE}\n")
 
 
-def probe_steps():
-    """A ser_d pulse from PROBE_TIME, back at zero well before clk_ser starts, as in the lane."""
-    return [(0, 0), (PROBE_TIME, 1), (PROBE_TIME + PROBE_WIDTH, 0)]
-
-
-def word_steps(sent, launches, lane):
-    return [(0, 0)] + [(time, int(sent[word * WORD_BITS + lane])) for word, time in enumerate(launches)]
-
-
-def clock_deck(header, netlist, stop, steps):
-    """ser16to4 and ffemux from the lane's clocks and reset, every ser_d stepping as steps(lane) gives.
-
-    The driver is left out, as it loads no clock."""
-    supplies = "".join(f"vdd_{name} vdd_{name} 0 pwl(0 0 {RAMP:.3e} {{vdd}})\n" for name in ("ser", "mux", "clk"))
-    lines = ["* serialiser and retiming clocks of the lane", header, netlist, deckparts.blocks("ser16to4", "ffemux"),
-             supplies, clocks(), reset_source()]
-    for lane in range(WORD_BITS):
-        lines.append(data_source(f"ser_d{lane}", steps(lane)))
-    lines += ["xser " + " ".join(f"ser_d{index}" for index in range(15, -1, -1))
-              + " ck0_local rst_n clk_ser lane3 lane2 lane1 lane0 vdd_ser 0 ser16to4",
-              deckparts.ffemux_instance(),
-              f"cclk clk_ser 0 {CLK_SER_LOAD}", "cck0_local ck0_local 0 {cwire}"]
-    lines += [f"c{net} {net} 0 {{cwire}}" for net in ("lane3", "lane2", "lane1", "lane0")]
-    lines += deckparts.stream_wires()
-    lines += [OPTIONS, f".tran 1p {stop:.4e} 0 {MAX_STEP}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata clock.txt v(clk_ser) v(ser_d0)", ".endc", ".end"]
-    return "\n".join(lines)
-
-
-def clock_timing(times, clock, lane, level):
-    """(clk_ser rising edges after the reset release, delay from the start of a ser_d source edge to its
-    mid-supply crossing, rising and falling averaged) of the clock deck."""
-    edges = measure.crossings(times, clock, level)
-    edges = edges[edges > RESET_RELEASE]
-    rises, falls = measure.crossings(times, lane, level), measure.crossings(times, lane, level, rising=False)
-    if rises.size != 1 or falls.size != 1:
-        raise measure.MeasureError("the clock deck's ser_d pulse does not cross mid-supply once each way")
-    drive = [rises[0] - PROBE_TIME, falls[0] - PROBE_TIME - PROBE_WIDTH]
-    if not all(0 < value < 2 * DATA_EDGE for value in drive):
-        raise measure.MeasureError("the clock deck's ser_d crossings lie outside their source edges")
-    if edges.size < 2 or edges[0] < PROBE_TIME + PROBE_WIDTH + 2 * DATA_EDGE:
-        raise measure.MeasureError(f"the clock deck shows {edges.size} clk_ser edges, not two after the ser_d pulse")
-    if abs(edges[1] - edges[0] - WORD_BITS * UI) > UI / 4:
-        raise measure.MeasureError(f"clk_ser edges {(edges[1] - edges[0]) * 1e12:.1f} ps apart, not a word")
-    return edges, float(np.mean(drive))
+def word_steps(sent, centres, lane):
+    return [(0, 0)] + [(centre, int(sent[word * WORD_BITS + lane])) for word, centre in enumerate(centres)]
 
 
 def predicted_edges(edges):
     """clk_ser edges of the words: the first as measured, the later ones a word period after the second."""
     return [edges[0]] + [edges[1] + word * WORD_BITS * UI for word in range(WORDS)]
-
-
-def word_edges(times, clock, level, grid):
-    """clk_ser rising edges of the clock deck that carries the words, one a word, each near its place on grid."""
-    edges = measure.crossings(times, clock, level)
-    edges = edges[edges > RESET_RELEASE]
-    if edges.size < WORDS:
-        raise measure.MeasureError(f"the clock deck shows {edges.size} clk_ser edges for {WORDS} words")
-    edges = edges[:WORDS]
-    if np.max(np.abs(edges - np.asarray(grid[:WORDS]))) > UI / 4:
-        raise measure.MeasureError("the clk_ser edges of the words leave the word grid")
-    return edges
 
 
 def launch_offsets(times, lanes, clock_edges, sent, level):
@@ -315,15 +257,28 @@ def check_launch(offsets, delay):
     return float(np.mean(offsets))
 
 
+def line_edges(times, line, clock_edges, delay, level):
+    """Rising edges of the delayed clk_ser, one for each word's clk_ser edge and within a UI of it plus delay."""
+    edges = measure.crossings(times, line, level)
+    found = []
+    for edge in clock_edges[:WORDS]:
+        near = edges[np.abs(edges - edge - delay) < UI]
+        if near.size != 1:
+            raise measure.MeasureError(f"the delayed clk_ser shows {near.size} edges near {(edge + delay) * 1e12:.1f} ps")
+        found.append(near[0])
+    return np.array(found)
+
+
 def code_levels(codes):
     return deckparts.bits("pu", codes[0], 4) + deckparts.bits("pd", codes[1], 4)
 
 
-def code_sources(before, after, start):
-    """The pull-up and pull-down lines, each from its level before the step to the one after, starting at start."""
+def code_sources(before, after, centre):
+    """The pull-up and pull-down lines, each from its level before the step to the one after, launched
+    about centre."""
     text = ""
     for (net, old), (_, new) in zip(code_levels(before), code_levels(after)):
-        text += data_source(net, [(0, old), (start, new)], CODE_OHM)
+        text += launch_source(net, [(0, old), (centre, new)], CODE_OHM)
     return text
 
 
@@ -346,12 +301,14 @@ def code_step(times, lines, before, after, level):
     return float(np.mean(found))
 
 
-def lane_deck(header, netlist, folder, codes, pre, post, sent, launches, step, stop):
+def lane_deck(header, netlist, folder, codes, pre, post, sent, delay, stop):
+    centres = nominal_launches(delay)
     lines = ["* thrisk_tx lane through the channel", header, netlist, deckparts.blocks("thrisk_tx"),
-             f'.include "{folder / "channel.sp"}"', supplies(), clocks(), reset_source()]
+             f'.include "{folder / "channel.sp"}"', supplies(), clocks(), reset_source(), line_source(delay - PIN_DELAY)]
     for lane in range(WORD_BITS):
-        lines.append(data_source(f"ser_d{lane}", word_steps(sent, launches, lane)))
-    lines.append(code_sources((codes["pu_code"], codes["pd_code"]), (codes["pu_dither"], codes["pd_dither"]), step))
+        lines.append(launch_source(f"ser_d{lane}", word_steps(sent, centres, lane)))
+    # the code lines leave flops on the same tree as ser_d, so they step at ser_d's launch
+    lines.append(code_sources((codes["pu_code"], codes["pd_code"]), (codes["pu_dither"], codes["pd_dither"]), centres[STEP_WORD]))
     levels = (deckparts.slice_select(pre, post) + deckparts.bits("cmp_trim", codes["cmp_trim"], 6)
               + [("cal_sel1", 0), ("cal_sel0", 1), ("rep_en", 0)])
     lines.append(deckparts.static_sources(levels))
@@ -406,13 +363,14 @@ def run(corner_name, changes, folder, plot=None, given=None, cross_check=False):
     delay = launch_delay(entry["name"])
 
     # trim, codes, dither partners and taps from the logic on the corner's model
-    receiver = None
     if given:
         codes = dict(zip(("cmp_trim", "pu_code", "pd_code", "pu_dither", "pd_dither", "pre", "post"), given))
         print("codes and taps given, not trained")
+        pulse_data = pulses.characterise(header, netlist, folder / "pulses", codes["pu_code"], codes["pd_code"])
     else:
         codes = train.train(header, netlist, folder / "train", entry)
-        receiver = Receiver.from_dict(json.loads(Path(codes["model_path"]).read_text())["pulses"])
+        pulse_data = json.loads(Path(codes["model_path"]).read_text())["pulses"]
+    receiver = Receiver.from_dict(pulse_data)
     pre, post = codes["pre"], codes["post"]
     for name in ("cmp_trim", "pu_code", "pd_code", "pu_dither", "pd_dither"):
         print(f"{name} = {codes[name]}")
@@ -425,54 +383,43 @@ def run(corner_name, changes, folder, plot=None, given=None, cross_check=False):
         search = calibrate.calibrate(header, netlist, folder / "calibrate")
         for name in ("cmp_trim", "pu_code", "pd_code"):
             print(f"bench_{name} = {search[name]}")
-    _, cursors, drive_delay = pulse_response(header, netlist, folder, codes, level)
+
+    # cursors and drive delay from the pulses of this run, which the loop's codes were trained on
+    cursors, drive_delay = pulse_figures(pulse_data)
     bench_pre, bench_post, predicted = measure.choose_taps(cursors, 2)
+    print(f"pulse_pu_code = {pulse_data['pu_code']}")
+    print(f"pulse_pd_code = {pulse_data['pd_code']}")
     print(f"bench_pre_taps = {bench_pre}")
     print(f"bench_post_taps = {bench_post}")
     print(f"pulse_main_mv = {cursors[2] * 1e3:.4g}")
     print(f"predicted_eye_mv = {predicted * 1e3:.4g}")
     print(f"drive_delay_ps = {drive_delay * 1e12:.4g}")
 
-    # clk_ser edges and the ser_d drive from the serialiser and retiming alone, first with a ser_d pulse,
-    # then with the lane's words on that grid. The edges move by a few ps with the words that the
-    # serialiser carries, so each word is launched on the edge that the second run gives it.
     sent = measure.prbs(7, WORDS * WORD_BITS)
-    spice.run(clock_deck(header, netlist, first_clock_edge() + WORD_BITS * UI + 200e-12, lambda lane: probe_steps()),
-              folder / "clock", "clock")
-    data = read_columns(folder / "clock" / "clock.txt", 3)
-    edges, drive_offset = clock_timing(data[:, 0], data[:, 1], data[:, 2], level)
-    grid = predicted_edges(edges)
-    launches = launch_times(grid, delay, drive_offset)
-    spice.run(clock_deck(header, netlist, grid[WORDS - 1] + 100e-12, lambda lane: word_steps(sent, launches, lane)),
-              folder / "words", "clock")
-    data = read_columns(folder / "words" / "clock.txt", 3)
-    clock_edges = word_edges(data[:, 0], data[:, 1], level, grid)
-    print(f"clk_ser_first_ps = {clock_edges[0] * 1e12:.5g}")
-    print(f"clk_ser_pattern_ps = {np.ptp(clock_edges - np.asarray(grid[:WORDS])) * 1e12:.3g}")
-    print(f"ser_drive_ps = {drive_offset * 1e12:.4g}")
-
-    # the code lines leave flops on the same tree as ser_d, so they step at ser_d's launch
-    launches = launch_times(clock_edges, delay, drive_offset)
-    step = clock_edges[STEP_WORD] + delay - drive_offset
-    stop = launches[0] + (SKIP_BITS + COMPARED) * UI + LATENCY
-    spice.run(lane_deck(header, netlist, folder, codes, pre, post, sent, launches, step, stop), folder, "lane")
+    stop = nominal_launches(delay)[0] + (SKIP_BITS + COMPARED) * UI + LATENCY
+    spice.run(lane_deck(header, netlist, folder, codes, pre, post, sent, delay, stop), folder, "lane")
     data = read_columns(folder / "lane.txt", COLUMNS)
     times = data[:, 0]
     near = data[:, 3] - data[:, 4]
     probe = {net: data[:, 6 + len(SUPPLIES) + index] for index, net in enumerate(PROBES)}
 
-    # each word's ser_d against the lane's own clk_ser edges
+    # each word's ser_d against the lane's own clk_ser edges and against the delayed clock that launched it
     lane_edges = measure.crossings(times, data[:, 5], level)
     lane_edges = lane_edges[lane_edges > RESET_RELEASE]
     if lane_edges.size < WORDS:
         raise measure.MeasureError(f"the lane shows {lane_edges.size} clk_ser edges for {WORDS} words")
-    offsets = launch_offsets(times, [probe[f"ser_d{lane}"] for lane in range(WORD_BITS)], lane_edges, sent, level)
+    lanes = [probe[f"ser_d{lane}"] for lane in range(WORD_BITS)]
+    offsets = launch_offsets(times, lanes, lane_edges, sent, level)
+    launch_edges = line_edges(times, probe["launch"], lane_edges, delay - PIN_DELAY, level)
+    print(f"clk_ser_first_ps = {lane_edges[0] * 1e12:.5g}")
+    print(f"clk_ser_pattern_ps = {np.ptp(lane_edges[:WORDS] - np.asarray(predicted_edges(lane_edges)[:WORDS])) * 1e12:.3g}")
+    print(f"launch_line_error_ps = {np.max(np.abs(launch_edges - lane_edges[:WORDS] - delay + PIN_DELAY)) * 1e12:.3g}")
+    print(f"ser_pin_delay_ps = {np.mean(launch_offsets(times, lanes, launch_edges, sent, level)) * 1e12:.3g}")
     print(f"ser_launch_ps = {check_launch(offsets, delay) * 1e12:.4g}")
     print(f"ser_launch_spread_ps = {np.ptp(offsets) * 1e12:.3g}")
 
     times, far, first_bit, window, found, lag = far_eye(data)
-    received = (measure.sample(times, far, first_bit, UI, COMPARED, found["phase"]) > 0).astype(np.int8)
-    errors, compared = checked_bits(received, window)
+    received, errors, compared = checked_bits(times, far, first_bit, found["phase"], window)
     print(f"bit_errors = {errors}")
     print(f"bits_compared = {compared}")
     print(f"prbs_order = {measure.prbs_order(received)}")
@@ -480,11 +427,9 @@ def run(corner_name, changes, folder, plot=None, given=None, cross_check=False):
     print(f"eye_width_ui = {found['width']:.4g}")
 
     # the model on the same 127 bits, and the worst pattern of its pulses, which those bits miss
-    model = None
-    if receiver is not None:
-        model = receiver.lane_eye(sent, SKIP_BITS, COMPARED, pre, post)
-        print(f"model_eye_height_mv = {model['height_mv']:.4g}")
-        print(f"model_eye_width_ui = {model['width_ui']:.4g}")
+    model = receiver.lane_eye(sent, SKIP_BITS, COMPARED, pre, post)
+    print(f"model_eye_height_mv = {model['height_mv']:.4g}")
+    print(f"model_eye_width_ui = {model['width_ui']:.4g}")
     for line in worst_case_lines(receiver, pre, post):
         print(line)
 
@@ -516,8 +461,7 @@ def run(corner_name, changes, folder, plot=None, given=None, cross_check=False):
     print(f"pu_code_after = {after[0]}")
     print(f"pd_code_after = {after[1]}")
 
-    if model is not None:
-        print(f"agreement_pct = {agreement_pct(model['height_mv'], found['height'] * 1e3):.4g}")
+    print(f"agreement_pct = {agreement_pct(model['height_mv'], found['height'] * 1e3):.4g}")
 
     begin = near_first
     volts = float(entry["vdd"])
@@ -541,9 +485,14 @@ def run(corner_name, changes, folder, plot=None, given=None, cross_check=False):
     return found
 
 
-def checked_bits(received, sent):
-    """(bit errors, bits compared) of the received bits against the sent ones."""
-    return measure.compare(received, sent), len(received)
+def checked_bits(times, volts, first, phase, sent):
+    """(received bits, bit errors, bits compared) of a waveform from the first compared bit: only the bits
+    whose sampling instants it holds are received and compared with as many sent bits."""
+    compared = measure.held_bits(times, volts, first, UI, len(sent), phase)
+    if compared == 0:
+        raise measure.MeasureError("the waveform holds none of the compared bits")
+    received = (measure.sample(times, volts, first, UI, compared, phase) > 0).astype(np.int8)
+    return received, measure.compare(received, sent[:compared]), compared
 
 
 def far_eye(data):
@@ -583,7 +532,7 @@ def main(argv=None):
         if given and len(given) != 7:
             parser.error("--codes takes TRIM,PU,PD,PU_DITHER,PD_DITHER,PRE,POST")
         run(args.corner, changes, folder, args.plot, given, args.cross_check)
-    except (spice.SpiceError, measure.MeasureError, ValueError) as error:
+    except (spice.SpiceError, measure.MeasureError, pulses.PulseError, ValueError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import channel, stateye
+from model import channel, measure, stateye
 
 from . import deckparts, spice
 from .clocking import CK0_DELAY, CK_PERIOD, DATA_WIRE, OPTIONS, RAMP, UI, clocks
@@ -84,6 +84,7 @@ def deck(header, netlist, pu_code, pd_code, bits, stop, far=None, send=True):
         probes += " v(rxp) v(rxn)"
     else:
         lines.append(f"rload txp txn {LOAD_OHM:g}")
+    probes += " v(main)"
     lines += [OPTIONS, f".tran 1p {stop:.4e} 0 {MAX_STEP}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata pulses.txt {probes}", ".endc", ".end"]
@@ -139,6 +140,20 @@ def cut_pulses(times, volts, bits, before_bits=BEFORE, after_bits=AFTER):
     return [found[slot][:2] for slot in range(4)], quiet
 
 
+def bit_middle(times, stream, peak, level):
+    """Middle of the bit on a stream, between its last rising crossing ahead of the bit's near-end peak
+    and the falling one after it."""
+    rises = measure.crossings(times, stream, level)
+    rises = rises[rises < peak]
+    if rises.size == 0:
+        raise PulseError(f"the stream does not rise ahead of the pulse at {peak * 1e12:.1f} ps")
+    falls = measure.crossings(times, stream, level, rising=False)
+    falls = falls[falls > rises[-1]]
+    if falls.size == 0 or not UI / 2 < falls[0] - rises[-1] < 3 * UI / 2:
+        raise PulseError(f"the stream holds no single bit ahead of the pulse at {peak * 1e12:.1f} ps")
+    return (rises[-1] + falls[0]) / 2
+
+
 def characterise(header, netlist, folder, pu_code, pd_code):
     """The "pulses" part of the model file: near- and far-end pulse of each mux slot at these codes."""
     folder = Path(folder)
@@ -146,7 +161,7 @@ def characterise(header, netlist, folder, pu_code, pd_code):
     bits = slot_bits()
     stop = nominal_time(max(bits)) + PIPELINE + AFTER * UI
     spice.run(deck(header, netlist, pu_code, pd_code, bits, stop), folder, "pulses")
-    data = read_columns(folder / "pulses.txt", 3)
+    data = read_columns(folder / "pulses.txt", 4)
     times, txp, txn = data[:, 0], data[:, 1], data[:, 2]
 
     vdd = vdd_of(header)
@@ -162,8 +177,11 @@ def characterise(header, netlist, folder, pu_code, pd_code):
         if edge > stateye.NEAR_EDGE:
             raise PulseError(f"the near-end pulse of slot {slot} is {edge:.2%} of its peak at the window edge")
         far_start, far = stateye.far_pulse(start, near, source)
+        # the lane counts its latency from the middle of the bit at the driver input
+        launch = nominal_time(bits[slot])
+        middle = bit_middle(times, data[:, 3], launch + start + stateye.STEP * np.argmax(near), vdd / 2) - launch
         slots.append({"slot": slot, "near_start_ps": start * 1e12, "near_mv": _rounded(near),
-                      "far_start_ps": far_start * 1e12, "far_mv": _rounded(far)})
+                      "far_start_ps": far_start * 1e12, "far_mv": _rounded(far), "main_middle_ps": middle * 1e12})
     return {"ui_ps": UI * 1e12, "step_ps": stateye.STEP * 1e12, "pu_code": pu_code, "pd_code": pd_code,
             "leg_ohm": {"pu": legs["pu"], "pd": legs["pd"]}, "source_ohm": source, "vdd": vdd, "slots": slots}
 

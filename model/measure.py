@@ -69,6 +69,19 @@ def sample(times, volts, first, unit, count, phase):
     return np.interp(at, times, volts)
 
 
+def held_bits(times, volts, first, unit, count, phase):
+    """How many of count bits from first the waveform holds: the sampling instants first + phase + k*unit
+    from k = 0 that lie inside its times, up to the first one that does not."""
+    times, volts = _checked(times, "times"), _checked(volts, "volts")
+    if times.size < 2 or times.size != volts.size or np.any(np.diff(times) <= 0):
+        raise MeasureError("times must rise and match the voltages one for one")
+    if not np.isfinite(first) or not np.isfinite(phase) or not unit > 0 or not 0 <= phase < unit or count < 0:
+        raise MeasureError(f"no bits can be counted from {first} s at phase {phase} s a unit of {unit} s")
+    at = first + phase + unit * np.arange(int(count))
+    outside = np.flatnonzero((at < times[0]) | (at > times[-1]))
+    return int(outside[0]) if outside.size else int(count)
+
+
 def align(received, sent, lags):
     """(lag, errors) that best match received[k] with sent[k - lag]; received bits from index max(lags) on are used."""
     received, sent = np.asarray(received, dtype=np.int8), np.asarray(sent, dtype=np.int8)

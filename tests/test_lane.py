@@ -5,10 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import deckparts, lane
+from benches import deckparts, lane, spice
 from model import measure, stateye
 from tests.test_measure import nrz
 from tests.test_stateye import receiver, with_cursors
+from tests.test_tb_figures import limit
 
 CASE = Path(__file__).parent / "cases" / "model_tt.json"
 
@@ -57,7 +58,6 @@ def test_pwl_steps_only_on_change():
 
 
 def test_parse_changes_reads_numbers_and_rejects_garbage():
-    from benches import spice
     assert spice.parse_changes(["wireload=2", "temp=100"]) == {"wireload": 2.0, "temp": 100.0}
     for bad in (["wireload"], ["wireload=two"], ["=2"]):
         with pytest.raises(spice.SpiceError):
@@ -115,12 +115,6 @@ def test_worst_case_eye_is_printed_under_its_own_names():
     assert set(figures) == {"model_worst_case_eye_height_mv", "model_worst_case_eye_width_ui"}
     assert float(figures["model_worst_case_eye_height_mv"]) == pytest.approx(111.875, abs=0.05)
     assert 0 < float(figures["model_worst_case_eye_width_ui"]) <= 1
-
-
-def test_given_codes_print_no_worst_case_eye_and_say_why():
-    lines = lane.worst_case_lines(None, 1, 4)
-    assert len(lines) == 1 and "=" not in lines[0]
-    assert "worst-case eye" in lines[0] and "given" in lines[0]
 
 
 def test_worst_case_eye_of_the_tt_model_lies_below_its_127_bit_eye():
@@ -242,43 +236,6 @@ def test_slot_delay_fails_on_a_stream_that_never_moves_or_a_swapped_input():
         lane.slot_delay(times, 0.7 - stream, main0, main3, opens, 0.35)
 
 
-def test_pulse_delay_from_the_middle_of_the_driven_bit():
-    times = np.arange(0, 3e-9, STEP)
-    drive = ramp(times, [206e-12, 246e-12], rise=12e-12)
-    far = 0.2 * np.exp(-0.5 * ((times - (226e-12 + 700e-12)) / 30e-12) ** 2)
-    phase, cursors, delay = lane.pulse_delay(times, drive, far, 200e-12, 0.35)
-    assert delay == pytest.approx(700e-12, abs=lane.UI / 40 + 0.1e-12)
-    assert cursors[2] == pytest.approx(0.2, rel=0.01)
-    with pytest.raises(measure.MeasureError):
-        lane.pulse_delay(times, ramp(times, [206e-12, 246e-12, 400e-12, 440e-12]), far, 200e-12, 0.35)
-    with pytest.raises(measure.MeasureError):
-        lane.pulse_delay(times, 0.7 - drive, far, 200e-12, 0.35)
-
-
-def test_clock_timing_gives_the_edges_and_the_drive():
-    times = np.arange(0, 2.6e-9, STEP)
-    clock = ramp(times, [1755e-12, 2075e-12, 2395e-12, 2715e-12])
-    drive = ramp(times, [lane.PROBE_TIME + 11e-12, lane.PROBE_TIME + lane.PROBE_WIDTH + 12e-12])
-    edges, offset = lane.clock_timing(times, clock, drive, 0.35)
-    assert edges == pytest.approx([1755e-12, 2395e-12], abs=0.01e-12)
-    assert offset == pytest.approx(11.5e-12, abs=0.01e-12)
-    with pytest.raises(measure.MeasureError):
-        lane.clock_timing(times, ramp(times, [1755e-12, 2075e-12]), drive, 0.35)
-    with pytest.raises(measure.MeasureError):
-        lane.clock_timing(times, clock, ramp(times, [lane.PROBE_TIME + 11e-12]), 0.35)
-
-
-def test_launch_times_put_each_word_on_its_edge():
-    edges = lane.predicted_edges(np.array([1755.1e-12, 2396.5e-12]))
-    assert edges[:3] == pytest.approx([1755.1e-12, 2396.5e-12, 3036.5e-12])
-    launches = lane.launch_times(edges, 279.1e-12, 11e-12)
-    assert len(launches) == lane.WORDS
-    assert launches[0] == pytest.approx(1755.1e-12 + 268.1e-12)
-    assert launches[4] - launches[3] == pytest.approx(16 * lane.UI)
-    with pytest.raises(measure.MeasureError):
-        lane.launch_times(edges[:3], 279.1e-12, 11e-12)
-
-
 def lane_ser_d(sent, edges, delays):
     times = np.arange(0, edges[-1] + 700e-12, STEP)
     lanes = []
@@ -318,10 +275,55 @@ def test_launch_offsets_catch_a_late_edge_a_wrong_word_and_a_missing_lane():
 
 def test_code_sources_step_every_changed_line_once():
     text = lane.code_sources((7, 6), (8, 6), 5e-9)
-    assert "vpu3 pu3_src 0 pwl(0 0 5.0000e-09 0 5.0200e-09 {vdd})" in text
-    assert "vpu0 pu0_src 0 pwl(0 {vdd} 5.0000e-09 {vdd} 5.0200e-09 0)" in text
-    assert "vpd0 pd0_src 0 pwl(0 0)" in text and "vpd1 pd1_src 0 pwl(0 {vdd})" in text
+    assert f"bpu3 pu3_src 0 v = {{vdd}} * (0 + {lane.launched(5e-9)})" in text
+    assert f"bpu0 pu0_src 0 v = {{vdd}} * (1 - {lane.launched(5e-9)})" in text
+    assert "bpd0 pd0_src 0 v = {vdd} * (0)" in text and "bpd1 pd1_src 0 v = {vdd} * (1)" in text
     assert f"rpu3 pu3_src pu3 {lane.CODE_OHM}" in text
+
+
+def test_launch_window_holds_the_delayed_edge_of_its_word_only():
+    text = lane.launched(2e-9)
+    assert text.startswith(f"(time < {2e-9 - lane.CK_PERIOD:.4e} ? 0 : time > {2e-9 + lane.CK_PERIOD:.4e} ? 1 : ")
+    assert "v(launch)" in text
+    # the delayed clk_ser falls half a word either side of its rising edge, outside a quarter word
+    assert lane.LAUNCH_WINDOW <= lane.WORD_BITS * lane.UI / 4
+
+
+def clk_ser_source(edges, high=320e-12, rise=12e-12):
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge - rise / 2:.5e} 0", f"{edge + rise / 2:.5e} {{vdd}}",
+                   f"{edge + high - rise / 2:.5e} {{vdd}}", f"{edge + high + rise / 2:.5e} 0"]
+    return f"vclk clk_src 0 pwl({' '.join(points)})\nrclk clk_src clk_ser 100\ncclk clk_ser 0 5f\n"
+
+
+def test_every_word_leaves_on_its_own_clk_ser_edge(tmp_path):
+    sent = measure.prbs(7, lane.WORDS * 16)
+    delay = 279.1e-12
+    # clk_ser runs 14 ps ahead of the nominal grid and moves by a few ps with the words, as in the lane
+    edges = np.array(lane.nominal_launches(0)) + 1e-12 * np.array([-14, -13.2, -15.1, -16.8, -12.9, -14.4, -17.2, -13, -15.5])
+    centres = lane.nominal_launches(delay)
+    lines = ["* launch of the words", ".param vdd=0.7", clk_ser_source(edges), lane.line_source(delay - lane.PIN_DELAY)]
+    lines += [lane.launch_source(f"ser_d{index}", lane.word_steps(sent, centres, index)) for index in range(16)]
+    lines.append(lane.code_sources((7, 7), (8, 6), centres[lane.STEP_WORD]))
+    stop = centres[-1] + 400e-12
+    lines += [lane.OPTIONS, f".tran 1p {stop:.4e} 0 {lane.MAX_STEP}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "run", "wrdata launch.txt v(clk_ser) v(launch) " + " ".join(f"v(ser_d{index})" for index in range(16))
+              + " " + " ".join(f"v({net})" for net, _ in lane.code_levels((7, 7))), ".endc", ".end"]
+    spice.run("\n".join(lines), tmp_path, "launch")
+    data = lane.read_columns(tmp_path / "launch.txt", 3 + 16 + 8)
+    times = data[:, 0]
+    found = measure.crossings(times, data[:, 1], 0.35)
+    assert found == pytest.approx(edges, abs=1e-12)
+    offsets = lane.launch_offsets(times, [data[:, 3 + index] for index in range(16)], found, sent, 0.35)
+    assert lane.check_launch(offsets, delay) == pytest.approx(delay, abs=0.5e-12)
+    assert np.ptp(offsets) < 0.5e-12
+    line = lane.line_edges(times, data[:, 2], found, delay - lane.PIN_DELAY, 0.35)
+    assert line - found == pytest.approx(delay - lane.PIN_DELAY, abs=0.1e-12)
+    # the code lines step once, on the edge of their word
+    codes = [data[:, 19 + index] for index in range(8)]
+    stepped = lane.code_step(times, codes, (7, 7), (8, 6), 0.35)
+    assert stepped - found[lane.STEP_WORD] == pytest.approx(delay, abs=2e-12)
 
 
 def test_code_step_is_the_mean_crossing_of_the_changed_lines():
@@ -343,56 +345,120 @@ def test_code_step_is_the_mean_crossing_of_the_changed_lines():
         lane.code_step(times, [ramp(times, [], start=level) for _, level in lane.code_levels(before)], before, before, 0.35)
 
 
-def test_word_edges_take_one_edge_a_word_near_the_grid():
-    times = np.arange(0, 8e-9, STEP)
-    grid = lane.predicted_edges(np.array([1756.5e-12, 2399.1e-12]))
-    moved = np.array(grid[:lane.WORDS]) + 1e-12 * np.array([0.1, 0.2, -0.4, -1.0, -1.6, -3.3, -0.9, -3.3, -2.7])
-    clock = ramp(times, np.ravel([[edge, edge + 320e-12] for edge in moved]))
-    assert lane.word_edges(times, clock, 0.35, grid) == pytest.approx(moved, abs=0.01e-12)
-    with pytest.raises(measure.MeasureError):
-        lane.word_edges(times, clock, 0.35, [edge + lane.UI / 2 for edge in grid])
-    with pytest.raises(measure.MeasureError):
-        lane.word_edges(times, ramp(times, np.ravel([[edge, edge + 320e-12] for edge in moved[:5]])), 0.35, grid)
-
-
-def test_clock_deck_carries_the_serialiser_and_retiming_with_the_lane_drive():
-    sent = measure.prbs(7, lane.WORDS * 16)
-    launches = [2e-9 + word * 640e-12 for word in range(lane.WORDS)]
-    text = lane.clock_deck("* header", "* cells", 8e-9, lambda index: lane.word_steps(sent, launches, index))
-    assert re.search(r"(?m)^xser( ser_d\d+){16} ck0_local rst_n clk_ser lane3 lane2 lane1 lane0 vdd_ser 0 ser16to4$", text)
-    assert "xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main mainb pre preb post postb ck0_local vdd_mux vdd_clk 0 ffemux" in text
-    assert f"cclk clk_ser 0 {lane.CLK_SER_LOAD}" in text
-    assert f"rser_d3 ser_d3_src ser_d3 {lane.DATA_OHM}" in text
-    # ser_d0 carries bit 0 of each word from its launch
-    body = re.search(r"(?m)^vser_d0 ser_d0_src 0 (pwl\(.*\))$", text)[1]
-    assert body == deckparts.pwl([(0, 0)] + [(time, int(sent[16 * word])) for word, time in enumerate(launches)], lane.DATA_EDGE)
-    probe = lane.clock_deck("* header", "* cells", 2e-9, lambda index: lane.probe_steps())
-    assert probe.count(deckparts.pwl(lane.probe_steps(), lane.DATA_EDGE)) == 16
-
-
 def test_lane_deck_loads_clk_ser_and_steps_the_codes_at_their_edge():
     sent = measure.prbs(7, lane.WORDS * 16)
-    launches = [2e-9 + word * 640e-12 for word in range(lane.WORDS)]
     codes = {"cmp_trim": 32, "pu_code": 7, "pd_code": 7, "pu_dither": 8, "pd_dither": 6}
-    text = lane.lane_deck("* header", "* cells", Path("/tmp"), codes, 1, 4, sent, launches, 5.2e-9, 9e-9)
+    text = lane.lane_deck("* header", "* cells", Path("/tmp"), codes, 1, 4, sent, 279.1e-12, 9e-9)
+    centres = lane.nominal_launches(279.1e-12)
     assert f"cclk clk_ser 0 {lane.CLK_SER_LOAD}" in text
-    assert lane.code_sources((7, 7), (8, 6), 5.2e-9) in text
-    assert "v_pu3" not in text and "v_pd0" not in text
+    assert lane.line_source(279.1e-12 - lane.PIN_DELAY) in text
+    assert lane.code_sources((7, 7), (8, 6), centres[lane.STEP_WORD]) in text
+    assert lane.launch_source("ser_d0", lane.word_steps(sent, centres, 0)) in text
+    assert f"rser_d3 ser_d3_src ser_d3 {lane.DATA_OHM}" in text
+    assert "v_pu3" not in text and "v_pd0" not in text and not re.search(r"(?m)^v(ser_d|pu|pd)\d", text)
     assert all(f"v({net})" in text for net in lane.PROBES)
 
 
-def test_checked_bits_counts_the_bits_that_were_compared():
-    sent = np.array([1, 0, 1, 1, 0], dtype=np.int8)
-    received = np.array([1, 0, 0, 1, 0], dtype=np.int8)
-    assert lane.checked_bits(received, sent) == (1, 5)
-    assert lane.checked_bits(sent, received) == (1, 5)
-    assert lane.checked_bits(sent[:3], received[:3]) == (1, 3)
-    assert lane.checked_bits(sent, sent) == (0, 5)
+def test_nominal_launches_are_a_word_apart_from_the_first_clock_edge():
+    centres = lane.nominal_launches(279.1e-12)
+    assert len(centres) == lane.WORDS
+    assert centres[0] == pytest.approx(lane.first_clock_edge() + 279.1e-12)
+    assert np.diff(centres) == pytest.approx(16 * lane.UI)
 
 
-def test_checked_bits_fail_on_unequal_or_empty_arrays():
-    sent = np.array([1, 0, 1, 1, 0], dtype=np.int8)
+def test_word_steps_carry_each_lane_bit_from_its_word():
+    sent = measure.prbs(7, lane.WORDS * 16)
+    centres = lane.nominal_launches(279.1e-12)
+    steps = lane.word_steps(sent, centres, 5)
+    assert steps[0] == (0, 0)
+    assert steps[1:] == [(centre, int(sent[16 * word + 5])) for word, centre in enumerate(centres)]
+
+
+def test_predicted_edges_continue_from_the_second():
+    edges = lane.predicted_edges(np.array([1755.1e-12, 2396.5e-12]))
+    assert edges[:3] == pytest.approx([1755.1e-12, 2396.5e-12, 3036.5e-12])
+    assert len(edges) >= lane.WORDS
+
+
+def test_line_edges_take_one_delayed_edge_a_word():
+    times = np.arange(0, 8e-9, STEP)
+    clock = 1736e-12 + 640e-12 * np.arange(lane.WORDS)
+    line = ramp(times, np.ravel([[edge + 278e-12, edge + 598e-12] for edge in clock]))
+    assert lane.line_edges(times, line, clock, 278e-12, 0.35) == pytest.approx(clock + 278e-12, abs=0.01e-12)
     with pytest.raises(measure.MeasureError):
-        lane.checked_bits(sent[:4], sent)
+        lane.line_edges(times, line, clock, 278e-12 + lane.UI * 1.5, 0.35)
+
+
+def far_pulses(peak_ps=1654.0, middle_ps=251.0):
+    """Pulses of the four slots as the characterisation writes them, each a smooth far-end pulse."""
+    grid = np.arange(3000) * 1e-12
+    shape = 0.265 * np.exp(-0.5 * ((grid - 200e-12) / 25e-12) ** 2) + 0.03 * np.exp(-0.5 * ((grid - 240e-12) / 25e-12) ** 2)
+    start = peak_ps - 200.0
+    return {"ui_ps": 40.0, "step_ps": 1.0, "pu_code": 7, "pd_code": 6,
+            "slots": [{"slot": slot, "far_start_ps": start, "far_mv": list(shape * 1e3), "main_middle_ps": middle_ps}
+                      for slot in range(4)]}
+
+
+def test_pulse_figures_give_the_cursors_and_the_drive_delay_of_the_slot():
+    cursors, drive = lane.pulse_figures(far_pulses())
+    grid = np.arange(3000) * 1e-12
+    shape = 0.265 * np.exp(-0.5 * ((grid - 200e-12) / 25e-12) ** 2) + 0.03 * np.exp(-0.5 * ((grid - 240e-12) / 25e-12) ** 2)
+    peak = grid[np.argmax(shape)]
+    # the main cursor at the peak, found on a grid of a fortieth of a bit
+    assert drive == pytest.approx(1454e-12 + peak - 251e-12, abs=lane.UI / 40)
+    assert cursors[2] == pytest.approx(shape.max(), rel=1e-3)
+    assert cursors.size == 13 and cursors[0] < 0.01 * cursors[2]
+    assert cursors[3] == pytest.approx(np.interp(peak + lane.UI, grid, shape), abs=2e-3)
+
+
+def test_pulse_figures_need_the_bit_middle_at_the_driver():
+    pulses = far_pulses()
+    del pulses["slots"][lane.PULSE_SLOT]["main_middle_ps"]
     with pytest.raises(measure.MeasureError):
-        lane.checked_bits(sent[:0], sent[:0])
+        lane.pulse_figures(pulses)
+
+
+def test_the_first_compared_bit_sits_in_the_pulse_slot():
+    assert lane.SKIP_BITS % 4 == lane.PULSE_SLOT
+
+
+# bits that the waveform holds
+
+def lane_waveform(count=lane.COMPARED, lead=20):
+    """A far end carrying lead bits and then the compared window, and the time of the first compared bit."""
+    sent = measure.prbs(7, lane.WORDS * 16)
+    window = sent[lane.SKIP_BITS:lane.SKIP_BITS + lane.COMPARED]
+    times, volts = nrz(np.concatenate((sent[:lead], window[:count])), amplitude=0.05)
+    return times, volts, lead * lane.UI, window
+
+
+def test_checked_bits_compare_the_bits_that_the_waveform_holds():
+    times, volts, first, window = lane_waveform()
+    received, errors, compared = lane.checked_bits(times, volts, first, lane.UI / 2, window)
+    assert (errors, compared) == (0, 127)
+    assert np.array_equal(received, window)
+    flipped = volts.copy()
+    flipped[(times > first + 30.2 * lane.UI) & (times < first + 30.8 * lane.UI)] *= -1
+    assert lane.checked_bits(times, flipped, first, lane.UI / 2, window)[1:] == (1, 127)
+
+
+@pytest.mark.parametrize("count", [1, 40, 126])
+def test_a_waveform_cut_short_holds_fewer_bits_and_fails_the_row(count):
+    times, volts, first, window = lane_waveform()
+    end = first + (count + 0.25) * lane.UI
+    keep = times <= end
+    _, errors, compared = lane.checked_bits(times[keep], volts[keep], first, lane.UI / 2, window)
+    assert (errors, compared) == (0, count)
+    assert compared < limit("prbs_bits", "min") <= lane.COMPARED
+
+
+def test_a_waveform_cut_before_its_first_bit_or_garbled_raises():
+    times, volts, first, window = lane_waveform()
+    keep = times < first
+    with pytest.raises(measure.MeasureError):
+        lane.checked_bits(times[keep], volts[keep], first, lane.UI / 2, window)
+    for bad_times, bad_volts in ((times[:0], volts[:0]), (times, volts * np.nan), (times[::-1], volts), (times, volts[:-1])):
+        with pytest.raises(measure.MeasureError):
+            lane.checked_bits(bad_times, bad_volts, first, lane.UI / 2, window)
+
+

@@ -50,6 +50,29 @@ def test_prbs_rejects_unknown_order_and_seed():
         measure.prbs(7, 10, seed=0)
 
 
+def test_held_bits_count_the_instants_inside_the_waveform():
+    times, volts = nrz(measure.prbs(7, 140))
+    first = 10 * UNIT
+    assert measure.held_bits(times, volts, first, UNIT, 127, UNIT / 2) == 127
+    for count in (0, 1, 57, 126):
+        keep = times <= first + (count + 0.25) * UNIT
+        assert measure.held_bits(times[keep], volts[keep], first, UNIT, 127, UNIT / 2) == count
+    # a waveform that starts after the first bit holds none of them
+    late = times >= first + UNIT
+    assert measure.held_bits(times[late], volts[late], first, UNIT, 127, UNIT / 2) == 0
+
+
+def test_held_bits_reject_an_empty_or_garbled_waveform():
+    times, volts = nrz(measure.prbs(7, 140))
+    for bad_times, bad_volts in ((times[:0], volts[:0]), (times, np.full(volts.size, np.inf)), (times[::-1], volts),
+                                 (times, volts[:-1]), (times[:1], volts[:1])):
+        with pytest.raises(measure.MeasureError):
+            measure.held_bits(bad_times, bad_volts, 0.0, UNIT, 127, UNIT / 2)
+    for first, phase in ((float("nan"), UNIT / 2), (0.0, UNIT), (0.0, -1e-12)):
+        with pytest.raises(measure.MeasureError):
+            measure.held_bits(times, volts, first, UNIT, 127, phase)
+
+
 def test_align_finds_lag_and_counts_errors():
     sent = measure.prbs(7, 127)
     received = np.concatenate((np.zeros(5, dtype=np.int8), sent))

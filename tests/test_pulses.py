@@ -64,6 +64,22 @@ def test_cut_pulses_rejects_a_slot_off_the_grid():
         pulses.cut_pulses(times, volts, bits)
 
 
+def test_bit_middle_is_between_the_crossings_ahead_of_the_peak():
+    times = np.arange(0, 2e-9, 0.5e-12)
+    # an earlier bit, the bit of the pulse, and a later one after the peak
+    edges = [(300e-12, 340e-12), (700e-12, 741e-12), (1300e-12, 1340e-12)]
+    stream = np.zeros(times.size)
+    for rise, fall in edges:
+        stream += 0.7 * (np.clip((times - rise) / 10e-12 + 0.5, 0, 1) - np.clip((times - fall) / 10e-12 + 0.5, 0, 1))
+    assert pulses.bit_middle(times, stream, 1000e-12, 0.35) == pytest.approx(720.5e-12, abs=0.01e-12)
+    with pytest.raises(pulses.PulseError):
+        pulses.bit_middle(times, stream, 200e-12, 0.35)
+    # a bit twice as long is no single bit
+    wide = np.where((times > 700e-12) & (times < 781e-12), 0.7, stream)
+    with pytest.raises(pulses.PulseError):
+        pulses.bit_middle(times, wide, 1000e-12, 0.35)
+
+
 def test_settled_levels_give_both_legs():
     times = np.linspace(0, 1e-9, 101)
     legs = pulses.settled_levels(times, np.full(101, 0.1), np.full(101, 0.5), 0.5e-9, 0.7)
@@ -94,6 +110,7 @@ def test_deck_drives_every_input_through_a_resistance():
     for phase in (0, 90, 180, 270):
         assert f"rck{phase} ck{phase}_src ck{phase} 100" in text
     assert "rload txp txn 100" in text
+    assert re.search(r"(?m)^wrdata pulses.txt v\(txp\) v\(txn\) v\(main\)$", text)
     assert "xffe lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270 main mainb pre preb post postb" in text
     assert re.search(r"^xdrv main mainb pre preb post postb( sel\d+){32} pu3 pu2 pu1 pu0 pd3 pd2 pd1 pd0 txp txn", text, re.M)
     # pu and pd at code 6 and every slice on main
@@ -101,6 +118,7 @@ def test_deck_drives_every_input_through_a_resistance():
     assert all(f"v_sel{index} sel{index}_src 0 {{0}}" in text for index in range(32))
     far = pulses.deck("* header", "* cells", 6, 6, pulses.slot_bits(), 2e-9, far="/tmp/channel.sp")
     assert "xch txp txn rxp rxn channel" in far and "rrx rxp rxn 100" in far and "rload" not in far
+    assert re.search(r"(?m)^wrdata pulses.txt v\(txp\) v\(txn\) v\(rxp\) v\(rxn\) v\(main\)$", far)
 
 
 def test_vdd_comes_from_the_header():
