@@ -194,8 +194,10 @@ def reset_source():
 
 def line_source(delay):
     """clk_ser delayed by delay on net launch."""
+    # rel=10 as on the channel's lines. With the default the line set a breakpoint after every ripple on
+    # clk_ser and held the lane's step near 1.3 ps, 5,060 time points at tt against 2,067.
     return (f"ecopy copy 0 clk_ser 0 2\nrcopy copy line_in {LINE_OHM}\n"
-            f"tlaunch line_in 0 launch 0 z0={LINE_OHM} td={delay:.4e}\nrlaunch launch 0 {LINE_OHM}\n")
+            f"tlaunch line_in 0 launch 0 z0={LINE_OHM} td={delay:.4e} rel=10\nrlaunch launch 0 {LINE_OHM}\n")
 
 
 def nominal_launches(delay):

@@ -432,7 +432,7 @@ def lane_waveform(count=lane.COMPARED, lead=20):
     return times, volts, lead * lane.UI, window
 
 
-def test_checked_bits_compare_the_bits_that_the_waveform_holds():
+def test_checked_bits_counts_the_bits_that_were_compared():
     times, volts, first, window = lane_waveform()
     received, errors, compared = lane.checked_bits(times, volts, first, lane.UI / 2, window)
     assert (errors, compared) == (0, 127)
