@@ -31,7 +31,7 @@ LAUNCH_TOLERANCE = 2e-12
 # clk_ser edge as it does from the logic's flops. The line is matched at both ends and sensed by a
 # controlled source, which leaves clk_ser's load as it was.
 LINE_OHM = 1000
-# ser_d crosses mid-supply this long after its source, behind the port's 500 ohm and the latch pin (1.1 ps at tt)
+# ser_d crosses mid-supply about this long after its source, behind the port's 500 ohm and the latch pin
 PIN_DELAY = 1.1e-12
 # each change follows the delayed clk_ser within a quarter word of its nominal launch, where the delayed
 # clock rises once and is settled low at the start and high at the end
@@ -195,7 +195,7 @@ def reset_source():
 def line_source(delay):
     """clk_ser delayed by delay on net launch."""
     # rel=10 as on the channel's lines. With the default the line set a breakpoint after every ripple on
-    # clk_ser and held the lane's step near 1.3 ps, 5,060 time points at tt against 2,067.
+    # clk_ser and held the lane's step near 1.3 ps, 5,059 time points at tt against 2,067.
     return (f"ecopy copy 0 clk_ser 0 2\nrcopy copy line_in {LINE_OHM}\n"
             f"tlaunch line_in 0 launch 0 z0={LINE_OHM} td={delay:.4e} rel=10\nrlaunch launch 0 {LINE_OHM}\n")
 

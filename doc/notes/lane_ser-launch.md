@@ -17,3 +17,5 @@ The same lane with that serialiser (the 16:8 stage of commit f172f8d) and its cl
 | tt | 0 | 103.9 mV, 0.775 UI | 59.58, 59.56 UI | 279.4 ps, 0.52 ps | 1,200 s |
 | ss | 0 | 55.9 mV, 0.575 UI | 59.76, 59.84 UI | 279.1 ps, 0.24 ps | 1,251 s |
 | ff | 0 | 110.2 mV, 0.8 UI | 59.33, 59.38 UI | 107.0 ps, 1.11 ps | 1,748 s |
+
+The two decks were later replaced by a delay line from clk_ser inside the lane deck (design note "Lane: launches from clk_ser in the lane deck").
