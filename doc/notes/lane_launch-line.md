@@ -64,4 +64,6 @@ The eye moved by +2.8, +1.5 and −2.1 mV. Between the lanes before and after at
 | model characterisation, logic and the bench's Python | 241.0 s | 207.9 s | 263.3 s | 230.6 s | 229.3 s | 238.9 s |
 | bench_cpu_s | 930.7 s | 688.3 s | 914.1 s | 690.8 s | 996.9 s | 841.5 s |
 
-The three decks cost 149.8, 146.9 and 163.9 CPU s in these runs. The remaining parts vary by several percent from run to run on the shared machine, and the plant runs two of its decks side by side, so its share is given as a whole.
+The routing corner (`--corner ss --set wireload=2`, the same commits, run side by side) gave 0 errors in 127 bits before and after, ser_d at 279.1 and 279.2 ps with a spread of 0.292 and 0.165 ps, an eye of 98.74 and 100.2 mV with 0.775 UI, agreement of 2.425 and 0.9545%, a latency error of −0.0863 and −0.0859 UI and 0.3053 and 0.3054 pJ/bit. The drive delay read 1,415 ps from both pulses, and the main cursor 250 mV from the old deck against 232.1 mV from the slot pulse, whose mux stream carries the doubled wire load. The bench took 810.0 CPU s before and 695.3 s after, of which the three decks were 132.4 s and the lane transient 334.5 and 336.0 s (2,063 and 2,002 time points).
+
+The three decks cost 149.8, 146.9 and 163.9 CPU s in the runs at tt, ss and ff. The remaining parts vary by several percent from run to run on the shared machine, and the plant runs two of its decks side by side, so its share is given as a whole.
