@@ -131,18 +131,20 @@ def trim_search(vdd):
     return lines
 
 
-def predict(label, bus, node, rise_below, vdd):
+def predict(label, bus, node, rise_below, vdd, state=None):
     """Bisection on DC points for the first code that asks to fall; $start is the code below it, inside the walk's range.
 
     The trimmed comparator flips about half a trim step below VS/2, because the trim keeps the highest
-    code that still asks to rise, so the prediction compares the node with that level.
+    code that still asks to rise, so the prediction compares the node with that level. A state such as
+    "$code 7 1" prints every node after each DC point under the marker state_at.
     """
     level = f"v(xzcal.ref) - {vdd * TRIM_STEP_SHARE / 2}"
     lines = ["set lower = 0", f"set upper = {CODE_TOP + 1}", "repeat 5", "if $lower < $upper",
              "let middle = floor(($lower + $upper) / 2)", "set code = $&middle"]
     lines += set_bus(bus, 4, "code", vdd)
-    lines += ["op", f"echo {label} = $code $&v({node}) $&v(xzcal.ref) $&v(xzcal.trimref)",
-              f"if v({node}) {'<' if rise_below else '>'} {level}", "let lower = $code + 1", "set lower = $&lower",
+    lines += ["op", f"echo {label} = $code $&v({node}) $&v(xzcal.ref) $&v(xzcal.trimref)"]
+    lines += [] if state is None else [f"echo state_at = {state}", "print all", "echo end of state"]
+    lines += [f"if v({node}) {'<' if rise_below else '>'} {level}", "let lower = $code + 1", "set lower = $&lower",
               "else", "set upper = $code", "end", "destroy all", "end", "end"]
     lines += ["let start = $lower - 1", "if start < 0", "let start = 0", "end",
               f"if start > {CODE_TOP - 1}", f"let start = {CODE_TOP - 1}", "end", "set start = $&start"]
@@ -194,16 +196,45 @@ def zcal_deck(header, netlist, vdd, temp, trim_temp, die):
 def nominal_deck(header, netlist, vdd, temp):
     """Walk starts predicted on the zcal block without mismatch at trim 32, the pull-downs at the pull-up start and one above."""
     lines = [f"option temp={temp}", "alter vcal_sel1 dc = 0", f"alter vcal_sel0 dc = {vdd}"]
-    lines += predict("pu_dc", "pu", "rext", True, vdd) + ["echo pu_guess = $start", "set pu_low = $start",
+    lines += predict("pu_dc", "pu", "rext", True, vdd, f"$code {calibrate.WALK_START} 1")
+    lines += ["echo pu_guess = $start", "set pu_low = $start",
                                                           "let above = $start + 1", "set pu_high = $&above"]
     lines += [f"alter vcal_sel1 dc = {vdd}", "alter vcal_sel0 dc = 0"]
     for index, pu in enumerate(("pu_low", "pu_high")):
         lines += [f"set pucode = ${pu}"] + set_bus("pu", 4, "pucode", vdd)
-        lines += predict(f"pd{index}_dc", "pd", "xzcal.pdmid", False, vdd) + [f"echo pd{index}_guess = $start"]
+        lines += predict(f"pd{index}_dc", "pd", "xzcal.pdmid", False, vdd, "$pucode $code 2")
+        lines += [f"echo pd{index}_guess = $start"]
     sources = calibrate.sources(vdd, 32, calibrate.WALK_START, calibrate.WALK_START, 0, 1, "0")
     block = spice.absolute_includes(f".include {calibrate.BLOCK}", calibrate.BLOCK.parent)
     return (f"* zout walk starts\n{header}\n{netlist}\n{block}\n{sources}\n{STEPPING_OPTIONS}\n"
             ".control\n" + "\n".join(lines) + "\n.endc\n")
+
+
+def printed_nodes(text):
+    """{node: volts} of the lines 'name = number' at the start of text, up to the first other line.
+
+    Device-internal nodes and branch currents, whose names hold a #, are left out.
+    """
+    nodes = {}
+    for line in text.lstrip("\n").split("\n"):
+        found = re.fullmatch(rf"(\S+) = ({NUMBER})\s*", line)
+        if not found:
+            break
+        if "#" not in found[1]:
+            nodes[found[1]] = float(found[2])
+    return nodes
+
+
+def harvested(log):
+    """{(pu, pd, select): nodes} printed by the nominal deck after each of its DC points."""
+    parts = re.split(r"(?m)^state_at = (\d+) (\d+) (\d+)\s*$", log)
+    found = {}
+    for index in range(1, len(parts), 4):
+        nodes = printed_nodes(parts[index + 3])
+        if len(nodes) < 10:
+            raise ZoutError(f"the nominal deck printed {len(nodes)} nodes at state {parts[index:index + 3]}")
+        found[tuple(int(code) for code in parts[index:index + 3])] = nodes
+    return found
 
 
 def walk_starts(log):
@@ -223,7 +254,7 @@ def node_blocks(log, label, count):
     parts = re.split(rf"(?m)^{re.escape(label)}_(\d+) = 1\s*$", log)
     found = {}
     for index, text in zip(parts[1::2], parts[2::2]):
-        nodes = {name: float(value) for name, value in re.findall(rf"(?m)^([a-z_][\w.]*) = ({NUMBER})\s*$", text)}
+        nodes = printed_nodes(text)
         if len(nodes) < 10:
             raise ZoutError(f"{label} {index} printed {len(nodes)} nodes")
         found[int(index)] = nodes
@@ -822,16 +853,19 @@ def walk_calibration(header, netlist, folder, seed, vdd, temp, session, trim, wa
 
     cache holds the block's nodes by (pu, pd, select) and the ladder's by trim across seeds.
     """
+    start = spice.cpu_seconds()
     sampled, plain = mismatch_header(header, seed), mismatch_header(header, 1, 0)
     if trim not in cache["ladder"]:
         log, _ = run_session(ladder_deck(plain, netlist, vdd, temp, [trim]), folder, f"ladder{trim}")
         cache["ladder"][trim] = ladder_nodes(node_blocks(log, "ladder", 1)[0])
-    found = {"trim": trim, "draws": {}, "retries": 0, "decisions": 0}
+    found = {"trim": trim, "draws": {}, "retries": 0, "decisions": 0, "start_cpu_s": spice.cpu_seconds() - start}
 
     def decide_at(state):
         if state not in cache["block"]:
+            mark = spice.cpu_seconds()
             log, _ = run_session(state_deck(plain, netlist, vdd, temp, [state]), folder, "state{}_{}_{}".format(*state))
             cache["block"][state] = node_blocks(log, "state", 1)[0]
+            found["start_cpu_s"] += spice.cpu_seconds() - mark
         index = found["decisions"]
         checked = sample(session) if index else session
         nodes = start_nodes(cache["block"][state], cache["ladder"][trim], trim, vdd)
@@ -851,7 +885,8 @@ def walk_calibration(header, netlist, folder, seed, vdd, temp, session, trim, wa
         starts.append(shifted(walks[f"pd{index}"], pu[0], walks["pu"]))
         pd.append(walk_from(f"pull-down code at pu {pu_code}", starts[-1], True,
                             lambda code, pu_code=pu_code: decide_at((pu_code, code, 2))))
-    found.update(pu=pu, pd=pd, searches=len(starts), predicted=sum(start == pair[0] for start, pair in zip(starts, [pu] + pd)))
+    found.update(pu=pu, pd=pd, searches=len(starts), predicted=sum(code == pair[0] for code, pair in zip(starts, [pu] + pd)))
+    found["walk_cpu_s"] = spice.cpu_seconds() - start - found["start_cpu_s"]
     return found
 
 
@@ -866,6 +901,7 @@ def run_seed(header, netlist, folder, seed, vdd, temp, cache, die, trim=None, wa
     session, driver = part(die, "xzcal.", "xload."), part(die, "xdrv.")
     if trim is None:
         found = session_calibration(header, netlist, folder, seed, vdd, temp, session)
+        found.update(walk_cpu_s=spice.cpu_seconds() - start, start_cpu_s=0.0)
     else:
         found = walk_calibration(header, netlist, folder, seed, vdd, temp, session, trim, walks, cache)
 
@@ -874,10 +910,13 @@ def run_seed(header, netlist, folder, seed, vdd, temp, cache, die, trim=None, wa
     wanted = states(found)
     missing = [state for state in wanted if state not in cache["slice"]]
     if missing:
+        mark = spice.cpu_seconds()
         log, retried = run_session(guess_deck(mismatch_header(header, 1, 0), netlist, vdd, missing), folder, "start")
         found["retries"] += retried
         cache["slice"].update(zip(missing, guesses(log, len(missing))))
+        found["start_cpu_s"] += spice.cpu_seconds() - mark
 
+    mark = spice.cpu_seconds()
     legs = {leg: [] for leg in LEGS}
     sampled = mismatch_header(header, seed)
     for index, state in enumerate(wanted):
@@ -889,6 +928,7 @@ def run_seed(header, netlist, folder, seed, vdd, temp, cache, die, trim=None, wa
             legs[leg].append(value)
     found["legs"] = legs
     found["worse"] = {leg: worse(values) for leg, values in legs.items()}
+    found["driver_cpu_s"] = spice.cpu_seconds() - mark
     found["cpu_s"] = spice.cpu_seconds() - start
     return found
 
@@ -943,6 +983,8 @@ def report(results, sigma, temp, trim_temp, cpu_s):
     print(f"fallback_runs = {sum(r['retries'] for r in results.values())}")
     print(f"bench_temp_c = {temp:g}")
     print(f"trim_temp_c = {trim_temp:g}")
+    for part in ("walk", "driver", "start"):
+        print(f"{part}_cpu_s = {sum(r[f'{part}_cpu_s'] for r in results.values()):.1f}")
     print(f"cpu_per_seed_s = {cpu_s / len(results):.1f}")
     print(f"cpu_s = {cpu_s:.1f}")
 
@@ -1009,6 +1051,7 @@ def main(argv=None):
 
     # the pair at three sigma, then each seed's trim and the walk starts, one deck at a time
     found_trims, walks, cpu = dict.fromkeys(seeds), None, {}
+    results, failures, cache = {}, [], {"slice": {}, "block": {}, "ladder": {}}
     try:
         mark = spice.cpu_seconds()
         pair = pair_decks(header, netlist, folder / "pair", vdd, trim_temp)
@@ -1023,12 +1066,12 @@ def main(argv=None):
             mark = spice.cpu_seconds()
             log, _ = run_session(nominal_deck(mismatch_header(header, 1, 0), netlist, vdd, temp), folder / "nominal", "nominal")
             walks = walk_starts(log)
+            cache["block"].update(harvested(log))
             cpu["nominal"] = spice.cpu_seconds() - mark
     except (spice.SpiceError, ZoutError) as error:
         print(f"zout failed before the seed sessions: {error}", file=sys.stderr)
         return 1
 
-    results, failures, cache = {}, [], {"slice": {}, "block": {}, "ladder": {}}
     for seed in seeds:
         try:
             results[seed] = run_seed(header, netlist, folder, seed, vdd, temp, cache, dies[seed], found_trims[seed], walks)

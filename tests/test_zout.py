@@ -316,7 +316,8 @@ def test_the_printed_sigmas_are_those_read_back(capsys):
             printed.update(zout.read_back(readback_log("drvdraw", values), "drvdraw", dict(zip(driver, values)), "driver"))
             carried[seed] = printed
             results[seed] = {"worse": {leg: (50.0 + seed / 1000, 8) for leg in zout.LEGS}, "trim": 30, "pu": (8, 9),
-                             "pd": [(7, 8), (8, 9)], "predicted": 3, "searches": 3, "decisions": 6, "retries": 0}
+                             "pd": [(7, 8), (8, 9)], "predicted": 3, "searches": 3, "decisions": 6, "retries": 0,
+                             "walk_cpu_s": 4.0, "driver_cpu_s": 5.0, "start_cpu_s": 1.0}
         zout.report(results, zout.sigmas(carried), 100.0, 0.0, 10.0)
         return spice.measures(capsys.readouterr().out), carried
 
@@ -762,3 +763,18 @@ def test_run_session_falls_back_from_the_node_sets(monkeypatch, tmp_path):
     log, retried = zout.run_session(f"* deck\n{zout.NODESET_OPTIONS}\n", tmp_path, "decision0")
     assert retried and [name for name, _ in decks] == ["decision0", "decision0_fallback"]
     assert zout.FALLBACK_OPTIONS in decks[1][1]
+
+
+def test_the_nominal_deck_hands_its_states_to_the_decisions():
+    nodes = "".join(f"xzcal.n{node} = {node / 100}\n" for node in range(12)) + "n.xzcal.xcmp.ninp#di = 0.1\nvdrv#branch = -1e-3\n"
+    log = (f"pu_dc = 8 0.3 0.35 0.35\nstate_at = 8 7 1\n{nodes}end of state\npu_dc = 12 0.34 0.35 0.35\n"
+           f"state_at = 12 7 1\n{nodes}end of state\npu_guess = 12\npd0_dc = 8 0.3 0.35 0.35\nstate_at = 12 8 2\n"
+           f"{nodes}end of state\npd0_guess = 11\n")
+    found = zout.harvested(log)
+    assert set(found) == {(8, 7, 1), (12, 7, 1), (12, 8, 2)}
+    assert found[(12, 7, 1)] == {f"xzcal.n{node}": node / 100 for node in range(12)}
+    with pytest.raises(ZoutError, match="printed 0 nodes"):
+        zout.harvested("state_at = 8 7 1\npu_guess = x\n")
+    deck = zout.nominal_deck(spice.header(spice.corner("tt", temp=0)), spice.cell_netlist(), VDD, 0.0)
+    assert "echo state_at = $code 7 1" in deck and "echo state_at = $pucode $code 2" in deck
+    assert deck.count("print all") == 3
