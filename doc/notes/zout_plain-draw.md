@@ -22,13 +22,17 @@ Each run trims the comparator twice more in a deck of the trim path alone, with 
 
 The ladder has 280 equal units across the supply, so one step is 1/280 of it: 2.375 mV at ss, 2.5 mV at tt and 2.625 mV at ff. A trim that stays in range leaves at most one step, so the project's row zout_pair_trim bounds the larger residue of the two senses by the step at the highest supply, 2.625 mV. Both rows are printed at each corner and temperature end, because the pair decks trim at the other end from the bench's.
 
-| Run | Trim temperature | Trims, inp high and inn high | Residues | Step |
+| Corner, bench temperature | Trim temperature | Trims, inp high and inn high | Residues | Step |
 |---|---|---|---|---|
-| ss, bench at 100 °C | 0 °C | 57 and 6 | 1.272 and 1.185 mV | 2.375 mV |
-| tt, bench at 0 °C | 100 °C | 56 and 7 | 0.665 and 1.896 mV | 2.500 mV |
+| ss, 100 °C | 0 °C | 57 and 6 | 1.272 and 1.185 mV | 2.375 mV |
+| ss, 0 °C | 100 °C | 57 and 6 | 1.272 and 1.185 mV | 2.375 mV |
+| tt, 0 °C | 100 °C | 56 and 7 | 0.665 and 1.896 mV | 2.500 mV |
+| tt, 100 °C | 0 °C | 56 and 7 | 0.665 and 1.984 mV | 2.500 mV |
+| ff, 0 °C | 100 °C | 55 and 8 | 0.234 and 2.433 mV | 2.625 mV |
+| ff, 100 °C | 0 °C | 55 and 8 | 0.234 and 2.433 mV | 2.625 mV |
 
-The trims stay 6 and 7 codes from the rails at both ends, so the 6-bit ladder spans a pair at three sigma with about 15 mV to spare.
+The trims stay 6 to 8 codes from the rails at every corner, so the 6-bit ladder spans a pair at three sigma with at least 15 mV to spare. With no other device mismatched, the threshold moved by less than the bisection's 0.088 mV between 0 and 100 °C at ss and ff, where the decisions of both ends fell in the same bracket. The largest residue, 2.433 mV at ff, sits 0.19 mV under the step, as a residue of nearly a whole step may.
 
 ## Runs
 
-The figures are from the schematic, by `python3 -m benches.zout --corner ss --temp 100` on 5f37d35 (473.2 CPU s, the pair decks 20.8 s of it) and `python3 -m benches.zout --corner tt --temp 0` on 428c8a9 (436.3 CPU s, the pair decks 18.5 s). The centred figures are from the same commands on a33e95f.
+The figures are from the schematic. The ss 100 °C row is from `python3 -m benches.zout --corner ss --temp 100` on 5f37d35 (473.2 CPU s, the pair decks 20.8 s of it) and the tt 0 °C row from `python3 -m benches.zout --corner tt --temp 0` on 428c8a9 (436.3 CPU s, the pair decks 18.5 s). The other four rows ran the pair decks alone (benches.zout.pair_decks at the corner's header, 17.5 to 22.6 CPU s each) on c15716c, whose pair decks are those of 5f37d35. The centred figures are from `python3 -m benches.zout --corner ss --temp 100` on a33e95f.
