@@ -20,7 +20,7 @@ a33e95f printed neither of the last two, so they were computed from its draw_die
 
 Each run trims the comparator twice more in a deck of the trim path alone, with every device at zero offset except the input pair. One deck sets inp to +30.3 mV and inn to −30.3 mV (three times the stated sigma on each device, in opposite senses, a difference of 60.6 mV), the other the reverse. The trim is the same successive approximation as a seed's, at the other temperature end. The comparator is then switched to rext (cal_sel 01, as in the pull-up walk) with the trim held, and an 11-step bisection on the level behind rext, over ±90 mV around VS/2, finds the threshold to 0.088 mV. The residue is VS/2 at ref less that threshold. The bench prints the trim, whether it railed, the residue of each sense and the ladder step read from taps 31 and 33 of the same deck. A trim at a rail is printed as a finding of the run, with its residue, rather than failing the bench.
 
-The ladder has 280 equal units across the supply, so one step is 1/280 of it: 2.375 mV at ss, 2.5 mV at tt and 2.625 mV at ff. A trim that stays in range leaves at most one step, so the project's row zout_pair_trim bounds the larger residue of the two senses by the step at the highest supply, 2.625 mV. Both rows are printed at each corner and temperature end, because the pair decks trim at the other end from the bench's.
+The ladder has 280 equal units across the supply, so one step is 1/280 of it: 2.375 mV at ss, 2.5 mV at tt and 2.625 mV at ff. A trim that stays in range leaves at most one step, so the project's row zout_pair_trim bounds the larger residue of the two senses by the step at the highest supply, 2.625 mV. The row holds at each corner and temperature end of the bench, and the pair decks of a run trim at the other end, so both ends are trimmed at every corner.
 
 | Corner, bench temperature | Trim temperature | Trims, inp high and inn high | Residues | Step |
 |---|---|---|---|---|
