@@ -105,7 +105,7 @@ The plan was reviewed before any circuit was drawn, reviewed again later against
    * - L8
      - The lane picked the lag with the fewest errors over 0 to 120 bits, so a stream shifted by a bit passed with 0 errors.
      - medium
-     - The lag is held within 0.5 UI of the latency that the stages predict. Whole bits are counted from the structure of the serialiser, retiming and mux4 (the c0 edge that opens the slot of bit 0 comes four ck0 periods after the ck0 edge behind the launching clk_ser edge). The clock path to that edge and the mux4 delay are measured on the lane's own waveforms, and the driver and channel delay on the pulse response.
+     - The lag is held within 0.5 UI of the latency that the stages predict. Whole bits are counted from the structure of the serialiser, retiming and mux4 (the c0 edge that opens the slot of bit 0 comes four ck0 periods after the ck0 edge behind the launching clk_ser edge). The clock path to that edge and the mux4 delay are measured on the lane's own waveforms, and the driver and channel delay on the far-end pulse of slot 0 from the lane's own characterisation.
      - The lane prints latency_ui, latency_predicted_ui and latency_error_ui and fails outside the bound. tests/test_lane.py fails a stream one bit late with a 0.3 UI bias towards the prediction.
    * - L9
      - prbs_order returned 7 for an all-zero lane, because the recurrence holds for zeros.
@@ -185,18 +185,18 @@ The plan was reviewed before any circuit was drawn, reviewed again later against
    * - V8
      - Locked rows printed constants: supply_step_pct was a literal 5, ramp_us and ramp_span_c echoed the ramp's arguments, vth_sigma_mv printed the requested sigma while the probes read 9.56 mV, the FFE setting counts counted the walk and bits_compared printed a constant.
      - medium
-     - The board keeps the timed set points of supply and temperature that it applies to the plant, and the figures come from them. zout draws every device of a die in Python, centred and scaled to the stated sigma, and prints the sigma pooled over the values read back from every deck. The FFE counts stop at the first step over the ffe_step limit, and bits_compared is the length of the compared array.
-     - tests/test_tb_figures.py (test_supply_step_of_three_percent_fails_its_row), tests/test_zout.py (test_the_printed_sigma_is_the_read_back_one: a 7 mV draw prints 7 mV and fails zout_sigma), tests/test_swing_ffe.py (test_counting_stops_at_the_first_step_over_the_limit) and tests/test_lane.py (test_checked_bits_counts_the_bits_that_were_compared). In the signoff run in .ci/run on a clean clone of 76f29c9 the model bench printed supply_step_pct 5, ramp_us 200 and ramp_span_c 100 at tt, ss and ff, zout printed vth_sigma_mv 10.000 at every corner and temperature end, the FFE bench 5 post and 3 pre settings at tt, ss and ff, and the lane bits_compared 127 at every corner.
+     - The board keeps the timed set points of supply and temperature that it applies to the plant, and the figures come from them. zout draws every device of a die in Python, centred and scaled to the stated sigma, and prints the sigma pooled over the values read back from every deck. The FFE counts stop at the first step over the ffe_step limit, and bits_compared is the length of the compared array. The set points, the centred draw and the length of the array gave way to the figures of X6 and X7.
+     - tests/test_tb_figures.py (test_supply_step_of_three_percent_fails_its_row), tests/test_zout.py (test_the_printed_sigmas_are_those_read_back), tests/test_swing_ffe.py (test_counting_stops_at_the_first_step_over_the_limit) and tests/test_lane.py (test_checked_bits_counts_the_bits_that_were_compared). In the signoff run in .ci/run on a clean clone of 76f29c9 the model bench printed supply_step_pct 5, ramp_us 200 and ramp_span_c 100 at tt, ss and ff, zout printed vth_sigma_mv 10.000 at every corner and temperature end, the FFE bench 5 post and 3 pre settings at tt, ss and ff, and the lane bits_compared 127 at every corner.
    * - V15
      - A whole .ci/run on a clean clone took 274 CPU minutes and 55 minutes of wall time on 8 cores under other load, with zout 109 of them, which a machine with 2 cores could not finish within the 120 minutes that a landing has.
      - medium
      - The whole run is held to 150 CPU minutes, measured, by cheaper zout decisions and lane transients, never by fewer seeds, bits or corners.
-     - The CPU table of the CI run in the datasheet's run time section, from the run's own accounting. The signoff run in .ci/run on a clean clone of 76f29c9 took 308.3 CPU minutes and 51.5 minutes of wall time, with zout at 86.7 and the lane at 83.9 CPU minutes (bench_cpu_s), so the run stands 158 CPU minutes above its 150. The run of 0b7e8ea took 288.7 CPU minutes and 44.0 minutes of wall time, with zout at 81.1 and the lane at 71.6.
+     - The CPU table of the design note "CI run time", from the run's own accounting. The signoff run in .ci/run on a clean clone of 76f29c9 took 308.3 CPU minutes and 51.5 minutes of wall time, with zout at 86.7 and the lane at 83.9 CPU minutes (bench_cpu_s), so the run stands 158 CPU minutes above its 150. The run of 0b7e8ea took 288.7 CPU minutes and 44.0 minutes of wall time, with zout at 81.1 and the lane at 71.6.
    * - W1
      - The lane transients are at their step limit, so holding CI to 150 CPU minutes would have needed zout at about 7 CPU s a seed and temperature end, below the cost of one trim on its deck, and the datapath bench and the fault reruns were not counted.
      - high
      - A table of measured CPU minutes of each bench and fault rerun comes with every CI run. zout trims each seed's comparator on a deck of the trim path alone, with its offsets drawn once in Python and set in both decks. 150 CPU minutes stays the aim, and the table says how far a run stands from it.
-     - The CPU table of the CI run in the datasheet's run time section. In the signoff run in .ci/run on a clean clone of 76f29c9 zout cost 37 to 43 CPU s a seed and temperature end (594 to 683 CPU s a bench), the lane 1,208 to 1,330 CPU s a corner with its own characterisation, the datapath bench 203 to 234 CPU s a corner and the handoff bench 156 to 199 CPU s a corner. The whole run took 308.3 CPU minutes, 158 above the 150 aimed at.
+     - The CPU table of the design note "CI run time". In the signoff run in .ci/run on a clean clone of 76f29c9 zout cost 37 to 43 CPU s a seed and temperature end (594 to 683 CPU s a bench), the lane 1,208 to 1,330 CPU s a corner with its own characterisation, the datapath bench 203 to 234 CPU s a corner and the handoff bench 156 to 199 CPU s a corner. The whole run took 308.3 CPU minutes, 158 above the 150 aimed at.
    * - W3
      - Carrying the clock buffer's 40 ps lead in the SDC would have required ser_d by 240 ps, about 39 ps before the routed logic's 279 ps, and broken flow_setup.
      - low
@@ -227,11 +227,51 @@ The plan was reviewed before any circuit was drawn, reviewed again later against
      - low
      - Six local trials in the tap selector (stream inverters, the cross-coupled pair and the short-path gates) gave 5.49 to 11.38 ps against 6.33 ps without them. mux4 now drives each stream in both polarities, and the tap selector takes both with no stream inverter, so y and yb each follow one polarity gate and two inverters, with 1-fin polarity gates on the tap streams (design note "Tap selector crossing spread and the complementary streams").
      - routing_tap_spread and tap_spread. In the signoff run in .ci/run on a clean clone of 2475486 the spread was 0.62, 2.21 and 0.38 ps at tt, ss and ff and 3.28 ps at ss with wireload 2, and the lane there read a 127-bit eye of 98.74 mV against 87.9 mV in the run of 76f29c9.
+   * - X6
+     - supply_step_pct, ramp_us and ramp_span_c were read from the set points that the testbench wrote, and bits_compared from the number of sample points, so a flat waveform printed 127 compared bits and four locked rows could only fail if a literal was edited.
+     - medium
+     - The plant records the time, supply and temperature of every comparator decision that the logic asks of it. The ramp's duration and span come from the first and last decision inside the ramp, which holds 0 and 100 °C for one update period at its ends inside the same 200 µs, and the supply step from the last decision before each step and the first after it. The lane counts the sampling instants that its far-end waveform holds from the first compared bit (measure.held_bits).
+     - tests/test_tb_figures.py (test_a_loop_that_stops_deciding_halfway_reads_a_short_ramp, test_supply_step_of_three_percent_fails_its_row, test_supply_step_takes_the_smallest_step_in_both_orders) and tests/test_lane.py (test_a_waveform_cut_short_holds_fewer_bits_and_fails_the_row). In the signoff run in .ci/run on a clean clone of 7ed80b0 pinned to two cores the model bench read ramp_us 199.956, ramp_span_c 100 and supply_step_pct 5 at tt, ss and ff, and the lane compared 127 bits at every corner.
+   * - X7
+     - vth_sigma_mv pooled offsets that were centred and scaled per die to exactly 10 mV, so it read 10.000 by construction, and the comparator's input pair, which the trim must cancel, drew well under the stated sigma over the 16 dies.
+     - medium
+     - Every device is drawn plainly at 10.1 mV, so that the 48,304 devices of the 16 dies pool above 10 mV (standard error about 0.03 mV). zout prints the pooled sigma of every device, of the input pair and of the replica slices, and trims the comparator once more on the trim deck alone with the pair at +3 and −3 sigma on each device in opposite senses, at the other temperature end. The project's row zout_pair_trim holds the residue to one ladder step at the highest supply, 2.625 mV.
+     - zout_sigma on the plain draw, zout_pair_trim, and tests/test_zout.py (test_a_die_is_the_plain_draw_times_the_sigma, test_the_stated_sigma_keeps_the_pooled_dies_above_the_row). In the signoff run in .ci/run on a clean clone of 7ed80b0 pinned to two cores vth_sigma_mv was 10.081 mV, pair_sigma_mv 7.090 mV and replica_sigma_mv 10.040 mV at every corner and temperature end, and the pair residue 1.896 and 1.984 at tt, 1.272 at ss and 2.433 at ff, at 0 and 100 °C (against 2.625) mV (schematic).
+   * - X8
+     - flow_derate printed the variable that flow.py handed to STA, not the derate that STA applied.
+     - low
+     - sta.tcl writes the constraints back from the timer (write_sdc) and copies its set_timing_derate lines into the report, and flow.py reads the early and late derate from them and fails on a missing, repeated or qualified line.
+     - flow_derate, and tests/test_flow.py (test_missing_or_garbled_derate_fails, test_derate_reads_the_same_with_late_first). In the signoff run in .ci/run on a clean clone of 7ed80b0 pinned to two cores STA applied 0.95 early and 1.05 late at both corners (flow_derate 5).
+   * - X9
+     - The zcal window energy had no known-answer test, so doubling its idle term or flipping the sign of its power passed every test.
+     - low
+     - The energy is a pure function of the window deck's measures (calibrate.window_pieces), which refuses a missing, non-finite or negative measure and keeps the idle-flatness check.
+     - tests/test_calibrate.py (test_window_energy_of_known_measures, test_window_energy_refuses_a_flipped_sign, test_idle_flatness_trips_with_the_last_word_above_or_below_the_operating_point, and a run on resistors). In the signoff run in .ci/run on a clean clone of 7ed80b0 pinned to two cores the window took 209.8 pJ at tt (schematic).
+   * - X10
+     - The logic bench closed its cases around tests/cases/model_tt.json, characterised before the pre-driver, tap selector and mux changes, and the no-write test could not see a read.
+     - low
+     - tests/cases/model_tt.json and plant_tt.json are generated by ``make cases`` (benches/cases.py) and hold the command and the sha256 of every cell and block that their decks were built from. The no-write test audits every file that its characterisation opens.
+     - tests/test_cases.py (test_generated_cases_come_from_todays_cells_and_blocks) and tests/test_train.py (test_characterisation_writes_nothing_outside_its_run_folder).
    * - X11
      - The routing corner's zout runs (21.7 CPU minutes a run) could not differ from ss, because wireload scales capacitors only and zout's figures are DC operating points and decisions read at a rail with static codes.
      - medium
      - The routing zout rows left the locked limits, and the datasheet gives the routing corner's impedance as the ss figure with this reason.
      - The lock, and the datasheet's routing section. ``python3 -m benches.zout --corner ss --temp 100 --seeds 2`` with and without ``--set wireload=2`` on b74a96e gave identical figures for both dies (legs 47.818 to 52.170 ohm, trims 29 and 35, schematic) in 71.8 and 71.6 CPU s.
+   * - X12
+     - zout started 2 workers, the replica bench 2 jobs, the characterisation two decks at a time and the flow 4 threads, on top of the one core that signoff gives each bench, and a .ci/run of dcfee89 pinned to two cores took 157 minutes.
+     - high
+     - Every bench runs as one process: zout takes its dies one after another, the characterisation and the replica bench run one deck at a time, and the flow runs on one thread. zout's decisions start from node sets of the block without mismatch instead of source stepping, and the zcal searches go straight to gmin stepping.
+     - The CPU table of the design note "CI run time". In the signoff run in .ci/run on a clean clone of 7ed80b0 pinned to two cores the whole .ci/run took 79.5 minutes of wall time and 156.6 CPU minutes, against 100 minutes and 200 CPU minutes aimed at.
+   * - X13
+     - Each lane run spent about 207 CPU s on its own pulse deck and two clock decks that no row needed.
+     - medium
+     - The lane takes its cursors and drive delay from the slot pulses that it has just characterised, and launches ser_d from its own clk_ser through a matched 1 kΩ line in the lane deck, clipped at 10 and 90% of the supply behind the port's 500 Ω, so no clock deck runs. An XSPICE flop was not used, because adc_bridge moves its output by up to a 5 ps time step (design note "Lane: launches from clk_ser in the lane deck").
+     - The lane's CPU in the CPU table, with launch_line_error_ps, ser_launch_ps and the 2 ps launch check. In the signoff run in .ci/run on a clean clone of 7ed80b0 pinned to two cores the lane took 647.5, 628.2, 649.1 and 568.1 CPU s at tt, ss, ff and ss with wireload 2, against 1,010, 989, 1,125 and 992 in the run of a33e95f.
+   * - X14
+     - The layout fault reran synthesis, placement and routing (13.4 CPU minutes) to print the period that its patch typed, and the no-write test ran a whole tt characterisation (about 5 CPU minutes).
+     - low
+     - The flow's synthesis stage runs as the bench flow_synth, which prints the period as OpenSTA reads it on the synthesised logic, and the fault is aimed at its row flow_synth_period. The no-write test runs the ladder deck alone on transistors, with the rest of the plant from the stored tt case.
+     - The CPU table. In the signoff run in .ci/run on a clean clone of 7ed80b0 pinned to two cores the fault's rerun took 65.2 over its three corners (1,280 ps against 640, at the row flow_synth_period) CPU s, and pytest 64 s of wall time.
    * - X15
      - The lane's 127-bit eye at ss (99.1 mV) stood 21 mV above the worst-case linear eye of the same pulses (77.6 to 78.0 mV), because 127 bits of PRBS7 miss the worst pattern, and the README gave only the first.
      - low

@@ -43,3 +43,9 @@ From `python3 -m benches.handoff --corner C` on the transistor schematic. The ru
 The fine spacing was 3.1 ps on the late side and 2.5 ps on the early side in the old search, and is 2.5 ps on both now. The late edges agree within it at every corner. The early edge lies earlier than in the old search, by 1.6 ps against the signoff run and 4.3 ps against the serial run at tt, 1.4 and 0.7 ps at ss, and 3.6 and 2.1 ps at ff. The old search does not agree with itself there, since the signoff run captured a word at −339.4 ps that the serial run lost at −339.1 ps, so the early edge holds about 3 ps of spread between runs whose launches differ, beside the 0.3 to 0.45 ps that the clock sources moved. The CPU times vary by up to 40% between runs of one deck on the shared machine (one deck took 82 and 51 s), and the simulated time is the steadier measure. The 2 ps repeat was not needed in any of these runs.
 
 The search words need only the 16:8 stage. Reading them at its latches would end each run three ck0 periods earlier, 1 ns in all, and was not done, because the words at the flow's arrival must be read at the load latches.
+
+## One transient with pauses, not taken
+
+The coarse words, the words at the flow's arrival and the fine words were also placed in one ngspice run in pipe mode, which paused after each group and added the next by `alter` on the PWL sources (commit e306e81, not merged). Run side by side with a33e95f, it took 64.3, 100.4 and 102.9 CPU s at tt, ss and ff against 105.2, 123.1 and 117.3 s, with the late edge within 0.2 ps and on the same fine word at every corner (284.4 ps captured at ss against 284.2 ps), while the early edge at tt moved by one 2.5 ps step. A PWL corner added after a pause was stepped over unless the source already had a corner after the pause, so each source needed a placeholder point, and a pause restarted the time step and moved clk_ser edges by up to 0.09 ps. The bench keeps its two runs, because the saving is about 1.4 CPU minutes a CI run and a hung pipe would stop the bench only at signoff's time-out.
+
+A bisection of the late edge from the same run (76.5 CPU s at ss) read 287.0 ps captured and 289.6 ps lost, because a word's capture depends on the word before it: at ss a word at 287.3 ps took 9 wrong bits after a taken word and none at 287.0 ps after a word that kept the old value. The fine words therefore stay in rising order, each after a captured word as in operation. The early edge's fine words follow partly taken words, so capture_earliest_ps carries the search's own conditions, and no row holds it.
