@@ -322,7 +322,7 @@ The registers of thrisk_digital sit on its register port. A write takes effect o
 Results
 -------
 
-Every figure in this section and in the plots is taken from the signoff run in .ci/run on a clean clone of 2475486 (``signoff run signoff/thrisk.toml``), which ended in SIGNOFF PASS, unless its caption names another run. Every row of the specification was met (54 of 54), and so was the goal on the hand-off window (1 of 1). Its four planted faults were caught (tests/faults/): the tap selector's y pull-down by a statistical eye of −571.4 mV at ss, the fins of the SST slice's base pull-up switch by a replica mismatch of 1.625% at ss, the sign of the pull-down step by 7 failed logic cases, and the word period in the SDC by flow_period at 1,280 ps. A figure marked schematic comes from ngspice on the transistor schematic. A figure marked model comes from the model of its corner, which the bench that prints it characterised in its own run folder from that corner's transistors (replica and leg resistances against code, the trimmed reference, the comparator's threshold and memory, and the far-end pulse of each mux slot), with the logic in cocotb closed around it. The lane compares 127 PRBS7 bits after 8 bits of fill, which proves no low error rate, and its 127-bit eye misses the worst pattern of its pulses. A model error rate is an estimate under the noise and jitter that it assumes (1 mV and 0.6 ps rms, Gaussian).
+Every figure in this section is taken from the signoff run in .ci/run on a clean clone of 7ed80b0, pinned to two cores (``taskset -c 0,1 bash .ci/run``, which runs ``signoff run signoff/thrisk.toml``), which ended in SIGNOFF PASS, unless another run is named beside it. The plots name the run that they were drawn from. Every row of the specification was met (56 of 56), and so was the goal on the hand-off window (1 of 1). Its four planted faults were caught (tests/faults/): the tap selector's y pull-down by a statistical eye of −571.4 mV at ss, the fins of the SST slice's base pull-up switch by a replica mismatch of 1.625% at ss, the sign of the pull-down step by 7 failed logic cases, and the word period in the SDC by flow_synth_period at 1,280 ps. A figure marked schematic comes from ngspice on the transistor schematic. A figure marked model comes from the model of its corner, which the bench that prints it characterised in its own run folder from that corner's transistors (replica and leg resistances against code, the trimmed reference, the comparator's threshold and memory, and the far-end pulse of each mux slot), with the logic in cocotb closed around it. The lane compares 127 PRBS7 bits after 8 bits of fill and counts as compared only the bits whose sampling instants its far-end waveform holds, so a waveform that ends early reads fewer bits. 127 bits prove no low error rate, and the 127-bit eye misses the worst pattern of the lane's pulses. A model error rate is an estimate under the noise and jitter that it assumes (1 mV and 0.6 ps rms, Gaussian).
 
 .. list-table:: Corners
    :header-rows: 1
@@ -391,9 +391,9 @@ A row whose limit names one corner is judged there only, and the figures at the 
      - lane
    * - Far-end 127-bit eye height, trained taps, no added noise
      - at least 30 mV at ss
-     - 114.1 mV
-     - 103.2 mV
-     - 118.1 mV
+     - 116.9 mV
+     - 104.7 mV
+     - 116.0 mV
      - schematic
      - lane
    * - Far-end 127-bit eye width, trained taps, no added noise
@@ -405,9 +405,9 @@ A row whose limit names one corner is judged there only, and the figures at the 
      - lane
    * - Far-end 127-bit eye height, model against transistors
      - at most 20%
-     - 2.84%
-     - 0.04%
-     - 1.77%
+     - 5.19%
+     - 1.50%
+     - 0.0004%
      - schematic and model
      - lane
    * - Energy with trained taps, clock buffers and comparator
@@ -427,7 +427,7 @@ A row whose limit names one corner is judged there only, and the figures at the 
    * - Far-end 127-bit eye height, mux and pre-driver wire loads doubled, stretch
      - at least 30 mV at ss
      -
-     - 98.74 mV
+     - 100.2 mV
      -
      - schematic
      - lane
@@ -469,15 +469,15 @@ A row whose limit names one corner is judged there only, and the figures at the 
    * - Lowest leg after calibration, trimmed comparator, mismatch
      - at least 42.5 Ω
      - 46.94, 47.62 Ω
-     - 48.34, 47.80 Ω
+     - 48.30, 47.80 Ω
      - 47.21, 47.89 Ω
      - schematic
      - zout
    * - Highest leg after calibration, trimmed comparator, mismatch
      - at most 57.5 Ω
-     - 52.40, 52.80 Ω
-     - 52.92, 52.22 Ω
-     - 53.43, 52.22 Ω
+     - 52.40, 52.79 Ω
+     - 52.90, 52.23 Ω
+     - 53.41, 52.23 Ω
      - schematic
      - zout
    * - Mismatch samples in the impedance bench
@@ -487,11 +487,18 @@ A row whose limit names one corner is judged there only, and the figures at the 
      - 16, 16
      - schematic
      - zout
-   * - Threshold offset one-sigma in the impedance bench
+   * - Threshold offset one-sigma in the impedance bench, pooled over every device of the 16 dies
      - at least 10 mV
-     - 10, 10 mV
-     - 10, 10 mV
-     - 10, 10 mV
+     - 10.081, 10.081 mV
+     - 10.081, 10.081 mV
+     - 10.081, 10.081 mV
+     - schematic
+     - zout
+   * - Offset trim residue with the comparator's input pair 3 sigma from zero both ways, trimmed at the other temperature end
+     - at most 2.625 mV
+     - 1.896, 1.984 mV
+     - 1.272, 1.272 mV
+     - 2.433, 2.433 mV
      - schematic
      - zout
    * - Unquantised codes from either rail, with trim residue and dither pair, both temperature ends
@@ -665,7 +672,7 @@ A row whose limit names one corner is judged there only, and the figures at the 
    * - Impedance error through a 0 to 100 °C ramp
      - at most 15%
      - 5.50%
-     - 4.28%
+     - 4.29%
      - 8.30%
      - model
      - model
@@ -678,9 +685,9 @@ A row whose limit names one corner is judged there only, and the figures at the 
      - model
    * - Duration of the temperature ramp
      - at most 200 µs
-     - 200 µs
-     - 200 µs
-     - 200 µs
+     - 199.956 µs
+     - 199.956 µs
+     - 199.956 µs
      - model
      - model
    * - Temperature span of the ramp
@@ -788,10 +795,25 @@ A row whose limit names one corner is judged there only, and the figures at the 
      -
      - routed layout, extracted
      - flow
+   * - Clock period of the constraints as OpenSTA reads them on the synthesised logic, slow corner
+     - at most 640 ps
+     - 640 ps
+     -
+     -
+     - synthesised netlist
+     - flow_synth
 
-The swing at tt and ff is the FFE bench's swing with every tap off, in the same bench load. The swing and FFE benches take their trim and leg codes from their own search on the zcal transistors at the bench's corner (benches/calibrate.py): trim 32 with pull-up and pull-down 7 and 6 at tt, 12 and 11 at ss, and 2 and 2 at ff. The FFE setting counts stop at the first step over the 20% limit, counted from FFE off along each chain. A recovery of 0 µs means that no leg left ±15% after the supply step. The ramp's duration and span and the size of the supply step are read from the timed set points that the testbench applied to the plant, and the model bench counts its failed cocotb cases, which the model_failures row holds at 0. The channel is a passive network with no corner, and the logic's bench runs the RTL in Icarus on the typical model file of the repository (tests/cases/model_tt.json), because RTL simulation takes no process corner.
+The swing at tt and ff is the FFE bench's swing with every tap off, in the same bench load. The swing and FFE benches take their trim and leg codes from their own search on the zcal transistors at the bench's corner (benches/calibrate.py): trim 32 with pull-up and pull-down 7 and 6 at tt, 12 and 11 at ss, and 2 and 2 at ff. The FFE setting counts stop at the first step over the 20% limit, counted from FFE off along each chain.
+
+The plant of each model records the time, supply and temperature of every comparator decision that the logic asks of it. The ramp's duration and span run from the first to the last decision inside the ramp, and the size of the supply step compares the supply at the last decision before each step with the first decision after it, as a share of the higher of the two. The loop decides only inside its update windows, so the ramp holds 0 and 100 °C for one update period at each end inside its 200 µs. A loop that stops deciding halfway through the ramp reads about half the span and fails ramp_span (design note "Ramp and supply step read from the plant's decisions"). A recovery of 0 µs means that no leg left ±15% after the supply step. The model bench prints these figures to six digits and counts its failed cocotb cases, which the model_failures row holds at 0.
+
+The channel is a passive network with no corner. The logic's bench runs the RTL in Icarus on the typical model of the repository (tests/cases/model_tt.json), because RTL simulation takes no process corner. That model and the plant case beside it (tests/cases/plant_tt.json) are generated by ``make cases`` (benches/cases.py) from a tt characterisation of the present cells and blocks, and each holds its command and the sha256 of every file that its decks were built from. tests/test_cases.py fails when one of those files has changed (design note "Generated tt model and plant cases").
 
 The rows leg_order and routing_leg_order hold the legs' smallest lead at half supply. The lead where the gates start to conduct (0.3 of the supply on an n gate, 0.7 on a p gate) is printed beside it and stays open as leg_order_on (see the open items section). The goal holds the hand-off bench's last captured arrival at ss less the flow's latest arrival (see the data path and hand-off section).
+
+The lane bench (``python3 -m benches.lane --corner C``) runs thrisk_tx from rst_n through the pads, the channel and the bench receiver in one deck, with the trim, codes and taps that the logic finds in cocotb on the model that the same run characterised. ser_d and the code lines are launched from the deck's own clk_ser. A controlled source senses clk_ser without loading it and drives a lossless 1 kΩ line, matched at both ends, whose delay is the flow's arrival (279.1 ps at tt and ss, 107.0 ps at ff) less a pin delay of 1.1 ps. Each ser_d source follows the delayed clock within a quarter word of its word's nominal launch and drives the pin through the port's 500 Ω and wire. The line is interpolated between time points, so the bench prints the largest difference between a delayed clk_ser edge and its clk_ser edge plus the line delay (launch_line_error_ps) and the mean delay from the delayed edge to the mid-supply crossing of ser_d (ser_pin_delay_ps). Every ser_d edge must lie within 2 ps of the flow's arrival after its own clk_ser edge (design note "Lane: launches from clk_ser in the lane deck").
+
+The bench's own tap choice (bench_pre_taps and bench_post_taps), the main cursor, the eye predicted from the cursors and the drive delay are read on the far-end pulse of mux slot 0, which carries the first compared bit, in the pulses of the model that the run characterised. Those pulses are taken before the logic runs, at the codes to which the plant's own walk settles (pulse_pu_code and pulse_pd_code), and the logic may hold a code one or two steps away from them at link_ready.
 
 The lane and model benches also print the figures below, which belong to no row.
 
@@ -813,10 +835,35 @@ The lane and model benches also print the figures below, which belong to no row.
      - 1, 4
      - 1, 4
      - model (logic in cocotb)
-   * - Taps chosen from the transistor pulse response (pre, post)
+   * - Codes of the model's pulses, pull-up and pull-down
+     - 7, 6
+     - 12, 11
+     - 2, 2
+     - model (plant walk)
+   * - Taps chosen by the bench on the slot-0 pulse (pre, post)
      - 2, 4
+     - 1, 4
      - 2, 4
-     - 2, 4
+     - model, on the pulses of the corner's transistors
+   * - Main cursor of the slot-0 pulse, and the eye predicted from its cursors at the bench's taps
+     - 264.9 mV, 100.3 mV
+     - 240.9 mV, 94.99 mV
+     - 279.7 mV, 106.1 mV
+     - model, on the pulses of the corner's transistors
+   * - Drive delay, from the middle of the bit at the driver input to the far-end main cursor
+     - 1,403 ps
+     - 1,412 ps
+     - 1,396 ps
+     - model, on the pulses of the corner's transistors
+   * - ser_d launch after its clk_ser edge, mean and spread
+     - 279.4 ps, 0.223 ps
+     - 279.2 ps, 0.118 ps
+     - 107.3 ps, 0.576 ps
+     - schematic
+   * - Launch line error, and ser_d pin delay behind the delayed clk_ser
+     - 0.296 ps, 1.25 ps
+     - 0.155 ps, 1.17 ps
+     - 0.396 ps, 1.27 ps
      - schematic
    * - Model's 127-bit eye on the lane's own bits
      - 110.8 mV
@@ -830,11 +877,11 @@ The lane and model benches also print the figures below, which belong to no row.
      - model, on the pulses of the corner's transistors
    * - Latency from the clk_ser edge to the far-end sample of the first compared bit, measured and predicted from the stages
      - 59.15, 59.22 UI
-     - 59.29, 59.33 UI
-     - 59.03, 59.13 UI
+     - 59.29, 59.37 UI
+     - 59.06, 59.13 UI
      - schematic
 
-The worst-case linear eye is read on the far-end pulses of the four mux slots that the lane characterised from the corner's transistors, at the logic's taps and without noise. At each sampling phase a slot opens by twice its main cursor less the magnitudes of every other cursor, and the eye is the worst slot at the best common phase (model/stateye.py). It lies 23.2 mV below the 127-bit eye at ss, because 127 bits of PRBS7 miss the worst pattern, and the statistical eye of the model bench adds its assumed noise and jitter to the pulses of its own characterisation.
+The worst-case linear eye is read on the far-end pulses of the four mux slots that the lane characterised from the corner's transistors, at the logic's taps and without noise. At each sampling phase a slot opens by twice its main cursor less the magnitudes of every other cursor, and the eye is the worst slot at the best common phase (model/stateye.py). It lies 24.7 mV below the 127-bit eye at ss, because 127 bits of PRBS7 miss the worst pattern, and the statistical eye of the model bench adds its assumed noise and jitter to the pulses of its own characterisation.
 
 The prediction counts whole bits from the stages (four ck0 periods from the ck0 edge behind the launching clk_ser edge to the c0 edge that opens the slot of bit 0, and the 8 bits of fill) and adds the measured clock path, mux4 delay, and driver and channel delay. The lane bench fails if the measured latency is more than 0.5 UI from the prediction.
 
@@ -843,7 +890,7 @@ Data path and hand-off
 
 Every node from mux4's shared nodes x and xb to the switch gates of the pre-drivers must settle within half a UI after an isolated bit, and the tap selector's outputs must cross on a common grid. Each mux4 drives its stream in both polarities through two equal output chains, and the tap selector takes main or the complement of a tap onto ysel and the other polarity onto ybsel, with 2-fin polarity gates on main and 1-fin gates on the tap streams and no stream inverter, so y and yb each follow one polarity gate and two inverters (design note "Tap selector crossing spread and the complementary streams"). Each slot pulse comes from a nand or nor and an inverter, sized where the gates start to conduct, on four clock buffers of their own in ffemux (design note "mux4 slot pulses overlapped where the gates conduct"). In the pre-drivers the pull-up gates of legs 1 and 0 turn on through a 2-fin d device, and the turn-on devices are lvt where the swing allows, so that on each edge of d the gate of the switch that turns off moves first (design note "Order of the legs at the conduction level").
 
-The datapath bench (``python3 -m benches.datapath --corner C``) drives ffemux and the driver with the top level's stream wires, clocks through their source impedance and lanes as clipped 20 ps ramps through 500 Ω, at a 1 ps step limit, with every leg enabled (codes 15 and 15) and pre 1 and post 4. It reads the swing of each isolated bit half a UI after the node crosses mid-rail, the spread of the y and yb crossings of the first pre slice, a main slice and the last post slice against the sent edges, the slot pulses of the main mux, and the lead by which each leg's switch gate turns off ahead of its opposite's turning on. The slot pulses and the lead are read at half supply and where the gates start to conduct, 0.3 of the supply on an n gate and 0.7 on a p gate (design note "Data path from the mux to the switch gates").
+The datapath bench (``python3 -m benches.datapath --corner C``) drives ffemux and the driver with the top level's stream wires, clocks through their source impedance and lanes as clipped 20 ps ramps through 500 Ω, at a 1 ps step limit, with every leg enabled (codes 15 and 15) and pre 1 and post 4. It finds the delay of each node behind the sent bits by matching its waveform against them, and the search fails when its best match lies within a UI of the waveform's end, because a waveform that ends early hides the true delay. It reads the swing of each isolated bit half a UI after the node crosses mid-rail, the spread of the y and yb crossings of the first pre slice, a main slice and the last post slice against the sent edges, the slot pulses of the main mux, and the lead by which each leg's switch gate turns off ahead of its opposite's turning on. The slot pulses and the lead are read at half supply and where the gates start to conduct, 0.3 of the supply on an n gate and 0.7 on a p gate (design note "Data path from the mux to the switch gates").
 
 The hand-off bench (``python3 -m benches.handoff --corner C``) loads clk_ser with the routed tree's 4.48 fF and searches, from the rising edge at the clk_ser port, the latest and the earliest ser_d arrival at which the 16:8 stage still captures a whole word. Both edges are read from the same search words, in one coarse run from 240 to 340 ps and one fine run with a spacing of 2.5 ps, which also launches four words at the flow's arrival for the corner and counts the wrong bits. Its clock phases are limited sines, as in the lane (design note "Hand-off bench run time"). The 16:8 stage captures on clock buffers matched to the one that drives clk_ser (design note "Serialiser: 16:8 capture ahead of clk_ser").
 
@@ -905,11 +952,6 @@ The hand-off bench (``python3 -m benches.handoff --corner C``) loads clk_ser wit
      - 74.93 fJ/bit
      - 111.21 fJ/bit
      - 81.08 fJ/bit
-   * - Datapath bench CPU time
-     - 421 s
-     - 386 s
-     - 449 s
-     - 390 s
    * - Latest and earliest ser_d arrival captured after the clk_ser port edge
      - 294.3, −341.0 ps
      - 284.2, −345.7 ps
@@ -925,13 +967,8 @@ The hand-off bench (``python3 -m benches.handoff --corner C``) loads clk_ser wit
      - 0 of 64 at 279.1 ps
      - 0 of 64 at 107.0 ps
      -
-   * - Handoff bench CPU time
-     - 131 s
-     - 166 s
-     - 145 s
-     -
 
-The figures are from the transistor schematic, in the signoff run in .ci/run on a clean clone of 2475486, which runs the hand-off bench at tt, ss and ff only. The smallest swing is on the select node ysel of the last post slice at tt and with doubled wire loads, on x of the pre mux at ss and on the gate gp3 of the last post slice at ff. At half supply neighbouring slot pulses no longer overlap and leave a gap of 2.24 to 4.76 ps, while where the gates start to conduct they overlap by 1.20 to 1.83 ps. The legs' lead is smallest on the base leg at every corner.
+The figures are from the transistor schematic, in the signoff run in .ci/run on a clean clone of 7ed80b0, pinned to two cores, which runs the hand-off bench at tt, ss and ff only. The smallest swing is on the select node ysel of the last post slice at tt and with doubled wire loads, on x of the pre mux at ss and on the gate gp3 of the last post slice at ff. At half supply neighbouring slot pulses no longer overlap and leave a gap of 2.24 to 4.76 ps, while where the gates start to conduct they overlap by 1.20 to 1.83 ps. The legs' lead is smallest on the base leg at every corner.
 
 The SDC's late edge of ser_d is 284.2 ps at ss, the last arrival that the hand-off bench captured whole on b74a96e, and its early edge is −335.1 ps at ff, from an earlier hand-off run with a wider search (design note "Hand-off: window margin"). This run's search brackets the late edge at ss between 284.2 ps (captured) and 286.7 ps (lost), and at ff it captured a word at −337.3 ps, 2.2 ps earlier than the SDC's minimum. The early edge moves by up to about 3 ps between searches whose launches differ (design note "Hand-off bench run time").
 
@@ -940,14 +977,18 @@ The goal handoff_window_margin_ps holds the bench's last captured arrival at ss 
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~
 
-thrisk_digital goes through the kit's stock OpenROAD-flow-scripts flow on asap7 to a routed design (flow/config.mk, flow/constraint.sdc), and `python3 flow/flow.py` times the routed design with its extracted parasitics at the slow and fast Liberty corners, one corner at a time, with a 5% derate. clk_ser runs at 640 ps. The ser_d outputs are constrained by the capture window of the first ser16to4 stage, measured on the transistors from the rising edge at the clk_ser port with the routed tree's load: a word is captured whole when ser_d arrives no later than 284.2 ps after that edge at ss, which sets the maximum output delay, and the earliest arrival captured at ff, 335.1 ps before that edge, sets the minimum. The other ports count from the mean clock arrival at the registers with 30% of the period outside the block (design notes flow_ser-budget and flow_port-budgets).
+thrisk_digital goes through the kit's stock OpenROAD-flow-scripts flow on asap7 to a routed design (flow/config.mk, flow/constraint.sdc), and `python3 flow/flow.py` times the routed design with its extracted parasitics at the slow and fast Liberty corners, one corner at a time, with a 5% derate. The flow runs on one thread (NUM_CORES=1 for the flow scripts and ``-threads 1`` for every OpenROAD run). After the derate is set, OpenSTA writes the constraints back (write_sdc), and flow.py takes derate_pct from their bare early and late derate lines. It fails on a missing side, on any other derate line and on early and late factors that lie at different distances from 1 (design note "Flow: derate report"). clk_ser runs at 640 ps. The ser_d outputs are constrained by the capture window of the first ser16to4 stage, measured on the transistors from the rising edge at the clk_ser port with the routed tree's load: a word is captured whole when ser_d arrives no later than 284.2 ps after that edge at ss, which sets the maximum output delay, and the earliest arrival captured at ff, 335.1 ps before that edge, sets the minimum. The other ports count from the mean clock arrival at the registers with 30% of the period outside the block (design notes flow_ser-budget and flow_port-budgets).
 
-The latest ser_d arrival is 279.049 ps (ser_d[7], slow corner), 5.15 ps inside the window's late edge of 284.2 ps, and the earliest is 107.013 ps (ser_d[8], fast corner). The benches launch ser_d at those arrivals (279.1 ps after clk_ser at tt and ss, 107.0 ps at ff), and the latest arrival enters the goal on the hand-off window (row flow_ser_d_latest). The worst setup slack is 4.23 ps at the slow corner, on a path from the sequencer's state register to its loop_run register (141.99 ps at the fast corner), and the worst hold slack is 7.09 ps at the fast corner (20.87 ps at the slow corner). clk_ser carries 2.304 fF of wire and 2.176 fF of the root buffer's pin at the slow corner. The routed block takes 315 µm² at 40% utilisation. The logic's power at typical (0.70 V, typical Liberty) is 1,290 µW: 738 µW sequential, 208 µW combinational and 345 µW in the clock, from a gate-level simulation of the routed netlist with 512 clk_ser cycles of PRBS7 after link_ready (flow/power_tb.sv, zero delay, all 7,968 pins annotated). The figures are from the flow bench in the signoff run in .ci/run on a clean clone of 2475486, where the flow took 1,118 CPU s (1,081 s of it in the flow scripts) and 567 s of wall time on four threads while the other benches shared the machine (design note flow_runtime).
+The latest ser_d arrival is 279.049 ps (ser_d[7], slow corner), 5.15 ps inside the window's late edge of 284.2 ps, and the earliest is 107.013 ps (ser_d[8], fast corner). The benches launch ser_d at those arrivals (279.1 ps after clk_ser at tt and ss, 107.0 ps at ff), and the latest arrival enters the goal on the hand-off window (row flow_ser_d_latest). The worst setup slack is 4.23 ps at the slow corner, on a path from the sequencer's state register to its loop_run register (141.99 ps at the fast corner), and the worst hold slack is 7.09 ps at the fast corner (20.87 ps at the slow corner). clk_ser carries 2.304 fF of wire and 2.176 fF of the root buffer's pin at the slow corner. The routed block takes 315 µm² at 40% utilisation. The logic's power at typical (0.70 V, typical Liberty) is 1,290 µW: 738 µW sequential, 208 µW combinational and 345 µW in the clock, from a gate-level simulation of the routed netlist with 512 clk_ser cycles of PRBS7 after link_ready (flow/power_tb.sv, zero delay, all 7,968 pins annotated). The figures are from the flow bench in the signoff run in .ci/run on a clean clone of 7ed80b0, pinned to two cores (routed layout with extracted parasitics).
+
+The synthesis stage also runs as a bench of its own, flow_synth (``python3 flow/flow.py --stage synth``). It synthesises the logic, reads the SDC and the derate into OpenSTA on the synthesised netlist at the slow corner, and prints the clk_ser period (ser_period_ps) and derate_pct from that session's report. The project's row flow_synth_period holds the period to 640 ps, and the word-period fault is aimed at that row, so its rerun never places or routes (design note "Flow run time"). In the same run flow_synth read 640 ps and 5%.
 
 Plots
 -----
 
 The plots are drawn by ``make plots``. The eyes, the bathtub, the training trace and the impedance margins are redrawn by ``python3 -m benches.replot`` from the folders of a finished signoff run, by default build/signoff/thrisk as ``make test`` leaves it, without simulating. The channel loss plot is drawn by the channel bench, which simulates its ladder again in build/channel. The lane eyes and the bathtub are recomputed from the run's waveforms and model file, and the command stops with an error if an eye no longer matches the figure that the run printed. The training trace is read from the trace files that the bringup and ramp cases of the model bench at ss leave in the run, and its ``--trace`` option names another folder of them.
+
+The plots below were drawn from the signoff run in .ci/run on a clean clone of 2475486, and their captions give that run's figures. In that run the lane still placed its ser_d edges from separate clock decks, and its 127-bit eyes read 114.1, 103.2 and 118.1 mV at tt, ss and ff against 116.9, 104.7 and 116.0 mV in the run of 7ed80b0. The zout bench of that run scaled each die to a sigma of exactly 10 mV. The worst-case linear eyes and the statistical eye at ss read the same in both runs. The ramp of the run of 7ed80b0 holds each end for one update period, and its worst leg error at ss reads 4.29% against the 4.28% of the trace.
 
 .. figure:: eye_tt.png
 
@@ -971,12 +1012,12 @@ The plots are drawn by ``make plots``. The eyes, the bathtub, the training trace
 
 .. figure:: zout_margin.png
 
-   Lowest and highest leg over 16 dies, every device drawn at 10 mV, at each corner and temperature end against the limits of 42.5 and 57.5 Ω, transistor schematic, zout bench of the signoff run in .ci/run on a clean clone of 2475486. The least margin is 4.07 Ω, on the highest leg at ff 0 °C.
+   Lowest and highest leg over 16 dies, every device drawn at 10 mV and each die scaled to that sigma, at each corner and temperature end against the limits of 42.5 and 57.5 Ω, transistor schematic, zout bench of the signoff run in .ci/run on a clean clone of 2475486. The least margin is 4.07 Ω, on the highest leg at ff 0 °C.
 
 Energy
 ------
 
-The lane bench reads the energy of each supply pin over the 127 compared bits of the lane transient at tt, with the trained taps. The calibration runs one update window of 8,192 bits at a time, so its window is simulated on its own on the zcal transistors with the logic's schedule and the calibrated trim, and its energy is shared over those bits. The figures are from the transistor schematic, in the lane bench at tt of the signoff run in .ci/run on a clean clone of 2475486, and the logic's power from the flow bench of the same run.
+The lane bench reads the energy of each supply pin over the 127 compared bits of the lane transient at tt, with the trained taps. The calibration runs one update window of 8,192 bits at a time, so its window is simulated on its own on the zcal transistors with the logic's schedule and the calibrated trim, and its energy is shared over those bits. The window's energy is a function of the window deck's own measures, with known-answer tests (benches/calibrate.py). The 64 words with the replicas on and the word after them are integrated in the transient, and the other 191 words of the window take the power of the operating point with the replicas off and the clock low. A measure that is missing or not above zero fails the bench, and so does a last simulated word whose power, taken over those 191 words, lies more than 2% of the window's energy from the operating point's. The figures are from the transistor schematic, in the lane bench at tt of the signoff run in .ci/run on a clean clone of 7ed80b0, pinned to two cores, and the logic's power from the flow bench of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -1015,16 +1056,20 @@ The lane bench reads the energy of each supply pin over the 127 compared bits of
      -
      - 0.382 pJ/bit
 
-The window's 209.8 pJ splits into 201.1 pJ in the 64 words with the replicas on, 0.1 pJ in the simulated words after them, and 8.5 pJ for the idle rest of the window, taken at its operating point. At ss the transmitter takes 0.297 pJ/bit and at ff 0.371 pJ/bit, in the same run. Against the signoff run in .ci/run on a clean clone of 76f29c9, the retiming and muxes rose from 0.014 to 0.030 pJ/bit and the pre-drivers and tap selectors fell from 0.112 to 0.096 pJ/bit at tt, because mux4 now drives each stream in both polarities and, through the polarity gates, the select nodes of the slices, while the tap selectors have no stream inverters (design note "Tap selector crossing spread and the complementary streams"). The clock buffers rose from 0.006 to 0.007 pJ/bit with the four buffers of the slot pulses (design note "mux4 slot pulses overlapped where the gates conduct"), and thrisk_tx stays at 0.331 pJ/bit.
+The window's 209.8 pJ splits into 201.1 pJ in the 64 words with the replicas on, 0.1 pJ in the word after them, and 8.5 pJ for the idle rest of the window, taken at its operating point. At ss the transmitter takes 0.297 pJ/bit, with a window of 191.7 pJ, and at ff 0.371 pJ/bit, with a window of 231.7 pJ, in the same run. Against the signoff run in .ci/run on a clean clone of 76f29c9, the retiming and muxes rose from 0.014 to 0.030 pJ/bit and the pre-drivers and tap selectors fell from 0.112 to 0.096 pJ/bit at tt, because mux4 now drives each stream in both polarities and, through the polarity gates, the select nodes of the slices, while the tap selectors have no stream inverters (design note "Tap selector crossing spread and the complementary streams"). The clock buffers rose from 0.006 to 0.007 pJ/bit with the four buffers of the slot pulses (design note "mux4 slot pulses overlapped where the gates conduct"), and thrisk_tx stays at 0.331 pJ/bit.
 
 Output impedance
 ----------------
 
 The legs are calibrated by the logic's loop, which steps the pull-up code against rext and the pull-down code against the pull-up replica, one step an update, and then dithers between two adjacent codes. The impedance of each leg is taken at the worse code of its dither pair.
 
-The zout bench (``python3 -m benches.zout``, run by signoff at tt, ss and ff and each temperature end) takes 16 fixed mismatch seeds with 10 mV one-sigma threshold offset on every transistor. For each seed a deck of the zcal block's trim path alone (comparator, trim ladder, reference and select gates) trims the comparator at the other temperature end, as the die may have heated or cooled since bring-up. The trim is the 6-bit successive approximation of the logic with both comparator inputs on VS/2, one settled decision a step from a DC start, which stands for the majority of 15 because the simulation is noise-free. The offsets of every transistor of the zcal session and the driver are drawn once a seed in Python and set in every deck of that seed, so the trimmed comparator is the one that decides the codes. Each die is scaled to a sample sigma of exactly 10 mV, and the bench prints the sigma of the offsets read back from the decks (vth_sigma_mv). At the bench temperature one ngspice session on the zcal block finds the pull-up dither pair against rext and the pull-down pair at each of the two pull-up codes. DC operating points of the block without mismatch predict each flip and comparator decisions confirm it. The 16-slice driver is then solved in the bench load (100 Ω differential, 150 fF pads) on the same die at every code of the pairs, with data high and low, and a 100 µA step into txp separates each leg's small-signal impedance from the load.
+The zout bench (``python3 -m benches.zout``, run by signoff at tt, ss and ff and each temperature end) takes 16 fixed mismatch seeds. For each seed the threshold offset of every transistor of the zcal block, the comparator's load and the driver (3,019 devices) is drawn in Python with numpy's generator at the seed, normal with a stated sigma of 10.1 mV, and is set in every deck of that seed, so the comparator that was trimmed is the one that decides the codes. Nothing is centred or scaled after the draw. A plain draw of the sixteen dies pools to 0.998 of the stated sigma, and 10.1 mV keeps the pooled sample above the 10 mV floor of zout_sigma (design note "Mismatch impedance bench: the plain draw and the input pair at three sigma"). The bench prints the sigma of the offsets read back from the decks, pooled over the seeds, for every device (vth_sigma_mv), for the comparator's input pair (pair_sigma_mv, 32 values) and for the twelve replica slices (replica_sigma_mv), with the stated sigma as drawn_sigma_mv.
 
-The figures below are from the transistor schematic, printed by the zout bench in the signoff run in .ci/run on a clean clone of 2475486. Each seed draws every device of the zcal session and the driver, and the sigma pooled over the offsets read back from every deck (vth_sigma_mv) was 10.000 mV at each corner and temperature end. The limit is 50 Ω ±15% (42.5 to 57.5 Ω) for every leg. Codes are the range of the dither pairs over the 16 seeds.
+For each seed a deck of the zcal block's trim path alone (comparator, trim ladder, reference and select gates) trims the comparator at the other temperature end, as the die may have heated or cooled since bring-up. The trim is the 6-bit successive approximation of the logic with both comparator inputs on VS/2, one settled decision a step from a DC start, which stands for the majority of 15 because the simulation is noise-free. At the bench temperature, one-step walks find the pull-up dither pair against rext and the pull-down pair at each of the two pull-up codes, from starts that DC operating points of the block without mismatch predict (design note "Mismatch impedance bench: seeds, operating points and decision steps"). Each decision of a walk is an ngspice run of its own on the zcal block, started from node sets of the block without mismatch at the same codes and select, with the ladder and the reference taken at the seed's trim (design note "Mismatch impedance bench: one process and one decision a run"). The 16-slice driver is then solved in the bench load (100 Ω differential, 150 fF pads) on the same die at every code of the pairs, with data high and low, and a 100 µA step into txp separates each leg's small-signal impedance from the load. The bench runs its decks one after another in a single process.
+
+Two more trims check the trim range against the comparator's input pair. Each runs on the trim path alone at the other temperature end, with every device at zero offset except the input pair, which is set 30.3 mV from zero on each device in opposite senses (three times the stated sigma), once each way. With the trim held, the comparator is switched to rext, and a bisection on the level behind rext finds its threshold to 0.088 mV. The residue is VS/2 at ref less that threshold. The bench prints the larger residue of the two senses (pair3s_residue_mv) and the ladder step read from the same deck (trim_step_mv). A trim that stays in range leaves at most one step, so the project's row zout_pair_trim holds the residue to the step at the highest supply, 2.625 mV, at each corner and temperature end.
+
+The figures below are from the transistor schematic, printed by the zout bench in the signoff run in .ci/run on a clean clone of 7ed80b0, pinned to two cores. The limit is 50 Ω ±15% (42.5 to 57.5 Ω) for every leg. Codes are the range of the dither pairs over the 16 seeds.
 
 .. list-table::
    :header-rows: 1
@@ -1037,49 +1082,118 @@ The figures below are from the transistor schematic, printed by the zout bench i
      - Trims
      - Result
    * - tt, 0 °C
-     - 46.942 Ω
+     - 46.936 Ω
      - 52.400 Ω
      - 6 to 8
      - 6 to 9
      - 22 to 37
      - met
    * - tt, 100 °C
-     - 47.622 Ω
-     - 52.797 Ω
+     - 47.623 Ω
+     - 52.794 Ω
      - 7 to 8
      - 6 to 9
      - 22 to 37
      - met
    * - ss, 0 °C
-     - 48.344 Ω
-     - 52.918 Ω
+     - 48.304 Ω
+     - 52.897 Ω
      - 11 to 13
      - 10 to 13
      - 21 to 37
      - met
    * - ss, 100 °C
      - 47.803 Ω
-     - 52.218 Ω
+     - 52.229 Ω
      - 12 to 14
      - 11 to 14
      - 21 to 37
      - met
    * - ff, 0 °C
      - 47.211 Ω
-     - 53.429 Ω
+     - 53.409 Ω
      - 2 to 3
      - 1 to 4
      - 22 to 36
      - met
    * - ff, 100 °C
      - 47.886 Ω
-     - 52.222 Ω
+     - 52.232 Ω
      - 2 to 4
      - 2 to 4
      - 22 to 37
      - met
 
-The pull-down sets the lowest and highest leg at most corners, because it follows the pull-up replica's dither pair as well as its own. At ss 100 °C seeds reach the pull-up and pull-down pair 13 and 14, and at ff 0 °C seeds reach the pull-down pair 1 and 2, one step from a rail, while the unquantised codes without mismatch keep at least 1.9 steps to each rail (benches/replica.py, row code_margin). The bench cost 501 to 572 CPU s a temperature end in that run (31.2 to 35.7 CPU s a seed), of which the trim decks took 63.2 to 77.8 CPU s, while it shared the machine with the other benches (design notes "Mismatch impedance bench: seeds, operating points and decision steps" and "Mismatch impedance bench: run time and the printed sigma").
+The pull-down sets the lowest leg at every corner and the highest at four of the six, because it follows the pull-up replica's dither pair as well as its own. At ss 100 °C seeds reach the pull-up and pull-down pair 13 and 14, and at ff 0 °C seeds reach the pull-down pair 1 and 2, one step from a rail, while the unquantised codes without mismatch keep at least 1.9 steps to each rail (benches/replica.py, row code_margin). The least margin is 4.09 Ω, on the highest leg at ff 0 °C.
+
+The same sixteen dies are drawn at every corner and temperature end, so the pooled sigmas repeat in the table below. The input pair drew well under the stated sigma, and the pair decks cover a pair at three sigma. The pair's trims stay 6 to 8 codes from the rails, and the residue is judged against 2.625 mV (zout_pair_trim) with the bench's own ladder step beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Pooled sigma, every device
+     - Input pair
+     - Replica slices
+     - Pair trimmed at
+     - Pair trims, inp high and inn high
+     - Pair residues
+     - Ladder step
+     - Result
+   * - tt, 0 °C
+     - 10.081 mV
+     - 7.090 mV
+     - 10.040 mV
+     - 100 °C
+     - 56, 7
+     - 0.665, 1.896 mV
+     - 2.5000 mV
+     - met
+   * - tt, 100 °C
+     - 10.081 mV
+     - 7.090 mV
+     - 10.040 mV
+     - 0 °C
+     - 56, 7
+     - 0.665, 1.984 mV
+     - 2.5000 mV
+     - met
+   * - ss, 0 °C
+     - 10.081 mV
+     - 7.090 mV
+     - 10.040 mV
+     - 100 °C
+     - 57, 6
+     - 1.272, 1.185 mV
+     - 2.3750 mV
+     - met
+   * - ss, 100 °C
+     - 10.081 mV
+     - 7.090 mV
+     - 10.040 mV
+     - 0 °C
+     - 57, 6
+     - 1.272, 1.185 mV
+     - 2.3750 mV
+     - met
+   * - ff, 0 °C
+     - 10.081 mV
+     - 7.090 mV
+     - 10.040 mV
+     - 100 °C
+     - 55, 8
+     - 0.234, 2.433 mV
+     - 2.6245 mV
+     - met
+   * - ff, 100 °C
+     - 10.081 mV
+     - 7.090 mV
+     - 10.040 mV
+     - 0 °C
+     - 55, 8
+     - 0.234, 2.433 mV
+     - 2.6250 mV
+     - met
 
 Routing
 -------
@@ -1101,8 +1215,8 @@ ASAP7 draws no analog layout, so the cost of routing is estimated by doubling th
      - lane
    * - Far-end 127-bit eye height
      - at least 30 mV
-     - 103.2 mV, met
-     - 98.74 mV, met
+     - 104.7 mV, met
+     - 100.2 mV, met
      - lane
    * - Far-end 127-bit eye width
      - at least 0.5 UI
@@ -1116,8 +1230,8 @@ ASAP7 draws no analog layout, so the cost of routing is estimated by doubling th
      - lane
    * - Model's 127-bit eye height, and agreement with the transistors
      - at most 20% at tt, ss and ff
-     - 103.2 mV, 0.04%
-     - 101.1 mV, 2.43%
+     - 103.2 mV, 1.50%
+     - 101.1 mV, 0.95%
      - lane
    * - Energy per bit
      - at most 0.5 pJ/bit at tt
@@ -1151,140 +1265,28 @@ ASAP7 draws no analog layout, so the cost of routing is estimated by doubling th
      - datapath
    * - Lowest and highest leg, 0 °C, 16 seeds
      - 42.5 to 57.5 Ω
-     - 48.344, 52.918 Ω, met
+     - 48.304, 52.897 Ω, met
      - the ss figure, not run
      - zout
    * - Lowest and highest leg, 100 °C, 16 seeds
      - 42.5 to 57.5 Ω
-     - 47.803, 52.218 Ω, met
+     - 47.803, 52.229 Ω, met
      - the ss figure, not run
      - zout
 
-The figures are from the signoff run in .ci/run on a clean clone of 2475486 (transistor schematic, where the lane compares 127 bits, which prove no low error rate). With the wire loads doubled the lane carries its 127 bits without error, and its 127-bit eye loses 4.5 mV and 0.025 UI against the nominal wire load, while the worst-case linear eye of the same pulses reads 80.13 mV against 80.02 mV. The earlier data path lost 38 bits there in the signoff run in .ci/run on a clean clone of d86bf0b. Every data-path node settles to 0.908 of the rail or more, the tap selector's crossings spread by 3.28 ps, neighbouring slot pulses overlap by 1.21 ps where the gates start to conduct, and the base leg's switch turns off 2.94 ps ahead of its opposite at half supply. The lead where the gates start to conduct is −2.85 ps, which stays open (see the open items section). The spread was 6.52 ps in the signoff run in .ci/run on a clean clone of 76f29c9, before mux4 drove each stream in both polarities and the tap selector lost its stream inverters (design note "Tap selector crossing spread and the complementary streams"). The model reads the 127-bit eye 2.43% high at this corner, where no agreement row applies.
+The figures are from the signoff run in .ci/run on a clean clone of 7ed80b0, pinned to two cores (transistor schematic, where the lane compares 127 bits, which prove no low error rate). With the wire loads doubled the lane carries its 127 bits without error, and its 127-bit eye loses 4.5 mV and 0.025 UI against the nominal wire load, while the worst-case linear eye of the same pulses reads 80.13 mV against 80.02 mV. The earlier data path lost 38 bits there in the signoff run in .ci/run on a clean clone of d86bf0b. Every data-path node settles to 0.908 of the rail or more, the tap selector's crossings spread by 3.28 ps, neighbouring slot pulses overlap by 1.21 ps where the gates start to conduct, and the base leg's switch turns off 2.94 ps ahead of its opposite at half supply. The lead where the gates start to conduct is −2.85 ps, which stays open (see the open items section). The spread was 6.52 ps in the signoff run in .ci/run on a clean clone of 76f29c9, before mux4 drove each stream in both polarities and the tap selector lost its stream inverters (design note "Tap selector crossing spread and the complementary streams"). The model reads the 127-bit eye 0.95% high at this corner, where no agreement row applies.
 
-The routing corner's impedance is the ss figure, and zout runs no routing corner. The doubled wire loads scale capacitors only, while every zout figure is a DC operating point or a comparator decision read at a rail with static codes, and the trim deck holds no pre-driver (design review, item X11). ``python3 -m benches.zout --corner ss --temp 100 --seeds 2`` with and without ``--set wireload=2`` on b74a96e (schematic, seeds 101 and 102) gave identical figures at wireload 1 and 2: legs of 47.818 to 52.170 Ω, trims 29 and 35, pull-up codes 12 to 13 and pull-down codes 11 to 14, in 71.8 and 71.6 CPU s.
-
-Run time
---------
-
-Each command bench prints its own CPU seconds (bench_cpu_s, its process and the ngspice, Icarus and Yosys runs that it started), and the flow prints its own. The table gives them for every run of a bench in the signoff run in .ci/run on a clean clone of 76f29c9, the CI run before the present circuits and benches, and in this run, with the whole run's CPU time from the operating system. ss wl2 is ss with doubled wire loads, and the zout runs are given at 0 and 100 °C. The startup decks print no CPU time of their own.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - CPU s a run, run of 76f29c9
-     - CPU minutes
-     - CPU s a run, this run
-     - CPU minutes
-   * - lane
-     - tt 1,262, ss 1,235, ff 1,330, ss wl2 1,208
-     - 83.9
-     - tt 1,052, ss 1,017, ff 1,124, ss wl2 996
-     - 69.8
-   * - zout
-     - tt 674 and 648, ss 655 and 648, ff 683 and 594, ss wl2 640 and 662
-     - 86.7
-     - tt 504 and 504, ss 501 and 528, ff 572 and 542
-     - 52.5
-   * - model
-     - tt 432, ss 470, ff 455
-     - 22.6
-     - tt 356, ss 395, ff 364
-     - 18.6
-   * - ffe
-     - tt 179, ss 226, ff 302
-     - 11.8
-     - tt 138, ss 170, ff 195
-     - 8.4
-   * - flow
-     - 1,305
-     - 21.8
-     - 1,118
-     - 18.6
-   * - datapath
-     - tt 234, ss 214, ff 231, ss wl2 203
-     - 14.7
-     - tt 421, ss 386, ff 449, ss wl2 390
-     - 27.4
-   * - handoff
-     - tt 156, ss 199, ff 170
-     - 8.8
-     - tt 131, ss 166, ff 145
-     - 7.4
-   * - replica
-     - tt 100, ss 104, ff 102
-     - 5.1
-     - tt 61, ss 62, ff 79
-     - 3.4
-   * - logic
-     - 163
-     - 2.7
-     - 115
-     - 1.9
-   * - swing
-     - 133
-     - 2.2
-     - 96
-     - 1.6
-   * - channel
-     - 10
-     - 0.2
-     - 7
-     - 0.1
-   * - Benches of the specification
-     -
-     - 260.5
-     -
-     - 209.7
-   * - Fault flow_word_period, flow
-     - 1,152
-     - 19.2
-     - 951
-     - 15.8
-   * - Fault logic_pd_step_sign, logic
-     - 59
-     - 1.0
-     - 63
-     - 1.0
-   * - Fault sstslice_base_fins, replica
-     - tt 92, ss 80, ff 85
-     - 4.3
-     - tt 75, ss 75, ff 63
-     - 3.6
-   * - Fault tapsel_y_pulldown, model
-     - 354
-     - 5.9
-     - 287
-     - 4.8
-   * - Fault reruns
-     -
-     - 30.4
-     -
-     - 25.2
-   * - Whole run (user and system time, with pytest and the startup decks)
-     -
-     - 308.3
-     -
-     - 248.8
-
-The benches of the specification took 209.7 CPU minutes, against 260.5 in the run of 76f29c9. zout took 34.2 minutes less, 21.7 of them because it no longer runs at ss with doubled wire loads, where its figures could not differ from ss (design review, item X11), and its six remaining runs cost 501 to 572 CPU s against 594 to 683. The datapath bench took 12.7 minutes more, because it now enables every leg, runs on a 1 ps step against 3 ps, and reads the slot pulses and the legs' lead on the slow tails of the gates, where they start to conduct, as well as at half supply. The lane took 14.1 minutes less, at 996 to 1,124 CPU s a run against 1,208 to 1,330, and the model, FFE, hand-off, replica, logic and swing benches took 0.6 to 4.0 minutes less each.
-
-The fault reruns took 25.2 CPU minutes against 30.4, of which the flow's rerun took 15.8 (951 CPU s and 409 s of wall time on four threads) and the model bench's rerun for the tap-selector fault 4.8. The flow itself took 18.6 CPU minutes on four threads beside the other benches, against 21.8. The rest of the whole run, pytest, the startup decks and signoff, took 13.9 CPU minutes against 17.5.
-
-The run took 41.2 minutes of wall time on 8 cores, against 51.5 for the run of 76f29c9, and 248.8 CPU minutes (user 14,657 s and system 271 s, from /usr/bin/time on the whole .ci/run), 98.8 above the 150 CPU minutes aimed at for a whole run. No seeds or bits are dropped to reach the aim, and the only corner dropped, zout at ss with doubled wire loads, could not differ from ss. The lane and zout take 122.3 of the benches' 209.7 CPU minutes. zout costs 31.2 to 35.7 CPU s a seed and temperature end, nearly all of it in the BSIM-CMG evaluations of its decisions and driver operating points, and the lane transient runs at its 5 ps limit over 4,345 devices (design notes "Lane run time" and "Mismatch impedance bench: run time and the printed sigma").
+The routing corner's impedance is the ss figure, and zout runs no routing corner. The doubled wire loads scale capacitors only, while every zout figure is a DC operating point or a comparator decision read at a rail with static codes, and the trim deck holds no pre-driver (design review, item X11). On b74a96e, whose bench still scaled each die to a sigma of 10 mV, ``python3 -m benches.zout --corner ss --temp 100 --seeds 2`` with and without ``--set wireload=2`` (schematic, seeds 101 and 102) gave identical figures at wireload 1 and 2: legs of 47.818 to 52.170 Ω, trims 29 and 35, pull-up codes 12 to 13 and pull-down codes 11 to 14.
 
 Open items
 ----------
 
-Every row of the specification and the goal are met. Three targets of the project's own stay open in signoff/pending.
+Every row of the specification and the goal are met. Two targets of the project's own stay open in signoff/pending.
 
 Where the switches start to conduct (0.3 of the supply on an n gate, 0.7 on a p gate), the legs' smallest lead is −2.41, −2.94 and −2.38 ps at tt, ss and ff and −2.85 ps at ss with doubled wire loads, on the base leg at every corner, against 0 aimed at (leg_order_on). At half supply the same lead is 0.94 ps or more, which the rows leg_order and routing_leg_order hold. A negative lead means that both switches of a leg conduct together for that long on an edge. The lead stays negative because on a slow edge of d the gate that turns off must travel 70% of the rail while the one that turns on travels 30%. Of three attempts at ss with doubled wire loads, wider turn-off devices gave −1.07 ps with a gate at 0.832 of the rail, turn-on gated by the opposite gate gave +2.51 ps with gn0 at 0.468, and a buffered d gave −0.57 ps for 21% more mux and pre-driver energy (design note "Order of the legs at the conduction level").
 
-The whole lane bench is aimed at about 5 CPU minutes (lane_cpu_time). In the signoff run in .ci/run on a clean clone of 2475486 it took 1,052, 1,017 and 1,124 CPU s at tt, ss and ff and 996 CPU s at ss with doubled wire loads, each with its own characterisation of the corner's model. The transient costs most of it, because of the lane's 4,345 BSIM-CMG devices. Evaluating the devices takes 92% of the transient's time (ngspice's accounting on the first 3 ns of the tt deck), and a subcircuit multiplier does not reach the OSDI devices, so the sixteen identical slices cannot be grouped into one instance (design note "Lane run time").
-
-The whole run is aimed at 150 CPU minutes (ci_cpu_time) and took 248.8, with the lane at 69.8 and zout at 52.5 CPU minutes (see the run time section).
+The whole lane bench, with its own characterisation of the corner's model, is aimed at about 5 CPU minutes a run (lane_cpu_time). The transient costs most of it, because of the lane's 4,345 BSIM-CMG devices. Evaluating the devices takes 92% of the transient's time (ngspice's accounting on the first 3 ns of the tt deck), and a subcircuit multiplier does not reach the OSDI devices, so the sixteen identical slices cannot be grouped into one instance (design note "Lane run time"). The CPU and wall time of every bench and of the whole run on two cores are given in design note "CI run time" (doc/notes/ci_run-time.md).
 
 The release bars (``signoff run signoff/thrisk.toml --release``) have not been applied to these circuits. Their only run, on a clean clone of 5d29071 outside CI, ended in SIGNOFF FAIL for the agreement row at ss alone, with 41 of 42 spec items met and the four faults caught.
 
-Nothing analog is drawn on this kit, so the layout fault is planted in the logic's flow: a clock period of 1,280 ps in the SDC (tests/faults/flow_word_period.patch), which the flow_period row catches at 1,280 ps.
+Nothing analog is drawn on this kit, so the layout fault is planted in the logic's flow: a clock period of 1,280 ps in the SDC (tests/faults/flow_word_period.patch). The flow_synth_period row catches it at 1,280 ps on the synthesised logic, so the fault's rerun synthesises and never places or routes.
