@@ -988,11 +988,11 @@ Plots
 
 The plots are drawn by ``make plots``. The eyes, the bathtub, the training trace and the impedance margins are redrawn by ``python3 -m benches.replot`` from the folders of a finished signoff run, by default build/signoff/thrisk as ``make test`` leaves it, without simulating. The channel loss plot is drawn by the channel bench, which simulates its ladder again in build/channel. The lane eyes and the bathtub are recomputed from the run's waveforms and model file, and the command stops with an error if an eye no longer matches the figure that the run printed. The training trace is read from the trace files that the bringup and ramp cases of the model bench at ss leave in the run, and its ``--trace`` option names another folder of them.
 
-The plots below were drawn from the signoff run in .ci/run on a clean clone of 2475486, and their captions give that run's figures. In that run the lane still placed its ser_d edges from separate clock decks, and its 127-bit eyes read 114.1, 103.2 and 118.1 mV at tt, ss and ff against 116.9, 104.7 and 116.0 mV in the run of 7ed80b0. The zout bench of that run scaled each die to a sigma of exactly 10 mV. The worst-case linear eyes and the statistical eye at ss read the same in both runs. The ramp of the run of 7ed80b0 holds each end for one update period, and its worst leg error at ss reads 4.29% against the 4.28% of the trace.
+The plots below were drawn from the signoff run in .ci/run on a clean clone of 7ed80b0 pinned to two cores.
 
 .. figure:: eye_tt.png
 
-   Far-end differential 127-bit eye of the lane at tt, transistor schematic, 127 PRBS7 bits with the taps that the logic found (pre 1, post 4), from spec/lane/tt/lane.txt of the signoff run in .ci/run on a clean clone of 2475486. An eye of 127 bits proves no low error rate, and the worst-case linear eye of the same pulses is 84.53 mV at this corner.
+   Far-end differential 127-bit eye of the lane at tt, transistor schematic, 127 PRBS7 bits with the taps that the logic found (pre 1, post 4), from spec/lane/tt/lane.txt of the signoff run in .ci/run on a clean clone of 7ed80b0. An eye of 127 bits proves no low error rate, and the worst-case linear eye of the same pulses is 84.53 mV at this corner.
 
 .. figure:: eye_ss.png
 
@@ -1004,15 +1004,15 @@ The plots below were drawn from the signoff run in .ci/run on a clean clone of 2
 
 .. figure:: bathtub_ss.png
 
-   Statistical eye at ss, model, at the logic's taps (pre 1, post 4). The curve is the estimated error rate of the worst mux slot at the best threshold against the sampling phase, with 1 mV rms noise and 0.6 ps rms jitter. Drawn from spec/model/ss/model/model.json of the signoff run in .ci/run on a clean clone of 2475486, which holds the far-end pulses of the ss transistors.
+   Statistical eye at ss, model, at the logic's taps (pre 1, post 4). The curve is the estimated error rate of the worst mux slot at the best threshold against the sampling phase, with 1 mV rms noise and 0.6 ps rms jitter. Drawn from spec/model/ss/model/model.json of the signoff run in .ci/run on a clean clone of 7ed80b0, which holds the far-end pulses of the ss transistors.
 
 .. figure:: trace_ss.png
 
-   Codes, trim and taps of thrisk_digital in cocotb, model. The left column is the bringup case at the corner's own 100 °C and 0.665 V. The offset trim settles at 32 after six steps within 1 µs. The pull-up then climbs one step an update from 7 to 14 within 3 µs, and the pull-down follows it to 12 after a first step down to 6. From there the pull-up dithers between 13 and 14 and the pull-down between 12 and 13, while the tap search tries its 15 settings and ends at pre 1 and post 4, and link_ready rises at 44.6 µs. The right column is the ramp case, which brings the link up at 0 °C (link_ready at 44.2 µs with pull-up 13 and pull-down 11) and then heats the die to 100 °C in 200 µs. Through the ramp the codes stay within 12 to 14 and 11 to 13, and the worst leg error is 4.28%. The plot is drawn from the trace files of the bringup and ramp cases that the model bench at ss left in the signoff run in .ci/run on a clean clone of 2475486, on that run's ss model file.
+   Codes, trim and taps of thrisk_digital in cocotb, model. The left column is the bringup case at the corner's own 100 °C and 0.665 V. The offset trim settles at 32 after six steps within 1 µs. The pull-up then climbs one step an update from 7 to 14 within 3 µs, and the pull-down follows it to 12 after a first step down to 6. From there the pull-up dithers between 13 and 14 and the pull-down between 12 and 13, while the tap search tries its 15 settings and ends at pre 1 and post 4, and link_ready rises at 44.6 µs. The right column is the ramp case, which brings the link up at 0 °C (link_ready at 44.2 µs with pull-up 13 and pull-down 11) and then heats the die to 100 °C in 200 µs, holding each end for one update period. Through the ramp the codes stay within 12 to 14 and 11 to 13, and the worst leg error is 4.29%. The plot is drawn from the trace files of the bringup and ramp cases that the model bench at ss left in the signoff run in .ci/run on a clean clone of 7ed80b0, on that run's ss model file.
 
 .. figure:: zout_margin.png
 
-   Lowest and highest leg over 16 dies, every device drawn at 10 mV and each die scaled to that sigma, at each corner and temperature end against the limits of 42.5 and 57.5 Ω, transistor schematic, zout bench of the signoff run in .ci/run on a clean clone of 2475486. The least margin is 4.07 Ω, on the highest leg at ff 0 °C.
+   Lowest and highest leg over 16 dies, every device drawn plainly at 10.1 mV, at each corner and temperature end against the limits of 42.5 and 57.5 Ω, transistor schematic, zout bench of the signoff run in .ci/run on a clean clone of 7ed80b0. The least margin is 4.09 Ω, on the highest leg at ff 0 °C.
 
 Energy
 ------
