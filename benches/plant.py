@@ -568,8 +568,6 @@ def main(argv=None):
     parser.add_argument("--out", default=None)
     parser.add_argument("--check", action="store_true",
                         help="also compare the plant with the zcal block, the whole driver, a word/8 train and other trims")
-    parser.add_argument("--cases", default=None, metavar="JSON",
-                        help="also record the plant and decisions of the zcal block near each flip")
     args = parser.parse_args(argv)
     try:
         changes = spice.parse_changes(args.set)
@@ -597,13 +595,6 @@ def main(argv=None):
                       "ladder_worst_v": ladder_check(header, spice.cell_netlist(), folder / "check", plant)}
             (folder / "check.json").write_text(json.dumps(checks, indent=1) + "\n")
             print(json.dumps(checks, indent=1))
-        if args.cases:
-            rows = recorded_decisions(header, spice.cell_netlist(), folder / "cases", plant)
-            command = " ".join(["python3 -m benches.plant", "--corner", args.corner] + [f"--set {item}" for item in args.set]
-                               + ["--cases", args.cases])
-            Path(args.cases).write_text(json.dumps({"written_by": command, "plant": data, "decisions": rows}) + "\n")
-            for row in rows:
-                print(row)
     except (spice.SpiceError, PlantBenchError) as error:
         print(error, file=sys.stderr)
         return 1

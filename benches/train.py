@@ -79,7 +79,6 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
     parser.add_argument("--out", help="run folder")
-    parser.add_argument("--model", help="also copy the model file here, marked with the command that wrote it")
     args = parser.parse_args(argv)
     try:
         entry = corner_entry(args.corner, spice.parse_changes(args.set))
@@ -95,12 +94,6 @@ def main(argv=None):
         return 1
     for name, value in found.items():
         print(f"{name} = {value}")
-    if args.model:
-        data = json.loads(Path(found["model_path"]).read_text())
-        command = " ".join(["python3 -m benches.train", "--corner", args.corner] + [f"--set {item}" for item in args.set]
-                           + ["--model", args.model])
-        data = {"written_by": command, **data}
-        Path(args.model).write_text(json.dumps(data, indent=1) + "\n")
     return 0
 
 

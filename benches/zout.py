@@ -63,9 +63,6 @@ LEGS = ("pu_txp", "pd_txp", "pu_txn", "pd_txn")
 # the zcal instances that the offset trim goes through, and the cells that they use
 TRIM_PATH = ("xinvsel0", "xinvsel1", "xref", "xtrim", "xsel0a", "xsel0b", "xsel1a", "xsel1b", "xcmp", "xpad")
 TRIM_CELLS = ("inv", "refdiv", "trimdac", "tgate", "strongarm", "pad")
-# seeds a trim deck holds; eight in one deck cost half as much again a decision as eight decks, and
-# source stepping failed on one such group at ss 100 C
-TRIM_SEEDS = 1
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -1058,6 +1055,8 @@ def main(argv=None):
         cpu["pair"] = spice.cpu_seconds() - mark
         if not args.whole_block:
             mark = spice.cpu_seconds()
+            # a trim deck a seed: eight seeds in one deck cost half as much again a decision as eight decks,
+            # and source stepping failed on one such group at ss 100 C
             for seed in seeds:
                 trim_die = {path: dies[seed][path] for path in trim_paths}
                 log, _ = run_session(trim_deck(header, netlist, vdd, trim_temp, {seed: trim_die}), folder / f"trim{seed}", "trim")

@@ -363,20 +363,23 @@ def test_guesses_map_each_state_and_need_every_one():
 
 
 # runs and their fallback
-def test_run_session_repeats_a_failed_run_with_the_fallback(monkeypatch, tmp_path):
+@pytest.mark.parametrize("options, name, reply", [("STEPPING_OPTIONS", "zcal", "step = 1 2 3 4\n"),
+                                                   ("NODESET_OPTIONS", "decision0", "decision = 0.7\n")])
+def test_run_session_repeats_a_failed_run_with_the_fallback(monkeypatch, tmp_path, options, name, reply):
+    options = getattr(zout, options)
     decks = []
 
-    def fake_run(text, folder, name):
-        decks.append((name, text))
-        if zout.STEPPING_OPTIONS in text:
+    def fake_run(text, folder, label):
+        decks.append((label, text))
+        if options in text:
             raise spice.SpiceError("ngspice failed: Timestep too small")
-        return "step = 1 2 3 4\n"
+        return reply
 
     monkeypatch.setattr(spice, "run", fake_run)
-    log, retried = zout.run_session(f"* deck\n{zout.STEPPING_OPTIONS}\n", tmp_path, "zcal")
-    assert retried and log.startswith("step")
-    assert [name for name, _ in decks] == ["zcal", "zcal_fallback"]
-    assert zout.FALLBACK_OPTIONS in decks[1][1] and zout.STEPPING_OPTIONS not in decks[1][1]
+    log, retried = zout.run_session(f"* deck\n{options}\n", tmp_path, name)
+    assert retried and log == reply
+    assert [label for label, _ in decks] == [name, f"{name}_fallback"]
+    assert zout.FALLBACK_OPTIONS in decks[1][1] and options not in decks[1][1]
 
 
 @pytest.mark.parametrize("log", [" meas tran q find v(cmp_out) at=0.45n failed!\n", "No. of Data Rows : 0\n"])
@@ -748,21 +751,6 @@ def test_walk_from_finds_the_pair_of_a_decision_function(flip, start, high_rises
     assert len(asked) == (flip - start + 1 if start < flip else start - flip + 2)
     with pytest.raises(ZoutError, match="walk: .*railed"):
         zout.walk_from("walk", 7, high_rises, lambda code: high_rises)
-
-
-def test_run_session_falls_back_from_the_node_sets(monkeypatch, tmp_path):
-    decks = []
-
-    def fake_run(text, folder, name):
-        decks.append((name, text))
-        if zout.NODESET_OPTIONS in text:
-            raise spice.SpiceError("ngspice failed: Timestep too small")
-        return "decision = 0.7\n"
-
-    monkeypatch.setattr(spice, "run", fake_run)
-    log, retried = zout.run_session(f"* deck\n{zout.NODESET_OPTIONS}\n", tmp_path, "decision0")
-    assert retried and [name for name, _ in decks] == ["decision0", "decision0_fallback"]
-    assert zout.FALLBACK_OPTIONS in decks[1][1]
 
 
 def test_the_nominal_deck_hands_its_states_to_the_decisions():

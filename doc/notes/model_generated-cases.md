@@ -15,3 +15,5 @@ The committed cases came from a run on the tree of 3afe359 with the generator ad
 | statistical eye at pre 1, post 4 | 80.81 mV to 82.11 mV, width 0.5625 UI unchanged |
 
 The new eye is the one that the model bench characterises on the same tree (82.11 mV). The logic bench passed all 18 cases on the new model case (`python3 -m benches.logic` on 62c21ae, 117.6 CPU s, against 119.3 s on a33e95f), and no test held a number that the regeneration moved.
+
+The cases were written again by `make cases` in b0d1879, after the characterisation's decks changed (noopiter on the plant decks, one leg sweep a temperature, a 40 ps step on the word/8 train, and the main stream written by the pulse deck), with the same cells and blocks.

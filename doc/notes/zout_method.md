@@ -43,7 +43,7 @@ The driver runs and the zcal decisions are now the largest shares. The driver's 
 
 ### Seeds sharing a trim deck
 
-The trim decks first held eight seeds each, every comparator deciding in the same transients. At ss 100 °C a decision of eight seeds took 12.5 CPU s, 1.56 s a seed, against about 1.0 s for a seed in its own deck. The deck of seeds 101, 103 and every second seed to 115 failed source stepping at its first operating point and went on in ngspice's transient operating point for 4.5 CPU minutes, while each of its seeds alone converged in 64 to 77 iterations. A trim deck therefore holds one seed (TRIM_SEEDS), and the decks run two at a time beside the nominal prediction.
+The trim decks first held eight seeds each, every comparator deciding in the same transients. At ss 100 °C a decision of eight seeds took 12.5 CPU s, 1.56 s a seed, against about 1.0 s for a seed in its own deck. The deck of seeds 101, 103 and every second seed to 115 failed source stepping at its first operating point and went on in ngspice's transient operating point for 4.5 CPU minutes, while each of its seeds alone converged in 64 to 77 iterations. A trim deck therefore holds one seed, and the decks run one after another ahead of the nominal prediction.
 
 ## The seed did not reach the deck
 
@@ -71,4 +71,4 @@ With a 10 ps step limit, a decision at ff 0 °C stopped with a time step too sma
 
 A decision was first read 400 ps after the clock edge, from a 0.5 ns transient with a 3 ps limit, and a seed cost 43 to 65 CPU s while the CI run shared the machine. Reading it 200 ps after the edge, from a 0.3 ns transient with a 5 ps limit, gave the same trim, code pairs and leg resistances as before for seeds 101 and 102 at ss 100 °C and ff 0 °C and for seeds 101 to 103 at tt 100 °C and ff 100 °C (`python3 -m benches.zout --seeds 2` or `--seeds 3`, schematic), at 23 to 38 CPU s a seed with four such runs sharing the machine. A decision deck alone took 0.39 s for its operating point and 1.0 s for the 0.3 ns transient, 76 time points of about 600 transistors. A decision that has not reached a rail by the time it is read still fails the seed.
 
-The bench runs two seeds at a time, each in its own folder with its own ngspice run of one thread. In CI the last four zout runs start when the lanes end and run with few other benches, so one seed at a time left cores idle. Seeds 101 to 103 at tt 100 °C gave the same codes and resistances with two workers as with one (`python3 -m benches.zout --corner tt --temp 100 --seeds 4` with two workers took 56 s wall and 110 CPU s for four seeds).
+The bench runs two seeds at a time, each in its own folder with its own ngspice run of one thread. In CI the last four zout runs start when the lanes end and run with few other benches, so one seed at a time left cores idle. Seeds 101 to 103 at tt 100 °C gave the same codes and resistances with two workers as with one (`python3 -m benches.zout --corner tt --temp 100 --seeds 4` with two workers took 56 s wall and 110 CPU s for four seeds). The bench later went back to one seed at a time, each in its own folder, because signoff gives each bench one core and runs as many benches at once as there are cores (design note "Mismatch impedance bench: one process and one decision a run").
