@@ -798,8 +798,8 @@ A row whose limit names one corner is judged there only, and the figures at the 
    * - Clock period of the constraints as OpenSTA reads them on the synthesised logic, slow corner
      - at most 640 ps
      - 640 ps
-     - 640 ps
-     - 640 ps
+     -
+     -
      - synthesised netlist
      - flow_synth
 
@@ -981,7 +981,7 @@ thrisk_digital goes through the kit's stock OpenROAD-flow-scripts flow on asap7 
 
 The latest ser_d arrival is 279.049 ps (ser_d[7], slow corner), 5.15 ps inside the window's late edge of 284.2 ps, and the earliest is 107.013 ps (ser_d[8], fast corner). The benches launch ser_d at those arrivals (279.1 ps after clk_ser at tt and ss, 107.0 ps at ff), and the latest arrival enters the goal on the hand-off window (row flow_ser_d_latest). The worst setup slack is 4.23 ps at the slow corner, on a path from the sequencer's state register to its loop_run register (141.99 ps at the fast corner), and the worst hold slack is 7.09 ps at the fast corner (20.87 ps at the slow corner). clk_ser carries 2.304 fF of wire and 2.176 fF of the root buffer's pin at the slow corner. The routed block takes 315 µm² at 40% utilisation. The logic's power at typical (0.70 V, typical Liberty) is 1,290 µW: 738 µW sequential, 208 µW combinational and 345 µW in the clock, from a gate-level simulation of the routed netlist with 512 clk_ser cycles of PRBS7 after link_ready (flow/power_tb.sv, zero delay, all 7,968 pins annotated). The figures are from the flow bench in the signoff run in .ci/run on a clean clone of 7ed80b0, pinned to two cores (routed layout with extracted parasitics).
 
-The synthesis stage also runs as a bench of its own, flow_synth (``python3 flow/flow.py --stage synth``). It synthesises the logic, reads the SDC and the derate into OpenSTA on the synthesised netlist at the slow corner, and prints the clk_ser period (ser_period_ps) and derate_pct from that session's report. The project's row flow_synth_period holds the period to 640 ps, and the word-period fault is aimed at that row, so its rerun never places or routes (design note "Flow run time"). In the same run signoff ran flow_synth at tt, ss and ff, because its row names no corner, and each run read 640 ps and 5% at the slow Liberty corner.
+The synthesis stage also runs as a bench of its own, flow_synth (``python3 flow/flow.py --stage synth``). It synthesises the logic, reads the SDC and the derate into OpenSTA on the synthesised netlist at the slow corner, and prints the clk_ser period (ser_period_ps) and derate_pct from that session's report. The project's row flow_synth_period holds the period to 640 ps, and the word-period fault is aimed at that row, so its rerun never places or routes (design note "Flow run time"). The row is judged at tt alone, as the bench times its own slow Liberty corner. In the run of 7ed80b0 the row named no corner yet, so signoff ran flow_synth at tt, ss and ff, and each run read 640 ps and 5%.
 
 Plots
 -----

@@ -31,3 +31,5 @@ The run of 7ed80b0 took 156.6 CPU minutes (user 9,241.7 s and system 155.1 s, fr
 The lane lost 27.1 CPU minutes, as it runs no pulse deck and no clock decks of its own. It takes its cursors and drive delay from the slot pulses of its own characterisation and launches ser_d from its clk_ser inside the lane deck (design note "Lane: launches from clk_ser in the lane deck"). zout lost 17.5 minutes. Each of its decisions now starts from node sets of the block without mismatch instead of source stepping and only the first driver run of a die reads every offset back, while its runs no longer share a core with a second worker (design note "Mismatch impedance bench: one process and one decision a run"). The model bench, the swing and FFE searches and the replica bench lost 0.3 to 3.4 minutes each, because the characterisation's leg sweeps are one sweep a temperature and its decks and the zcal searches go straight to gmin stepping (design note "Plant characterisation run time"). The flow's fault reruns only synthesis and OpenSTA's reading of the constraints, 1.1 CPU minutes against 13.4, and pytest's no-write test runs the ladder deck alone, about 7 CPU s against about 5 CPU minutes.
 
 The CPU figures move by up to 20% between runs of one deck on a loaded machine, so each comparison above is between whole CI runs.
+
+In that run the row flow_synth_period named no corner, so signoff ran flow_synth and the fault's rerun at tt, ss and ff, 1.2 and 1.1 CPU minutes where one run each would do. The row now holds tt alone, as the flow rows do.
